@@ -1,0 +1,47 @@
+# peakcurrent-bench: `make` characterises the nine cells at tt, writes per-cell
+# Liberty, merges them into one library per corner and checks it.
+# CORNER=ss|ff for the other kit corners; JOBS=N for the number of ngspice processes.
+PY      ?= python3
+CORNER  ?= tt
+BUILD   ?= build
+JOBS    ?=
+PC       = $(PY) -m peakcurrent.cli
+JOBSARG  = $(if $(JOBS),--jobs $(JOBS),)
+LIBNAME  = $(shell $(PY) -c "from peakcurrent.kit.corners import get_corner; print(get_corner('$(CORNER)').library_name)")
+MERGED   = $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
+
+.PHONY: all characterize liberty merge check report sample corners test clean
+
+all: check
+
+characterize:
+	$(PC) characterize --corner $(CORNER) $(JOBSARG)
+
+liberty: characterize
+	$(PC) liberty --corner $(CORNER)
+
+$(MERGED) merge: liberty
+	$(PC) merge --corner $(CORNER)
+
+check: merge
+	$(PC) check --yosys $(MERGED)
+
+report:
+	$(PC) report --corner $(CORNER)
+
+# the committed sample: the merged tt library, refreshed from a fresh run
+sample: check
+	cp $(MERGED) samples/$(LIBNAME).lib
+
+corners:
+	$(MAKE) check report CORNER=tt
+	$(MAKE) check report CORNER=ss
+	$(MAKE) check report CORNER=ff
+
+# the test command of the README and of CI: install, then the whole suite
+test:
+	$(PY) -m pip install -q -e .
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf $(BUILD)

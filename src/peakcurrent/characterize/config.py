@@ -1,0 +1,57 @@
+"""Simulation settings that determine the numbers (pinned by the bench's baseline).
+
+``step_points`` is the rule for ngspice's maximum time step: a coarse first pass
+finds the output edge, then the measured pass caps the step at the faster of the
+input ramp and the output 20-80 % time divided by ``step_points`` (never below
+``min_step``).  ``settle_fraction`` defines the end of the output transition
+(t_out,end): the last time the output crosses within ``settle_fraction`` x Vdd of
+its final rail.  See reports/accuracy_tt.md for the measurements behind the defaults.
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass, fields, replace
+
+from ..errors import ConfigError
+
+METHODS = ("trap", "gear")
+
+
+@dataclass(frozen=True)
+class SimOptions:
+    reltol: float = 1e-3
+    abstol: float = 1e-12
+    vntol: float = 1e-6
+    method: str = "trap"
+    step_points: float = 40.0  # max step = fastest edge / step_points
+    min_step: float = 0.05e-12  # s
+    settle_fraction: float = 1e-4  # t_out,end: output within this fraction of Vdd of its rail
+    settle_window: float = 40e-9  # s after the input ramp that the coarse pass looks for the end
+    settle_margin: float = 50e-12  # s simulated beyond t_out,end
+    passive_window: float = 1e-9  # s after the input ramp for passive (no output move) energy
+
+    def __post_init__(self):
+        if self.method not in METHODS:
+            raise ConfigError(f"integration method '{self.method}' is not one of {', '.join(METHODS)}")
+        for name in ("reltol", "abstol", "vntol", "step_points", "min_step", "settle_fraction", "settle_window"):
+            if not getattr(self, name) > 0:
+                raise ConfigError(f"simulation option {name}={getattr(self, name)} must be positive")
+        if self.settle_fraction >= 0.2:
+            raise ConfigError(f"settle_fraction={self.settle_fraction} must be well below the slew thresholds")
+
+    def spice_options(self) -> str:
+        return (f"reltol={self.reltol:g} abstol={self.abstol:g} vntol={self.vntol:g} "
+                f"method={self.method}")
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, d: dict) -> "SimOptions":
+        known = {f.name for f in fields(cls)}
+        unknown = set(d) - known
+        if unknown:
+            raise ConfigError(f"unknown simulation option(s): {', '.join(sorted(unknown))}; known: {', '.join(sorted(known))}")
+        return cls(**d)
+
+    def with_(self, **kw) -> "SimOptions":
+        return replace(self, **kw)

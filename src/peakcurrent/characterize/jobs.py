@@ -1,0 +1,152 @@
+"""Simulation jobs: small picklable descriptions, and the functions that only yield them.
+
+A job is one deck: one transition of one cell over a chunk of (slew, load) points,
+or the leakage/logic check of one cell.  Running a job renders its deck, runs
+ngspice once, and turns the '@@' lines into quantities; nothing else.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..arcs.derive import CellArcs, Transition
+from ..decks.render import levels, make_points, render, transition_deck
+from ..errors import MeasureError, SimulationError
+from ..kit.corners import Corner
+from ..kit.header import CellGrid, Thresholds
+from ..kit.paths import Kit
+from ..measure import arc as measure_arc
+from ..spice.run import parse_records, run_ngspice, values_for
+from .config import SimOptions
+from .grid import Grid
+
+
+@dataclass(frozen=True)
+class CellContext:
+    """What a worker needs to simulate one cell (plain, picklable)."""
+
+    kit_root: str
+    cell: str
+    subckt: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    enable_pins: tuple[tuple[str, int], ...]
+    cell_spice: str
+    corner: Corner
+    thresholds: Thresholds
+    time_s: float
+    cap_f: float
+    opts: SimOptions
+    workdir: str
+
+    @property
+    def kit(self) -> Kit:
+        return Kit(Path(self.kit_root))
+
+    def what(self, tr: Transition, slew: float | None = None, load: float | None = None) -> str:
+        at = "" if slew is None else f" at slew {slew:g}" + ("" if load is None else f" load {load:g}")
+        return f"{self.cell} {tr.describe()}{at}, corner {self.corner.name}"
+
+
+@dataclass(frozen=True)
+class TransitionJob:
+    ctx: CellContext
+    transition: Transition
+    points: tuple[tuple[float, float], ...]  # (slew, load) in library units
+    chunk: int = 0
+
+
+@dataclass(frozen=True)
+class LeakageJob:
+    ctx: CellContext
+    states: tuple[tuple[tuple[str, int], ...], ...]
+    load: float
+
+
+@dataclass
+class JobResult:
+    job: object
+    points: list[dict[str, float]] = field(default_factory=list)
+
+
+def transition_points(tr: Transition, grid: Grid) -> list[tuple[float, float]]:
+    """The (slew, load) points a transition is simulated at."""
+    edge = tr.output_edge if tr.output_edge in ("rise", "fall") else "rise"
+    slews, loads = grid.index(tr.pin, edge)
+    if tr.kind in ("combinational", "three_state_enable"):
+        return [(s, c) for s in slews for c in loads]
+    return [(s, loads[0]) for s in (grid.passive_slews if tr.kind == "passive" else slews)]
+
+
+def cell_jobs(ctx: CellContext, arcs: CellArcs, grid: Grid, chunk: int = 49):
+    """Yield every job that characterising one cell needs."""
+    for tr in arcs.transitions + arcs.passive:
+        pts = transition_points(tr, grid)
+        for k in range(0, len(pts), chunk):
+            yield TransitionJob(ctx, tr, tuple(pts[k:k + chunk]), k // chunk)
+    yield LeakageJob(ctx, tuple(tuple(s.items()) for s in arcs.leakage_states()), grid.min_load)
+
+
+def _job_dir(ctx: CellContext, name: str) -> Path:
+    return Path(ctx.workdir) / ctx.corner.name / ctx.cell / name
+
+
+def run_transition_job(job: TransitionJob) -> JobResult:
+    ctx, tr = job.ctx, job.transition
+    enable = dict(ctx.enable_pins) or None
+    pts = make_points(tr, list(ctx.inputs), list(job.points), ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
+                      ctx.opts, enable)
+    deck = transition_deck(ctx.kit, ctx.corner, ctx.cell, list(ctx.ports), list(ctx.inputs), tr, pts,
+                           ctx.thresholds, ctx.opts, Path(ctx.cell_spice), ctx.subckt)
+    name = f"{tr.key.replace(':', '_').replace(',', '_').replace('=', '')}_{job.chunk}"
+    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), name)
+    records = parse_records(log)
+    lv = levels(tr, ctx.corner.vdd, ctx.thresholds, ctx.opts.settle_fraction)
+    out = JobResult(job)
+    high_z = tr.kind == "passive" and bool(enable) and any(
+        v != dict(tr.side).get(p, v) for p, v in enable.items())
+    for i, p in enumerate(pts):
+        what = ctx.what(tr, p.slew, p.load)
+        try:
+            if tr.kind in ("combinational", "three_state_enable"):
+                raw = values_for(records, i, measure_arc.TIMING_RAW, what, log)
+                if raw["t_end"] <= p.stim.t0:
+                    raise MeasureError(f"{what}: output did not settle within {ctx.opts.settle_fraction:g} x Vdd "
+                                       f"of its rail (t_out,end not found; lengthen settle_window)")
+                q = measure_arc.timing_point(raw, p.stim.t0, ctx.corner.vdd, lv.slew_span, ctx.thresholds.slew_derate)
+                if q["delay"] <= -p.stim.ramp or q["slew"] <= 0:
+                    raise MeasureError(f"{what}: output edge does not follow the input (delay {q['delay']:.3g} s)")
+            elif tr.kind == "three_state_disable":
+                raw = values_for(records, i, measure_arc.DISABLE_RAW, what, log)
+                q = measure_arc.disable_point(raw, ctx.thresholds.slew_derate, what)
+            else:
+                raw = values_for(records, i, measure_arc.PASSIVE_RAW, what, log)
+                q = measure_arc.passive_point(raw, ctx.corner.vdd, what, high_z)
+        except (SimulationError, MeasureError) as e:
+            e.message += f" [deck {_job_dir(ctx, 'decks') / (name + '.sp')}]"
+            raise
+        out.points.append(q)
+    return out
+
+
+def run_leakage_job(job: LeakageJob) -> JobResult:
+    ctx = job.ctx
+    deck = render("leakage.sp.j2", cell=ctx.cell, corner=ctx.corner, mos_lib=ctx.corner.mos_lib or ctx.kit.mos_lib,
+                  res_lib=ctx.kit.res_lib, cell_spice=ctx.cell_spice, options=ctx.opts.spice_options(),
+                  inputs=list(ctx.inputs), ports=[p.lower() for p in ctx.ports], subckt=ctx.subckt,
+                  outputs=list(ctx.outputs), load_f=job.load * ctx.cap_f, states=[dict(s) for s in job.states])
+    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), "leakage")
+    records = parse_records(log)
+    out = JobResult(job)
+    for i, s in enumerate(job.states):
+        what = f"{ctx.cell} leakage state {' '.join(f'{p}={v}' for p, v in s)}, corner {ctx.corner.name}"
+        names = ["i_vdd"] + [f"v_{o}" for o in ctx.outputs]
+        out.points.append(values_for(records, i, names, what, log))
+    return out
+
+
+def run_job(job) -> JobResult:
+    if isinstance(job, LeakageJob):
+        return run_leakage_job(job)
+    return run_transition_job(job)

@@ -1,0 +1,140 @@
+"""Characterise cells at one corner: derive arcs, yield jobs, run them in a process
+pool, assemble one ``CellResult`` per cell and save it as JSON under build/.
+
+Job control stays thin: a ``ProcessPoolExecutor`` over independent decks; the first
+failed job stops the run with its own message (cell, arc, edge, slew, load, corner)
+and no result file of a failed cell is written.
+"""
+from __future__ import annotations
+
+import os
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..arcs.derive import CellArcs, derive_arcs
+from ..arcs.logic import parse_function, states
+from ..errors import MeasureError, UnknownCellError
+from ..kit.corners import Corner
+from ..kit.header import Header
+from ..kit.netlist import get_subckt
+from ..kit.paths import Kit
+from .config import SimOptions
+from .grid import Grid, Refinement
+from .jobs import CellContext, JobResult, LeakageJob, TransitionJob, cell_jobs, run_job
+from .results import CellResult, LeakageState, TransitionResult
+
+NINE_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
+              "sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8")
+
+
+@dataclass
+class CellPlan:
+    ctx: CellContext
+    arcs: CellArcs
+    grid: Grid
+
+
+def default_jobs() -> int:
+    return max(1, len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1))
+
+
+def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOptions, workdir: Path,
+              cell_spice: Path | None = None, refine: Refinement | None = None, subckt: str | None = None) -> CellPlan:
+    spice = Path(cell_spice) if cell_spice else kit.cell_spice
+    sub = get_subckt(spice, subckt or cell)
+    try:
+        cg = header.cell(cell)
+    except UnknownCellError:
+        raise UnknownCellError(f"cell '{cell}' is not in the kit Liberty; the nine cells are {', '.join(NINE_CELLS)}") from None
+    arcs = derive_arcs(cell, list(sub.ports), cg.pins)
+    enable = {}
+    for out, ts in arcs.three_state.items():
+        expr = parse_function(ts)
+        enable.update(next(s for s in states(sorted(expr.pins())) if not expr.eval(s)))
+    ctx = CellContext(kit_root=str(kit.root), cell=cell, subckt=sub.name, ports=tuple(sub.ports),
+                      inputs=tuple(arcs.inputs), outputs=tuple(arcs.outputs), enable_pins=tuple(enable.items()),
+                      cell_spice=str(spice), corner=corner, thresholds=header.thresholds,
+                      time_s=header.units.time_s, cap_f=header.units.capacitance_f, opts=opts, workdir=str(workdir))
+    return CellPlan(ctx, arcs, Grid.from_kit(cg, refine))
+
+
+def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header) -> CellResult:
+    ctx = plan.ctx
+    cr = CellResult(cell=ctx.cell, corner=ctx.corner.to_dict(), sim=ctx.opts.to_dict(),
+                    kit={"version": kit.version, "model_hash": kit.model_hash(), "header": header.source,
+                         "cell_spice": ctx.cell_spice},
+                    inputs=list(ctx.inputs), outputs=list(ctx.outputs), functions=dict(plan.arcs.functions),
+                    three_state=dict(plan.arcs.three_state))
+    by_tr: dict[str, list[tuple[int, JobResult]]] = {}
+    for r in results:
+        if isinstance(r.job, LeakageJob):
+            for s, vals in zip(r.job.states, r.points):
+                cr.leakage.append(LeakageState(state=dict(s), power=ctx.corner.vdd * -vals["i_vdd"],
+                                               outputs={o: vals[f"v_{o}"] for o in ctx.outputs}))
+        else:
+            by_tr.setdefault(r.job.transition.key, []).append((r.job.chunk, r))
+    for key, parts in by_tr.items():
+        parts.sort(key=lambda x: x[0])
+        tr = parts[0][1].job.transition
+        pts = [p for _, r in parts for p in r.job.points]
+        vals = [v for _, r in parts for v in r.points]
+        slews = sorted({p[0] for p in pts})
+        loads = sorted({p[1] for p in pts})
+        table = {q: [[None] * len(loads) for _ in slews] for q in vals[0]}
+        for (s, c), v in zip(pts, vals):
+            for q, x in v.items():
+                table[q][slews.index(s)][loads.index(c)] = x
+        target = cr.passive if tr.kind == "passive" else cr.transitions
+        target[key] = TransitionResult(tr, slews, loads, table)
+    _check_logic(plan, cr)
+    return cr
+
+
+def _check_logic(plan: CellPlan, cr: CellResult) -> None:
+    """Static levels in ngspice agree with the function in every input state."""
+    vdd = cr.vdd
+    for st in cr.leakage:
+        for out, v in st.outputs.items():
+            want = plan.arcs.expected_output(out, st.state)
+            if want is None:
+                continue
+            if abs(v - want * vdd) > 0.1 * vdd:
+                raise MeasureError(f"{cr.cell}: output {out} is {v:.3f} V in state {st.state} but the function "
+                                   f"{plan.arcs.functions[out]} gives {want}")
+
+
+def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, jobs: int | None = None,
+                 chunk: int = 49, progress: bool = True) -> dict[str, CellResult]:
+    """Run every job of every plan; save and return one CellResult per cell."""
+    all_jobs = [(plan, job) for plan in plans for job in cell_jobs(plan.ctx, plan.arcs, plan.grid, chunk)]
+    n = len(all_jobs)
+    results: dict[str, list[JobResult]] = {p.ctx.cell: [] for p in plans}
+    t_start = time.time()
+    workers = jobs or default_jobs()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, job): plan.ctx.cell for plan, job in all_jobs}
+        pending = set(futures)
+        done_count = 0
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for f in done:
+                exc = f.exception()
+                if exc is not None:
+                    for p in pending:
+                        p.cancel()
+                    raise exc
+                results[futures[f]].append(f.result())
+                done_count += 1
+            if progress:
+                print(f"\r[{done_count}/{n} decks, {time.time() - t_start:.0f} s]", end="", file=sys.stderr, flush=True)
+    if progress:
+        print(file=sys.stderr)
+    out = {}
+    for plan in plans:
+        cr = _assemble(plan, results[plan.ctx.cell], kit, header)
+        cr.save(Path(outdir) / f"{plan.ctx.cell}.json")
+        out[plan.ctx.cell] = cr
+    return out

@@ -1,0 +1,184 @@
+"""Command line: ``peakcurrent <command>``.
+
+    characterize  run ngspice for the configured cells and corner -> build/results/<corner>/<cell>.json
+    liberty       write per-cell Liberty from those results       -> build/lib/<corner>/cells/<cell>.lib
+    merge         merge per-cell files into one library           -> build/lib/<corner>/<library>.lib
+    check         structural re-read, OpenSTA and Yosys on a written library
+    report        accuracy against the kit's shipped tables        -> reports/accuracy_<corner>.md
+
+Any bad input or failed run prints one ``Error PC-...`` line that says what to fix
+and exits with status 2; files are written through a temporary name, so nothing
+half-written is left behind.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .errors import BenchError, ConfigError
+
+BUILD = Path("build")
+
+
+def _config(args):
+    from .config import load_config
+    from .kit.corners import get_corner
+
+    overlays = []
+    if getattr(args, "corner", None):
+        c = get_corner(args.corner)
+        overlays.append({"corner": {k: v for k, v in c.to_dict().items() if v is not None}})
+    if getattr(args, "cells", None):
+        overlays.append({"cells": {"list": args.cells}})
+    return load_config(args.config, overlays)
+
+
+def _kit_and_header(args):
+    from .kit.header import read_header
+    from .kit.paths import find_kit
+
+    kit = find_kit(getattr(args, "pdk_root", None))
+    header = read_header(kit.liberty("typ"), kit.lef, Path(args.build) / "cache")
+    return kit, header
+
+
+def results_dir(build: Path, corner: str) -> Path:
+    return Path(build) / "results" / corner
+
+
+def lib_dir(build: Path, corner: str) -> Path:
+    return Path(build) / "lib" / corner
+
+
+def cmd_characterize(args) -> int:
+    from .characterize.run import characterize, plan_cell
+
+    cfg = _config(args)
+    kit, header = _kit_and_header(args)
+    plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, Path(args.build) / "work", refine=cfg.refine)
+             for c in cfg.cells]
+    t0 = time.time()
+    characterize(kit, header, plans, results_dir(args.build, cfg.corner.name), jobs=args.jobs)
+    print(f"characterised {len(plans)} cell(s) at {cfg.corner.name} in {time.time() - t0:.0f} s "
+          f"-> {results_dir(args.build, cfg.corner.name)}")
+    return 0
+
+
+def _load_results(build: Path, corner: str, cells):
+    from .characterize.results import CellResult
+
+    out = []
+    for c in cells:
+        p = results_dir(build, corner) / f"{c}.json"
+        if not p.exists():
+            raise ConfigError(f"no results for {c} at {corner} ({p}); run 'peakcurrent characterize' first")
+        out.append(CellResult.load(p))
+    return out
+
+
+def cmd_liberty(args) -> int:
+    from .liberty.writer import cell_library_name, write_library
+
+    cfg = _config(args)
+    _, header = _kit_and_header(args)
+    outdir = lib_dir(args.build, cfg.corner.name) / "cells"
+    for cr in _load_results(args.build, cfg.corner.name, cfg.cells):
+        write_library(outdir / f"{cr.cell}.lib", [cr], header, cell_library_name(cfg.library_name, cr.cell),
+                      opcond=cfg.library_name)
+    print(f"wrote {len(cfg.cells)} per-cell Liberty file(s) -> {outdir}")
+    return 0
+
+
+def cmd_merge(args) -> int:
+    from .liberty.merge import merge_files
+
+    cfg = _config(args)
+    files = args.files or sorted((lib_dir(args.build, cfg.corner.name) / "cells").glob("*.lib"))
+    out = Path(args.output) if args.output else lib_dir(args.build, cfg.corner.name) / f"{cfg.library_name}.lib"
+    merge_files(files, out, cfg.library_name)
+    print(f"merged {len(files)} file(s) -> {out}")
+    return 0
+
+
+def cmd_check(args) -> int:
+    from .liberty.check import assert_library_ok
+    from .tools.sta import read_liberty_clean
+    from .tools.yosys import map_design
+
+    work = Path(args.build) / "check"
+    for lib in args.libs:
+        assert_library_ok(Path(lib))
+        read_liberty_clean(Path(lib), work)
+        if args.yosys:
+            map_design(Path(lib), work / Path(lib).stem)
+        print(f"{lib}: structure, OpenSTA{' and Yosys' if args.yosys else ''} clean")
+    return 0
+
+
+def cmd_report(args) -> int:
+    from .report.accuracy_report import write_accuracy_report
+
+    cfg = _config(args)
+    kit, header = _kit_and_header(args)
+    results = _load_results(args.build, cfg.corner.name, cfg.cells)
+    out = write_accuracy_report(results, header, kit, cfg.corner, Path(args.reports))
+    print(f"wrote {out}")
+    return 0
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
+    sub = p.add_subparsers(dest="command", required=True)
+
+    def common(sp, config=True):
+        sp.add_argument("--build", default=str(BUILD), help="build folder (default: build)")
+        sp.add_argument("--pdk-root", dest="pdk_root", default=None, help="folder holding ihp-sg13g2 (default: $PDK_ROOT)")
+        if config:
+            sp.add_argument("--config", default=None, help="TOML run configuration (default: embedded)")
+            sp.add_argument("--corner", default=None, help="tt, ss or ff (overrides the configuration's corner)")
+            sp.add_argument("--cells", nargs="+", default=None, help="cells to run (default: the nine)")
+
+    sp = sub.add_parser("characterize", help="run ngspice and save results as JSON")
+    common(sp)
+    sp.add_argument("--jobs", "-j", type=int, default=None, help="parallel ngspice processes (default: cores)")
+    sp.set_defaults(func=cmd_characterize)
+
+    sp = sub.add_parser("liberty", help="write per-cell Liberty from saved results")
+    common(sp)
+    sp.set_defaults(func=cmd_liberty)
+
+    sp = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
+    common(sp)
+    sp.add_argument("files", nargs="*", help="per-cell files (default: build/lib/<corner>/cells/*.lib)")
+    sp.add_argument("-o", "--output", default=None)
+    sp.set_defaults(func=cmd_merge)
+
+    sp = sub.add_parser("check", help="structural, OpenSTA and Yosys checks of written libraries")
+    common(sp, config=False)
+    sp.add_argument("libs", nargs="+")
+    sp.add_argument("--yosys", action="store_true", help="also map the small design with Yosys")
+    sp.set_defaults(func=cmd_check)
+
+    sp = sub.add_parser("report", help="accuracy report against the kit's shipped tables")
+    common(sp)
+    sp.add_argument("--reports", default="reports", help="report folder (default: reports)")
+    sp.set_defaults(func=cmd_report)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except BenchError as e:
+        print(str(e), file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("Error PC-900: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

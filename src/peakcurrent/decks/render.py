@@ -1,0 +1,101 @@
+"""Render the jinja2 deck templates (``templates/*.sp.j2``).
+
+Python decides *what* is simulated (the transition, its stimulus, the points, the
+thresholds as voltages); the templates hold *how* it is written for ngspice.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from ..arcs.derive import Transition
+from ..characterize.config import SimOptions
+from ..kit.corners import Corner
+from ..kit.header import Thresholds
+from ..kit.paths import Kit
+from .stimulus import Stimulus, build_stimulus
+
+_ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                          undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+                          keep_trailing_newline=True)
+
+
+def render(template: str, **context) -> str:
+    return _ENV.get_template(template).render(**context)
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float  # library time units
+    load: float  # library capacitance units
+    load_f: float  # F
+    stim: Stimulus
+    td: float  # s: measurements look only after this time
+    coarse_step: float
+    coarse_stop: float
+    fine_step: float  # for fixed-window kinds (disable, passive)
+    fixed_stop: float
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Threshold voltages and crossing directions for one transition."""
+
+    v_in: float
+    in_dir: str
+    v_out: float
+    v_lo: float
+    v_hi: float
+    v_settle: float
+    dir: str
+    slew_span: float  # (upper - lower) / 100
+    f_out: float  # disable: the driver counts as released when its current falls to this share of its on-value
+    f_lo: float
+    f_hi: float
+    v_probe: float  # disable: where the probe holds the output (near the driven rail)
+
+
+def levels(tr: Transition, vdd: float, th: Thresholds, settle_fraction: float) -> Levels:
+    in_pct = th.input_rise if tr.input_edge == "rise" else th.input_fall
+    edge = tr.output_edge if tr.output_edge in ("rise", "fall") else "rise"
+    if edge == "rise":
+        out_pct, lo, hi = th.output_rise, th.slew_lower_rise, th.slew_upper_rise
+        settle = (1.0 - settle_fraction) * vdd
+    else:
+        out_pct, lo, hi = th.output_fall, th.slew_lower_fall, th.slew_upper_fall
+        settle = settle_fraction * vdd
+    return Levels(v_in=in_pct / 100 * vdd, in_dir=tr.input_edge, v_out=out_pct / 100 * vdd,
+                  v_lo=lo / 100 * vdd, v_hi=hi / 100 * vdd, v_settle=settle, dir=edge,
+                  slew_span=(hi - lo) / 100, f_out=1 - hi / 100, f_lo=1 - lo / 100, f_hi=1 - hi / 100,
+                  v_probe=(lo if edge == "rise" else hi) / 100 * vdd)
+
+
+def make_points(tr: Transition, inputs: list[str], grid: list[tuple[float, float]], corner: Corner,
+                th: Thresholds, time_s: float, cap_f: float, opts: SimOptions,
+                enable_pins: dict[str, int] | None) -> list[Point]:
+    pts = []
+    for slew, load in grid:
+        st = build_stimulus(tr, inputs, slew * time_s, corner.vdd, th, enable_pins)
+        fine = max(st.ramp / opts.step_points, opts.min_step)
+        window = opts.passive_window
+        pts.append(Point(slew=slew, load=load, load_f=load * cap_f, stim=st, td=st.t0,
+                         coarse_step=max(st.ramp / 10, opts.settle_window / 400), coarse_stop=st.t_in_end + opts.settle_window,
+                         fine_step=fine, fixed_stop=st.t_in_end + window))
+    return pts
+
+
+def transition_deck(kit: Kit, corner: Corner, cell: str, ports: list[str], inputs: list[str], tr: Transition,
+                    points: list[Point], th: Thresholds, opts: SimOptions, cell_spice: Path | None = None,
+                    subckt: str | None = None) -> str:
+    """One deck that measures ``tr`` at every point of ``points`` in a .control loop."""
+    first = points[0].stim
+    node_ports = [p.lower() if p not in ("VDD", "VSS") else p.lower() for p in ports]
+    return render(
+        "arc.sp.j2", title=f"{cell} {tr.describe()}", cell=cell, transition=tr.describe(), corner=corner,
+        mos_lib=corner.mos_lib or kit.mos_lib, res_lib=kit.res_lib, cell_spice=cell_spice or kit.cell_spice,
+        options=opts.spice_options(), inputs=inputs, first=first, ports=node_ports, subckt=subckt or cell,
+        kind=tr.kind, out=tr.pin.lower(), related=tr.related_pin, first_load=points[0].load_f,
+        points=points, m=levels(tr, corner.vdd, th, opts.settle_fraction), step_points=opts.step_points,
+        min_step=opts.min_step, settle_margin=opts.settle_margin)

@@ -1,0 +1,108 @@
+* {{ title }}
+* peakcurrent-bench transition deck: {{ cell }} {{ transition }}
+* corner {{ corner.name }}: {{ corner.mos }} / {{ corner.res }}, {{ corner.temperature }} C, {{ corner.vdd }} V
+* points (slew, load) are run in a .control loop; each writes one '@@' result line.
+.lib "{{ mos_lib }}" {{ corner.mos }}
+.lib "{{ res_lib }}" {{ corner.res }}
+.include "{{ cell_spice }}"
+.temp {{ corner.temperature }}
+.options {{ options }}
+
+VDD vdd 0 {{ corner.vdd }}
+VSS vss 0 0
+{% for pin in inputs %}
+V{{ pin }} {{ pin | lower }} 0 PWL({{ first.pwl_text(pin) }})
+{% endfor %}
+X1 {{ ports | join(' ') }} {{ subckt }}
+{% if kind == 'three_state_disable' %}
+* the output held near the rail it is driven to (at the slew threshold) by a probe
+* source: the driver's current through it falls to zero when the cell disables it
+VPROBE {{ out }} 0 {{ m.v_probe }}
+{% else %}
+VLOAD {{ out }} {{ out }}_load 0
+CLOAD {{ out }}_load 0 {{ first_load }}
+{% endif %}
+
+.control
+set num_threads=1
+{% for p in points %}
+* ---- point {{ loop.index0 }}: slew {{ p.slew }} load {{ p.load }}
+{% if kind != 'three_state_disable' %}
+alter CLOAD {{ p.load_f }}
+{% endif %}
+alter @V{{ related }}[pwl] = [ {{ p.stim.pwl_text(related) }} ]
+{% if kind in ('combinational', 'three_state_enable') %}
+* pass 1 (coarse): where the output edge ends, and how fast it is
+tran {{ p.coarse_step }} {{ p.coarse_stop }}
+meas tran c_lo when v({{ out }})={{ m.v_lo }} {{ m.dir }}=1 td={{ p.td }}
+meas tran c_hi when v({{ out }})={{ m.v_hi }} {{ m.dir }}=1 td={{ p.td }}
+meas tran c_end when v({{ out }})={{ m.v_settle }} {{ m.dir }}=1 td={{ p.td }}
+let c_edge = abs(c_hi - c_lo) / {{ m.slew_span }}
+let c_fast = min(c_edge, {{ p.stim.ramp }})
+let c_step = max(c_fast / {{ step_points }}, {{ min_step }})
+let c_stop = c_end + max(2 * (c_end - {{ p.stim.t0 }}), {{ settle_margin }})
+set s_step = "$&c_step"
+set s_stop = "$&c_stop"
+destroy all
+* pass 2 (fine): the maximum step scaled to the faster of the input and output
+* edges; if the output has not settled by the stop time (slow tails of internal
+* nodes), the stop time is tripled, up to four times
+tran $s_step $s_stop 0 $s_step
+let t_end = -1
+meas tran t_end when v({{ out }})={{ m.v_settle }} {{ m.dir }}=1 td={{ p.td }}
+repeat 4
+if t_end < 0
+let c_stop = {{ p.stim.t0 }} + 3 * ($s_stop - {{ p.stim.t0 }})
+set s_stop = "$&c_stop"
+destroy all
+tran $s_step $s_stop 0 $s_step
+let t_end = -1
+meas tran t_end when v({{ out }})={{ m.v_settle }} {{ m.dir }}=1 td={{ p.td }}
+end
+end
+meas tran t_in when v({{ related | lower }})={{ m.v_in }} {{ m.in_dir }}=1 td={{ p.td }}
+meas tran t_out when v({{ out }})={{ m.v_out }} {{ m.dir }}=1 td={{ p.td }}
+meas tran t_lo when v({{ out }})={{ m.v_lo }} {{ m.dir }}=1 td={{ p.td }}
+meas tran t_hi when v({{ out }})={{ m.v_hi }} {{ m.dir }}=1 td={{ p.td }}
+meas tran q_vdd integ i(VDD) from={{ p.stim.t0 }} to=t_end
+meas tran q_in integ i(V{{ related }}) from={{ p.stim.t0 }} to=t_end
+meas tran q_in_ramp integ i(V{{ related }}) from={{ p.stim.t0 }} to={{ p.stim.t_in_end }}
+meas tran idd_avg avg i(VDD) from={{ p.stim.t0 }} to=t_end
+meas tran idd_rms rms i(VDD) from={{ p.stim.t0 }} to=t_end
+meas tran idd_max max i(VDD) from={{ p.stim.t0 }} to=t_end
+meas tran idd_min min i(VDD) from={{ p.stim.t0 }} to=t_end
+meas tran iout_avg avg i(VLOAD) from={{ p.stim.t0 }} to=t_end
+meas tran iout_rms rms i(VLOAD) from={{ p.stim.t0 }} to=t_end
+meas tran iout_max max i(VLOAD) from={{ p.stim.t0 }} to=t_end
+meas tran iout_min min i(VLOAD) from={{ p.stim.t0 }} to=t_end
+echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi t_end=$&t_end q_vdd=$&q_vdd q_in=$&q_in q_in_ramp=$&q_in_ramp idd_avg=$&idd_avg idd_rms=$&idd_rms idd_max=$&idd_max idd_min=$&idd_min iout_avg=$&iout_avg iout_rms=$&iout_rms iout_max=$&iout_max iout_min=$&iout_min step=$s_step stop=$s_stop"
+{% elif kind == 'three_state_disable' %}
+tran {{ p.fine_step }} {{ p.fixed_stop }} 0 {{ p.fine_step }}
+meas tran i_on avg i(VPROBE) from={{ p.stim.t0 - 0.05e-9 }} to={{ p.stim.t0 }}
+let i_50 = i_on * {{ m.f_out }}
+let i_lo = i_on * {{ m.f_lo }}
+let i_hi = i_on * {{ m.f_hi }}
+set s_50 = "$&i_50"
+set s_lo = "$&i_lo"
+set s_hi = "$&i_hi"
+meas tran t_in when v({{ related | lower }})={{ m.v_in }} {{ m.in_dir }}=1 td={{ p.td }}
+meas tran t_out when i(VPROBE)=$s_50 cross=1 td={{ p.td }}
+meas tran t_lo when i(VPROBE)=$s_lo cross=1 td={{ p.td }}
+meas tran t_hi when i(VPROBE)=$s_hi cross=1 td={{ p.td }}
+meas tran i_off avg i(VPROBE) from={{ p.fixed_stop - 0.05e-9 }} to={{ p.fixed_stop }}
+echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi i_on=$&i_on i_off=$&i_off"
+{% else %}
+* passive: the input moves, the output must not
+tran {{ p.fine_step }} {{ p.fixed_stop }} 0 {{ p.fine_step }}
+meas tran q_vdd integ i(VDD) from={{ p.stim.t0 }} to={{ p.fixed_stop }}
+meas tran q_in integ i(V{{ related }}) from={{ p.stim.t0 }} to={{ p.fixed_stop }}
+meas tran v_out_max max v({{ out }}) from={{ p.stim.t0 }} to={{ p.fixed_stop }}
+meas tran v_out_min min v({{ out }}) from={{ p.stim.t0 }} to={{ p.fixed_stop }}
+echo "@@ {{ loop.index0 }} q_vdd=$&q_vdd q_in=$&q_in v_out_max=$&v_out_max v_out_min=$&v_out_min"
+{% endif %}
+destroy all
+{% endfor %}
+echo "@@ done"
+quit
+.endc
+.end

@@ -1,0 +1,148 @@
+"""Structural re-read of a written Liberty file with liberty-parser.
+
+OpenSTA ignores unknown groups silently and segfaults on a bad ``function``, so a
+clean OpenSTA read proves little.  This check parses our file independently and
+proves: every pin named by a function, three_state, when or related_pin exists and
+has the right direction; every table's values match its index lengths and are
+finite; indices are strictly increasing; no two timing arcs share (related_pin,
+timing_type, when); every output has a function; pg_pins and voltage_map exist.
+Each problem is one line naming cell, pin and group.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from ..arcs.logic import parse_function
+from ..errors import ArcError, LibertyCheckError
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def _s(v) -> str:
+    return str(v).strip().strip('"')
+
+
+def _table_problems(where: str, t) -> list[str]:
+    out = []
+    i1 = t.get_array("index_1") if t["index_1"] is not None else None
+    i2 = t.get_array("index_2") if t["index_2"] is not None else None
+    try:
+        vals = np.atleast_2d(t.get_array("values"))
+    except Exception as e:  # noqa: BLE001 - any parse failure of the values is a finding
+        return [f"{where}: values unreadable ({e})"]
+    if i1 is None:
+        return [f"{where}: no index_1"]
+    n1 = i1.size
+    n2 = i2.size if i2 is not None else 1
+    if i2 is not None and vals.shape != (n1, n2):
+        out.append(f"{where}: values {vals.shape} do not match index {n1}x{n2}")
+    if i2 is None and vals.size != n1:
+        out.append(f"{where}: {vals.size} values for {n1} index points")
+    for name, idx in (("index_1", i1), ("index_2", i2)):
+        if idx is not None and np.any(np.diff(idx.ravel()) <= 0):
+            out.append(f"{where}: {name} not strictly increasing")
+    if not np.all(np.isfinite(vals)):
+        out.append(f"{where}: non-finite value")
+    return out
+
+
+def check_library(path: Path) -> list[str]:
+    """All structural problems of one Liberty file (empty list if none)."""
+    from liberty.parser import parse_liberty
+
+    try:
+        lib = parse_liberty(Path(path).read_text())
+    except Exception as e:  # noqa: BLE001
+        return [f"{path}: liberty-parser cannot read it: {e}"]
+    problems = []
+    vmap = {str(a.value[0]).strip('"') for a in lib.attributes if a.name == "voltage_map"} if hasattr(lib, "attributes") else set()
+    if not {"VDD", "VSS"} <= vmap:
+        problems.append(f"{path}: voltage_map for VDD and VSS missing")
+    for c in lib.get_groups("cell"):
+        cell = _s(c.args[0])
+        pins = {_s(p.args[0]): p for p in c.get_groups("pin")}
+        pg = {_s(p.args[0]) for p in c.get_groups("pg_pin")}
+        if pg != {"VDD", "VSS"}:
+            problems.append(f"{cell}: pg_pins {sorted(pg)} are not VDD and VSS")
+        inputs = {n for n, p in pins.items() if _s(p["direction"]) == "input"}
+        for lk in c.get_groups("leakage_power"):
+            if lk["when"] is not None:
+                try:
+                    names = parse_function(_s(lk["when"])).pins()
+                except ArcError as e:
+                    problems.append(f"{cell}: leakage when unreadable: {e}")
+                    continue
+                if not names <= set(pins):
+                    problems.append(f"{cell}: leakage when names unknown pin(s) {sorted(names - set(pins))}")
+        for name, p in pins.items():
+            direction = _s(p["direction"])
+            for attr in ("related_power_pin", "related_ground_pin"):
+                if p[attr] is None or _s(p[attr]) not in pg:
+                    problems.append(f"{cell}/{name}: {attr} missing or not a pg_pin")
+            if direction == "output":
+                if p["function"] is None:
+                    problems.append(f"{cell}/{name}: output without function")
+                for attr in ("function", "three_state"):
+                    if p[attr] is None:
+                        continue
+                    try:
+                        names = parse_function(_s(p[attr])).pins()
+                    except ArcError as e:
+                        problems.append(f"{cell}/{name}: {attr} unreadable: {e}")
+                        continue
+                    if not names <= inputs:
+                        problems.append(f"{cell}/{name}: {attr} names non-input pin(s) {sorted(names - inputs)}")
+            seen = set()
+            for t in p.get_groups("timing"):
+                rp = _s(t["related_pin"]) if t["related_pin"] is not None else None
+                tt = _s(t["timing_type"]) if t["timing_type"] is not None else "combinational"
+                when = _s(t["when"]) if t["when"] is not None else None
+                where = f"{cell}/{name} timing {rp} {tt}" + (f" when {when}" if when else "")
+                if rp not in inputs:
+                    problems.append(f"{where}: related_pin is not an input")
+                if t["timing_sense"] is None:
+                    problems.append(f"{where}: no timing_sense")
+                key = (rp, tt, when)
+                if key in seen:
+                    problems.append(f"{where}: duplicate arc")
+                seen.add(key)
+                if when:
+                    try:
+                        wn = parse_function(when).pins()
+                        if not wn <= inputs:
+                            problems.append(f"{where}: when names non-input pin(s) {sorted(wn - inputs)}")
+                        if rp in wn:
+                            problems.append(f"{where}: when names the related pin")
+                    except ArcError as e:
+                        problems.append(f"{where}: when unreadable: {e}")
+                if tt.startswith("three_state") and p["three_state"] is None:
+                    problems.append(f"{where}: tristate arc on a pin without three_state")
+                for g in t.groups:
+                    if g.group_name in TABLES:
+                        problems += _table_problems(f"{where} {g.group_name}", g)
+                if not any(g.group_name in ("cell_rise", "cell_fall") for g in t.groups):
+                    problems.append(f"{where}: no delay table")
+            for ip in p.get_groups("internal_power"):
+                rp = _s(ip["related_pin"]) if ip["related_pin"] is not None else None
+                where = f"{cell}/{name} internal_power {rp or '(pin)'}"
+                if rp is not None and rp not in inputs:
+                    problems.append(f"{where}: related_pin is not an input")
+                if ip["when"] is not None:
+                    try:
+                        wn = parse_function(_s(ip["when"])).pins()
+                        if not wn <= set(pins):
+                            problems.append(f"{where}: when names unknown pin(s)")
+                    except ArcError as e:
+                        problems.append(f"{where}: when unreadable: {e}")
+                for g in ip.groups:
+                    if g.group_name in TABLES:
+                        problems += _table_problems(f"{where} {g.group_name}", g)
+    return problems
+
+
+def assert_library_ok(path: Path) -> None:
+    problems = check_library(path)
+    if problems:
+        raise LibertyCheckError(f"{path}: {len(problems)} structural problem(s), first: {problems[0]}")

@@ -1,0 +1,44 @@
+"""Merge per-cell Liberty files of one corner into one library (run by ``make``).
+
+Every per-cell file is written by our writer with the same header apart from its
+library name; the merge checks that, keeps one header under the merged library
+name and concatenates the cell groups between the writer's cell markers.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ..characterize.results import atomic_write
+from ..errors import LibertyCheckError
+
+_CELL = re.compile(r"^  /\* cell: (\S+) begin \*/$.*?^  /\* cell: \1 end \*/$\n", re.MULTILINE | re.DOTALL)
+_LIBNAME = re.compile(r"^library \(([^)]+)\) \{$", re.MULTILINE)
+
+
+def split(text: str, source: str) -> tuple[str, list[tuple[str, str]]]:
+    cells = [(m.group(1), m.group(0)) for m in _CELL.finditer(text)]
+    if not cells:
+        raise LibertyCheckError(f"{source}: no cell group between writer markers; not a per-cell file of ours")
+    header = text[: text.index(cells[0][1])]
+    return header, cells
+
+
+def merge_files(files: list[Path], out: Path, library: str) -> Path:
+    header0, blocks, seen = None, [], set()
+    for f in sorted(Path(x) for x in files):
+        header, cells = split(f.read_text(), str(f))
+        header = _LIBNAME.sub(f"library ({library}) {{", header, count=1)
+        if header0 is None:
+            header0 = header
+        elif header != header0:
+            raise LibertyCheckError(f"{f}: header differs from the other per-cell files (corner or units mismatch)")
+        for name, block in cells:
+            if name in seen:
+                raise LibertyCheckError(f"{f}: cell {name} appears in two per-cell files")
+            seen.add(name)
+            blocks.append(block)
+    if header0 is None:
+        raise LibertyCheckError("no per-cell Liberty files to merge")
+    atomic_write(Path(out), header0 + "".join(blocks) + "}\n")
+    return Path(out)

@@ -1,0 +1,143 @@
+"""From measured transitions to Liberty tables, in the library's units.
+
+Rules, stated once here and used by the writer, the reports and the bench:
+
+* a ``timing()`` arc with one transition per output edge takes that transition's
+  delay and slew; a default arc (no ``when``) standing for several states takes the
+  pointwise **maximum** over its states for delay and slew (the conservative value
+  STA uses when no state is known), and the **mean** for internal energy;
+* three_state_disable: load-independent.  The output is held by a probe source at
+  the slew threshold next to the rail it is driven to; the delay runs from the input
+  threshold to the driver's current through the probe falling to (100 - upper slew
+  threshold) % of its on-value, i.e. the driver 80 % released (cell_rise = 0->Z,
+  cell_fall = 1->Z), repeated over the load index; rise/fall_transition is that
+  current's fall time between the slew thresholds;
+* internal energy per the paper (``measure.power.internal_energy``), C_load Vdd^2
+  subtracted on output rise only;
+* input pin capacitance = charge drawn through the pin while its ramp moves / Vdd,
+  median over the pin's sensitising transitions (range = min..max over them).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..arcs.derive import TimingArc, Transition
+from ..characterize.results import CellResult, TransitionResult
+from ..kit.header import Units
+from ..measure.power import CV2_EDGE, internal_energy
+
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float] | None
+    values: np.ndarray  # library units
+
+
+def _result(cr: CellResult, tr: Transition) -> TransitionResult:
+    return cr.transitions[tr.key]
+
+
+def _stack(cr: CellResult, trs: list[Transition], quantity: str) -> tuple[TransitionResult, np.ndarray]:
+    res = [_result(cr, t) for t in trs]
+    first = res[0]
+    for r in res[1:]:
+        if r.slews != first.slews or r.loads != first.loads:
+            raise ValueError(f"{cr.cell}: transitions of one arc on different grids")
+    return first, np.stack([r.array(quantity) for r in res])
+
+
+def _broadcast(first: TransitionResult, values: np.ndarray, loads: list[float]) -> np.ndarray:
+    """A load-independent column repeated over ``loads``."""
+    return np.repeat(values[:, :1], len(loads), axis=1)
+
+
+def timing_tables(cr: CellResult, arc: TimingArc, units: Units, loads_for_edge: dict[str, list[float]]) -> dict[str, Table]:
+    """cell_rise/rise_transition/cell_fall/fall_transition of one arc."""
+    out = {}
+    for edge, dname, sname in (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")):
+        trs = arc.for_output_edge(edge)
+        if not trs:
+            continue
+        first, d = _stack(cr, trs, "delay")
+        _, s = _stack(cr, trs, "slew")
+        d, s = d.max(axis=0), s.max(axis=0)
+        loads = first.loads
+        if arc.timing_type == "three_state_disable":
+            loads = loads_for_edge[edge]
+            d, s = _broadcast(first, d, loads), _broadcast(first, s, loads)
+        out[dname] = Table(first.slews, loads, d / units.time_s)
+        out[sname] = Table(first.slews, loads, s / units.time_s)
+    return out
+
+
+def energy_table(cr: CellResult, trs: list[Transition], edge: str, units: Units, cv2_edge: str = CV2_EDGE) -> Table:
+    first, e = _stack(cr, trs, "e_supply")
+    c_load = np.asarray(first.loads)[None, :] * units.capacitance_f
+    ei = internal_energy(e, c_load, cr.vdd, edge, cv2_edge)
+    return Table(first.slews, first.loads, ei.mean(axis=0) / units.energy_j)
+
+
+def power_tables(cr: CellResult, arc: TimingArc, units: Units, cv2_edge: str = CV2_EDGE) -> dict[str, Table]:
+    out = {}
+    for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+        trs = arc.for_output_edge(edge)
+        if trs:
+            out[name] = energy_table(cr, trs, edge, units, cv2_edge)
+    return out
+
+
+def passive_tables(cr: CellResult, pin: str, units: Units) -> dict[tuple, dict[str, Table]]:
+    """Input-pin internal energy when the pin toggles and no output moves.
+
+    Returns {when-state or (): {rise_power/fall_power: 1-D Table}}; the () entry is
+    the mean over states (written without ``when``).
+    """
+    by_state: dict[tuple, dict[str, TransitionResult]] = {}
+    for r in cr.passive.values():
+        t = r.transition
+        if t.related_pin == pin:
+            by_state.setdefault(tuple(sorted(t.side)), {})[t.input_edge] = r
+    if not by_state:
+        return {}
+    out: dict[tuple, dict[str, Table]] = {}
+    for state, edges in by_state.items():
+        out[state] = {f"{e}_power": Table(r.slews, None, r.array("e_supply")[:, 0] / units.energy_j)
+                      for e, r in edges.items()}
+    mean: dict[str, Table] = {}
+    for name in ("rise_power", "fall_power"):
+        tabs = [v[name] for v in out.values() if name in v]
+        if tabs:
+            mean[name] = Table(tabs[0].index_1, None, np.mean([t.values for t in tabs], axis=0))
+    if len(out) == 1:
+        return {(): mean}
+    out[()] = mean
+    return out
+
+
+def pin_capacitance(cr: CellResult, pin: str, units: Units) -> dict[str, float]:
+    """rise/fall capacitance of an input (library units) and their ranges."""
+    out = {}
+    for edge in ("rise", "fall"):
+        vals = []
+        for r in cr.transitions.values():
+            t = r.transition
+            if t.related_pin == pin and t.input_edge == edge and t.kind != "three_state_disable":
+                vals.append(r.array("q_in_ramp").ravel() / cr.vdd)
+        if not vals:
+            for r in cr.passive.values():
+                if r.transition.related_pin == pin and r.transition.input_edge == edge:
+                    vals.append(r.array("q_in").ravel() / cr.vdd)
+        v = np.concatenate(vals) / units.capacitance_f
+        out[f"{edge}_capacitance"] = float(np.median(v))
+        out[f"{edge}_capacitance_range"] = (float(v.min()), float(v.max()))
+    out["capacitance"] = 0.5 * (out["rise_capacitance"] + out["fall_capacitance"])
+    return out
+
+
+def leakage_table(cr: CellResult, units: Units) -> tuple[list[tuple[dict, float]], float]:
+    """[(state, leakage in leakage_power_unit)], and cell_leakage_power = the state average."""
+    states = [(s.state, s.power / units.leakage_power_w) for s in cr.leakage]
+    return states, float(np.mean([p for _, p in states]))

@@ -1,0 +1,166 @@
+"""Write Liberty from CellResults: one library per cell and corner, merged by ``make``.
+
+The header's units, thresholds, slew derate and templates are written equal to the
+kit header that was read (they are inputs); every table value, pin capacitance and
+leakage comes from our own ngspice results.  Files are written to a temporary name
+and renamed, so a failed run leaves no half-written Liberty.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from ..arcs.derive import derive_arcs
+from ..arcs.logic import when_string
+from ..characterize.results import CellResult, atomic_write
+from ..kit.header import Header
+from ..measure.power import CV2_EDGE
+from .tables import Table, leakage_table, passive_tables, pin_capacitance, power_tables, timing_tables
+
+
+def num(x) -> str:
+    return f"{float(x):.6g}"
+
+
+_ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                          undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True)
+_ENV.filters["num"] = num
+_ENV.filters["join_nums"] = lambda xs: ", ".join(num(x) for x in np.asarray(xs).ravel())
+
+# template names and variables as the kit writes them
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
+DEFAULT_ATTRS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
+                 "default_input_pin_cap", "default_leakage_power_density", "default_max_transition",
+                 "default_output_pin_cap")
+
+
+@dataclass
+class LibTable:
+    template: str
+    index_1: list[float]
+    index_2: list[float] | None
+    values: np.ndarray
+
+
+@dataclass
+class PinModel:
+    name: str
+    direction: str
+    function: str | None = None
+    three_state: str | None = None
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    rise_capacitance_range: tuple = ()
+    fall_capacitance_range: tuple = ()
+    max_transition: float | None = None
+    max_capacitance: float | None = None
+    timing: list = field(default_factory=list)
+    internal_power: list = field(default_factory=list)
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    cell_leakage_power: float
+    leakage: list
+    pins: list[PinModel]
+
+
+@dataclass
+class LibraryOptions:
+    """Knobs of the writer; ``cv2_edge`` other than 'rise' only for planted faults."""
+
+    cv2_edge: str = CV2_EDGE
+    max_capacitance: dict[tuple[str, str], float] = field(default_factory=dict)  # (cell, pin) -> lib units
+    max_transition: float | None = None  # library and input pins; default = header's default_max_transition
+    comments: list[str] = field(default_factory=list)
+
+
+def _lt(template: str, t: Table) -> LibTable:
+    return LibTable(template, list(t.index_1), None if t.index_2 is None else list(t.index_2), np.asarray(t.values))
+
+
+def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellModel:
+    units = header.units
+    cg = header.cell(cr.cell)
+    arcs = derive_arcs(cr.cell, cr.inputs + cr.outputs, cg.pins)
+    loads_for: dict[str, dict[str, list[float]]] = {}
+    pins: list[PinModel] = []
+    max_tr = opts.max_transition if opts.max_transition is not None else header.default_max_transition
+    for out in cr.outputs:
+        pm = PinModel(out, "output", function=cr.functions[out], three_state=cr.three_state.get(out),
+                      max_capacitance=opts.max_capacitance.get((cr.cell, out)))
+        # the load index of each output edge, from any combinational transition of that edge
+        loads_for[out] = {}
+        for r in cr.transitions.values():
+            t = r.transition
+            if t.pin == out and t.kind != "three_state_disable":
+                loads_for[out].setdefault(t.output_edge, r.loads)
+        for arc in (a for a in arcs.arcs if a.pin == out):
+            tables = timing_tables(cr, arc, units, loads_for[out])
+            pm.timing.append(dict(related_pin=arc.related_pin, timing_sense=arc.timing_sense,
+                                  timing_type=arc.timing_type, when=arc.when_string, sdf_cond=arc.sdf_cond,
+                                  tables=[(k, _lt(DELAY_TEMPLATE, v)) for k, v in tables.items()]))
+            if arc.timing_type == "three_state_disable":
+                continue  # its energy is the input pin's (no output moves)
+            ptabs = power_tables(cr, arc, units, opts.cv2_edge)
+            pm.internal_power.append(dict(related_pin=arc.related_pin, when=arc.when_string,
+                                          tables=[(k, _lt(POWER_TEMPLATE, v)) for k, v in ptabs.items()]))
+        pins.append(pm)
+    for inp in cr.inputs:
+        cap = pin_capacitance(cr, inp, units)
+        pm = PinModel(inp, "input", max_transition=max_tr, **cap)
+        for state, tabs in passive_tables(cr, inp, units).items():
+            pm.internal_power.append(dict(related_pin=None, when=when_string(dict(state)) if state else None,
+                                          tables=[(k, _lt(PASSIVE_TEMPLATE, v)) for k, v in sorted(tabs.items())]))
+        pins.append(pm)
+    states, total = leakage_table(cr, units)
+    leak = [dict(when=when_string(s), value=v) for s, v in states]
+    return CellModel(cr.cell, cg.area, total, leak, pins)
+
+
+def library_model(results: list[CellResult], header: Header, name: str, opts: LibraryOptions,
+                  opcond: str | None = None) -> dict:
+    corner = results[0].corner
+    th = header.thresholds
+    u = header.units
+    defaults = [(k, num(header.default_attrs[k])) for k in DEFAULT_ATTRS if k in header.default_attrs]
+    if opts.max_transition is not None:
+        defaults = [(k, num(opts.max_transition) if k == "default_max_transition" else v) for k, v in defaults]
+    templates = [header.templates[n] for n in (DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE)]
+    sim = results[0].sim
+    return dict(
+        name=name, opcond=opcond or name, comment=f"peakcurrent-bench, {corner['mos']} {corner['res']} {corner['temperature']:g}C {corner['vdd']:g}V",
+        corner_text=(f"{corner['mos']}/{corner['res']}, {corner['temperature']:g} C, {corner['vdd']:g} V; reltol "
+                     f"{sim['reltol']:g}, method {sim['method']}; kit {results[0].kit['version']}, models "
+                     f"{results[0].kit['model_hash']}"),
+        comments=opts.comments,
+        units=dict(cap_unit=header.units.capacitance.lstrip("1"), current=u.current, leakage_power=u.leakage_power,
+                   pulling_resistance=u.pulling_resistance, time=u.time, voltage=u.voltage),
+        defaults=defaults, th=th, temperature=corner["temperature"], vdd=corner["vdd"],
+        templates=[dict(kind=t.kind, name=t.name, variables=t.variables, indices=t.indices) for t in templates],
+        cells=[cell_model(cr, header, opts) for cr in results])
+
+
+def render_library(results: list[CellResult], header: Header, name: str, opts: LibraryOptions | None = None,
+                   opcond: str | None = None) -> str:
+    model = library_model(results, header, name, opts or LibraryOptions(), opcond)
+    return _ENV.get_template("library.lib.j2").render(lib=model)
+
+
+def write_library(path: Path, results: list[CellResult], header: Header, name: str,
+                  opts: LibraryOptions | None = None, opcond: str | None = None) -> Path:
+    atomic_write(Path(path), render_library(results, header, name, opts, opcond))
+    return Path(path)
+
+
+def cell_library_name(library: str, cell: str) -> str:
+    """The per-cell file's own library name (the merged file takes ``library``)."""
+    return f"{library}__{cell}"

@@ -1,0 +1,55 @@
+"""From the raw .measure values of one point to the quantities the library needs.
+
+Delay is output-threshold crossing minus input-threshold crossing; slew is the
+output's lower-upper threshold time divided by slew_derate_from_library
+(Liberty's convention: table x derate = measured threshold time).  Supply figures
+use the current *delivered* by VDD (ngspice's i(VDD) negated); the output current
+is the current into the load.  Peaks are magnitudes.  All values in SI units.
+"""
+from __future__ import annotations
+
+from ..errors import MeasureError
+
+TIMING_RAW = ["t_in", "t_out", "t_lo", "t_hi", "t_end", "q_vdd", "q_in", "q_in_ramp", "idd_avg", "idd_rms", "idd_max",
+              "idd_min", "iout_avg", "iout_rms", "iout_max", "iout_min"]
+DISABLE_RAW = ["t_in", "t_out", "t_lo", "t_hi", "i_on", "i_off"]
+PASSIVE_RAW = ["q_vdd", "q_in", "v_out_max", "v_out_min"]
+
+
+def timing_point(raw: dict[str, float], t0: float, vdd: float, slew_span: float, derate: float) -> dict[str, float]:
+    return {
+        "delay": raw["t_out"] - raw["t_in"],
+        "slew": abs(raw["t_hi"] - raw["t_lo"]) / derate,
+        "e_supply": -vdd * raw["q_vdd"],
+        "q_in": abs(raw["q_in"]),
+        "q_in_ramp": abs(raw["q_in_ramp"]),
+        "t_window": raw["t_end"] - t0,
+        "idd_avg": -raw["idd_avg"],
+        "idd_rms": raw["idd_rms"],
+        "idd_peak": max(abs(raw["idd_max"]), abs(raw["idd_min"])),
+        "iout_avg": raw["iout_avg"],
+        "iout_rms": raw["iout_rms"],
+        "iout_peak": max(abs(raw["iout_max"]), abs(raw["iout_min"])),
+    }
+
+
+DISABLE_LEAK_FRACTION = 0.05  # the output current after disable must fall below this share
+
+
+def disable_point(raw: dict[str, float], derate: float, what: str) -> dict[str, float]:
+    """Disable delay: input threshold to the driver's current through the probe
+    falling to (100 - upper slew threshold) % of its on-value; its 'slew' is the
+    current's fall time between the slew thresholds."""
+    if abs(raw["i_on"]) <= 0 or abs(raw["i_off"]) > DISABLE_LEAK_FRACTION * abs(raw["i_on"]):
+        raise MeasureError(f"{what}: output not disabled (on {raw['i_on']:.3g} A, after {raw['i_off']:.3g} A)")
+    return {"delay": raw["t_out"] - raw["t_in"], "slew": abs(raw["t_hi"] - raw["t_lo"]) / derate}
+
+
+PASSIVE_SWING_LIMIT = 0.5  # of Vdd: reaching the 50 % threshold means the output switched (charge-sharing dips stay below)
+
+
+def passive_point(raw: dict[str, float], vdd: float, what: str, high_z: bool) -> dict[str, float]:
+    swing = raw["v_out_max"] - raw["v_out_min"]
+    if not high_z and swing > PASSIVE_SWING_LIMIT * vdd:
+        raise MeasureError(f"{what}: output moved {swing:.3f} V although the function says it holds")
+    return {"e_supply": -vdd * raw["q_vdd"], "q_in": abs(raw["q_in"]), "v_out_swing": swing}

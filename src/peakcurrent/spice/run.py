@@ -1,0 +1,116 @@
+"""Run ngspice in batch mode on a deck and read back its '@@' result lines.
+
+Each deck runs in its own folder with the kit's ``.spiceinit`` copied beside it (the
+kit file is read where it lies and copied only into build/).  ngspice is forced
+single-threaded (``set num_threads=1`` in the deck, OMP_NUM_THREADS=1 and
+OMP_WAIT_POLICY=passive in the environment) so that a process pool scales.
+
+A deck's ``.control`` loop prints one line per point::
+
+    @@ <index> name=value name=value ...
+
+A value that ngspice could not measure prints empty; that, a missing point, a
+non-zero exit or a convergence message is a ``SimulationError`` whose text names
+what was being simulated (the caller passes the cell, arc, edge, slew, load and
+corner for every point).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import SimulationError
+from ..kit.paths import Kit, ngspice_env
+
+NGSPICE = "ngspice"
+_CONVERGENCE = re.compile(r"(timestep too small|singular matrix|iteration limit reached|"
+                          r"gmin stepping failed|source stepping failed|no convergence)", re.IGNORECASE)
+_FATAL = re.compile(r"(could not find|unknown subckt|unable to find definition|Fatal error|"
+                    r"error on line|no such file|cannot open)", re.IGNORECASE)
+
+
+@dataclass
+class RunResult:
+    records: dict[int, dict[str, str]]
+    log: str
+
+
+def prepare_dir(kit: Kit, workdir: Path) -> Path:
+    """Create ``workdir`` with the kit's .spiceinit beside the decks.
+
+    The copy goes through a temporary name and a rename, so a deck started by a
+    parallel job in the same folder never reads a half-written .spiceinit.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    target = workdir / ".spiceinit"
+    if not target.exists() or target.read_bytes() != kit.spiceinit.read_bytes():
+        tmp = workdir / f".spiceinit.{os.getpid()}.tmp"
+        shutil.copyfile(kit.spiceinit, tmp)
+        tmp.replace(target)
+    return workdir
+
+
+def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout: float = 1800.0) -> str:
+    """Write ``deck`` to ``workdir/name.sp``, run ``ngspice -b`` there, return stdout+stderr."""
+    prepare_dir(kit, workdir)
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    try:
+        proc = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=workdir, env=ngspice_env(kit),
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH; install ngspice 45 or put it on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran longer than {timeout:.0f} s on {deck_path}") from None
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        line = next((ln for ln in log.splitlines() if _FATAL.search(ln) or "rror" in ln), "no message")
+        raise SimulationError(f"ngspice exited with {proc.returncode} on {deck_path}: {line.strip()}")
+    fatal = _FATAL.search(log)
+    if fatal:
+        raise SimulationError(f"ngspice could not read {deck_path}: {fatal.group(0)}")
+    return log
+
+
+def parse_records(log: str) -> dict[int, dict[str, str]]:
+    """The '@@ i k=v ...' lines of a log, by point index."""
+    records: dict[int, dict[str, str]] = {}
+    for line in log.splitlines():
+        if not line.startswith("@@ ") or line.strip() == "@@ done":
+            continue
+        parts = line[3:].split()
+        idx = int(parts[0])
+        rec = {}
+        for part in parts[1:]:
+            k, _, v = part.partition("=")
+            rec[k] = v
+        records[idx] = rec
+    return records
+
+
+def convergence_message(log: str) -> str | None:
+    m = _CONVERGENCE.search(log)
+    return m.group(0) if m else None
+
+
+def values_for(records: dict[int, dict[str, str]], index: int, names: list[str], what: str, log: str) -> dict[str, float]:
+    """Float values of ``names`` for point ``index``, or a SimulationError naming ``what``."""
+    rec = records.get(index)
+    if rec is None:
+        conv = convergence_message(log)
+        raise SimulationError(f"no result for {what}" + (f" (ngspice: {conv})" if conv else " (ngspice stopped before it)"))
+    out = {}
+    for n in names:
+        text = rec.get(n, "")
+        try:
+            out[n] = float(text)
+        except ValueError:
+            conv = convergence_message(log)
+            hint = f"ngspice: {conv}" if conv else "the waveform never reached the measured level"
+            raise SimulationError(f".measure {n} failed for {what} ({hint})") from None
+    return out

@@ -1,0 +1,61 @@
+"""Shared fixtures: the kit, its header, and a small characterised sample.
+
+The sample (inv_1, nand2_1, xor2_1, ebufn_2, buf_8 on a reduced grid at tt) is
+simulated once per test session with real ngspice and written afresh under
+build/test/; nothing checked is read from a committed result.
+"""
+from __future__ import annotations
+
+import os
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "test"
+_STAGES: list[tuple[str, float]] = []
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from peakcurrent.kit.paths import find_kit
+
+    return find_kit()
+
+
+@pytest.fixture(scope="session")
+def header(kit):
+    from peakcurrent.kit.header import read_header
+
+    return read_header(kit.liberty("typ"), kit.lef, ROOT / "build" / "cache")
+
+
+@pytest.fixture(scope="session")
+def build_dir():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    return BUILD
+
+
+def stage(name: str):
+    """Context manager that records a stage's duration for the end-of-run summary."""
+
+    class _S:
+        def __enter__(self):
+            self.t = time.time()
+
+        def __exit__(self, *a):
+            _STAGES.append((name, time.time() - self.t))
+
+    return _S()
+
+
+def pytest_terminal_summary(terminalreporter):
+    if _STAGES:
+        terminalreporter.write_line("per-stage durations:")
+        for name, dt in _STAGES:
+            terminalreporter.write_line(f"  {name:<50} {dt:7.1f} s")
+
+
+def jobs() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
