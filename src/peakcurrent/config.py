@@ -93,8 +93,15 @@ def from_raw(raw: dict, name: str = "run") -> RunConfig:
     refine = None
     if g:
         try:
+            extra = set(g) - {"slew_fractions", "slew_intervals", "load_fractions", "load_intervals", "pick_slews",
+                              "pick_loads", "slew_scale"}
+            if extra:
+                raise ConfigError(f"unknown grid key(s) {', '.join(sorted(extra))}")
             refine = Refinement(slew_fractions=tuple(g.get("slew_fractions", ())), slew_intervals=int(g.get("slew_intervals", 0)),
-                                load_fractions=tuple(g.get("load_fractions", ())), load_intervals=int(g.get("load_intervals", 0)))
+                                load_fractions=tuple(g.get("load_fractions", ())), load_intervals=int(g.get("load_intervals", 0)),
+                                pick_slews=tuple(int(x) for x in g.get("pick_slews", ())),
+                                pick_loads=tuple(int(x) for x in g.get("pick_loads", ())),
+                                slew_scale=float(g.get("slew_scale", 1.0)))
         except (TypeError, ValueError) as e:
             raise ConfigError(f"grid: {e}") from None
     return RunConfig(name=raw.get("name", name), corner=corner, sim=sim, cells=cells, refine=refine, raw=raw)

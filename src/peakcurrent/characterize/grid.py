@@ -18,12 +18,32 @@ from ..kit.header import CellGrid
 
 @dataclass(frozen=True)
 class Refinement:
-    """Insert points into the first ``intervals`` intervals of an index at ``fractions``."""
+    """How the kit's index becomes ours.
+
+    * ``*_fractions``/``*_intervals``: insert points into the first ``intervals``
+      intervals of an index at ``fractions`` of each (kit points all kept);
+    * ``pick_slews``/``pick_loads``: keep only these positions of the kit's index
+      (a reduced grid for quick runs, e.g. [0, 3, 6]);
+    * ``slew_scale``: multiply every slew (a slow, reduced-supply corner whose edges
+      outgrow the kit's 2.5 ns; the comparison with the kit then does not apply).
+    """
 
     slew_fractions: tuple[float, ...] = ()
     slew_intervals: int = 0
     load_fractions: tuple[float, ...] = ()
     load_intervals: int = 0
+    pick_slews: tuple[int, ...] = ()
+    pick_loads: tuple[int, ...] = ()
+    slew_scale: float = 1.0
+
+    def index_1(self, index: list[float]) -> list[float]:
+        i1 = [index[k] for k in self.pick_slews] if self.pick_slews else list(index)
+        i1 = self.apply(i1, self.slew_fractions, self.slew_intervals)
+        return [float(f"{x * self.slew_scale:.6g}") for x in i1] if self.slew_scale != 1.0 else i1
+
+    def index_2(self, index: list[float]) -> list[float]:
+        i2 = [index[k] for k in self.pick_loads] if self.pick_loads else list(index)
+        return self.apply(i2, self.load_fractions, self.load_intervals)
 
     def apply(self, index: list[float], fractions: tuple[float, ...], intervals: int) -> list[float]:
         out = list(index)
@@ -51,11 +71,11 @@ class Grid:
         g = cls(cg.cell)
         for key, (i1, i2) in cg.timing.items():
             if refine:
-                i1 = refine.apply(i1, refine.slew_fractions, refine.slew_intervals)
-                i2 = refine.apply(i2, refine.load_fractions, refine.load_intervals)
+                i1, i2 = refine.index_1(i1), refine.index_2(i2)
             g.indices[key] = (list(i1), list(i2))
         first = next(iter(cg.timing.values()))
-        g.passive_slews = list(cg.passive_power or first[0])
+        passive = list(cg.passive_power or first[0])
+        g.passive_slews = refine.index_1(passive) if refine else passive
         return g
 
 
