@@ -79,14 +79,14 @@ def _load_results(build: Path, corner: str, cells):
 
 
 def cmd_liberty(args) -> int:
-    from .liberty.writer import cell_library_name, write_library
+    from .liberty.writer import LibraryOptions, cell_library_name, write_library
 
     cfg = _config(args)
     _, header = _kit_and_header(args)
     outdir = lib_dir(args.build, cfg.corner.name) / "cells"
     for cr in _load_results(args.build, cfg.corner.name, cfg.cells):
         write_library(outdir / f"{cr.cell}.lib", [cr], header, cell_library_name(cfg.library_name, cr.cell),
-                      opcond=cfg.library_name)
+                      LibraryOptions(comments=cfg.liberty_comments), opcond=cfg.library_name)
     print(f"wrote {len(cfg.cells)} per-cell Liberty file(s) -> {outdir}")
     return 0
 

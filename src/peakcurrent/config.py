@@ -33,6 +33,11 @@ class RunConfig:
     raw: dict
 
     @property
+    def liberty_comments(self) -> list[str]:
+        """Lines for the written Liberty's header comment ([liberty] comments = [...])."""
+        return [str(x) for x in self.raw.get("liberty", {}).get("comments", [])]
+
+    @property
     def library_name(self) -> str:
         return self.corner.library_name
 
@@ -66,7 +71,7 @@ def default_raw() -> dict:
 
 
 def from_raw(raw: dict, name: str = "run") -> RunConfig:
-    known = {"corner", "sim", "cells", "grid", "kit", "name", "limits", "tolerances", "bench"}
+    known = {"corner", "sim", "cells", "grid", "kit", "name", "limits", "tolerances", "bench", "liberty"}
     unknown = set(raw) - known
     if unknown:
         raise ConfigError(f"unknown configuration section(s) {', '.join(sorted(unknown))}; known: {', '.join(sorted(known))}")
