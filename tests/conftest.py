@@ -59,3 +59,35 @@ def pytest_terminal_summary(terminalreporter):
 
 def jobs() -> int:
     return max(1, len(os.sched_getaffinity(0)))
+
+
+SAMPLE_CONFIG = ROOT / "tests" / "cases" / "sample.toml"
+
+
+@pytest.fixture(scope="session")
+def sample(kit, header, build_dir):
+    """The CI sample characterised afresh with real ngspice: {cell: CellResult}."""
+    from peakcurrent.characterize.run import characterize, plan_cell
+    from peakcurrent.config import load_config
+
+    cfg = load_config(SAMPLE_CONFIG)
+    out = build_dir / "sample"
+    plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, out / "work", refine=cfg.refine) for c in cfg.cells]
+    with stage("characterise CI sample (ngspice)"):
+        results = characterize(kit, header, plans, out / "results", jobs=jobs(), progress=False)
+    return results
+
+
+@pytest.fixture(scope="session")
+def sample_library(sample, header, build_dir):
+    """Per-cell Liberty files of the sample and their merge (written afresh)."""
+    from peakcurrent.config import load_config
+    from peakcurrent.liberty.merge import merge_files
+    from peakcurrent.liberty.writer import LibraryOptions, cell_library_name, write_library
+
+    cfg = load_config(SAMPLE_CONFIG)
+    out = build_dir / "sample" / "lib"
+    files = [write_library(out / "cells" / f"{c}.lib", [cr], header, cell_library_name(cfg.library_name, c),
+                           LibraryOptions(), opcond=cfg.library_name) for c, cr in sample.items()]
+    merged = merge_files(files, out / f"{cfg.library_name}.lib", cfg.library_name)
+    return {"cells": files, "merged": merged, "name": cfg.library_name}

@@ -74,7 +74,10 @@ def _load_results(build: Path, corner: str, cells):
         p = results_dir(build, corner) / f"{c}.json"
         if not p.exists():
             raise ConfigError(f"no results for {c} at {corner} ({p}); run 'peakcurrent characterize' first")
-        out.append(CellResult.load(p))
+        try:
+            out.append(CellResult.load(p))
+        except (ValueError, KeyError, TypeError) as e:
+            raise ConfigError(f"results file {p} is unreadable ({type(e).__name__}); rerun 'peakcurrent characterize'") from None
     return out
 
 

@@ -14,6 +14,7 @@ from ..errors import LibertyCheckError
 
 _CELL = re.compile(r"^  /\* cell: (\S+) begin \*/$.*?^  /\* cell: \1 end \*/$\n", re.MULTILINE | re.DOTALL)
 _LIBNAME = re.compile(r"^library \(([^)]+)\) \{$", re.MULTILINE)
+_TEMPLATE = re.compile(r"^  (lu_table_template|power_lut_template) \((\S+)\) \{$.*?^  \}$\n", re.MULTILINE | re.DOTALL)
 
 
 def split(text: str, source: str) -> tuple[str, list[tuple[str, str]]]:
@@ -25,10 +26,17 @@ def split(text: str, source: str) -> tuple[str, list[tuple[str, str]]]:
 
 
 def merge_files(files: list[Path], out: Path, library: str) -> Path:
+    """Keep one header, the union of the templates (same name must mean same text)
+    and every cell group."""
     header0, blocks, seen = None, [], set()
+    templates: dict[str, str] = {}
     for f in sorted(Path(x) for x in files):
         header, cells = split(f.read_text(), str(f))
         header = _LIBNAME.sub(f"library ({library}) {{", header, count=1)
+        for m in _TEMPLATE.finditer(header):
+            if templates.setdefault(m.group(2), m.group(0)) != m.group(0):
+                raise LibertyCheckError(f"{f}: template {m.group(2)} differs from another per-cell file's")
+        header = _TEMPLATE.sub("", header)
         if header0 is None:
             header0 = header
         elif header != header0:
@@ -40,5 +48,5 @@ def merge_files(files: list[Path], out: Path, library: str) -> Path:
             blocks.append(block)
     if header0 is None:
         raise LibertyCheckError("no per-cell Liberty files to merge")
-    atomic_write(Path(out), header0 + "".join(blocks) + "}\n")
+    atomic_write(Path(out), header0 + "".join(templates[k] for k in sorted(templates)) + "".join(blocks) + "}\n")
     return Path(out)

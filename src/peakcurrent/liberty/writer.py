@@ -62,6 +62,7 @@ class PinModel:
     max_capacitance: float | None = None
     timing: list = field(default_factory=list)
     internal_power: list = field(default_factory=list)
+    electromigration: list = field(default_factory=list)  # [{related_pin, table: LibTable}]
 
 
 @dataclass
@@ -81,10 +82,48 @@ class LibraryOptions:
     max_capacitance: dict[tuple[str, str], float] = field(default_factory=dict)  # (cell, pin) -> lib units
     max_transition: float | None = None  # library and input pins; default = header's default_max_transition
     comments: list[str] = field(default_factory=list)
+    # electromigration (see peakcurrent.limits): (cell, pin) -> [{related_pin, table: LibTable}],
+    # and the em_lut_template groups those tables use (same list for every per-cell file)
+    em_tables: dict[tuple[str, str], list] = field(default_factory=dict)
+    em_templates: list[dict] = field(default_factory=list)
 
 
 def _lt(template: str, t: Table) -> LibTable:
-    return LibTable(template, list(t.index_1), None if t.index_2 is None else list(t.index_2), np.asarray(t.values))
+    """A table on the template of its shape: the kit's name when the shape is the
+    kit's (7x7 / 7), else '<kit name>_<n1>x<n2>' (see ``shape_templates``)."""
+    n1 = len(t.index_1)
+    n2 = None if t.index_2 is None else len(t.index_2)
+    return LibTable(_shape_name(template, n1, n2), list(t.index_1), None if t.index_2 is None else list(t.index_2),
+                    np.asarray(t.values))
+
+
+def _shape_name(base: str, n1: int, n2: int | None) -> str:
+    kit_shape = (7, 7) if base != PASSIVE_TEMPLATE else (7, None)
+    return base if (n1, n2) == kit_shape else f"{base}_{n1}x{n2 or 1}"
+
+
+def shape_templates(header: Header, used: set[tuple[str, str]]) -> list[dict]:
+    """One template per (kit template, table shape) used.
+
+    Every table carries its own index_1/index_2, but ABC (Yosys) requires a table's
+    index sizes to equal its template's, so a reduced or refined grid needs templates
+    of its own shape.  A kit-shaped template is written as the kit has it; another
+    shape gets log-spaced index placeholders between the kit template's ends (the
+    same in every per-cell file, so merging stays exact).
+    """
+    out = []
+    for base in (DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE):
+        kt = header.templates[base]
+        for name in sorted(n for b, n in used if b == base):
+            if name == base:
+                indices = kt.indices
+            else:
+                n1, n2 = (int(x) for x in name.rsplit("_", 1)[1].split("x"))
+                sizes = [n1] if len(kt.indices) == 1 else [n1, n2]
+                indices = [[float(f"{v:.6g}") for v in np.geomspace(idx[0], idx[-1], n)]
+                           for idx, n in zip(kt.indices, sizes)]
+            out.append(dict(kind=kt.kind, name=name, variables=kt.variables, indices=indices))
+    return out
 
 
 def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellModel:
@@ -96,7 +135,8 @@ def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellMode
     max_tr = opts.max_transition if opts.max_transition is not None else header.default_max_transition
     for out in cr.outputs:
         pm = PinModel(out, "output", function=cr.functions[out], three_state=cr.three_state.get(out),
-                      max_capacitance=opts.max_capacitance.get((cr.cell, out)))
+                      max_capacitance=opts.max_capacitance.get((cr.cell, out)),
+                      electromigration=list(opts.em_tables.get((cr.cell, out), [])))
         # the load index of each output edge, from any combinational transition of that edge
         loads_for[out] = {}
         for r in cr.transitions.values():
@@ -134,7 +174,14 @@ def library_model(results: list[CellResult], header: Header, name: str, opts: Li
     defaults = [(k, num(header.default_attrs[k])) for k in DEFAULT_ATTRS if k in header.default_attrs]
     if opts.max_transition is not None:
         defaults = [(k, num(opts.max_transition) if k == "default_max_transition" else v) for k, v in defaults]
-    templates = [header.templates[n] for n in (DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE)]
+    cells = [cell_model(cr, header, opts) for cr in results]
+    used = set()
+    for cm in cells:
+        for pm in cm.pins:
+            for group in pm.timing + pm.internal_power:
+                for _, t in group["tables"]:
+                    base = next(b for b in (PASSIVE_TEMPLATE, POWER_TEMPLATE, DELAY_TEMPLATE) if t.template.startswith(b))
+                    used.add((base, t.template))
     sim = results[0].sim
     return dict(
         name=name, opcond=opcond or name, comment=f"peakcurrent-bench, {corner['mos']} {corner['res']} {corner['temperature']:g}C {corner['vdd']:g}V",
@@ -145,8 +192,7 @@ def library_model(results: list[CellResult], header: Header, name: str, opts: Li
         units=dict(cap_unit=header.units.capacitance.lstrip("1"), current=u.current, leakage_power=u.leakage_power,
                    pulling_resistance=u.pulling_resistance, time=u.time, voltage=u.voltage),
         defaults=defaults, th=th, temperature=corner["temperature"], vdd=corner["vdd"],
-        templates=[dict(kind=t.kind, name=t.name, variables=t.variables, indices=t.indices) for t in templates],
-        cells=[cell_model(cr, header, opts) for cr in results])
+        templates=shape_templates(header, used) + list(opts.em_templates), cells=cells)
 
 
 def render_library(results: list[CellResult], header: Header, name: str, opts: LibraryOptions | None = None,

@@ -26,9 +26,10 @@ def run_sta(script: str, workdir: Path, name: str = "sta", timeout: float = 600)
         raise ToolError("OpenSTA 'sta' is not on PATH") from None
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
-    if proc.returncode != 0:
-        raise ToolError(f"OpenSTA exited with {proc.returncode} on {tcl} (see {name}.log)")
     bad = [ln for ln in log.splitlines() if _BAD.search(ln)]
+    if proc.returncode != 0:
+        why = bad[0].strip() if bad else f"see {name}.log"
+        raise ToolError(f"OpenSTA exited with {proc.returncode} on {tcl}: {why}")
     if bad:
         raise ToolError(f"OpenSTA on {tcl}: {bad[0].strip()}")
     return log

@@ -137,6 +137,11 @@ library ({{ lib.name }}) {
 {{ table(name, t) }}{% endfor %}
       }
 {% endfor %}
+{% for em in pin.electromigration %}
+      electromigration () {
+        related_pin : "{{ em.related_pin }}";
+{{ table("em_max_toggle_rate", em.table) }}      }
+{% endfor %}
     }
 {% endfor %}
   }

@@ -1,0 +1,140 @@
+"""Integration: the CI sample characterised with real ngspice, written as Liberty
+and read back by liberty-parser, OpenSTA and Yosys; accuracy against the kit;
+the paper's energy rule checked by conservation; chunked decks equal single decks."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from peakcurrent.kit.corners import get_corner
+from peakcurrent.liberty.check import check_library
+from peakcurrent.measure.conservation import cycle_energy
+from peakcurrent.measure.power import internal_energy
+from peakcurrent.report.accuracy import compare_cell, summary
+from peakcurrent.tools.sta import read_liberty_clean, run_sta
+from peakcurrent.tools.yosys import map_design
+
+from .conftest import stage
+
+pytestmark = pytest.mark.ngspice
+
+
+def test_every_written_liberty_is_structurally_sound(sample_library):
+    for f in sample_library["cells"] + [sample_library["merged"]]:
+        assert check_library(f) == [], f
+
+
+def test_opensta_reads_every_written_liberty_cleanly(sample_library, build_dir):
+    with stage("OpenSTA read of sample Liberty files"):
+        for f in sample_library["cells"] + [sample_library["merged"]]:
+            log = read_liberty_clean(f, build_dir / "sta")
+            assert "read_liberty done" in log
+
+
+def test_yosys_maps_small_design_with_tristate_bus(sample_library, build_dir):
+    with stage("Yosys mapping"):
+        log = map_design(sample_library["merged"], build_dir / "yosys")
+    assert "sg13g2_ebufn_2" in log and "sg13g2_nand2_1" in log
+
+
+def test_median_delay_error_within_mission_bound(sample, header, kit):
+    for cell, cr in sample.items():
+        comps = compare_cell(cr, header, kit.liberty("typ"))
+        delay = np.concatenate([c.rel_error.ravel() for c in comps if c.kind == "delay"])
+        assert delay.size > 0, cell
+        assert summary(delay)["median"] <= 0.25, f"{cell}: median delay error {summary(delay)['median']:.1%}"
+
+
+def test_leakage_has_every_input_state(sample):
+    for cell, cr in sample.items():
+        assert len(cr.leakage) == 2 ** len(cr.inputs), cell
+        assert all(s.power > 0 for s in cr.leakage), cell
+
+
+def test_current_statistics_are_consistent(sample):
+    """avg <= rms <= peak on every point of every arc (supply and output)."""
+    for cell, cr in sample.items():
+        for key, r in cr.transitions.items():
+            if r.transition.kind == "three_state_disable":
+                continue
+            for who in ("idd", "iout"):
+                avg, rms, peak = (np.abs(r.array(f"{who}_{q}")) for q in ("avg", "rms", "peak"))
+                assert np.all(avg <= rms * (1 + 1e-6)) and np.all(rms <= peak * (1 + 1e-6)), (cell, key, who)
+
+
+def _inverter_transitions(cr):
+    rise = next(r for r in cr.transitions.values() if r.transition.output_edge == "rise")
+    fall = next(r for r in cr.transitions.values() if r.transition.output_edge == "fall")
+    return rise, fall
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_buf_8"])
+def test_energy_conservation_over_a_cycle(sample, kit, header, build_dir, cell):
+    """E_rise + C Vdd^2 = Vdd Q(rise) and E_fall = Vdd Q(fall) from an independent cycle run."""
+    from peakcurrent.characterize.config import SimOptions
+    from peakcurrent.characterize.run import plan_cell
+
+    cr = sample[cell]
+    vdd = cr.vdd
+    plan = plan_cell(kit, header, cell, get_corner("tt"), SimOptions(), build_dir / "cycle")
+    rise, fall = _inverter_transitions(cr)
+    si, li = 1, 2  # a middle slew, the largest load of the sample grid
+    slew, load = rise.slews[si], rise.loads[li]
+    c = load * header.units.capacitance_f
+    cyc = cycle_energy(plan.ctx, fall.transition if fall.transition.input_edge == "rise" else rise.transition, slew, load)
+    e_rise = float(internal_energy(rise.array("e_supply")[si, li], c, vdd, "rise"))
+    e_fall = float(internal_energy(fall.array("e_supply")[si, li], c, vdd, "fall"))
+    e_q = {cyc.first_output_edge: cyc.e_first, ("fall" if cyc.first_output_edge == "rise" else "rise"): cyc.e_second}
+    cv2 = c * vdd * vdd
+    tol = 0.01 * cv2  # numerical: windows of two different runs; a wrong edge is off by 1.0 x C Vdd^2
+    assert e_rise + cv2 == pytest.approx(e_q["rise"], abs=tol)
+    assert e_fall == pytest.approx(e_q["fall"], abs=tol)
+    assert e_rise + e_fall + cv2 == pytest.approx(cyc.e_cycle, abs=tol)
+    # the planted fault (C Vdd^2 on the fall) violates both edge balances by C Vdd^2
+    bad_rise = float(internal_energy(rise.array("e_supply")[si, li], c, vdd, "rise", cv2_edge="fall"))
+    bad_fall = float(internal_energy(fall.array("e_supply")[si, li], c, vdd, "fall", cv2_edge="fall"))
+    assert abs(bad_rise + cv2 - e_q["rise"]) > 50 * tol
+    assert abs(bad_fall - e_q["fall"]) > 50 * tol
+
+
+def test_chunked_loop_equals_one_point_per_deck(kit, header, build_dir):
+    from peakcurrent.characterize.config import SimOptions
+    from peakcurrent.characterize.jobs import TransitionJob, run_job
+    from peakcurrent.characterize.run import plan_cell
+
+    plan = plan_cell(kit, header, "sg13g2_nand2_1", get_corner("tt"), SimOptions(), build_dir / "chunk")
+    tr = plan.arcs.transitions[0]
+    pts = ((0.0186, 0.001), (0.3294, 0.0648), (2.5074, 0.3))
+    chunked = run_job(TransitionJob(plan.ctx, tr, pts, chunk=0)).points
+    single = [run_job(TransitionJob(plan.ctx, tr, (p,), chunk=10 + k)).points[0] for k, p in enumerate(pts)]
+    for a, b in zip(chunked, single):
+        for q in a:
+            assert a[q] == pytest.approx(b[q], rel=1e-6, abs=1e-24), q
+
+
+def test_sta_reports_a_path_and_power(sample_library, build_dir):
+    lib = sample_library["merged"].resolve()
+    netlist = build_dir / "path.v"
+    netlist.write_text("""module path(input a, input b, input en, output y, output z);
+  wire n1, n2, n3;
+  sg13g2_inv_1 u1 (.A(a), .Y(n1));
+  sg13g2_nand2_1 u2 (.A(n1), .B(b), .Y(n2));
+  sg13g2_xor2_1 u3 (.A(n2), .B(a), .X(n3));
+  sg13g2_buf_8 u4 (.A(n3), .X(y));
+  sg13g2_ebufn_2 u5 (.A(n3), .TE_B(en), .Z(z));
+endmodule
+""")
+    log = run_sta(f"""read_liberty {lib}
+read_verilog {netlist.resolve()}
+link_design path
+create_clock -name vclk -period 2
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.1 [all_inputs]
+set_load 0.05 [all_outputs]
+set_power_activity -input -activity 0.2 -duty 0.5
+report_checks -path_delay max -fields {{slew cap}} -digits 4
+report_power -digits 6
+""", build_dir / "sta_path", "path")
+    assert "data arrival time" in log and "(sg13g2_xor2_1)" in log
+    assert "Total" in log and "Internal" in log
