@@ -61,31 +61,43 @@ def jobs() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-SAMPLE_CONFIG = ROOT / "tests" / "cases" / "sample.toml"
+BASELINE = ROOT / "bench" / "baseline.toml"
+SAMPLE_OVERLAY = ROOT / "tests" / "cases" / "bench_sample.toml"
+BENCH_BUILD = BUILD / "bench"
+
+
+def sample_baseline():
+    """The pinned bench baseline reduced to the CI sample (cells and grid)."""
+    from peakcurrent.bench.baseline import load_baseline
+    from peakcurrent.config import from_raw, load_toml, overlay
+
+    base = load_baseline(BASELINE)
+    base.raw = overlay(base.raw, load_toml(SAMPLE_OVERLAY))
+    base.config = from_raw(base.raw, "baseline")
+    return base
 
 
 @pytest.fixture(scope="session")
 def sample(kit, header, build_dir):
-    """The CI sample characterised afresh with real ngspice: {cell: CellResult}."""
-    from peakcurrent.characterize.run import characterize, plan_cell
-    from peakcurrent.config import load_config
+    """The CI sample (inverter, stack, non-unate, tristate, buf_8 on a reduced grid)
+    characterised afresh with real ngspice at the pinned baseline: {cell: CellResult}.
+    The bench tests reuse these runs through the bench's own cache."""
+    from peakcurrent.bench.run import run_config
 
-    cfg = load_config(SAMPLE_CONFIG)
-    out = build_dir / "sample"
-    plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, out / "work", refine=cfg.refine) for c in cfg.cells]
+    base = sample_baseline()
+    base.verify_kit(kit)
     with stage("characterise CI sample (ngspice)"):
-        results = characterize(kit, header, plans, out / "results", jobs=jobs(), progress=False)
+        results, _ = run_config(kit, header, base.config, BENCH_BUILD, jobs(), progress=False)
     return results
 
 
 @pytest.fixture(scope="session")
 def sample_library(sample, header, build_dir):
     """Per-cell Liberty files of the sample and their merge (written afresh)."""
-    from peakcurrent.config import load_config
     from peakcurrent.liberty.merge import merge_files
     from peakcurrent.liberty.writer import LibraryOptions, cell_library_name, write_library
 
-    cfg = load_config(SAMPLE_CONFIG)
+    cfg = sample_baseline().config
     out = build_dir / "sample" / "lib"
     files = [write_library(out / "cells" / f"{c}.lib", [cr], header, cell_library_name(cfg.library_name, c),
                            LibraryOptions(), opcond=cfg.library_name) for c, cr in sample.items()]

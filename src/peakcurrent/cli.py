@@ -4,7 +4,10 @@
     liberty       write per-cell Liberty from those results       -> build/lib/<corner>/cells/<cell>.lib
     merge         merge per-cell files into one library           -> build/lib/<corner>/<library>.lib
     check         structural re-read, OpenSTA and Yosys on a written library
+    bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
+                  (exit 1 when anything moved beyond tolerance, unless --report-only)
     report        accuracy against the kit's shipped tables        -> reports/accuracy_<corner>.md
+                  and per-arc current stress                       -> reports/current_stress_<corner>.md
 
 Any bad input or failed run prints one ``Error PC-...`` line that says what to fix
 and exits with status 2; files are written through a temporary name, so nothing
@@ -122,13 +125,51 @@ def cmd_check(args) -> int:
 
 def cmd_report(args) -> int:
     from .report.accuracy_report import write_accuracy_report
+    from .report.stress import write_stress_csvs, write_stress_report
 
     cfg = _config(args)
     kit, header = _kit_and_header(args)
     results = _load_results(args.build, cfg.corner.name, cfg.cells)
-    out = write_accuracy_report(results, header, kit, cfg.corner, Path(args.reports))
-    print(f"wrote {out}")
+    outs = []
+    if cfg.corner.reference:
+        outs.append(write_accuracy_report(results, header, kit, cfg.corner, Path(args.reports)))
+    write_stress_csvs(results, results_dir(args.build, cfg.corner.name))
+    outs.append(write_stress_report(results, Path(args.reports) / f"current_stress_{cfg.corner.name}.md",
+                                    f"Per-arc current stress at {cfg.corner.name}"))
+    print("wrote " + ", ".join(str(o) for o in outs))
     return 0
+
+
+def cmd_bench(args) -> int:
+    from .bench.baseline import kit_pins, load_baseline, load_change
+    from .bench.report import write_report
+    from .bench.run import run_bench
+    from .config import from_raw, load_toml, overlay
+
+    kit, header = _kit_and_header(args)
+    if args.pin:
+        print("[kit.sha256_16]")
+        for k, v in kit_pins(kit).items():
+            print(f'"{k}" = "{v}"')
+        return 0
+    base = load_baseline(Path(args.baseline))
+    if args.overlay:
+        base.raw = overlay(base.raw, load_toml(args.overlay))
+        base.config = from_raw(base.raw, "baseline")
+    changes = [load_change(Path(p)) for p in (args.changes or sorted(Path("bench/changes").glob("*.toml")))]
+    _, outcomes = run_bench(kit, header, base, changes, Path(args.out), jobs=args.jobs)
+    note = (f"Baseline {args.baseline}" + (f" with overlay {args.overlay}" if args.overlay else "") +
+            f": {len(base.config.cells)} cell(s) at {base.config.corner.name}, reltol {base.config.sim.reltol:g}, "
+            f"method {base.config.sim.method}; kit files verified against the pinned hashes.")
+    report = write_report(outcomes, Path(args.out), "Regression bench report", note)
+    for o in outcomes:
+        status = f"{len(o.flags)} flagged" if o.flags else "no move beyond tolerance"
+        print(f"{o.change.name:<32} {status:<24} expected {o.change.expect:<6} {'ok' if o.as_expected else 'UNEXPECTED'}")
+    print(f"report: {report}")
+    flagged = any(o.flags for o in outcomes)
+    if args.report_only:
+        return 0
+    return 1 if flagged else 0
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -163,6 +204,17 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("libs", nargs="+")
     sp.add_argument("--yosys", action="store_true", help="also map the small design with Yosys")
     sp.set_defaults(func=cmd_check)
+
+    sp = sub.add_parser("bench", help="regression bench: baseline vs change sets, deltas, flags")
+    common(sp, config=False)
+    sp.add_argument("--baseline", default="bench/baseline.toml")
+    sp.add_argument("--changes", nargs="*", default=None, help="change-set TOML files (default: bench/changes/*.toml)")
+    sp.add_argument("--overlay", default=None, help="TOML applied to the baseline and every change set (e.g. a CI sample)")
+    sp.add_argument("--out", default="build/bench")
+    sp.add_argument("--jobs", "-j", type=int, default=None)
+    sp.add_argument("--report-only", action="store_true", help="exit 0 even when moves are flagged")
+    sp.add_argument("--pin", action="store_true", help="print the kit's current hashes for [kit.sha256_16] and stop")
+    sp.set_defaults(func=cmd_bench)
 
     sp = sub.add_parser("report", help="accuracy report against the kit's shipped tables")
     common(sp)

@@ -16,7 +16,7 @@ import numpy as np
 from ..arcs.derive import Transition
 
 # per-point quantities of a timing transition (SI): delay/slew s, energy J, charge C, currents A
-TIMING_QUANTITIES = ("delay", "slew", "e_supply", "q_in", "q_in_ramp", "t_window",
+TIMING_QUANTITIES = ("delay", "slew", "e_supply", "e_ground", "q_in", "q_in_ramp", "t_window",
                      "idd_avg", "idd_rms", "idd_peak", "iout_avg", "iout_rms", "iout_peak")
 PASSIVE_QUANTITIES = ("e_supply", "q_in", "v_out_swing")
 

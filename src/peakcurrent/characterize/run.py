@@ -43,7 +43,7 @@ def default_jobs() -> int:
 
 def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOptions, workdir: Path,
               cell_spice: Path | None = None, refine: Refinement | None = None, subckt: str | None = None) -> CellPlan:
-    spice = Path(cell_spice) if cell_spice else kit.cell_spice
+    spice = Path(cell_spice).resolve() if cell_spice else kit.cell_spice
     sub = get_subckt(spice, subckt or cell)
     try:
         cg = header.cell(cell)

@@ -26,6 +26,9 @@ def render(template: str, **context) -> str:
     return _ENV.get_template(template).render(**context)
 
 
+FIXED_WINDOW_STEP = 2e-12  # s
+
+
 @dataclass(frozen=True)
 class Point:
     slew: float  # library time units
@@ -78,7 +81,10 @@ def make_points(tr: Transition, inputs: list[str], grid: list[tuple[float, float
     pts = []
     for slew, load in grid:
         st = build_stimulus(tr, inputs, slew * time_s, corner.vdd, th, enable_pins)
-        fine = max(st.ramp / opts.step_points, opts.min_step)
+        # fixed-window kinds (disable, passive): internal nodes and the driver's
+        # current move much faster than a slow input ramp, so the step is also
+        # capped at FIXED_WINDOW_STEP
+        fine = max(min(st.ramp / opts.step_points, FIXED_WINDOW_STEP), opts.min_step)
         window = opts.passive_window
         pts.append(Point(slew=slew, load=load, load_f=load * cap_f, stim=st, td=st.t0,
                          coarse_step=max(st.ramp / 10, opts.settle_window / 400), coarse_stop=st.t_in_end + opts.settle_window,

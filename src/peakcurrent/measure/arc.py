@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from ..errors import MeasureError
 
-TIMING_RAW = ["t_in", "t_out", "t_lo", "t_hi", "t_end", "q_vdd", "q_in", "q_in_ramp", "idd_avg", "idd_rms", "idd_max",
+TIMING_RAW = ["t_in", "t_out", "t_lo", "t_hi", "t_end", "q_vdd", "q_vss", "q_in", "q_in_ramp", "idd_avg", "idd_rms", "idd_max",
               "idd_min", "iout_avg", "iout_rms", "iout_max", "iout_min"]
 DISABLE_RAW = ["t_in", "t_out", "t_lo", "t_hi", "i_on", "i_off"]
 PASSIVE_RAW = ["q_vdd", "q_in", "v_out_max", "v_out_min"]
@@ -21,6 +21,7 @@ def timing_point(raw: dict[str, float], t0: float, vdd: float, slew_span: float,
         "delay": raw["t_out"] - raw["t_in"],
         "slew": abs(raw["t_hi"] - raw["t_lo"]) / derate,
         "e_supply": -vdd * raw["q_vdd"],
+        "e_ground": vdd * raw["q_vss"],
         "q_in": abs(raw["q_in"]),
         "q_in_ramp": abs(raw["q_in_ramp"]),
         "t_window": raw["t_end"] - t0,

@@ -65,6 +65,7 @@ meas tran t_out when v({{ out }})={{ m.v_out }} {{ m.dir }}=1 td={{ p.td }}
 meas tran t_lo when v({{ out }})={{ m.v_lo }} {{ m.dir }}=1 td={{ p.td }}
 meas tran t_hi when v({{ out }})={{ m.v_hi }} {{ m.dir }}=1 td={{ p.td }}
 meas tran q_vdd integ i(VDD) from={{ p.stim.t0 }} to=t_end
+meas tran q_vss integ i(VSS) from={{ p.stim.t0 }} to=t_end
 meas tran q_in integ i(V{{ related }}) from={{ p.stim.t0 }} to=t_end
 meas tran q_in_ramp integ i(V{{ related }}) from={{ p.stim.t0 }} to={{ p.stim.t_in_end }}
 meas tran idd_avg avg i(VDD) from={{ p.stim.t0 }} to=t_end
@@ -75,10 +76,10 @@ meas tran iout_avg avg i(VLOAD) from={{ p.stim.t0 }} to=t_end
 meas tran iout_rms rms i(VLOAD) from={{ p.stim.t0 }} to=t_end
 meas tran iout_max max i(VLOAD) from={{ p.stim.t0 }} to=t_end
 meas tran iout_min min i(VLOAD) from={{ p.stim.t0 }} to=t_end
-echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi t_end=$&t_end q_vdd=$&q_vdd q_in=$&q_in q_in_ramp=$&q_in_ramp idd_avg=$&idd_avg idd_rms=$&idd_rms idd_max=$&idd_max idd_min=$&idd_min iout_avg=$&iout_avg iout_rms=$&iout_rms iout_max=$&iout_max iout_min=$&iout_min step=$s_step stop=$s_stop"
+echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi t_end=$&t_end q_vdd=$&q_vdd q_vss=$&q_vss q_in=$&q_in q_in_ramp=$&q_in_ramp idd_avg=$&idd_avg idd_rms=$&idd_rms idd_max=$&idd_max idd_min=$&idd_min iout_avg=$&iout_avg iout_rms=$&iout_rms iout_max=$&iout_max iout_min=$&iout_min step=$s_step stop=$s_stop"
 {% elif kind == 'three_state_disable' %}
-tran {{ p.fine_step }} {{ p.fixed_stop }} 0 {{ p.fine_step }}
-meas tran i_on avg i(VPROBE) from={{ p.stim.t0 - 0.05e-9 }} to={{ p.stim.t0 }}
+tran {{ p.fine_step }} {{ p.fixed_stop + 2 * p.fine_step }} 0 {{ p.fine_step }}
+meas tran i_on find i(VPROBE) at={{ p.stim.t0 }}
 let i_50 = i_on * {{ m.f_out }}
 let i_lo = i_on * {{ m.f_lo }}
 let i_hi = i_on * {{ m.f_hi }}
@@ -89,11 +90,11 @@ meas tran t_in when v({{ related | lower }})={{ m.v_in }} {{ m.in_dir }}=1 td={{
 meas tran t_out when i(VPROBE)=$s_50 cross=1 td={{ p.td }}
 meas tran t_lo when i(VPROBE)=$s_lo cross=1 td={{ p.td }}
 meas tran t_hi when i(VPROBE)=$s_hi cross=1 td={{ p.td }}
-meas tran i_off avg i(VPROBE) from={{ p.fixed_stop - 0.05e-9 }} to={{ p.fixed_stop }}
+meas tran i_off find i(VPROBE) at={{ p.fixed_stop }}
 echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi i_on=$&i_on i_off=$&i_off"
 {% else %}
 * passive: the input moves, the output must not
-tran {{ p.fine_step }} {{ p.fixed_stop }} 0 {{ p.fine_step }}
+tran {{ p.fine_step }} {{ p.fixed_stop + 2 * p.fine_step }} 0 {{ p.fine_step }}
 meas tran q_vdd integ i(VDD) from={{ p.stim.t0 }} to={{ p.fixed_stop }}
 meas tran q_in integ i(V{{ related }}) from={{ p.stim.t0 }} to={{ p.fixed_stop }}
 meas tran v_out_max max v({{ out }}) from={{ p.stim.t0 }} to={{ p.fixed_stop }}

@@ -1,0 +1,109 @@
+"""The pinned baseline and the change sets compared against it.
+
+The baseline is one committed TOML file (bench/baseline.toml) that pins everything
+that determines the numbers: the kit files by content hash, the corner, the ngspice
+options, the input waveform rule, the cells, the grid and the tolerances.  Its
+*results* are regenerated, never committed.  A run whose kit does not hash to the
+pins stops with an error naming the file, so a silently changed kit cannot pass as
+"no change".
+
+A change set (bench/changes/*.toml) is a small overlay:
+
+    name = "reltol_1e-4"
+    description = "..."
+    expect = "quiet" | "flags"   # what a healthy kit and bench must show
+    [overlay.sim]                 # merged onto the baseline configuration
+    reltol = 1e-4
+    [netlist]                     # optional: a cell variant generated under build/
+    cell = "sg13g2_buf_8"; devices = "output_stage"; length_factor = 2.0
+    [model_card]                  # optional: a cornerMOSlv.lib copy with one .param changed
+    section = "mos_tt"; param = "sg13g2_lv_nmos_ctl"; factor = 1.1
+    [analysis]                    # optional: how results are turned into quantities
+    cv2_edge = "fall"             # (planted fault only)
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..config import RunConfig, from_raw, load_toml, overlay
+from ..errors import ConfigError, KitError
+from ..kit.paths import Kit, files_hash
+from .compare import Tolerance, tolerances_from
+
+PINNED_FILES = {
+    "cornerMOSlv.lib": "libs.tech/ngspice/models/cornerMOSlv.lib",
+    "sg13g2_moslv_mod.lib": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+    "sg13g2_moslv_parm.lib": "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+    "cornerRES.lib": "libs.tech/ngspice/models/cornerRES.lib",
+    "psp103.osdi": "libs.tech/ngspice/osdi/psp103.osdi",
+    "sg13g2_stdcell.spice": "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    "sg13g2_stdcell_typ_1p20V_25C.lib": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+}
+
+
+def kit_pins(kit: Kit) -> dict[str, str]:
+    return {name: files_hash([kit.root / rel]) for name, rel in PINNED_FILES.items()}
+
+
+@dataclass
+class Baseline:
+    path: Path
+    raw: dict
+    config: RunConfig
+    tolerances: dict[str, Tolerance]
+
+    def verify_kit(self, kit: Kit) -> None:
+        pins = self.raw.get("kit", {}).get("sha256_16", {})
+        if not pins:
+            raise ConfigError(f"{self.path} pins no kit files; run 'peakcurrent bench --pin' once and commit it")
+        now = kit_pins(kit)
+        for name, want in pins.items():
+            if name not in now:
+                raise ConfigError(f"{self.path} pins unknown kit file {name}")
+            if now[name] != want:
+                raise KitError(f"kit file {PINNED_FILES[name]} differs from the pinned baseline "
+                               f"({now[name]} != {want}); compare it as a change set or re-pin the baseline")
+
+
+@dataclass
+class ChangeSet:
+    name: str
+    description: str
+    expect: str
+    overlay: dict = field(default_factory=dict)
+    netlist: dict | None = None
+    model_card: dict | None = None
+    analysis: dict = field(default_factory=dict)
+
+    @property
+    def cv2_edge(self) -> str:
+        return self.analysis.get("cv2_edge", "rise")
+
+
+def load_baseline(path: Path) -> Baseline:
+    raw = load_toml(path)
+    tol = raw.get("tolerances")
+    if not tol:
+        raise ConfigError(f"{path} has no [tolerances]")
+    return Baseline(Path(path), raw, from_raw(raw, "baseline"), tolerances_from(tol))
+
+
+def load_change(path: Path) -> ChangeSet:
+    raw = load_toml(path)
+    unknown = set(raw) - {"name", "description", "expect", "overlay", "netlist", "model_card", "analysis"}
+    if unknown:
+        raise ConfigError(f"{path}: unknown key(s) {', '.join(sorted(unknown))}")
+    expect = raw.get("expect", "any")
+    if expect not in ("quiet", "flags", "any"):
+        raise ConfigError(f"{path}: expect must be quiet, flags or any")
+    return ChangeSet(name=raw.get("name", Path(path).stem), description=raw.get("description", ""), expect=expect,
+                     overlay=raw.get("overlay", {}), netlist=raw.get("netlist"), model_card=raw.get("model_card"),
+                     analysis=raw.get("analysis", {}))
+
+
+def change_config(base: Baseline, change: ChangeSet, mos_lib: Path | None = None) -> RunConfig:
+    raw = overlay(base.raw, change.overlay)
+    if mos_lib is not None:
+        raw = overlay(raw, {"corner": {"mos_lib": str(mos_lib)}})
+    return from_raw(raw, change.name)

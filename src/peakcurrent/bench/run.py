@@ -1,0 +1,123 @@
+"""Run the baseline and the change sets, compare, report, and say whether anything moved.
+
+Results are cached under build/bench/cache/<hash>/<cell>.json where the hash covers
+everything that determines a cell's numbers (corner, model library content, ngspice
+options, grid, the netlist file's content), so a change set only re-simulates the
+cells it really changes (a netlist variant of buf_8 re-runs buf_8 alone; an
+analysis-only change re-runs nothing).
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import sys
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from ..characterize.results import CellResult
+from ..characterize.run import characterize, plan_cell
+from ..config import RunConfig
+from ..kit.header import Header
+from ..kit.paths import Kit, files_hash
+from .baseline import Baseline, ChangeSet, change_config
+from .compare import Delta, compare
+from .quantities import flatten
+from .variants import model_card_variant, netlist_variant
+
+
+@dataclass
+class ChangeOutcome:
+    change: ChangeSet
+    deltas: list[Delta]
+    seconds: float
+    simulated: list[str]
+
+    @property
+    def flags(self) -> list[Delta]:
+        return [d for d in self.deltas if d.flagged]
+
+    @property
+    def as_expected(self) -> bool:
+        return self.change.expect == "any" or (self.change.expect == "flags") == bool(self.flags)
+
+
+def code_version() -> str:
+    """Hash of the deck templates and the measurement code: a cached result made by
+    other decks is never reused."""
+    pkg = Path(__file__).resolve().parents[1]
+    files = sorted((pkg / "decks" / "templates").glob("*.j2")) + [pkg / "measure" / "arc.py", pkg / "decks" / "stimulus.py",
+                                                                  pkg / "decks" / "render.py", pkg / "characterize" / "jobs.py"]
+    return files_hash(files)
+
+
+def _cell_hash(cfg: RunConfig, cell: str, cell_spice: Path, kit: Kit) -> str:
+    mos = Path(cfg.corner.mos_lib) if cfg.corner.mos_lib else kit.mos_lib
+    key = {"cell": cell, "corner": cfg.corner.to_dict(), "sim": cfg.sim.to_dict(),
+           "grid": asdict(cfg.refine) if cfg.refine else None,
+           "files": files_hash([mos, kit.mos_lib, Path(cell_spice)]), "code": code_version()}
+    key["corner"]["mos_lib"] = None  # its content is in "files"
+    return hashlib.sha256(json.dumps(key, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def run_config(kit: Kit, header: Header, cfg: RunConfig, build: Path, jobs: int | None,
+               spice_for: dict[str, Path] | None = None, progress: bool = True) -> tuple[dict[str, CellResult], list[str]]:
+    """CellResults of every configured cell, simulating only what the cache lacks."""
+    spice_for = spice_for or {}
+    cache = Path(build) / "cache"
+    results, todo = {}, []
+    for cell in cfg.cells:
+        spice = spice_for.get(cell, kit.cell_spice)
+        h = _cell_hash(cfg, cell, spice, kit)
+        f = cache / h / f"{cell}.json"
+        if f.exists():
+            results[cell] = CellResult.load(f)
+        else:
+            todo.append((cell, spice, h))
+    if todo:
+        plans = [plan_cell(kit, header, cell, cfg.corner, cfg.sim, Path(build) / "work" / h, cell_spice=spice,
+                           refine=cfg.refine) for cell, spice, h in todo]
+        # one pool over every cell to simulate
+        done = characterize(kit, header, plans, cache / "_staging", jobs=jobs, progress=progress)
+        for cell, spice, h in todo:
+            f = cache / h / f"{cell}.json"
+            done[cell].save(f)
+            results[cell] = done[cell]
+    return results, [c for c, _, _ in todo]
+
+
+def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change: ChangeSet, build: Path,
+               jobs: int | None, progress: bool = True) -> ChangeOutcome:
+    t0 = time.time()
+    mos_lib = None
+    if change.model_card:
+        mc = change.model_card
+        mos_lib = model_card_variant(kit, mc["section"], mc["param"], float(mc["factor"]), Path(build).resolve() / "variants")
+    cfg = change_config(base, change, mos_lib)
+    spice_for = {}
+    if change.netlist:
+        nl = change.netlist
+        spice_for[nl["cell"]] = netlist_variant(kit, nl["cell"], nl.get("devices", "output_stage"),
+                                                float(nl["length_factor"]), Path(build).resolve() / "variants")
+    results, simulated = run_config(kit, header, cfg, build, jobs, spice_for, progress)
+    flat = {}
+    for cr in results.values():
+        flat.update(flatten(cr, change.cv2_edge, header.units.capacitance_f, header.units.time_s))
+    return ChangeOutcome(change, compare(base_flat, flat, base.tolerances), time.time() - t0, simulated)
+
+
+def run_bench(kit: Kit, header: Header, base: Baseline, changes: list[ChangeSet], build: Path,
+              jobs: int | None = None, progress: bool = True) -> tuple[dict, list[ChangeOutcome]]:
+    base.verify_kit(kit)
+    if progress:
+        print(f"baseline: {len(base.config.cells)} cell(s) at {base.config.corner.name}", file=sys.stderr)
+    results, _ = run_config(kit, header, base.config, build, jobs, progress=progress)
+    base_flat = {}
+    for cr in results.values():
+        base_flat.update(flatten(cr, "rise", header.units.capacitance_f, header.units.time_s))
+    outcomes = []
+    for k, ch in enumerate(changes, 1):
+        if progress:
+            print(f"change set {k}/{len(changes)}: {ch.name}", file=sys.stderr)
+        outcomes.append(run_change(kit, header, base, base_flat, ch, build, jobs, progress))
+    return base_flat, outcomes

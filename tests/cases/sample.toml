@@ -1,10 +1,0 @@
-# The fixed CI sample: an inverter, a stack, a non-unate cell, the tristate and buf_8,
-# on a reduced grid (the kit's first, middle and last index points).
-name = "ci_sample"
-
-[cells]
-list = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
-
-[grid]
-pick_slews = [0, 3, 6]
-pick_loads = [0, 3, 6]

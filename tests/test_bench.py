@@ -1,0 +1,115 @@
+"""Bench units: tolerances, comparison, flag lines, change sets, variants (no simulation)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from peakcurrent.arcs.derive import Transition
+from peakcurrent.bench.baseline import load_baseline, load_change
+from peakcurrent.bench.compare import Tolerance, compare, tolerances_from
+from peakcurrent.bench.quantities import Key, flatten
+from peakcurrent.bench.variants import model_card_variant, netlist_variant
+from peakcurrent.characterize.results import CellResult, LeakageState, TransitionResult
+from peakcurrent.errors import ConfigError
+from peakcurrent.kit.netlist import parse_subckts
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_tolerance_limit_takes_the_largest_term():
+    t = Tolerance(rel=0.01, abs=1e-13, of_slew=2e-3, of_cv2=0.002)
+    assert t.limit(1e-10) == pytest.approx(1e-12)  # relative
+    assert t.limit(1e-12) == pytest.approx(1e-13)  # absolute floor
+    assert t.limit(1e-12, slew_s=2.5e-9) == pytest.approx(5e-12)  # slew share
+    assert t.limit(1e-15, cv2_j=0.432e-12) == pytest.approx(0.864e-15)  # C Vdd^2 share
+
+
+def test_compare_flags_only_beyond_tolerance_and_names_the_point():
+    k1 = Key("sg13g2_inv_1", "A rise -> Y fall (combinational)", "cell_fall", "slew 0.0186 load 0.001")
+    k2 = Key("sg13g2_inv_1", "A rise -> Y fall (combinational)", "cell_fall", "slew 0.0186 load 0.3")
+    tols = {"delay": Tolerance(0.01, 0.0)}
+    d = compare({k1: 100e-12, k2: 200e-12}, {k1: 100.5e-12, k2: 210e-12}, tols)
+    flagged = [x for x in d if x.flagged]
+    assert [x.key for x in flagged] == [k2]
+    line = flagged[0].flag_line()
+    for part in ("sg13g2_inv_1", "A rise -> Y fall", "cell_fall", "load 0.3", "base 2e-10", "new 2.1e-10", "+5.00 %"):
+        assert part in line
+
+
+def test_compare_refuses_different_points_and_missing_tolerance():
+    k1 = Key("c", "a", "cell_rise", "p1")
+    k2 = Key("c", "a", "cell_rise", "p2")
+    with pytest.raises(ConfigError, match="different points"):
+        compare({k1: 1.0}, {k2: 1.0}, {"delay": Tolerance(0.1, 0)})
+    with pytest.raises(ConfigError, match="no tolerance"):
+        compare({k1: 1.0}, {k1: 1.0}, {})
+    with pytest.raises(ConfigError, match="numeric rel and abs"):
+        tolerances_from({"delay": {"rel": 0.1}})
+
+
+def _toy_result(cv2_energy_rise=20e-15, e_fall=2e-15) -> CellResult:
+    tr_r = Transition("Y", "A", (), "fall", "rise", "combinational")
+    tr_f = Transition("Y", "A", (), "rise", "fall", "combinational")
+    vals = lambda e: {q: [[1e-12]] for q in ("delay", "slew", "q_in_ramp", "idd_avg", "idd_rms", "idd_peak", "iout_avg",
+                                              "iout_rms", "iout_peak")} | {"e_supply": [[e]]}
+    cr = CellResult("sg13g2_inv_1", {"vdd": 1.2}, {}, {}, ["A"], ["Y"], {"Y": "!A"}, {})
+    cr.transitions = {tr_r.key: TransitionResult(tr_r, [0.1], [0.01], vals(cv2_energy_rise)),
+                      tr_f.key: TransitionResult(tr_f, [0.1], [0.01], vals(e_fall))}
+    cr.leakage = [LeakageState({"A": 0}, 40e-12, {"Y": 1.2})]
+    return cr
+
+
+def test_flatten_applies_the_paper_rule_and_the_planted_fault_moves_it():
+    cr = _toy_result()
+    ok = {k.quantity: v for k, v in flatten(cr).items() if k.quantity.endswith("_power") and "leak" not in k.quantity}
+    cv2 = 0.01e-12 * 1.2 ** 2
+    assert ok["rise_power"] == pytest.approx(20e-15 - cv2) and ok["fall_power"] == pytest.approx(2e-15)
+    bad = {k.quantity: v for k, v in flatten(cr, cv2_edge="fall").items() if k.quantity in ("rise_power", "fall_power")}
+    assert bad["rise_power"] == pytest.approx(20e-15) and bad["fall_power"] == pytest.approx(2e-15 - cv2)
+    base = load_baseline(ROOT / "bench" / "baseline.toml")
+    deltas = compare(flatten(cr), flatten(cr, cv2_edge="fall"), base.tolerances)
+    assert {d.key.quantity for d in deltas if d.flagged} == {"rise_power", "fall_power"}
+
+
+def test_baseline_and_change_sets_load(kit):
+    base = load_baseline(ROOT / "bench" / "baseline.toml")
+    base.verify_kit(kit)
+    assert base.config.corner.mos == "mos_tt" and len(base.config.cells) == 9
+    names = set()
+    for p in sorted((ROOT / "bench" / "changes").glob("*.toml")):
+        ch = load_change(p)
+        names.add(ch.name)
+        assert ch.expect in ("quiet", "flags", "any")
+    assert {"corner_ff", "corner_ss", "reltol_1e-4", "method_gear", "timestep_fine", "model_card",
+            "fault_buf8_long_output_stage", "fault_cv2_on_fall"} <= names
+
+
+def test_changed_kit_stops_the_bench(kit, tmp_path):
+    from peakcurrent.errors import KitError
+
+    text = (ROOT / "bench" / "baseline.toml").read_text().replace('"cornerMOSlv.lib" = "', '"cornerMOSlv.lib" = "0')
+    p = tmp_path / "b.toml"
+    p.write_text(text)
+    with pytest.raises(KitError, match="cornerMOSlv.lib differs from the pinned baseline"):
+        load_baseline(p).verify_kit(kit)
+
+
+def test_netlist_variant_doubles_the_output_stage_only(kit, tmp_path):
+    path = netlist_variant(kit, "sg13g2_buf_8", "output_stage", 2.0, tmp_path)
+    sub = parse_subckts(path.read_text())["sg13g2_buf_8"]
+    lengths = {d.name: d.l for d in sub.devices}
+    assert lengths["XN1"] == pytest.approx(260e-9) and lengths["XP1"] == pytest.approx(260e-9)
+    assert lengths["XN0"] == pytest.approx(130e-9) and lengths["XP0"] == pytest.approx(130e-9)
+
+
+def test_model_card_variant_changes_one_parameter(kit, tmp_path):
+    path = model_card_variant(kit, "mos_tt", "sg13g2_lv_nmos_vfbo", 1.03, tmp_path)
+    new = path.read_text().splitlines()
+    old = kit.mos_lib.read_text().splitlines()
+    diff = [(a, b) for a, b in zip(old, new) if a != b and ".include" not in a.lower()]
+    assert len(diff) == 1 and "1.03" in diff[0][1]
+    assert all(str(kit.models_dir) in b for a, b in zip(old, new) if ".include" in a.lower())
+    with pytest.raises(ConfigError, match="found 0 times"):
+        model_card_variant(kit, "mos_tt", "no_such_param", 1.1, tmp_path)

@@ -1,0 +1,59 @@
+"""The regression bench in CI: the pinned baseline regenerated for the sample, a
+numerical change set that must stay quiet, and the two planted faults, each caught
+by value on the named arc and quantity."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from peakcurrent.bench.baseline import load_change
+from peakcurrent.bench.quantities import flatten
+from peakcurrent.bench.report import write_report
+from peakcurrent.bench.run import run_change
+
+from .conftest import BENCH_BUILD, jobs, sample_baseline, stage
+
+pytestmark = pytest.mark.ngspice
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def base_flat(sample, header):
+    flat = {}
+    for cr in sample.values():
+        flat.update(flatten(cr, "rise", header.units.capacitance_f, header.units.time_s))
+    return flat
+
+
+def _run(kit, header, base_flat, name):
+    change = load_change(ROOT / "bench" / "changes" / f"{name}.toml")
+    with stage(f"bench change set {name}"):
+        return run_change(kit, header, sample_baseline(), base_flat, change, BENCH_BUILD, jobs(), progress=False)
+
+
+def test_buf8_long_output_stage_moves_peak_current_and_delay(kit, header, base_flat):
+    o = _run(kit, header, base_flat, "fault_buf8_long_output_stage")
+    assert o.simulated == ["sg13g2_buf_8"]
+    flagged = {(d.key.cell, d.key.quantity) for d in o.flags}
+    assert ("sg13g2_buf_8", "idd_peak") in flagged and ("sg13g2_buf_8", "iout_peak") in flagged
+    assert ("sg13g2_buf_8", "cell_rise") in flagged and ("sg13g2_buf_8", "cell_fall") in flagged
+    assert {c for c, _ in flagged} == {"sg13g2_buf_8"}  # nothing else moved
+    # by value: the delay grows, the peak current falls
+    d = max((x for x in o.flags if x.key.quantity == "cell_fall"), key=lambda x: x.excess)
+    p = max((x for x in o.flags if x.key.quantity == "iout_peak"), key=lambda x: x.excess)
+    assert d.new > d.base and p.new < p.base
+
+
+def test_cv2_on_fall_is_flagged_on_internal_power(kit, header, base_flat):
+    o = _run(kit, header, base_flat, "fault_cv2_on_fall")
+    assert o.simulated == []  # an analysis fault: the same simulations
+    assert {d.key.quantity for d in o.flags} == {"rise_power", "fall_power"}
+    assert all("combinational" in d.key.arc or "three_state_enable" in d.key.arc for d in o.flags)
+
+
+def test_reltol_tightened_moves_nothing(kit, header, base_flat, build_dir):
+    o = _run(kit, header, base_flat, "reltol_1e-4")
+    assert o.flags == [], o.flags[0].flag_line()
+    report = write_report([o], build_dir / "bench_report", "CI bench", "sample", png=True)
+    assert "reltol_1e-4" in report.read_text() and "No move beyond tolerance." in report.read_text()
