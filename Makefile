@@ -10,14 +10,18 @@ JOBSARG  = $(if $(JOBS),--jobs $(JOBS),)
 LIBNAME  = $(shell $(PY) -c "from peakcurrent.kit.corners import get_corner; print(get_corner('$(CORNER)').library_name)")
 MERGED   = $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
 
-.PHONY: all characterize liberty merge check report sample corners test clean
+.PHONY: all characterize limits liberty merge check report sample corners test clean
 
 all: check
 
 characterize:
 	$(PC) characterize --corner $(CORNER) $(JOBSARG)
 
-liberty: characterize
+# max_capacitance (slew and current density) and em tables, by ngspice root finding
+limits: characterize
+	$(PC) limits derive --corner $(CORNER) $(JOBSARG)
+
+liberty: limits
 	$(PC) liberty --corner $(CORNER)
 
 $(MERGED) merge: liberty

@@ -3,6 +3,7 @@
     characterize  run ngspice for the configured cells and corner -> build/results/<corner>/<cell>.json
     liberty       write per-cell Liberty from those results       -> build/lib/<corner>/cells/<cell>.lib
     merge         merge per-cell files into one library           -> build/lib/<corner>/<library>.lib
+    limits        max_capacitance, em_max_toggle_rate, playback    -> build/limits/<corner>/, reports/limits.md
     check         structural re-read, OpenSTA and Yosys on a written library
     bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
                   (exit 1 when anything moved beyond tolerance, unless --report-only)
@@ -84,17 +85,42 @@ def _load_results(build: Path, corner: str, cells):
     return out
 
 
+def _library_options(args, cfg):
+    """The writer's options: with max_capacitance and em tables when the limits flow
+    has derived them for every cell of this corner (build/limits/<corner>/)."""
+    from .liberty.writer import LibraryOptions
+
+    derived = Path(args.build) / "limits" / cfg.corner.name
+    if not all((derived / f"{c}.limits.json").exists() for c in cfg.cells):
+        return LibraryOptions(comments=cfg.liberty_comments), False
+    from .limits.emit import library_options
+    from .limits.flow import liberty_comments, load_limits, make_setup, pin_limits, sidecar_tables
+
+    s = make_setup(args.config, args.corner, args.cells, args.build, getattr(args, "pdk_root", None))
+    opts = library_options(s.header, pin_limits(load_limits(s)), sidecar_tables(s), liberty_comments(s),
+                           s.cfg.max_transition)
+    return opts, True
+
+
 def cmd_liberty(args) -> int:
-    from .liberty.writer import LibraryOptions, cell_library_name, write_library
+    from .liberty.writer import cell_library_name, write_library
 
     cfg = _config(args)
     _, header = _kit_and_header(args)
+    opts, with_limits = _library_options(args, cfg)
     outdir = lib_dir(args.build, cfg.corner.name) / "cells"
     for cr in _load_results(args.build, cfg.corner.name, cfg.cells):
         write_library(outdir / f"{cr.cell}.lib", [cr], header, cell_library_name(cfg.library_name, cr.cell),
-                      LibraryOptions(comments=cfg.liberty_comments), opcond=cfg.library_name)
-    print(f"wrote {len(cfg.cells)} per-cell Liberty file(s) -> {outdir}")
+                      opts, opcond=cfg.library_name)
+    print(f"wrote {len(cfg.cells)} per-cell Liberty file(s) -> {outdir}"
+          + (" with max_capacitance and em tables" if with_limits else " (no derived limits)"))
     return 0
+
+
+def cmd_limits(args) -> int:  # reached only through main(), which hands the arguments over
+    from .limits.__main__ import main as limits_main
+
+    return limits_main(args.rest)
 
 
 def cmd_merge(args) -> int:
@@ -205,6 +231,11 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--yosys", action="store_true", help="also map the small design with Yosys")
     sp.set_defaults(func=cmd_check)
 
+    sp = sub.add_parser("limits", help="max_capacitance, em tables, playback, fault (see 'peakcurrent limits -h')",
+                        add_help=False)
+    sp.add_argument("rest", nargs=argparse.REMAINDER)
+    sp.set_defaults(func=cmd_limits)
+
     sp = sub.add_parser("bench", help="regression bench: baseline vs change sets, deltas, flags")
     common(sp, config=False)
     sp.add_argument("--baseline", default="bench/baseline.toml")
@@ -224,6 +255,11 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["limits"]:  # its own command line (python -m peakcurrent.limits)
+        from .limits.__main__ import main as limits_main
+
+        return limits_main(argv[1:])
     args = build_parser().parse_args(argv)
     try:
         return args.func(args)

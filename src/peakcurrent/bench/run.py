@@ -46,7 +46,8 @@ def code_version() -> str:
     """Hash of the deck templates and the measurement code: a cached result made by
     other decks is never reused."""
     pkg = Path(__file__).resolve().parents[1]
-    files = sorted((pkg / "decks" / "templates").glob("*.j2")) + [pkg / "measure" / "arc.py", pkg / "decks" / "stimulus.py",
+    files = [pkg / "decks" / "templates" / "arc.sp.j2", pkg / "decks" / "templates" / "leakage.sp.j2",
+             pkg / "measure" / "arc.py", pkg / "decks" / "stimulus.py",
                                                                   pkg / "decks" / "render.py", pkg / "characterize" / "jobs.py"]
     return files_hash(files)
 

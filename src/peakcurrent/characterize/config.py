@@ -5,7 +5,7 @@ finds the output edge, then the measured pass caps the step at the faster of the
 input ramp and the output 20-80 % time divided by ``step_points`` (never below
 ``min_step``).  ``settle_fraction`` defines the end of the output transition
 (t_out,end): the first time after the input starts that the output comes within ``settle_fraction`` x Vdd of
-its final rail.  See reports/accuracy_tt.md for the measurements behind the defaults.
+its final rail (or, after an overshoot beyond the rail, comes back inside that band).  See reports/accuracy_tt.md for the measurements behind the defaults.
 """
 from __future__ import annotations
 

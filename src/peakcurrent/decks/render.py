@@ -58,6 +58,8 @@ class Levels:
     f_lo: float
     f_hi: float
     v_probe: float  # disable: where the probe holds the output (near the driven rail)
+    v_over: float  # the settle band's outer edge, beyond the final rail
+    over_dir: str  # the direction in which an overshoot re-enters the band
 
 
 def levels(tr: Transition, vdd: float, th: Thresholds, settle_fraction: float) -> Levels:
@@ -66,13 +68,15 @@ def levels(tr: Transition, vdd: float, th: Thresholds, settle_fraction: float) -
     if edge == "rise":
         out_pct, lo, hi = th.output_rise, th.slew_lower_rise, th.slew_upper_rise
         settle = (1.0 - settle_fraction) * vdd
+        over, over_dir = (1.0 + settle_fraction) * vdd, "fall"
     else:
         out_pct, lo, hi = th.output_fall, th.slew_lower_fall, th.slew_upper_fall
         settle = settle_fraction * vdd
+        over, over_dir = -settle_fraction * vdd, "rise"
     return Levels(v_in=in_pct / 100 * vdd, in_dir=tr.input_edge, v_out=out_pct / 100 * vdd,
                   v_lo=lo / 100 * vdd, v_hi=hi / 100 * vdd, v_settle=settle, dir=edge,
                   slew_span=(hi - lo) / 100, f_out=1 - hi / 100, f_lo=1 - lo / 100, f_hi=1 - hi / 100,
-                  v_probe=(lo if edge == "rise" else hi) / 100 * vdd)
+                  v_probe=(lo if edge == "rise" else hi) / 100 * vdd, v_over=over, over_dir=over_dir)
 
 
 def make_points(tr: Transition, inputs: list[str], grid: list[tuple[float, float]], corner: Corner,

@@ -8,7 +8,9 @@
 Window (the same everywhere, decks and solver):
   t_in,start = the 0 % point of the input ramp (where the input starts to move);
   t_out,end  = the first time after t_in,start that the output comes within
-               ``settle_fraction`` x Vdd of its final rail (default 1e-4).
+               ``settle_fraction`` x Vdd of its final rail (default 1e-4), or, if
+               the output overshoots beyond the rail by more than that, the time it
+               comes back inside the band (the later of the two).
 A window ending at the 80 % slew threshold would leave 20 % of C_load x Vdd of
 charge outside it and make E_rise meaningless after the C_load x Vdd^2
 subtraction; ending within 1e-4 leaves at most 1e-4 x C_load x Vdd^2.

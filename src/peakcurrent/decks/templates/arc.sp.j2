@@ -64,6 +64,11 @@ meas tran t_in when v({{ related | lower }})={{ m.v_in }} {{ m.in_dir }}=1 td={{
 meas tran t_out when v({{ out }})={{ m.v_out }} {{ m.dir }}=1 td={{ p.td }}
 meas tran t_lo when v({{ out }})={{ m.v_lo }} {{ m.dir }}=1 td={{ p.td }}
 meas tran t_hi when v({{ out }})={{ m.v_hi }} {{ m.dir }}=1 td={{ p.td }}
+* an output that overshoots beyond its rail has settled only once it is back
+* inside the band: t_out,end is the later of the two
+let t_back = -1
+meas tran t_back when v({{ out }})={{ m.v_over }} {{ m.over_dir }}=LAST td={{ p.td }}
+let t_end = max(t_end, t_back)
 meas tran q_vdd integ i(VDD) from={{ p.stim.t0 }} to=t_end
 meas tran q_vss integ i(VSS) from={{ p.stim.t0 }} to=t_end
 meas tran q_in integ i(V{{ related }}) from={{ p.stim.t0 }} to=t_end
