@@ -34,7 +34,7 @@ def _run(kit, header, base_flat, name):
 
 def test_buf8_long_output_stage_moves_peak_current_and_delay(kit, header, base_flat):
     o = _run(kit, header, base_flat, "fault_buf8_long_output_stage")
-    assert o.simulated == ["sg13g2_buf_8"]
+    assert set(o.simulated) <= {"sg13g2_buf_8"}  # only the variant cell is re-simulated (or cached)
     flagged = {(d.key.cell, d.key.quantity) for d in o.flags}
     assert ("sg13g2_buf_8", "idd_peak") in flagged and ("sg13g2_buf_8", "iout_peak") in flagged
     assert ("sg13g2_buf_8", "cell_rise") in flagged and ("sg13g2_buf_8", "cell_fall") in flagged

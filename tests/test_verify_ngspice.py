@@ -1,0 +1,88 @@
+"""Playback of written Liberty in ngspice, and the planted faults of the CI paragraph:
+rise/fall swapped on an arc, a unit off by 1000, a wrong timing sense, and one
+transistor's length doubled -- each caught by a value outside tolerance on the
+named arc and quantity, never by a simulator error or a parse failure."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from peakcurrent.bench.baseline import load_change
+from peakcurrent.bench.quantities import flatten
+from peakcurrent.bench.run import run_change
+from peakcurrent.kit.corners import get_corner
+from peakcurrent.liberty.check import check_library
+from peakcurrent.tools.sta import read_liberty_clean
+from peakcurrent.verify import faults
+from peakcurrent.verify.liberty_model import read_liberty_model
+from peakcurrent.verify.playback import check_logic, check_tables
+
+from .conftest import BENCH_BUILD, jobs, sample_baseline, stage
+
+pytestmark = pytest.mark.ngspice
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+
+
+@pytest.fixture(scope="module")
+def tols():
+    return sample_baseline().tolerances
+
+
+def _tables(kit, header, lib, tols, build_dir, cells=CELLS):
+    return check_tables(kit, header, read_liberty_model(lib), get_corner("tt"), tols, build_dir / "playback", cells)
+
+
+def test_written_library_plays_back_clean(kit, header, sample_library, tols, build_dir):
+    with stage("Liberty playback (tables and logic)"):
+        found = _tables(kit, header, sample_library["merged"], tols, build_dir,
+                        ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_ebufn_2"])
+        found += check_logic(kit, header, read_liberty_model(sample_library["merged"]), get_corner("tt"),
+                             build_dir / "playback")
+    assert found == [], "\n".join(f.line() for f in found)
+
+
+def _planted(sample_library, build_dir, name, fault, *args):
+    dst = faults.plant(sample_library["merged"], build_dir / "faults" / f"{name}.lib", fault, *args)
+    assert check_library(dst) == []  # still well-formed Liberty ...
+    read_liberty_clean(dst, build_dir / "faults" / "sta")  # ... that OpenSTA reads with no warning
+    return dst
+
+
+def test_fault_rise_fall_swapped_is_caught_on_that_arc(kit, header, sample_library, tols, build_dir):
+    lib = _planted(sample_library, build_dir, "swap", faults.swap_rise_fall, "sg13g2_inv_1", "A")
+    found = _tables(kit, header, lib, tols, build_dir, ["sg13g2_inv_1"])
+    assert found, "swapped tables not caught"
+    assert {f.cell for f in found} == {"sg13g2_inv_1"}
+    assert {f.quantity for f in found} & {"cell_rise", "cell_fall"}
+    assert all(f.arc.startswith("A->Y combinational") and f.excess > 1 for f in found)
+
+
+def test_fault_unit_off_by_1000_is_caught_by_value(kit, header, sample_library, tols, build_dir):
+    lib = _planted(sample_library, build_dir, "unit", faults.unit_off_by_1000, "capacitive_load_unit")
+    found = _tables(kit, header, lib, tols, build_dir, ["sg13g2_inv_1"])
+    assert found and all(f.quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") for f in found)
+    assert max(f.excess for f in found) > 10
+    assert any("A->Y" in f.arc for f in found)
+
+
+def test_fault_wrong_timing_sense_is_caught_by_logic_playback(kit, header, sample_library, build_dir):
+    lib = _planted(sample_library, build_dir, "sense", faults.flip_sense, "sg13g2_nand2_1", "A")
+    found = check_logic(kit, header, read_liberty_model(lib), get_corner("tt"), build_dir / "playback",
+                        ["sg13g2_nand2_1"])
+    assert [(f.cell, f.arc, f.quantity, f.liberty, f.measured) for f in found] == [
+        ("sg13g2_nand2_1", "A->Y combinational", "timing_sense", "positive_unate", "negative_unate")]
+
+
+def test_fault_one_transistor_length_doubled_is_caught_against_baseline(kit, header, sample):
+    base_flat = {}
+    for cr in sample.values():
+        base_flat.update(flatten(cr, "rise", header.units.capacitance_f, header.units.time_s))
+    change = load_change(ROOT / "bench" / "changes" / "fault_nand2_one_long_transistor.toml")
+    with stage("bench change set fault_nand2_one_long_transistor"):
+        o = run_change(kit, header, sample_baseline(), base_flat, change, BENCH_BUILD, jobs(), progress=False)
+    assert set(o.simulated) <= {"sg13g2_nand2_1"}  # only the variant cell is re-simulated (or cached)
+    flagged = {(d.key.cell, d.key.arc.split(" ")[0], d.key.quantity) for d in o.flags}
+    assert ("sg13g2_nand2_1", "A", "cell_fall") in flagged
+    assert {c for c, _, _ in flagged} == {"sg13g2_nand2_1"}
