@@ -86,3 +86,27 @@ def test_fault_one_transistor_length_doubled_is_caught_against_baseline(kit, hea
     flagged = {(d.key.cell, d.key.arc.split(" ")[0], d.key.quantity) for d in o.flags}
     assert ("sg13g2_nand2_1", "A", "cell_fall") in flagged
     assert {c for c, _, _ in flagged} == {"sg13g2_nand2_1"}
+
+
+def test_current_statistics_play_back_and_a_planted_error_is_caught(kit, header, sample, tols, build_dir):
+    import csv
+
+    from peakcurrent.report.stress import write_stress_csvs
+    from peakcurrent.verify.stress_playback import check_stress_csv
+
+    out = build_dir / "stress"
+    [path] = write_stress_csvs([sample["sg13g2_buf_8"]], out)
+    with stage("current statistics playback"):
+        assert check_stress_csv(kit, header, path, get_corner("tt"), tols, build_dir / "stressplay") == []
+    # plant: one RMS output current 10 % high on one row
+    rows = list(csv.DictReader(open(path)))
+    victim = next(r for r in rows if r["input_edge"] == "rise" and float(r["load_pf"]) == max(float(x["load_pf"]) for x in rows))
+    victim["iout_rms_A"] = f"{1.1 * float(victim['iout_rms_A']):.6e}"
+    bad = out / "bad.csv"
+    with open(bad, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=list(rows[0]))
+        w.writeheader()
+        w.writerows(rows)
+    found = check_stress_csv(kit, header, bad, get_corner("tt"), tols, build_dir / "stressplay")
+    assert [(f.cell, f.quantity) for f in found] == [("sg13g2_buf_8", "iout_rms")]
+    assert f"load {victim['load_pf']}" in found[0].point and "A rise" in found[0].arc
