@@ -4,6 +4,7 @@
     liberty       write per-cell Liberty from those results       -> build/lib/<corner>/cells/<cell>.lib
     merge         merge per-cell files into one library           -> build/lib/<corner>/<library>.lib
     limits        max_capacitance, em_max_toggle_rate, playback    -> build/limits/<corner>/, reports/limits.md
+    stack         DVFS supplies, stack factors, reduced-supply Liberty -> reports/dvfs_stack.md
     check         structural re-read, OpenSTA and Yosys on a written library
     bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
                   (exit 1 when anything moved beyond tolerance, unless --report-only)
@@ -92,7 +93,13 @@ def _library_options(args, cfg):
 
     derived = Path(args.build) / "limits" / cfg.corner.name
     if not all((derived / f"{c}.limits.json").exists() for c in cfg.cells):
-        return LibraryOptions(comments=cfg.liberty_comments), False
+        max_tr = None
+        if cfg.refine and cfg.refine.slew_scale != 1.0:  # a stretched grid: the limit covers the whole table
+            from .stack.corner import max_slew
+
+            _, header = _kit_and_header(args)
+            max_tr = max_slew(header, cfg)
+        return LibraryOptions(comments=cfg.liberty_comments, max_transition=max_tr), False
     from .limits.emit import library_options
     from .limits.flow import liberty_comments, load_limits, make_setup, pin_limits, sidecar_tables
 
@@ -117,10 +124,10 @@ def cmd_liberty(args) -> int:
     return 0
 
 
-def cmd_limits(args) -> int:  # reached only through main(), which hands the arguments over
-    from .limits.__main__ import main as limits_main
-
-    return limits_main(args.rest)
+def cmd_delegated(args) -> int:
+    """limits and stack have command lines of their own; main() hands them over before
+    this parser runs, so this is reached only if that hand-over is bypassed."""
+    raise ConfigError(f"run 'python -m peakcurrent.{args.command} -h' for the {args.command} commands")
 
 
 def cmd_merge(args) -> int:
@@ -231,10 +238,15 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--yosys", action="store_true", help="also map the small design with Yosys")
     sp.set_defaults(func=cmd_check)
 
+    sp = sub.add_parser("stack", help="threshold, DVFS supplies, stack factors, reduced-supply Liberty "
+                                      "(see 'peakcurrent stack -h')", add_help=False)
+    sp.add_argument("rest", nargs=argparse.REMAINDER)
+    sp.set_defaults(func=cmd_delegated)
+
     sp = sub.add_parser("limits", help="max_capacitance, em tables, playback, fault (see 'peakcurrent limits -h')",
                         add_help=False)
     sp.add_argument("rest", nargs=argparse.REMAINDER)
-    sp.set_defaults(func=cmd_limits)
+    sp.set_defaults(func=cmd_delegated)
 
     sp = sub.add_parser("bench", help="regression bench: baseline vs change sets, deltas, flags")
     common(sp, config=False)
@@ -260,6 +272,10 @@ def main(argv: list[str] | None = None) -> int:
         from .limits.__main__ import main as limits_main
 
         return limits_main(argv[1:])
+    if argv[:1] == ["stack"]:  # its own command line (python -m peakcurrent.stack)
+        from .stack.__main__ import main as stack_main
+
+        return stack_main(argv[1:])
     args = build_parser().parse_args(argv)
     try:
         return args.func(args)

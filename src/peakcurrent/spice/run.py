@@ -20,6 +20,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def prepare_dir(kit: Kit, workdir: Path) -> Path:
     workdir.mkdir(parents=True, exist_ok=True)
     target = workdir / ".spiceinit"
     if not target.exists() or target.read_bytes() != kit.spiceinit.read_bytes():
-        tmp = workdir / f".spiceinit.{os.getpid()}.tmp"
+        tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}.tmp"
         shutil.copyfile(kit.spiceinit, tmp)
         tmp.replace(target)
     return workdir
