@@ -141,7 +141,7 @@ def run_leakage_job(job: LeakageJob) -> JobResult:
     out = JobResult(job)
     for i, s in enumerate(job.states):
         what = f"{ctx.cell} leakage state {' '.join(f'{p}={v}' for p, v in s)}, corner {ctx.corner.name}"
-        names = ["i_vdd"] + [f"v_{o}" for o in ctx.outputs]
+        names = ["i_vdd"] + [f"i_{p}" for p in ctx.inputs] + [f"v_{o}" for o in ctx.outputs]
         out.points.append(values_for(records, i, names, what, log))
     return out
 

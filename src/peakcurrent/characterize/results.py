@@ -44,8 +44,9 @@ class TransitionResult:
 @dataclass
 class LeakageState:
     state: dict[str, int]
-    power: float  # W, Vdd x average supply current
+    power: float  # W, Vdd x average supply current (the paper's leakage)
     outputs: dict[str, float]  # V, settled output levels (None-free; high-Z outputs included)
+    input_power: float = 0.0  # W, power the input drivers deliver (gate leakage), not part of the paper's figure
 
 
 @dataclass

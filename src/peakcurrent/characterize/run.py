@@ -72,8 +72,10 @@ def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header
     for r in results:
         if isinstance(r.job, LeakageJob):
             for s, vals in zip(r.job.states, r.points):
-                cr.leakage.append(LeakageState(state=dict(s), power=ctx.corner.vdd * -vals["i_vdd"],
-                                               outputs={o: vals[f"v_{o}"] for o in ctx.outputs}))
+                st = dict(s)
+                cr.leakage.append(LeakageState(
+                    state=st, power=ctx.corner.vdd * -vals["i_vdd"], outputs={o: vals[f"v_{o}"] for o in ctx.outputs},
+                    input_power=sum(st[p] * ctx.corner.vdd * -vals[f"i_{p}"] for p in ctx.inputs)))
         else:
             by_tr.setdefault(r.job.transition.key, []).append((r.job.chunk, r))
     for key, parts in by_tr.items():

@@ -92,29 +92,19 @@ def power_tables(cr: CellResult, arc: TimingArc, units: Units, cv2_edge: str = C
 def passive_tables(cr: CellResult, pin: str, units: Units) -> dict[tuple, dict[str, Table]]:
     """Input-pin internal energy when the pin toggles and no output moves.
 
-    Returns {when-state or (): {rise_power/fall_power: 1-D Table}}; the () entry is
-    the mean over states (written without ``when``).
+    Returns {side state: {rise_power/fall_power: 1-D Table}}; each is written with its
+    ``when`` only.  There is deliberately no unconditional group: an output arc's
+    internal power already holds the whole energy of an input edge that moves the
+    output (the paper's window), so an input-pin group applied on every edge would
+    count that energy twice.
     """
     by_state: dict[tuple, dict[str, TransitionResult]] = {}
     for r in cr.passive.values():
         t = r.transition
         if t.related_pin == pin:
             by_state.setdefault(tuple(sorted(t.side)), {})[t.input_edge] = r
-    if not by_state:
-        return {}
-    out: dict[tuple, dict[str, Table]] = {}
-    for state, edges in by_state.items():
-        out[state] = {f"{e}_power": Table(r.slews, None, r.array("e_supply")[:, 0] / units.energy_j)
-                      for e, r in edges.items()}
-    mean: dict[str, Table] = {}
-    for name in ("rise_power", "fall_power"):
-        tabs = [v[name] for v in out.values() if name in v]
-        if tabs:
-            mean[name] = Table(tabs[0].index_1, None, np.mean([t.values for t in tabs], axis=0))
-    if len(out) == 1:
-        return {(): mean}
-    out[()] = mean
-    return out
+    return {state: {f"{e}_power": Table(r.slews, None, r.array("e_supply")[:, 0] / units.energy_j)
+                    for e, r in edges.items()} for state, edges in by_state.items()}
 
 
 def pin_capacitance(cr: CellResult, pin: str, units: Units) -> dict[str, float]:

@@ -158,7 +158,7 @@ def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellMode
         cap = pin_capacitance(cr, inp, units)
         pm = PinModel(inp, "input", max_transition=max_tr, **cap)
         for state, tabs in passive_tables(cr, inp, units).items():
-            pm.internal_power.append(dict(related_pin=None, when=when_string(dict(state)) if state else None,
+            pm.internal_power.append(dict(related_pin=None, when=when_string(dict(state)),
                                           tables=[(k, _lt(PASSIVE_TEMPLATE, v)) for k, v in sorted(tabs.items())]))
         pins.append(pm)
     states, total = leakage_table(cr, units)

@@ -127,6 +127,7 @@ def write_accuracy_report(results: list[CellResult], header: Header, kit: Kit, c
                         "leakage median", "leakage worst"], rows), "",
               "### Histogram of internal-energy errors (per edge, then per rise+fall cycle)", "", "```",
               histogram_text(_errs(comps, "power"), BINS), "", histogram_text(cycle_errors(comps), BINS), "```", ""]
+    lines += power_evidence(results, header, ref_lib, comps)
     # pin capacitance
     rows = []
     for cr in results:
@@ -146,6 +147,112 @@ def write_accuracy_report(results: list[CellResult], header: Header, kit: Kit, c
     out = Path(outdir) / f"accuracy_{corner.name}.md"
     atomic_write(out, "\n".join(lines))
     return out
+
+
+CYCLE_BOUND = 0.15  # median error of the rise+fall cycle energy vs the kit, set from the evidence below
+STATIC_BOUND = 0.10  # median error of the whole static power (VDD + input drivers) vs the kit's leakage
+
+
+def symmetric_errors(results: list[CellResult], header: Header, ref_lib: Path) -> np.ndarray:
+    """Per-edge errors vs the kit if each edge's energy were the mean of its
+    supply-referenced (paper) and ground-referenced accounting, from the same runs."""
+    from ..arcs.derive import derive_arcs
+    from ..kit.reference import reference_tables, when_key
+    from .accuracy import _common
+
+    out = []
+    cap = header.units.capacitance_f
+    for cr in results:
+        refs = reference_tables(ref_lib, cr.cell)
+        for arc in derive_arcs(cr.cell, cr.inputs + cr.outputs, header.cell(cr.cell).pins).arcs:
+            if arc.timing_type == "three_state_disable":
+                continue
+            for edge in ("rise", "fall"):
+                rs = [cr.transitions[t.key] for t in arc.for_output_edge(edge)]
+                if not rs or "e_ground" not in rs[0].values:
+                    continue
+                cv2 = np.asarray(rs[0].loads)[None, :] * cap * cr.vdd ** 2
+                es = np.mean([r.array("e_supply") for r in rs], axis=0) - (cv2 if edge == "rise" else 0)
+                eg = np.mean([r.array("e_ground") for r in rs], axis=0) - (cv2 if edge == "fall" else 0)
+                sym = (es + eg) / 2 / header.units.energy_j
+                m = [t for t in refs if t.pin == arc.pin and t.related_pin == arc.related_pin
+                     and t.table == f"{edge}_power" and when_key(t.when) == when_key(arc.when_string)]
+                if not m:
+                    continue
+                oi1, ki1 = _common(rs[0].slews, m[0].index_1)
+                oi2, ki2 = _common(rs[0].loads, m[0].index_2)
+                if oi1 and oi2:
+                    k = m[0].values[np.ix_(ki1, ki2)]
+                    out.append((np.abs(sym[np.ix_(oi1, oi2)] - k) / np.abs(k)).ravel())
+    return np.concatenate(out) if out else np.array([])
+
+
+def pin_power_evidence(results: list[CellResult], ref_lib: Path, comps: list[Comparison]) -> list[str]:
+    """For arcs whose related pin has an unconditional input-pin group in the kit: our
+    rise+fall arc energy minus the kit's, against the kit's pin energy (rise+fall)."""
+    from ..kit.reference import reference_tables
+
+    out = []
+    for cr in results:
+        refs = reference_tables(ref_lib, cr.cell)
+        for pin in cr.inputs:
+            pg = {t.table: t for t in refs if t.pin == pin and t.related_pin is None and t.when is None}
+            if "rise_power" not in pg or "fall_power" not in pg:
+                continue
+            kit_pin = (pg["rise_power"].values + pg["fall_power"].values).ravel()
+            by_arc = defaultdict(dict)
+            for c in comps:
+                if c.kind == "power" and c.cell == cr.cell and c.arc.startswith(f"{pin}->") and " when " not in c.arc:
+                    by_arc[c.arc][c.table] = c
+            for arc, t in by_arc.items():
+                if {"rise_power", "fall_power"} <= set(t) and t["rise_power"].ours.shape == t["fall_power"].ours.shape \
+                        and t["rise_power"].loads == t["fall_power"].loads:
+                    gap = (t["rise_power"].ours + t["fall_power"].ours - t["rise_power"].kit - t["fall_power"].kit).mean(axis=1)
+                    n = min(len(gap), len(kit_pin))
+                    out.append(f"{cr.cell} {arc}: our cycle energy exceeds the kit's by {np.median(gap[:n]) * 1e3:.1f} fJ "
+                               f"(median over slews); the kit's {pin} pin energy per cycle is "
+                               f"{np.median(kit_pin[:n]) * 1e3:.1f} fJ")
+    return out
+
+
+def power_evidence(results: list[CellResult], header: Header, ref_lib: Path, comps: list[Comparison]) -> list[str]:
+    """Why internal power and leakage differ from the kit, measured, and the bound set from it."""
+    pe, pc = summary(_errs(comps, "power")), summary(cycle_errors(comps))
+    sym = summary(symmetric_errors(results, header, ref_lib))
+    leak_paper, leak_total = [], []
+    for cr in results:
+        for s, o, k in compare_leakage(cr, header, ref_lib):
+            leak_paper.append(abs(o - k) / k)
+            st = next(x for x in cr.leakage if x.state == s)
+            leak_total.append(abs(o + st.input_power / header.units.leakage_power_w - k) / k)
+    lp, lt = summary(np.array(leak_paper)), summary(np.array(leak_total))
+    ok = "within" if pc["median"] <= CYCLE_BOUND else "**outside**"
+    ok_s = "within" if lt["median"] <= STATIC_BOUND else "**outside**"
+    return [
+        "### Why power differs from the kit, and the bound", "",
+        "Internal energy is the paper's rule exactly: Vdd x the supply charge from the start of the input ramp to "
+        "the output settling, minus C_load Vdd^2 on output rise only. Measured causes of the spread against the kit:", "",
+        f"- **Partition between the edges.** Charge that the input driver couples into the VDD rail (gate-source and "
+        f"gate-drain capacitance of the pull-up) leaves the supply on one edge and returns on the other, so the "
+        f"paper's VDD-only rule loads it onto the rising edge and subtracts it from the falling one (falling-edge "
+        f"energies can be negative). Per-edge median error: {pct(pe['median'])}. The same runs accounted "
+        f"symmetrically (each edge the mean of its VDD- and VSS-referenced energy) give {pct(sym['median'])}, "
+        f"and the rise+fall cycle energy, which no partition changes, gives {pct(pc['median'])} (p90 "
+        f"{pct(pc['p90'])}): the kit partitions the same energy differently, it does not measure a different one.",
+        "- **Input-pin energy charged separately.** Where the kit gives an input pin an internal_power group without "
+        "`when` (mux2_1 S, ebufn_2 A/TE_B), it charges that pin's own energy (mux2_1's select inverter) on every edge "
+        "and leaves it out of the arc; our arc holds the whole energy of an edge that moves the output and our "
+        "pin groups apply only in the states where no output moves (a `when` on each), so nothing is counted twice. "
+        "This is the mux2_1 S outlier in the cycle column: " + "; ".join(pin_power_evidence(results, ref_lib, comps)) + ".",
+        f"- **Leakage.** The paper's figure is Vdd x I(VDD) alone; the kit's tracks the cell's whole static power, "
+        f"including what the input drivers deliver as gate leakage. Median error of the paper's figure: "
+        f"{pct(lp['median'])} (worst {pct(lp['worst'])}); with the input drivers' power added, from the same operating "
+        f"points: {pct(lt['median'])} (worst {pct(lt['worst'])}).", "",
+        f"Bounds, set from this evidence: the median error of the rise+fall cycle energy against the kit is at "
+        f"most {CYCLE_BOUND:.0%} (measured {pct(pc['median'])}: {ok}); the median error of the whole static power "
+        f"against the kit's leakage is at most {STATIC_BOUND:.0%} (measured {pct(lt['median'])}: {ok_s}). The "
+        "per-edge energies and the paper's leakage figure are written as the paper defines them and reported "
+        "against the kit without a bound: their spread is the kit's accounting convention, measured above.", ""]
 
 
 def _argmax_point(c: Comparison):

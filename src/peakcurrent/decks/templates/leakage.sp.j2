@@ -26,10 +26,13 @@ alter V{{ pin }} dc = {{ value * corner.vdd }}
 {% endfor %}
 op
 let i_vdd = i(VDD)
+{% for pin in inputs %}
+let i_{{ pin | lower }} = i(V{{ pin }})
+{% endfor %}
 {% for out in outputs %}
 let v_{{ out | lower }} = v({{ out | lower }})
 {% endfor %}
-echo "@@ {{ loop.index0 }} i_vdd=$&i_vdd{% for out in outputs %} v_{{ out }}=$&v_{{ out | lower }}{% endfor %}"
+echo "@@ {{ loop.index0 }} i_vdd=$&i_vdd{% for pin in inputs %} i_{{ pin }}=$&i_{{ pin | lower }}{% endfor %}{% for out in outputs %} v_{{ out }}=$&v_{{ out | lower }}{% endfor %}"
 destroy all
 {% endfor %}
 echo "@@ done"

@@ -3,37 +3,81 @@
 A characterisation and regression bench for nine IHP SG13G2 standard cells
 (sg13g2_inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8).
 It runs ngspice on the kit's transistor netlists and writes Liberty that OpenSTA and
-Yosys read, with NLDM timing, the reference paper's power method and per-arc current
-stress (average, RMS and peak of the supply and output currents).
+Yosys read: NLDM timing, the reference paper's power method, per-arc current
+stress (average, RMS and peak of the supply and output currents), load limits
+(max_capacitance from slew and Metal1 current density, em_max_toggle_rate), and it
+tells when a model-card update, an ngspice option or a new corner moves any of it.
 
 ## Two commands
 
-On a fresh machine of this kind (ngspice 45, OpenSTA `sta`, Yosys on the PATH,
-`PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`):
+On a fresh machine of this kind (Python 3.11, ngspice 45, OpenSTA `sta` and Yosys
+on the PATH, `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`):
 
 ```
 python3 -m pip install -e . && make      # install, then characterise the nine cells at tt
 make test                                # install, then run the whole test suite (CI runs this)
 ```
 
-`make` writes `build/results/tt/<cell>.json` (every measured number, SI units),
-per-cell Liberty in `build/lib/tt/cells/` and the merged library
-`build/lib/tt/peakcurrent_sg13g2_tt_1p20V_25C.lib`, then checks it (structure with
-liberty-parser, OpenSTA read, Yosys mapping). `make CORNER=ss` / `CORNER=ff` runs the
-other kit corners; `make report` writes `reports/accuracy_<corner>.md`.
-`make sample` refreshes `samples/peakcurrent_sg13g2_tt_1p20V_25C.lib`.
+`make` runs `characterize` → `limits` → `liberty` → `merge` → `check` and writes
+
+- `build/results/tt/<cell>.json` — every measured number (SI units), so Liberty and
+  reports can be rewritten without re-simulating;
+- `build/limits/tt/` — max_capacitance per output and the em_max_toggle_rate sidecars;
+- `build/lib/tt/cells/<cell>.lib` and the merged `build/lib/tt/peakcurrent_sg13g2_tt_1p20V_25C.lib`,
+  checked structurally (liberty-parser re-read), by OpenSTA (no warning) and by Yosys
+  (a 4-bit adder, a mux and a tristate bus mapped onto it).
+
+`make CORNER=ss` / `CORNER=ff` runs the kit's slow and fast corners; `make report`
+writes `reports/accuracy_<corner>.md` and `reports/current_stress_<corner>.md`;
+`make sample` refreshes the committed `samples/peakcurrent_sg13g2_tt_1p20V_25C.lib`.
 
 The project sets `PDK=ihp-sg13g2` itself for every ngspice run (whatever the
-environment says), copies the kit's `.spiceinit` beside every deck and runs each
-ngspice single-threaded.
+environment says), copies the kit's `.spiceinit` beside every deck, takes models
+from `cornerMOSlv.lib` and `cornerRES.lib` where the kit lies, and runs each ngspice
+single-threaded (`set num_threads=1`, `OMP_NUM_THREADS=1`, `OMP_WAIT_POLICY=passive`)
+in a process pool.
+
+## Other commands
+
+| command | what it does |
+|---|---|
+| `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms and a flag line per move beyond tolerance; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid) |
+| `peakcurrent limits all` | max_capacitance by ngspice root finding, em tables, ngspice playback, OpenSTA `report_check_types`, the planted ×1000 fault, `reports/limits.md` |
+| `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, `reports/dvfs_stack.md` |
+| `python3 benchmarks/throughput.py` | one ngspice process per point vs the project's chunked decks, side by side |
+| `python3 benchmarks/step_rule.py` | the maximum-time-step rule against a ten times finer reference |
+
+## Definitions (the same in decks, solver and reports)
+
+- Input: a linear ramp whose 20–80 % time, divided by `slew_derate_from_library`,
+  equals the index slew; thresholds, units and grids are read from the kit's
+  Liberty header (`sg13g2_stdcell_typ_1p20V_25C.lib`), never hard-coded.
+- Delay: 50 % input to 50 % output; slew: output 20–80 % time / derate.
+- Arc window: from the start of the input ramp (t_in,start) to the first time the
+  output is within 1e-4 × Vdd of its final rail (t_out,end; after an overshoot, its
+  return into that band).
+- Internal energy (paper, eq. 4): Vdd × ∫ I(VDD) dt over the window, minus
+  C_load·Vdd² on output rise only. Leakage (eq. 3): Vdd × average I(VDD) per state.
+- Current stress: average, RMS and peak of the supply current and of the current
+  into the load, over the same window.
 
 ## Layout
 
 `src/peakcurrent/`: `kit` (paths, corners, netlists, Liberty header) → `arcs`
 (function, arcs, when states) → `decks` (jinja2 `.sp.j2` templates) → `spice`
-(ngspice runner, `.measure` parsing) → `measure` (delay, slew, the paper's energy,
-current statistics) → `characterize` (jobs, process pool, JSON results) →
-`liberty` (writer, merge, structural check) → `report`; `tools` runs OpenSTA and Yosys.
+(ngspice runner, `.measure` results) → `measure` (the paper's energy, current
+statistics) → `characterize` (jobs, process pool, JSON results) → `liberty`
+(writer, merge, structural check) → `limits`, `stack`, `bench`, `verify` (Liberty
+and current statistics played back in ngspice) → `report`, `cli`; `tools` runs
+OpenSTA and Yosys. Configuration is TOML (`src/peakcurrent/config_files/`,
+`bench/`); test inputs the project writes live in `tests/cases/`.
+
+## Reports (committed, short)
+
+`reports/accuracy_{tt,ss,ff}.md` (timing and power against the kit's tables, with
+histograms), `reports/current_stress_tt.md`, `reports/limits.md`,
+`reports/dvfs_stack.md`, `reports/bench_sample.md`, `reports/characterisation.md`
+(step rule, throughput, run times).
 
 ## Packages
 
