@@ -7,6 +7,8 @@ prints ``str(error)`` and exits non-zero; nothing half-written is left behind.
 """
 from __future__ import annotations
 
+import sys
+
 
 class BenchError(Exception):
     """Base class: ``code`` is stable, the message says what to fix."""
@@ -67,3 +69,15 @@ class ToolError(BenchError):
     """OpenSTA or Yosys reported an error or warning on a file we wrote."""
 
     code = "PC-402"
+
+
+def run_guarded(func, *args) -> int:
+    """Run a command: a BenchError becomes its one line on stderr and exit status 2."""
+    try:
+        return func(*args)
+    except BenchError as e:
+        print(str(e), file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("Error PC-900: interrupted", file=sys.stderr)
+        return 130

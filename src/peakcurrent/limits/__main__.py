@@ -17,7 +17,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..errors import BenchError
+from ..errors import run_guarded
 
 
 def _setup(args):
@@ -143,14 +143,7 @@ def build_parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
-    try:
-        return args.func(_setup(args), args)
-    except BenchError as e:
-        print(str(e), file=sys.stderr)
-        return 2
-    except KeyboardInterrupt:
-        print("Error PC-900: interrupted", file=sys.stderr)
-        return 130
+    return run_guarded(lambda: args.func(_setup(args), args))
 
 
 if __name__ == "__main__":

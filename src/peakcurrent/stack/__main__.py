@@ -16,7 +16,7 @@ import sys
 import time
 from pathlib import Path
 
-from ..errors import BenchError, ConfigError
+from ..errors import ConfigError, run_guarded
 
 ALL_COMMAND = "python -m peakcurrent.stack all --jobs 2"
 
@@ -135,14 +135,7 @@ def build_parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
-    try:
-        return args.func(args)
-    except BenchError as e:
-        print(str(e), file=sys.stderr)
-        return 2
-    except KeyboardInterrupt:
-        print("Error PC-900: interrupted", file=sys.stderr)
-        return 130
+    return run_guarded(args.func, args)
 
 
 if __name__ == "__main__":
