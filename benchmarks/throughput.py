@@ -1,6 +1,6 @@
 """Throughput of the characterisation: one ngspice process per point vs the
-project's way (one process per transition looping over its points in a .control
-block), side by side on the same points and the same number of workers.
+project's way (one process per chunk of a transition's points, looping over them in
+a .control block), side by side on the same points and the same number of workers.
 
     python3 benchmarks/throughput.py [--jobs N] [--cells ...]
 """
@@ -12,8 +12,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from peakcurrent.characterize.config import SimOptions
-from peakcurrent.characterize.jobs import TransitionJob, run_job, transition_points
-from peakcurrent.characterize.run import plan_cell
+from peakcurrent.characterize.jobs import TransitionJob, cell_jobs, run_job, transition_points
+from peakcurrent.characterize.run import chunk_size, plan_cell
 from peakcurrent.kit.corners import get_corner
 from peakcurrent.kit.header import read_header
 from peakcurrent.kit.paths import find_kit
@@ -27,14 +27,15 @@ def main(argv=None) -> int:
     kit = find_kit()
     header = read_header(kit.liberty("typ"), kit.lef, Path("build/cache"))
     work = Path("build/bench_throughput")
-    chunked, single = [], []
+    plans = [plan_cell(kit, header, c, get_corner("tt"), SimOptions(), work / "chunked") for c in args.cells]
+    chunk = chunk_size(plans, args.jobs)
+    chunked = [j for p in plans for j in cell_jobs(p.ctx, p.arcs, p.grid, chunk) if isinstance(j, TransitionJob)]
+    chunked.sort(key=lambda j: -len(j.points))
+    single = []
     for cell in args.cells:
-        plan = plan_cell(kit, header, cell, get_corner("tt"), SimOptions(), work / "chunked")
         plan1 = plan_cell(kit, header, cell, get_corner("tt"), SimOptions(), work / "single")
-        for tr in plan.arcs.transitions:
-            pts = tuple(transition_points(tr, plan.grid))
-            chunked.append(TransitionJob(plan.ctx, tr, pts, 0))
-            single += [TransitionJob(plan1.ctx, tr, (p,), k) for k, p in enumerate(pts)]
+        for tr in plan1.arcs.transitions + plan1.arcs.passive:
+            single += [TransitionJob(plan1.ctx, tr, (p,), k) for k, p in enumerate(transition_points(tr, plan1.grid))]
     n = sum(len(j.points) for j in chunked)
     out = {}
     for name, jobs in (("one process per point", single), ("one process per transition (project)", chunked)):
@@ -45,11 +46,12 @@ def main(argv=None) -> int:
         out[name] = (dt, results)
         print(f"{name:<40} {n} points in {dt:6.1f} s = {n / dt:6.1f} points/s ({args.jobs} workers)")
     a, b = out["one process per point"][0], out["one process per transition (project)"][0]
-    print(f"ratio (project / per point): {a / b:.2f}x faster")
+    print(f"ratio (project / per point): {a / b:.2f}x faster ({chunk} points per deck)")
     # same numbers either way
-    flat_s = [p for r in out["one process per point"][1] for p in r.points]
-    flat_c = [p for r in out["one process per transition (project)"][1] for p in r.points]
-    worst = max(abs(x[q] - y[q]) / max(abs(y[q]), 1e-30) for x, y in zip(flat_s, flat_c) for q in ("delay", "slew"))
+    by_s = {(r.job.transition.key, r.job.points[0]): r.points[0] for r in out["one process per point"][1]}
+    by_c = {(r.job.transition.key, p): q for r in out["one process per transition (project)"][1]
+            for p, q in zip(r.job.points, r.points)}
+    worst = max(abs(by_s[k][q] - by_c[k][q]) / max(abs(by_c[k][q]), 1e-30) for k in by_c for q in by_c[k])
     print(f"largest relative difference in delay/slew between the two ways: {worst:.2e}")
     return 0
 

@@ -108,14 +108,27 @@ def _check_logic(plan: CellPlan, cr: CellResult) -> None:
                                    f"{plan.arcs.functions[out]} gives {want}")
 
 
+def chunk_size(plans: list[CellPlan], workers: int, per_worker: int = 4, smallest: int = 7, largest: int = 49) -> int:
+    """Points per deck: large enough that the model library is parsed rarely (about
+    half of a one-point run), small enough that every worker gets several decks and
+    slow transitions do not leave the others idle at the end."""
+    from .jobs import transition_points
+
+    total = sum(len(transition_points(t, p.grid)) for p in plans for t in p.arcs.transitions + p.arcs.passive)
+    return max(smallest, min(largest, -(-total // (per_worker * workers))))
+
+
 def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, jobs: int | None = None,
-                 chunk: int = 49, progress: bool = True) -> dict[str, CellResult]:
+                 chunk: int | None = None, progress: bool = True) -> dict[str, CellResult]:
     """Run every job of every plan; save and return one CellResult per cell."""
+    workers = jobs or default_jobs()
+    chunk = chunk or chunk_size(plans, workers)
     all_jobs = [(plan, job) for plan in plans for job in cell_jobs(plan.ctx, plan.arcs, plan.grid, chunk)]
+    # the slowest decks (many points, large loads) first
+    all_jobs.sort(key=lambda pj: -len(getattr(pj[1], "points", ())))
     n = len(all_jobs)
     results: dict[str, list[JobResult]] = {p.ctx.cell: [] for p in plans}
     t_start = time.time()
-    workers = jobs or default_jobs()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job): plan.ctx.cell for plan, job in all_jobs}
         pending = set(futures)
