@@ -30,10 +30,11 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--cells", nargs="+", default=["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_buf_8"])
     ap.add_argument("--step-points", type=float, default=SimOptions().step_points)
+    ap.add_argument("--method", default=SimOptions().method)
     args = ap.parse_args(argv)
     kit = find_kit()
     header = read_header(kit.liberty("typ"), kit.lef, Path("build/cache"))
-    default = SimOptions(step_points=args.step_points)
+    default = SimOptions(step_points=args.step_points, method=args.method)
     fine = SimOptions(step_points=400.0, reltol=1e-4, min_step=0.01e-12)
     jobs = []
     for cell in args.cells:
@@ -58,7 +59,7 @@ def main(argv=None) -> int:
             e = np.max(np.abs(a - b) / scale)
             if e > worst[q][0]:
                 worst[q] = (e, f"{c} {k}")
-    print(f"step rule: fastest edge / {args.step_points:g}; reference: / 400 at reltol 1e-4; "
+    print(f"step rule: fastest edge / {args.step_points:g}, method {args.method}; reference: / 400 at reltol 1e-4, trap; "
           "error relative to max(|ref|, 5 % of the transition's largest value)")
     for q, (e, where) in worst.items():
         print(f"  {q:<10} worst {100 * e:6.2f} %   ({where})")
