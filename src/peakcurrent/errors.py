@@ -59,6 +59,12 @@ class MeasureError(BenchError):
     code = "PC-302"
 
 
+class SolverError(BenchError):
+    """The NumPy solver cannot produce a point (no convergence, a node outside the tables, no settling)."""
+
+    code = "PC-303"
+
+
 class LibertyCheckError(BenchError):
     """A written Liberty file fails the structural re-read."""
 

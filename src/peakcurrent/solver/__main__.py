@@ -1,0 +1,233 @@
+"""Command line of the NumPy solver: ``python -m peakcurrent.solver <command>``.
+
+    tables    sweep the device I-V/C-V tables of the nine cells (and the buf_8
+              fault variant) at a corner, one ngspice session -> build/solver/tables/
+    accuracy  solver vs the ngspice decks at seeded off-grid points of every timed
+              arc -> build/solver/accuracy_<corner>.json; exit 1 if any value is
+              outside its bound (``--coarsen`` plants the coarse-timestep fault;
+              ``--reuse`` replays the last run's points against its stored references)
+    speed     the 7x7x2 grid of each cell by ngspice and by the solver in one run,
+              with the ratio -> build/solver/speed_<corner>.json
+    report    reports/solver.md from the two JSON files
+
+Errors print one ``Error PC-...`` line and exit with status 2.
+"""
+from __future__ import annotations
+
+import os
+
+# one core for the solver's NumPy (set before NumPy loads), as ngspice gets one
+for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
+
+import argparse  # noqa: E402
+import json  # noqa: E402
+import sys  # noqa: E402
+import time  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+from ..errors import BenchError  # noqa: E402
+
+FAULT_CELL = "sg13g2_buf_8"
+FAULT_DEVICES = ("XN1", "XP1")  # buf_8's output stage, whose length the bench's planted fault doubles
+
+
+def _setup(args):
+    from ..characterize.run import plan_cell
+    from ..config import load_config
+    from ..kit.corners import get_corner
+    from ..kit.header import read_header
+    from ..kit.paths import find_kit
+
+    cfg = load_config(args.config)
+    kit = find_kit()
+    header = read_header(kit.liberty("typ"), kit.lef, Path(args.build) / "cache")
+    corner = get_corner(args.corner)
+    cells = args.cells or list(cfg.cells)
+    plans = [plan_cell(kit, header, c, corner, cfg.sim, Path(args.build) / "solver" / "work") for c in cells]
+    return kit, corner, plans
+
+
+def _geometries(kit, cells):
+    from ..kit.netlist import get_subckt
+    from .tables import Geometry
+
+    geos = []
+    for c in cells:
+        geos += [Geometry.of(d) for d in get_subckt(kit.cell_spice, c).devices]
+    fault = get_subckt(kit.cell_spice, FAULT_CELL).with_length_scaled(list(FAULT_DEVICES), 2.0)
+    geos += [Geometry.of(d) for d in fault.devices]
+    return list(dict.fromkeys(geos))
+
+
+def _tables(kit, corner, cells, build, progress=True):
+    from .tables import build_tables
+
+    t = time.time()
+    geos = _geometries(kit, cells)
+    tabs = build_tables(kit, corner, geos, Path(build), progress=progress)
+    return tabs, time.time() - t
+
+
+def _devices(plans, build):
+    from .replay import device_set
+
+    return {p.ctx.cell: device_set(p.ctx, Path(build)) for p in plans}
+
+
+def _table_stats(tabs) -> dict:
+    from .devices import table_check
+
+    stats = table_check(list(tabs.values()))
+    metas = [t.meta for t in tabs.values()]
+    stats["geometries"] = len(tabs)
+    stats["seconds"] = max((m.get("sweep_seconds", 0.0) for m in metas), default=0.0)
+    return stats
+
+
+def cmd_tables(args) -> int:
+    from ..kit.corners import get_corner
+    from ..kit.paths import find_kit
+    from ..config import load_config
+
+    kit = find_kit()
+    corner = get_corner(args.corner)
+    cells = args.cells or list(load_config(args.config).cells)
+    tabs, dt = _tables(kit, corner, cells, args.build)
+    stats = _table_stats(tabs)
+    print(f"{len(tabs)} geometries at {corner.name} ready in {dt:.0f} s")
+    print(f"check points: drain current within {100 * stats['check_i']:.2g} % of the largest current, "
+          f"capacitance within {100 * stats['check_c']:.2f} % of the largest capacitance")
+    return 0
+
+
+def cmd_accuracy(args) -> int:
+    from .accuracy import BOUND, check, energy_bound, explain_peaks, load_points, rescore, run_accuracy, save, summary
+    from .transient import SolverOptions
+
+    kit, corner, plans = _setup(args)
+    _tables(kit, corner, [p.ctx.cell for p in plans], args.build)
+    devices = _devices(plans, args.build)
+    opts = SolverOptions(coarsen=args.coarsen)
+    base = Path(args.build) / "solver" / f"accuracy_{corner.name}.json"
+    if args.reuse:
+        # the same points and ngspice references as the last full run, another solver
+        if not base.exists():
+            raise BenchError(f"{base} not found; run `python -m peakcurrent.solver accuracy --corner {corner.name}` first")
+        prev = json.loads(base.read_text())
+        cells = {p.ctx.cell for p in plans}
+        prev["points"] = [p for p in prev["points"] if p["cell"] in cells]
+        prev.pop("explained", None)
+        res = rescore(prev, plans, devices, opts)
+    else:
+        res = run_accuracy(plans, devices, Path(args.build), args.per_arc, args.per_tristate, args.seed, args.jobs,
+                           opts, tight=not args.no_tight)
+    suffix = "" if args.coarsen == 1.0 else f"_coarsen{args.coarsen:g}"
+    out = Path(args.out or Path(args.build) / "solver" / f"accuracy_{corner.name}{suffix}.json")
+    if not args.no_tight and args.coarsen == 1.0 and not args.reuse:
+        res["explained"] = explain_peaks(res, plans, Path(args.build))
+    save(res, out)
+    pts = load_points(res)
+    for cell, qs in summary(pts).items():
+        print(f"{cell:16s} " + "  ".join(f"{q} {100 * abs(e):5.2f}%" for q, (e, _) in qs.items()))
+    e_bound, reason = energy_bound(pts)
+    viol = check(pts, BOUND, None if e_bound != e_bound else e_bound)
+    print(f"{len(pts)} points, solver {res['solver_seconds']:.1f} s"
+          + (f", reference decks {res['reference_seconds']:.0f} s" if not args.reuse else " (references reused)")
+          + f" -> {out}")
+    if e_bound == e_bound:
+        print(f"energy bound {e_bound:.3g} J ({reason})")
+    for v in viol:
+        print(f"OUTSIDE BOUND: {v}")
+    for e in res.get("explained", []):
+        print(f"  {e['cell']} {e['arc']}: the converged reference's {e['quantity']} comes "
+              f"{1e12 * e['peak_after_corner_s']:.2f} ps after {e['corner']} and exceeds the solver's value for "
+              f"less than {1e12 * e['above_solver_for_s']:.2f} ps")
+    return 1 if viol else 0
+
+
+def cmd_speed(args) -> int:
+    from .speed import run_speed
+
+    kit, corner, plans = _setup(args)
+    _tables(kit, corner, [p.ctx.cell for p in plans], args.build)
+    t = time.time()
+    devices = _devices(plans, args.build)
+    t_load = time.time() - t
+    rows = []
+    for p in plans:
+        r = run_speed(p, devices[p.ctx.cell])
+        rows.append(r)
+        print(f"{r['cell']:16s} {r['points']} points: ngspice {r['ngspice_seconds']:6.2f} s, solver "
+              f"{r['solver_seconds']:5.2f} s, ratio {r['ratio']:5.1f}x")
+    total = sum(r["ngspice_seconds"] for r in rows) / sum(r["solver_seconds"] for r in rows)
+    print(f"all cells: ratio {total:.1f}x (device tables loaded in {t_load:.1f} s, once per corner)")
+    out = Path(args.out or Path(args.build) / "solver" / f"speed_{corner.name}.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"rows": rows, "table_load_seconds": t_load}, indent=1))
+    return 0
+
+
+def cmd_report(args) -> int:
+    from ..kit.corners import get_corner
+    from ..kit.paths import find_kit
+    from ..config import load_config
+    from .report import write_report
+
+    corner = get_corner(args.corner)
+    base = Path(args.build) / "solver"
+    acc_p = base / f"accuracy_{corner.name}.json"
+    if not acc_p.exists():
+        raise BenchError(f"{acc_p} not found; run `python -m peakcurrent.solver accuracy --corner {corner.name}` first")
+    acc = json.loads(acc_p.read_text())
+    sp_p = base / f"speed_{corner.name}.json"
+    speed = json.loads(sp_p.read_text())["rows"] if sp_p.exists() else None
+    faults = [json.loads(f.read_text()) for f in sorted(base.glob(f"accuracy_{corner.name}_coarsen*.json"))]
+    # sample runs at other corners (``accuracy --corner ss --cells ... --out build/solver/accuracy_ss_sample.json``)
+    others = [json.loads(f.read_text()) for f in sorted(base.glob("accuracy_*_sample.json"))]
+    kit = find_kit()
+    cells = list(load_config(args.config).cells)
+    tabs, _ = _tables(kit, corner, cells, args.build, progress=False)
+    cmds = [f"python -m peakcurrent.solver tables --corner {corner.name}",
+            f"python -m peakcurrent.solver accuracy --corner {corner.name}   # exits 1 while a value is outside",
+            f"python -m peakcurrent.solver speed --corner {corner.name}",
+            f"python -m peakcurrent.solver report --corner {corner.name}"]
+    cmds.insert(2, f"python -m peakcurrent.solver accuracy --corner {corner.name} --reuse --coarsen 4   "
+                   f"# planted fault, exits 1")
+    cmds.insert(4, "python -m peakcurrent.solver accuracy --corner ss --cells sg13g2_inv_1 sg13g2_xor2_1 "
+                   "sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json")
+    write_report(acc, speed, _table_stats(tabs), Path(args.out or "reports/solver.md"), cmds, faults, others)
+    print(f"wrote {args.out or 'reports/solver.md'}")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m peakcurrent.solver", description=__doc__.split("\n")[0])
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--config", default=None, help="run configuration (TOML); default: the embedded default run")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("tables", "accuracy", "speed", "report"):
+        p = sub.add_parser(name)
+        p.add_argument("--corner", default="tt")
+        p.add_argument("--cells", nargs="*")
+        p.add_argument("--out")
+        if name == "accuracy":
+            p.add_argument("--per-arc", type=int, default=4, help="points per combinational transition")
+            p.add_argument("--per-tristate", type=int, default=12, help="points per three-state transition")
+            p.add_argument("--seed", type=int, default=2026)
+            p.add_argument("--jobs", type=int, default=2, help="ngspice processes for the reference decks")
+            p.add_argument("--coarsen", type=float, default=1.0,
+                           help="multiply every solver step limit (planted fault: leaves the 5 %% bound)")
+            p.add_argument("--no-tight", action="store_true", help="skip the tight-tolerance reference decks")
+            p.add_argument("--reuse", action="store_true",
+                           help="replay the points of the last full run against its stored ngspice references")
+    args = ap.parse_args(argv)
+    try:
+        return {"tables": cmd_tables, "accuracy": cmd_accuracy, "speed": cmd_speed, "report": cmd_report}[args.cmd](args)
+    except BenchError as e:
+        print(str(e), file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

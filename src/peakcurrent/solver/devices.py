@@ -1,0 +1,96 @@
+"""The transistors of one circuit as table devices: terminal currents and charges with gradients.
+
+Why it exists: the Newton iteration needs, for every transistor of a cell and every
+(slew, load) point being solved, the current into each terminal, the charge at each
+terminal and their derivatives with respect to the gate, drain and source voltages.
+This module evaluates them all in one vectorised call from the tricubic splines of
+``tables.py``/``spline.py``.
+
+Per transistor, with (vg, vd, vs) the absolute node voltages (the bulk sits at its
+rail, as the tables were swept):
+
+    currents  into (g, d, s, b) = (0, I, -I, 0)
+    charges   at   (g, d, s, b) = (Qg, Qd, Qs, -(Qg + Qd + Qs))
+
+so charge is conserved by construction and the bulk takes no DC current (junction
+and gate leakage are below 1e-12 A; see ``tables.py``).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from ..errors import SolverError
+from .spline import SplineBank, coefficients
+from .tables import DeviceTable
+
+
+_COEFF_CACHE: dict[tuple, np.ndarray] = {}
+
+
+def _coeffs(tab: DeviceTable, what: str) -> np.ndarray:
+    key = (tab.geometry.key, what, len(tab.v_i), len(tab.v_q), tab.v_i[0], tab.v_i[-1], float(tab.i_d.sum()))
+    if key not in _COEFF_CACHE:
+        _COEFF_CACHE[key] = coefficients(tab.i_d[..., None] if what == "i" else tab.q)
+    return _COEFF_CACHE[key]
+
+
+class DeviceSet:
+    """Transistors ``0 .. D-1`` of a circuit, each bound to the tables of its geometry.
+
+    Two spline banks: the drain current on the DC grid and the three charges on the
+    (coarser) AC grid.
+    """
+
+    def __init__(self, tables: list[DeviceTable]):
+        if not tables:
+            raise SolverError("a circuit without transistors cannot be solved")
+        ref = tables[0]
+        keys = list(dict.fromkeys(t.geometry.key for t in tables))
+        by_key = {t.geometry.key: t for t in tables}
+        for t in tables:
+            if not (np.array_equal(t.v_i, ref.v_i) and np.array_equal(t.v_q, ref.v_q)):
+                raise SolverError(f"table {t.geometry.key} is on another voltage grid than {ref.geometry.key}")
+        self.bank_i = SplineBank(np.stack([_coeffs(by_key[k], "i") for k in keys]), ref.v_i[0], ref.v_i[1] - ref.v_i[0])
+        self.bank_q = SplineBank(np.stack([_coeffs(by_key[k], "q") for k in keys]), ref.v_q[0], ref.v_q[1] - ref.v_q[0])
+        self.bank_of = np.array([keys.index(t.geometry.key) for t in tables], dtype=np.intp)
+        self.D = len(tables)
+        self.v_lo = float(max(ref.v_i[0], ref.v_q[0]))
+        self.v_hi = float(min(ref.v_i[-1], ref.v_q[-1]))
+
+    def evaluate(self, vctrl: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """Table values (P, D, 4) = (I, Qg, Qd, Qs) and gradients (P, D, 4, 3) w.r.t. (vg, vd, vs)."""
+        p = vctrl.shape[0]
+        banks = np.broadcast_to(self.bank_of, (p, self.D)).reshape(-1)
+        v = vctrl.reshape(-1, 3)
+        vi, gi = self.bank_i.evaluate(banks, v)
+        vq, gq = self.bank_q.evaluate(banks, v)
+        val = np.concatenate([vi, vq], axis=1)
+        grad = np.concatenate([gi, gq], axis=1)
+        return val.reshape(p, self.D, 4), grad.reshape(p, self.D, 4, 3)
+
+
+def table_check(tables: list[DeviceTable]) -> dict:
+    """Interpolated tables vs the sweep's own off-grid check points (op and ac at random biases).
+
+    Returns the worst drain-current error relative to each device's largest current,
+    the worst capacitance error relative to its largest capacitance, and the charge
+    fit's residuals stored by the builder.
+    """
+    worst_i = worst_c = mis = mis_g = 0.0
+    n = 0
+    for tab in tables:
+        pts = np.array(tab.meta.get("checks", []), dtype=float)
+        if not len(pts):
+            continue
+        ds = DeviceSet([tab])
+        val, grad = ds.evaluate(pts[:, None, :])
+        i_ref = np.array(tab.meta["checks_i"])
+        c_ref = np.array(tab.meta["checks_c"])  # (P, 3, 3)
+        worst_i = max(worst_i, float(np.abs(val[:, 0, 0] - i_ref).max() / np.abs(tab.i_d).max()))
+        c = grad[:, 0, 1:, :]
+        worst_c = max(worst_c, float(np.abs(c - c_ref).max() / tab.meta["c_grid_max"]))
+        m = tab.meta["max_c_mismatch"]
+        mis = max(mis, max(m[1:]))
+        mis_g = max(mis_g, m[0])
+        n = len(pts)
+    return {"check_i": worst_i, "check_c": worst_c, "c_mismatch": mis, "c_mismatch_gate": mis_g, "checks": n}

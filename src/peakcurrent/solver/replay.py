@@ -1,0 +1,118 @@
+"""Replay a cell's transitions with the NumPy solver and measure them like the decks do.
+
+Why it exists: it is the solver's counterpart of ``characterize.jobs.run_transition_job``.
+For a ``Transition`` and a list of (slew, load) points it builds the same stimulus
+(``decks.stimulus.build_stimulus`` through ``decks.render.make_points``), the same
+thresholds (``decks.render.levels``) and the same circuit (the kit's subcircuit with
+VDD, VSS, PWL inputs and VLOAD/CLOAD or VPROBE), solves every point of every given
+transition of the cell in one batch, measures the waveforms with
+``measure.waveform`` (the deck's ``.measure`` rules) and converts them with
+``measure.arc`` -- so its quantities carry the same names, units and checks as the
+characterisation results.  A point that fails is an error naming cell, arc and point.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..arcs.derive import Transition
+from ..characterize.jobs import CellContext
+from ..decks.render import levels, make_points
+from ..errors import MeasureError
+from ..kit.netlist import Subckt, get_subckt
+from ..measure import arc as measure_arc
+from ..measure import waveform as wf
+from .circuit import build_circuit
+from .devices import DeviceSet, SolverError
+from .tables import Geometry, TableSpec, build_tables
+from .transient import PointSpec, Simulator, SolverOptions, Waveform
+
+TIMED = ("combinational", "three_state_enable", "three_state_disable")
+
+
+@dataclass
+class ReplayResult:
+    transition: Transition
+    points: list[tuple[float, float]]
+    quantities: list[dict[str, float]]
+    raws: list[dict[str, float]] = field(default_factory=list)
+    waves: list[Waveform] = field(default_factory=list)
+
+
+def subckt_of(ctx: CellContext) -> Subckt:
+    return get_subckt(Path(ctx.cell_spice), ctx.subckt)
+
+
+def device_set(ctx: CellContext, build: Path, spec: TableSpec | None = None, sub: Subckt | None = None,
+               progress: bool = False) -> DeviceSet:
+    """The cell's transistors bound to their tables (swept now if not cached)."""
+    sub = sub or subckt_of(ctx)
+    geos = [Geometry.of(d) for d in sub.devices]
+    tabs = build_tables(ctx.kit, ctx.corner, geos, Path(build), spec, progress=progress)
+    return DeviceSet([tabs[g.key] for g in geos])
+
+
+def replay(ctx: CellContext, work: list[tuple[Transition, list[tuple[float, float]]]], devices: DeviceSet,
+           opts: SolverOptions | None = None, keep_waves: bool = False, sub: Subckt | None = None) -> list[ReplayResult]:
+    """Solve and measure every (transition, points) of one cell; one batch per circuit."""
+    sub = sub or subckt_of(ctx)
+    opts = opts or SolverOptions()
+    vdd = ctx.corner.vdd
+    enable = dict(ctx.enable_pins) or None
+    groups: dict[tuple[str, bool], list[tuple[int, int, Transition, object, PointSpec]]] = {}
+    results = [ReplayResult(tr, list(pts), [None] * len(pts)) for tr, pts in work]
+    for wi, (tr, pts) in enumerate(work):
+        if tr.kind not in TIMED:
+            raise SolverError(f"{ctx.what(tr)}: the solver replays timed transitions only ({', '.join(TIMED)})")
+        lv = levels(tr, vdd, ctx.thresholds, ctx.opts.settle_fraction)
+        dps = make_points(tr, list(ctx.inputs), list(pts), ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
+                          ctx.opts, enable)
+        probed = tr.kind == "three_state_disable"
+        for pi, dp in enumerate(dps):
+            label = ctx.what(tr, dp.slew, dp.load) + " (solver)"
+            if probed:
+                # the deck reads the probe current at the start of the ramp and at the end of
+                # its window (simulating two steps beyond), and its delay (a few ps) from
+                # current crossings: the solver lands on those times and keeps the deck's own
+                # step as its largest
+                spec = PointSpec(label, dp.stim.pwl, v_probe=lv.v_probe, t_stop=dp.fixed_stop + 2 * dp.fine_step,
+                                 marks=(dp.fixed_stop,), max_step=dp.fine_step)
+            else:
+                spec = PointSpec(label, dp.stim.pwl, load_f=dp.load_f, t_stop=dp.stim.t_in_end + ctx.opts.settle_window,
+                                 settle=(lv.v_settle, lv.dir, dp.td), hold=(2.0, ctx.opts.settle_margin),
+                                 rail=vdd if lv.dir == "rise" else 0.0)
+            groups.setdefault((tr.pin, probed), []).append((wi, pi, tr, dp, spec))
+    for (out, probed), items in groups.items():
+        circuit = build_circuit(sub, list(ctx.inputs), out, probed)
+        sim = Simulator(circuit, devices, vdd, opts)
+        waves = sim.run([it[4] for it in items])
+        for (wi, pi, tr, dp, spec), w in zip(items, waves):
+            lv = levels(tr, vdd, ctx.thresholds, ctx.opts.settle_fraction)
+            j_in = circuit.fixed.index(tr.related_pin)
+            v_in, i_in = w.v_fixed[:, j_in], w.i_fixed[:, j_in]
+            if probed:
+                raw = wf.disable_raw(w.t, v_in, w.i_fixed[:, circuit.probe], lv, dp.stim.t0, dp.fixed_stop)
+                _finite(raw, spec.label)
+                q = measure_arc.disable_point(raw, ctx.thresholds.slew_derate, spec.label)
+            else:
+                v_out = w.v[:, circuit.load]
+                raw = wf.timing_raw(w.t, v_in, v_out, w.i_fixed[:, 0], w.i_fixed[:, 1], i_in, w.i_load, lv, dp.stim.t0, dp.stim.t_in_end)
+                _finite(raw, spec.label)
+                q = measure_arc.timing_point(raw, dp.stim.t0, vdd, lv.slew_span, ctx.thresholds.slew_derate)
+                if q["delay"] <= -dp.stim.ramp or q["slew"] <= 0:
+                    raise MeasureError(f"{spec.label}: output edge does not follow the input (delay {q['delay']:.3g} s)")
+            q["steps"] = w.steps
+            q["rejected"] = w.rejected
+            q["newton"] = w.newton
+            results[wi].quantities[pi] = q
+            if keep_waves:
+                results[wi].raws.append(raw)
+                results[wi].waves.append(w)
+    return results
+
+
+def _finite(raw: dict[str, float], label: str) -> None:
+    for k, v in raw.items():
+        if not math.isfinite(v):
+            raise MeasureError(f"{label}: measurement {k} not found in the solver waveform")

@@ -1,0 +1,178 @@
+"""reports/solver.md from the accuracy and speed results of this machine's own runs.
+
+Why it exists: the committed report states per cell the solver's worst error at
+unseen points, the energy bound with its measured reason and the speed ratio; it
+is written from ``build/solver/accuracy_<corner>.json`` and
+``build/solver/speed_<corner>.json`` so that every number in it comes from a run.
+"""
+from __future__ import annotations
+
+import math
+from collections import Counter
+from pathlib import Path
+
+from .accuracy import AIM, BOUND, ENERGY_Q, TIMING_Q, PointResult, check, energy_bound, load_points, quantities_of
+
+_LABEL = {"delay": "delay", "slew": "slew", "idd_peak": "I_DD peak", "idd_rms": "I_DD RMS",
+          "iout_peak": "I_out peak", "iout_rms": "I_out RMS"}
+
+
+def _pct(x: float | None) -> str:
+    return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{100 * x:.2f} %"
+
+
+def _worst(pts: list[PointResult], err) -> dict[str, float]:
+    w: dict[str, float] = {}
+    for p in pts:
+        for q in quantities_of(p.kind):
+            e = err(p, q)
+            if e is not None:
+                w[q] = max(w.get(q, 0.0), abs(e))
+    return w
+
+
+def _table(rows: list[tuple[str, int, dict[str, float], str]], last: str | None = None, first: str = "cell") -> list[str]:
+    out = [f"| {first} | points | " + " | ".join(_LABEL[q] for q in TIMING_Q) + (f" | {last} |" if last else " |"),
+           "|" + "---|" * (len(TIMING_Q) + 2 + (1 if last else 0))]
+    for name, n, w, extra in rows:
+        out.append(f"| {name} | {n} | " + " | ".join(_pct(w.get(q)) for q in TIMING_Q) + (f" | {extra} |" if last else " |"))
+    return out
+
+
+def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, commands: list[str],
+                 faults: list[dict] | None = None, others: list[dict] | None = None) -> str:
+    pts = load_points(acc)
+    e_bound, e_reason = energy_bound(pts)
+    viol = check(pts, BOUND, e_bound if not math.isnan(e_bound) else None)
+    kinds = Counter(p.kind for p in pts)
+    cells = list(dict.fromkeys(p.cell for p in pts))
+    corner = acc["corner"]
+    sp = {s["cell"]: s for s in speed or []}
+    conv = any(p.converged for p in pts)
+    lines = [f"# NumPy solver vs ngspice ({corner['name']}, {corner['temperature']:g} C, {corner['vdd']:g} V)", ""]
+    lines += ["The solver (`src/peakcurrent/solver/`) replays each timed transition of a cell with modified nodal "
+              "analysis, trapezoidal integration and Newton iteration, its transistors being I-V and C-V tables of "
+              "sg13_lv_nmos/pmos swept in one ngspice session per corner. It is checked at "
+              f"{len(pts)} seeded random (slew, load) points that no characterisation grid or table sampled "
+              f"({', '.join(f'{n} {k}' for k, n in kinds.items())}; every timed transition of the nine cells), "
+              "measured with the decks' own .measure rules. Reference: the characterisation deck itself, run once "
+              "as characterisation runs it (\"deck\") and once with reltol "
+              f"{acc['tight']['reltol']:g} and {acc['tight']['step_points']:g} steps per edge (\"converged\"). "
+              f"Error = (solver - reference) / |reference|. Bound (mission) {100 * BOUND:g} %, aim {100 * AIM:g} %."
+              if conv else "", ""]
+    lines += ["## Worst error per cell at unseen points, against converged ngspice", ""]
+    rows = []
+    for c in cells:
+        cp = [p for p in pts if p.cell == c]
+        rows.append((c, len(cp), _worst(cp, lambda p, q: p.error(q)),
+                     f"{sp[c]['ratio']:.1f}x" if c in sp else "-"))
+    total = (f"{sum(s['ngspice_seconds'] for s in speed) / sum(s['solver_seconds'] for s in speed):.1f}x"
+             if speed else "-")
+    rows.append(("**all**", len(pts), _worst(pts, lambda p, q: p.error(q)), total))
+    lines += _table(rows, "speed ratio")
+    lines += ["", "By arc type (three-state disable arcs have delay and slew only: the deck measures the probe "
+              "current):", ""]
+    lines += _table([(k, n, _worst([p for p in pts if p.kind == k], lambda p, q: p.error(q)), "")
+                     for k, n in kinds.items()], first="arc type")
+    if conv:
+        lines += ["", "## Against the characterisation decks", "",
+                  "The same points; the last row is the deck's own error (deck vs converged).", ""]
+        rows = [(c, sum(1 for p in pts if p.cell == c),
+                 _worst([p for p in pts if p.cell == c], lambda p, q: p.error_vs_deck(q)), "") for c in cells]
+        rows.append(("**all**", len(pts), _worst(pts, lambda p, q: p.error_vs_deck(q)), ""))
+        rows.append(("*deck vs converged*", len(pts), _worst(pts, lambda p, q: p.deck_error(q)), ""))
+        lines += _table(rows)
+    lines += ["", "## Energy", ""]
+    e_err = [abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) for p in pts if ENERGY_Q in p.reference]
+    e_rel = [abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) for p in pts if ENERGY_Q in p.reference
+             and abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) > BOUND * abs(p.reference[ENERGY_Q])]
+    lines += [f"`e_supply` (Vdd x supply charge over the paper's window) passes through zero on output-fall arcs "
+              f"(crowbar charge against the charge the coupling capacitances return), where a relative error means "
+              f"nothing. Absolute bound: **{e_bound:.3g} J**, {e_reason}: a finer bound could not be verified "
+              f"against the decks the solver stands in for. A value passes within {100 * BOUND:g} % or within this "
+              f"bound. Solver: {len(e_rel)} of {len(e_err)} energies are beyond {100 * BOUND:g} % (the largest "
+              f"absolute error among them {max(e_rel, default=0.0):.3g} J); the largest absolute error overall is "
+              f"{max(e_err):.3g} J, on an energy large enough to be within {100 * BOUND:g} %."]
+    lines += ["", "## Outside the bound", ""]
+    if viol:
+        lines += [f"{len(viol)} of {sum(len(quantities_of(p.kind)) for p in pts)} values:", ""]
+        explained = {(e["cell"], e["arc"], e["slew"], e["load"], e["quantity"]): e for e in acc.get("explained", [])}
+        for v in viol:
+            lines.append(f"- {v}")
+            e = explained.get((v.cell, v.arc, v.slew, v.load, v.quantity))
+            if e:
+                lines.append(f"  (solver {e['solver']:.4g} A, deck {e['deck']:.4g} A, converged "
+                             f"{e['converged']:.4g} A). Measured reason: the converged peak comes "
+                             f"{1e12 * e['peak_after_corner_s']:.2f} ps after {e['corner']} and stays above the "
+                             f"solver's value for less than {1e12 * e['above_solver_for_s']:.2f} ps: a "
+                             f"sub-picosecond spike at the corner of the ideal PWL input, faster than anything "
+                             f"quasi-static terminal charges can produce (the model's internal nodes); the deck at "
+                             f"characterisation settings misses {100 * abs(e['deck'] / e['converged'] - 1):.1f} % of "
+                             f"it too.")
+        lines += ["", "The bound is not widened for these points."]
+    else:
+        lines.append(f"None: every value is within {100 * BOUND:g} % (energies: or within the absolute bound).")
+    for o in others or []:
+        op = load_points(o)
+        oc = o["corner"]
+        ov = check(op, BOUND)
+        ocells = list(dict.fromkeys(p.cell for p in op))
+        lines += ["", f"## Other corner: {oc['name']} ({oc['temperature']:g} C, {oc['vdd']:g} V), "
+                  f"{', '.join(ocells)}", "",
+                  f"Same procedure, its own tables and references, {len(op)} points, against converged ngspice; "
+                  f"{len(ov)} value(s) outside {100 * BOUND:g} %"
+                  + (": " + "; ".join(str(v) for v in ov) if ov else "") + ".", ""]
+        rows = [(c, sum(1 for p in op if p.cell == c), _worst([p for p in op if p.cell == c], lambda p, q: p.error(q)), "")
+                for c in ocells]
+        lines += _table(rows)
+    if faults:
+        lines += ["", "## Planted fault: coarse time step", ""]
+        base = {(v.cell, v.arc, v.slew, v.load, v.quantity) for v in check(pts, BOUND)}
+        for f in faults:
+            fp = load_points(f)
+            fv = [v for v in check(fp, BOUND) if (v.cell, v.arc, v.slew, v.load, v.quantity) not in base]
+            k = f["options"]["coarsen"]
+            w = _worst(fp, lambda p, q: p.error(q))
+            by_q = Counter(v.quantity for v in fv)
+            lines.append(f"Every solver step limit x{k:g} (local-error tolerance x{k ** 3:g}), same points and references: "
+                         f"{len(fv)} more values outside {100 * BOUND:g} % than without the fault ({', '.join(f'{n} {_LABEL[q]}' for q, n in by_q.items())}"
+                         f"; worst " + ", ".join(f"{_LABEL[q]} {_pct(w[q])}" for q in TIMING_Q if q in w) + "), e.g.:")
+            lines += [""] + [f"- {v}" for v in sorted(fv, key=lambda v: -abs(v.error))[:3]]
+    lines += ["", "## Speed", ""]
+    if speed:
+        lines += ["Each cell's first combinational arc, rise and fall, on the kit's 7 x 7 grid (98 points) in one run: "
+                  "the two ngspice decks one after the other in one process vs one solver batch (tables loaded, "
+                  "NumPy single-threaded).", "",
+                  "| cell | ngspice | solver | ratio | solver steps/point |", "|---|---|---|---|---|"]
+        for s in speed:
+            lines.append(f"| {s['cell']} | {s['ngspice_seconds']:.1f} s | {s['solver_seconds']:.2f} s | "
+                         f"{s['ratio']:.1f}x | {s['steps_mean']:.0f} |")
+        lines += ["", f"Over all nine grids: {total}. The aim of 50x is not reached: evaluating the 3-D spline of "
+                  "each transistor costs NumPy about what ngspice's compiled PSP evaluation costs per point, so the "
+                  "gain comes from fewer time steps (local-error control, where a deck runs a coarse pass and then a "
+                  "fine one with its largest step at 1/40 of the fastest edge over three times the transition) and "
+                  "from batching, not from cheaper devices."]
+    if tables:
+        lines += ["", "## Device tables", "",
+                  f"{tables.get('geometries', '?')} transistor geometries (the nine cells and the buf_8 fault "
+                  f"variant) swept in {tables.get('seconds', math.nan):.0f} s, one ngspice process, once per corner; "
+                  "cached under build/solver/tables/ by corner, model-file hash and sweep settings. Drain current on "
+                  "a 50 mV grid from DC sweeps; the 3x3 capacitance matrix from AC analysis on a 100 mV grid, "
+                  "integrated to terminal charges (see `solver/tables.py` for why this is the quantity the "
+                  "transient uses)."]
+        if "check_i" in tables:
+            lines += ["", f"At {tables['checks']} random off-grid bias points per geometry the interpolated drain "
+                      f"current is within {100 * tables['check_i']:.1g} % of the device's largest current and the "
+                      f"capacitances within {_pct(tables['check_c'])} of its largest capacitance. The gate charge "
+                      f"reproduces its measured capacitances to {_pct(tables['c_mismatch_gate'])}; drain and source "
+                      f"charges to {_pct(tables['c_mismatch'])}: that part of the measured matrix is no gradient (it "
+                      "looks like the phase lag of the model's internal series resistances), and no charge can "
+                      "represent it."]
+    lines += ["", "## Regenerate", "", "```"] + commands + ["```", ""]
+    text = "\n".join(lines)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return text

@@ -1,0 +1,66 @@
+"""Speed benchmark: the same 7 x 7 x 2 grid replayed by the solver and by the ngspice decks.
+
+Why it exists: the solver's reason to be is speed at ngspice's accuracy.  For each
+cell this takes the first combinational timing arc's rise and fall transitions on
+the kit's own 7 x 7 (slew, load) grid -- 98 points, exactly what characterisation
+simulates for that arc -- and in one run times
+
+* ngspice: the two transition decks run one after the other in one process
+  (``characterize.jobs.run_job``, the same decks as characterisation), and
+* the solver: both transitions' 98 points in one batch (``replay``), including
+  circuit assembly and measurement, with the device tables already loaded
+  (the one-off sweep per corner and the table loading are timed separately),
+
+and prints the ratio.  Both run single-threaded on one core, so the ratio does not
+depend on how many cores the machine has.  The worst difference between the two on
+the grid is reported alongside, as a sanity check.
+"""
+from __future__ import annotations
+
+import os
+import time
+
+from ..characterize.jobs import TransitionJob, run_job, transition_points
+from ..characterize.run import CellPlan
+from .accuracy import TIMING_Q
+from .devices import DeviceSet
+from .replay import replay
+from .transient import SolverOptions
+
+
+def grid_transitions(plan: CellPlan):
+    """Rise and fall transitions of the cell's first combinational arc (one side state)."""
+    for arc in plan.arcs.arcs:
+        if arc.timing_type != "combinational":
+            continue
+        trs = list(arc.transitions)
+        side = trs[0].side
+        pair = [t for t in trs if t.side == side]
+        if len(pair) == 2:
+            return pair
+    raise ValueError(f"{plan.ctx.cell}: no combinational arc with a rise and a fall transition")
+
+
+def run_speed(plan: CellPlan, devices: DeviceSet, opts: SolverOptions | None = None) -> dict:
+    trs = grid_transitions(plan)
+    work = [(tr, transition_points(tr, plan.grid)) for tr in trs]
+    n = sum(len(p) for _, p in work)
+    # ngspice: the decks one after the other, one process at a time
+    t = time.perf_counter()
+    refs = [run_job(TransitionJob(plan.ctx, tr, tuple(pts))) for tr, pts in work]
+    t_ng = time.perf_counter() - t
+    cpu = os.times()
+    t = time.perf_counter()
+    res = replay(plan.ctx, work, devices, opts or SolverOptions())
+    t_sol = time.perf_counter() - t
+    cpu2 = os.times()
+    worst = {}
+    for r, ref in zip(res, refs):
+        for q_s, q_r in zip(r.quantities, ref.points):
+            for q in TIMING_Q:
+                e = abs(q_s[q] - q_r[q]) / abs(q_r[q])
+                worst[q] = max(worst.get(q, 0.0), e)
+    return {"cell": plan.ctx.cell, "arc": [tr.describe() for tr in trs], "points": n,
+            "ngspice_seconds": t_ng, "solver_seconds": t_sol, "solver_cpu_seconds": cpu2.user - cpu.user,
+            "ratio": t_ng / t_sol, "worst_difference": worst,
+            "steps_mean": sum(q["steps"] for r in res for q in r.quantities) / n}

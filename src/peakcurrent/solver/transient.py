@@ -1,0 +1,517 @@
+"""Trapezoidal transient with Newton iteration, many (slew, load) points advancing together.
+
+Why it exists: this is the solver proper.  Each point of a batch is an independent
+copy of the same circuit (same transistors, its own input PWL and load); they share
+every array operation but keep their own time, time step and convergence state, so
+a 10 ps edge and a 2.5 ns edge advance in lock-step *by step count*, not by time.
+
+Integration (charge-based, so charge is conserved by construction)
+    For each free node, with q the node charge (transistor terminal charges plus
+    C_load * v at the loaded output) and I the DC terminal currents:
+        trapezoidal:    I(x) + (2/h) (q(x) - q_n) - qdot_n = 0,
+                        qdot_{n+1} = (2/h) (q_{n+1} - q_n) - qdot_n
+        backward Euler: I(x) + (1/h) (q(x) - q_n) = 0
+    Backward Euler is used for the first step after every breakpoint (a corner of an
+    input PWL), as ngspice does, because the input slope jumps there and the
+    trapezoidal rule would ring on the capacitive currents.
+
+Newton-Raphson (the convergence criterion)
+    The first guess is the quadratic extrapolation of the last three accepted
+    points (linear right after a breakpoint).
+    J dx = -F with J = dI/dx + a dq/dx from the spline gradients; each update is
+    scaled so that no node moves by more than ``max_newton_step`` volts.  A point has
+    converged when every node's update satisfies |dx| <= newton_vntol +
+    newton_reltol * |x| (ngspice's voltage test with reltol 1e-4, vntol 1e-7 by
+    default, ten times tighter than the reference decks).  The state is then
+    advanced with the node currents and charges corrected to first order by the
+    last update (J dx), which leaves an error of order dx^2.  No convergence within
+    ``max_newton`` iterations rejects the step and quarters it.
+
+Time-step control
+    * breakpoints: every step lands exactly on each PWL corner of every input, and
+      the step after a corner is a tenth of the one before (as in ngspice), so that
+      the current jump at the corner is sampled right after it;
+    * edges: inside a sloped PWL segment the step is at most segment / ramp_steps;
+    * local truncation error: the trapezoidal error estimate h^3/12 * |x'''| (x'''
+      from the third divided difference of the last four accepted points) must stay
+      below ``lte_tol`` volts on every free node; a step above twice that is
+      rejected; the next step is h * (lte_tol / LTE)^(1/3) * 0.9, at most doubled;
+    * settling tail: until the output enters the settle band, the step is at most
+      ``tail_fraction`` x (distance of the output from its final rail) / |dv_out/dt|,
+      so that the crossing that ends the measurement window (within
+      settle_fraction x Vdd of the rail) is resolved like the 50 % crossing; the run
+      then goes on as far as the decks' own stop rule takes them (twice the time
+      from the ramp start, at least settle_margin), where an overshoot's return into
+      the band is looked for;
+    * a point may carry its own largest step (the three-state-disable decks' fixed
+      step) and times to land on (the edges of its measurement windows);
+    * ``coarsen`` multiplies every limit above (lte_tol by coarsen^3): 1 in normal
+      use, larger only for the planted fault that the accuracy check must catch.
+
+The defaults were set on the accuracy sample (reports/solver.md): against a run with
+every step limit about seven times finer (and the error tolerance 200 times) no
+quantity moves by more than 1 %, and twice coarser steps still pass the 5 % check
+while four times coarser ones fail it.
+
+The operating point at t = 0 is found by Newton with gmin stepping (a conductance
+from every free node to ground, 1e-3 S down to none), as ngspice does when plain
+Newton fails.
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+from .circuit import Circuit
+from .devices import DeviceSet, SolverError
+
+
+@dataclass(frozen=True)
+class SolverOptions:
+    lte_tol: float = 2e-5  # V
+    ramp_steps: float = 28.0
+    tail_fraction: float = 0.2
+    newton_reltol: float = 1e-4
+    newton_vntol: float = 1e-7  # V
+    max_newton: int = 30
+    max_newton_step: float = 0.3  # V per iteration
+    min_step: float = 1e-17  # s
+    max_step: float = 2e-9  # s
+    coarsen: float = 1.0  # planted fault: > 1 coarsens every step limit
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+    def with_(self, **kw) -> "SolverOptions":
+        from dataclasses import replace
+
+        return replace(self, **kw)
+
+
+@dataclass
+class PointSpec:
+    """One point of a batch: what drives the circuit and when to stop."""
+
+    label: str  # names the cell, arc and point in every error
+    pwl: dict[str, list[tuple[float, float]]]  # input pin -> PWL
+    load_f: float = 0.0  # F on the loaded output
+    v_probe: float = 0.0  # V on a probed output
+    t_stop: float = 0.0  # s: fixed stop time ('fixed' rule) or the latest allowed end ('settle' rule)
+    # (level V, 'rise'|'fall', after time s): the output's entry into the settle band; once
+    # it has crossed at t_c the run goes on to t_c + max(hold[0] * (t_c - after), hold[1])
+    settle: tuple[float, str, float] | None = None
+    hold: tuple[float, float] = (2.0, 50e-12)
+    rail: float = 0.0  # final rail of the output (tail step control)
+    marks: tuple[float, ...] = ()  # extra times to land on (edges of measurement windows)
+    max_step: float = float("inf")  # s: a cap of this point's own (the disable decks' fixed step)
+
+
+@dataclass
+class Waveform:
+    t: np.ndarray  # (K,)
+    v: np.ndarray  # (K, n) free node voltages
+    v_fixed: np.ndarray  # (K, m) source node voltages
+    i_fixed: np.ndarray  # (K, m) source branch currents, ngspice's sign (into the + terminal)
+    i_load: np.ndarray  # (K,) into the load capacitor (= i(VLOAD))
+    steps: int = 0
+    rejected: int = 0
+    newton: int = 0
+
+
+@dataclass
+class _Pwl:
+    t: np.ndarray  # (P, K)
+    v: np.ndarray  # (P, K)
+
+    def at(self, rows: np.ndarray, t: np.ndarray) -> np.ndarray:
+        tt, vv = self.t[rows], self.v[rows]
+        k = np.clip((t[:, None] >= tt).sum(axis=1) - 1, 0, tt.shape[1] - 2)
+        r = np.arange(len(rows))
+        t0, t1 = tt[r, k], tt[r, k + 1]
+        f = np.clip((t - t0) / np.where(t1 > t0, t1 - t0, 1.0), 0.0, 1.0)
+        return vv[r, k] + f * (vv[r, k + 1] - vv[r, k])
+
+
+def _pwl_arrays(points: list[PointSpec], pin: str) -> _Pwl:
+    kmax = max(len(p.pwl[pin]) for p in points)
+    t = np.zeros((len(points), kmax + 1))
+    v = np.zeros((len(points), kmax + 1))
+    for i, p in enumerate(points):
+        pts = p.pwl[pin]
+        for k in range(kmax + 1):
+            if k < len(pts):
+                t[i, k], v[i, k] = pts[k]
+            else:
+                t[i, k] = pts[-1][0] + 1.0 + k  # flat continuation, far away
+                v[i, k] = pts[-1][1]
+    return _Pwl(t, v)
+
+
+class _Record:
+    """Growing per-point sample storage."""
+
+    def __init__(self, p: int, n: int, m: int):
+        self.cap = 256
+        self.count = np.zeros(p, dtype=np.intp)
+        self.t = np.zeros((p, self.cap))
+        self.v = np.zeros((p, self.cap, n))
+        self.vf = np.zeros((p, self.cap, m))
+        self.i = np.zeros((p, self.cap, m))
+        self.il = np.zeros((p, self.cap))
+
+    def add(self, rows, t, v, vf, i, il):
+        if self.count[rows].max(initial=0) >= self.cap:
+            extra = self.cap
+            self.t = np.concatenate([self.t, np.zeros((self.t.shape[0], extra))], axis=1)
+            self.v = np.concatenate([self.v, np.zeros((self.v.shape[0], extra, self.v.shape[2]))], axis=1)
+            self.vf = np.concatenate([self.vf, np.zeros((self.vf.shape[0], extra, self.vf.shape[2]))], axis=1)
+            self.i = np.concatenate([self.i, np.zeros((self.i.shape[0], extra, self.i.shape[2]))], axis=1)
+            self.il = np.concatenate([self.il, np.zeros((self.il.shape[0], extra))], axis=1)
+            self.cap += extra
+        c = self.count[rows]
+        self.t[rows, c] = t
+        self.v[rows, c] = v
+        self.vf[rows, c] = vf
+        self.i[rows, c] = i
+        self.il[rows, c] = il
+        self.count[rows] += 1
+
+
+@dataclass
+class _Eval:
+    i_node: np.ndarray  # (P, N)
+    q_node: np.ndarray  # (P, N)
+    j_i: np.ndarray  # (P, N, n)
+    j_q: np.ndarray  # (P, N, n)
+
+
+def _solve(jac: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """Newton updates of every point; NaN rows where a Jacobian is singular."""
+    try:
+        return np.linalg.solve(jac, -f[:, :, None])[:, :, 0]
+    except np.linalg.LinAlgError:
+        out = np.full_like(f, np.nan)
+        for k in range(len(f)):
+            try:
+                out[k] = np.linalg.solve(jac[k], -f[k])
+            except np.linalg.LinAlgError:
+                pass
+        return out
+
+
+class Simulator:
+    """Solve a batch of points of one circuit."""
+
+    def __init__(self, circuit: Circuit, devices: DeviceSet, vdd: float, opts: SolverOptions | None = None):
+        self.c = circuit
+        self.dev = devices
+        self.vdd = vdd
+        self.o = opts or SolverOptions()
+        n, big_n = circuit.n, len(circuit.nodes)
+        d = devices.D
+        # Jacobian maps including the source rows (for the first-order correction of their currents)
+        self.m_i = np.zeros((d * 3, big_n * n))
+        self.m_q = np.zeros((d * 9, big_n * n))
+        for k in range(d):
+            g, dr, s = circuit.ctrl[k]
+            for c, cn in enumerate((g, dr, s)):
+                if cn >= n:
+                    continue
+                self.m_i[k * 3 + c, dr * n + cn] += 1.0
+                self.m_i[k * 3 + c, s * n + cn] -= 1.0
+                for j, node in enumerate((g, dr, s)):
+                    self.m_q[k * 9 + j * 3 + c, node * n + cn] += 1.0
+                    self.m_q[k * 9 + j * 3 + c, circuit.bulk[k] * n + cn] -= 1.0
+
+    # ---- device evaluation -------------------------------------------------
+    def _evaluate(self, v_all: np.ndarray) -> _Eval:
+        p = v_all.shape[0]
+        n, big_n = self.c.n, len(self.c.nodes)
+        vals, grads = self.dev.evaluate(v_all[:, self.c.ctrl])
+        i_node = vals[:, :, 0] @ self.c.a_i
+        q_node = vals[:, :, 1:].reshape(p, -1) @ self.c.a_q
+        j_i = (grads[:, :, 0, :].reshape(p, -1) @ self.m_i).reshape(p, big_n, n)
+        j_q = (grads[:, :, 1:, :].reshape(p, -1) @ self.m_q).reshape(p, big_n, n)
+        return _Eval(i_node, q_node, j_i, j_q)
+
+    def _check_range(self, v: np.ndarray, rows: np.ndarray, points: list[PointSpec], t: np.ndarray | None = None):
+        bad = (v < self.dev.v_lo) | (v > self.dev.v_hi)
+        if bad.any():
+            r, k = np.argwhere(bad)[0]
+            when = "at the operating point" if t is None else f"at t = {t[r]:.4g} s"
+            raise SolverError(f"{points[rows[r]].label}: node {self.c.free[k]} reaches {v[r, k]:.3f} V {when}, "
+                              f"outside the device tables ({self.dev.v_lo:g} .. {self.dev.v_hi:g} V)")
+
+    # ---- operating point -----------------------------------------------------
+    def operating_point(self, v_fix: np.ndarray, points: list[PointSpec]) -> np.ndarray:
+        p, n = v_fix.shape[0], self.c.n
+        x = np.full((p, n), 0.5 * self.vdd)
+        o = self.o
+        rows = np.arange(p)
+        for gmin in (1e-3, 1e-4, 1e-5, 1e-6, 1e-7, 1e-8, 1e-9, 1e-10, 1e-11, 1e-12, 0.0):
+            done = np.zeros(p, dtype=bool)
+            for _ in range(100):
+                act = np.flatnonzero(~done)
+                if not len(act):
+                    break
+                xv = np.clip(x[act], self.dev.v_lo, self.dev.v_hi)
+                ev = self._evaluate(np.concatenate([xv, v_fix[act]], axis=1))
+                f = ev.i_node[:, :n] + gmin * xv
+                jac = ev.j_i[:, :n, :] + gmin * np.eye(n)
+                dx = np.linalg.solve(jac, -f[:, :, None])[:, :, 0]
+                scale = np.maximum(1.0, np.abs(dx).max(axis=1) / (0.5 * o.max_newton_step))
+                dx /= scale[:, None]
+                x[act] = xv + dx
+                done[act] = np.all(np.abs(dx) <= 0.1 * o.newton_vntol + 1e-3 * o.newton_reltol * np.abs(x[act]), axis=1)
+            if not done.all():
+                bad = int(np.flatnonzero(~done)[0])
+                raise SolverError(f"{points[bad].label}: no operating point (Newton did not converge at gmin {gmin:g} S)")
+        self._check_range(x, rows, points)
+        return x
+
+    # ---- transient -------------------------------------------------------------
+    def run(self, points: list[PointSpec]) -> list[Waveform]:
+        c, o = self.c, self.o
+        p, n, m = len(points), c.n, len(c.fixed)
+        big_n = n + m
+        pwl = {pin: _pwl_arrays(points, pin) for pin in c.fixed if pin in points[0].pwl}
+        load_c = np.array([pt.load_f for pt in points])
+        v_probe = np.array([pt.v_probe for pt in points])
+
+        def fixed_at(rows, t):
+            vf = np.zeros((len(rows), m))
+            vf[:, 0] = self.vdd
+            for j, pin in enumerate(c.fixed):
+                if pin in pwl:
+                    vf[:, j] = pwl[pin].at(rows, t)
+            if c.probe is not None:
+                vf[:, c.probe] = v_probe[rows]
+            return vf
+
+        # breakpoints and sloped segments of every point
+        bps, segs = [], []
+        for pt in points:
+            times = np.unique([tv[0] for pin in pwl for tv in pt.pwl[pin]] + [pt.t_stop] + list(pt.marks))
+            keep = np.concatenate([[True], np.diff(times) > 1e-18])  # one breakpoint per corner
+            bps.append([x for x in times[keep] if x > 0])
+            s = []
+            for pin in pwl:
+                pts = pt.pwl[pin]
+                for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+                    if tb > ta and va != vb:
+                        s.append((ta, tb))
+            segs.append(s or [(0.0, 0.0)])
+        nb = max(len(b) for b in bps)
+        bp = np.full((p, nb + 1), np.inf)
+        for i, b in enumerate(bps):
+            bp[i, : len(b)] = b
+        ns = max(len(s) for s in segs)
+        seg_a = np.full((p, ns), -1.0)
+        seg_b = np.full((p, ns), -1.0)
+        for i, s in enumerate(segs):
+            for k, (a, b_) in enumerate(s):
+                seg_a[i, k], seg_b[i, k] = a, b_
+        seg_cap = np.where(seg_b > seg_a, (seg_b - seg_a) / o.ramp_steps * o.coarsen, np.inf)
+
+        rows_all = np.arange(p)
+        t = np.zeros(p)
+        vf0 = fixed_at(rows_all, t)
+        x = self.operating_point(vf0, points)
+        ev = self._evaluate(np.concatenate([x, vf0], axis=1))
+        q = ev.q_node.copy()
+        qd = np.zeros((p, big_n))
+        i_node = ev.i_node.copy()
+        ql = np.zeros(p)
+        qdl = np.zeros(p)
+        if c.load is not None:
+            ql = load_c * x[:, c.load]
+        rec = _Record(p, n, m)
+        rec.add(rows_all, t, x, vf0, -(i_node[:, n:] + qd[:, n:]), qdl)
+
+        nbp = np.zeros(p, dtype=np.intp)  # index of the next breakpoint
+        h = bp[:, 0].copy()  # static until the first breakpoint: one step there
+        be = np.zeros(p, dtype=bool)  # next step is backward Euler
+        hist_t = np.full((p, 3), np.nan)  # last accepted points since the last breakpoint
+        hist_x = np.zeros((p, 3, n))
+        hist_t[:, 2] = 0.0
+        hist_x[:, 2] = x
+        done = np.zeros(p, dtype=bool)
+        steps = np.zeros(p, dtype=np.intp)
+        rejected = np.zeros(p, dtype=np.intp)
+        newton_total = np.zeros(p, dtype=np.intp)
+        lte_tol = o.lte_tol * o.coarsen ** 3
+        settle_lvl = np.array([pt.settle[0] if pt.settle else np.nan for pt in points])
+        settle_up = np.array([bool(pt.settle and pt.settle[1] == "rise") for pt in points])
+        settle_after = np.array([pt.settle[2] if pt.settle else np.inf for pt in points])
+        t_stop = np.array([pt.t_stop for pt in points])
+        hold_k = np.array([pt.hold[0] for pt in points])
+        hold_m = np.array([pt.hold[1] for pt in points])
+        settled = np.zeros(p, dtype=bool)
+        rail = np.array([pt.rail for pt in points])
+        own_cap = np.array([pt.max_step for pt in points]) * o.coarsen
+        out = c.load
+
+        while not done.all():
+            act = np.flatnonzero(~done)
+            ta = t[act]
+            # step proposal: limits, then land on the next breakpoint
+            hb = np.minimum(bp[act, nbp[act]], t_stop[act]) - ta
+            in_seg = (seg_a[act] <= ta[:, None]) & (ta[:, None] < seg_b[act])
+            cap = np.where(in_seg, seg_cap[act], np.inf).min(axis=1)
+            hh = np.minimum(np.minimum(h[act], cap), np.minimum(o.max_step * o.coarsen, own_cap[act]))
+            land = hh >= hb * (1 - 1e-2)  # never leave a sliver before a breakpoint
+            hh = np.where(land, hb, hh)
+            if (hh < o.min_step).any():
+                k = act[int(np.argmax(hh < o.min_step))]
+                raise SolverError(f"{points[k].label}: time step too small ({hh.min():.3g} s) at t = {t[k]:.4g} s")
+            tn = ta + hh
+            vfn = fixed_at(act, tn)
+            a = np.where(be[act], 1.0, 2.0) / hh
+            b = np.where(be[act], 0.0, 1.0)
+            # predictor: quadratic (or, after a breakpoint, linear) extrapolation of the
+            # accepted points since the last breakpoint
+            t0h, t1h, t2h = hist_t[act, 0], hist_t[act, 1], ta
+            x0h, x1h, x2h = hist_x[act, 0], hist_x[act, 1], x[act]
+            lin = np.isnan(t0h) & ~np.isnan(t1h)
+            quad = ~np.isnan(t0h)
+            xn = x2h.copy()
+            if lin.any():
+                k = np.flatnonzero(lin)
+                xn[k] += (x2h[k] - x1h[k]) / (t2h[k] - t1h[k])[:, None] * hh[k, None]
+            if quad.any():
+                k = np.flatnonzero(quad)
+                tt = tn[k]
+                l0 = (tt - t1h[k]) * (tt - t2h[k]) / ((t0h[k] - t1h[k]) * (t0h[k] - t2h[k]))
+                l1 = (tt - t0h[k]) * (tt - t2h[k]) / ((t1h[k] - t0h[k]) * (t1h[k] - t2h[k]))
+                l2 = (tt - t0h[k]) * (tt - t1h[k]) / ((t2h[k] - t0h[k]) * (t2h[k] - t1h[k]))
+                xn[k] = l0[:, None] * x0h[k] + l1[:, None] * x1h[k] + l2[:, None] * x2h[k]
+            xn = np.clip(xn, self.dev.v_lo, self.dev.v_hi)
+            conv = np.zeros(len(act), dtype=bool)
+            failed = np.zeros(len(act), dtype=bool)
+            res_i = np.zeros((len(act), big_n))
+            res_q = np.zeros((len(act), big_n))
+            iters = np.zeros(len(act), dtype=np.intp)
+            for _ in range(o.max_newton):
+                nc = np.flatnonzero(~conv & ~failed)
+                if not len(nc):
+                    break
+                r = act[nc]
+                xv = xn[nc]
+                ev = self._evaluate(np.concatenate([xv, vfn[nc]], axis=1))
+                an, bn = a[nc], b[nc]
+                f = ev.i_node[:, :n] + an[:, None] * (ev.q_node[:, :n] - q[r, :n]) - bn[:, None] * qd[r, :n]
+                jac = ev.j_i[:, :n, :] + an[:, None, None] * ev.j_q[:, :n, :]
+                if out is not None:
+                    f[:, out] += an * (load_c[r] * xv[:, out] - ql[r]) - bn * qdl[r]
+                    jac[:, out, out] += an * load_c[r]
+                dx = _solve(jac, f)
+                bad = ~np.isfinite(dx).all(axis=1)
+                dx[bad] = 0.0
+                scale = np.maximum(1.0, np.abs(dx).max(axis=1) / o.max_newton_step)
+                dx /= scale[:, None]
+                xnew = xv + dx
+                ok = np.all(np.abs(dx) <= o.newton_vntol + o.newton_reltol * np.abs(xnew), axis=1) & (scale == 1.0) & ~bad
+                # first-order corrected currents and charges at the accepted voltages
+                res_i[nc] = ev.i_node + np.einsum("pkj,pj->pk", ev.j_i, dx)
+                res_q[nc] = ev.q_node + np.einsum("pkj,pj->pk", ev.j_q, dx)
+                xn[nc] = np.clip(xnew, self.dev.v_lo, self.dev.v_hi)
+                iters[nc] += 1
+                conv[nc] = ok
+                failed[nc] = bad
+            newton_total[act] += iters
+            pinned = ~conv & np.any((xn <= self.dev.v_lo) | (xn >= self.dev.v_hi), axis=1)
+            if pinned.any():
+                k = int(np.argmax(pinned))
+                self._check_range(xn[k:k + 1] + np.where(xn[k:k + 1] >= self.dev.v_hi, 1e-9, 0)
+                                  - np.where(xn[k:k + 1] <= self.dev.v_lo, 1e-9, 0), act[k:k + 1], points, tn[k:k + 1])
+            # local truncation error (trapezoidal steps with three earlier points since the breakpoint)
+            have = ~np.isnan(hist_t[act, 0]) & ~be[act]
+            lte = np.zeros(len(act))
+            if have.any():
+                t4 = np.concatenate([hist_t[act], tn[:, None]], axis=1)  # (A, 4)
+                x4 = np.concatenate([hist_x[act], xn[:, None, :]], axis=1)  # (A, 4, n)
+                d1 = (x4[:, 1:] - x4[:, :-1]) / (t4[:, 1:] - t4[:, :-1])[:, :, None]
+                d2 = (d1[:, 1:] - d1[:, :-1]) / (t4[:, 2:] - t4[:, :-2])[:, :, None]
+                d3 = (d2[:, 1:] - d2[:, :-1]) / (t4[:, 3:] - t4[:, :-3])[:, :, None]
+                lte = np.where(have, hh ** 3 / 2.0 * np.abs(d3[:, 0]).max(axis=1), 0.0)
+                lte = np.nan_to_num(lte, nan=np.inf)
+            accept = conv & (lte <= 2.0 * lte_tol)
+            # next step size
+            grow = np.where(lte > 0, 0.9 * (lte_tol / np.maximum(lte, 1e-300)) ** (1 / 3), 2.0)
+            grow = np.clip(grow, 0.25, 2.0)
+            h_next = np.where(conv, hh * grow, hh / 4.0)
+            rej = act[~accept]
+            rejected[rej] += 1
+            h[rej] = h_next[~accept]
+            acc = np.flatnonzero(accept)
+            if not len(acc):
+                continue
+            r = act[acc]
+            an, bn = a[acc], b[acc]
+            xn_a = xn[acc]
+            self._check_range(xn_a, r, points, tn[acc])
+            q_new = res_q[acc]
+            qd_new = an[:, None] * (q_new - q[r]) - bn[:, None] * qd[r]
+            q[r], qd[r] = q_new, qd_new
+            i_node[r] = res_i[acc]
+            if out is not None:
+                ql_new = load_c[r] * xn_a[:, out]
+                qdl[r] = an * (ql_new - ql[r]) - bn * qdl[r]
+                ql[r] = ql_new
+            t_prev = t[r].copy()
+            v_prev_out = x[r, out] if out is not None else None
+            t[r] = tn[acc]
+            x[r] = xn_a
+            steps[r] += 1
+            rec.add(r, t[r], xn_a, vfn[acc], -(i_node[r, n:] + qd[r, n:]), qdl[r])
+            # history for the error estimate; a breakpoint restarts it
+            landed = land[acc]
+            hist_t[r, :2] = hist_t[r, 1:]
+            hist_x[r, :2] = hist_x[r, 1:]
+            hist_t[r, 2] = t[r]
+            hist_x[r, 2] = xn_a
+            if landed.any():
+                rl = r[landed]
+                hist_t[rl, :2] = np.nan
+                nbp[rl] += 1
+            be[r] = landed
+            hn = h_next[acc]
+            # after a breakpoint restart at a tenth of the last step (ngspice's rule): the
+            # currents jump at a corner of the input and the first sample after it is the
+            # one a peak measurement reads
+            hn = np.where(landed, np.maximum(0.1 * hh[acc], o.min_step * 10), hn)
+            # settling tail of the output
+            if out is not None:
+                dv = np.abs(xn_a[:, out] - v_prev_out)
+                dist = np.abs(xn_a[:, out] - rail[r])
+                dt = t[r] - t_prev
+                after = (t[r] > settle_after[r]) & ~settled[r]  # until the output enters the band
+                tail = np.where(after & (dv > 0), o.tail_fraction * o.coarsen * dist * dt / np.maximum(dv, 1e-300), np.inf)
+                hn = np.minimum(hn, np.maximum(tail, o.min_step * 10))
+            h[r] = hn
+            # stop rules
+            fin = t[r] >= t_stop[r] * (1 - 1e-12)
+            if out is not None:
+                has_settle = ~np.isnan(settle_lvl[r])
+                crossed = np.where(settle_up[r], xn_a[:, out] >= settle_lvl[r], xn_a[:, out] <= settle_lvl[r])
+                first = has_settle & crossed & (t[r] > settle_after[r]) & ~settled[r]
+                too_late = has_settle & fin & ~settled[r] & ~first
+                if too_late.any():
+                    k = r[int(np.argmax(too_late))]
+                    raise SolverError(f"{points[k].label}: output did not settle by t = {t_stop[k]:.4g} s")
+                if first.any():
+                    # the decks simulate on after the edge ends (their stop rule), so that an
+                    # overshoot's return into the settle band is seen; so does the solver
+                    rf = r[first]
+                    settled[rf] = True
+                    t_stop[rf] = t[rf] + np.maximum(hold_k[rf] * (t[rf] - settle_after[rf]), hold_m[rf])
+                    fin = t[r] >= t_stop[r] * (1 - 1e-12)
+            done[r[fin]] = True
+
+        waves = []
+        for i in range(p):
+            k = rec.count[i]
+            waves.append(Waveform(rec.t[i, :k].copy(), rec.v[i, :k].copy(), rec.vf[i, :k].copy(), rec.i[i, :k].copy(),
+                                  rec.il[i, :k].copy(), int(steps[i]), int(rejected[i]), int(newton_total[i])))
+        return waves
