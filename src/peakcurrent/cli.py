@@ -191,10 +191,10 @@ def cmd_bench(args) -> int:
         base.raw = overlay(base.raw, load_toml(args.overlay))
         base.config = from_raw(base.raw, "baseline")
     changes = [load_change(Path(p)) for p in (args.changes or sorted(Path("bench/changes").glob("*.toml")))]
-    _, outcomes = run_bench(kit, header, base, changes, Path(args.out), jobs=args.jobs)
+    _, outcomes = run_bench(kit, header, base, changes, Path(args.out), jobs=args.jobs, engine=args.engine)
     note = (f"Baseline {args.baseline}" + (f" with overlay {args.overlay}" if args.overlay else "") +
             f": {len(base.config.cells)} cell(s) at {base.config.corner.name}, reltol {base.config.sim.reltol:g}, "
-            f"method {base.config.sim.method}; kit files verified against the pinned hashes.")
+            f"method {base.config.sim.method}; engine {args.engine}; kit files verified against the pinned hashes.")
     report = write_report(outcomes, Path(args.out), "Regression bench report", note)
     for o in outcomes:
         status = f"{len(o.flags)} flagged" if o.flags else "no move beyond tolerance"
@@ -262,6 +262,8 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--out", default="build/bench")
     sp.add_argument("--jobs", "-j", type=int, default=None)
     sp.add_argument("--report-only", action="store_true", help="exit 0 even when moves are flagged")
+    sp.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice",
+                    help="ngspice decks (default) or the NumPy solver (timed arcs only, fast)")
     sp.add_argument("--pin", action="store_true", help="print the kit's current hashes for [kit.sha256_16] and stop")
     sp.set_defaults(func=cmd_bench)
 

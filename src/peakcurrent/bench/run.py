@@ -61,21 +61,54 @@ def _cell_hash(cfg: RunConfig, cell: str, cell_spice: Path, kit: Kit) -> str:
     return hashlib.sha256(json.dumps(key, sort_keys=True).encode()).hexdigest()[:16]
 
 
+def solver_result(kit: Kit, header: Header, cfg: RunConfig, cell: str, spice: Path, build: Path) -> CellResult:
+    """A CellResult of the timed transitions replayed by the NumPy solver on the
+    configured grid (no passive transitions, no leakage: the bench then compares only
+    what both runs of an ``--engine solver`` comparison have)."""
+    from ..characterize.jobs import transition_points
+    from ..characterize.results import TransitionResult
+    from ..solver.replay import device_set, replay
+
+    plan = plan_cell(kit, header, cell, cfg.corner, cfg.sim, Path(build) / "work", cell_spice=spice, refine=cfg.refine)
+    devices = device_set(plan.ctx, Path(build) / "solver")
+    work = [(t, transition_points(t, plan.grid)) for t in plan.arcs.transitions]
+    cr = CellResult(cell=cell, corner=cfg.corner.to_dict(), sim=cfg.sim.to_dict(),
+                    kit={"version": kit.version, "model_hash": kit.model_hash(), "engine": "solver"},
+                    inputs=list(plan.arcs.inputs), outputs=list(plan.arcs.outputs),
+                    functions=dict(plan.arcs.functions), three_state=dict(plan.arcs.three_state))
+    for rr in replay(plan.ctx, work, devices):
+        slews = sorted({p[0] for p in rr.points})
+        loads = sorted({p[1] for p in rr.points})
+        table = {q: [[None] * len(loads) for _ in slews] for q in rr.quantities[0] if q not in ("steps", "rejected", "newton")}
+        for (sl, c), q in zip(rr.points, rr.quantities):
+            for k in table:
+                table[k][slews.index(sl)][loads.index(c)] = q[k]
+        cr.transitions[rr.transition.key] = TransitionResult(rr.transition, slews, loads, table)
+    return cr
+
+
 def run_config(kit: Kit, header: Header, cfg: RunConfig, build: Path, jobs: int | None,
-               spice_for: dict[str, Path] | None = None, progress: bool = True) -> tuple[dict[str, CellResult], list[str]]:
+               spice_for: dict[str, Path] | None = None, progress: bool = True,
+               engine: str = "ngspice") -> tuple[dict[str, CellResult], list[str]]:
     """CellResults of every configured cell, simulating only what the cache lacks."""
     spice_for = spice_for or {}
     cache = Path(build) / "cache"
     results, todo = {}, []
     for cell in cfg.cells:
         spice = spice_for.get(cell, kit.cell_spice)
-        h = _cell_hash(cfg, cell, spice, kit)
+        h = _cell_hash(cfg, cell, spice, kit) + ("_solver" if engine == "solver" else "")
         f = cache / h / f"{cell}.json"
         if f.exists():
             results[cell] = CellResult.load(f)
         else:
             todo.append((cell, spice, h))
-    if todo:
+    if todo and engine == "solver":
+        for cell, spice, h in todo:
+            if progress:
+                print(f"solver: {cell}", file=sys.stderr)
+            results[cell] = solver_result(kit, header, cfg, cell, spice, build)
+            results[cell].save(cache / h / f"{cell}.json")
+    elif todo:
         plans = [plan_cell(kit, header, cell, cfg.corner, cfg.sim, Path(build) / "work" / h, cell_spice=spice,
                            refine=cfg.refine) for cell, spice, h in todo]
         # one pool over every cell to simulate
@@ -88,7 +121,7 @@ def run_config(kit: Kit, header: Header, cfg: RunConfig, build: Path, jobs: int 
 
 
 def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change: ChangeSet, build: Path,
-               jobs: int | None, progress: bool = True) -> ChangeOutcome:
+               jobs: int | None, progress: bool = True, engine: str = "ngspice") -> ChangeOutcome:
     t0 = time.time()
     mos_lib = None
     if change.model_card:
@@ -100,7 +133,7 @@ def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change
         nl = change.netlist
         spice_for[nl["cell"]] = netlist_variant(kit, nl["cell"], nl.get("devices", "output_stage"),
                                                 float(nl["length_factor"]), Path(build).resolve() / "variants")
-    results, simulated = run_config(kit, header, cfg, build, jobs, spice_for, progress)
+    results, simulated = run_config(kit, header, cfg, build, jobs, spice_for, progress, engine)
     flat = {}
     for cr in results.values():
         flat.update(flatten(cr, change.cv2_edge, header.units.capacitance_f, header.units.time_s))
@@ -108,11 +141,11 @@ def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change
 
 
 def run_bench(kit: Kit, header: Header, base: Baseline, changes: list[ChangeSet], build: Path,
-              jobs: int | None = None, progress: bool = True) -> tuple[dict, list[ChangeOutcome]]:
+              jobs: int | None = None, progress: bool = True, engine: str = "ngspice") -> tuple[dict, list[ChangeOutcome]]:
     base.verify_kit(kit)
     if progress:
-        print(f"baseline: {len(base.config.cells)} cell(s) at {base.config.corner.name}", file=sys.stderr)
-    results, _ = run_config(kit, header, base.config, build, jobs, progress=progress)
+        print(f"baseline: {len(base.config.cells)} cell(s) at {base.config.corner.name} ({engine})", file=sys.stderr)
+    results, _ = run_config(kit, header, base.config, build, jobs, progress=progress, engine=engine)
     base_flat = {}
     for cr in results.values():
         base_flat.update(flatten(cr, "rise", header.units.capacitance_f, header.units.time_s))
@@ -120,5 +153,5 @@ def run_bench(kit: Kit, header: Header, base: Baseline, changes: list[ChangeSet]
     for k, ch in enumerate(changes, 1):
         if progress:
             print(f"change set {k}/{len(changes)}: {ch.name}", file=sys.stderr)
-        outcomes.append(run_change(kit, header, base, base_flat, ch, build, jobs, progress))
+        outcomes.append(run_change(kit, header, base, base_flat, ch, build, jobs, progress, engine))
     return base_flat, outcomes
