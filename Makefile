@@ -33,8 +33,9 @@ check: merge
 report:
 	$(PC) report --corner $(CORNER)
 
-# the committed sample: the merged tt library, refreshed from a fresh run
-sample: check
+# the committed sample: the merged tt library of the last `make` (run `make` first)
+sample:
+	$(PC) check --yosys $(MERGED)
 	cp $(MERGED) samples/$(LIBNAME).lib
 
 corners:

@@ -2,8 +2,10 @@
 
 ``step_points`` is the rule for ngspice's maximum time step: a coarse first pass
 finds the output edge, then the measured pass caps the step at the faster of the
-input ramp and the output 20-80 % time divided by ``step_points`` (never below
-``min_step``).  ``settle_fraction`` defines the end of the output transition
+input ramp and the output 20-80 % time divided by ``step_points``, never above
+``max_step`` (a cell's internal nodes switch in tens of picoseconds even when its
+input and output edges are slow: mux2_1's output current peaks when its internal
+inverter switches) and never below ``min_step``.  ``settle_fraction`` defines the end of the output transition
 (t_out,end): the first time after the input starts that the output comes within ``settle_fraction`` x Vdd of
 its final rail (or, after an overshoot beyond the rail, comes back inside that band).  See reports/accuracy_tt.md for the measurements behind the defaults.
 """
@@ -24,6 +26,7 @@ class SimOptions:
     method: str = "trap"
     step_points: float = 40.0  # max step = fastest edge / step_points
     min_step: float = 0.05e-12  # s
+    max_step: float = 10e-12  # s: internal nodes switch in tens of ps even under slow input and output edges
     settle_fraction: float = 1e-4  # t_out,end: output within this fraction of Vdd of its rail
     settle_window: float = 40e-9  # s after the input ramp that the coarse pass looks for the end
     settle_margin: float = 50e-12  # s simulated beyond t_out,end
@@ -32,7 +35,8 @@ class SimOptions:
     def __post_init__(self):
         if self.method not in METHODS:
             raise ConfigError(f"integration method '{self.method}' is not one of {', '.join(METHODS)}")
-        for name in ("reltol", "abstol", "vntol", "step_points", "min_step", "settle_fraction", "settle_window"):
+        for name in ("reltol", "abstol", "vntol", "step_points", "min_step", "max_step", "settle_fraction",
+                     "settle_window"):
             if not getattr(self, name) > 0:
                 raise ConfigError(f"simulation option {name}={getattr(self, name)} must be positive")
         if self.settle_fraction >= 0.2:

@@ -108,4 +108,4 @@ def transition_deck(kit: Kit, corner: Corner, cell: str, ports: list[str], input
         options=opts.spice_options(), inputs=inputs, first=first, ports=node_ports, subckt=subckt or cell,
         kind=tr.kind, out=tr.pin.lower(), related=tr.related_pin, first_load=points[0].load_f,
         points=points, m=levels(tr, corner.vdd, th, opts.settle_fraction), step_points=opts.step_points,
-        min_step=opts.min_step, settle_margin=opts.settle_margin)
+        min_step=opts.min_step, max_step=opts.max_step, settle_margin=opts.settle_margin)

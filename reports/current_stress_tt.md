@@ -7,7 +7,7 @@ Corner mos_tt/res_typ, 25 C, 1.2 V. Currents in uA over the arc window from the 
 | sg13g2_inv_1 | A fall -> Y rise | - | 270.8 | 105.2 | 82.3 | 237.0 | 104.5 | 79.6 |
 | sg13g2_inv_1 | A rise -> Y fall | - | 71.0 | 38.2 | 1.6 | 289.4 | 152.0 | 106.7 |
 | sg13g2_nand2_1 | A fall -> Y rise | B=1 | 270.7 | 105.1 | 82.1 | 236.4 | 104.3 | 78.9 |
-| sg13g2_nand2_1 | A rise -> Y fall | B=1 | 69.6 | 28.8 | 1.3 | 155.2 | 80.4 | 65.0 |
+| sg13g2_nand2_1 | A rise -> Y fall | B=1 | 69.6 | 28.8 | 1.3 | 155.2 | 80.4 | 64.9 |
 | sg13g2_nand2_1 | B fall -> Y rise | A=1 | 270.6 | 104.3 | 79.7 | 233.9 | 103.0 | 75.1 |
 | sg13g2_nand2_1 | B rise -> Y fall | A=1 | 59.5 | 27.6 | 1.3 | 152.7 | 80.3 | 65.7 |
 | sg13g2_nor3_1 | A fall -> Y rise | B=0 C=0 | 173.9 | 42.7 | 32.8 | 70.7 | 34.1 | 30.5 |
@@ -38,7 +38,7 @@ Corner mos_tt/res_typ, 25 C, 1.2 V. Currents in uA over the arc window from the 
 | sg13g2_o21ai_1 | B1 rise -> Y fall | A1=1 A2=1 | 76.7 | 35.0 | 1.6 | 203.6 | 103.8 | 79.6 |
 | sg13g2_xor2_1 | A fall -> X fall | B=0 | 235.6 | 67.5 | 15.5 | 280.6 | 148.7 | 111.4 |
 | sg13g2_xor2_1 | A fall -> X rise | B=1 | 247.4 | 52.2 | 46.0 | 108.2 | 50.8 | 42.1 |
-| sg13g2_xor2_1 | A rise -> X rise | B=0 | 126.4 | 54.7 | 47.4 | 109.6 | 51.4 | 45.7 |
+| sg13g2_xor2_1 | A rise -> X rise | B=0 | 126.4 | 54.7 | 47.4 | 108.8 | 51.4 | 45.7 |
 | sg13g2_xor2_1 | A rise -> X fall | B=1 | 118.4 | 14.7 | 2.6 | 150.3 | 78.7 | 57.9 |
 | sg13g2_xor2_1 | B fall -> X fall | A=0 | 178.5 | 61.1 | 13.1 | 280.5 | 148.6 | 111.0 |
 | sg13g2_xor2_1 | B fall -> X rise | A=1 | 189.3 | 58.2 | 47.3 | 108.5 | 51.5 | 44.5 |
@@ -53,12 +53,12 @@ Corner mos_tt/res_typ, 25 C, 1.2 V. Currents in uA over the arc window from the 
 | sg13g2_mux2_1 | A1 rise -> X rise | A0=0 S=1 | 232.1 | 104.3 | 87.8 | 230.6 | 103.4 | 84.9 |
 | sg13g2_mux2_1 | A1 rise -> X rise | A0=1 S=1 | 232.1 | 104.1 | 86.8 | 230.8 | 103.3 | 84.1 |
 | sg13g2_mux2_1 | S fall -> X fall | A0=0 A1=1 | 294.6 | 81.5 | 23.7 | 278.9 | 147.9 | 109.9 |
-| sg13g2_mux2_1 | S fall -> X rise | A0=1 A1=0 | 247.3 | 104.7 | 90.9 | 248.7 | 103.1 | 85.4 |
+| sg13g2_mux2_1 | S fall -> X rise | A0=1 A1=0 | 239.8 | 104.7 | 90.9 | 230.5 | 103.1 | 85.4 |
 | sg13g2_mux2_1 | S rise -> X rise | A0=0 A1=1 | 232.2 | 104.6 | 88.2 | 230.5 | 103.4 | 85.1 |
-| sg13g2_mux2_1 | S rise -> X fall | A0=1 A1=0 | 110.5 | 57.3 | 20.5 | 280.5 | 147.3 | 110.0 |
+| sg13g2_mux2_1 | S rise -> X fall | A0=1 A1=0 | 110.5 | 57.3 | 20.5 | 279.1 | 147.3 | 110.0 |
 | sg13g2_ebufn_2 | A fall -> Z fall | TE_B=0 | 206.7 | 59.1 | 10.7 | 303.9 | 160.5 | 138.3 |
 | sg13g2_ebufn_2 | A rise -> Z rise | TE_B=0 | 219.5 | 103.8 | 95.6 | 218.6 | 103.3 | 93.3 |
-| sg13g2_ebufn_2 | TE_B fall -> Z fall | A=0 | 352.9 | 95.7 | 14.9 | 304.0 | 160.7 | 140.6 |
+| sg13g2_ebufn_2 | TE_B fall -> Z fall | A=0 | 352.9 | 95.7 | 14.8 | 304.0 | 160.7 | 140.6 |
 | sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 533.8 | 153.7 | 96.4 | 218.8 | 103.3 | 91.1 |
 | sg13g2_buf_8 | A fall -> X fall | - | 597.2 | 261.0 | 49.0 | 2268.5 | 1201.6 | 915.9 |
-| sg13g2_buf_8 | A rise -> X rise | - | 1874.2 | 837.0 | 708.6 | 1866.7 | 832.6 | 692.4 |
+| sg13g2_buf_8 | A rise -> X rise | - | 1874.2 | 837.0 | 708.6 | 1866.7 | 832.6 | 692.3 |
