@@ -196,6 +196,11 @@ def cmd_bench(args) -> int:
             f": {len(base.config.cells)} cell(s) at {base.config.corner.name}, reltol {base.config.sim.reltol:g}, "
             f"method {base.config.sim.method}; engine {args.engine}; kit files verified against the pinned hashes.")
     report = write_report(outcomes, Path(args.out), "Regression bench report", note)
+    if args.sample_report:
+        short = Path(args.sample_report)
+        write_report(outcomes, short.parent, "Regression bench: a real run",
+                     note + (f" {args.note}" if args.note else ""), max_flag_lines=8, name=short.name,
+                     png_for={"corner_ff", "fault_buf8_long_output_stage", "model_card"}, flag_files=False, times=False)
     for o in outcomes:
         status = f"{len(o.flags)} flagged" if o.flags else "no move beyond tolerance"
         print(f"{o.change.name:<32} {status:<24} expected {o.change.expect:<6} {'ok' if o.as_expected else 'UNEXPECTED'}")
@@ -262,6 +267,9 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--out", default="build/bench")
     sp.add_argument("--jobs", "-j", type=int, default=None)
     sp.add_argument("--report-only", action="store_true", help="exit 0 even when moves are flagged")
+    sp.add_argument("--sample-report", default=None,
+                    help="also write a short report (8 flag lines per change set, 3 PNGs) to this path")
+    sp.add_argument("--note", default=None, help="a sentence added under the short report's heading")
     sp.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice",
                     help="ngspice decks (default) or the NumPy solver (timed arcs only, fast)")
     sp.add_argument("--pin", action="store_true", help="print the kit's current hashes for [kit.sha256_16] and stop")

@@ -59,17 +59,62 @@ def _png(path: Path, o: ChangeOutcome) -> None:
     plt.close(fig)
 
 
+def needed_rel(deltas: list[Delta]) -> float:
+    """The smallest relative tolerance under which none of ``deltas`` would be flagged,
+    keeping each family's absolute, slew and C Vdd^2 terms."""
+    need = 0.0
+    for d in deltas:
+        t, k = d.tol, d.key
+        floor = max(t.abs, t.of_slew * k.slew_s, t.of_cv2 * k.cv2_j)
+        if abs(d.diff) > floor and d.base != 0:
+            need = max(need, abs(d.diff) / abs(d.base))
+    return need
+
+
+def spread_table(outcomes: list[ChangeOutcome]) -> list[str]:
+    """How the tolerances compare with the numerical spread of the change sets that
+    must move nothing (expect = quiet): the measurement the defaults are set from."""
+    quiet = [o for o in outcomes if o.change.expect == "quiet"]
+    if not quiet:
+        return []
+    fams = sorted({quantity_family(d.key.quantity) for o in quiet for d in o.deltas})
+    rows = []
+    for fam in fams:
+        per = [needed_rel([d for d in o.deltas if quantity_family(d.key.quantity) == fam]) for o in quiet]
+        tol = next(d.tol for o in quiet for d in o.deltas if quantity_family(d.key.quantity) == fam)
+        rows.append([fam, *[f"{x:.3g}" for x in per], f"{max(per):.3g}", _tol_text(tol)])
+    return ["## Tolerances against the numerical spread", "",
+            "Relative tolerance each quantity would need for the change sets that must move nothing "
+            "(their other terms kept), next to the configured one:", "",
+            md_table(["quantity", *[f"needed, {o.change.name}" for o in quiet], "needed, worst", "configured"], rows), ""]
+
+
+def per_cell_flags(o: ChangeOutcome) -> str:
+    """cell: flagged (arc, quantity) pairs / all its (arc, quantity) pairs."""
+    pairs, flagged = defaultdict(set), defaultdict(set)
+    for d in o.deltas:
+        pairs[d.key.cell].add((d.key.arc, d.key.quantity))
+        if d.flagged:
+            flagged[d.key.cell].add((d.key.arc, d.key.quantity))
+    return ", ".join(f"{c.replace('sg13g2_', '')} {len(flagged[c])}/{len(pairs[c])}" for c in sorted(pairs))
+
+
 def write_report(outcomes: list[ChangeOutcome], outdir: Path, title: str, baseline_note: str,
-                 png: bool = True) -> Path:
+                 png: bool = True, max_flag_lines: int = 60, name: str = "report.md",
+                 png_for: set[str] | None = None, flag_files: bool = True, times: bool = True) -> Path:
     outdir = Path(outdir)
-    lines = [f"# {title}", "", baseline_note, "",
-             md_table(["change set", "expected", "values compared", "flagged", "(cell, arc, quantity) flagged",
-                       "as expected", "cells simulated", "time"],
-                      [[o.change.name, o.change.expect, len(o.deltas), len(o.flags), len(worst_per_arc(o.flags)),
-                        "yes" if o.as_expected else "**no**", ", ".join(c.replace("sg13g2_", "") for c in o.simulated) or "-",
-                        f"{o.seconds:.0f} s"] for o in outcomes]), ""]
+    head = ["change set", "expected", "values compared", "flagged", "(cell, arc, quantity) flagged", "as expected"]
+    rows = [[o.change.name, o.change.expect, len(o.deltas), len(o.flags), len(worst_per_arc(o.flags)),
+             "yes" if o.as_expected else "**no**"] for o in outcomes]
+    if times:
+        head += ["cells simulated", "time"]
+        for r, o in zip(rows, outcomes):
+            r += [", ".join(c.replace("sg13g2_", "") for c in o.simulated) or "- (cached)", f"{o.seconds:.0f} s"]
+    lines = [f"# {title}", "", baseline_note, "", md_table(head, rows), ""]
+    lines += spread_table(outcomes)
     for o in outcomes:
-        lines += [f"## {o.change.name}", "", o.change.description, ""]
+        lines += [f"## {o.change.name}", "", o.change.description, "",
+                  f"(arc, quantity) pairs flagged per cell: {per_cell_flags(o)}.", ""]
         fams = sorted({quantity_family(d.key.quantity) for d in o.deltas})
         rows = []
         for fam in fams:
@@ -90,18 +135,19 @@ def write_report(outcomes: list[ChangeOutcome], outdir: Path, title: str, baseli
               f"{100 * d.rel:+.2f} %", f"{d.excess:.2f}"] for d in top]), ""]
         worst = worst_per_arc(o.flags)
         if worst:
-            shown = worst[:60]
+            shown = worst[:max_flag_lines]
             lines += [f"Flags ({len(o.flags)} points in {len(worst)} (cell, arc, quantity); worst point of each"
                       + (f", first {len(shown)}" if len(shown) < len(worst) else "") + "):", "", "```"]
             lines += [f"{d.flag_line()} [{n} point(s)]" for d, n in shown]
             lines += ["```", ""]
-            atomic_write(outdir / f"flags_{o.change.name}.txt", "\n".join(d.flag_line() for d in o.flags) + "\n")
+            if flag_files:
+                atomic_write(outdir / f"flags_{o.change.name}.txt", "\n".join(d.flag_line() for d in o.flags) + "\n")
         else:
             lines += ["No move beyond tolerance.", ""]
-        if png:
+        if png and (png_for is None or o.change.name in png_for):
             outdir.mkdir(parents=True, exist_ok=True)
             _png(outdir / f"deltas_{o.change.name}.png", o)
             lines += [f"![deltas]({f'deltas_{o.change.name}.png'})", ""]
-    out = outdir / "report.md"
+    out = outdir / name
     atomic_write(out, "\n".join(lines))
     return out
