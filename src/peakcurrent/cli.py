@@ -191,7 +191,8 @@ def cmd_bench(args) -> int:
         base.raw = overlay(base.raw, load_toml(args.overlay))
         base.config = from_raw(base.raw, "baseline")
     changes = [load_change(Path(p)) for p in (args.changes or sorted(Path("bench/changes").glob("*.toml")))]
-    _, outcomes = run_bench(kit, header, base, changes, Path(args.out), jobs=args.jobs, engine=args.engine)
+    _, outcomes = run_bench(kit, header, base, changes, Path(args.out), jobs=args.jobs, engine=args.engine,
+                            limits=args.engine == "ngspice" and not args.no_limits)
     note = (f"Baseline {args.baseline}" + (f" with overlay {args.overlay}" if args.overlay else "") +
             f": {len(base.config.cells)} cell(s) at {base.config.corner.name}, reltol {base.config.sim.reltol:g}, "
             f"method {base.config.sim.method}; engine {args.engine}; kit files verified against the pinned hashes.")
@@ -269,6 +270,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--report-only", action="store_true", help="exit 0 even when moves are flagged")
     sp.add_argument("--sample-report", default=None,
                     help="also write a short report (8 flag lines per change set, 3 PNGs) to this path")
+    sp.add_argument("--no-limits", action="store_true", help="skip max_capacitance (its root finding costs ngspice runs)")
     sp.add_argument("--note", default=None, help="a sentence added under the short report's heading")
     sp.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice",
                     help="ngspice decks (default) or the NumPy solver (timed arcs only, fast)")

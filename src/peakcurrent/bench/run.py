@@ -15,14 +15,14 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..characterize.results import CellResult
+from ..characterize.results import CellResult, atomic_write
 from ..characterize.run import characterize, plan_cell
 from ..config import RunConfig
 from ..kit.header import Header
 from ..kit.paths import Kit, files_hash
 from .baseline import Baseline, ChangeSet, change_config
 from .compare import Delta, compare
-from .quantities import flatten
+from .quantities import Key, flatten
 from .variants import model_card_variant, netlist_variant
 
 
@@ -120,8 +120,34 @@ def run_config(kit: Kit, header: Header, cfg: RunConfig, build: Path, jobs: int 
     return results, [c for c, _, _ in todo]
 
 
+def max_capacitance(kit: Kit, header: Header, cfg: RunConfig, results: dict[str, CellResult], build: Path,
+                    jobs: int | None) -> dict[Key, float]:
+    """max_capacitance of every output (F) by the limits flow's root finding, cached
+    with the results it is derived from."""
+    from ..limits.current import LimitConfig
+    from ..limits.density import read_metal1_rule
+    from ..limits.flow import Setup, derive
+    from ..limits.lef import read_lef
+
+    tag = hashlib.sha256("".join(sorted(_cell_hash(cfg, c, Path(r.kit["cell_spice"]), kit)
+                                        for c, r in results.items())).encode()).hexdigest()[:16]
+    root = Path(build) / "limits" / tag
+    done = root / "max_capacitance.json"
+    if not done.exists():
+        for c, r in results.items():
+            r.save(root / "results" / f"{c}.json")
+        lim = LimitConfig.from_raw(cfg.raw)
+        s = Setup(kit, header, cfg, lim, root, None if lim.current_limit_ma is not None else read_metal1_rule(kit.doc_dir),
+                  read_lef(kit.lef), root / "results")
+        out = {f"{p['cell']}:{p['pin']}": p["max_capacitance"] * header.units.capacitance_f
+               for d in derive(s, jobs).values() for p in d["pins"]}
+        atomic_write(done, json.dumps(out))
+    values = json.loads(done.read_text())
+    return {Key(k.split(":")[0], f"{k.split(':')[1]} output", "max_capacitance", "-"): v for k, v in values.items()}
+
+
 def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change: ChangeSet, build: Path,
-               jobs: int | None, progress: bool = True, engine: str = "ngspice") -> ChangeOutcome:
+               jobs: int | None, progress: bool = True, engine: str = "ngspice", limits: bool = False) -> ChangeOutcome:
     t0 = time.time()
     mos_lib = None
     if change.model_card:
@@ -137,11 +163,14 @@ def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change
     flat = {}
     for cr in results.values():
         flat.update(flatten(cr, change.cv2_edge, header.units.capacitance_f, header.units.time_s))
+    if limits:
+        flat.update(max_capacitance(kit, header, cfg, results, build, jobs))
     return ChangeOutcome(change, compare(base_flat, flat, base.tolerances), time.time() - t0, simulated)
 
 
 def run_bench(kit: Kit, header: Header, base: Baseline, changes: list[ChangeSet], build: Path,
-              jobs: int | None = None, progress: bool = True, engine: str = "ngspice") -> tuple[dict, list[ChangeOutcome]]:
+              jobs: int | None = None, progress: bool = True, engine: str = "ngspice",
+              limits: bool = False) -> tuple[dict, list[ChangeOutcome]]:
     base.verify_kit(kit)
     if progress:
         print(f"baseline: {len(base.config.cells)} cell(s) at {base.config.corner.name} ({engine})", file=sys.stderr)
@@ -149,9 +178,11 @@ def run_bench(kit: Kit, header: Header, base: Baseline, changes: list[ChangeSet]
     base_flat = {}
     for cr in results.values():
         base_flat.update(flatten(cr, "rise", header.units.capacitance_f, header.units.time_s))
+    if limits:
+        base_flat.update(max_capacitance(kit, header, base.config, results, build, jobs))
     outcomes = []
     for k, ch in enumerate(changes, 1):
         if progress:
             print(f"change set {k}/{len(changes)}: {ch.name}", file=sys.stderr)
-        outcomes.append(run_change(kit, header, base, base_flat, ch, build, jobs, progress, engine))
+        outcomes.append(run_change(kit, header, base, base_flat, ch, build, jobs, progress, engine, limits))
     return base_flat, outcomes
