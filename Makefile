@@ -1,12 +1,16 @@
 # peakcurrent-bench: `make` characterises the nine cells at tt, writes per-cell
 # Liberty, merges them into one library per corner and checks it.
-# CORNER=ss|ff for the other kit corners; JOBS=N for the number of ngspice processes.
+# CORNER=ss|ff for the other kit corners; JOBS=N for the number of ngspice processes;
+# CONFIG: the run configuration, by default the kit's grids refined where OpenSTA's
+# interpolation needs it (reports/timing.md); CONFIG= (empty) for the kit's 7x7 grids.
 PY      ?= python3
 CORNER  ?= tt
+CONFIG  ?= src/peakcurrent/config_files/grid_refined.toml
 BUILD   ?= build
 JOBS    ?=
 PC       = $(PY) -m peakcurrent.cli
 JOBSARG  = $(if $(JOBS),--jobs $(JOBS),)
+CFGARG   = $(if $(CONFIG),--config $(CONFIG),)
 LIBNAME  = $(shell $(PY) -c "from peakcurrent.kit.corners import get_corner; print(get_corner('$(CORNER)').library_name)")
 MERGED   = $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
 
@@ -15,23 +19,23 @@ MERGED   = $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
 all: check
 
 characterize:
-	$(PC) characterize --corner $(CORNER) $(JOBSARG)
+	$(PC) characterize --corner $(CORNER) $(CFGARG) $(JOBSARG)
 
 # max_capacitance (slew and current density) and em tables, by ngspice root finding
 limits: characterize
-	$(PC) limits derive --corner $(CORNER) $(JOBSARG)
+	$(PC) limits derive --corner $(CORNER) $(CFGARG) $(JOBSARG)
 
 liberty: limits
-	$(PC) liberty --corner $(CORNER)
+	$(PC) liberty --corner $(CORNER) $(CFGARG)
 
 $(MERGED) merge: liberty
-	$(PC) merge --corner $(CORNER)
+	$(PC) merge --corner $(CORNER) $(CFGARG)
 
 check: merge
 	$(PC) check --yosys $(MERGED)
 
 report:
-	$(PC) report --corner $(CORNER)
+	$(PC) report --corner $(CORNER) $(CFGARG)
 
 # the committed sample: the merged tt library of the last `make` (run `make` first)
 sample:

@@ -6,6 +6,7 @@
     limits        max_capacitance, em_max_toggle_rate, playback    -> build/limits/<corner>/, reports/limits.md
     stack         DVFS supplies, stack factors, reduced-supply Liberty -> reports/dvfs_stack.md
     solver        NumPy replay of the arcs, its accuracy and speed  -> reports/solver.md
+    timing        timed paths and off-grid points vs ngspice       -> reports/timing.md
     check         structural re-read, OpenSTA and Yosys on a written library
     bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
                   (exit 1 when anything moved beyond tolerance, unless --report-only)
@@ -245,6 +246,11 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--yosys", action="store_true", help="also map the small design with Yosys")
     sp.set_defaults(func=cmd_check)
 
+    sp = sub.add_parser("timing", help="timed paths vs ngspice, SPEF/SDF, off-grid interpolation "
+                                       "(see 'peakcurrent timing -h')", add_help=False)
+    sp.add_argument("rest", nargs=argparse.REMAINDER)
+    sp.set_defaults(func=cmd_delegated)
+
     sp = sub.add_parser("solver", help="NumPy MNA replay: device tables, accuracy vs ngspice, speed "
                                        "(see 'peakcurrent solver -h')", add_help=False)
     sp.add_argument("rest", nargs=argparse.REMAINDER)
@@ -298,6 +304,10 @@ def main(argv: list[str] | None = None) -> int:
         from .solver.__main__ import main as solver_main
 
         return solver_main(argv[1:])
+    if argv[:1] == ["timing"]:  # its own command line (python -m peakcurrent.timing)
+        from .timing.__main__ import main as timing_main
+
+        return timing_main(argv[1:])
     args = build_parser().parse_args(argv)
     return run_guarded(args.func, args)
 

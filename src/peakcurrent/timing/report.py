@@ -1,0 +1,229 @@
+"""reports/timing.md from the JSON that ``study``, ``offgrid`` and ``paths`` write under build/timing/."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from ..characterize.results import atomic_write
+from .paths import PATH_AIM, PATH_BOUND
+
+OFFGRID_BOUND = 0.05
+
+
+def _pct(x: float | None, signed: bool = False) -> str:
+    if x is None:
+        return "-"
+    return f"{x * 100:+.2f} %" if signed else f"{abs(x) * 100:.2f} %"
+
+
+def _load(p: Path):
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def _paths(data: dict) -> list[str]:
+    out = ["## Timed paths vs one ngspice transient", "",
+           f"Wires: {data['rc']}. Input port net and side-input constants: no wire (ideal ramp, ideal constants). "
+           "The same ladder is in the SPEF and the ngspice deck.", "",
+           "Rows `kit` and `refined` are the comparison proper: OpenSTA's default delay calculator (dmp_ceff_elmore) "
+           "with our Liberty on the kit grid or on the refined grid. The other rows change one thing each, to "
+           f"locate the remaining error: the wire made nearly lumped ({data['near_lumped']}), OpenSTA's arnoldi "
+           "delay calculator instead of its default, or the densest grid of the rule study.", "",
+           "Error = (OpenSTA - ngspice) / ngspice at the output port; the path error is the worse of arrival and "
+           f"slew over a rising and a falling input. Bound (mission) {PATH_BOUND * 100:.0f} %, aim {PATH_AIM * 100:.0f} %.", "",
+           "| path | input slew / load | Liberty grid | arrival, input rise | arrival, input fall | end slew, rise | "
+           "end slew, fall | path error | worst pin arrival | worst pin slew | SDF read back |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in data["paths"]:
+        for name, r in p["libs"].items():
+            ends = {x["half"]: x for x in r["rows"] if x["pin"] == "y"}
+            out.append(f"| {p['name']}: {p['describe']} | {p['slew']:g} ns / {p['load']:g} pF | {name} | "
+                       f"{ends['rise']['sta_arrival']:.4f} vs {ends['rise']['spice_arrival']:.4f} ns ({_pct(ends['rise']['e_arrival'], True)}) | "
+                       f"{ends['fall']['sta_arrival']:.4f} vs {ends['fall']['spice_arrival']:.4f} ns ({_pct(ends['fall']['e_arrival'], True)}) | "
+                       f"{_pct(ends['rise']['e_slew'], True)} | {_pct(ends['fall']['e_slew'], True)} | "
+                       f"**{_pct(r['worst_end'])}** | {_pct(r['worst_pin_arrival'])} | {_pct(r['worst_pin_slew'])} | "
+                       f"{'equal arrivals, no warning' if r['sdf_ok'] else 'FAILED'} |")
+    out += ["", "### Where the remaining end-slew error comes from", ""]
+    for p in data["paths"]:
+        r = p["libs"]["refined"]
+        if r["worst_end"] <= PATH_AIM:
+            continue
+        end = max((x for x in r["rows"] if x["pin"] == "y"), key=lambda x: abs(x["e_slew"]))
+        lump = next(x for x in p["libs"]["refined, wire R 2 x 1 ohm"]["rows"] if x["pin"] == "y" and x["half"] == end["half"])
+        arn = next(x for x in p["libs"]["refined, OpenSTA arnoldi"]["rows"] if x["pin"] == "y" and x["half"] == end["half"])
+        dense = p["libs"].get("dense (study) grid")
+        dn = next(x for x in dense["rows"] if x["pin"] == "y" and x["half"] == end["half"]) if dense else None
+        out.append(f"* {p['name']}: end slew for an input {end['half']} is off by {_pct(end['e_slew'], True)} with the "
+                   f"stated wire, {_pct(lump['e_slew'], True)} with the wire nearly lumped, {_pct(arn['e_slew'], True)} "
+                   f"with arnoldi" + (f", {_pct(dn['e_slew'], True)} on the densest grid" if dn else "") +
+                   f"; the end arrival is off by {_pct(end['e_arrival'], True)}.")
+    out += ["", "The last stage of these paths is buf_8, a strong driver: its output resistance, from the slope of its own "
+            f"slew table (d slew / d load / ln 4 over its load intervals), is {data.get('buf8_r', '?')} ohm, comparable to "
+            "the 200 ohm wire it drives. "
+            "OpenSTA replaces that RC load by an effective capacitance (dmp_ceff_elmore, its default) or by a "
+            "reduced-order model (arnoldi) driven by the table's waveform; neither reproduces the slew at the far end "
+            "of the wire within 5 % on every edge of these paths. With the wire nearly lumped, what is left is the Liberty itself: OpenSTA's "
+            "interpolation (within the off-grid bound below) plus the shape of the real input waveform, which a table "
+            "characterised with linear input ramps cannot carry. A denser grid does not remove it (the densest-grid "
+            "row), so the end-slew miss is not a grid or table error; no bound is widened for it.", "", "Per pin, refined grid (arrival ns and slew ns, OpenSTA vs ngspice):", ""]
+    for p in data["paths"]:
+        r = p["libs"].get("refined") or next(iter(p["libs"].values()))
+        out += [f"<details><summary>{p['name']}</summary>", "", "| pin | input edge | edge | arrival OpenSTA | ngspice | error | "
+                "slew OpenSTA | ngspice | error |", "|---|---|---|---|---|---|---|---|---|"]
+        for x in r["rows"]:
+            out.append(f"| {x['pin']} | {x['half']} | {x['edge']} | {x['sta_arrival']:.4f} | {x['spice_arrival']:.4f} | "
+                       f"{_pct(x['e_arrival'], True)} | {x['sta_slew']:.4f} | {x['spice_slew']:.4f} | {_pct(x['e_slew'], True)} |")
+        out += ["", "</details>", ""]
+    return out
+
+
+def _offgrid(data: dict) -> list[str]:
+    libs = data["libs"]
+    out = ["## Off-grid interpolation: OpenSTA vs direct ngspice", "",
+           f"{data['probes']} probes (seed {data['seed']}, {data['per_cell']} per kit grid cell, per combinational Liberty arc "
+           "and output edge of the nine cells; default arcs that stand beside `when` arcs are left out, as case analysis "
+           "disables them), none on an index value of the Liberty compared; each Liberty characterised afresh on its grid. "
+           f"Bound (mission): worst error <= {OFFGRID_BOUND * 100:.0f} %.", "",
+           "| Liberty grid | simulated points | worst delay error | worst slew error | within bound |", "|---|---|---|---|---|"]
+    for name, r in libs.items():
+        rule = "kit grid (7 x 7)" if name == "kit" else data["rule"]
+        ok = max(r["worst_delay"], r["worst_slew"]) <= OFFGRID_BOUND
+        out.append(f"| {name}: {rule} | {r['points']} | {_pct(r['worst_delay'])} | {_pct(r['worst_slew'])} | {'yes' if ok else 'no'} |")
+    out += ["", "Worst |error| by kit load interval (delay / slew):", "",
+            "| load interval | " + " | ".join(libs) + " |", "|---|" + "---|" * len(libs)]
+    keys = sorted({int(k) for r in libs.values() for k in r["by_load"]})
+    for k in keys:
+        cells = [f"{_pct(r['by_load'][str(k)][0])} / {_pct(r['by_load'][str(k)][1])}" for r in libs.values()]
+        out.append(f"| {k} | " + " | ".join(cells) + " |")
+    out += ["", "Worst |error| by cell (delay / slew):", "", "| cell | " + " | ".join(libs) + " |", "|---|" + "---|" * len(libs)]
+    for c in next(iter(libs.values()))["per_cell"]:
+        out.append(f"| {c} | " + " | ".join(f"{_pct(r['per_cell'][c][0])} / {_pct(r['per_cell'][c][1])}" for r in libs.values()) + " |")
+    for name, r in libs.items():
+        for q in ("delay", "slew"):
+            p = r[f"worst_{q}_probe"]
+            out.append(f"\n{name}, worst {q}: {p['cell']} {p['related']} {p['input_edge']} -> {p['pin']} {p['output_edge']}"
+                       f" (side {dict(p['side']) or '-'}) at slew {p['slew']:g} ns, load {p['load']:g} pF.")
+    return out
+
+
+def _study(data: dict) -> list[str]:
+    out = ["## Choosing the refinement rule", "",
+           f"Probes: {data['probes']} (seed {data['seed']}, a different seed from the check above), same method. "
+           "In each round one dense run (every kit point kept) is cut down to each candidate, whose Liberty is then "
+           "interpolated by OpenSTA at the probes. Cost = simulated points of the nine cells (timing and passive "
+           "transitions; leakage not counted).", ""]
+    for rnd in data["rounds"]:
+        out += [f"### Round '{rnd['name']}' (dense run: {rnd['dense']})", "",
+                "| candidate | simulated points | worst delay | worst slew | load interval 0 (delay / slew) | 1 | 2 | 3 | 4 | 5 |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        base = rnd["candidates"][0]["points"]
+        for c in rnd["candidates"]:
+            bl = c["by_load"]
+            iv = [f"{_pct(bl[str(k)][0])} / {_pct(bl[str(k)][1])}" if str(k) in bl else "-" for k in range(6)]
+            out.append(f"| {c['rule']} | {c['points']} ({c['points'] / base:.2f} x) | {_pct(c['worst_delay'])} | "
+                       f"{_pct(c['worst_slew'])} | " + " | ".join(iv) + " |")
+        out += ["", "Worst point of the densest candidates: " + "; ".join(f"{c['rule']}: {c['worst_where']}"
+                                                                     for c in rnd["candidates"][-2:]) + ".", ""]
+    last = data["rounds"][-1]["candidates"]
+    ok = [c for c in last if max(c["worst_delay"], c["worst_slew"]) <= OFFGRID_BOUND]
+    if ok:
+        best = min(ok, key=lambda c: c["points"])
+        rest = max(max(v[0], v[1]) for k, v in last[0]["by_load"].items() if k != "0")
+        lo = min((c for r in data["rounds"] for c in r["candidates"] if c["refine"] and not c["refine"]["slew_fractions"]),
+                 key=lambda c: max(c["worst_delay"], c["worst_slew"]))
+        out += [f"Reading the two rounds: on the kit grid every load interval but the first is already within {_pct(rest)}, so "
+                "only the first intervals are refined; loads alone get no better than "
+                f"{_pct(lo['worst_delay'])} / {_pct(lo['worst_slew'])} ({lo['rule']}) because the worst points left "
+                "have fast input slews (first slew interval); loads and slews together meet the bound. "
+                f"**Chosen rule** = the cheapest candidate within {OFFGRID_BOUND * 100:.0f} %: {best['rule']} "
+                f"({best['points']} points, {best['points'] / last[0]['points']:.2f} x the kit grid; worst "
+                f"{_pct(best['worst_delay'])} delay / {_pct(best['worst_slew'])} slew on this seed). It is "
+                "`src/peakcurrent/config_files/grid_refined.toml`, checked above on a fresh seed with a library "
+                "characterised directly on it.", ""]
+    return out
+
+
+METHOD = """## How the comparisons are made
+
+* **Thresholds** from the kit header: arrival at 50 % of Vdd (input_threshold_pct for input pins and the input
+  port, output_threshold_pct for output pins and the output port), slew = 20-80 % time / slew_derate_from_library
+  (1.0). The input port is an ideal linear ramp whose 20-80 % time is the stated input slew in both tools
+  (`set_input_transition`; a PWL source in ngspice), the same convention as the Liberty tables.
+* **Arrival** at a pin = its threshold crossing minus the input port's; OpenSTA's is the `Time` column of
+  `report_checks -rise_from/-fall_from a -to y -unconstrained` (arrival 0 at the port), ngspice's the first crossing
+  in the expected direction after the input edge starts, in one transient holding a rising and then a falling input.
+* **Path error** = (OpenSTA - ngspice) / ngspice of the arrival and of the slew at the output port, worst over both
+  input edges. Intermediate pins are listed but not bounded: OpenSTA keeps one slew per pin and edge, the worst over
+  every arc into the pin, including arcs whose `when` the side constants make false (e.g. xor2 A -> X when B,
+  while B = 0), so an intermediate slew after a cell with state-dependent arcs is pessimistic by design of
+  graph-based STA; the arrivals are not affected.
+* **Side inputs** are constants: `set_case_analysis` on a top-level port in OpenSTA, tied to a rail in ngspice.
+* **Off-grid**: `report_edge_dcalc` of the Liberty arc (its `when` selected by name) on a one-instance-per-arc netlist
+  with `set_input_transition` and `set_load` (lumped load, no SPEF); OpenSTA's printed input slew and load are
+  checked against the probe. An arc that stands for several side states (mux2 A0/A1 -> X, a21oi B1, ...) is
+  simulated in each state and the maximum taken, as the Liberty writer builds the table, so the comparison measures
+  interpolation only. Probes: uniform at 0.05..0.95 of each kit slew interval x load interval; a probe on an index
+  value of the Liberty compared is refused.
+"""
+
+
+def _summary(paths, offgrid, study) -> list[str]:
+    out = ["## Summary", ""]
+    if paths:
+        for label in ("kit", "refined"):
+            arr = max(abs(x["e_arrival"]) for p in paths["paths"] for x in p["libs"][label]["rows"] if x["pin"] == "y")
+            worst = max(((p["libs"][label]["worst_end"], p["name"]) for p in paths["paths"]))
+            within = [p["name"] for p in paths["paths"] if p["libs"][label]["worst_end"] <= PATH_BOUND]
+            out.append(f"* Timed paths, {label} grid: worst arrival error at the path end {_pct(arr)}; worst path error "
+                       f"(arrival or end slew) {_pct(worst[0])} ({worst[1]}); within the mission's "
+                       f"{PATH_BOUND * 100:.0f} %: {', '.join(within) or 'none'} of {len(paths['paths'])}.")
+            missed = [p["name"] for p in paths["paths"] if p["libs"][label]["worst_end"] > PATH_BOUND]
+            if missed:
+                out.append(f"  **Not met** on the {label} grid: {', '.join(missed)}, by its end slew (the arrival is met); "
+                           "the measured reason is under \"Where the remaining end-slew error comes from\": OpenSTA's "
+                           "wire model behind the strong buf_8 driver, not the Liberty tables.")
+        tc = max(p["transient_check"] for p in paths["paths"])
+        out.append(f"* The path transients are converged: a 4 x finer step and 10 x tighter reltol move no end arrival "
+                   f"or slew by more than {_pct(tc)}.")
+        ok = all(r["sdf_ok"] for p in paths["paths"] for r in p["libs"].values())
+        out.append("* SPEF written by the project and SDF written by OpenSTA (`write_sdf`) are both read by OpenSTA with no "
+                   "warning and no error in every run above; the only unannotated drivers are the input ports "
+                   f"(no wire by design); the SDF read back gives the SPEF run's arrivals at every pin: "
+                   f"{'yes' if ok else 'NO'}.")
+    if offgrid:
+        k, r = offgrid["libs"]["kit"], offgrid["libs"]["refined"]
+        out.append(f"* Off-grid interpolation ({offgrid['probes']} probes): kit grid worst {_pct(k['worst_delay'])} delay / "
+                   f"{_pct(k['worst_slew'])} slew; refined grid ({offgrid['rule']}) worst {_pct(r['worst_delay'])} / "
+                   f"{_pct(r['worst_slew'])} (bound 5 %), for {r['points'] / k['points']:.2f} x the simulated points "
+                   f"({k['points']} -> {r['points']}).")
+    if offgrid:
+        k, r = offgrid["libs"]["kit"], offgrid["libs"]["refined"]
+        arr = {lab: max(abs(x["e_arrival"]) for p in paths["paths"] for x in p["libs"][lab]["rows"] if x["pin"] == "y")
+               for lab in ("kit", "refined")} if paths else None
+        out += ["", "**Should the default run adopt the refined grid?** Yes, measured: it keeps every kit point (the "
+                "accuracy comparison with the kit stays point-for-point), brings OpenSTA's worst off-grid error from "
+                f"{_pct(max(k['worst_delay'], k['worst_slew']))} to {_pct(max(r['worst_delay'], r['worst_slew']))}, "
+                + (f"and takes the worst path-end arrival error from {_pct(arr['kit'])} to {_pct(arr['refined'])}, "
+                   if arr else "") + "for "
+                f"{r['points'] / k['points']:.2f} x the simulated points. The refined library passes the project's own "
+                "check (structure, OpenSTA, Yosys mapping)" + (" in this run" if r.get("checked") else "") +
+                ". The rule is `src/peakcurrent/config_files/grid_refined.toml`; adopting it means merging its "
+                "`[grid]` into the default configuration (default.toml), or running `make` with that file. The CI "
+                "sample's 3 x 3 picked grid is a speed choice and is not covered by this bound."]
+    out.append("")
+    return out
+
+
+def write_report(build: Path, out: Path, notes: list[str] | None = None) -> Path:
+    paths, offgrid, study = (_load(Path(build) / f) for f in ("paths.json", "offgrid.json", "study.json"))
+    lines = ["# Timing proof: our Liberty in OpenSTA vs transistor-level ngspice", "",
+             "Corner tt (mos_tt / res_typ, 25 C, 1.2 V). Every number below comes from this checkout's own ngspice "
+             "and OpenSTA runs (`python -m peakcurrent.timing all`, which ends by writing this file); the kit's index "
+             "grids and header are inputs, its table values are not used.", ""]
+    lines += _summary(paths, offgrid, study)
+    lines += notes or []
+    lines += [METHOD]
+    for part, fn in ((paths, _paths), (offgrid, _offgrid), (study, _study)):
+        if part is not None:
+            lines += fn(part) + [""]
+    atomic_write(Path(out), "\n".join(lines) + "\n")
+    return Path(out)

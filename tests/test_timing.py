@@ -1,0 +1,144 @@
+"""Timing proof, unit level (seconds): the SPEF writer (read back by OpenSTA with no
+warning), the path netlist and its ngspice deck, the parsers of OpenSTA's reports.
+
+OpenSTA needs a Liberty to link a netlist; these format checks link against the
+kit's own Liberty where it lies (an input: its cells and pins, no value of it is
+checked).  The checks of our own Liberty, SPEF and SDF together are in
+test_timing_ngspice.py.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from peakcurrent.errors import ArcError
+from peakcurrent.timing.netlist import PathSpec, Stage, pin_edges, stage_sense
+from peakcurrent.timing.paths import PATHS
+from peakcurrent.timing.rc import WireRC
+from peakcurrent.timing.spef import write_spef_text
+
+
+def _functions(header, cells):
+    f = {c: {p: i.function for p, i in header.cell(c).pins.items() if i.function} for c in cells}
+    t = {c: {p: i.three_state for p, i in header.cell(c).pins.items() if i.three_state} for c in cells}
+    return f, t
+
+
+def test_rc_ladder_needs_one_more_capacitor_than_resistors():
+    with pytest.raises(ValueError, match="needs 3 capacitors"):
+        WireRC((100.0, 100.0), (1.0, 2.0))
+    rc = WireRC()
+    assert rc.total_r == 200 and rc.total_c_ff == 8 and "2-segment" in rc.describe()
+
+
+def test_spef_text_holds_the_ladder_of_every_wired_net():
+    p = PATHS[0]
+    text = write_spef_text(p)
+    assert text.startswith('*SPEF "IEEE 1481-1998"')
+    assert "*C_UNIT 1 FF" in text and "*R_UNIT 1 OHM" in text
+    nets = re.findall(r"^\*D_NET (\S+) (\S+)$", text, re.M)
+    assert [n for n, _ in nets] == ["n1", "n2", "n3", "n4", "y"]
+    assert all(float(c) == pytest.approx(8.0) for _, c in nets)
+    block = text.split("*D_NET n2 ")[1].split("*END")[0]
+    assert "*I u2:Y O *D sg13g2_nand2_1" in block and "*I u3:A I *D sg13g2_xor2_1" in block
+    assert "1 u2:Y n2:1 100" in block and "2 n2:1 u3:A 100" in block
+    assert "1 u2:Y 2" in block and "2 n2:1 4" in block and "3 u3:A 2" in block
+    out = text.split("*D_NET y ")[1]
+    assert "*P y O" in out and "2 y:1 y 100" in out
+
+
+@pytest.mark.parametrize("path", PATHS, ids=lambda p: p.name)
+def test_spef_read_by_opensta_with_no_warning(kit, path, build_dir):
+    from peakcurrent.timing.sta import read_spef_clean
+
+    log = read_spef_clean(kit.liberty("typ"), path, build_dir / "timing_unit" / path.name)
+    assert "Found 0 partially unannotated drivers." in log
+
+
+def test_a_broken_spef_is_refused(kit, build_dir):
+    """The clean-read check is not blind: a SPEF naming a pin the netlist lacks fails on OpenSTA's warning."""
+    from peakcurrent.errors import ToolError
+    from peakcurrent.timing.sta import write_inputs
+    from peakcurrent.tools.sta import run_sta
+
+    p = PATHS[0]
+    work = build_dir / "timing_unit" / "broken"
+    v, s = write_inputs(p, work)
+    s.write_text(s.read_text().replace("u3:A", "u3:Q"))
+    with pytest.raises(ToolError):
+        run_sta(f"read_liberty {kit.liberty('typ')}\nread_verilog {v.resolve()}\nlink_design {p.name}\n"
+                f"read_spef {s.resolve()}\n", work, "broken")
+
+
+def test_verilog_of_a_path(header):
+    p = PATHS[1]
+    v = p.verilog()
+    assert v.startswith("module path_b (a, t_u2_a2, t_u2_b1,")
+    assert "sg13g2_ebufn_2 u5 (.A(n4), .TE_B(t_u5_te_b), .Z(y));" in v
+    assert "wire n1, n2, n3, n4;" in v
+
+
+def test_pin_edges_follow_the_functions(header):
+    f, t = _functions(header, {c for p in PATHS for c in p.cells})
+    assert pin_edges(PATHS[0], "rise", f, t) == ["fall", "rise", "rise", "rise", "rise"]
+    assert pin_edges(PATHS[1], "rise", f, t) == ["fall", "rise", "fall", "rise", "rise"]
+    assert pin_edges(PATHS[2], "rise", f, t) == ["fall", "rise", "rise", "fall", "fall"]
+
+
+def test_a_side_state_that_blocks_the_path_is_an_error(header):
+    f, t = _functions(header, ["sg13g2_nand2_1", "sg13g2_ebufn_2"])
+    with pytest.raises(ArcError, match="does not reach"):
+        stage_sense(Stage("u1", "sg13g2_nand2_1", "A", "Y", (("B", 0),)), f["sg13g2_nand2_1"])
+    with pytest.raises(ArcError, match="high-impedance"):
+        stage_sense(Stage("u1", "sg13g2_ebufn_2", "A", "Z", (("TE_B", 1),)), f["sg13g2_ebufn_2"], t["sg13g2_ebufn_2"])
+    with pytest.raises(ArcError, match="not given a constant"):
+        stage_sense(Stage("u1", "sg13g2_nand2_1", "A", "Y"), f["sg13g2_nand2_1"])
+
+
+def test_path_deck_matches_the_spef_and_the_kit_netlist(kit, header):
+    from peakcurrent.kit.corners import get_corner
+    from peakcurrent.timing.deck import build_deck
+
+    p = PATHS[0]
+    d = build_deck(kit, get_corner("tt"), header, p)
+    text = d.text
+    assert f'.include "{kit.cell_spice}"' in text
+    # kit port order: inv_1 "Y A VDD VSS"; nand2 "Y A B VDD VSS"; the side input B tied high
+    assert "Xu1 n1_0 a vdd vss sg13g2_inv_1" in text
+    assert "Xu2 n2_0 n1_2 vdd vdd vss sg13g2_nand2_1" in text
+    assert "Rn1_0 n1_0 n1_1 100" in text and "Rn1_1 n1_1 n1_2 100" in text
+    assert "Cn1_1 n1_1 0 4e-15" in text and "Cy_2 y_2 0 2e-15" in text
+    assert "CLOAD y_2 0 6e-14" in text
+    # ramp: 20-80 % = 0.12 ns -> 0-100 % = 0.2 ns
+    assert d.ramp == pytest.approx(0.2e-9)
+    assert d.step <= 0.5e-12 + 1e-18
+    # 12 pins per input edge (port, 5 x (in, out), port)
+    assert len(d.measures) == 24 and len(re.findall(r"^echo \"@@ \d+ ", text, re.M)) == 24
+    m = next(x for x in d.measures if x.pin == "u1/Y" and x.half == "rise")
+    assert m.edge == "fall" and m.node == "n1_0" and m.v50 == pytest.approx(0.6)
+
+
+def test_path_report_and_dcalc_parsers(kit, build_dir):
+    """Both parsers on OpenSTA's own output for a path linked against the kit's Liberty."""
+    from peakcurrent.timing.sta import DCALC_PROC, parse_dcalc, path_timing, same_condition
+    from peakcurrent.tools.sta import run_sta
+
+    p = PATHS[0]
+    work = build_dir / "timing_unit" / "parse"
+    r = path_timing(kit.liberty("typ"), p, work, write_sdf=False)
+    rise = r.pins["rise"]
+    assert [x.pin for x in rise] == ["a", "u1/A", "u1/Y", "u2/A", "u2/Y", "u3/A", "u3/X", "u4/A0", "u4/X", "u5/A",
+                                     "u5/X", "y"]
+    assert all(b.arrival >= a.arrival for a, b in zip(rise, rise[1:]))
+    assert rise[0].slew == pytest.approx(p.slew)
+    log = run_sta(f"read_liberty {kit.liberty('typ')}\nread_verilog {work / (p.name + '.v')}\nlink_design {p.name}\n"
+                  f"set_case_analysis 0 [get_ports t_u3_b]\nset_input_transition 0.2 [get_ports a]\n{DCALC_PROC}\n"
+                  "pc_dcalc u3/A u3/X 6\n", work, "dcalc")
+    arcs = parse_dcalc(log)
+    conds = {a.cond for a in arcs}
+    assert conds == {"", "B", "!B"}
+    pos = [a for a in arcs if same_condition(a.cond, {"B": 0})]
+    assert {(a.from_edge, a.to_edge) for a in pos} == {("rise", "rise"), ("fall", "fall")}
+    assert all(a.delay > 0 and a.slew > 0 for a in arcs)
+    assert same_condition("A1&!A2", {"A1": 1, "A2": 0}) and not same_condition("!B", {"B": 1})

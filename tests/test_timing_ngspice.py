@@ -1,0 +1,116 @@
+"""Timing proof, integration (real ngspice and OpenSTA).
+
+The five cells of path_b (inv_1, a21oi_1, o21ai_1, nor3_1, ebufn_2) are characterised
+afresh on the committed refined grid (config_files/grid_refined.toml) restricted
+to the kit's first four slews and loads (the path's and the probes' operating
+range; the refinement's intervals are the kit's own first ones), written as
+Liberty, and then:
+
+* OpenSTA reads that Liberty, the path's Verilog and our SPEF with no warning;
+* the SDF OpenSTA writes for the path is read back with no warning and gives the
+  same arrivals;
+* path_b's arrival and end slew are within 10 % (mission) of one ngspice transient;
+* OpenSTA's interpolation at seeded off-grid probes is within 5 % of direct ngspice.
+
+path_b, not path_a: path_a ends in buf_8 driving the 200 ohm wire, whose end slew
+OpenSTA's wire delay calculation misses by about 10 % whatever the grid (measured
+in reports/timing.md); the test checks the Liberty, SPEF and SDF, not that model.
+"""
+from __future__ import annotations
+
+from importlib import resources
+
+import pytest
+
+from .conftest import jobs, stage
+
+pytestmark = pytest.mark.ngspice
+
+PICK = {"grid": {"pick_slews": [0, 1, 2, 3], "pick_loads": [0, 1, 2, 3]}}
+
+
+@pytest.fixture(scope="module")
+def timing_lib(kit, header, build_dir):
+    from peakcurrent.config import load_config
+    from peakcurrent.timing import library
+    from peakcurrent.timing.paths import PATHS
+
+    cfg_file = resources.files("peakcurrent.config_files").joinpath("grid_refined.toml")
+    cfg = load_config(str(cfg_file), [PICK])
+    cells = PATHS[1].cells
+    out = build_dir / "timing"
+    for f in (out / "results").glob("*.json"):
+        f.unlink()  # written afresh on every run
+    with stage("timing: characterise path_b cells, refined grid (ngspice)"):
+        res = library.characterise(kit, header, cells, cfg.corner, cfg.refine, out, jobs=min(jobs(), 2), opts=cfg.sim)
+    lib = library.write(res, header, cfg.library_name, out / "lib")
+    return {"lib": lib, "cfg": cfg, "results": res, "dir": out}
+
+
+def test_refined_grid_keeps_every_kit_point(timing_lib, header):
+    for cell, cr in timing_lib["results"].items():
+        for r in cr.transitions.values():
+            t = r.transition
+            if t.kind not in ("combinational", "three_state_enable"):
+                continue  # load-independent: simulated at the first load only
+            edge = t.output_edge if t.output_edge in ("rise", "fall") else "rise"
+            kit_slews, kit_loads = header.cell(cell).index(t.pin, edge)
+            assert set(kit_loads[:4]) <= set(r.loads) and set(kit_slews[:4]) <= set(r.slews)
+            assert len(r.loads) > 4  # points were inserted
+
+
+def test_spef_and_sdf_read_back_with_no_warning(timing_lib, kit, header):
+    from peakcurrent.timing.paths import PATHS
+    from peakcurrent.timing.sta import path_timing, read_spef_clean, sdf_timing
+
+    p = PATHS[1]
+    work = timing_lib["dir"] / "sdf"
+    read_spef_clean(timing_lib["lib"], p, work)
+    spef = path_timing(timing_lib["lib"], p, work)
+    sdf_text = spef.sdf.read_text()
+    assert "(DELAYFILE" in sdf_text and "(INTERCONNECT" in sdf_text and "(IOPATH A1 Y" in sdf_text
+    back = sdf_timing(timing_lib["lib"], p, spef.sdf, work / "readback")
+    for half in ("rise", "fall"):
+        a = {x.pin: x.arrival for x in spef.pins[half]}
+        b = {x.pin: x.arrival for x in back.pins[half]}
+        assert a.keys() == b.keys()
+        for pin in a:
+            assert b[pin] == pytest.approx(a[pin], rel=1e-5, abs=2e-6), (half, pin)
+
+
+def test_timed_path_within_mission_bound_of_ngspice(timing_lib, kit, header):
+    from peakcurrent.timing.paths import PATH_BOUND, PATHS, compare
+
+    with stage("timing: path_b OpenSTA vs ngspice"):
+        r = compare(kit, header, timing_lib["cfg"].corner, timing_lib["lib"], PATHS[1], timing_lib["dir"] / "path_b",
+                    timing_lib["cfg"].sim)
+    assert r.sdf_ok
+    for half in ("rise", "fall"):
+        e = r.end(half)
+        assert abs(e.e_arrival) <= PATH_BOUND, f"path_b arrival, input {half}: {e.e_arrival:+.2%}"
+        assert abs(e.e_slew) <= PATH_BOUND, f"path_b end slew, input {half}: {e.e_slew:+.2%}"
+
+
+def test_offgrid_interpolation_within_5_percent(timing_lib, kit, header):
+    from peakcurrent.characterize.run import plan_cell
+    from peakcurrent.timing import offgrid
+
+    cfg = timing_lib["cfg"]
+    picks = {"sg13g2_inv_1": None, "sg13g2_a21oi_1": ["B1"], "sg13g2_nor3_1": ["A"], "sg13g2_ebufn_2": ["A"]}
+    probes = []
+    for cell, pins in picks.items():
+        plan = plan_cell(kit, header, cell, cfg.corner, cfg.sim, timing_lib["dir"] / "probes")
+        for arc, edge in offgrid.study_arcs(plan, pins):
+            probes += offgrid.sample(plan, header, arc, edge, 1, seed=11, slew_intervals=[0, 1, 2],
+                                     load_intervals=[0, 1])
+    with stage(f"timing: {len(probes)} off-grid probes, direct ngspice"):
+        sp = offgrid.spice_values(kit, header, cfg.corner, probes, timing_lib["dir"] / "probes", jobs=min(jobs(), 2),
+                                  opts=cfg.sim)
+    spr = [offgrid.ProbeResult(p, *sp[p]) for p in probes]
+    inputs = {c: [p for p, i in header.cell(c).pins.items() if i.direction == "input"] for c in picks}
+    res = offgrid.evaluate(timing_lib["lib"], spr, inputs, timing_lib["dir"] / "offgrid", "offgrid")
+    worst = offgrid.summarise(res)
+    assert worst.n == len(probes) >= 40
+    bad = [r for r in res if max(abs(r.e_delay), abs(r.e_slew)) > 0.05]
+    assert not bad, "; ".join(f"{r.probe.cell} {r.probe.related} {r.probe.input_edge} at ({r.probe.slew:g} ns, "
+                              f"{r.probe.load:g} pF): delay {r.e_delay:+.2%}, slew {r.e_slew:+.2%}" for r in bad[:5])
