@@ -18,7 +18,11 @@ python3 -m pip install -e . && make      # install, then characterise the nine c
 make test                                # install, then run the whole test suite (CI runs this)
 ```
 
-`make` runs `characterize` → `limits` → `liberty` → `merge` → `check` and writes
+`make` runs `characterize` → `limits` → `liberty` → `merge` → `check` on the kit's
+index grids refined where OpenSTA's interpolation needs it
+(`src/peakcurrent/config_files/grid_refined.toml`: every kit point kept, plus loads
+at 0.1, 0.25, 0.5 of the first load interval and a slew at the middle of the first
+slew interval; `make CONFIG=` for the kit's plain 7×7) and writes
 
 - `build/results/tt/<cell>.json` — every measured number (SI units), so Liberty and
   reports can be rewritten without re-simulating;
@@ -44,6 +48,8 @@ in a process pool.
 | `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms and a flag line per move beyond tolerance; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid) |
 | `peakcurrent limits all` | max_capacitance by ngspice root finding, em tables, ngspice playback, OpenSTA `report_check_types`, the planted ×1000 fault, `reports/limits.md` |
 | `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, `reports/dvfs_stack.md` |
+| `peakcurrent solver {tables,accuracy,speed,report}` | the NumPy MNA solver: device I-V/C-V tables swept once per corner, replay of the timed arcs, accuracy against ngspice at unseen points, speed, `reports/solver.md`; `peakcurrent bench --engine solver` uses it as the bench's fast mode |
+| `peakcurrent timing all` | timed paths of our cells with project-written SPEF wires vs one transistor-level ngspice transient, OpenSTA's SDF read back, off-grid interpolation vs ngspice and the grid rule, `reports/timing.md` |
 | `python3 benchmarks/throughput.py` | one ngspice process per point vs the project's chunked decks, side by side |
 | `python3 benchmarks/step_rule.py` | the maximum-time-step rule against a ten times finer reference |
 
@@ -67,17 +73,18 @@ in a process pool.
 (function, arcs, when states) → `decks` (jinja2 `.sp.j2` templates) → `spice`
 (ngspice runner, `.measure` results) → `measure` (the paper's energy, current
 statistics) → `characterize` (jobs, process pool, JSON results) → `liberty`
-(writer, merge, structural check) → `limits`, `stack`, `bench`, `verify` (Liberty
-and current statistics played back in ngspice) → `report`, `cli`; `tools` runs
-OpenSTA and Yosys. Configuration is TOML (`src/peakcurrent/config_files/`,
+(writer, merge, structural check) → `solver`, `bench`, `limits`, `stack`, `timing`,
+`verify` (Liberty and current statistics played back in ngspice) → `report`, `cli`;
+`tools` runs OpenSTA and Yosys. Configuration is TOML (`src/peakcurrent/config_files/`,
 `bench/`); test inputs the project writes live in `tests/cases/`.
 
 ## Reports (committed, short)
 
 `reports/accuracy_{tt,ss,ff}.md` (timing and power against the kit's tables, with
-histograms), `reports/current_stress_tt.md`, `reports/limits.md`,
-`reports/dvfs_stack.md`, `reports/bench_sample.md`, `reports/characterisation.md`
-(step rule, throughput, run times).
+histograms), `reports/current_stress_{tt,ss,ff}.md`, `reports/limits.md`,
+`reports/dvfs_stack.md`, `reports/solver.md`, `reports/timing.md`,
+`reports/bench_sample.md`, `reports/characterisation.md` (step rule, throughput,
+run times).
 
 ## Packages
 

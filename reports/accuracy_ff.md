@@ -8,11 +8,11 @@ Bound (mission): median delay error <= 25% for every cell.
 
 | cell | points | delay median | delay p90 | delay worst | slew median | slew p90 | slew worst | median within bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 98 | 3.3 % | 9.2 % | 11.4 % | 4.6 % | 13.7 % | 17.1 % | yes |
-| sg13g2_nand2_1 | 196 | 3.7 % | 8.5 % | 30.7 % | 3.9 % | 11.3 % | 13.3 % | yes |
-| sg13g2_nor3_1 | 294 | 2.9 % | 9.4 % | 27.9 % | 3.0 % | 13.4 % | 17.4 % | yes |
-| sg13g2_a21oi_1 | 588 | 3.4 % | 8.4 % | 11.8 % | 3.7 % | 12.3 % | 17.5 % | yes |
-| sg13g2_o21ai_1 | 392 | 3.2 % | 8.2 % | 63.7 % | 3.3 % | 10.3 % | 52.5 % | yes |
+| sg13g2_inv_1 | 98 | 3.3 % | 9.2 % | 11.4 % | 4.6 % | 13.8 % | 17.1 % | yes |
+| sg13g2_nand2_1 | 196 | 3.7 % | 8.5 % | 30.7 % | 3.8 % | 11.3 % | 13.4 % | yes |
+| sg13g2_nor3_1 | 294 | 2.9 % | 9.4 % | 27.9 % | 3.0 % | 13.5 % | 17.5 % | yes |
+| sg13g2_a21oi_1 | 588 | 3.4 % | 8.4 % | 11.7 % | 3.8 % | 12.3 % | 17.5 % | yes |
+| sg13g2_o21ai_1 | 392 | 3.2 % | 8.3 % | 63.8 % | 3.3 % | 10.3 % | 52.5 % | yes |
 | sg13g2_xor2_1 | 588 | 2.0 % | 6.5 % | 177.6 % | 1.9 % | 7.2 % | 32.8 % | yes |
 | sg13g2_mux2_1 | 490 | 1.6 % | 5.8 % | 32.8 % | 2.0 % | 3.6 % | 11.7 % | yes |
 | sg13g2_ebufn_2 | 0 | - | - | - | - | - | - | **no** |
@@ -25,17 +25,17 @@ Bound (mission): median delay error <= 25% for every cell.
 |---|---|---|---|---|---|
 | combinational | delay | 1764 | 3.1 % | 8.9 % | 177.6 % |
 | combinational | transition | 1764 | 2.7 % | 10.4 % | 52.5 % |
-| combinational, when | delay | 980 | 2.1 % | 7.3 % | 11.8 % |
-| combinational, when | transition | 980 | 2.0 % | 9.8 % | 17.5 % |
+| combinational, when | delay | 980 | 2.1 % | 7.3 % | 11.7 % |
+| combinational, when | transition | 980 | 2.1 % | 9.8 % | 17.5 % |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   1171 ############################
-       1-2 %   1105 ###########################
-       2-5 %   1653 ########################################
-      5-10 %   1144 ############################
-     10-15 %    282 #######
+       0-1 %   1158 ############################
+       1-2 %   1111 ###########################
+       2-5 %   1657 ########################################
+      5-10 %   1151 ############################
+     10-15 %    278 #######
      15-25 %     91 ##
      25-50 %     24 #
     50-100 %     15 
@@ -47,25 +47,25 @@ Bound (mission): median delay error <= 25% for every cell.
 | cell | arc | table | slew | load | ours | kit | error |
 |---|---|---|---|---|---|---|---|
 | sg13g2_xor2_1 | B->X combinational | cell_rise | 2.5074 | 0.001 | 0.2364 | 0.08518 | 177.6 % |
-| sg13g2_xor2_1 | A->X combinational | cell_rise | 2.5074 | 0.001 | 0.2924 | 0.1349 | 116.8 % |
+| sg13g2_xor2_1 | A->X combinational | cell_rise | 2.5074 | 0.001 | 0.2924 | 0.1349 | 116.7 % |
 | sg13g2_xor2_1 | B->X combinational | cell_fall | 0.0186 | 0.001 | 0.05182 | 0.02927 | 77.0 % |
 | sg13g2_xor2_1 | A->X combinational | cell_fall | 0.0186 | 0.001 | 0.05773 | 0.03274 | 76.3 % |
-| sg13g2_o21ai_1 | B1->Y combinational | cell_fall | 2.5074 | 0.001 | 0.1614 | 0.09857 | 63.7 % |
+| sg13g2_o21ai_1 | B1->Y combinational | cell_fall | 2.5074 | 0.001 | 0.1615 | 0.09857 | 63.8 % |
 
 ## Internal power and leakage
 
 | cell | per-edge median | per-edge worst | rise+fall median | rise+fall worst | leakage median | leakage worst |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 127.8 % | 311.5 % | 5.9 % | 60.3 % | 43.0 % | 81.6 % |
+| sg13g2_inv_1 | 127.9 % | 311.5 % | 5.9 % | 60.3 % | 43.0 % | 81.6 % |
 | sg13g2_nand2_1 | 113.6 % | 487.5 % | 9.3 % | 58.9 % | 35.0 % | 81.6 % |
-| sg13g2_nor3_1 | 63.4 % | 157.6 % | 8.2 % | 23.7 % | 73.1 % | 97.9 % |
+| sg13g2_nor3_1 | 63.5 % | 157.6 % | 8.2 % | 23.7 % | 73.1 % | 97.9 % |
 | sg13g2_a21oi_1 | 102.4 % | 266.8 % | 9.3 % | 62.6 % | 59.1 % | 97.3 % |
 | sg13g2_o21ai_1 | 108.5 % | 342.1 % | 11.1 % | 81.0 % | 66.9 % | 97.5 % |
-| sg13g2_xor2_1 | 42.6 % | 157.9 % | 7.4 % | 27.2 % | 42.4 % | 89.2 % |
-| sg13g2_mux2_1 | 40.4 % | 235.6 % | 33.3 % | 205.1 % | 39.3 % | 70.8 % |
+| sg13g2_xor2_1 | 42.6 % | 158.0 % | 7.4 % | 27.2 % | 42.4 % | 89.2 % |
+| sg13g2_mux2_1 | 40.5 % | 237.3 % | 33.3 % | 205.7 % | 39.3 % | 70.8 % |
 | sg13g2_ebufn_2 | - | - | - | - | 34.3 % | 73.5 % |
 | sg13g2_buf_8 | 9.9 % | 35.9 % | 10.4 % | 17.3 % | 19.9 % | 38.6 % |
-| **all** | 66.5 % | 487.5 % | 9.3 % | 205.1 % |  |  |
+| **all** | 66.5 % | 487.5 % | 9.3 % | 205.7 % |  |  |
 
 ### Histogram of internal-energy errors (per edge, then per rise+fall cycle)
 
@@ -75,19 +75,19 @@ Bound (mission): median delay error <= 25% for every cell.
        2-5 %     39 ##
       5-10 %    102 ####
      10-15 %    102 ####
-     15-25 %    190 #######
-     25-50 %    628 #########################
-    50-100 %    632 #########################
-   100-inf %   1023 ########################################
+     15-25 %    192 ########
+     25-50 %    625 ########################
+    50-100 %    634 #########################
+   100-inf %   1022 ########################################
 
-       0-1 %     28 ##
-       1-2 %     39 ###
-       2-5 %    146 ###########
+       0-1 %     26 ##
+       1-2 %     42 ###
+       2-5 %    144 ###########
       5-10 %    521 ########################################
-     10-15 %    182 ##############
-     15-25 %    201 ###############
-     25-50 %    189 ###############
-    50-100 %     53 ####
+     10-15 %    183 ##############
+     15-25 %    199 ###############
+     25-50 %    192 ###############
+    50-100 %     52 ####
    100-inf %     13 #
 ```
 
@@ -95,7 +95,7 @@ Bound (mission): median delay error <= 25% for every cell.
 
 Internal energy is the paper's rule exactly: Vdd x the supply charge from the start of the input ramp to the output settling, minus C_load Vdd^2 on output rise only. Measured causes of the spread against the kit:
 
-- **Partition between the edges.** Charge that the input driver couples into the VDD rail (gate-source and gate-drain capacitance of the pull-up) leaves the supply on one edge and returns on the other, so the paper's VDD-only rule loads it onto the rising edge and subtracts it from the falling one (falling-edge energies can be negative). Per-edge median error: 66.5 %. The same runs accounted symmetrically (each edge the mean of its VDD- and VSS-referenced energy) give 14.2 %, and the rise+fall cycle energy, which no partition changes, gives 9.3 % (p90 37.0 %): the kit partitions the same energy differently, it does not measure a different one.
+- **Partition between the edges.** Charge that the input driver couples into the VDD rail (gate-source and gate-drain capacitance of the pull-up) leaves the supply on one edge and returns on the other, so the paper's VDD-only rule loads it onto the rising edge and subtracts it from the falling one (falling-edge energies can be negative). Per-edge median error: 66.5 %. The same runs accounted symmetrically (each edge the mean of its VDD- and VSS-referenced energy) give 14.2 %, and the rise+fall cycle energy, which no partition changes, gives 9.3 % (p90 37.1 %): the kit partitions the same energy differently, it does not measure a different one.
 - **Input-pin energy charged separately.** Where the kit gives an input pin an internal_power group without `when` (mux2_1 S, ebufn_2 A/TE_B), it charges that pin's own energy (mux2_1's select inverter) on every edge and leaves it out of the arc; our arc holds the whole energy of an edge that moves the output and our pin groups apply only in the states where no output moves (a `when` on each), so nothing is counted twice. This is the mux2_1 S outlier in the cycle column: sg13g2_mux2_1 S->X combinational: our cycle energy exceeds the kit's by 10.5 fJ (median over slews); the kit's S pin energy per cycle is 11.8 fJ.
 - **Leakage.** The paper's figure is Vdd x I(VDD) alone; the kit's tracks the cell's whole static power, including what the input drivers deliver as gate leakage. Median error of the paper's figure: 49.5 % (worst 97.9 %); with the input drivers' power added, from the same operating points: 2.3 % (worst 7.6 %).
 
@@ -105,25 +105,25 @@ Bounds, set from this evidence: the median error of the rise+fall cycle energy a
 
 | cell | pin | rise ours | rise kit | fall ours | fall kit |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 0.00355 | 0.00310 | 0.00343 | 0.00301 |
-| sg13g2_nand2_1 | A | 0.00313 | 0.00309 | 0.00342 | 0.00306 |
-| sg13g2_nand2_1 | B | 0.00351 | 0.00334 | 0.00339 | 0.00305 |
-| sg13g2_nor3_1 | A | 0.00351 | 0.00315 | 0.00352 | 0.00335 |
-| sg13g2_nor3_1 | B | 0.00355 | 0.00321 | 0.00326 | 0.00328 |
-| sg13g2_nor3_1 | C | 0.00362 | 0.00319 | 0.00282 | 0.00298 |
-| sg13g2_a21oi_1 | A1 | 0.00311 | 0.00315 | 0.00345 | 0.00331 |
-| sg13g2_a21oi_1 | A2 | 0.00349 | 0.00334 | 0.00344 | 0.00327 |
-| sg13g2_a21oi_1 | B1 | 0.00354 | 0.00314 | 0.00302 | 0.00298 |
-| sg13g2_o21ai_1 | A1 | 0.00386 | 0.00374 | 0.00377 | 0.00357 |
-| sg13g2_o21ai_1 | A2 | 0.00388 | 0.00382 | 0.00315 | 0.00334 |
-| sg13g2_o21ai_1 | B1 | 0.00356 | 0.00350 | 0.00364 | 0.00334 |
-| sg13g2_xor2_1 | A | 0.00617 | 0.00628 | 0.00616 | 0.00623 |
-| sg13g2_xor2_1 | B | 0.00539 | 0.00555 | 0.00532 | 0.00542 |
-| sg13g2_mux2_1 | A0 | 0.00370 | 0.00304 | 0.00369 | 0.00294 |
-| sg13g2_mux2_1 | A1 | 0.00370 | 0.00315 | 0.00369 | 0.00305 |
-| sg13g2_mux2_1 | S | 0.00576 | 0.00555 | 0.00576 | 0.00550 |
+| sg13g2_inv_1 | A | 0.00379 | 0.00310 | 0.00368 | 0.00301 |
+| sg13g2_nand2_1 | A | 0.00335 | 0.00309 | 0.00368 | 0.00306 |
+| sg13g2_nand2_1 | B | 0.00361 | 0.00334 | 0.00357 | 0.00305 |
+| sg13g2_nor3_1 | A | 0.00364 | 0.00315 | 0.00353 | 0.00335 |
+| sg13g2_nor3_1 | B | 0.00369 | 0.00321 | 0.00329 | 0.00328 |
+| sg13g2_nor3_1 | C | 0.00387 | 0.00319 | 0.00294 | 0.00298 |
+| sg13g2_a21oi_1 | A1 | 0.00324 | 0.00315 | 0.00351 | 0.00331 |
+| sg13g2_a21oi_1 | A2 | 0.00352 | 0.00334 | 0.00347 | 0.00327 |
+| sg13g2_a21oi_1 | B1 | 0.00376 | 0.00314 | 0.00321 | 0.00298 |
+| sg13g2_o21ai_1 | A1 | 0.00388 | 0.00374 | 0.00378 | 0.00357 |
+| sg13g2_o21ai_1 | A2 | 0.00397 | 0.00382 | 0.00325 | 0.00334 |
+| sg13g2_o21ai_1 | B1 | 0.00375 | 0.00350 | 0.00387 | 0.00334 |
+| sg13g2_xor2_1 | A | 0.00616 | 0.00628 | 0.00615 | 0.00623 |
+| sg13g2_xor2_1 | B | 0.00538 | 0.00555 | 0.00530 | 0.00542 |
+| sg13g2_mux2_1 | A0 | 0.00369 | 0.00304 | 0.00364 | 0.00294 |
+| sg13g2_mux2_1 | A1 | 0.00369 | 0.00315 | 0.00364 | 0.00305 |
+| sg13g2_mux2_1 | S | 0.00577 | 0.00555 | 0.00576 | 0.00550 |
 | sg13g2_ebufn_2 | A | 0.00347 | 0.00286 | 0.00347 | 0.00280 |
 | sg13g2_ebufn_2 | TE_B | 0.00658 | 0.00699 | 0.00648 | 0.00678 |
-| sg13g2_buf_8 | A | 0.01028 | 0.00936 | 0.01028 | 0.00913 |
+| sg13g2_buf_8 | A | 0.01028 | 0.00936 | 0.01027 | 0.00913 |
 
 ![error histograms](accuracy_ff.png)

@@ -8,34 +8,34 @@ Bound (mission): median delay error <= 25% for every cell.
 
 | cell | points | delay median | delay p90 | delay worst | slew median | slew p90 | slew worst | median within bound |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 98 | 4.0 % | 10.3 % | 12.1 % | 3.6 % | 14.6 % | 19.7 % | yes |
-| sg13g2_nand2_1 | 196 | 3.4 % | 8.2 % | 9.5 % | 2.3 % | 11.8 % | 15.2 % | yes |
+| sg13g2_inv_1 | 98 | 4.0 % | 10.3 % | 12.1 % | 3.6 % | 14.7 % | 19.7 % | yes |
+| sg13g2_nand2_1 | 196 | 3.4 % | 8.2 % | 9.4 % | 2.3 % | 11.8 % | 15.2 % | yes |
 | sg13g2_nor3_1 | 294 | 2.4 % | 10.1 % | 12.1 % | 1.3 % | 14.5 % | 19.8 % | yes |
-| sg13g2_a21oi_1 | 588 | 3.0 % | 8.8 % | 12.1 % | 1.6 % | 12.6 % | 19.6 % | yes |
-| sg13g2_o21ai_1 | 392 | 2.8 % | 7.7 % | 52.6 % | 1.9 % | 10.5 % | 52.9 % | yes |
+| sg13g2_a21oi_1 | 588 | 3.0 % | 8.8 % | 12.1 % | 1.7 % | 12.6 % | 19.7 % | yes |
+| sg13g2_o21ai_1 | 392 | 2.8 % | 7.7 % | 52.7 % | 1.9 % | 10.5 % | 52.9 % | yes |
 | sg13g2_xor2_1 | 588 | 1.7 % | 6.9 % | 106.8 % | 0.8 % | 7.6 % | 30.8 % | yes |
 | sg13g2_mux2_1 | 490 | 1.5 % | 6.4 % | 38.6 % | 1.2 % | 5.5 % | 34.4 % | yes |
 | sg13g2_ebufn_2 | 0 | - | - | - | - | - | - | **no** |
 | sg13g2_buf_8 | 98 | 6.8 % | 12.0 % | 20.4 % | 2.4 % | 12.4 % | 29.1 % | yes |
-| **all** | 2744 | 2.4 % | 8.5 % | 106.8 % | 1.2 % | 10.6 % | 52.9 % | yes |
+| **all** | 2744 | 2.4 % | 8.5 % | 106.8 % | 1.3 % | 10.6 % | 52.9 % | yes |
 
 ### By arc type
 
 | arc type | quantity | points | median | p90 | worst |
 |---|---|---|---|---|---|
 | combinational | delay | 1764 | 2.9 % | 8.8 % | 106.8 % |
-| combinational | transition | 1764 | 1.4 % | 10.9 % | 52.9 % |
+| combinational | transition | 1764 | 1.5 % | 11.0 % | 52.9 % |
 | combinational, when | delay | 980 | 1.7 % | 7.2 % | 12.1 % |
-| combinational, when | transition | 980 | 1.0 % | 9.6 % | 19.6 % |
+| combinational, when | transition | 980 | 1.0 % | 9.6 % | 19.7 % |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   1915 ########################################
+       0-1 %   1914 ########################################
        1-2 %    947 ####################
-       2-5 %   1182 #########################
-      5-10 %    960 ####################
-     10-15 %    327 #######
+       2-5 %   1183 #########################
+      5-10 %    959 ####################
+     10-15 %    328 #######
      15-25 %    111 ##
      25-50 %     36 #
     50-100 %      8 
@@ -50,22 +50,22 @@ Bound (mission): median delay error <= 25% for every cell.
 | sg13g2_xor2_1 | A->X combinational | cell_fall | 0.0186 | 0.001 | 0.1342 | 0.06676 | 101.0 % |
 | sg13g2_xor2_1 | B->X combinational | cell_rise | 2.5074 | 0.001 | 0.515 | 0.2818 | 82.7 % |
 | sg13g2_xor2_1 | A->X combinational | cell_rise | 2.5074 | 0.001 | 0.583 | 0.3469 | 68.1 % |
-| sg13g2_o21ai_1 | B1->Y combinational | cell_fall | 2.5074 | 0.001 | 0.3434 | 0.2251 | 52.6 % |
+| sg13g2_o21ai_1 | B1->Y combinational | cell_fall | 2.5074 | 0.001 | 0.3437 | 0.2251 | 52.7 % |
 
 ## Internal power and leakage
 
 | cell | per-edge median | per-edge worst | rise+fall median | rise+fall worst | leakage median | leakage worst |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 143.0 % | 217.2 % | 3.3 % | 45.6 % | 1.6 % | 1.7 % |
-| sg13g2_nand2_1 | 113.6 % | 444.8 % | 13.4 % | 62.0 % | 3.2 % | 4.6 % |
-| sg13g2_nor3_1 | 70.4 % | 156.8 % | 10.3 % | 27.9 % | 1.5 % | 4.2 % |
-| sg13g2_a21oi_1 | 119.7 % | 223.5 % | 12.6 % | 53.6 % | 2.3 % | 4.8 % |
-| sg13g2_o21ai_1 | 107.4 % | 361.5 % | 16.3 % | 83.5 % | 2.9 % | 6.5 % |
+| sg13g2_inv_1 | 142.9 % | 218.2 % | 3.4 % | 45.9 % | 1.6 % | 1.7 % |
+| sg13g2_nand2_1 | 113.6 % | 444.8 % | 13.5 % | 62.0 % | 3.2 % | 4.6 % |
+| sg13g2_nor3_1 | 70.4 % | 156.8 % | 10.3 % | 28.0 % | 1.5 % | 4.2 % |
+| sg13g2_a21oi_1 | 119.7 % | 224.2 % | 12.7 % | 53.6 % | 2.3 % | 4.8 % |
+| sg13g2_o21ai_1 | 107.4 % | 362.9 % | 16.4 % | 83.5 % | 2.9 % | 6.5 % |
 | sg13g2_xor2_1 | 48.1 % | 149.8 % | 8.3 % | 27.1 % | 1.7 % | 1.9 % |
-| sg13g2_mux2_1 | 35.9 % | 123.7 % | 31.9 % | 62.5 % | 1.5 % | 2.2 % |
+| sg13g2_mux2_1 | 35.9 % | 123.7 % | 31.9 % | 65.4 % | 1.5 % | 2.2 % |
 | sg13g2_ebufn_2 | - | - | - | - | 1.6 % | 1.9 % |
-| sg13g2_buf_8 | 19.8 % | 36.7 % | 14.4 % | 18.8 % | 1.1 % | 1.6 % |
-| **all** | 88.8 % | 444.8 % | 12.3 % | 83.5 % |  |  |
+| sg13g2_buf_8 | 19.6 % | 36.7 % | 14.4 % | 18.8 % | 1.1 % | 1.6 % |
+| **all** | 88.8 % | 444.8 % | 12.4 % | 83.5 % |  |  |
 
 ### Histogram of internal-energy errors (per edge, then per rise+fall cycle)
 
@@ -73,21 +73,21 @@ Bound (mission): median delay error <= 25% for every cell.
        0-1 %     24 #
        1-2 %     13 
        2-5 %     38 #
-      5-10 %     57 ##
-     10-15 %     63 ##
-     15-25 %    102 ####
-     25-50 %    544 ###################
+      5-10 %     58 ##
+     10-15 %     62 ##
+     15-25 %    101 ####
+     25-50 %    545 ###################
     50-100 %    760 ###########################
    100-inf %   1143 ########################################
 
        0-1 %     40 #####
        1-2 %     40 #####
-       2-5 %    152 ###################
-      5-10 %    312 ########################################
+       2-5 %    153 ####################
+      5-10 %    309 ########################################
      10-15 %    256 #################################
      15-25 %    274 ###################################
-     25-50 %    256 #################################
-    50-100 %     42 #####
+     25-50 %    257 #################################
+    50-100 %     43 ######
    100-inf %      0 
 ```
 
@@ -95,35 +95,35 @@ Bound (mission): median delay error <= 25% for every cell.
 
 Internal energy is the paper's rule exactly: Vdd x the supply charge from the start of the input ramp to the output settling, minus C_load Vdd^2 on output rise only. Measured causes of the spread against the kit:
 
-- **Partition between the edges.** Charge that the input driver couples into the VDD rail (gate-source and gate-drain capacitance of the pull-up) leaves the supply on one edge and returns on the other, so the paper's VDD-only rule loads it onto the rising edge and subtracts it from the falling one (falling-edge energies can be negative). Per-edge median error: 88.8 %. The same runs accounted symmetrically (each edge the mean of its VDD- and VSS-referenced energy) give 17.6 %, and the rise+fall cycle energy, which no partition changes, gives 12.3 % (p90 36.3 %): the kit partitions the same energy differently, it does not measure a different one.
+- **Partition between the edges.** Charge that the input driver couples into the VDD rail (gate-source and gate-drain capacitance of the pull-up) leaves the supply on one edge and returns on the other, so the paper's VDD-only rule loads it onto the rising edge and subtracts it from the falling one (falling-edge energies can be negative). Per-edge median error: 88.8 %. The same runs accounted symmetrically (each edge the mean of its VDD- and VSS-referenced energy) give 17.7 %, and the rise+fall cycle energy, which no partition changes, gives 12.4 % (p90 36.5 %): the kit partitions the same energy differently, it does not measure a different one.
 - **Input-pin energy charged separately.** Where the kit gives an input pin an internal_power group without `when` (mux2_1 S, ebufn_2 A/TE_B), it charges that pin's own energy (mux2_1's select inverter) on every edge and leaves it out of the arc; our arc holds the whole energy of an edge that moves the output and our pin groups apply only in the states where no output moves (a `when` on each), so nothing is counted twice. This is the mux2_1 S outlier in the cycle column: sg13g2_mux2_1 S->X combinational: our cycle energy exceeds the kit's by 5.3 fJ (median over slews); the kit's S pin energy per cycle is 6.4 fJ.
 - **Leakage.** The paper's figure is Vdd x I(VDD) alone; the kit's tracks the cell's whole static power, including what the input drivers deliver as gate leakage. Median error of the paper's figure: 1.7 % (worst 6.5 %); with the input drivers' power added, from the same operating points: 0.9 % (worst 3.3 %).
 
-Bounds, set from this evidence: the median error of the rise+fall cycle energy against the kit is at most 15% (measured 12.3 %: within); the median error of the whole static power against the kit's leakage is at most 10% (measured 0.9 %: within). The per-edge energies and the paper's leakage figure are written as the paper defines them and reported against the kit without a bound: their spread is the kit's accounting convention, measured above.
+Bounds, set from this evidence: the median error of the rise+fall cycle energy against the kit is at most 15% (measured 12.4 %: within); the median error of the whole static power against the kit's leakage is at most 10% (measured 0.9 %: within). The per-edge energies and the paper's leakage figure are written as the paper defines them and reported against the kit without a bound: their spread is the kit's accounting convention, measured above.
 
 ## Input pin capacitance (pF)
 
 | cell | pin | rise ours | rise kit | fall ours | fall kit |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 0.00279 | 0.00276 | 0.00272 | 0.00265 |
-| sg13g2_nand2_1 | A | 0.00258 | 0.00277 | 0.00271 | 0.00267 |
-| sg13g2_nand2_1 | B | 0.00299 | 0.00288 | 0.00270 | 0.00269 |
-| sg13g2_nor3_1 | A | 0.00281 | 0.00281 | 0.00303 | 0.00281 |
-| sg13g2_nor3_1 | B | 0.00282 | 0.00284 | 0.00283 | 0.00281 |
-| sg13g2_nor3_1 | C | 0.00284 | 0.00280 | 0.00239 | 0.00267 |
-| sg13g2_a21oi_1 | A1 | 0.00257 | 0.00283 | 0.00295 | 0.00281 |
-| sg13g2_a21oi_1 | A2 | 0.00299 | 0.00288 | 0.00294 | 0.00278 |
-| sg13g2_a21oi_1 | B1 | 0.00279 | 0.00278 | 0.00248 | 0.00265 |
+| sg13g2_inv_1 | A | 0.00291 | 0.00276 | 0.00282 | 0.00265 |
+| sg13g2_nand2_1 | A | 0.00263 | 0.00277 | 0.00280 | 0.00267 |
+| sg13g2_nand2_1 | B | 0.00300 | 0.00288 | 0.00277 | 0.00269 |
+| sg13g2_nor3_1 | A | 0.00282 | 0.00281 | 0.00302 | 0.00281 |
+| sg13g2_nor3_1 | B | 0.00287 | 0.00284 | 0.00283 | 0.00281 |
+| sg13g2_nor3_1 | C | 0.00292 | 0.00280 | 0.00242 | 0.00267 |
+| sg13g2_a21oi_1 | A1 | 0.00259 | 0.00283 | 0.00295 | 0.00281 |
+| sg13g2_a21oi_1 | A2 | 0.00298 | 0.00288 | 0.00294 | 0.00278 |
+| sg13g2_a21oi_1 | B1 | 0.00289 | 0.00278 | 0.00252 | 0.00265 |
 | sg13g2_o21ai_1 | A1 | 0.00327 | 0.00323 | 0.00325 | 0.00304 |
-| sg13g2_o21ai_1 | A2 | 0.00329 | 0.00329 | 0.00266 | 0.00299 |
-| sg13g2_o21ai_1 | B1 | 0.00288 | 0.00312 | 0.00295 | 0.00294 |
-| sg13g2_xor2_1 | A | 0.00529 | 0.00541 | 0.00523 | 0.00522 |
-| sg13g2_xor2_1 | B | 0.00470 | 0.00493 | 0.00469 | 0.00475 |
-| sg13g2_mux2_1 | A0 | 0.00327 | 0.00263 | 0.00303 | 0.00256 |
-| sg13g2_mux2_1 | A1 | 0.00327 | 0.00273 | 0.00303 | 0.00267 |
-| sg13g2_mux2_1 | S | 0.00513 | 0.00470 | 0.00512 | 0.00457 |
-| sg13g2_ebufn_2 | A | 0.00312 | 0.00249 | 0.00311 | 0.00240 |
-| sg13g2_ebufn_2 | TE_B | 0.00584 | 0.00618 | 0.00574 | 0.00580 |
-| sg13g2_buf_8 | A | 0.00909 | 0.00816 | 0.00905 | 0.00785 |
+| sg13g2_o21ai_1 | A2 | 0.00329 | 0.00329 | 0.00267 | 0.00299 |
+| sg13g2_o21ai_1 | B1 | 0.00294 | 0.00312 | 0.00302 | 0.00294 |
+| sg13g2_xor2_1 | A | 0.00523 | 0.00541 | 0.00523 | 0.00522 |
+| sg13g2_xor2_1 | B | 0.00471 | 0.00493 | 0.00467 | 0.00475 |
+| sg13g2_mux2_1 | A0 | 0.00308 | 0.00263 | 0.00283 | 0.00256 |
+| sg13g2_mux2_1 | A1 | 0.00308 | 0.00273 | 0.00283 | 0.00267 |
+| sg13g2_mux2_1 | S | 0.00512 | 0.00470 | 0.00512 | 0.00457 |
+| sg13g2_ebufn_2 | A | 0.00308 | 0.00249 | 0.00302 | 0.00240 |
+| sg13g2_ebufn_2 | TE_B | 0.00584 | 0.00618 | 0.00573 | 0.00580 |
+| sg13g2_buf_8 | A | 0.00898 | 0.00816 | 0.00876 | 0.00785 |
 
 ![error histograms](accuracy_ss.png)

@@ -21,14 +21,14 @@ Root finding (scipy brentq on log-load, relative tolerance 1e-5) on single-point
 | cell/pin | M1 width um | I limit mA | ours pF | binds | at (transition, input slew ns) | other criterion | kit pF | ours vs kit | ngspice runs |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_inv_1/Y | 0.23 | 0.36 | 0.6258 | slew | A fall -> Y rise (combinational), 0.0966 | RMS current <= 0.42 x limit at this load | 0.3 | +109 % | 22 |
-| sg13g2_nand2_1/Y | 0.185 | 0.36 | 0.4609 | slew | B rise -> Y fall [A=1] (combinational), 0.6408 | RMS current <= 0.29 x limit at this load | 0.3 | +54 % | 23 |
+| sg13g2_nand2_1/Y | 0.185 | 0.36 | 0.4609 | slew | B rise -> Y fall [A=1] (combinational), 0.6408 | RMS current <= 0.29 x limit at this load | 0.3 | +54 % | 21 |
 | sg13g2_nor3_1/Y | 0.16 | 0.36 | 0.1988 | slew | C fall -> Y rise [A=0 B=0] (combinational), 2.5074 | RMS current <= 0.44 x limit at this load | 0.3 | -34 % | 27 |
 | sg13g2_a21oi_1/Y | 0.16 | 0.36 | 0.301 | slew | B1 fall -> Y rise [A1=1 A2=0] (combinational), 2.5074 | RMS current <= 0.42 x limit at this load | 0.3 | +0 % | 29 |
 | sg13g2_o21ai_1/Y | 0.21 | 0.36 | 0.2536 | slew | A2 fall -> Y rise [A1=0 B1=1] (combinational), 2.5074 | RMS current <= 0.29 x limit at this load | 0.3 | -15 % | 22 |
-| sg13g2_xor2_1/X | 0.18 | 0.36 | 0.3022 | slew | A fall -> X rise [B=1] (combinational), 2.5074 | RMS current <= 0.41 x limit at this load | 0.3 | +1 % | 24 |
-| sg13g2_mux2_1/X | 0.19 | 0.36 | 0.6251 | slew | A1 rise -> X rise [A0=1 S=1] (combinational), 0.3294 | RMS current <= 0.42 x limit at this load | 0.3 | +108 % | 26 |
+| sg13g2_xor2_1/X | 0.18 | 0.36 | 0.3022 | slew | A fall -> X rise [B=1] (combinational), 2.5074 | RMS current <= 0.41 x limit at this load | 0.3 | +1 % | 25 |
+| sg13g2_mux2_1/X | 0.19 | 0.36 | 0.6251 | slew | A0 rise -> X rise [A1=1 S=0] (combinational), 0.0966 | RMS current <= 0.42 x limit at this load | 0.3 | +108 % | 25 |
 | sg13g2_ebufn_2/Z | 0.17 | 0.36 | 0.6087 | slew | TE_B fall -> Z rise [A=1] (three_state_enable), 2.5074 | RMS current <= 0.45 x limit at this load | 0.6 | +1 % | 22 |
-| sg13g2_buf_8/X | 0.16 | 0.36 | 0.02463 | current | A fall -> X fall (combinational), 0.0186 | slew reaches max_transition at 5.004 pF | 2.4 | -99 % | 44 |
+| sg13g2_buf_8/X | 0.16 | 0.36 | 0.02403 | current | A rise -> X rise (combinational), 0.0186 | slew reaches max_transition at 5.004 pF | 2.4 | -99 % | 45 |
 
 Findings (not failures):
 
@@ -37,7 +37,7 @@ Findings (not failures):
 - sg13g2_nor3_1/Y: 0.1988 pF vs kit 0.3 pF (-34 %): ours is where the output slew reaches 2.5074 ns; the kit's value is the largest load of its own table (0.3 pF).
 - sg13g2_o21ai_1/Y: 0.2536 pF vs kit 0.3 pF (-15 %): ours is where the output slew reaches 2.5074 ns; the kit's value is the largest load of its own table (0.3 pF).
 - sg13g2_mux2_1/X: 0.6251 pF vs kit 0.3 pF (+108 %): ours is where the output slew reaches 2.5074 ns; the kit's value is the largest load of its own table (0.3 pF).
-- sg13g2_buf_8/X: 0.02463 pF vs kit 2.4 pF (-99 %): ours is where the RMS output current over the arc window reaches the Metal1 limit, far below the load at which the slew binds; the kit's value is the largest load of its own table (2.4 pF).
+- sg13g2_buf_8/X: 0.02403 pF vs kit 2.4 pF (-99 %): ours is where the RMS output current over the arc window reaches the Metal1 limit, far below the load at which the slew binds; the kit's value is the largest load of its own table (2.4 pF).
 - within 5 % of the kit: sg13g2_a21oi_1/Y, sg13g2_xor2_1/X, sg13g2_ebufn_2/Z.
 - max_transition: 2.5074 ns (the header's default_max_transition) on the library and every input pin.
 
@@ -47,15 +47,15 @@ f_max = 2 I_limit^2 / (S_rise + S_fall), S = iout_rms^2 x t_window of each outpu
 
 | cell/pin | related pins | rate range /ns | realisable points | reachable at full swing |
 |---|---|---|---|---|
-| sg13g2_inv_1/Y | A | 1.83 - 4.09e+04 | 0 of 49 | no: below the limit at every full-swing rate |
-| sg13g2_nand2_1/Y | A, B | 2.48 - 4.54e+04 | 0 of 98 | no: below the limit at every full-swing rate |
-| sg13g2_nor3_1/Y | A, B, C | 2.51 - 5.05e+04 | 0 of 147 | no: below the limit at every full-swing rate |
-| sg13g2_a21oi_1/Y | A1, A2, B1 | 2.15 - 4.62e+04 | 0 of 147 | no: below the limit at every full-swing rate |
-| sg13g2_o21ai_1/Y | A1, A2, B1 | 2.41 - 4.8e+04 | 0 of 147 | no: below the limit at every full-swing rate |
-| sg13g2_xor2_1/X | A, B | 2.39 - 1.46e+04 | 0 of 98 | no: below the limit at every full-swing rate |
-| sg13g2_mux2_1/X | A0, A1, S | 1.86 - 1.42e+04 | 0 of 147 | no: below the limit at every full-swing rate |
-| sg13g2_ebufn_2/Z | A | 0.876 - 569 | 0 of 49 | no: below the limit at every full-swing rate |
-| sg13g2_buf_8/X | A | 0.0289 - 1.42e+04 | 39 of 49 | yes |
+| sg13g2_inv_1/Y | A | 1.83 - 4.09e+04 | 0 of 80 | no: below the limit at every full-swing rate |
+| sg13g2_nand2_1/Y | A, B | 2.48 - 4.54e+04 | 0 of 160 | no: below the limit at every full-swing rate |
+| sg13g2_nor3_1/Y | A, B, C | 2.51 - 5.05e+04 | 0 of 240 | no: below the limit at every full-swing rate |
+| sg13g2_a21oi_1/Y | A1, A2, B1 | 2.15 - 4.62e+04 | 0 of 240 | no: below the limit at every full-swing rate |
+| sg13g2_o21ai_1/Y | A1, A2, B1 | 2.41 - 4.8e+04 | 0 of 240 | no: below the limit at every full-swing rate |
+| sg13g2_xor2_1/X | A, B | 2.39 - 1.46e+04 | 0 of 160 | no: below the limit at every full-swing rate |
+| sg13g2_mux2_1/X | A0, A1, S | 1.86 - 1.42e+04 | 0 of 240 | no: below the limit at every full-swing rate |
+| sg13g2_ebufn_2/Z | A | 0.876 - 569 | 0 of 80 | no: below the limit at every full-swing rate |
+| sg13g2_buf_8/X | A | 0.0289 - 1.42e+04 | 53 of 80 | yes |
 
 ## ngspice playback of the written library
 
