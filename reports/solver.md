@@ -6,16 +6,16 @@ The solver (`src/peakcurrent/solver/`) replays each timed transition of a cell w
 
 | cell | points | delay | slew | I_DD peak | I_DD RMS | I_out peak | I_out RMS | speed ratio |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 8 | 0.16 % | 0.37 % | 0.47 % | 1.01 % | 0.09 % | 0.15 % | 11.8x |
-| sg13g2_nand2_1 | 16 | 0.48 % | 0.41 % | 0.71 % | 0.77 % | 0.66 % | 0.32 % | 16.7x |
-| sg13g2_nor3_1 | 24 | 0.56 % | 0.59 % | 3.45 % | 0.79 % | 2.09 % | 0.30 % | 24.1x |
-| sg13g2_a21oi_1 | 40 | 0.42 % | 0.54 % | 3.78 % | 0.79 % | 1.52 % | 1.04 % | 24.6x |
-| sg13g2_o21ai_1 | 40 | 0.34 % | 0.39 % | 3.25 % | 1.10 % | 1.96 % | 0.91 % | 22.0x |
-| sg13g2_xor2_1 | 32 | 0.31 % | 0.65 % | 5.36 % | 0.84 % | 0.73 % | 1.02 % | 19.2x |
-| sg13g2_mux2_1 | 48 | 0.20 % | 0.32 % | 0.48 % | 0.42 % | 0.26 % | 0.16 % | 12.5x |
-| sg13g2_ebufn_2 | 56 | 0.57 % | 1.45 % | 0.36 % | 0.39 % | 0.19 % | 0.16 % | 22.4x |
-| sg13g2_buf_8 | 8 | 0.10 % | 0.20 % | 0.90 % | 0.86 % | 0.27 % | 0.39 % | 11.7x |
-| **all** | 272 | 0.57 % | 1.45 % | 5.36 % | 1.10 % | 2.09 % | 1.04 % | 18.4x |
+| sg13g2_inv_1 | 8 | 0.16 % | 0.37 % | 0.47 % | 1.01 % | 0.09 % | 0.15 % | 12.3x |
+| sg13g2_nand2_1 | 16 | 0.48 % | 0.41 % | 0.71 % | 0.77 % | 0.66 % | 0.32 % | 22.1x |
+| sg13g2_nor3_1 | 24 | 0.56 % | 0.59 % | 3.45 % | 0.79 % | 2.09 % | 0.30 % | 28.2x |
+| sg13g2_a21oi_1 | 40 | 0.42 % | 0.54 % | 3.78 % | 0.79 % | 1.52 % | 1.04 % | 31.9x |
+| sg13g2_o21ai_1 | 40 | 0.34 % | 0.39 % | 3.25 % | 1.10 % | 1.96 % | 0.91 % | 24.5x |
+| sg13g2_xor2_1 | 32 | 0.31 % | 0.65 % | 5.36 % | 0.84 % | 0.73 % | 1.02 % | 18.2x |
+| sg13g2_mux2_1 | 48 | 0.20 % | 0.32 % | 0.48 % | 0.42 % | 0.26 % | 0.16 % | 15.1x |
+| sg13g2_ebufn_2 | 56 | 0.57 % | 1.45 % | 0.36 % | 0.39 % | 0.19 % | 0.16 % | 25.9x |
+| sg13g2_buf_8 | 8 | 0.10 % | 0.20 % | 0.90 % | 0.86 % | 0.27 % | 0.39 % | 13.1x |
+| **all** | 272 | 0.57 % | 1.45 % | 5.36 % | 1.10 % | 2.09 % | 1.04 % | 21.0x |
 
 By arc type (three-state disable arcs have delay and slew only: the deck measures the probe current):
 
@@ -31,28 +31,52 @@ The same points; the last row is the deck's own error (deck vs converged).
 
 | cell | points | delay | slew | I_DD peak | I_DD RMS | I_out peak | I_out RMS |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 8 | 0.18 % | 0.27 % | 1.13 % | 1.01 % | 0.41 % | 0.12 % |
+| sg13g2_inv_1 | 8 | 0.17 % | 0.29 % | 1.13 % | 1.01 % | 0.40 % | 0.12 % |
 | sg13g2_nand2_1 | 16 | 0.49 % | 0.32 % | 3.00 % | 0.77 % | 0.36 % | 0.31 % |
 | sg13g2_nor3_1 | 24 | 0.56 % | 0.48 % | 3.34 % | 0.77 % | 1.75 % | 0.32 % |
 | sg13g2_a21oi_1 | 40 | 0.43 % | 0.51 % | 3.17 % | 0.80 % | 1.16 % | 1.06 % |
 | sg13g2_o21ai_1 | 40 | 0.33 % | 0.26 % | 6.00 % | 1.10 % | 1.83 % | 0.93 % |
 | sg13g2_xor2_1 | 32 | 0.30 % | 0.61 % | 2.11 % | 0.82 % | 0.92 % | 1.03 % |
-| sg13g2_mux2_1 | 48 | 0.20 % | 0.88 % | 2.17 % | 0.41 % | 0.64 % | 0.16 % |
-| sg13g2_ebufn_2 | 56 | 0.54 % | 1.63 % | 0.76 % | 0.38 % | 0.91 % | 0.28 % |
+| sg13g2_mux2_1 | 48 | 0.20 % | 0.88 % | 2.17 % | 0.41 % | 0.37 % | 0.28 % |
+| sg13g2_ebufn_2 | 56 | 0.54 % | 1.63 % | 1.05 % | 0.36 % | 0.23 % | 0.16 % |
 | sg13g2_buf_8 | 8 | 0.10 % | 0.76 % | 0.78 % | 0.85 % | 0.54 % | 0.36 % |
 | **all** | 272 | 0.56 % | 1.63 % | 6.00 % | 1.10 % | 1.83 % | 1.06 % |
-| *deck vs converged* | 272 | 0.41 % | 1.46 % | 6.43 % | 0.58 % | 1.75 % | 0.27 % |
+| *deck vs converged* | 272 | 0.41 % | 0.84 % | 6.43 % | 0.18 % | 1.75 % | 0.33 % |
 
 ## Energy
 
-`e_supply` (Vdd x supply charge over the paper's window) passes through zero on output-fall arcs (crowbar charge against the charge the coupling capacitances return), where a relative error means nothing. Absolute bound: **6e-17 J**, the largest |E(deck) - E(converged)| over the 248 points of this run, i.e. the energy resolution of the characterisation decks: a finer bound could not be verified against the decks the solver stands in for. A value passes within 5 % or within this bound. Solver: 27 of 248 energies are beyond 5 % (the largest absolute error among them 3.69e-17 J); the largest absolute error overall is 2.1e-16 J, on an energy large enough to be within 5 %.
+`e_supply` (Vdd x supply charge over the paper's window) passes through zero on output-fall arcs (crowbar charge against the charge the coupling capacitances return), where a relative error means nothing. Absolute bound: **1.4e-17 J**, the largest |E(deck) - E(converged)| over the 248 points of this run, i.e. the energy resolution of the characterisation decks: a finer bound could not be verified against the decks the solver stands in for. A value passes within 5 % or within this bound. Solver: 27 of 248 energies are beyond 5 % (the largest absolute error among them 3.69e-17 J); the largest absolute error overall is 2.1e-16 J, on an energy large enough to be within 5 %.
 
 ## Outside the bound
 
-1 of 1536 values:
+25 of 1536 values:
 
+- sg13g2_inv_1 A rise -> Y fall (combinational) at slew 0.39683 load 0.0022607: e_supply off by 2.95e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nand2_1 A rise -> Y fall [B=1] (combinational) at slew 0.62796 load 0.055949: e_supply off by 1.74e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nand2_1 B rise -> Y fall [A=1] (combinational) at slew 0.033231 load 0.034222: e_supply off by 1.94e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nand2_1 B rise -> Y fall [A=1] (combinational) at slew 0.041012 load 0.027923: e_supply off by 1.95e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nor3_1 A rise -> Y fall [B=0 C=0] (combinational) at slew 0.052522 load 0.040052: e_supply off by 2.31e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nor3_1 A rise -> Y fall [B=0 C=0] (combinational) at slew 0.046986 load 0.0053114: e_supply off by 2.8e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nor3_1 B rise -> Y fall [A=0 C=0] (combinational) at slew 0.07037 load 0.057778: e_supply off by 1.48e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nor3_1 B rise -> Y fall [A=0 C=0] (combinational) at slew 0.030789 load 0.0069329: e_supply off by 1.45e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_nor3_1 B rise -> Y fall [A=0 C=0] (combinational) at slew 0.031432 load 0.0014272: e_supply off by 1.75e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_a21oi_1 A1 rise -> Y fall [A2=1 B1=0] (combinational) at slew 0.13256 load 0.0093197: e_supply off by 3.12e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_a21oi_1 A1 rise -> Y fall [A2=1 B1=0] (combinational) at slew 0.029208 load 0.016896: e_supply off by 2.14e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_a21oi_1 A2 rise -> Y fall [A1=1 B1=0] (combinational) at slew 0.037593 load 0.03717: e_supply off by 2.26e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 A1 rise -> Y fall [A2=0 B1=1] (combinational) at slew 0.039041 load 0.19886: e_supply off by 2.66e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 A1 rise -> Y fall [A2=0 B1=1] (combinational) at slew 0.40796 load 0.0058814: e_supply off by 1.9e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 A1 rise -> Y fall [A2=0 B1=1] (combinational) at slew 0.21222 load 0.026914: e_supply off by 3.23e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 A1 rise -> Y fall [A2=0 B1=1] (combinational) at slew 0.12061 load 0.006364: e_supply off by 3.17e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 B1 rise -> Y fall [A1=0 A2=1] (combinational) at slew 0.019235 load 0.23759: e_supply off by 1.8e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 B1 rise -> Y fall [A1=0 A2=1] (combinational) at slew 0.55308 load 0.017563: e_supply off by 2.35e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 B1 rise -> Y fall [A1=1 A2=0] (combinational) at slew 0.081162 load 0.13441: e_supply off by 2.22e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 B1 rise -> Y fall [A1=1 A2=0] (combinational) at slew 0.029817 load 0.0033071: e_supply off by 2.6e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_o21ai_1 B1 rise -> Y fall [A1=1 A2=1] (combinational) at slew 0.74518 load 0.079113: e_supply off by 1.64e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_xor2_1 B rise -> X fall [A=1] (combinational) at slew 0.51094 load 0.0034197: e_supply off by 2.51e-17 J, outside the absolute bound 1.4e-17 J
 - sg13g2_xor2_1 B rise -> X fall [A=1] (combinational) at slew 0.15191 load 0.11248: idd_peak off by -5.36 %, outside +-5 %
   (solver 8.065e-06 A, deck 8.145e-06 A, converged 8.522e-06 A). Measured reason: the converged peak comes 0.19 ps after the start of the input ramp and stays above the solver's value for less than 0.38 ps: a sub-picosecond spike at the corner of the ideal PWL input, faster than anything quasi-static terminal charges can produce (the model's internal nodes); the deck at characterisation settings misses 4.4 % of it too.
+- sg13g2_xor2_1 B rise -> X fall [A=1] (combinational) at slew 0.15191 load 0.11248: e_supply off by 2.79e-17 J, outside the absolute bound 1.4e-17 J
+- sg13g2_xor2_1 B rise -> X fall [A=1] (combinational) at slew 0.092944 load 0.0090104: e_supply off by 3.69e-17 J, outside the absolute bound 1.4e-17 J
 
 The bound is not widened for these points.
 
@@ -80,17 +104,17 @@ Each cell's first combinational arc, rise and fall, on the kit's 7 x 7 grid (98 
 
 | cell | ngspice | solver | ratio | solver steps/point |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 4.1 s | 0.35 s | 11.8x | 106 |
-| sg13g2_nand2_1 | 9.6 s | 0.58 s | 16.7x | 114 |
-| sg13g2_nor3_1 | 20.2 s | 0.84 s | 24.1x | 158 |
-| sg13g2_a21oi_1 | 18.7 s | 0.76 s | 24.6x | 144 |
-| sg13g2_o21ai_1 | 20.8 s | 0.94 s | 22.0x | 171 |
-| sg13g2_xor2_1 | 27.1 s | 1.41 s | 19.2x | 190 |
-| sg13g2_mux2_1 | 22.4 s | 1.78 s | 12.5x | 173 |
-| sg13g2_ebufn_2 | 22.6 s | 1.01 s | 22.4x | 161 |
-| sg13g2_buf_8 | 7.4 s | 0.63 s | 11.7x | 153 |
+| sg13g2_inv_1 | 4.9 s | 0.40 s | 12.3x | 106 |
+| sg13g2_nand2_1 | 11.1 s | 0.50 s | 22.1x | 114 |
+| sg13g2_nor3_1 | 24.8 s | 0.88 s | 28.2x | 158 |
+| sg13g2_a21oi_1 | 23.0 s | 0.72 s | 31.9x | 144 |
+| sg13g2_o21ai_1 | 24.3 s | 0.99 s | 24.5x | 171 |
+| sg13g2_xor2_1 | 29.8 s | 1.64 s | 18.2x | 190 |
+| sg13g2_mux2_1 | 26.2 s | 1.73 s | 15.1x | 173 |
+| sg13g2_ebufn_2 | 27.2 s | 1.05 s | 25.9x | 161 |
+| sg13g2_buf_8 | 9.0 s | 0.69 s | 13.1x | 153 |
 
-Over all nine grids: 18.4x. The aim of 50x is not reached: evaluating the 3-D spline of each transistor costs NumPy about what ngspice's compiled PSP evaluation costs per point, so the gain comes from fewer time steps (local-error control, where a deck runs a coarse pass and then a fine one with its largest step at 1/40 of the fastest edge over three times the transition) and from batching, not from cheaper devices.
+Over all nine grids: 21.0x. The aim of 50x is not reached: evaluating the 3-D spline of each transistor costs NumPy about what ngspice's compiled PSP evaluation costs per point, so the gain comes from fewer time steps (local-error control, where a deck runs a coarse pass and then a fine one with its largest step at 1/40 of the fastest edge over three times the transition) and from batching, not from cheaper devices.
 
 ## Device tables
 
