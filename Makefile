@@ -11,7 +11,7 @@ JOBS    ?=
 PC       = $(PY) -m peakcurrent.cli
 JOBSARG  = $(if $(JOBS),--jobs $(JOBS),)
 CFGARG   = $(if $(CONFIG),--config $(CONFIG),)
-LIBNAME  = $(shell $(PY) -c "from peakcurrent.kit.corners import get_corner; print(get_corner('$(CORNER)').library_name)")
+LIBNAME  = $(shell PYTHONPATH=src $(PY) -c "from peakcurrent.kit.corners import get_corner; print(get_corner('$(CORNER)').library_name)")
 MERGED   = $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
 
 .PHONY: all characterize limits liberty merge check report sample corners test clean
