@@ -29,7 +29,7 @@ def test_leakage_is_vdd_times_average_current():
 
 
 def test_timing_point_from_raw():
-    raw = dict(t_in=1.0e-9, t_out=1.05e-9, t_lo=1.04e-9, t_hi=1.07e-9, t_end=1.2e-9, q_vdd=-10e-15, q_vss=2e-15, q_in=-3e-15,
+    raw = dict(t_in=1.0e-9, t_out=1.05e-9, t_lo=1.04e-9, t_hi=1.07e-9, t_end=1.2e-9, q_vdd=-10e-15, q_vdd_abs=14e-15, q_vss=2e-15, q_in=-3e-15,
                q_in_ramp=-2.5e-15, idd_avg=-50e-6, idd_rms=80e-6, idd_max=1e-6, idd_min=-200e-6, iout_avg=40e-6,
                iout_rms=70e-6, iout_max=150e-6, iout_min=-5e-6)
     q = m.timing_point(raw, 0.95e-9, 1.2, 0.6, 1.0)
@@ -37,6 +37,7 @@ def test_timing_point_from_raw():
     assert q["slew"] == pytest.approx(30e-12)
     assert q["e_supply"] == pytest.approx(12e-15)  # Vdd x delivered charge
     assert q["e_ground"] == pytest.approx(2.4e-15)  # Vdd x charge returned through VSS
+    assert q["e_supply_gross"] == pytest.approx(16.8e-15)  # Vdd x charge delivered and taken back
     assert q["idd_peak"] == pytest.approx(200e-6) and q["iout_peak"] == pytest.approx(150e-6)
     assert q["t_window"] == pytest.approx(0.25e-9)
     assert m.timing_point(raw, 0.95e-9, 1.2, 0.6, 0.5)["slew"] == pytest.approx(60e-12)

@@ -232,3 +232,26 @@ def test_raw_reader_reads_appended_real_and_complex_plots(tmp_path):
     assert plots[1]["i(v1)"][0] == 2.0 - 3.0j
     with pytest.raises(KeyError, match="no vector"):
         plots[0]["v(b)"]
+
+
+def _point(kind: str, solver: dict, reference: dict):
+    from peakcurrent.solver.accuracy import PointResult
+
+    return PointResult("sg13g2_inv_1", "A rise -> Y fall (combinational)", "k", kind, 0.1, 0.01, solver, reference)
+
+
+def test_energy_near_zero_is_held_to_five_percent_of_its_gross_supply_energy():
+    from peakcurrent.solver.accuracy import BOUND, check
+
+    timing = dict(delay=1e-11, slew=2e-11, idd_peak=1e-4, idd_rms=5e-5, iout_peak=1e-4, iout_rms=5e-5)
+    ref = dict(timing, e_supply=1e-17, e_supply_gross=2e-15)  # a net that nearly cancels
+    # 9e-17 J off a 1e-17 J net: 900 % of the net, 4.5 % of the 2 fJ that flowed -> within
+    assert check([_point("combinational", dict(timing, e_supply=1e-16), ref)], BOUND) == []
+    # 1.1e-16 J off: 5.5 % of the gross -> caught, naming the quantity and its absolute bound
+    (v,) = check([_point("combinational", dict(timing, e_supply=1.2e-16), ref)], BOUND)
+    assert v.quantity == "e_supply" and v.bound == pytest.approx(BOUND * 2e-15)
+    assert "absolute bound 1e-16 J" in str(v)
+    # a reference without the gross figure falls back to the plain relative bound
+    plain = dict(timing, e_supply=1e-15)
+    assert check([_point("combinational", dict(timing, e_supply=1.04e-15), plain)], BOUND) == []
+    assert len(check([_point("combinational", dict(timing, e_supply=1.06e-15), plain)], BOUND)) == 1

@@ -3,9 +3,8 @@
 inv_1 and nand2_1 (their two transistor geometries swept afresh under build/test/),
 every timed transition at seeded off-grid (slew, load) points, against converged
 ngspice: the solver's worst error on delay, slew, peak and RMS current must stay
-within the mission's 5 %.  (Energies are held to their absolute bound in the full
-run, where the bound is measured over every cell; 12 points are too few to measure
-it.)  Then the same points are replayed with the solver's time step coarsened by
+within the mission's 5 %, and its switching energy within 5 % of the point's gross
+supply energy (the absolute bound of energies near zero).  Then the same points are replayed with the solver's time step coarsened by
 2, 4, 8, ... until the check reports values outside 5 %, naming the cell, arc and
 quantity -- a value caught, not a simulator error.
 """
@@ -72,7 +71,7 @@ def test_planted_coarse_timestep_is_caught_by_the_check(plans, devices, accuracy
         violations = check(load_points(faulty), BOUND)
     for v in violations:
         assert v.cell in CELLS and "->" in v.arc
-        assert v.quantity in ("delay", "slew", "idd_peak", "idd_rms", "iout_peak", "iout_rms")
-        assert abs(v.error) > BOUND
+        assert v.quantity in ("delay", "slew", "idd_peak", "idd_rms", "iout_peak", "iout_rms", "e_supply")
+        assert abs(v.error) > v.bound
         assert v.arc in str(v) and f"{v.quantity} off by" in str(v)
     print(f"coarsened x{coarsen:g}: " + "; ".join(str(v) for v in violations))

@@ -4,13 +4,16 @@ Delay is output-threshold crossing minus input-threshold crossing; slew is the
 output's lower-upper threshold time divided by slew_derate_from_library
 (Liberty's convention: table x derate = measured threshold time).  Supply figures
 use the current *delivered* by VDD (ngspice's i(VDD) negated); the output current
-is the current into the load.  Peaks are magnitudes.  All values in SI units.
+is the current into the load.  Peaks are magnitudes.  ``e_supply_gross`` is Vdd x the
+integral of |I(VDD)| over the same window: the scale of the supply energy before the
+charge that VDD delivers and takes back cancels in the net ``e_supply``.  All values
+in SI units.
 """
 from __future__ import annotations
 
 from ..errors import MeasureError
 
-TIMING_RAW = ["t_in", "t_out", "t_lo", "t_hi", "t_end", "q_vdd", "q_vss", "q_in", "q_in_ramp", "idd_avg", "idd_rms", "idd_max",
+TIMING_RAW = ["t_in", "t_out", "t_lo", "t_hi", "t_end", "q_vdd", "q_vdd_abs", "q_vss", "q_in", "q_in_ramp", "idd_avg", "idd_rms", "idd_max",
               "idd_min", "iout_avg", "iout_rms", "iout_max", "iout_min"]
 DISABLE_RAW = ["t_in", "t_out", "t_lo", "t_hi", "i_on", "i_off"]
 PASSIVE_RAW = ["q_vdd", "q_in", "v_out_max", "v_out_min"]
@@ -21,6 +24,7 @@ def timing_point(raw: dict[str, float], t0: float, vdd: float, slew_span: float,
         "delay": raw["t_out"] - raw["t_in"],
         "slew": abs(raw["t_hi"] - raw["t_lo"]) / derate,
         "e_supply": -vdd * raw["q_vdd"],
+        "e_supply_gross": vdd * raw["q_vdd_abs"],
         "e_ground": vdd * raw["q_vss"],
         "q_in": abs(raw["q_in"]),
         "q_in_ramp": abs(raw["q_in_ramp"]),

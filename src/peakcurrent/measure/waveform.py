@@ -262,6 +262,7 @@ def timing_raw(t: np.ndarray, v_in: np.ndarray, v_out: np.ndarray, i_vdd: np.nda
         return {k: raw.get(k, math.nan) for k in TIMING_RAW}
     raw.update({
         "q_vdd": integ(t, i_vdd, t0, t_end),
+        "q_vdd_abs": integ(t, np.abs(i_vdd), t0, t_end),
         "q_vss": integ(t, i_vss, t0, t_end),
         "q_in": integ(t, i_in, t0, t_end),
         "q_in_ramp": integ(t, i_in, t0, t_in_end),

@@ -23,12 +23,16 @@ corner of the input ramp moves by several percent with the deck's 40 steps per
 edge), and a solver closer to ngspice than the deck must not fail for the deck's
 own error; both differences are reported, side by side, so nothing is hidden.
 
-The energy bound: ``e_supply`` (Vdd x the supply charge over the paper's window)
-passes through zero on output-fall arcs (the crowbar charge nearly cancels the
-charge returned by the coupling capacitances), so a relative error means nothing
-there.  The absolute bound is the largest difference between the characterisation
-deck and its converged twin over the same points: the energy resolution of the
-decks the solver stands in for, measured in the same run.
+The energy bound: ``e_supply`` (Vdd x the net supply charge over the paper's
+window) passes through zero on output-fall arcs (the crowbar charge nearly cancels
+the charge returned by the coupling capacitances), so a relative error of the net
+means nothing there.  Each point's absolute bound is 5 % of its gross supply energy
+``e_supply_gross`` (Vdd x the integral of |I(VDD)|, measured by the same deck): the
+energy that actually flowed, of which the net is a difference.  Where nothing
+cancels (output rise) gross and net are equal and the bound is the plain relative
+one.  The largest difference between the characterisation deck and its converged
+twin (the decks' own energy resolution) is reported beside it
+(``deck_energy_resolution``).
 """
 from __future__ import annotations
 
@@ -54,7 +58,10 @@ AIM = 0.02
 TIMING_Q = ("delay", "slew", "idd_peak", "idd_rms", "iout_peak", "iout_rms")
 DISABLE_Q = ("delay", "slew")
 ENERGY_Q = "e_supply"
+GROSS_Q = "e_supply_gross"  # Vdd x integral of |I(VDD)|: the scale of the energy bound
 TIGHT = dict(reltol=1e-5, step_points=400.0)
+# a still finer twin of TIGHT, run only at points outside the bound: does the reference itself hold still?
+FINER = dict(reltol=1e-6, step_points=2000.0, max_step=1e-12, min_step=0.005e-12)
 
 
 def quantities_of(kind: str) -> tuple[str, ...]:
@@ -139,7 +146,8 @@ class Violation:
     def __str__(self) -> str:
         if self.quantity == ENERGY_Q:
             return (f"{self.cell} {self.arc} at slew {self.slew:g} load {self.load:g}: {self.quantity} off by "
-                    f"{self.error:.3g} J, outside the absolute bound {self.bound:.3g} J")
+                    f"{self.error:.3g} J, outside its absolute bound {self.bound:.3g} J "
+                    f"({100 * BOUND:g} % of the gross supply energy)")
         return (f"{self.cell} {self.arc} at slew {self.slew:g} load {self.load:g}: {self.quantity} off by "
                 f"{100 * self.error:+.2f} %, outside +-{100 * self.bound:g} %")
 
@@ -201,29 +209,35 @@ def load_points(result: dict) -> list[PointResult]:
     return [PointResult(**p) for p in result["points"]]
 
 
-def energy_bound(points: list[PointResult]) -> tuple[float, str]:
-    """Absolute energy bound and how it was measured (needs the tight references)."""
+def deck_energy_resolution(points: list[PointResult]) -> tuple[float, str]:
+    """The decks' own energy resolution: largest |E(deck) - E(converged)| (needs the tight references)."""
     diffs = [abs(p.deck[ENERGY_Q] - p.converged[ENERGY_Q]) for p in points if p.converged and ENERGY_Q in p.deck]
     if not diffs:
         return math.nan, "no converged references in this run"
-    floor = max(diffs)
-    return floor, (f"the largest |E(deck) - E(converged)| over the {len(diffs)} points of this run, i.e. the "
-                   f"energy resolution of the characterisation decks")
+    return max(diffs), (f"the largest |E(deck) - E(converged)| over the {len(diffs)} points of this run, i.e. the "
+                        f"energy resolution of the characterisation decks")
 
 
-def check(points: list[PointResult], bound: float = BOUND, e_bound: float | None = None) -> list[Violation]:
-    """Every solver value outside ``bound`` (relative) or ``e_bound`` (J, absolute, if given)."""
+def energy_scale(ref: dict) -> float:
+    """What an energy error is measured against: the gross supply energy where the deck
+    recorded it, else the net's magnitude (then the bound is the plain relative one)."""
+    return abs(ref.get(GROSS_Q, ref[ENERGY_Q]))
+
+
+def check(points: list[PointResult], bound: float = BOUND) -> list[Violation]:
+    """Every solver value outside ``bound``: relative for timing and currents; for the
+    energy, ``bound`` x the reference's gross supply energy (an absolute bound per point)."""
     out = []
     for p in points:
         for q in quantities_of(p.kind):
             e = p.error(q)
             if not abs(e) <= bound:
                 out.append(Violation(p.cell, p.arc, p.slew, p.load, q, e, bound))
-        if e_bound is not None and ENERGY_Q in p.reference:
+        if ENERGY_Q in p.reference:
             de = p.solver[ENERGY_Q] - p.reference[ENERGY_Q]
-            rel_ok = p.reference[ENERGY_Q] != 0 and abs(de) <= bound * abs(p.reference[ENERGY_Q])
-            if not (rel_ok or abs(de) <= e_bound):
-                out.append(Violation(p.cell, p.arc, p.slew, p.load, ENERGY_Q, de, e_bound))
+            limit = bound * energy_scale(p.reference)
+            if not abs(de) <= limit:
+                out.append(Violation(p.cell, p.arc, p.slew, p.load, ENERGY_Q, de, limit))
     return out
 
 
@@ -277,7 +291,9 @@ def explain_peaks(result: dict, plans: list[CellPlan], build: Path, bound: float
 
     A peak that lasts a fraction of a picosecond right after a corner of the input
     ramp is a feature of the model's internal (non-quasi-static) nodes, which a
-    terminal-charge table cannot have; this measures it instead of asserting it.
+    terminal-charge table cannot have; this measures it instead of asserting it, and
+    reruns the point with still finer settings (``FINER``) to show whether the
+    reference value itself holds still there.
     """
     from .reference import run_with_waveforms, vector_names
 
@@ -301,6 +317,9 @@ def explain_peaks(result: dict, plans: list[CellPlan], build: Path, bound: float
 
         dp = make_points(tr, list(ctx.inputs), [(v.slew, v.load)], ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
                          ctx.opts, dict(ctx.enable_pins) or None)[0]
+        finer_ctx = replace(plan.ctx, opts=plan.ctx.opts.with_(**FINER),
+                            workdir=str(Path(build) / "solver" / "reference" / "finer"))
+        finer = run_job(TransitionJob(finer_ctx, tr, ((v.slew, v.load),))).points[0][v.quantity]
         above = sig > p["solver"][v.quantity]
         # contiguous stretch above the solver's peak around the reference's peak
         lo = k
@@ -314,6 +333,7 @@ def explain_peaks(result: dict, plans: list[CellPlan], build: Path, bound: float
         out.append({"cell": v.cell, "arc": v.arc, "slew": v.slew, "load": v.load, "quantity": v.quantity,
                     "error": v.error, "solver": p["solver"][v.quantity], "deck": p["deck"][v.quantity],
                     "converged": p["converged"][v.quantity] if p.get("converged") else None,
+                    "finer": finer, "finer_options": FINER,
                     "peak_after_corner_s": float(t[k] - tc), "corner": name,
                     # bracketed by the neighbouring samples that are not above it
                     "above_solver_for_s": float(t[min(hi + 1, len(t) - 1)] - t[max(lo - 1, 0)]) if above[k] else 0.0})

@@ -11,10 +11,11 @@ import math
 from collections import Counter
 from pathlib import Path
 
-from .accuracy import AIM, BOUND, ENERGY_Q, TIMING_Q, PointResult, check, energy_bound, load_points, quantities_of
+from .accuracy import (AIM, BOUND, ENERGY_Q, GROSS_Q, TIMING_Q, PointResult, check, deck_energy_resolution, energy_scale,
+                       load_points, quantities_of)
 
 _LABEL = {"delay": "delay", "slew": "slew", "idd_peak": "I_DD peak", "idd_rms": "I_DD RMS",
-          "iout_peak": "I_out peak", "iout_rms": "I_out RMS"}
+          "iout_peak": "I_out peak", "iout_rms": "I_out RMS", "e_supply": "switching energy"}
 
 
 def _pct(x: float | None) -> str:
@@ -39,11 +40,66 @@ def _table(rows: list[tuple[str, int, dict[str, float], str]], last: str | None 
     return out
 
 
+def _explain(e: dict) -> str:
+    """The measured reason of a current peak outside the bound (``accuracy.explain_peaks``)."""
+    text = (f"(solver {e['solver']:.4g} A, deck {e['deck']:.4g} A, converged {e['converged']:.4g} A). Measured "
+            f"reason: the converged peak comes {1e12 * e['peak_after_corner_s']:.2f} ps after {e['corner']} and stays "
+            f"above the solver's value for less than {1e12 * e['above_solver_for_s']:.2f} ps: a sub-picosecond spike "
+            f"at the corner of the ideal PWL input, faster than anything quasi-static terminal charges can produce "
+            f"(the model's internal nodes); the deck at characterisation settings misses "
+            f"{100 * abs(e['deck'] / e['converged'] - 1):.1f} % of it too")
+    if e.get("finer") is None:
+        return text + "."
+    f = e["finer_options"]
+    return text + (f", and the reference is not converged there: with reltol {f['reltol']:g}, {f['step_points']:g} "
+                   f"steps per edge and a {1e12 * f['max_step']:g} ps step cap it reads {e['finer']:.4g} A "
+                   f"({100 * (e['finer'] / e['converged'] - 1):+.1f} % on the converged value): the peak of an ideal "
+                   f"ramp corner grows as the step shrinks, so no finite-step value of it is a reference to within "
+                   f"{100 * BOUND:g} %.")
+
+
+def _energy_section(pts: list[PointResult]) -> list[str]:
+    """The energy bound, its measured reason, and where the solver stands against it."""
+    ep = [p for p in pts if ENERGY_Q in p.reference]
+    if not ep:
+        return ["(no energies in this run)"]
+    err = {id(p): abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) for p in ep}
+    gross = [p for p in ep if GROSS_Q in p.reference]
+    beyond_rel = [p for p in ep if err[id(p)] > BOUND * abs(p.reference[ENERGY_Q])]
+    lines = [f"`e_supply` (Vdd x the net supply charge over the paper's window) passes through zero on "
+             f"output-fall arcs: the crowbar charge against the charge the coupling capacitances return, so a "
+             f"relative error of the net means nothing there. Each point's absolute bound is {100 * BOUND:g} % of "
+             f"its gross supply energy `e_supply_gross` (Vdd x the integral of |I(VDD)| over the same window, "
+             f"measured by the same deck): the energy that flowed, of which the net is a difference. Where nothing "
+             f"cancels, gross and net are equal and the bound is the plain relative one."]
+    if gross:
+        ratio = sorted(abs(p.reference[ENERGY_Q]) / p.reference[GROSS_Q] for p in gross if p.reference[GROSS_Q] > 0)
+        fall = sorted(abs(p.reference[ENERGY_Q]) / p.reference[GROSS_Q] for p in gross
+                      if p.reference[GROSS_Q] > 0 and "-> " in p.arc and " fall" in p.arc.split("->")[1])
+        worst = max(gross, key=lambda p: err[id(p)] / energy_scale(p.reference))
+        lines += ["", f"Measured reason: |net| / gross over the {len(ratio)} points: median "
+                  f"{ratio[len(ratio) // 2]:.2f}, smallest {ratio[0]:.3f}"
+                  + (f"; on output-fall arcs median {fall[len(fall) // 2]:.2f}, smallest {fall[0]:.3f}" if fall else "")
+                  + ". Solver: largest error "
+                  f"{100 * err[id(worst)] / energy_scale(worst.reference):.2f} % of the gross ({worst.cell} "
+                  f"{worst.arc}, slew {worst.slew:g}, load {worst.load:g}: {err[id(worst)]:.3g} J of "
+                  f"{energy_scale(worst.reference):.3g} J); {len(beyond_rel)} of {len(ep)} energies are beyond "
+                  f"{100 * BOUND:g} % of their net (largest absolute error among them "
+                  f"{max((err[id(p)] for p in beyond_rel), default=0.0):.3g} J)."]
+    res, reason = deck_energy_resolution(ep)
+    if not math.isnan(res):
+        n_over = sum(1 for p in ep if err[id(p)] > res)
+        lines += ["", f"For scale, the characterisation decks' own energy resolution, {reason}, is {res:.3g} J; "
+                  f"{n_over} of the solver's {len(ep)} energy errors exceed it: the "
+                  "solver's drain and source charges cannot hold the non-gradient part of the measured capacitance "
+                  "matrix (Device tables, below), and on a cancelling edge that part is what remains."]
+    return lines
+
+
 def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, commands: list[str],
                  faults: list[dict] | None = None, others: list[dict] | None = None) -> str:
     pts = load_points(acc)
-    e_bound, e_reason = energy_bound(pts)
-    viol = check(pts, BOUND, e_bound if not math.isnan(e_bound) else None)
+    viol = check(pts, BOUND)
     kinds = Counter(p.kind for p in pts)
     cells = list(dict.fromkeys(p.cell for p in pts))
     corner = acc["corner"]
@@ -83,16 +139,7 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
         rows.append(("*deck vs converged*", len(pts), _worst(pts, lambda p, q: p.deck_error(q)), ""))
         lines += _table(rows)
     lines += ["", "## Energy", ""]
-    e_err = [abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) for p in pts if ENERGY_Q in p.reference]
-    e_rel = [abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) for p in pts if ENERGY_Q in p.reference
-             and abs(p.solver[ENERGY_Q] - p.reference[ENERGY_Q]) > BOUND * abs(p.reference[ENERGY_Q])]
-    lines += [f"`e_supply` (Vdd x supply charge over the paper's window) passes through zero on output-fall arcs "
-              f"(crowbar charge against the charge the coupling capacitances return), where a relative error means "
-              f"nothing. Absolute bound: **{e_bound:.3g} J**, {e_reason}: a finer bound could not be verified "
-              f"against the decks the solver stands in for. A value passes within {100 * BOUND:g} % or within this "
-              f"bound. Solver: {len(e_rel)} of {len(e_err)} energies are beyond {100 * BOUND:g} % (the largest "
-              f"absolute error among them {max(e_rel, default=0.0):.3g} J); the largest absolute error overall is "
-              f"{max(e_err):.3g} J, on an energy large enough to be within {100 * BOUND:g} %."]
+    lines += _energy_section(pts)
     lines += ["", "## Outside the bound", ""]
     if viol:
         lines += [f"{len(viol)} of {sum(len(quantities_of(p.kind)) for p in pts)} values:", ""]
@@ -101,17 +148,10 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
             lines.append(f"- {v}")
             e = explained.get((v.cell, v.arc, v.slew, v.load, v.quantity))
             if e:
-                lines.append(f"  (solver {e['solver']:.4g} A, deck {e['deck']:.4g} A, converged "
-                             f"{e['converged']:.4g} A). Measured reason: the converged peak comes "
-                             f"{1e12 * e['peak_after_corner_s']:.2f} ps after {e['corner']} and stays above the "
-                             f"solver's value for less than {1e12 * e['above_solver_for_s']:.2f} ps: a "
-                             f"sub-picosecond spike at the corner of the ideal PWL input, faster than anything "
-                             f"quasi-static terminal charges can produce (the model's internal nodes); the deck at "
-                             f"characterisation settings misses {100 * abs(e['deck'] / e['converged'] - 1):.1f} % of "
-                             f"it too.")
+                lines.append("  " + _explain(e))
         lines += ["", "The bound is not widened for these points."]
     else:
-        lines.append(f"None: every value is within {100 * BOUND:g} % (energies: or within the absolute bound).")
+        lines.append(f"None: every value is within {100 * BOUND:g} % (energies: of their gross supply energy).")
     for o in others or []:
         op = load_points(o)
         oc = o["corner"]
@@ -120,8 +160,12 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
         lines += ["", f"## Other corner: {oc['name']} ({oc['temperature']:g} C, {oc['vdd']:g} V), "
                   f"{', '.join(ocells)}", "",
                   f"Same procedure, its own tables and references, {len(op)} points, against converged ngspice; "
-                  f"{len(ov)} value(s) outside {100 * BOUND:g} %"
-                  + (": " + "; ".join(str(v) for v in ov) if ov else "") + ".", ""]
+                  f"{len(ov)} value(s) outside {100 * BOUND:g} %" + (":" if ov else "."), ""]
+        oexp = {(e["cell"], e["arc"], e["slew"], e["load"], e["quantity"]): e for e in o.get("explained", [])}
+        for v in ov:
+            e = oexp.get((v.cell, v.arc, v.slew, v.load, v.quantity))
+            lines.append(f"- {v}" + (f"\n  {_explain(e)}" if e else ""))
+        lines += [""] if ov else []
         rows = [(c, sum(1 for p in op if p.cell == c), _worst([p for p in op if p.cell == c], lambda p, q: p.error(q)), "")
                 for c in ocells]
         lines += _table(rows)

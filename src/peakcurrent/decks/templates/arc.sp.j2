@@ -71,6 +71,9 @@ meas tran t_back when v({{ out }})={{ m.v_over }} {{ m.over_dir }}=LAST td={{ p.
 let t_end = max(t_end, t_back)
 meas tran q_vdd integ i(VDD) from={{ p.stim.t0 }} to=t_end
 meas tran q_vss integ i(VSS) from={{ p.stim.t0 }} to=t_end
+* gross supply charge: what VDD delivers and takes back, without the cancellation of the net
+let idd_abs = abs(i(VDD))
+meas tran q_vdd_abs integ idd_abs from={{ p.stim.t0 }} to=t_end
 meas tran q_in integ i(V{{ related }}) from={{ p.stim.t0 }} to=t_end
 meas tran q_in_ramp integ i(V{{ related }}) from={{ p.stim.t0 }} to={{ p.stim.t_in_end }}
 meas tran idd_avg avg i(VDD) from={{ p.stim.t0 }} to=t_end
@@ -81,7 +84,7 @@ meas tran iout_avg avg i(VLOAD) from={{ p.stim.t0 }} to=t_end
 meas tran iout_rms rms i(VLOAD) from={{ p.stim.t0 }} to=t_end
 meas tran iout_max max i(VLOAD) from={{ p.stim.t0 }} to=t_end
 meas tran iout_min min i(VLOAD) from={{ p.stim.t0 }} to=t_end
-echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi t_end=$&t_end q_vdd=$&q_vdd q_vss=$&q_vss q_in=$&q_in q_in_ramp=$&q_in_ramp idd_avg=$&idd_avg idd_rms=$&idd_rms idd_max=$&idd_max idd_min=$&idd_min iout_avg=$&iout_avg iout_rms=$&iout_rms iout_max=$&iout_max iout_min=$&iout_min step=$s_step stop=$s_stop"
+echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi t_end=$&t_end q_vdd=$&q_vdd q_vdd_abs=$&q_vdd_abs q_vss=$&q_vss q_in=$&q_in q_in_ramp=$&q_in_ramp idd_avg=$&idd_avg idd_rms=$&idd_rms idd_max=$&idd_max idd_min=$&idd_min iout_avg=$&iout_avg iout_rms=$&iout_rms iout_max=$&iout_max iout_min=$&iout_min step=$s_step stop=$s_stop"
 {% elif kind == 'three_state_disable' %}
 tran {{ p.fine_step }} {{ p.fixed_stop + 2 * p.fine_step }} 0 {{ p.fine_step }}
 meas tran i_on find i(VPROBE) at={{ p.stim.t0 }}
