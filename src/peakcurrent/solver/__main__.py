@@ -32,19 +32,26 @@ FAULT_CELL = "sg13g2_buf_8"
 FAULT_DEVICES = ("XN1", "XP1")  # buf_8's output stage, whose length the bench's planted fault doubles
 
 
+def _corner(args, cfg):
+    """The corner named by --corner, else the run configuration's own (e.g. the DVFS corner)."""
+    from ..kit.corners import get_corner
+
+    return get_corner(args.corner) if args.corner else cfg.corner
+
+
 def _setup(args):
     from ..characterize.run import plan_cell
     from ..config import load_config
-    from ..kit.corners import get_corner
     from ..kit.header import read_header
     from ..kit.paths import find_kit
 
     cfg = load_config(args.config)
     kit = find_kit()
     header = read_header(kit.liberty("typ"), kit.lef, Path(args.build) / "cache")
-    corner = get_corner(args.corner)
+    corner = _corner(args, cfg)
     cells = args.cells or list(cfg.cells)
-    plans = [plan_cell(kit, header, c, corner, cfg.sim, Path(args.build) / "solver" / "work") for c in cells]
+    plans = [plan_cell(kit, header, c, corner, cfg.sim, Path(args.build) / "solver" / "work", refine=cfg.refine)
+             for c in cells]
     return kit, corner, plans
 
 
@@ -86,13 +93,13 @@ def _table_stats(tabs) -> dict:
 
 
 def cmd_tables(args) -> int:
-    from ..kit.corners import get_corner
     from ..kit.paths import find_kit
     from ..config import load_config
 
     kit = find_kit()
-    corner = get_corner(args.corner)
-    cells = args.cells or list(load_config(args.config).cells)
+    cfg = load_config(args.config)
+    corner = _corner(args, cfg)
+    cells = args.cells or list(cfg.cells)
     tabs, dt = _tables(kit, corner, cells, args.build)
     stats = _table_stats(tabs)
     print(f"{len(tabs)} geometries at {corner.name} ready in {dt:.0f} s")
@@ -102,7 +109,7 @@ def cmd_tables(args) -> int:
 
 
 def cmd_accuracy(args) -> int:
-    from .accuracy import BOUND, check, energy_bound, explain_peaks, load_points, rescore, run_accuracy, save, summary
+    from .accuracy import BOUND, check, deck_energy_resolution, explain_peaks, load_points, rescore, run_accuracy, save, summary
     from .transient import SolverOptions
 
     kit, corner, plans = _setup(args)
@@ -130,13 +137,14 @@ def cmd_accuracy(args) -> int:
     pts = load_points(res)
     for cell, qs in summary(pts).items():
         print(f"{cell:16s} " + "  ".join(f"{q} {100 * abs(e):5.2f}%" for q, (e, _) in qs.items()))
-    e_bound, reason = energy_bound(pts)
-    viol = check(pts, BOUND, None if e_bound != e_bound else e_bound)
+    e_res, reason = deck_energy_resolution(pts)
+    viol = check(pts, BOUND)
     print(f"{len(pts)} points, solver {res['solver_seconds']:.1f} s"
           + (f", reference decks {res['reference_seconds']:.0f} s" if not args.reuse else " (references reused)")
           + f" -> {out}")
-    if e_bound == e_bound:
-        print(f"energy bound {e_bound:.3g} J ({reason})")
+    if e_res == e_res:
+        print(f"energy bound: {100 * BOUND:g} % of each point's gross supply energy; deck energy resolution "
+              f"{e_res:.3g} J ({reason})")
     for v in viol:
         print(f"OUTSIDE BOUND: {v}")
     for e in res.get("explained", []):
@@ -169,12 +177,12 @@ def cmd_speed(args) -> int:
 
 
 def cmd_report(args) -> int:
-    from ..kit.corners import get_corner
     from ..kit.paths import find_kit
     from ..config import load_config
     from .report import write_report
 
-    corner = get_corner(args.corner)
+    cfg = load_config(args.config)
+    corner = _corner(args, cfg)
     base = Path(args.build) / "solver"
     acc_p = base / f"accuracy_{corner.name}.json"
     if not acc_p.exists():
@@ -186,7 +194,7 @@ def cmd_report(args) -> int:
     # sample runs at other corners (``accuracy --corner ss --cells ... --out build/solver/accuracy_ss_sample.json``)
     others = [json.loads(f.read_text()) for f in sorted(base.glob("accuracy_*_sample.json"))]
     kit = find_kit()
-    cells = list(load_config(args.config).cells)
+    cells = list(cfg.cells)
     tabs, _ = _tables(kit, corner, cells, args.build, progress=False)
     cmds = [f"python -m peakcurrent.solver tables --corner {corner.name}",
             f"python -m peakcurrent.solver accuracy --corner {corner.name}   # exits 1 while a value is outside",
@@ -196,6 +204,9 @@ def cmd_report(args) -> int:
                    f"# planted fault, exits 1")
     cmds.insert(4, "python -m peakcurrent.solver accuracy --corner ss --cells sg13g2_inv_1 sg13g2_xor2_1 "
                    "sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json")
+    cmds.insert(5, "python -m peakcurrent.solver --config src/peakcurrent/config_files/dvfs_reduced.toml accuracy "
+                   "--cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sg13g2_ebufn_2 sg13g2_buf_8 "
+                   "--out build/solver/accuracy_tt_reduced_sample.json   # the reduced-supply (DVFS) corner")
     write_report(acc, speed, _table_stats(tabs), Path(args.out or "reports/solver.md"), cmds, faults, others)
     print(f"wrote {args.out or 'reports/solver.md'}")
     return 0
@@ -208,7 +219,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name in ("tables", "accuracy", "speed", "report"):
         p = sub.add_parser(name)
-        p.add_argument("--corner", default="tt")
+        p.add_argument("--corner", default=None, help="tt, ss or ff; default: the run configuration's corner")
         p.add_argument("--cells", nargs="*")
         p.add_argument("--out")
         if name == "accuracy":

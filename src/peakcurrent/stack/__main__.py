@@ -3,8 +3,9 @@
     vth       measure Vth of the inverter's nmos/pmos (tt) and print the supplies
     factors   the stack study (Vth, supplies, rho, cross-check) -> build/stack/study.json
     liberty   characterise a dvfs corner (default: reduced) into one checked Liberty
+    solver    the NumPy solver against ngspice at the reduced supply (a sample of cells)
     report    reports/dvfs_stack.md from the saved study and corner runs
-    all       liberty (reduced) + factors + report: the one command for the whole result
+    all       liberty (reduced) + factors + solver + report: the one command for the whole result
 
 Errors print one ``Error PC-...`` line and exit with status 2.
 """
@@ -90,9 +91,31 @@ def cmd_report(args) -> int:
     if not study_path.exists():
         raise ConfigError(f"no stack study at {study_path}; run 'python -m peakcurrent.stack factors' first")
     corners = [json.loads(p.read_text()) for p in sorted(sd.glob("corner_*.json"))]
-    out = write_report(StudyResult.load(study_path), corners, Path(args.reports) / "dvfs_stack.md", ALL_COMMAND)
+    sp = solver_path(args.build)
+    solver = json.loads(sp.read_text()) if sp.exists() else None
+    out = write_report(StudyResult.load(study_path), corners, Path(args.reports) / "dvfs_stack.md", ALL_COMMAND,
+                       solver)
     print(f"wrote {out}")
     return 0
+
+
+# the solver's reduced-supply sample: an inverter, the nand2/nor3 stacks, a non-unate
+# cell, the tristate and the strong buffer
+SOLVER_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1", "sg13g2_xor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8")
+
+
+def solver_path(build) -> Path:
+    return stack_dir(build) / "solver_reduced.json"
+
+
+def cmd_solver(args) -> int:
+    """The solver's accuracy check (``python -m peakcurrent.solver accuracy``) at the reduced corner;
+    exit status 1 when a value is outside its bound (the report lists it)."""
+    from ..solver.__main__ import main as solver_main
+    from .corner import config_path
+
+    return solver_main(["--build", str(args.build), "--config", str(config_path("reduced")), "accuracy",
+                        "--cells", *SOLVER_CELLS, "--jobs", str(args.jobs), "--out", str(solver_path(args.build))])
 
 
 def cmd_all(args) -> int:
@@ -100,9 +123,10 @@ def cmd_all(args) -> int:
     args.config = "reduced"
     cmd_liberty(args)
     cmd_factors(args)
+    status = cmd_solver(args)
     cmd_report(args)
     print(f"all done in {time.time() - t0:.0f} s")
-    return 0
+    return status
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -118,8 +142,9 @@ def build_parser() -> argparse.ArgumentParser:
     for name, fn, hlp in (("vth", cmd_vth, "threshold voltages and the supplies"),
                           ("factors", cmd_factors, "the stack study"),
                           ("liberty", cmd_liberty, "characterise a dvfs corner into a checked Liberty"),
+                          ("solver", cmd_solver, "the NumPy solver vs ngspice at the reduced supply"),
                           ("report", cmd_report, "write reports/dvfs_stack.md"),
-                          ("all", cmd_all, "liberty + factors + report")):
+                          ("all", cmd_all, "liberty + factors + solver + report")):
         sp = sub.add_parser(name, help=hlp)
         common(sp)
         sp.set_defaults(func=fn)

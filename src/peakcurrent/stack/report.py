@@ -23,7 +23,39 @@ def _span(values: list[float], nd: int = 2) -> str:
     return f"{lo:.{nd}f}" if abs(hi - lo) < 0.5 * 10 ** -nd else f"{lo:.{nd}f}–{hi:.{nd}f}"
 
 
-def render_report(study: StudyResult, corners: list[dict], command: str) -> str:
+def _solver_section(solver: dict | None) -> list[str]:
+    """The NumPy solver's accuracy at the reduced supply (``python -m peakcurrent.stack solver``)."""
+    if solver is None:
+        return ["- The NumPy solver at the reduced supply: not run (`python -m peakcurrent.stack solver`).\n"]
+    from ..solver.accuracy import BOUND, check, load_points
+    from ..solver.report import _table, _worst
+
+    pts = load_points(solver)
+    c = solver["corner"]
+    viol = check(pts, BOUND)
+    cells = list(dict.fromkeys(p.cell for p in pts))
+    rows = [(x, sum(1 for p in pts if p.cell == x), _worst([p for p in pts if p.cell == x], lambda p, q: p.error(q)), "")
+            for x in cells]
+    rows.append(("**all**", len(pts), _worst(pts, lambda p, q: p.error(q)), ""))
+    L = ["", "### The NumPy solver at the reduced supply\n",
+         f"The solver (Release 2) with its own device tables swept at {c['vdd']:g} V ({c['mos']}, "
+         f"{c['temperature']:g} °C), against converged ngspice (reltol {solver['tight']['reltol']:g}, "
+         f"{solver['tight']['step_points']:g} steps per edge) at {len(pts)} seeded off-grid (slew, load) points of "
+         f"the stretched grid, every timed transition of {len(cells)} cells; the same procedure and bound "
+         f"({100 * BOUND:g} %; energies {100 * BOUND:g} % of the gross supply energy) as `reports/solver.md`. "
+         f"Worst |error|:\n"]
+    L += _table(rows)
+    L.append("")
+    if viol:
+        L.append(f"{len(viol)} value(s) outside the bound:\n")
+        L += [f"- {v}" for v in viol]
+    else:
+        L.append("Every value is within the bound.")
+    L.append("")
+    return L
+
+
+def render_report(study: StudyResult, corners: list[dict], command: str, solver: dict | None = None) -> str:
     s, fac = study.supplies, study.factors
     vn, vr, v0 = s["near"], s["reduced"], s["nominal"]
     tt = study.vth["mos_tt"]
@@ -69,7 +101,7 @@ def render_report(study: StudyResult, corners: list[dict], command: str) -> str:
         L.append(f"- Checks: {c['checks']}.")
         L.append(f"- Run time: characterisation {c['seconds_characterize'] / 60:.1f} min, whole command "
                  f"{c['seconds_total'] / 60:.1f} min, with {c['jobs']} ngspice processes.")
-    L.append("- The reduced-supply accuracy of the NumPy solver (Release 2) is not measured here.\n")
+    L += _solver_section(solver)
 
     L.append("## Stack sizing factors\n")
     L.append("ρ is the width ratio by which each device of an m-high series stack (the cell's own L and diffusion "
@@ -198,6 +230,6 @@ def reasons(study: StudyResult) -> list[str]:
     return out
 
 
-def write_report(study: StudyResult, corners: list[dict], path: Path, command: str) -> Path:
-    atomic_write(Path(path), render_report(study, corners, command))
+def write_report(study: StudyResult, corners: list[dict], path: Path, command: str, solver: dict | None = None) -> Path:
+    atomic_write(Path(path), render_report(study, corners, command, solver))
     return Path(path)
