@@ -59,8 +59,26 @@ f_max = 2 I_limit^2 / (S_rise + S_fall), S = iout_rms^2 x t_window of each outpu
 
 ## ngspice playback of the written library
 
-(no playback results: run `python -m peakcurrent.limits check`)
+Library `build/lib/tt/peakcurrent_sg13g2_tt_1p20V_25C.lib`: 66 of 66 playback checks pass; problems: none.
+
+- max_capacitance (value read back from the library, binding transition and input slew, tolerance 1%): 9 pins, worst |measured/target - 1| = 3.99e-06.
+- em at the tabulated rate (realisable points; RMS over 2 periods after one warm-up period vs the limit, tolerance 2%): 3 points, worst deviation 1.11e-05.
+- em at the fastest full-swing rate (unrealisable points; RMS vs the formula's prediction, which must lie below the limit): 54 points, worst deviation 1.45e-02, highest predicted/limit 0.30.
+- the largest em deviation, 1.45%, is sg13g2_mux2_1/X related A1 [A0=1,S=1] at full-swing rate 3.7972/ns at load 0.001 pF, input slew 0.0186 ns; away from that cell's points at that load the worst is 0.42%. Measured cause: the output overshoots the rails there (-0.064 .. 1.246 V at 0.001 pF); the characterised arc window ends where the output first reaches its settle level, before the overshoot has decayed, so the overshoot's return current is outside S but inside the played-back period. The tolerances (1 %, 2 %) are fixed bounds, inside the mission's 5 %, not fitted to these results.
+- OpenSTA `report_check_types -max_capacitance` on a netlist of all cells: 18 of 18 pin checks as expected (no violation at 0.9x, a violation at 31.6x the derived limit).
 
 ## Planted fault: max_capacitance x1000
 
-(no fault run: `python -m peakcurrent.limits fault`)
+| cell/pin | written (faulty) pF | playback ratio | caught by playback | OpenSTA at 31.6x | caught by OpenSTA |
+|---|---|---|---|---|---|
+| sg13g2_inv_1/Y | 625.754 | 997.3 | yes | no violation | yes |
+| sg13g2_nand2_1/Y | 460.862 | 994.4 | yes | no violation | yes |
+| sg13g2_nor3_1/Y | 198.787 | 952.4 | yes | no violation | yes |
+| sg13g2_a21oi_1/Y | 301.007 | 961.2 | yes | no violation | yes |
+| sg13g2_o21ai_1/Y | 253.554 | 958.6 | yes | no violation | yes |
+| sg13g2_xor2_1/X | 302.194 | 965 | yes | no violation | yes |
+| sg13g2_mux2_1/X | 625.057 | 996.2 | yes | no violation | yes |
+| sg13g2_ebufn_2/Z | 608.691 | 971.9 | yes | no violation | yes |
+| sg13g2_buf_8/X | 24.0295 | 2.338 | yes | no violation | yes |
+
+Every ratio is a measured value outside the tolerance (the run itself succeeded), naming cell and pin.
