@@ -77,3 +77,23 @@ def test_ramp_time_follows_thresholds_and_derate():
     assert th.input_ramp_time(0.6e-9, "rise") == pytest.approx(1.0e-9)
     th2 = Thresholds(50, 50, 50, 50, 10, 90, 10, 90, 0.5)
     assert th2.input_ramp_time(0.8e-9, "fall") == pytest.approx(0.5e-9)
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_a_corner_is_characterised_on_its_own_kit_library_grids(kit, header, corner, tmp_path):
+    """ebufn_2's loads are offset by its own pin capacitance, which differs per corner:
+    the corner's kit library gives the grid, so the accuracy comparison stays point for point."""
+    from peakcurrent.characterize.config import SimOptions
+    from peakcurrent.characterize.run import plan_cell
+    from peakcurrent.cli import _grid_header
+    from peakcurrent.kit.header import read_header
+
+    c = get_corner(corner)
+    own = read_header(kit.liberty(c.reference), kit.lef, tmp_path)
+    grids = _grid_header(kit, header, c, tmp_path)
+    plan = plan_cell(kit, header, "sg13g2_ebufn_2", c, SimOptions(), tmp_path, grid_header=grids)
+    typ_plan = plan_cell(kit, header, "sg13g2_ebufn_2", c, SimOptions(), tmp_path)
+    loads = list(plan.grid.index("Z", "rise")[1])
+    assert loads == list(own.cell("sg13g2_ebufn_2").index("Z", "rise")[1])
+    assert loads != list(typ_plan.grid.index("Z", "rise")[1])
+    assert _grid_header(kit, header, get_corner("tt"), tmp_path) is header

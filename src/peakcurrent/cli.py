@@ -59,13 +59,25 @@ def lib_dir(build: Path, corner: str) -> Path:
     return Path(build) / "lib" / corner
 
 
+def _grid_header(kit, header, corner, build: Path):
+    """The index grids of the corner's own kit library (its per-cell offset loads follow
+    the pin capacitance at that corner), so the accuracy report compares point for point;
+    the typical header where the corner has no kit library of its own."""
+    from .kit.header import read_header
+
+    if not corner.reference or corner.reference == "typ":
+        return header
+    return read_header(kit.liberty(corner.reference), kit.lef, Path(build) / "cache")
+
+
 def cmd_characterize(args) -> int:
     from .characterize.run import characterize, plan_cell
 
     cfg = _config(args)
     kit, header = _kit_and_header(args)
-    plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, Path(args.build) / "work", refine=cfg.refine)
-             for c in cfg.cells]
+    grids = _grid_header(kit, header, cfg.corner, args.build)
+    plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, Path(args.build) / "work", refine=cfg.refine,
+                       grid_header=grids) for c in cfg.cells]
     t0 = time.time()
     characterize(kit, header, plans, results_dir(args.build, cfg.corner.name), jobs=args.jobs)
     print(f"characterised {len(plans)} cell(s) at {cfg.corner.name} in {time.time() - t0:.0f} s "

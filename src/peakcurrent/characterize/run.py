@@ -42,7 +42,11 @@ def default_jobs() -> int:
 
 
 def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOptions, workdir: Path,
-              cell_spice: Path | None = None, refine: Refinement | None = None, subckt: str | None = None) -> CellPlan:
+              cell_spice: Path | None = None, refine: Refinement | None = None, subckt: str | None = None,
+              grid_header: Header | None = None) -> CellPlan:
+    """Everything needed to characterise one cell.  ``grid_header``: the Liberty whose
+    per-cell index grids to use (the corner's own kit library, whose offset loads follow
+    the cell's pin capacitance at that corner, e.g. ebufn_2); default ``header``."""
     spice = Path(cell_spice).resolve() if cell_spice else kit.cell_spice
     sub = get_subckt(spice, subckt or cell)
     try:
@@ -58,7 +62,7 @@ def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOpti
                       inputs=tuple(arcs.inputs), outputs=tuple(arcs.outputs), enable_pins=tuple(enable.items()),
                       cell_spice=str(spice), corner=corner, thresholds=header.thresholds,
                       time_s=header.units.time_s, cap_f=header.units.capacitance_f, opts=opts, workdir=str(workdir))
-    return CellPlan(ctx, arcs, Grid.from_kit(cg, refine))
+    return CellPlan(ctx, arcs, Grid.from_kit((grid_header or header).cell(cell), refine))
 
 
 def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header) -> CellResult:

@@ -56,9 +56,9 @@ Corner mos_ff/res_bcs, -40 C, 1.32 V. Currents in uA over the arc window from th
 | sg13g2_mux2_1 | S fall -> X rise | A0=1 A1=0 | 419.3 | 177.2 | 135.4 | 399.9 | 174.5 | 121.1 |
 | sg13g2_mux2_1 | S rise -> X rise | A0=0 A1=1 | 402.2 | 177.0 | 126.1 | 399.4 | 175.0 | 118.1 |
 | sg13g2_mux2_1 | S rise -> X fall | A0=1 A1=0 | 191.4 | 92.4 | 37.0 | 463.9 | 228.0 | 139.7 |
-| sg13g2_ebufn_2 | A fall -> Z fall | TE_B=0 | 322.3 | 91.5 | 19.7 | 489.4 | 243.8 | 186.3 |
-| sg13g2_ebufn_2 | A rise -> Z rise | TE_B=0 | 385.3 | 176.9 | 148.6 | 383.6 | 175.8 | 142.2 |
-| sg13g2_ebufn_2 | TE_B fall -> Z fall | A=0 | 472.4 | 147.6 | 27.9 | 489.8 | 244.2 | 192.6 |
-| sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 802.7 | 252.3 | 146.1 | 383.9 | 176.0 | 131.4 |
+| sg13g2_ebufn_2 | A fall -> Z fall | TE_B=0 | 322.3 | 91.4 | 19.7 | 489.4 | 243.8 | 186.3 |
+| sg13g2_ebufn_2 | A rise -> Z rise | TE_B=0 | 385.3 | 176.9 | 148.7 | 383.6 | 175.8 | 142.4 |
+| sg13g2_ebufn_2 | TE_B fall -> Z fall | A=0 | 472.4 | 147.4 | 27.9 | 489.8 | 244.2 | 192.6 |
+| sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 802.7 | 251.1 | 146.2 | 383.9 | 176.0 | 131.6 |
 | sg13g2_buf_8 | A fall -> X fall | - | 938.1 | 422.7 | 89.7 | 3766.3 | 1856.3 | 1140.5 |
 | sg13g2_buf_8 | A rise -> X rise | - | 3249.0 | 1417.9 | 1005.0 | 3235.6 | 1410.0 | 963.1 |

@@ -56,9 +56,9 @@ Corner mos_ss/res_wcs, 125 C, 1.08 V. Currents in uA over the arc window from th
 | sg13g2_mux2_1 | S fall -> X rise | A0=1 A1=0 | 157.7 | 62.0 | 51.3 | 131.8 | 61.0 | 47.0 |
 | sg13g2_mux2_1 | S rise -> X rise | A0=0 A1=1 | 132.9 | 61.9 | 50.4 | 131.8 | 61.2 | 47.3 |
 | sg13g2_mux2_1 | S rise -> X fall | A0=1 A1=0 | 90.4 | 34.8 | 14.2 | 150.4 | 81.8 | 56.0 |
-| sg13g2_ebufn_2 | A fall -> Z fall | TE_B=0 | 131.6 | 35.4 | 8.3 | 165.0 | 89.5 | 75.0 |
-| sg13g2_ebufn_2 | A rise -> Z rise | TE_B=0 | 125.2 | 61.3 | 55.6 | 124.7 | 61.0 | 53.5 |
+| sg13g2_ebufn_2 | A fall -> Z fall | TE_B=0 | 131.6 | 35.5 | 8.3 | 165.0 | 89.5 | 75.0 |
+| sg13g2_ebufn_2 | A rise -> Z rise | TE_B=0 | 125.2 | 61.3 | 55.6 | 124.6 | 61.0 | 53.4 |
 | sg13g2_ebufn_2 | TE_B fall -> Z fall | A=0 | 259.5 | 58.4 | 11.5 | 165.0 | 89.6 | 76.3 |
-| sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 350.5 | 91.8 | 57.5 | 124.7 | 61.0 | 52.7 |
+| sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 350.5 | 92.8 | 57.5 | 124.7 | 61.0 | 52.6 |
 | sg13g2_buf_8 | A fall -> X fall | - | 385.6 | 160.4 | 38.1 | 1223.2 | 667.4 | 484.2 |
 | sg13g2_buf_8 | A rise -> X rise | - | 1072.6 | 495.4 | 405.4 | 1068.6 | 492.9 | 390.8 |
