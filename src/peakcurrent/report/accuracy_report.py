@@ -110,6 +110,7 @@ def write_accuracy_report(results: list[CellResult], header: Header, kit: Kit, c
     lines += ["### Largest delay errors", "", md_table(
         ["cell", "arc", "table", "slew", "load", "ours", "kit", "error"],
         [[c.cell, c.arc, c.table, *_argmax_point(c)] for c in worst]), ""]
+    lines += timing_evidence(comps)
     # power
     p_edge, p_cycle = summary(_errs(comps, "power")), summary(cycle_errors(comps))
     rows = []
@@ -253,6 +254,80 @@ def power_evidence(results: list[CellResult], header: Header, ref_lib: Path, com
         f"against the kit's leakage is at most {STATIC_BOUND:.0%} (measured {pct(lt['median'])}: {ok_s}). The "
         "per-edge energies and the paper's leakage figure are written as the paper defines them and reported "
         "against the kit without a bound: their spread is the kit's accounting convention, measured above.", ""]
+
+
+def default_arc_evidence(comps: list[Comparison]) -> dict[str, np.ndarray]:
+    """For default arcs (no ``when``) that stand beside ``when`` arcs of the same pins: our
+    error, and where the kit's own default value lies between the kit's state tables.
+
+    Ours is the pointwise maximum over the states (``liberty.tables``); ``position`` is
+    (kit default - kit min) / (kit max - kit min) over the states, 0 = the fastest state,
+    1 = the slowest, where the states differ by more than 5 %."""
+    by_key = defaultdict(list)
+    for c in comps:
+        if c.kind in ("delay", "transition") and " when " in c.arc:
+            by_key[(c.cell, c.arc.split(" when ")[0], c.table)].append(c)
+    err, pos, err_at = [], [], []
+    for c in comps:
+        states = by_key.get((c.cell, c.arc, c.table))
+        if c.kind not in ("delay", "transition") or " when " in c.arc or not states:
+            continue
+        if any(s.kit.shape != c.kit.shape for s in states):
+            continue
+        kmin = np.min([s.kit for s in states], axis=0)
+        kmax = np.max([s.kit for s in states], axis=0)
+        spread = (kmax - kmin) > 0.05 * np.abs(kmax)
+        err.append(c.rel_error.ravel())
+        pos.append(((c.kit - kmin) / np.where(spread, kmax - kmin, 1.0))[spread])
+        err_at.append(c.rel_error[spread])
+    cat = lambda x: np.concatenate(x) if x else np.array([])  # noqa: E731
+    return {"error": cat(err), "position": cat(pos), "error_at_position": cat(err_at)}
+
+
+def timing_evidence(comps: list[Comparison]) -> list[str]:
+    """Where the largest timing errors sit, measured: default arcs and three-state disable arcs."""
+    ev = default_arc_evidence(comps)
+    when = np.concatenate([c.rel_error.ravel() for c in comps if c.kind in ("delay", "transition")
+                           and " when " in c.arc] or [np.array([])])
+    out = ["### Where the largest timing errors sit", ""]
+    if ev["error"].size:
+        e, w, pos, ea = summary(ev["error"]), summary(when), ev["position"], ev["error_at_position"]
+        out.append(
+            f"- **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): {e['n']} values, median "
+            f"{pct(e['median'])}, worst {pct(e['worst'])}; the `when` arcs of the same cells, state by state: median "
+            f"{pct(w['median'])}, worst {pct(w['worst'])}. Our default table is the pointwise maximum over the states "
+            f"(what STA must assume when no state is known). Where the kit's states differ by more than 5 % "
+            f"({pos.size} values), the kit's own default is its slowest state (within 10 % of the spread) at "
+            f"{np.mean(pos >= 0.9):.0%} of them, as ours is; at the other {np.mean(pos < 0.9):.0%} it lies below "
+            f"(median position {np.median(pos[pos < 0.9]) if np.any(pos < 0.9) else float('nan'):.2f}, 0 = fastest "
+            f"state, 1 = slowest), and there our error has median {pct(np.median(ea[pos < 0.9]) if np.any(pos < 0.9) else float('nan'))}, "
+            f"worst {pct(ea[pos < 0.9].max() if np.any(pos < 0.9) else float('nan'))}, against median "
+            f"{pct(np.median(ea[pos >= 0.9]) if np.any(pos >= 0.9) else float('nan'))} where the kit takes the slowest "
+            f"state: the largest default-arc errors are where the kit's default is not the worst case of its own "
+            f"state tables."
+            if pos.size else "")
+    for tt, rule in (("three_state_enable", "from the input threshold to the output threshold, the output driven "
+                      "from the opposite rail, as for a combinational arc"),
+                     ("three_state_disable", "from the input threshold to the driver's current falling to (100 - "
+                      "upper slew threshold) % of its on-value, the output held at the slew threshold by a probe")):
+        arcs = [c for c in comps if c.timing_type == tt and c.kind == "delay"]
+        if not arcs:
+            continue
+        d = summary(np.concatenate([c.rel_error.ravel() for c in arcs]))
+        neg_slews = sorted({c.slews[i] for c in arcs for i, j in zip(*np.nonzero(c.ours < 0))})
+        kit_neg = sum(int((c.kit < 0).sum()) for c in arcs)
+        worst_c = max(arcs, key=lambda c: c.rel_error.max())
+        worst_neg = bool(worst_c.ours.ravel()[np.argmax(worst_c.rel_error)] < 0)
+        out.append(
+            f"- **{tt}** (ebufn_2 TE_B): median {pct(d['median'])}, worst {pct(d['worst'])}. Our delay runs {rule} "
+            f"(`liberty.tables`); the kit's header does not state its definition. "
+            + (f"{sum(int((c.ours < 0).sum()) for c in arcs)} of our {sum(c.ours.size for c in arcs)} delays are "
+               f"negative (the kit's: {kit_neg}), all at input slews of {min(neg_slews):g} {'ns'} and above: under a "
+               f"slow ramp the enable device switches while the input is still short of its 50 % threshold. "
+               f"Liberty allows negative delays"
+               + ("; the worst error of this arc is at one of these points." if worst_neg else ".")
+               if neg_slews else "None of our delays is negative."))
+    return [x for x in out if x] + [""] if len(out) > 2 else []
 
 
 def _argmax_point(c: Comparison):

@@ -56,6 +56,11 @@ Bound (mission): median delay error <= 25% for every cell.
 | sg13g2_ebufn_2 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.0054993 | 0.00038 | 0.07931 | 99.5 % |
 | sg13g2_xor2_1 | A->X combinational | cell_fall | 0.0186 | 0.001 | 0.08739 | 0.04425 | 97.5 % |
 
+### Where the largest timing errors sit
+- **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 3.1 %, worst 109.2 %; the `when` arcs of the same cells, state by state: median 1.8 %, worst 19.0 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (473 values), the kit's own default is its slowest state (within 10 % of the spread) at 82% of them, as ours is; at the other 18% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 12.6 %, worst 109.2 %, against median 3.5 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
+- **three_state_enable** (ebufn_2 TE_B): median 15.9 %, worst 99.5 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
+- **three_state_disable** (ebufn_2 TE_B): median 33.4 %, worst 125.4 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. 14 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+
 ## Internal power and leakage
 
 | cell | per-edge median | per-edge worst | rise+fall median | rise+fall worst | leakage median | leakage worst |
