@@ -41,13 +41,31 @@ from `cornerMOSlv.lib` and `cornerRES.lib` where the kit lies, and runs each ngs
 single-threaded (`set num_threads=1`, `OMP_NUM_THREADS=1`, `OMP_WAIT_POLICY=passive`)
 in a process pool.
 
+## What CI checks, and how long it takes
+
+`.ci/run` runs `make test`. The suite characterises a fixed sample afresh with ngspice
+(inv_1, nand2_1, xor2_1, ebufn_2, buf_8 on a reduced grid; the five cells of a timed
+path on the refined grid), writes its Liberty, and checks: structure re-read with
+liberty-parser, OpenSTA reads every Liberty, SPEF and SDF with no warning, Yosys maps
+a small design (logic and a tristate bus), timed paths and off-grid points against
+transistor-level ngspice, median delay error against the kit, the solver against
+ngspice, the bench's baseline with a change set, the limits with their ngspice
+playback, and the planted faults (rise/fall swapped, a unit off by 1000, a wrong
+timing sense, one transistor's length doubled, C_load·Vdd² on fall, buf_8's output
+stage lengthened, max_capacitance ×1000, a coarse solver step), each caught by value
+on its arc. It prints a per-stage duration summary at the end.
+
+Measured on a clean clone of this checkout restricted to two cores
+(`taskset -c 0,1 bash .ci/run`): 11 min 12 s for 151 tests, against CI's 60-minute
+budget.
+
 ## Other commands
 
 | command | what it does |
 |---|---|
 | `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms and a flag line per move beyond tolerance; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid) |
 | `peakcurrent limits all` | max_capacitance by ngspice root finding, em tables, ngspice playback, OpenSTA `report_check_types`, the planted ×1000 fault, `reports/limits.md` |
-| `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, `reports/dvfs_stack.md` |
+| `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, the NumPy solver against ngspice at the reduced supply, `reports/dvfs_stack.md` |
 | `peakcurrent solver {tables,accuracy,speed,report}` | the NumPy MNA solver: device I-V/C-V tables swept once per corner, replay of the timed arcs, accuracy against ngspice at unseen points, speed, `reports/solver.md`; `peakcurrent bench --engine solver` uses it as the bench's fast mode |
 | `peakcurrent timing all` | timed paths of our cells with project-written SPEF wires vs one transistor-level ngspice transient, OpenSTA's SDF read back, off-grid interpolation vs ngspice and the grid rule, `reports/timing.md` |
 | `python3 benchmarks/throughput.py` | one ngspice process per point vs the project's chunked decks, side by side |
