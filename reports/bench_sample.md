@@ -1,20 +1,20 @@
 # Regression bench: a real run
 
-Baseline bench/baseline.toml: 9 cell(s) at tt, reltol 0.001, method trap; engine ngspice; kit files verified against the pinned hashes. The full run (baseline and 11 change sets, every cell simulated afresh) took 27 min on 6 ngspice workers; every flagged point of it is in build/bench/flags_<change set>.txt.
+Baseline bench/baseline.toml: 9 cell(s) at tt, reltol 0.001, method trap; engine ngspice; kit files verified against the pinned hashes. The full run (baseline and 11 change sets, every cell simulated afresh, with max_capacitance found by ngspice root finding on every configuration) took 45 min on 8 ngspice workers; every flagged point of it is in build/bench/flags_<change set>.txt.
 
 | change set | expected | values compared | flagged | (cell, arc, quantity) flagged | as expected |
 |---|---|---|---|---|---|
-| corner_ff | flags | 28972 | 28347 | 660 | yes |
-| corner_ss | flags | 28972 | 27893 | 661 | yes |
-| fault_buf8_long_output_stage | flags | 28972 | 889 | 21 | yes |
-| fault_cv2_on_fall | flags | 28972 | 2842 | 58 | yes |
-| fault_nand2_one_long_transistor | flags | 28972 | 769 | 38 | yes |
-| method_gear | quiet | 28972 | 0 | 0 | yes |
-| model_card | flags | 28972 | 6813 | 385 | yes |
-| reltol_1e-2 | any | 28972 | 0 | 0 | yes |
-| reltol_1e-4 | quiet | 28972 | 0 | 0 | yes |
-| timestep_coarse | any | 28972 | 71 | 39 | yes |
-| timestep_fine | quiet | 28972 | 0 | 0 | yes |
+| corner_ff | flags | 28981 | 28356 | 669 | yes |
+| corner_ss | flags | 28981 | 27902 | 670 | yes |
+| fault_buf8_long_output_stage | flags | 28981 | 890 | 22 | yes |
+| fault_cv2_on_fall | flags | 28981 | 2842 | 58 | yes |
+| fault_nand2_one_long_transistor | flags | 28981 | 770 | 39 | yes |
+| method_gear | quiet | 28981 | 0 | 0 | yes |
+| model_card | flags | 28981 | 6815 | 387 | yes |
+| reltol_1e-2 | any | 28981 | 0 | 0 | yes |
+| reltol_1e-4 | quiet | 28981 | 0 | 0 | yes |
+| timestep_coarse | any | 28981 | 71 | 39 | yes |
+| timestep_fine | quiet | 28981 | 0 | 0 | yes |
 
 ## Tolerances against the numerical spread
 
@@ -32,6 +32,7 @@ Relative tolerance each quantity would need for the change sets that must move n
 | iout_peak | 0.0191 | 0.00636 | 0.05 | 0.05 | rel 0.1, abs 5e-07 |
 | iout_rms | 0.0102 | 0.000455 | 0.000482 | 0.0102 | rel 0.02, abs 1e-07 |
 | leakage_power | 0 | 0 | 0 | 0 | rel 0.005, abs 1e-13 |
+| max_capacitance | 0 | 0 | 0 | 0 | rel 0.02, abs 1e-16 |
 | passive_power | 0 | 0 | 0 | 0 | rel 0.01, abs 5e-17 |
 | transition | 0.0172 | 0 | 0 | 0.0172 | rel 0.05, abs 5e-13, 0.002 x slew |
 
@@ -39,7 +40,7 @@ Relative tolerance each quantity would need for the change sets that must move n
 
 MOS section mos_ff with the kit's fast conditions (res_bcs, -40 C, 1.32 V): every arc must move.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 115/115, buf_8 21/21, ebufn_2 50/51, inv_1 21/21, mux2_1 133/133, nand2_1 45/45, nor3_1 79/79, o21ai_1 115/115, xor2_1 81/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 116/116, buf_8 22/22, ebufn_2 51/52, inv_1 22/22, mux2_1 134/134, nand2_1 46/46, nor3_1 80/80, o21ai_1 116/116, xor2_1 82/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -53,6 +54,7 @@ MOS section mos_ff with the kit's fast conditions (res_bcs, -40 C, 1.32 V): ever
 | iout_peak | 2842 | 6.06e-01 | 8.66e-01 | rel 0.1, abs 5e-07 | 2842 |
 | iout_rms | 2842 | 5.00e-01 | 1.37e+00 | rel 0.02, abs 1e-07 | 2842 |
 | leakage_power | 48 | 6.90e-01 | 1.95e+00 | rel 0.005, abs 1e-13 | 48 |
+| max_capacitance | 9 | 5.71e-01 | 6.19e-01 | rel 0.02, abs 1e-16 | 9 |
 | passive_power | 476 | 2.89e-01 | 3.61e+01 | rel 0.01, abs 5e-17 | 473 |
 | transition | 2856 | 3.03e-01 | 3.67e-01 | rel 0.05, abs 5e-13, 0.002 x slew | 2849 |
 
@@ -65,7 +67,7 @@ Histogram of |relative delta| over every value:
   0.01..0.05     70 
    0.05..0.1   2214 ####
    0.1..0.25   3513 #######
-     0.25..1  20850 ########################################
+     0.25..1  20859 ########################################
       1..inf   2312 ####
 ```
 
@@ -82,7 +84,7 @@ Largest moves (by delta over tolerance):
 | sg13g2_mux2_1 | leakage | leakage_power | !A0&!A1&!S | 2.129e-10 | 5.224e-10 | +145.33 % | 290.67 |
 | sg13g2_a21oi_1 | leakage | leakage_power | !A1&!A2&!B1 | 8.784e-11 | 2.15e-10 | +144.72 % | 289.45 |
 
-Flags (28347 points in 660 (cell, arc, quantity); worst point of each, first 8):
+Flags (28356 points in 669 (cell, arc, quantity); worst point of each, first 8):
 
 ```
 FLAG sg13g2_nand2_1 | leakage | leakage_power | !A&!B | base 4.71808e-11 | new 1.39409e-10 | delta +9.223e-11 (+195.48 %) | limit 2.36e-13 [4 point(s)]
@@ -101,7 +103,7 @@ FLAG sg13g2_a21oi_1 | leakage | leakage_power | !A1&!A2&!B1 | base 8.78395e-11 |
 
 MOS section mos_ss with the kit's slow conditions (res_wcs, 125 C, 1.08 V): every arc must move.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 115/115, buf_8 21/21, ebufn_2 51/51, inv_1 21/21, mux2_1 133/133, nand2_1 45/45, nor3_1 79/79, o21ai_1 115/115, xor2_1 81/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 116/116, buf_8 22/22, ebufn_2 52/52, inv_1 22/22, mux2_1 134/134, nand2_1 46/46, nor3_1 80/80, o21ai_1 116/116, xor2_1 82/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -115,6 +117,7 @@ MOS section mos_ss with the kit's slow conditions (res_wcs, 125 C, 1.08 V): ever
 | iout_peak | 2842 | 4.25e-01 | 4.77e-01 | rel 0.1, abs 5e-07 | 2842 |
 | iout_rms | 2842 | 3.95e-01 | 5.15e-01 | rel 0.02, abs 1e-07 | 2842 |
 | leakage_power | 48 | 4.31e+00 | 3.18e+01 | rel 0.005, abs 1e-13 | 48 |
+| max_capacitance | 9 | 3.56e-01 | 1.22e+00 | rel 0.02, abs 1e-16 | 9 |
 | passive_power | 476 | 2.38e-01 | 5.82e+00 | rel 0.01, abs 5e-17 | 472 |
 | transition | 2856 | 5.48e-01 | 7.04e-01 | rel 0.05, abs 5e-13, 0.002 x slew | 2851 |
 
@@ -127,8 +130,8 @@ Histogram of |relative delta| over every value:
   0.01..0.05    116 
    0.05..0.1   2269 ####
    0.1..0.25   4140 ########
-     0.25..1  21916 ########################################
-      1..inf    509 #
+     0.25..1  21924 ########################################
+      1..inf    510 #
 ```
 
 Largest moves (by delta over tolerance):
@@ -144,7 +147,7 @@ Largest moves (by delta over tolerance):
 | sg13g2_xor2_1 | leakage | leakage_power | A&B | 1.016e-10 | 1.221e-09 | +1102.01 % | 2204.02 |
 | sg13g2_a21oi_1 | leakage | leakage_power | A1&A2&!B1 | 8.874e-11 | 1.006e-09 | +1033.95 % | 2067.89 |
 
-Flags (27893 points in 661 (cell, arc, quantity); worst point of each, first 8):
+Flags (27902 points in 670 (cell, arc, quantity); worst point of each, first 8):
 
 ```
 FLAG sg13g2_nor3_1 | leakage | leakage_power | A&B&!C | base 1.33543e-11 | new 4.38491e-10 | delta +4.251e-10 (+3183.51 %) | limit 1e-13 [8 point(s)]
@@ -161,7 +164,7 @@ FLAG sg13g2_ebufn_2 | leakage | leakage_power | !A&TE_B | base 1.08075e-10 | new
 
 Planted fault: sg13g2_buf_8's output-stage transistors (those whose drain or source is X) with channel length doubled; must move buf_8's peak current and delay beyond tolerance.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 0/115, buf_8 21/21, ebufn_2 0/51, inv_1 0/21, mux2_1 0/133, nand2_1 0/45, nor3_1 0/79, o21ai_1 0/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 0/116, buf_8 22/22, ebufn_2 0/52, inv_1 0/22, mux2_1 0/134, nand2_1 0/46, nor3_1 0/80, o21ai_1 0/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -175,19 +178,20 @@ Planted fault: sg13g2_buf_8's output-stage transistors (those whose drain or sou
 | iout_peak | 2842 | 0.00e+00 | 5.20e-01 | rel 0.1, abs 5e-07 | 93 |
 | iout_rms | 2842 | 0.00e+00 | 4.91e-01 | rel 0.02, abs 1e-07 | 96 |
 | leakage_power | 48 | 0.00e+00 | 1.40e+00 | rel 0.005, abs 1e-13 | 2 |
+| max_capacitance | 9 | 0.00e+00 | 5.25e-01 | rel 0.02, abs 1e-16 | 1 |
 | passive_power | 476 | 0.00e+00 | 0.00e+00 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 0.00e+00 | 9.46e-01 | rel 0.05, abs 5e-13, 0.002 x slew | 94 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  28007 ########################################
+   0..0.0001  28015 ########################################
 0.0001..0.001     26 
  0.001..0.01     17 
   0.01..0.05     46 
    0.05..0.1     65 
    0.1..0.25    320 
-     0.25..1    490 #
+     0.25..1    491 #
       1..inf      1 
 ```
 
@@ -204,7 +208,7 @@ Largest moves (by delta over tolerance):
 | sg13g2_buf_8 | A rise -> X rise (combinational) | cell_rise | slew 0.174 load 2.4 | 9.369e-10 | 1.819e-09 | +94.19 % | 188.39 |
 | sg13g2_buf_8 | A rise -> X rise (combinational) | cell_rise | slew 0.0966 load 1.44 | 5.8e-10 | 1.121e-09 | +93.27 % | 186.54 |
 
-Flags (889 points in 21 (cell, arc, quantity); worst point of each, first 8):
+Flags (890 points in 22 (cell, arc, quantity); worst point of each, first 8):
 
 ```
 FLAG sg13g2_buf_8 | leakage | leakage_power | A | base 4.83541e-10 | new 1.16143e-09 | delta +6.779e-10 (+140.19 %) | limit 2.42e-12 [2 point(s)]
@@ -212,9 +216,9 @@ FLAG sg13g2_buf_8 | A rise -> X rise (combinational) | cell_rise | slew 0.0186 l
 FLAG sg13g2_buf_8 | A fall -> X fall (combinational) | cell_fall | slew 0.0186 load 0.001 | base 5.172e-11 | new 7.3752e-11 | delta +2.203e-11 (+42.60 %) | limit 2.59e-13 [49 point(s)]
 FLAG sg13g2_buf_8 | A rise -> X rise (combinational) | rise_power | slew 0.0966 load 0.001 | base 2.29738e-14 | new 3.85768e-14 | delta +1.56e-14 (+67.92 %) | limit 2.3e-16 [49 point(s)]
 FLAG sg13g2_buf_8 | A fall -> X fall (combinational) | fall_power | slew 0.0186 load 0.001 | base 3.57948e-14 | new 5.02843e-14 | delta +1.449e-14 (+40.48 %) | limit 3.58e-16 [49 point(s)]
+FLAG sg13g2_buf_8 | X output | max_capacitance | - | base 2.46313e-14 | new 3.7573e-14 | delta +1.294e-14 (+52.54 %) | limit 4.93e-16 [1 point(s)]
 FLAG sg13g2_buf_8 | A rise -> X rise (combinational) | iout_rms | slew 0.0186 load 2.4 | base 0.000832642 | new 0.000424217 | delta -0.0004084 (-49.05 %) | limit 1.67e-05 [48 point(s)]
 FLAG sg13g2_buf_8 | A rise -> X rise (combinational) | rise_transition | slew 0.0186 load 0.5184 | base 2.66631e-10 | new 5.18735e-10 | delta +2.521e-10 (+94.55 %) | limit 1.33e-11 [48 point(s)]
-FLAG sg13g2_buf_8 | A fall -> X fall (combinational) | input_capacitance | slew 0.0966 load 2.4 | base 8.91775e-15 | new 8.10098e-15 | delta -8.168e-16 (-9.16 %) | limit 4.46e-17 [23 point(s)]
 ```
 
 ![deltas](deltas_fault_buf8_long_output_stage.png)
@@ -223,7 +227,7 @@ FLAG sg13g2_buf_8 | A fall -> X fall (combinational) | input_capacitance | slew 
 
 Planted fault: C_load Vdd^2 subtracted on the output fall instead of the rise; must be flagged on internal power.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 10/115, buf_8 2/21, ebufn_2 4/51, inv_1 2/21, mux2_1 12/133, nand2_1 4/45, nor3_1 6/79, o21ai_1 10/115, xor2_1 8/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 10/116, buf_8 2/22, ebufn_2 4/52, inv_1 2/22, mux2_1 12/134, nand2_1 4/46, nor3_1 6/80, o21ai_1 10/116, xor2_1 8/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -237,13 +241,14 @@ Planted fault: C_load Vdd^2 subtracted on the output fall instead of the rise; m
 | iout_peak | 2842 | 0.00e+00 | 0.00e+00 | rel 0.1, abs 5e-07 | 0 |
 | iout_rms | 2842 | 0.00e+00 | 0.00e+00 | rel 0.02, abs 1e-07 | 0 |
 | leakage_power | 48 | 0.00e+00 | 0.00e+00 | rel 0.005, abs 1e-13 | 0 |
+| max_capacitance | 9 | 0.00e+00 | 0.00e+00 | rel 0.02, abs 1e-16 | 0 |
 | passive_power | 476 | 0.00e+00 | 0.00e+00 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 0.00e+00 | 0.00e+00 | rel 0.05, abs 5e-13, 0.002 x slew | 0 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  26130 ########################################
+   0..0.0001  26139 ########################################
 0.0001..0.001      0 
  0.001..0.01      0 
   0.01..0.05     10 
@@ -283,7 +288,7 @@ FLAG sg13g2_nand2_1 | A fall -> Y rise when B=1 (combinational) | rise_power | s
 
 Planted fault: one transistor of sg13g2_nand2_1 (XN0, the pull-down next to Y, gate A) with its channel length doubled; must move the A arcs of nand2_1 beyond tolerance.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 0/115, buf_8 0/21, ebufn_2 0/51, inv_1 0/21, mux2_1 0/133, nand2_1 38/45, nor3_1 0/79, o21ai_1 0/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 0/116, buf_8 0/22, ebufn_2 0/52, inv_1 0/22, mux2_1 0/134, nand2_1 39/46, nor3_1 0/80, o21ai_1 0/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -297,16 +302,17 @@ Planted fault: one transistor of sg13g2_nand2_1 (XN0, the pull-down next to Y, g
 | iout_peak | 2842 | 0.00e+00 | 1.53e-01 | rel 0.1, abs 5e-07 | 7 |
 | iout_rms | 2842 | 0.00e+00 | 1.34e-01 | rel 0.02, abs 1e-07 | 102 |
 | leakage_power | 48 | 0.00e+00 | 1.78e+00 | rel 0.005, abs 1e-13 | 3 |
+| max_capacitance | 9 | 0.00e+00 | 4.67e-02 | rel 0.02, abs 1e-16 | 1 |
 | passive_power | 476 | 0.00e+00 | 3.76e-02 | rel 0.01, abs 5e-17 | 1 |
 | transition | 2856 | 0.00e+00 | 2.00e-01 | rel 0.05, abs 5e-13, 0.002 x slew | 62 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  27091 ########################################
+   0..0.0001  27099 ########################################
 0.0001..0.001     99 
  0.001..0.01    546 #
-  0.01..0.05    478 #
+  0.01..0.05    479 #
    0.05..0.1    283 
    0.1..0.25    330 
      0.25..1    109 
@@ -326,7 +332,7 @@ Largest moves (by delta over tolerance):
 | sg13g2_nand2_1 | A fall -> Y rise when B=1 (combinational) | input_capacitance | slew 0.0186 load 0.0648 | 2.648e-15 | 3.521e-15 | +32.99 % | 65.98 |
 | sg13g2_nand2_1 | A fall -> Y rise when B=1 (combinational) | input_capacitance | slew 0.0186 load 0.039 | 2.649e-15 | 3.519e-15 | +32.81 % | 65.63 |
 
-Flags (769 points in 38 (cell, arc, quantity); worst point of each, first 8):
+Flags (770 points in 39 (cell, arc, quantity); worst point of each, first 8):
 
 ```
 FLAG sg13g2_nand2_1 | leakage | leakage_power | !A&B | base 4.06588e-11 | new 1.13227e-10 | delta +7.257e-11 (+178.48 %) | limit 2.03e-13 [3 point(s)]
@@ -343,7 +349,7 @@ FLAG sg13g2_nand2_1 | B fall -> Y rise when A=1 (combinational) | cell_rise | sl
 
 Integration method gear instead of trap: a numerical change that must move nothing beyond tolerance.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 0/115, buf_8 0/21, ebufn_2 0/51, inv_1 0/21, mux2_1 0/133, nand2_1 0/45, nor3_1 0/79, o21ai_1 0/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 0/116, buf_8 0/22, ebufn_2 0/52, inv_1 0/22, mux2_1 0/134, nand2_1 0/46, nor3_1 0/80, o21ai_1 0/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -357,14 +363,15 @@ Integration method gear instead of trap: a numerical change that must move nothi
 | iout_peak | 2842 | 4.18e-04 | 1.95e-02 | rel 0.1, abs 5e-07 | 0 |
 | iout_rms | 2842 | 1.26e-04 | 3.64e-02 | rel 0.02, abs 1e-07 | 0 |
 | leakage_power | 48 | 0.00e+00 | 0.00e+00 | rel 0.005, abs 1e-13 | 0 |
+| max_capacitance | 9 | 4.22e-06 | 6.04e-04 | rel 0.02, abs 1e-16 | 0 |
 | passive_power | 476 | 5.47e-05 | 4.42e-03 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 7.00e-05 | 1.12e-01 | rel 0.05, abs 5e-13, 0.002 x slew | 0 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  11897 ########################################
-0.0001..0.001  11333 ######################################
+   0..0.0001  11905 ########################################
+0.0001..0.001  11334 ######################################
  0.001..0.01   5337 ##################
   0.01..0.05    387 #
    0.05..0.1      6 
@@ -392,7 +399,7 @@ No move beyond tolerance.
 
 A model-card update: a copy of cornerMOSlv.lib (generated under build/) with the nmos flat-band factor sg13g2_lv_nmos_vfbo of mos_tt raised 3 % (about 28 mV of threshold): nmos-driven edges must move.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 62/115, buf_8 16/21, ebufn_2 29/51, inv_1 15/21, mux2_1 88/133, nand2_1 27/45, nor3_1 35/79, o21ai_1 64/115, xor2_1 49/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 62/116, buf_8 17/22, ebufn_2 29/52, inv_1 15/22, mux2_1 88/134, nand2_1 28/46, nor3_1 35/80, o21ai_1 64/116, xor2_1 49/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -406,17 +413,18 @@ A model-card update: a copy of cornerMOSlv.lib (generated under build/) with the
 | iout_peak | 2842 | 1.05e-02 | 1.19e-01 | rel 0.1, abs 5e-07 | 4 |
 | iout_rms | 2842 | 7.25e-03 | 4.71e-01 | rel 0.02, abs 1e-07 | 1079 |
 | leakage_power | 48 | 1.39e-01 | 6.23e-01 | rel 0.005, abs 1e-13 | 30 |
+| max_capacitance | 9 | 2.39e-04 | 6.63e-02 | rel 0.02, abs 1e-16 | 2 |
 | passive_power | 476 | 9.16e-06 | 4.17e+00 | rel 0.01, abs 5e-17 | 56 |
 | transition | 2856 | 9.90e-03 | 7.95e-02 | rel 0.05, abs 5e-13, 0.002 x slew | 762 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001   3626 ##################
-0.0001..0.001   3521 #################
+   0..0.0001   3630 ##################
+0.0001..0.001   3524 #################
  0.001..0.01   8074 ########################################
-  0.01..0.05   7871 #######################################
-   0.05..0.1   3916 ###################
+  0.01..0.05   7872 #######################################
+   0.05..0.1   3917 ###################
    0.1..0.25   1041 #####
      0.25..1    785 ####
       1..inf    138 #
@@ -435,7 +443,7 @@ Largest moves (by delta over tolerance):
 | sg13g2_a21oi_1 | leakage | leakage_power | A1&!A2&!B1 | 7.897e-11 | 1.198e-10 | +51.77 % | 103.54 |
 | sg13g2_nand2_1 | leakage | leakage_power | A&!B | 3.831e-11 | 5.764e-11 | +50.46 % | 100.93 |
 
-Flags (6813 points in 385 (cell, arc, quantity); worst point of each, first 8):
+Flags (6815 points in 387 (cell, arc, quantity); worst point of each, first 8):
 
 ```
 FLAG sg13g2_o21ai_1 | leakage | leakage_power | A1&A2&!B1 | base 4.95186e-11 | new 8.03614e-11 | delta +3.084e-11 (+62.29 %) | limit 2.48e-13 [5 point(s)]
@@ -454,7 +462,7 @@ FLAG sg13g2_mux2_1 | leakage | leakage_power | !A0&A1&!S | base 2.06526e-10 | ne
 
 ngspice reltol loosened from 1e-3 to 1e-2: shows which quantities a sloppy simulation setting moves.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 0/115, buf_8 0/21, ebufn_2 0/51, inv_1 0/21, mux2_1 0/133, nand2_1 0/45, nor3_1 0/79, o21ai_1 0/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 0/116, buf_8 0/22, ebufn_2 0/52, inv_1 0/22, mux2_1 0/134, nand2_1 0/46, nor3_1 0/80, o21ai_1 0/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -468,14 +476,15 @@ ngspice reltol loosened from 1e-3 to 1e-2: shows which quantities a sloppy simul
 | iout_peak | 2842 | 2.74e-05 | 1.08e-02 | rel 0.1, abs 5e-07 | 0 |
 | iout_rms | 2842 | 3.39e-05 | 3.13e-03 | rel 0.02, abs 1e-07 | 0 |
 | leakage_power | 48 | 0.00e+00 | 1.72e-03 | rel 0.005, abs 1e-13 | 0 |
+| max_capacitance | 9 | 9.71e-06 | 6.68e-04 | rel 0.02, abs 1e-16 | 0 |
 | passive_power | 476 | 8.27e-05 | 1.76e-02 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 3.24e-05 | 4.72e-03 | rel 0.05, abs 5e-13, 0.002 x slew | 0 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  18319 ########################################
-0.0001..0.001   8229 ##################
+   0..0.0001  18327 ########################################
+0.0001..0.001   8230 ##################
  0.001..0.01   2132 #####
   0.01..0.05    241 #
    0.05..0.1     32 
@@ -503,7 +512,7 @@ No move beyond tolerance.
 
 ngspice reltol tightened from 1e-3 to 1e-4: a numerical change that must move nothing beyond tolerance.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 0/115, buf_8 0/21, ebufn_2 0/51, inv_1 0/21, mux2_1 0/133, nand2_1 0/45, nor3_1 0/79, o21ai_1 0/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 0/116, buf_8 0/22, ebufn_2 0/52, inv_1 0/22, mux2_1 0/134, nand2_1 0/46, nor3_1 0/80, o21ai_1 0/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -517,13 +526,14 @@ ngspice reltol tightened from 1e-3 to 1e-4: a numerical change that must move no
 | iout_peak | 2842 | 0.00e+00 | 1.35e-02 | rel 0.1, abs 5e-07 | 0 |
 | iout_rms | 2842 | 4.36e-06 | 1.90e-02 | rel 0.02, abs 1e-07 | 0 |
 | leakage_power | 48 | 0.00e+00 | 2.59e-06 | rel 0.005, abs 1e-13 | 0 |
+| max_capacitance | 9 | 1.68e-06 | 1.37e-05 | rel 0.02, abs 1e-16 | 0 |
 | passive_power | 476 | 4.49e-06 | 2.02e-04 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 0.00e+00 | 5.63e-02 | rel 0.05, abs 5e-13, 0.002 x slew | 0 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  24720 ########################################
+   0..0.0001  24729 ########################################
 0.0001..0.001   2869 #####
  0.001..0.01   1353 ##
   0.01..0.05     24 
@@ -552,7 +562,7 @@ No move beyond tolerance.
 
 Maximum time step four times coarser (step_points 40 -> 10): shows what an under-resolved edge moves.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 3/115, buf_8 4/21, ebufn_2 2/51, inv_1 5/21, mux2_1 15/133, nand2_1 3/45, nor3_1 2/79, o21ai_1 5/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 3/116, buf_8 4/22, ebufn_2 2/52, inv_1 5/22, mux2_1 15/134, nand2_1 3/46, nor3_1 2/80, o21ai_1 5/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -566,15 +576,16 @@ Maximum time step four times coarser (step_points 40 -> 10): shows what an under
 | iout_peak | 2842 | 7.82e-05 | 5.48e-02 | rel 0.1, abs 5e-07 | 0 |
 | iout_rms | 2842 | 6.64e-06 | 4.29e-02 | rel 0.02, abs 1e-07 | 18 |
 | leakage_power | 48 | 0.00e+00 | 0.00e+00 | rel 0.005, abs 1e-13 | 0 |
+| max_capacitance | 9 | 0.00e+00 | 2.53e-03 | rel 0.02, abs 1e-16 | 0 |
 | passive_power | 476 | 0.00e+00 | 9.97e-03 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 1.64e-06 | 1.03e-01 | rel 0.05, abs 5e-13, 0.002 x slew | 10 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  17169 ########################################
+   0..0.0001  17177 ########################################
 0.0001..0.001   5675 #############
- 0.001..0.01   5228 ############
+ 0.001..0.01   5229 ############
   0.01..0.05    872 ##
    0.05..0.1     22 
    0.1..0.25      5 
@@ -612,7 +623,7 @@ FLAG sg13g2_inv_1 | A rise -> Y fall (combinational) | iout_rms | slew 0.0966 lo
 
 Maximum time step halved (step_points 40 -> 80): a numerical change that must move nothing beyond tolerance.
 
-(arc, quantity) pairs flagged per cell: a21oi_1 0/115, buf_8 0/21, ebufn_2 0/51, inv_1 0/21, mux2_1 0/133, nand2_1 0/45, nor3_1 0/79, o21ai_1 0/115, xor2_1 0/81.
+(arc, quantity) pairs flagged per cell: a21oi_1 0/116, buf_8 0/22, ebufn_2 0/52, inv_1 0/22, mux2_1 0/134, nand2_1 0/46, nor3_1 0/80, o21ai_1 0/116, xor2_1 0/82.
 
 | quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
 |---|---|---|---|---|---|
@@ -626,13 +637,14 @@ Maximum time step halved (step_points 40 -> 80): a numerical change that must mo
 | iout_peak | 2842 | 1.51e-04 | 5.00e-02 | rel 0.1, abs 5e-07 | 0 |
 | iout_rms | 2842 | 1.08e-05 | 1.62e-02 | rel 0.02, abs 1e-07 | 0 |
 | leakage_power | 48 | 0.00e+00 | 0.00e+00 | rel 0.005, abs 1e-13 | 0 |
+| max_capacitance | 9 | 0.00e+00 | 7.00e-05 | rel 0.02, abs 1e-16 | 0 |
 | passive_power | 476 | 0.00e+00 | 1.11e-03 | rel 0.01, abs 5e-17 | 0 |
 | transition | 2856 | 1.11e-05 | 4.49e-02 | rel 0.05, abs 5e-13, 0.002 x slew | 0 |
 
 Histogram of |relative delta| over every value:
 
 ```
-   0..0.0001  15876 ########################################
+   0..0.0001  15885 ########################################
 0.0001..0.001   8991 #######################
  0.001..0.01   3940 ##########
   0.01..0.05    154 

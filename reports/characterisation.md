@@ -74,4 +74,4 @@ identical numbers (largest relative difference 0 over the 714 points).
 | `make` at tt: nine cells on the refined grid (1.56 x the kit's points), timing + power + leakage + passive, then max_capacitance and em tables, Liberty, checks | 194 s (characterisation 144 s) |
 | ss corner, refined grid | 186 s |
 | ff corner, refined grid | 113 s |
-| the regression bench, baseline and 11 change sets on the kit grid (6 workers) | 27 min |
+| the regression bench, baseline and 11 change sets on the kit grid, with max_capacitance root finding on every configuration (8 workers) | 45 min |
