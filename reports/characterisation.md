@@ -40,7 +40,7 @@ peak of a *falling* output at the fastest input ramp (nand2_1 A rise, 0.0186 ns,
 largest loads): that peak is the input's coupling spike through the pull-up's gate
 capacitance, a current step at the ramp's corner where trapezoidal integration rings;
 gear reduces it to 4 % but costs accuracy everywhere else (gear column), and a finer
-step alone does not help (10.7 % at step / 100: the ringing follows the step). The regression bench's tolerance on `idd_peak` (5 %) and the solver checks use
+step alone does not help (10.7 % at step / 100: the ringing follows the step). The regression bench's tolerance on `idd_peak` (10 %, from the measured spread of its quiet change sets, `reports/bench_sample.md`) and the solver checks use
 the same decks, so they compare like with like.
 
 ## Chunked decks give the same numbers as one point per deck
