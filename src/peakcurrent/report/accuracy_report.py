@@ -285,27 +285,27 @@ def default_arc_evidence(comps: list[Comparison]) -> dict[str, np.ndarray]:
 
 
 def timing_evidence(comps: list[Comparison]) -> list[str]:
-    """Where the largest timing errors sit, measured: default arcs and three-state disable arcs."""
+    """Where the largest timing errors sit, measured: default arcs and the three-state arcs."""
     ev = default_arc_evidence(comps)
     when = np.concatenate([c.rel_error.ravel() for c in comps if c.kind in ("delay", "transition")
                            and " when " in c.arc] or [np.array([])])
     out = ["### Where the largest timing errors sit", ""]
-    if ev["error"].size:
-        e, w, pos, ea = summary(ev["error"]), summary(when), ev["position"], ev["error_at_position"]
+    pos, ea = ev["position"], ev["error_at_position"]
+    if pos.size:
+        e, w = summary(ev["error"]), summary(when)
+        low = pos < 0.9  # the kit's default below its slowest state (by more than 10 % of the spread)
+        below, at_slowest = summary(ea[low]), summary(ea[~low])
         out.append(
             f"- **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): {e['n']} values, median "
             f"{pct(e['median'])}, worst {pct(e['worst'])}; the `when` arcs of the same cells, state by state: median "
             f"{pct(w['median'])}, worst {pct(w['worst'])}. Our default table is the pointwise maximum over the states "
             f"(what STA must assume when no state is known). Where the kit's states differ by more than 5 % "
             f"({pos.size} values), the kit's own default is its slowest state (within 10 % of the spread) at "
-            f"{np.mean(pos >= 0.9):.0%} of them, as ours is; at the other {np.mean(pos < 0.9):.0%} it lies below "
-            f"(median position {np.median(pos[pos < 0.9]) if np.any(pos < 0.9) else float('nan'):.2f}, 0 = fastest "
-            f"state, 1 = slowest), and there our error has median {pct(np.median(ea[pos < 0.9]) if np.any(pos < 0.9) else float('nan'))}, "
-            f"worst {pct(ea[pos < 0.9].max() if np.any(pos < 0.9) else float('nan'))}, against median "
-            f"{pct(np.median(ea[pos >= 0.9]) if np.any(pos >= 0.9) else float('nan'))} where the kit takes the slowest "
-            f"state: the largest default-arc errors are where the kit's default is not the worst case of its own "
-            f"state tables."
-            if pos.size else "")
+            f"{np.mean(~low):.0%} of them, as ours is; at the other {np.mean(low):.0%} it lies below (median position "
+            f"{np.median(pos[low]) if low.any() else float('nan'):.2f}, 0 = fastest state, 1 = slowest), and there "
+            f"our error has median {pct(below['median'])}, worst {pct(below['worst'])}, against median "
+            f"{pct(at_slowest['median'])} where the kit takes the slowest state: the largest default-arc errors are "
+            f"where the kit's default is not the worst case of its own state tables.")
     for tt, rule in (("three_state_enable", "from the input threshold to the output threshold, the output driven "
                       "from the opposite rail, as for a combinational arc"),
                      ("three_state_disable", "from the input threshold to the driver's current falling to (100 - "
@@ -322,7 +322,7 @@ def timing_evidence(comps: list[Comparison]) -> list[str]:
             f"- **{tt}** (ebufn_2 TE_B): median {pct(d['median'])}, worst {pct(d['worst'])}. Our delay runs {rule} "
             f"(`liberty.tables`); the kit's header does not state its definition. "
             + (f"{sum(int((c.ours < 0).sum()) for c in arcs)} of our {sum(c.ours.size for c in arcs)} delays are "
-               f"negative (the kit's: {kit_neg}), all at input slews of {min(neg_slews):g} {'ns'} and above: under a "
+               f"negative (the kit's: {kit_neg}), all at input slews of {min(neg_slews):g} ns and above: under a "
                f"slow ramp the enable device switches while the input is still short of its 50 % threshold. "
                f"Liberty allows negative delays"
                + ("; the worst error of this arc is at one of these points." if worst_neg else ".")
