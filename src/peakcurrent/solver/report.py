@@ -58,6 +58,25 @@ def _explain(e: dict) -> str:
                    f"{100 * BOUND:g} %.")
 
 
+def violation_lines(viol, explained: list[dict]) -> list[str]:
+    """A line per value outside the bound, with its measured reason where ``explain_peaks`` found one."""
+    by_key = {(e["cell"], e["arc"], e["slew"], e["load"], e["quantity"]): e for e in explained}
+    out = []
+    for v in viol:
+        out.append(f"- {v}")
+        e = by_key.get((v.cell, v.arc, v.slew, v.load, v.quantity))
+        if e:
+            out.append("  " + _explain(e))
+    return out
+
+
+def cell_rows(pts: list[PointResult]) -> list[tuple[str, int, dict[str, float], str]]:
+    """Rows of ``_table``: each cell's worst error against the reference."""
+    cells = list(dict.fromkeys(p.cell for p in pts))
+    return [(c, sum(1 for p in pts if p.cell == c), _worst([p for p in pts if p.cell == c], lambda p, q: p.error(q)), "")
+            for c in cells]
+
+
 def _energy_section(pts: list[PointResult]) -> list[str]:
     """The energy bound, its measured reason, and where the solver stands against it."""
     ep = [p for p in pts if ENERGY_Q in p.reference]
@@ -143,12 +162,7 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
     lines += ["", "## Outside the bound", ""]
     if viol:
         lines += [f"{len(viol)} of {sum(len(quantities_of(p.kind)) for p in pts)} values:", ""]
-        explained = {(e["cell"], e["arc"], e["slew"], e["load"], e["quantity"]): e for e in acc.get("explained", [])}
-        for v in viol:
-            lines.append(f"- {v}")
-            e = explained.get((v.cell, v.arc, v.slew, v.load, v.quantity))
-            if e:
-                lines.append("  " + _explain(e))
+        lines += violation_lines(viol, acc.get("explained", []))
         lines += ["", "The bound is not widened for these points."]
     else:
         lines.append(f"None: every value is within {100 * BOUND:g} % (energies: of their gross supply energy).")
@@ -161,14 +175,9 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
                   f"{', '.join(ocells)}", "",
                   f"Same procedure, its own tables and references, {len(op)} points, against converged ngspice; "
                   f"{len(ov)} value(s) outside {100 * BOUND:g} %" + (":" if ov else "."), ""]
-        oexp = {(e["cell"], e["arc"], e["slew"], e["load"], e["quantity"]): e for e in o.get("explained", [])}
-        for v in ov:
-            e = oexp.get((v.cell, v.arc, v.slew, v.load, v.quantity))
-            lines.append(f"- {v}" + (f"\n  {_explain(e)}" if e else ""))
+        lines += violation_lines(ov, o.get("explained", []))
         lines += [""] if ov else []
-        rows = [(c, sum(1 for p in op if p.cell == c), _worst([p for p in op if p.cell == c], lambda p, q: p.error(q)), "")
-                for c in ocells]
-        lines += _table(rows)
+        lines += _table(cell_rows(op))
     if faults:
         lines += ["", "## Planted fault: coarse time step", ""]
         base = {(v.cell, v.arc, v.slew, v.load, v.quantity) for v in check(pts, BOUND)}

@@ -28,27 +28,25 @@ def _solver_section(solver: dict | None) -> list[str]:
     if solver is None:
         return ["- The NumPy solver at the reduced supply: not run (`python -m peakcurrent.stack solver`).\n"]
     from ..solver.accuracy import BOUND, check, load_points
-    from ..solver.report import _table, _worst
+    from ..solver.report import _table, _worst, cell_rows, violation_lines
 
     pts = load_points(solver)
     c = solver["corner"]
     viol = check(pts, BOUND)
-    cells = list(dict.fromkeys(p.cell for p in pts))
-    rows = [(x, sum(1 for p in pts if p.cell == x), _worst([p for p in pts if p.cell == x], lambda p, q: p.error(q)), "")
-            for x in cells]
+    rows = cell_rows(pts)
     rows.append(("**all**", len(pts), _worst(pts, lambda p, q: p.error(q)), ""))
     L = ["", "### The NumPy solver at the reduced supply\n",
          f"The solver (Release 2) with its own device tables swept at {c['vdd']:g} V ({c['mos']}, "
          f"{c['temperature']:g} °C), against converged ngspice (reltol {solver['tight']['reltol']:g}, "
          f"{solver['tight']['step_points']:g} steps per edge) at {len(pts)} seeded off-grid (slew, load) points of "
-         f"the stretched grid, every timed transition of {len(cells)} cells; the same procedure and bound "
+         f"the stretched grid, every timed transition of {len(rows) - 1} cells; the same procedure and bound "
          f"({100 * BOUND:g} %; energies {100 * BOUND:g} % of the gross supply energy) as `reports/solver.md`. "
          f"Worst |error|:\n"]
     L += _table(rows)
     L.append("")
     if viol:
         L.append(f"{len(viol)} value(s) outside the bound:\n")
-        L += [f"- {v}" for v in viol]
+        L += violation_lines(viol, solver.get("explained", []))
     else:
         L.append("Every value is within the bound.")
     L.append("")
