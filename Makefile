@@ -14,7 +14,7 @@ CFGARG   = $(if $(CONFIG),--config $(CONFIG),)
 LIBNAME  = $(shell PYTHONPATH=src $(PY) -c "from peakcurrent.kit.corners import get_corner; print(get_corner('$(CORNER)').library_name)")
 MERGED   = $(BUILD)/lib/$(CORNER)/$(LIBNAME).lib
 
-.PHONY: all characterize limits liberty merge check report sample corners test clean
+.PHONY: all characterize limits liberty merge check report sample corners test unmet release clean
 
 all: check
 
@@ -47,10 +47,19 @@ corners:
 	$(MAKE) check report CORNER=ss
 	$(MAKE) check report CORNER=ff
 
-# the test command of the README and of CI: install, then the whole suite
+# the test command of the README and of CI: install, then the whole suite, then the list
+# of figures not yet met (every row, even when green); the exit status is pytest's
 test:
 	$(PY) -m pip install -q -e .
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q; status=$$?; $(PC) unmet --root .; exit $$status
+
+# the figures not yet met (UNMET.toml)
+unmet:
+	$(PC) unmet --root .
+
+# sdist + wheel under dist/, the version, tag v<version>: refused while UNMET.toml has a row
+release:
+	$(PC) release --root .
 
 clean:
 	rm -rf $(BUILD)

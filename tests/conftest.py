@@ -51,6 +51,10 @@ def stage(name: str):
 
 
 def pytest_terminal_summary(terminalreporter):
+    from peakcurrent.unmet import MEASURED, format_list, load_unmet
+
+    for line in format_list(load_unmet(), MEASURED):
+        terminalreporter.write_line(line)
     if _STAGES:
         terminalreporter.write_line("per-stage durations:")
         for name, dt in _STAGES:

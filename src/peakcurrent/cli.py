@@ -12,6 +12,8 @@
                   (exit 1 when anything moved beyond tolerance, unless --report-only)
     report        accuracy against the kit's shipped tables        -> reports/accuracy_<corner>.md
                   and per-arc current stress                       -> reports/current_stress_<corner>.md
+    unmet         print the list of figures not yet met (UNMET.toml)
+    release       build sdist and wheel, tag v<version>; refused while UNMET.toml has a row
 
 Any bad input or failed run prints one ``Error PC-...`` line that says what to fix
 and exits with status 2; files are written through a temporary name, so nothing
@@ -225,6 +227,19 @@ def cmd_bench(args) -> int:
     return 1 if flagged else 0
 
 
+def cmd_unmet(args) -> int:
+    from .unmet import format_list, load_unmet
+
+    print("\n".join(format_list(load_unmet(args.root))))
+    return 0
+
+
+def cmd_release(args) -> int:
+    from .release import release
+
+    return release(Path(args.root) if args.root else None, Path(args.dist), tag=not args.no_tag)
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="command", required=True)
@@ -299,6 +314,16 @@ def build_parser() -> argparse.ArgumentParser:
     common(sp)
     sp.add_argument("--reports", default="reports", help="report folder (default: reports)")
     sp.set_defaults(func=cmd_report)
+
+    sp = sub.add_parser("unmet", help="print the figures not yet met (UNMET.toml), every row")
+    sp.add_argument("--root", default=None, help="folder holding UNMET.toml (default: this checkout)")
+    sp.set_defaults(func=cmd_unmet)
+
+    sp = sub.add_parser("release", help="build sdist and wheel and tag v<version>; refused while UNMET.toml has a row")
+    sp.add_argument("--root", default=None, help="the checkout to release (default: this checkout)")
+    sp.add_argument("--dist", default="dist", help="output folder for sdist and wheel (default: dist)")
+    sp.add_argument("--no-tag", action="store_true", help="build only, do not tag")
+    sp.set_defaults(func=cmd_release)
     return p
 
 

@@ -59,6 +59,21 @@ Measured on a clean clone of this checkout restricted to two cores
 (`taskset -c 0,1 bash .ci/run`): 11 min 12 s for 151 tests, against CI's 60-minute
 budget.
 
+## Figures not yet met
+
+`UNMET.toml` at the repository root is the one list of figures that miss a bound the
+project states (a mission bound or its own aim): per row the figure, its bound, the
+last measured value, the measured reason and the command that re-measures it.
+`make test` (so CI) prints every row at the end of the run, even when green
+(`peakcurrent unmet` prints it at any time). Tests enforce it both ways: every stated
+bound is checked on data the suite produces through `peakcurrent.unmet.check_figure`,
+and a miss without a row fails, as does a row whose figure is now met (delete it).
+Rows too expensive to re-measure in CI (full-grid solver accuracy, the whole bench,
+the throughput benchmark) name their committed report, and the suite checks that the
+row's value is the one printed there. Nothing is skipped or xfailed anywhere (a test
+looks). `make release` (sdist, wheel, `dist/VERSION`, tag `v<version>`) refuses with
+`Error PC-702` naming the rows while the list has any.
+
 ## Other commands
 
 | command | what it does |
