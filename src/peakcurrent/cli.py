@@ -10,6 +10,9 @@
     check         structural re-read, OpenSTA and Yosys on a written library
     bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
                   (exit 1 when anything moved beyond tolerance, unless --report-only)
+    tolerances    the bench's tolerances from the measured numerical floor -> bench/baseline.toml
+    sensitivity   the smallest model change the bench flags           -> reports/bench_sensitivity.md
+                  ('changes' writes bench/changes/sensitivity/, 'run' runs them)
     report        accuracy against the kit's shipped tables        -> reports/accuracy_<corner>.md
                   and per-arc current stress                       -> reports/current_stress_<corner>.md
     unmet         print the list of figures not yet met (UNMET.toml)
@@ -22,6 +25,7 @@ half-written is left behind.
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -240,6 +244,120 @@ def cmd_release(args) -> int:
     return release(Path(args.root) if args.root else None, Path(args.dist), tag=not args.no_tag)
 
 
+def cmd_tolerances(args) -> int:
+    from .bench.baseline import load_baseline
+    from .bench.floor import derive, load_floor, rewrite_baseline, tolerance_block
+
+    path = Path(args.baseline)
+    base = load_baseline(path)
+    floor = load_floor(Path(args.floor), base.config.corner.name)
+    derived = derive(floor, base.tolerances, args.multiple, args.min_rel)
+    command = f"peakcurrent tolerances --floor {args.floor} --multiple {args.multiple:g}"
+    text = path.read_text()
+    new = rewrite_baseline(text, tolerance_block(floor, base.tolerances, derived, args.multiple, args.min_rel, command))
+    for d in derived:
+        how = "kept (not measured by the floor)" if d.floor is None else f"{args.multiple:g} x {d.floor:.4g}"
+        print(f"{d.family:<18} rel {d.rel:<8g} {how}")
+    if args.check:
+        if new != text:
+            print(f"{path} is not what the floor gives; run: {command}", file=sys.stderr)
+            return 1
+        print(f"{path}: tolerances match {args.floor}")
+        return 0
+    if new != text:
+        from .characterize.results import atomic_write
+
+        atomic_write(path, new)
+        print(f"wrote {path}")
+    return 0
+
+
+def _mapping_lines(kit, corner, build: Path, jobs: int) -> tuple[dict, dict, list[str]]:
+    from .bench.sensitivity import MOBILITY_PARAM, measure_mapping, verify_vth_steps
+
+    mapping = measure_mapping(kit, corner, build / "mapping", jobs)
+    measured = verify_vth_steps(kit, corner, mapping, build / "verify", jobs)
+    L = [f"Threshold: constant-current Vth (100 nA x W/L, |Vds| 50 mV) of sg13g2_inv_1's own devices at {corner.mos}, "
+         f"{corner.temperature:g} C, against the flat-band factor; a straight line through factors "
+         f"{', '.join(f'{f:g}' for f in mapping['vth']['nmos'].factors)}:", ""]
+    rows = []
+    for pol, m in mapping["vth"].items():
+        rows.append([pol, m.param, f"{m.vth[m.factors.index(1.0)] * 1e3:.1f} mV", f"{m.slope * 10:+.3f} mV per % of factor",
+                     f"{m.residual_mv:.3f} mV"] + [f"x {m.factor_for(st):.6g}: {measured[pol][st]:+.2f}"
+                                                     for st in sorted(measured[pol])])
+    steps = sorted(measured["nmos"])
+    L.append(md_lines(["device", "parameter", "Vth", "slope", "fit residual"] +
+                      [f"{st:g} mV step: factor, measured mV" for st in steps], rows))
+    mob = mapping["mobility"]
+    L += ["", f"Mobility: PSP's zero-field mobility factor {MOBILITY_PARAM} of both devices; measured change of the "
+          f"linear-region drain current (|Vds| 50 mV, |Vgs| {corner.vdd:g} V) for {MOBILITY_PARAM} x 1.01: "
+          f"nmos {100 * mob['nmos']['1.01']:+.2f} %, pmos {100 * mob['pmos']['1.01']:+.2f} % "
+          f"(x 0.99: {100 * mob['nmos']['0.99']:+.2f} %, {100 * mob['pmos']['0.99']:+.2f} %; the rest of 1 % is the "
+          "source/drain series resistance and velocity saturation, which the factor does not scale)."]
+    return mapping, measured, L
+
+
+def md_lines(header, rows) -> str:
+    from .report.text import md_table
+
+    return md_table(header, rows)
+
+
+def cmd_sensitivity(args) -> int:
+    from .bench.baseline import load_baseline, load_change
+    from .bench.run import run_bench
+    from .bench.sensitivity import cellwise, change_sets
+    from .bench.sensitivity_report import write_sensitivity_report
+    from .characterize.results import atomic_write
+    from .config import from_raw, load_toml, overlay
+
+    kit, header = _kit_and_header(args)
+    base = load_baseline(Path(args.baseline))
+    build = Path(args.out)
+    folder = Path(args.changes)
+    if args.action == "changes":
+        mapping, measured, _ = _mapping_lines(kit, base.config.corner, build, args.jobs)
+        command = f"peakcurrent sensitivity changes --changes {args.changes}"
+        files = change_sets(base.config.corner, mapping, measured, command)
+        for old in folder.glob("*.toml"):
+            if old.name not in files:
+                old.unlink()
+        for name, text in files.items():
+            atomic_write(folder / name, text)
+        print(f"wrote {len(files)} change sets to {folder}")
+        return 0
+    if args.overlay:
+        base.raw = overlay(base.raw, load_toml(args.overlay))
+        base.config = from_raw(base.raw, "baseline")
+    changes = [load_change(p) for p in sorted(folder.glob("*.toml"))]
+    if not changes:
+        raise ConfigError(f"no change sets in {folder}; run 'peakcurrent sensitivity changes' first")
+    t0 = time.time()
+    _, outcomes = run_bench(kit, header, base, changes, build, jobs=args.jobs, limits=False)
+    minutes = (time.time() - t0) / 60
+    _, _, mlines = _mapping_lines(kit, base.config.corner, build, args.jobs)
+    runs = [cellwise(o.change.name, o.change.sensitivity, o.deltas) for o in outcomes
+            if o.change.sensitivity and o.change.sensitivity.get("family") != "numerical"]
+    numerical = {o.change.name: o.deltas for o in outcomes
+                 if o.change.sensitivity and o.change.sensitivity.get("family") == "numerical"}
+    g = base.raw.get("grid", {})
+    grid = (f"slews {g.get('pick_slews')} and loads {g.get('pick_loads')} of each cell's kit grid (indices)"
+            if g.get("pick_slews") else "each cell's full kit grid")
+    cmd = "peakcurrent sensitivity run" + (f" --overlay {args.overlay}" if args.overlay else "") + f" --jobs {args.jobs}"
+    intro = [f"Generated by `{cmd}` from a real run of this checkout: baseline bench/baseline.toml at "
+             f"{base.config.corner.name} ({len(base.config.cells)} cells, reltol {base.config.sim.reltol:g}, "
+             f"{base.config.sim.method}) on {grid}, every timing, passive and leakage arc; max_capacitance not "
+             f"compared (its root finding is the bench's own, on these same results). {len(changes)} change sets "
+             f"from {folder}/; the run took {minutes:.0f} min with {args.jobs} ngspice workers "
+             "(cached configurations are not re-simulated)."]
+    out = write_sensitivity_report(Path(args.report), runs, numerical, intro, mlines, base.tolerances)
+    atomic_write(build / "summary.json", json.dumps(
+        [{"name": r.name, "family": r.family, "step": r.step,
+          "counts": {f"{c}|{q}": v for (c, q), v in r.counts.items()}} for r in runs], indent=1))
+    print(f"wrote {out}")
+    return 0
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="command", required=True)
@@ -309,6 +427,28 @@ def build_parser() -> argparse.ArgumentParser:
                     help="ngspice decks (default) or the NumPy solver (timed arcs only, fast)")
     sp.add_argument("--pin", action="store_true", help="print the kit's current hashes for [kit.sha256_16] and stop")
     sp.set_defaults(func=cmd_bench)
+
+    sp = sub.add_parser("tolerances", help="the bench's tolerances from the measured numerical floor")
+    sp.add_argument("--baseline", default="bench/baseline.toml")
+    sp.add_argument("--floor", default="bench/floor.toml",
+                    help="per-quantity floor (TOML or JSON, e.g. build/convergence/tt/floor.json)")
+    sp.add_argument("--multiple", type=float, default=3.0, help="tolerance = multiple x worst floor (default 3)")
+    sp.add_argument("--min-rel", dest="min_rel", type=float, default=0.001, help="smallest relative tolerance")
+    sp.add_argument("--check", action="store_true", help="exit 1 if the baseline differs from what the floor gives")
+    sp.set_defaults(func=cmd_tolerances)
+
+    sp = sub.add_parser("sensitivity", help="the smallest model change the bench flags (changes | run)")
+    common(sp, config=False)
+    sp.add_argument("action", choices=("changes", "run"),
+                    help="changes: measure the parameter mappings and write the change sets; run: sweep and report")
+    sp.add_argument("--baseline", default="bench/baseline.toml")
+    sp.add_argument("--changes", default="bench/changes/sensitivity", help="folder of the sensitivity change sets")
+    sp.add_argument("--overlay", default="bench/sensitivity_grid.toml",
+                    help="TOML applied to the baseline and every change set (the reduced grid)")
+    sp.add_argument("--out", default="build/sensitivity")
+    sp.add_argument("--report", default="reports/bench_sensitivity.md")
+    sp.add_argument("--jobs", "-j", type=int, default=3)
+    sp.set_defaults(func=cmd_sensitivity)
 
     sp = sub.add_parser("report", help="accuracy report against the kit's shipped tables")
     common(sp)

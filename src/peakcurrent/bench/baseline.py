@@ -18,6 +18,11 @@ A change set (bench/changes/*.toml) is a small overlay:
     cell = "sg13g2_buf_8"; devices = "output_stage"; length_factor = 2.0
     [model_card]                  # optional: a cornerMOSlv.lib copy with one .param changed
     section = "mos_tt"; param = "sg13g2_lv_nmos_ctl"; factor = 1.1
+    params = { sg13g2_lv_nmos_vfbo = 1.001 }   # or several .params at once
+    instance = { param = "factuo", factor = 1.01, subckts = ["sg13_lv_nmos", "sg13_lv_pmos"] }
+                                  # a PSP instance parameter, in a copy of the model file
+    [sensitivity]                 # optional: where the change sits in the sensitivity sweep
+    family = "vth_nmos"; step = 5.0; unit = "mV"
     [analysis]                    # optional: how results are turned into quantities
     cv2_edge = "fall"             # (planted fault only)
 """
@@ -75,6 +80,7 @@ class ChangeSet:
     netlist: dict | None = None
     model_card: dict | None = None
     analysis: dict = field(default_factory=dict)
+    sensitivity: dict | None = None
 
     @property
     def cv2_edge(self) -> str:
@@ -91,7 +97,8 @@ def load_baseline(path: Path) -> Baseline:
 
 def load_change(path: Path) -> ChangeSet:
     raw = load_toml(path)
-    unknown = set(raw) - {"name", "description", "expect", "overlay", "netlist", "model_card", "analysis"}
+    unknown = set(raw) - {"name", "description", "expect", "overlay", "netlist", "model_card", "analysis",
+                          "sensitivity"}
     if unknown:
         raise ConfigError(f"{path}: unknown key(s) {', '.join(sorted(unknown))}")
     expect = raw.get("expect", "any")
@@ -99,7 +106,7 @@ def load_change(path: Path) -> ChangeSet:
         raise ConfigError(f"{path}: expect must be quiet, flags or any")
     return ChangeSet(name=raw.get("name", Path(path).stem), description=raw.get("description", ""), expect=expect,
                      overlay=raw.get("overlay", {}), netlist=raw.get("netlist"), model_card=raw.get("model_card"),
-                     analysis=raw.get("analysis", {}))
+                     analysis=raw.get("analysis", {}), sensitivity=raw.get("sensitivity"))
 
 
 def change_config(base: Baseline, change: ChangeSet, mos_lib: Path | None = None) -> RunConfig:

@@ -152,7 +152,9 @@ def run_change(kit: Kit, header: Header, base: Baseline, base_flat: dict, change
     mos_lib = None
     if change.model_card:
         mc = change.model_card
-        mos_lib = model_card_variant(kit, mc["section"], mc["param"], float(mc["factor"]), Path(build).resolve() / "variants")
+        mos_lib = model_card_variant(kit, mc["section"], mc.get("params") or mc.get("param"),
+                                     float(mc["factor"]) if "factor" in mc else None,
+                                     Path(build).resolve() / "variants", mc.get("instance"))
     cfg = change_config(base, change, mos_lib)
     spice_for = {}
     if change.netlist:

@@ -40,12 +40,62 @@ def netlist_variant(kit: Kit, cell: str, devices: list[str] | str, length_factor
 
 
 _PARAM = re.compile(r"^(\s*\.param\s+)(\S+)(\s*=\s*)([-+0-9.eE]+)(.*)$", re.IGNORECASE)
+_INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
+_INSTANCE = re.compile(r"^(\s*\+\s*)(\w+)(\s*=\s*)([-+0-9.eE]+)(\s*)$")
 
 
-def model_card_variant(kit: Kit, section: str, param: str, factor: float, outdir: Path) -> Path:
-    """A cornerMOSlv.lib copy with ``param`` in ``section`` multiplied by ``factor``."""
+def _absolute_include(line: str, folder: Path, replace: dict[str, Path] | None = None) -> str:
+    inc = _INCLUDE.match(line)
+    if not inc:
+        return line
+    name = inc.group(2).strip(chr(34))
+    if replace and name in replace:
+        return f"{inc.group(1)}{replace[name]}"
+    return line if name.startswith("/") else f"{inc.group(1)}{folder / name}"
+
+
+def instance_variant(kit: Kit, param: str, factor: float, subckts: list[str], outdir: Path) -> Path:
+    """A copy of the kit's sg13g2_moslv_mod.lib whose transistor subcircuits ``subckts``
+    pass the PSP instance parameter ``param`` (e.g. factuo, the zero-field mobility
+    factor) multiplied by ``factor``; its own includes point back into the kit."""
+    mod = kit.models_dir / "sg13g2_moslv_mod.lib"
+    out, inside, changed = [], None, 0
+    want = {s.lower() for s in subckts}
+    for line in mod.read_text().splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt "):
+            inside = low.split()[1]
+        elif low.startswith(".ends"):
+            inside = None
+        m = _INSTANCE.match(line)
+        if inside in want and m and m.group(2).lower() == param.lower():
+            line = f"{m.group(1)}{m.group(2)}{m.group(3)}{float(m.group(4)) * factor:.8g}{m.group(5)}"
+            changed += 1
+        out.append(_absolute_include(line, kit.models_dir))
+    if changed == 0:
+        raise ConfigError(f"model-card variant: instance parameter {param} not found in subcircuit(s) "
+                          f"{', '.join(subckts)} of {mod}")
+    path = Path(outdir) / f"sg13g2_moslv_mod_{'_'.join(sorted(want))}_{param}_x{factor:.8g}.lib"
+    atomic_write(path, "\n".join(out) + "\n")
+    return path
+
+
+def model_card_variant(kit: Kit, section: str, param: str | dict[str, float], factor: float | None, outdir: Path,
+                       instance: dict | None = None) -> Path:
+    """A cornerMOSlv.lib copy with ``param`` in ``section`` multiplied by ``factor``
+    (or every ``{param: factor}`` of a dict), and with ``instance`` (a dict of param,
+    factor, subckts) applied to a copy of the model file the section includes."""
+    params = dict(param) if isinstance(param, dict) else ({param: float(factor)} if param else {})
+    todo = {k.lower(): float(v) for k, v in params.items()}
+    replace = None
+    if instance:
+        mod = instance_variant(kit, instance["param"], float(instance["factor"]),
+                               list(instance.get("subckts", ["sg13_lv_nmos", "sg13_lv_pmos"])), outdir)
+        replace = {"sg13g2_moslv_mod.lib": mod}
     src = kit.mos_lib.read_text().splitlines()
-    out, inside, changed = [], False, 0
+    out, inside = [], False
+    changed = {k: 0 for k in todo}
+    replaced = 0
     for line in src:
         low = line.strip().lower()
         if low.startswith(".lib ") and low.split()[1] == section.lower():
@@ -53,15 +103,25 @@ def model_card_variant(kit: Kit, section: str, param: str, factor: float, outdir
         elif low.startswith(".endl"):
             inside = False
         m = _PARAM.match(line)
-        if inside and m and m.group(2).lower() == param.lower():
-            line = f"{m.group(1)}{m.group(2)}{m.group(3)}{float(m.group(4)) * factor:.6g}{m.group(5)}"
-            changed += 1
-        inc = re.match(r"^(\s*\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
-        if inc and not inc.group(2).startswith("/"):
-            line = f"{inc.group(1)}{kit.models_dir / inc.group(2).strip(chr(34))}"
-        out.append(line)
-    if changed != 1:
-        raise ConfigError(f"model-card variant: parameter {param} found {changed} times in section {section} of {kit.mos_lib}")
-    path = Path(outdir) / f"cornerMOSlv_{section}_{param}_x{factor:g}.lib"
+        if inside and m and m.group(2).lower() in todo:
+            f = todo[m.group(2).lower()]
+            line = f"{m.group(1)}{m.group(2)}{m.group(3)}{float(m.group(4)) * f:.8g}{m.group(5)}"
+            changed[m.group(2).lower()] += 1
+        inc = _INCLUDE.match(line)
+        if inside and replace and inc and inc.group(2).strip(chr(34)) in replace:
+            replaced += 1
+        out.append(_absolute_include(line, kit.models_dir, replace if inside else None))
+    for k, n in changed.items():
+        if n != 1:
+            raise ConfigError(f"model-card variant: parameter {k} found {n} times in section {section} of {kit.mos_lib}")
+    if replace and replaced != 1:
+        raise ConfigError(f"model-card variant: section {section} of {kit.mos_lib} includes sg13g2_moslv_mod.lib "
+                          f"{replaced} times, expected once")
+    if not todo and not instance:
+        raise ConfigError("model-card variant: no parameter to change")
+    tag = "_".join(f"{k}_x{v:.8g}" for k, v in sorted(todo.items()))
+    if instance:
+        tag += ("_" if tag else "") + f"{instance['param']}_x{float(instance['factor']):.8g}"
+    path = Path(outdir) / f"cornerMOSlv_{section}_{tag}.lib"
     atomic_write(path, "\n".join(out) + "\n")
     return path

@@ -79,9 +79,9 @@ class VthResult:
         return asdict(self) | {"dibl_mV_per_V": self.dibl}
 
 
-def measure_vth(kit: Kit, corner: Corner, dev: Geometry, workdir: Path, vds_sat: float = 1.2,
-                vgs_max: float = 1.2) -> VthResult:
-    """Sweep ``dev`` at |Vds| = 50 mV and ``vds_sat`` and extract its threshold."""
+def device_curves(kit: Kit, corner: Corner, dev: Geometry, workdir: Path, vds_sat: float = 1.2,
+                  vgs_max: float = 1.2) -> list[tuple[np.ndarray, np.ndarray]]:
+    """|Vgs| and |Id| of ``dev`` swept at |Vds| = 50 mV and ``vds_sat``."""
     what = f"device sweep of {dev.model} W={dev.w:.3g} L={dev.l:.3g} at {corner.mos} {corner.temperature:g} C"
     sign = -1.0 if dev.polarity == "pmos" else 1.0
     name = f"vth_{dev.polarity}_{corner.mos}_{corner.temperature:g}C".replace("-", "m")
@@ -108,7 +108,13 @@ def measure_vth(kit: Kit, corner: Corner, dev: Geometry, workdir: Path, vds_sat:
         if data.shape[0] != expected:
             raise SimulationError(f"{what}: sweep {i} has {data.shape[0]} of {expected} points")
         curves.append((np.abs(data[:, 0]), np.abs(data[:, 1])))
-    (vl, il), (vs, isat) = curves
+    return curves
+
+
+def measure_vth(kit: Kit, corner: Corner, dev: Geometry, workdir: Path, vds_sat: float = 1.2,
+                vgs_max: float = 1.2) -> VthResult:
+    """Sweep ``dev`` at |Vds| = 50 mV and ``vds_sat`` and extract its threshold."""
+    (vl, il), (vs, isat) = device_curves(kit, corner, dev, workdir, vds_sat, vgs_max)
     vth_sat = vth_constant_current(vs, isat, dev.w, dev.l)
     return VthResult(dev.polarity, dev.model, dev.w, dev.l, corner.mos, corner.temperature, VDS_LIN, vds_sat,
                      vth_cc_lin=vth_constant_current(vl, il, dev.w, dev.l), vth_cc_sat=vth_sat,

@@ -1,0 +1,100 @@
+"""reports/bench_sensitivity.md: the smallest perturbation the bench flags, per cell and quantity.
+
+Reads the outcomes of a sensitivity sweep (``sensitivity.run``) and writes, per
+perturbation family, a table of cells x quantities whose entry is the smallest step
+with at least one flagged value (``-`` when no step of the sweep is flagged), the
+goal verdict (a 5 mV threshold shift and a 1 % mobility change flagged on the peak
+and RMS currents of every cell) and the numerical evidence on reltol.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from ..characterize.results import atomic_write
+from ..report.text import md_table
+from .compare import Delta
+from .sensitivity import (FAMILIES, GOAL_QUANTITIES, GOALS, Cellwise, between, goal_misses, numerical_table,
+                          smallest_flagged, worst_goal_step)
+
+QUANTITY_ORDER = ("delay", "transition", "internal_power", "passive_power", "input_capacitance", "leakage_power",
+                  "idd_avg", "idd_rms", "idd_peak", "iout_avg", "iout_rms", "iout_peak")
+
+
+def _short(cell: str) -> str:
+    return cell.removeprefix("sg13g2_")
+
+
+def _step(v: float | None) -> str:
+    return "-" if v is None else f"{v:g}"
+
+
+def family_table(runs: list[Cellwise], family: str) -> str:
+    sm = smallest_flagged(runs, family)
+    cells = sorted({c for c, _ in sm})
+    qs = [q for q in QUANTITY_ORDER if any((c, q) in sm for c in cells)]
+    rows = [[_short(c)] + [_step(sm.get((c, q))) if (c, q) in sm else "" for q in qs] for c in cells]
+    return md_table(["cell"] + qs, rows)
+
+
+def write_sensitivity_report(path: Path, runs: list[Cellwise], numerical: dict[str, list[Delta]], intro: list[str],
+                             mapping_lines: list[str], tolerances: dict) -> Path:
+    L = ["# Regression bench: the smallest change it flags", ""] + intro + [""]
+    L += ["## Tolerances in force", "",
+          "Relative tolerance per quantity, from bench/baseline.toml (the absolute and slew terms as stated there):", "",
+          md_table(["quantity"] + list(QUANTITY_ORDER),
+                   [["rel"] + [f"{tolerances[q].rel:g}" if q in tolerances else "" for q in QUANTITY_ORDER]]), ""]
+    L += ["## Perturbations, measured", ""] + mapping_lines + [""]
+    misses = goal_misses(runs)
+    L += ["## Goal: a 5 mV threshold shift and a 1 % mobility change flagged on the peak and RMS currents of every cell",
+          ""]
+    rows = []
+    for fam, goal in GOALS.items():
+        if fam not in misses:
+            rows.append([fam, f"{goal:g}", "not in this sweep", "not measured"])
+            continue
+        worst = worst_goal_step(runs, fam)
+        miss = misses[fam]
+        rows.append([fam, f"{goal:g}", "never" if math.isinf(worst) else f"{worst:g}",
+                     "met" if not miss else f"missed on {len(miss)} of {len({c for c, _ in smallest_flagged(runs, fam)}) * len(GOAL_QUANTITIES)}"])
+    L += [md_table(["perturbation", "goal step", "largest smallest-flagged step over cells and "
+                    + "/".join(GOAL_QUANTITIES), "verdict"], rows), ""]
+    for fam, miss in misses.items():
+        if miss:
+            L.append(f"{fam} not flagged at {GOALS[fam]:g}: " + ", ".join(
+                f"{_short(c)} {q} ({'not flagged' if s is None else f'first at {s:g}'})" for c, q, s in miss) + ".")
+            L.append("")
+    L += ["## Smallest flagged step per cell and quantity", "",
+          "Entry: the smallest step of the sweep with at least one flagged value of that quantity on that cell; "
+          "`-`: no step of the sweep flagged it.", ""]
+    for fam, title, unit in FAMILIES:
+        if not any(r.family == fam for r in runs):
+            continue
+        steps = sorted({r.step for r in runs if r.family == fam})
+        L += [f"### {title} ({unit}; steps {', '.join(f'{s:g}' for s in steps)})", "", family_table(runs, fam), ""]
+    if numerical:
+        L += ["## reltol under the step rule", ""]
+        names = list(numerical)
+        rows = []
+        ref = numerical.get("sens_free_step_reltol_1e-3")
+        loose = numerical.get("sens_free_step_reltol_1e-2")
+        pair = numerical_table(between(ref, loose)) if ref is not None and loose is not None else {}
+        tabs = {n: numerical_table(numerical[n]) for n in names}
+        qs = [q for q in QUANTITY_ORDER if any(q in t for t in tabs.values())]
+        for q in qs:
+            row = [q, f"{next(t[q][1] for t in tabs.values() if q in t):g}"]
+            for n in names:
+                w, _, f, cnt = tabs[n].get(q, (0.0, 0.0, 0, 0))
+                row.append(f"{100 * w:.3g} % ({f}/{cnt})")
+            if pair:
+                w, _, f, cnt = pair.get(q, (0.0, 0.0, 0, 0))
+                row.append(f"{100 * w:.3g} % ({f}/{cnt})")
+            rows.append(row)
+        hdr = ["quantity", "tolerance rel"] + [f"{n.removeprefix('sens_')} vs baseline" for n in names]
+        if pair:
+            hdr.append("free step: reltol 1e-2 vs 1e-3")
+        L += ["Largest |relative delta| (flagged/values) against the baseline (reltol 1e-3, step rule), and between "
+              "the two runs with the step rule lifted (maximum step 1 ns, so ngspice's truncation-error control, "
+              "which reltol scales, chooses the step):", "", md_table(hdr, rows), ""]
+    atomic_write(Path(path), "\n".join(L))
+    return Path(path)
