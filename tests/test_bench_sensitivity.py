@@ -143,3 +143,30 @@ def test_sensitivity_change_sets_cover_the_sweep_and_load():
         if c.sensitivity["family"].startswith("vth_"):
             assert abs(c.sensitivity["measured_dvth_mv"] - c.sensitivity["step"]) < 0.05, c.name
     assert len(GOAL_QUANTITIES) == 4
+
+
+@pytest.mark.parametrize("fig_id,quantity", [("bench-tolerance-idd-peak", "idd_peak"),
+                                             ("bench-tolerance-iout-peak", "iout_peak"),
+                                             ("bench-tolerance-idd-rms", "idd_rms"),
+                                             ("bench-tolerance-iout-rms", "iout_rms")])
+def test_bench_current_tolerances_within_two_percent(fig_id, quantity):
+    from peakcurrent.unmet import check_figure
+
+    base = load_baseline(ROOT / "bench" / "baseline.toml")
+    check_figure(fig_id, base.tolerances[quantity].rel, 0.02,
+                 f"bench/baseline.toml relative tolerance of {quantity}")
+
+
+def test_tolerances_command_writes_the_baseline_and_check_detects_drift(tmp_path, capsys):
+    import shutil
+
+    from peakcurrent.cli import main
+
+    b = tmp_path / "baseline.toml"
+    shutil.copy(ROOT / "bench" / "baseline.toml", b)
+    assert main(["tolerances", "--baseline", str(b), "--floor", str(FLOOR), "--check"]) == 1
+    assert main(["tolerances", "--baseline", str(b), "--floor", str(FLOOR)]) == 0
+    assert load_baseline(b).tolerances["idd_peak"].rel == pytest.approx(0.019)
+    assert main(["tolerances", "--baseline", str(b), "--floor", str(FLOOR), "--check"]) == 0
+    assert main(["tolerances", "--baseline", str(b), "--floor", str(tmp_path / "none.toml")]) == 2
+    assert "Error PC-103" in capsys.readouterr().err

@@ -181,13 +181,13 @@ def tolerance_block(floor: Floor, current: dict[str, Tolerance], derived: list[D
          f"# rounded up to two significant digits, at least {min_rel:g}; the absolute, slew and",
          "# C Vdd^2 terms cover values near zero and are kept as stated.  The change sets that",
          "# must move nothing (reltol 1e-4, a finer step, gear) test this floor.",
-         "#   family: worst floor -> rel (was)"]
+         "#   family: worst floor -> rel"]
     for d in derived:
         if d.floor is None:
             L.append(f"#   {d.family}: not measured by the floor, kept -> {_num(d.rel)}")
         else:
             src = "" if d.floor_quantity == d.family else f" ({d.floor_quantity})"
-            L.append(f"#   {d.family}: {d.floor:.4g}{src} -> {_num(d.rel)} (was {_num(d.old_rel)})")
+            L.append(f"#   {d.family}: {d.floor:.4g}{src} -> {_num(d.rel)}")
     L.append("[tolerances]")
     width = max(len(d.family) for d in derived)
     for d in derived:

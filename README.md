@@ -79,6 +79,8 @@ looks). `make release` (sdist, wheel, `dist/VERSION`, tag `v<version>`) refuses 
 | command | what it does |
 |---|---|
 | `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms and a flag line per move beyond tolerance; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid) |
+| `peakcurrent tolerances` | the bench's per-quantity tolerances from the measured numerical floor (`--floor`, default `bench/floor.toml`): rel = 3 × the worst deck-vs-converged error, rounded up to two digits, written into `bench/baseline.toml` with its derivation as comment lines; `--check` exits 1 when the baseline differs from what the floor gives |
+| `peakcurrent sensitivity changes` / `run` | the smallest change the bench flags: `changes` measures the flat-band factor → threshold mapping in ngspice and writes the change sets of `bench/changes/sensitivity/` (nmos/pmos threshold 1–20 mV, mobility ±0.5–5 % through PSP's factuo, temperature +1/+5 °C, supply −1 %, reltol with and without the step rule); `run` sweeps them on the reduced grid of `bench/sensitivity_grid.toml` (3 workers) and writes `reports/bench_sensitivity.md` |
 | `peakcurrent limits all` | max_capacitance by ngspice root finding, em tables, ngspice playback, OpenSTA `report_check_types`, the planted ×1000 fault, `reports/limits.md` |
 | `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, the NumPy solver against ngspice at the reduced supply, `reports/dvfs_stack.md` |
 | `peakcurrent solver {tables,accuracy,speed,report}` | the NumPy MNA solver: device I-V/C-V tables swept once per corner, replay of the timed arcs, accuracy against ngspice at unseen points, speed, `reports/solver.md`; `peakcurrent bench --engine solver` uses it as the bench's fast mode |
@@ -116,7 +118,7 @@ statistics) → `characterize` (jobs, process pool, JSON results) → `liberty`
 `reports/accuracy_{tt,ss,ff}.md` (timing and power against the kit's tables, with
 histograms), `reports/current_stress_{tt,ss,ff}.md`, `reports/limits.md`,
 `reports/dvfs_stack.md`, `reports/solver.md`, `reports/timing.md`,
-`reports/bench_sample.md`, `reports/characterisation.md` (step rule, throughput,
+`reports/bench_sample.md`, `reports/bench_sensitivity.md`, `reports/characterisation.md` (step rule, throughput,
 run times).
 
 ## Packages
