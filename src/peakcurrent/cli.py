@@ -30,7 +30,7 @@ import sys
 import time
 from pathlib import Path
 
-from .errors import ConfigError, run_guarded
+from .errors import ConfigError, ConfigRangeError, UsageError, run_guarded
 
 BUILD = Path("build")
 
@@ -76,10 +76,32 @@ def _grid_header(kit, header, corner, build: Path):
     return read_header(kit.liberty(corner.reference), kit.lef, Path(build) / "cache")
 
 
+def _jobs(args) -> int | None:
+    if getattr(args, "jobs", None) is not None and args.jobs < 1:
+        raise ConfigRangeError(f"--jobs {args.jobs}: the number of ngspice processes must be at least 1")
+    return getattr(args, "jobs", None)
+
+
+def _build_dirs(args, *subdirs: Path) -> None:
+    """The build folder, its header cache and ``subdirs`` can be written (before any work)."""
+    from .outputs import output_dir
+
+    build = Path(args.build)
+    output_dir(build, "build folder (--build)")
+    for d in (build / "cache", *subdirs):
+        output_dir(d, "build folder")
+
+
 def cmd_characterize(args) -> int:
     from .characterize.run import characterize, plan_cell
+    from .outputs import output_file
 
     cfg = _config(args)
+    _jobs(args)
+    rdir = results_dir(args.build, cfg.corner.name)
+    _build_dirs(args, Path(args.build) / "work", rdir)
+    for c in cfg.cells:
+        output_file(rdir / f"{c}.json", "results file")
     kit, header = _kit_and_header(args)
     grids = _grid_header(kit, header, cfg.corner, args.build)
     plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, Path(args.build) / "work", refine=cfg.refine,
@@ -93,12 +115,14 @@ def cmd_characterize(args) -> int:
 
 def _load_results(build: Path, corner: str, cells):
     from .characterize.results import CellResult
+    from .outputs import input_file
 
     out = []
     for c in cells:
         p = results_dir(build, corner) / f"{c}.json"
         if not p.exists():
             raise ConfigError(f"no results for {c} at {corner} ({p}); run 'peakcurrent characterize' first")
+        input_file(p, "results file")
         try:
             out.append(CellResult.load(p))
         except (ValueError, KeyError, TypeError) as e:
@@ -132,11 +156,17 @@ def _library_options(args, cfg):
 def cmd_liberty(args) -> int:
     from .liberty.writer import cell_library_name, write_library
 
+    from .outputs import output_file
+
     cfg = _config(args)
+    outdir = lib_dir(args.build, cfg.corner.name) / "cells"
+    _build_dirs(args, outdir)
+    for c in cfg.cells:
+        output_file(outdir / f"{c}.lib", "per-cell Liberty file")
+    results = _load_results(args.build, cfg.corner.name, cfg.cells)
     _, header = _kit_and_header(args)
     opts, with_limits = _library_options(args, cfg)
-    outdir = lib_dir(args.build, cfg.corner.name) / "cells"
-    for cr in _load_results(args.build, cfg.corner.name, cfg.cells):
+    for cr in results:
         write_library(outdir / f"{cr.cell}.lib", [cr], header, cell_library_name(cfg.library_name, cr.cell),
                       opts, opcond=cfg.library_name)
     print(f"wrote {len(cfg.cells)} per-cell Liberty file(s) -> {outdir}"
@@ -153,9 +183,14 @@ def cmd_delegated(args) -> int:
 def cmd_merge(args) -> int:
     from .liberty.merge import merge_files
 
+    from .outputs import input_file, output_file
+
     cfg = _config(args)
     files = args.files or sorted((lib_dir(args.build, cfg.corner.name) / "cells").glob("*.lib"))
     out = Path(args.output) if args.output else lib_dir(args.build, cfg.corner.name) / f"{cfg.library_name}.lib"
+    output_file(out, "merged library")
+    for f in files:
+        input_file(Path(f), "per-cell Liberty file")
     merge_files(files, out, cfg.library_name)
     print(f"merged {len(files)} file(s) -> {out}")
     return 0
@@ -166,7 +201,11 @@ def cmd_check(args) -> int:
     from .tools.sta import read_liberty_clean
     from .tools.yosys import map_design
 
-    work = Path(args.build) / "check"
+    from .outputs import input_file
+
+    for lib in args.libs:
+        input_file(Path(lib), "library")
+    work = _scratch(Path(args.build) / "check")
     for lib in args.libs:
         assert_library_ok(Path(lib))
         read_liberty_clean(Path(lib), work)
@@ -176,13 +215,32 @@ def cmd_check(args) -> int:
     return 0
 
 
+def _scratch(preferred: Path) -> Path:
+    """Where a read-only command keeps its tool scripts and logs: ``preferred`` (under the
+    build folder) when it can be written, else a fresh folder under the system's temp
+    folder; never next to the files it reads."""
+    import tempfile
+
+    from .errors import OutputPathError
+    from .outputs import output_dir
+
+    try:
+        return output_dir(preferred, "scratch folder")
+    except OutputPathError:
+        return Path(tempfile.mkdtemp(prefix="peakcurrent-check-"))
+
+
 def cmd_report(args) -> int:
     from .report.accuracy_report import write_accuracy_report
     from .report.stress import write_stress_csvs, write_stress_report
 
+    from .outputs import output_dir
+
     cfg = _config(args)
-    kit, header = _kit_and_header(args)
+    _build_dirs(args, results_dir(args.build, cfg.corner.name))
+    output_dir(Path(args.reports), "report folder")
     results = _load_results(args.build, cfg.corner.name, cfg.cells)
+    kit, header = _kit_and_header(args)
     outs = []
     if cfg.corner.reference:
         outs.append(write_accuracy_report(results, header, kit, cfg.corner, Path(args.reports)))
@@ -199,6 +257,7 @@ def cmd_bench(args) -> int:
     from .bench.run import run_bench
     from .config import from_raw, load_toml, overlay
 
+    _jobs(args)
     kit, header = _kit_and_header(args)
     if args.pin:
         print("[kit.sha256_16]")
@@ -358,8 +417,15 @@ def cmd_sensitivity(args) -> int:
     return 0
 
 
+class _Parser(argparse.ArgumentParser):
+    """argparse whose refusals are one numbered line like every other error."""
+
+    def error(self, message):
+        raise UsageError(f"{self.prog}: {message} (see '{self.prog} -h')")
+
+
 def build_parser() -> argparse.ArgumentParser:
-    p = argparse.ArgumentParser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
+    p = _Parser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="command", required=True)
 
     def common(sp, config=True):
@@ -485,8 +551,12 @@ def main(argv: list[str] | None = None) -> int:
         from .timing.__main__ import main as timing_main
 
         return timing_main(argv[1:])
+    return run_guarded(lambda: _dispatch(argv))
+
+
+def _dispatch(argv: list[str]) -> int:
     args = build_parser().parse_args(argv)
-    return run_guarded(args.func, args)
+    return args.func(args)
 
 
 if __name__ == "__main__":

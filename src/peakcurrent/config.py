@@ -9,6 +9,7 @@ builds its variants from the pinned baseline.
 from __future__ import annotations
 
 import copy
+import re
 import tomllib
 from dataclasses import dataclass
 from importlib import resources
@@ -17,7 +18,7 @@ from pathlib import Path
 from .characterize.config import SimOptions
 from .characterize.grid import Refinement
 from .characterize.run import NINE_CELLS
-from .errors import ConfigError
+from .errors import ConfigError, ConfigRangeError, InputPathError, UnknownKeyError
 from .kit.corners import CORNERS, Corner
 
 DEFAULT_CONFIG = "default.toml"
@@ -70,46 +71,65 @@ def default_raw() -> dict:
     return tomllib.loads(resources.files("peakcurrent.config_files").joinpath(DEFAULT_CONFIG).read_text())
 
 
+CORNER_KEYS = ("name", "mos", "res", "temperature", "vdd", "reference", "mos_lib")
+GRID_KEYS = ("slew_fractions", "slew_intervals", "load_fractions", "load_intervals", "pick_slews", "pick_loads",
+             "slew_scale")
+
+
+def _corner(c: dict) -> Corner:
+    from .config_check import known_keys, number, string
+
+    known_keys("corner", c, CORNER_KEYS)
+    name = string("corner", "name", c.get("name", "tt"))
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise ConfigRangeError(f"[corner] name = {name!r} must be letters, digits and '_' (it names build folders)")
+    base = CORNERS.get(name)
+    mos_lib = c.get("mos_lib")
+    if mos_lib is not None:
+        string("corner", "mos_lib", mos_lib)
+        if not Path(mos_lib).is_file():
+            raise InputPathError(f"[corner] mos_lib = {mos_lib!r} is not a readable file")
+    reference = c.get("reference", base.reference if base else None)
+    if reference is not None:
+        string("corner", "reference", reference, empty=True)
+    return Corner(name=name, mos=string("corner", "mos", c.get("mos", base.mos if base else "mos_tt")),
+                  res=string("corner", "res", c.get("res", base.res if base else "res_typ")),
+                  temperature=number("corner", "temperature", c.get("temperature", base.temperature if base else 25.0),
+                                     minimum=-273.15),
+                  vdd=number("corner", "vdd", c.get("vdd", base.vdd if base else 1.2), positive=True),
+                  reference=reference, mos_lib=mos_lib)
+
+
+def _refinement(g: dict) -> Refinement:
+    from .config_check import fractions, indices, integer, known_keys, number
+
+    known_keys("grid", g, GRID_KEYS)
+    return Refinement(slew_fractions=fractions("grid", "slew_fractions", g.get("slew_fractions", [])),
+                      slew_intervals=integer("grid", "slew_intervals", g.get("slew_intervals", 0), minimum=0),
+                      load_fractions=fractions("grid", "load_fractions", g.get("load_fractions", [])),
+                      load_intervals=integer("grid", "load_intervals", g.get("load_intervals", 0), minimum=0),
+                      pick_slews=indices("grid", "pick_slews", g.get("pick_slews", [])),
+                      pick_loads=indices("grid", "pick_loads", g.get("pick_loads", [])),
+                      slew_scale=number("grid", "slew_scale", g.get("slew_scale", 1.0), positive=True))
+
+
 def from_raw(raw: dict, name: str = "run") -> RunConfig:
+    from .config_check import cell_names, known_keys, listing, string
+
     known = {"corner", "sim", "cells", "grid", "kit", "name", "limits", "tolerances", "bench", "liberty"}
     unknown = set(raw) - known
     if unknown:
-        raise ConfigError(f"unknown configuration section(s) {', '.join(sorted(unknown))}; known: {', '.join(sorted(known))}")
-    c = dict(raw.get("corner", {}))
-    base = CORNERS.get(c.get("name", "tt"))
-    try:
-        corner = Corner(name=c.get("name", "tt"), mos=c.get("mos", base.mos if base else "mos_tt"),
-                        res=c.get("res", base.res if base else "res_typ"),
-                        temperature=float(c.get("temperature", base.temperature if base else 25.0)),
-                        vdd=float(c.get("vdd", base.vdd if base else 1.2)),
-                        reference=c.get("reference", base.reference if base else None),
-                        mos_lib=c.get("mos_lib"))
-    except (TypeError, ValueError) as e:
-        raise ConfigError(f"corner: {e}") from None
-    extra = set(c) - {"name", "mos", "res", "temperature", "vdd", "reference", "mos_lib"}
-    if extra:
-        raise ConfigError(f"unknown corner key(s) {', '.join(sorted(extra))}")
-    sim = SimOptions.from_dict(dict(raw.get("sim", {})))
-    cells = tuple(raw.get("cells", {}).get("list", NINE_CELLS))
-    bad = [x for x in cells if not isinstance(x, str) or not x.startswith("sg13g2_")]
-    if bad:
-        raise ConfigError(f"cells: '{bad[0]}' is not an sg13g2 cell name")
+        raise UnknownKeyError(f"unknown configuration section(s) {', '.join(sorted(unknown))}; known: {', '.join(sorted(known))}")
+    corner = _corner(raw.get("corner", {}))
+    sim = SimOptions.from_dict(raw.get("sim", {}))
+    cells = cell_names("cells", "list", known_keys("cells", raw.get("cells", {}), ("list",)).get("list", list(NINE_CELLS)))
     g = raw.get("grid", {})
-    refine = None
-    if g:
-        try:
-            extra = set(g) - {"slew_fractions", "slew_intervals", "load_fractions", "load_intervals", "pick_slews",
-                              "pick_loads", "slew_scale"}
-            if extra:
-                raise ConfigError(f"unknown grid key(s) {', '.join(sorted(extra))}")
-            refine = Refinement(slew_fractions=tuple(g.get("slew_fractions", ())), slew_intervals=int(g.get("slew_intervals", 0)),
-                                load_fractions=tuple(g.get("load_fractions", ())), load_intervals=int(g.get("load_intervals", 0)),
-                                pick_slews=tuple(int(x) for x in g.get("pick_slews", ())),
-                                pick_loads=tuple(int(x) for x in g.get("pick_loads", ())),
-                                slew_scale=float(g.get("slew_scale", 1.0)))
-        except (TypeError, ValueError) as e:
-            raise ConfigError(f"grid: {e}") from None
-    return RunConfig(name=raw.get("name", name), corner=corner, sim=sim, cells=cells, refine=refine, raw=raw)
+    refine = _refinement(g) if g != {} else None
+    lib = known_keys("liberty", raw.get("liberty", {}), ("comments",))
+    for i, x in enumerate(listing("liberty", "comments", lib.get("comments", []))):
+        string("liberty", f"comments[{i}]", x, empty=True)
+    return RunConfig(name=string("", "name", raw.get("name", name)), corner=corner, sim=sim, cells=cells,
+                     refine=refine, raw=raw)
 
 
 def load_config(path: Path | str | None = None, overlays: list[dict] | None = None) -> RunConfig:

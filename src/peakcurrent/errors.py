@@ -41,6 +41,67 @@ class ConfigError(BenchError):
     code = "PC-103"
 
 
+class ConfigTypeError(ConfigError):
+    """A configuration value of the wrong type (a string for a number, a string for a list, a float index)."""
+
+    code = "PC-104"
+
+
+class ConfigRangeError(ConfigError):
+    """A configuration or command-line value outside its range (a fraction <= 0, a scale <= 0, --jobs < 1)."""
+
+    code = "PC-105"
+
+
+class UnknownKeyError(ConfigError):
+    """A key that no section of the configuration knows (a typo would otherwise be ignored)."""
+
+    code = "PC-106"
+
+
+class CellListError(ConfigError):
+    """The cell list is empty or names a cell twice (its leakage would be counted twice)."""
+
+    code = "PC-107"
+
+
+class UncharacterisableCellError(ConfigError):
+    """A kit cell the bench has no arcs for (a tie cell without inputs, a cell without outputs)."""
+
+    code = "PC-108"
+
+
+class OutputPathError(BenchError):
+    """A place the command must write to is unusable: a file where a folder is needed, a folder
+    where a file is needed, or a folder that cannot be written; found before any deck runs."""
+
+    code = "PC-109"
+
+
+class WriteError(BenchError):
+    """Writing a result failed (disk full, read-only file system); nothing half-written is left."""
+
+    code = "PC-110"
+
+
+class InputPathError(BenchError):
+    """A file the command must read is missing, is a folder, or cannot be read."""
+
+    code = "PC-111"
+
+
+class LibraryContentError(BenchError):
+    """A library lacks a cell a check needs (ABC maps nothing without an inverter)."""
+
+    code = "PC-112"
+
+
+class UsageError(BenchError):
+    """A command line that does not parse (unknown option, missing or non-numeric value)."""
+
+    code = "PC-113"
+
+
 class ArcError(BenchError):
     """Arc derivation found a pin, function or state that does not make sense."""
 
@@ -65,6 +126,18 @@ class SolverError(BenchError):
     code = "PC-303"
 
 
+class ResultLineError(SimulationError):
+    """ngspice printed a result line ('@@ ...') that cannot be read."""
+
+    code = "PC-304"
+
+
+class ResultsFileError(BenchError):
+    """A saved results file holds a table of the wrong shape, a null or a non-finite value."""
+
+    code = "PC-305"
+
+
 class LibertyCheckError(BenchError):
     """A written Liberty file fails the structural re-read."""
 
@@ -83,6 +156,11 @@ def run_guarded(func, *args) -> int:
         return func(*args)
     except BenchError as e:
         print(str(e), file=sys.stderr)
+        return 2
+    except OSError as e:  # a write the command did not guard itself: still one line, never a traceback
+        from .outputs import describe
+
+        print(f"Error PC-110: {e.filename or 'a file'}: {describe(e)}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
         print("Error PC-900: interrupted", file=sys.stderr)

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 from dataclasses import asdict, dataclass, fields, replace
 
-from ..errors import ConfigError
+from ..errors import ConfigError, ConfigRangeError
 
 METHODS = ("trap", "gear")
 
@@ -36,11 +36,13 @@ class SimOptions:
         if self.method not in METHODS:
             raise ConfigError(f"integration method '{self.method}' is not one of {', '.join(METHODS)}")
         for name in ("reltol", "abstol", "vntol", "step_points", "min_step", "max_step", "settle_fraction",
-                     "settle_window"):
+                     "settle_window", "settle_margin", "passive_window"):
             if not getattr(self, name) > 0:
-                raise ConfigError(f"simulation option {name}={getattr(self, name)} must be positive")
+                raise ConfigRangeError(f"simulation option {name}={getattr(self, name)} must be positive")
+        if self.reltol >= 1:
+            raise ConfigRangeError(f"simulation option reltol={self.reltol:g} must be below 1 (a relative tolerance)")
         if self.settle_fraction >= 0.2:
-            raise ConfigError(f"settle_fraction={self.settle_fraction} must be well below the slew thresholds")
+            raise ConfigRangeError(f"settle_fraction={self.settle_fraction} must be well below the slew thresholds")
 
     def spice_options(self) -> str:
         return (f"reltol={self.reltol:g} abstol={self.abstol:g} vntol={self.vntol:g} "
@@ -51,11 +53,14 @@ class SimOptions:
 
     @classmethod
     def from_dict(cls, d: dict) -> "SimOptions":
-        known = {f.name for f in fields(cls)}
-        unknown = set(d) - known
-        if unknown:
-            raise ConfigError(f"unknown simulation option(s): {', '.join(sorted(unknown))}; known: {', '.join(sorted(known))}")
-        return cls(**d)
+        from ..config_check import known_keys, number, string
+
+        known_keys("sim", d, {f.name for f in fields(cls)})
+        vals = {k: string("sim", k, v) if k == "method" else number("sim", k, v) for k, v in d.items()}
+        opts = cls(**vals)
+        if opts.min_step > opts.max_step:
+            raise ConfigRangeError(f"[sim] min_step = {opts.min_step:g} exceeds max_step = {opts.max_step:g}")
+        return opts
 
     def with_(self, **kw) -> "SimOptions":
         return replace(self, **kw)

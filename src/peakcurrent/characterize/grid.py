@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..errors import ConfigRangeError, UncharacterisableCellError
 from ..kit.header import CellGrid
 
 
@@ -35,6 +36,14 @@ class Refinement:
     pick_slews: tuple[int, ...] = ()
     pick_loads: tuple[int, ...] = ()
     slew_scale: float = 1.0
+
+    def check_picks(self, cell: str, n_slews: int, n_loads: int) -> None:
+        """Every picked position exists in the kit's index of ``cell``."""
+        for key, picks, n in (("pick_slews", self.pick_slews, n_slews), ("pick_loads", self.pick_loads, n_loads)):
+            bad = [k for k in picks if k >= n]
+            if bad:
+                raise ConfigRangeError(f"[grid] {key} = {list(picks)}: position {bad[0]} is beyond {cell}'s kit "
+                                       f"index of {n} points (positions 0..{n - 1})")
 
     def index_1(self, index: list[float]) -> list[float]:
         i1 = [index[k] for k in self.pick_slews] if self.pick_slews else list(index)
@@ -69,12 +78,18 @@ class Grid:
     @classmethod
     def from_kit(cls, cg: CellGrid, refine: Refinement | None = None) -> "Grid":
         g = cls(cg.cell)
+        if not cg.timing:
+            raise UncharacterisableCellError(f"cell '{cg.cell}' has no timing arc in the kit Liberty (no input "
+                                             f"drives an output); it cannot be characterised")
         for key, (i1, i2) in cg.timing.items():
             if refine:
+                refine.check_picks(cg.cell, len(i1), len(i2))
                 i1, i2 = refine.index_1(i1), refine.index_2(i2)
             g.indices[key] = (list(i1), list(i2))
         first = next(iter(cg.timing.values()))
         passive = list(cg.passive_power or first[0])
+        if refine:
+            refine.check_picks(cg.cell, len(passive), len(first[1]))
         g.passive_slews = refine.index_1(passive) if refine else passive
         return g
 

@@ -101,7 +101,7 @@ def run_transition_job(job: TransitionJob) -> JobResult:
                            ctx.thresholds, ctx.opts, Path(ctx.cell_spice), ctx.subckt)
     name = f"{tr.key.replace(':', '_').replace(',', '_').replace('=', '')}_{job.chunk}"
     log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), name)
-    records = parse_records(log)
+    records = parse_records(log, f"ngspice output of {_job_dir(ctx, 'decks') / (name + '.sp')}")
     lv = levels(tr, ctx.corner.vdd, ctx.thresholds, ctx.opts.settle_fraction)
     out = JobResult(job)
     high_z = tr.kind == "passive" and bool(enable) and any(
@@ -137,7 +137,7 @@ def run_leakage_job(job: LeakageJob) -> JobResult:
                   inputs=list(ctx.inputs), ports=[p.lower() for p in ctx.ports], subckt=ctx.subckt,
                   outputs=list(ctx.outputs), load_f=job.load * ctx.cap_f, states=[dict(s) for s in job.states])
     log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), "leakage")
-    records = parse_records(log)
+    records = parse_records(log, f"ngspice output of {_job_dir(ctx, 'decks') / 'leakage.sp'}")
     out = JobResult(job)
     for i, s in enumerate(job.states):
         what = f"{ctx.cell} leakage state {' '.join(f'{p}={v}' for p, v in s)}, corner {ctx.corner.name}"

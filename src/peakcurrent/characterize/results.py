@@ -7,6 +7,7 @@ re-simulating.  Arrays are indexed [slew][load] on the grid stored with them.
 from __future__ import annotations
 
 import json
+import math
 import os
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -14,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ..arcs.derive import Transition
+from ..errors import ResultsFileError
 
 # per-point quantities of a timing transition (SI): delay/slew s, energy J, charge C, currents A
 TIMING_QUANTITIES = ("delay", "slew", "e_supply", "e_ground", "q_in", "q_in_ramp", "t_window",
@@ -72,7 +74,7 @@ class CellResult:
         d["transitions"] = {k: v.to_dict() for k, v in self.transitions.items()}
         d["passive"] = {k: v.to_dict() for k, v in self.passive.items()}
         d["leakage"] = [asdict(x) for x in self.leakage]
-        return json.dumps(d, indent=1)
+        return json.dumps(d, indent=1, sort_keys=True, allow_nan=False)
 
     @classmethod
     def from_json(cls, text: str) -> "CellResult":
@@ -87,16 +89,56 @@ class CellResult:
 
     @classmethod
     def load(cls, path: Path) -> "CellResult":
-        return cls.from_json(Path(path).read_text())
+        cr = cls.from_json(Path(path).read_text())
+        cr.validate(str(path))
+        return cr
+
+    def validate(self, source: str) -> None:
+        """Every table is [slew][load] on its own index and every value a finite number:
+        a ragged table or a null (an edited or truncated file) is refused here, before
+        anything is written from it, never turned into nan."""
+        def bad(where: str, why: str):
+            raise ResultsFileError(f"{source}: {self.cell} {where} {why}; rerun 'peakcurrent characterize'")
+
+        def finite(x) -> bool:
+            return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+        for group in (self.transitions, self.passive):
+            for key, r in group.items():
+                for name, idx in (("slews", r.slews), ("loads", r.loads)):
+                    if not isinstance(idx, list) or not idx or not all(finite(x) for x in idx):
+                        bad(f"{key} {name}", "is not a list of numbers")
+                    if any(b <= a for a, b in zip(idx, idx[1:])):
+                        bad(f"{key} {name}", "is not strictly increasing")
+                if not r.values:
+                    bad(key, "has no measured quantity")
+                for q, table in r.values.items():
+                    if not isinstance(table, list) or len(table) != len(r.slews) or any(
+                            not isinstance(row, list) or len(row) != len(r.loads) for row in table):
+                        bad(f"{key} {q}", f"is not a {len(r.slews)}x{len(r.loads)} table (ragged)")
+                    for i, row in enumerate(table):
+                        for j, x in enumerate(row):
+                            if not finite(x):
+                                bad(f"{key} {q}", f"at slew {r.slews[i]:g} load {r.loads[j]:g} is {json.dumps(x)}, "
+                                                  f"not a finite number")
+        for st in self.leakage:
+            for where, x in [("power", st.power), ("input_power", st.input_power)] + [
+                    (f"output {o}", v) for o, v in st.outputs.items()]:
+                if not finite(x):
+                    bad(f"leakage state {st.state} {where}", f"is {json.dumps(x)}, not a finite number")
 
 
 def atomic_write(path: Path, text: str) -> None:
-    """Write via a temporary file and rename, so no half-written file is ever left behind."""
-    path.parent.mkdir(parents=True, exist_ok=True)
+    """Write via a temporary file and rename, so no half-written file is ever left behind;
+    a failed write (disk full, read-only folder) is a WriteError and the old file stays."""
+    from ..outputs import write_guard
+
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        tmp.write_text(text)
-        tmp.replace(path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
+    with write_guard(path, "file"):
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp.write_text(text)
+            tmp.replace(path)
+        finally:
+            if tmp.exists():
+                tmp.unlink()

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from ..arcs.derive import CellArcs, derive_arcs
 from ..arcs.logic import parse_function, states
-from ..errors import MeasureError, UnknownCellError
+from ..errors import MeasureError, UncharacterisableCellError, UnknownCellError
 from ..kit.corners import Corner
 from ..kit.header import Header
 from ..kit.netlist import get_subckt
@@ -53,6 +53,9 @@ def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOpti
         cg = header.cell(cell)
     except UnknownCellError:
         raise UnknownCellError(f"cell '{cell}' is not in the kit Liberty; the nine cells are {', '.join(NINE_CELLS)}") from None
+    if not any(p.direction == "input" for p in cg.pins.values()):
+        raise UncharacterisableCellError(f"cell '{cell}' has no input pin (a tie or fill cell): there is no arc "
+                                         f"to characterise; remove it from the cell list")
     arcs = derive_arcs(cell, list(sub.ports), cg.pins)
     enable = {}
     for out, ts in arcs.three_state.items():
@@ -82,7 +85,7 @@ def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header
                     input_power=sum(st[p] * ctx.corner.vdd * -vals[f"i_{p}"] for p in ctx.inputs)))
         else:
             by_tr.setdefault(r.job.transition.key, []).append((r.job.chunk, r))
-    for key, parts in by_tr.items():
+    for key, parts in sorted(by_tr.items()):  # the same order whatever order the decks finished in
         parts.sort(key=lambda x: x[0])
         tr = parts[0][1].job.transition
         pts = [p for _, r in parts for p in r.job.points]
@@ -96,6 +99,7 @@ def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header
         target = cr.passive if tr.kind == "passive" else cr.transitions
         target[key] = TransitionResult(tr, slews, loads, table)
     _check_logic(plan, cr)
+    cr.validate(f"results of {ctx.cell} at {ctx.corner.name}")
     return cr
 
 
@@ -147,9 +151,9 @@ def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, 
                     raise exc
                 results[futures[f]].append(f.result())
                 done_count += 1
-            if progress:
+            if progress and sys.stderr.isatty():  # a log file or a pipe gets no progress line
                 print(f"\r[{done_count}/{n} decks, {time.time() - t_start:.0f} s]", end="", file=sys.stderr, flush=True)
-    if progress:
+    if progress and sys.stderr.isatty():
         print(file=sys.stderr)
     out = {}
     for plan in plans:

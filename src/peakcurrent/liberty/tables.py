@@ -104,7 +104,7 @@ def passive_tables(cr: CellResult, pin: str, units: Units) -> dict[tuple, dict[s
         if t.related_pin == pin:
             by_state.setdefault(tuple(sorted(t.side)), {})[t.input_edge] = r
     return {state: {f"{e}_power": Table(r.slews, None, r.array("e_supply")[:, 0] / units.energy_j)
-                    for e, r in edges.items()} for state, edges in by_state.items()}
+                    for e, r in sorted(edges.items())} for state, edges in sorted(by_state.items())}
 
 
 def pin_capacitance(cr: CellResult, pin: str, units: Units) -> dict[str, float]:

@@ -24,8 +24,9 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import SimulationError
+from ..errors import ResultLineError, SimulationError
 from ..kit.paths import Kit, ngspice_env
+from ..outputs import write_guard
 
 NGSPICE = "ngspice"
 _CONVERGENCE = re.compile(r"(timestep too small|singular matrix|iteration limit reached|"
@@ -46,6 +47,11 @@ def prepare_dir(kit: Kit, workdir: Path) -> Path:
     The copy goes through a temporary name and a rename, so a deck started by a
     parallel job in the same folder never reads a half-written .spiceinit.
     """
+    with write_guard(workdir, "deck folder"):
+        return _prepare_dir(kit, workdir)
+
+
+def _prepare_dir(kit: Kit, workdir: Path) -> Path:
     workdir.mkdir(parents=True, exist_ok=True)
     target = workdir / ".spiceinit"
     if not target.exists() or target.read_bytes() != kit.spiceinit.read_bytes():
@@ -59,7 +65,8 @@ def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout:
     """Write ``deck`` to ``workdir/name.sp``, run ``ngspice -b`` there, return stdout+stderr."""
     prepare_dir(kit, workdir)
     deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck)
+    with write_guard(deck_path, "deck"):
+        deck_path.write_text(deck)
     try:
         proc = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=workdir, env=ngspice_env(kit),
                               capture_output=True, text=True, timeout=timeout)
@@ -68,29 +75,47 @@ def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout:
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran longer than {timeout:.0f} s on {deck_path}") from None
     log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
+    with write_guard(workdir / f"{name}.log", "ngspice log"):
+        (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
-        line = next((ln for ln in log.splitlines() if _FATAL.search(ln) or "rror" in ln), "no message")
-        raise SimulationError(f"ngspice exited with {proc.returncode} on {deck_path}: {line.strip()}")
+        status = (f"was killed by signal {-proc.returncode}" if proc.returncode < 0
+                  else f"exited with {proc.returncode}")
+        raise SimulationError(f"ngspice {status} on {deck_path}: {failure_line(proc.stderr, proc.stdout)}")
     fatal = _FATAL.search(log)
     if fatal:
         raise SimulationError(f"ngspice could not read {deck_path}: {fatal.group(0)}")
     return log
 
 
-def parse_records(log: str) -> dict[int, dict[str, str]]:
-    """The '@@ i k=v ...' lines of a log, by point index."""
+def failure_line(stderr: str, stdout: str) -> str:
+    """The line of a failed ngspice run that says why: its first error line on stderr,
+    else the last line it wrote to stderr, else the first error line of stdout."""
+    for text in (stderr, stdout):
+        lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
+        hit = next((ln for ln in lines if _FATAL.search(ln) or re.search(r"error", ln, re.IGNORECASE)), None)
+        if hit:
+            return hit
+        if text is stderr and lines:
+            return lines[-1]
+    return "it printed nothing on stderr and no error line on stdout"
+
+
+def parse_records(log: str, source: str = "ngspice output") -> dict[int, dict[str, str]]:
+    """The '@@ i k=v ...' lines of a log, by point index; a line that does not have
+    that shape (or repeats an index) is a ResultLineError quoting it."""
     records: dict[int, dict[str, str]] = {}
-    for line in log.splitlines():
-        if not line.startswith("@@ ") or line.strip() == "@@ done":
+    for n, line in enumerate(log.splitlines(), 1):
+        if not line.startswith("@@") or line.strip() == "@@ done":
             continue
-        parts = line[3:].split()
+        parts = line[2:].split()
+        pairs = [p.partition("=") for p in parts[1:]]
+        if not parts or not parts[0].isdigit() or any(not k or not sep for k, sep, _ in pairs):
+            raise ResultLineError(f"{source} line {n}: malformed result line {line.strip()[:80]!r} "
+                                  f"(expected '@@ <index> name=value ...')")
         idx = int(parts[0])
-        rec = {}
-        for part in parts[1:]:
-            k, _, v = part.partition("=")
-            rec[k] = v
-        records[idx] = rec
+        if idx in records:
+            raise ResultLineError(f"{source} line {n}: point {idx} printed twice")
+        records[idx] = {k: v for k, _, v in pairs}
     return records
 
 

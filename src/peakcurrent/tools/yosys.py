@@ -14,12 +14,49 @@ import subprocess
 from importlib import resources
 from pathlib import Path
 
-from ..errors import ToolError
+from ..errors import LibraryContentError, ToolError
 
 _BAD = re.compile(r"^(Warning|ERROR)", re.IGNORECASE)
 
 
+def gate_kinds(lib: Path) -> set[str]:
+    """Which of 'inverter', 'buffer' and 'gate' (two or more inputs) the library's
+    combinational single-output cells provide, by evaluating each output's function
+    over every input state.  ABC's mapper (``&nf``) refuses a library lacking any of
+    them with only "Current library is not available"."""
+    from liberty.parser import parse_liberty
+
+    from ..arcs.logic import parse_function, states
+
+    kinds = set()
+    for c in parse_liberty(Path(lib).read_text()).get_groups("cell"):
+        pins = c.get_groups("pin")
+        outs = [p for p in pins if str(p["direction"]).strip('"') == "output"]
+        ins = sorted(str(p.args[0]).strip('"') for p in pins if str(p["direction"]).strip('"') == "input")
+        if len(outs) != 1 or outs[0]["function"] is None or outs[0]["three_state"] is not None or not ins:
+            continue
+        f = parse_function(str(outs[0]["function"]).strip('"'))
+        if len(ins) >= 2:
+            kinds.add("gate")
+        elif all(f.eval(st) == 1 - st[ins[0]] for st in states(ins)):
+            kinds.add("inverter")
+        elif all(f.eval(st) == st[ins[0]] for st in states(ins)):
+            kinds.add("buffer")
+    return kinds
+
+
+def require_mappable(lib: Path) -> None:
+    """A LibraryContentError naming what ABC needs and ``lib`` lacks."""
+    need = {"inverter": "an inverter (one input, function !A)", "buffer": "a buffer (one input, function A)",
+            "gate": "a gate of two or more inputs"}
+    missing = [text for k, text in need.items() if k not in gate_kinds(lib)]
+    if missing:
+        raise LibraryContentError(f"{lib}: Yosys/ABC cannot map onto it: the library lacks "
+                                  f"{' and '.join(missing)}")
+
+
 def map_design(lib: Path, workdir: Path, design: Path | None = None, top: str = "bench_design") -> str:
+    require_mappable(lib)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     data = resources.files("peakcurrent.tools").joinpath("data")
