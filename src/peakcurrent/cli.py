@@ -198,16 +198,17 @@ def cmd_merge(args) -> int:
 
 def cmd_check(args) -> int:
     from .liberty.check import assert_library_ok
-    from .tools.sta import read_liberty_clean
-    from .tools.yosys import map_design
-
     from .outputs import input_file
+    from .tools.sta import read_liberty_clean
+    from .tools.yosys import map_design, require_mappable
 
-    for lib in args.libs:
+    for lib in args.libs:  # everything that needs no tool and writes nothing, first
         input_file(Path(lib), "library")
+        assert_library_ok(Path(lib))
+        if args.yosys:
+            require_mappable(Path(lib))
     work = _scratch(Path(args.build) / "check")
     for lib in args.libs:
-        assert_library_ok(Path(lib))
         read_liberty_clean(Path(lib), work)
         if args.yosys:
             map_design(Path(lib), work / Path(lib).stem)

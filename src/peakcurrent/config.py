@@ -58,12 +58,15 @@ def overlay(base: dict, over: dict) -> dict:
 
 
 def load_toml(path: Path | str) -> dict:
+    from .outputs import input_file
+
     p = Path(path)
     if not p.exists():
         raise ConfigError(f"configuration file {p} not found")
+    input_file(p, "configuration file")
     try:
         return tomllib.loads(p.read_text())
-    except tomllib.TOMLDecodeError as e:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise ConfigError(f"configuration file {p} is not valid TOML: {e}") from None
 
 
