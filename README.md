@@ -74,6 +74,28 @@ row's value is the one printed there. Nothing is skipped or xfailed anywhere (a 
 looks). `make release` (sdist, wheel, `dist/VERSION`, tag `v<version>`) refuses with
 `Error PC-702` naming the rows while the list has any.
 
+## Bad input
+
+Every bad input or fault is one line `Error PC-NNN: ...` on stderr naming what to
+fix, exit status 2, no traceback, and nothing written or replaced. The configuration
+is read strictly (`PC-104` a wrong type such as `reltol = "small"`, a string for a
+list or a float index; `PC-105` a value out of range such as a fraction outside
+(0, 1), `slew_scale <= 0` or `--jobs 0`; `PC-106` an unknown key; `PC-107` an empty
+or repeated cell list; `PC-108` a kit cell without arcs, e.g. a tie cell), and the
+folders and files a command writes or reads are checked before any deck runs
+(`PC-109` a file where a folder is needed, a folder where a file is needed, a
+read-only folder; `PC-111` an input that is missing or a folder). A write that fails
+anyway (disk full) is `PC-110` with the old file kept; a malformed ngspice result
+line is `PC-304`, a results file with a ragged table, a null or a non-finite value
+`PC-305` (refused by `liberty`, never written as nan); a failing ngspice's own error
+line is quoted in `PC-301`; `check --yosys` on a library without the inverter,
+buffer and two-input gate ABC needs says which is missing (`PC-112`). `check` keeps
+its scripts and logs under the build folder, or in a fresh temporary folder when that
+is read-only, never beside the library it reads. Results, Liberty and merged files
+are written in sorted order: the same run with any `--jobs` gives the same bytes.
+`tests/test_bad_inputs.py` runs each case (stand-in ngspice programs in
+`tests/cases/fake_ngspice/`).
+
 ## Other commands
 
 | command | what it does |
