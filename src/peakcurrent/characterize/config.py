@@ -8,12 +8,17 @@ input and output edges are slow: mux2_1's output current peaks when its internal
 inverter switches) and never below ``min_step``.  ``settle_fraction`` defines the end of the output transition
 (t_out,end): the first time after the input starts that the output comes within ``settle_fraction`` x Vdd of
 its final rail (or, after an overshoot beyond the rail, comes back inside that band).  See reports/accuracy_tt.md for the measurements behind the defaults.
+``input_waveform`` is the shape of the measured input edge (``decks.shapes``: "ideal"
+linear ramp, "smooth" raised cosine, "driver" captured from a chain of kit inverters);
+the index slew keeps the header's meaning for every shape.
 """
 from __future__ import annotations
 
 from dataclasses import asdict, dataclass, fields, replace
 
 from ..errors import ConfigError, ConfigRangeError
+
+SHAPES = ("ideal", "smooth", "driver")  # decks.shapes.SHAPES
 
 METHODS = ("trap", "gear")
 
@@ -31,8 +36,11 @@ class SimOptions:
     settle_window: float = 40e-9  # s after the input ramp that the coarse pass looks for the end
     settle_margin: float = 50e-12  # s simulated beyond t_out,end
     passive_window: float = 1e-9  # s after the input ramp for passive (no output move) energy
+    input_waveform: str = "ideal"  # shape of the measured input edge: ideal | smooth | driver
 
     def __post_init__(self):
+        if self.input_waveform not in SHAPES:
+            raise ConfigError(f"input_waveform '{self.input_waveform}' is not one of {', '.join(SHAPES)}")
         if self.method not in METHODS:
             raise ConfigError(f"integration method '{self.method}' is not one of {', '.join(METHODS)}")
         for name in ("reltol", "abstol", "vntol", "step_points", "min_step", "max_step", "settle_fraction",
@@ -56,7 +64,7 @@ class SimOptions:
         from ..config_check import known_keys, number, string
 
         known_keys("sim", d, {f.name for f in fields(cls)})
-        vals = {k: string("sim", k, v) if k == "method" else number("sim", k, v) for k, v in d.items()}
+        vals = {k: string("sim", k, v) if k in ("method", "input_waveform") else number("sim", k, v) for k, v in d.items()}
         opts = cls(**vals)
         if opts.min_step > opts.max_step:
             raise ConfigRangeError(f"[sim] min_step = {opts.min_step:g} exceeds max_step = {opts.max_step:g}")

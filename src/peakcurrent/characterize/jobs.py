@@ -96,7 +96,7 @@ def run_transition_job(job: TransitionJob) -> JobResult:
     ctx, tr = job.ctx, job.transition
     enable = dict(ctx.enable_pins) or None
     pts = make_points(tr, list(ctx.inputs), list(job.points), ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
-                      ctx.opts, enable)
+                      ctx.opts, enable, kit_root=ctx.kit_root)
     deck = transition_deck(ctx.kit, ctx.corner, ctx.cell, list(ctx.ports), list(ctx.inputs), tr, pts,
                            ctx.thresholds, ctx.opts, Path(ctx.cell_spice), ctx.subckt)
     name = f"{tr.key.replace(':', '_').replace(',', '_').replace('=', '')}_{job.chunk}"

@@ -15,6 +15,7 @@ from ..characterize.config import SimOptions
 from ..kit.corners import Corner
 from ..kit.header import Thresholds
 from ..kit.paths import Kit
+from .shapes import input_shapes
 from .stimulus import Stimulus, build_stimulus
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -81,10 +82,12 @@ def levels(tr: Transition, vdd: float, th: Thresholds, settle_fraction: float) -
 
 def make_points(tr: Transition, inputs: list[str], grid: list[tuple[float, float]], corner: Corner,
                 th: Thresholds, time_s: float, cap_f: float, opts: SimOptions,
-                enable_pins: dict[str, int] | None) -> list[Point]:
+                enable_pins: dict[str, int] | None, kit_root: str | None = None) -> list[Point]:
     pts = []
+    shapes = input_shapes(opts.input_waveform, th, tr.input_edge, sorted({s * time_s for s, _ in grid}), corner,
+                          kit_root)
     for slew, load in grid:
-        st = build_stimulus(tr, inputs, slew * time_s, corner.vdd, th, enable_pins)
+        st = build_stimulus(tr, inputs, slew * time_s, corner.vdd, th, enable_pins, shapes[slew * time_s])
         # fixed-window kinds (disable, passive): internal nodes and the driver's
         # current move much faster than a slow input ramp, so the step is also
         # capped at FIXED_WINDOW_STEP

@@ -1,8 +1,11 @@
 """Input waveforms for one transition at one input slew.
 
-The measured input edge is a linear ramp starting at ``t0`` whose slew in the
-library's terms (thresholds and slew_derate_from_library from the kit header) equals
-the index value: full 0-100 % duration = slew x derate / (upper - lower).
+The measured input edge starts at ``t0`` and has the run's shape (``decks.shapes``:
+the linear ramp, a raised cosine or a captured kit driver) with its slew in the
+library's terms (thresholds and slew_derate_from_library from the kit header) equal
+to the index value.  ``ramp`` is the 0-100 % duration of the linear ramp of that
+slew, slew x derate / (upper - lower), whatever the shape: it is the edge time the
+step rule scales with; ``t_in_end`` is the end of the shaped edge.
 
 Some transitions need the cell put in a state first, with edges before ``t0``
 ("pre-events", fast ramps 1 ns apart):
@@ -20,6 +23,7 @@ from dataclasses import dataclass
 
 from ..arcs.derive import Transition
 from ..kit.header import Thresholds
+from .shapes import Shape, ideal
 
 PRE_SPACING = 1.0e-9  # s between pre-events, long enough for internal nodes to settle
 PRE_RAMP = 20e-12  # s, 0-100 % of a pre-event edge
@@ -28,13 +32,14 @@ T_START = 0.1e-9  # s before the first edge
 
 @dataclass(frozen=True)
 class Stimulus:
-    t0: float  # start of the measured input ramp (t_in,start)
-    ramp: float  # 0-100 % duration of the measured ramp
+    t0: float  # start of the measured input edge (t_in,start)
+    ramp: float  # 0-100 % duration of the linear ramp of the same slew
     pwl: dict[str, list[tuple[float, float]]]  # pin -> [(t, v), ...]
+    duration: float | None = None  # 0-100 % duration of the shaped edge (the ramp's if None)
 
     @property
     def t_in_end(self) -> float:
-        return self.t0 + self.ramp
+        return self.t0 + (self.ramp if self.duration is None else self.duration)
 
     def pwl_text(self, pin: str) -> str:
         return " ".join(f"{t:.6e} {v:.6g}" for t, v in self.pwl[pin])
@@ -45,12 +50,14 @@ def _levels(edge: str) -> tuple[int, int]:
 
 
 def build_stimulus(tr: Transition, inputs: list[str], slew: float, vdd: float, th: Thresholds,
-                   enable_pins: dict[str, int] | None = None) -> Stimulus:
+                   enable_pins: dict[str, int] | None = None, shape: Shape | None = None) -> Stimulus:
     """PWL sources for every input of the cell.
 
     ``enable_pins`` maps each three_state pin to its *enabling* value (ebufn_2: TE_B=0).
+    ``shape``: the measured edge at this slew and edge (default: the linear ramp).
     """
     ramp = th.input_ramp_time(slew, tr.input_edge)
+    shape = shape or ideal(th, tr.input_edge, slew)
     side = tr.side_dict
     start, end = _levels(tr.input_edge)
     # (pin, value) changes before t0, in order
@@ -81,6 +88,6 @@ def build_stimulus(tr: Transition, inputs: list[str], slew: float, vdd: float, t
             pts += [(te, v * vdd), (te + PRE_RAMP, nv * vdd)]
             v = nv
         if pin == tr.related_pin:
-            pts += [(t0, start * vdd), (t0 + ramp, end * vdd)]
+            pts += shape.pwl(t0, start * vdd, end * vdd)
         pwl[pin] = pts
-    return Stimulus(t0=t0, ramp=ramp, pwl=pwl)
+    return Stimulus(t0=t0, ramp=ramp, pwl=pwl, duration=shape.duration)

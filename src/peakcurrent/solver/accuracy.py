@@ -316,7 +316,7 @@ def explain_peaks(result: dict, plans: list[CellPlan], build: Path, bound: float
         from ..decks.render import make_points
 
         dp = make_points(tr, list(ctx.inputs), [(v.slew, v.load)], ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
-                         ctx.opts, dict(ctx.enable_pins) or None)[0]
+                         ctx.opts, dict(ctx.enable_pins) or None, kit_root=ctx.kit_root)[0]
         finer_ctx = replace(plan.ctx, opts=plan.ctx.opts.with_(**FINER),
                             workdir=str(Path(build) / "solver" / "reference" / "finer"))
         finer = run_job(TransitionJob(finer_ctx, tr, ((v.slew, v.load),))).points[0][v.quantity]

@@ -39,7 +39,7 @@ def run_with_waveforms(ctx: CellContext, tr: Transition, points: list[tuple[floa
     """Run the transition deck at ``points``; return its '@@' records and one waveform plot per point."""
     enable = dict(ctx.enable_pins) or None
     pts = make_points(tr, list(ctx.inputs), list(points), ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
-                      ctx.opts, enable)
+                      ctx.opts, enable, kit_root=ctx.kit_root)
     deck = transition_deck(ctx.kit, ctx.corner, ctx.cell, list(ctx.ports), list(ctx.inputs), tr, pts,
                            ctx.thresholds, ctx.opts, Path(ctx.cell_spice), ctx.subckt)
     vecs = " ".join(waveform_vectors(ctx, tr, extra))

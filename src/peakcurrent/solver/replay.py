@@ -67,7 +67,7 @@ def replay(ctx: CellContext, work: list[tuple[Transition, list[tuple[float, floa
             raise SolverError(f"{ctx.what(tr)}: the solver replays timed transitions only ({', '.join(TIMED)})")
         lv = levels(tr, vdd, ctx.thresholds, ctx.opts.settle_fraction)
         dps = make_points(tr, list(ctx.inputs), list(pts), ctx.corner, ctx.thresholds, ctx.time_s, ctx.cap_f,
-                          ctx.opts, enable)
+                          ctx.opts, enable, kit_root=ctx.kit_root)
         probed = tr.kind == "three_state_disable"
         for pi, dp in enumerate(dps):
             label = ctx.what(tr, dp.slew, dp.load) + " (solver)"
