@@ -11,6 +11,7 @@ from peakcurrent.bench.baseline import load_change
 from peakcurrent.bench.quantities import flatten
 from peakcurrent.bench.report import write_report
 from peakcurrent.bench.run import run_change
+from peakcurrent.unmet import check_figure
 
 from .conftest import BENCH_BUILD, jobs, sample_baseline, stage
 
@@ -54,6 +55,10 @@ def test_cv2_on_fall_is_flagged_on_internal_power(kit, header, base_flat):
 
 def test_reltol_tightened_moves_nothing(kit, header, base_flat, build_dir):
     o = _run(kit, header, base_flat, "reltol_1e-4")
+    worst = max(o.deltas, key=lambda d: d.excess)
+    check_figure("bench-quiet-reltol", worst.excess, 1.0,
+                 f"bench change set reltol_1e-4 (must move nothing), largest move over its tolerance: "
+                 f"{worst.flag_line()}")
     assert o.flags == [], o.flags[0].flag_line()
     report = write_report([o], build_dir / "bench_report", "CI bench", "sample", png=True)
     assert "reltol_1e-4" in report.read_text() and "No move beyond tolerance." in report.read_text()

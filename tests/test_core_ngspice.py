@@ -11,8 +11,10 @@ from peakcurrent.liberty.check import check_library
 from peakcurrent.measure.conservation import cycle_energy
 from peakcurrent.measure.power import internal_energy
 from peakcurrent.report.accuracy import compare_cell, summary
+from peakcurrent.report.accuracy_report import DELAY_BOUND
 from peakcurrent.tools.sta import read_liberty_clean, run_sta
 from peakcurrent.tools.yosys import map_design
+from peakcurrent.unmet import check_figure
 
 from .conftest import stage
 
@@ -37,12 +39,29 @@ def test_yosys_maps_small_design_with_tristate_bus(sample_library, build_dir):
     assert "sg13g2_ebufn_2" in log and "sg13g2_nand2_1" in log
 
 
-def test_median_delay_error_within_mission_bound(sample, header, kit):
+def test_median_delay_error_against_mission_bound(sample, header, kit):
+    medians = {}
     for cell, cr in sample.items():
         comps = compare_cell(cr, header, kit.liberty("typ"))
         delay = np.concatenate([c.rel_error.ravel() for c in comps if c.kind == "delay"])
         assert delay.size > 0, cell
-        assert summary(delay)["median"] <= 0.25, f"{cell}: median delay error {summary(delay)['median']:.1%}"
+        medians[cell] = summary(delay)["median"]
+    cell = max(medians, key=medians.get)
+    check_figure("kit-median-delay", medians[cell], DELAY_BOUND,
+                 f"median delay error against the kit's typical tables, worst cell {cell}")
+
+
+def test_power_medians_against_their_bounds(sample, header, kit):
+    """The power bounds of the accuracy report (measured reason there) on the CI sample."""
+    from peakcurrent.report.accuracy_report import CYCLE_BOUND, STATIC_BOUND, power_bound_figures
+
+    results = list(sample.values())
+    comps = [c for cr in results for c in compare_cell(cr, header, kit.liberty("typ"))]
+    fig = power_bound_figures(results, header, kit.liberty("typ"), comps)
+    check_figure("kit-median-cycle-energy", fig["cycle"], CYCLE_BOUND,
+                 "median rise+fall cycle-energy error against the kit's tables")
+    check_figure("kit-median-static-power", fig["static"], STATIC_BOUND,
+                 "median whole-static-power error against the kit's leakage")
 
 
 def test_leakage_has_every_input_state(sample):

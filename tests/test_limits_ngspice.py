@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from peakcurrent.limits.playback import read_liberty_limits
+from peakcurrent.unmet import check_figure
 
 from .conftest import jobs, stage
 
@@ -88,8 +89,15 @@ def test_sidecar_exists_and_playback_passes(flow):
         doc = json.loads((s.limits_dir / "em" / f"{cell}.em.json").read_text())
         assert doc["format"] == "peakcurrent-em-1" and doc["tables"]
     assert checks["problems"] == []
+    for kind in ("maxcap", "em"):
+        cs = [c for c in checks["playback"] if c["kind"] == kind]
+        worst = max(cs, key=lambda c: abs(c["ratio"] - 1))
+        assert {c["rtol"] for c in cs} == {worst["rtol"]}
+        check_figure(f"limits-{kind}-playback", worst["ratio"] - 1, worst["rtol"],
+                     f"ngspice playback of the {kind} limit, worst deviation: {worst['cell']}/{worst['pin']} "
+                     f"{worst['what']} ratio {worst['ratio']:.4f}")
     bad = [c for c in checks["playback"] if not c["ok"]]
-    assert not bad, bad
+    assert not bad, bad  # the playback's own verdict agrees with the figures above
     kinds = {(c["cell"], c["kind"]) for c in checks["playback"]}
     assert kinds == {(c, k) for c in CELLS for k in ("maxcap", "em")}
     # buf_8 reaches the limit at full swing: its tabulated rate is played back and gives the limit

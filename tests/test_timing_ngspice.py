@@ -1,7 +1,7 @@
 """Timing proof, integration (real ngspice and OpenSTA).
 
-The five cells of path_b (inv_1, a21oi_1, o21ai_1, nor3_1, ebufn_2) are characterised
-afresh on the committed refined grid (config_files/grid_refined.toml) restricted
+The cells of path_a and path_b (inv_1, nand2_1, xor2_1, mux2_1, buf_8; a21oi_1,
+o21ai_1, nor3_1, ebufn_2) are characterised afresh on the committed refined grid (config_files/grid_refined.toml) restricted
 to the kit's first four slews and loads (the path's and the probes' operating
 range; the refinement's intervals are the kit's own first ones), written as
 Liberty, and then:
@@ -9,18 +9,23 @@ Liberty, and then:
 * OpenSTA reads that Liberty, the path's Verilog and our SPEF with no warning;
 * the SDF OpenSTA writes for the path is read back with no warning and gives the
   same arrivals;
-* path_b's arrival and end slew are within 10 % (mission) of one ngspice transient;
-* OpenSTA's interpolation at seeded off-grid probes is within 5 % of direct ngspice.
+* the worst end error (arrival or slew) of path_a and path_b against one ngspice
+  transient each is checked against the mission's 10 % and the 5 % aim;
+* OpenSTA's interpolation at seeded off-grid probes is checked against 5 % of direct
+  ngspice.
 
-path_b, not path_a: path_a ends in buf_8 driving the 200 ohm wire, whose end slew
-OpenSTA's wire delay calculation misses by about 10 % whatever the grid (measured
-in reports/timing.md); the test checks the Liberty, SPEF and SDF, not that model.
+Bounds are checked through the list of figures not yet met (UNMET.toml): path_a
+ends in buf_8 driving the 200 ohm wire, whose end slew OpenSTA's wire delay
+calculation misses by about 10 % whatever the grid (reports/timing.md), and is
+listed there.
 """
 from __future__ import annotations
 
 from importlib import resources
 
 import pytest
+
+from peakcurrent.unmet import check_figure
 
 from .conftest import jobs, stage
 
@@ -37,11 +42,11 @@ def timing_lib(kit, header, build_dir):
 
     cfg_file = resources.files("peakcurrent.config_files").joinpath("grid_refined.toml")
     cfg = load_config(str(cfg_file), [PICK])
-    cells = PATHS[1].cells
+    cells = sorted(set(PATHS[0].cells) | set(PATHS[1].cells))
     out = build_dir / "timing"
     for f in (out / "results").glob("*.json"):
         f.unlink()  # written afresh on every run
-    with stage("timing: characterise path_b cells, refined grid (ngspice)"):
+    with stage("timing: characterise path_a and path_b cells, refined grid (ngspice)"):
         res = library.characterise(kit, header, cells, cfg.corner, cfg.refine, out, jobs=min(jobs(), 2), opts=cfg.sim)
     lib = library.write(res, header, cfg.library_name, out / "lib")
     return {"lib": lib, "cfg": cfg, "results": res, "dir": out}
@@ -78,22 +83,29 @@ def test_spef_and_sdf_read_back_with_no_warning(timing_lib, kit, header):
             assert b[pin] == pytest.approx(a[pin], rel=1e-5, abs=2e-6), (half, pin)
 
 
-def test_timed_path_within_mission_bound_of_ngspice(timing_lib, kit, header):
-    from peakcurrent.timing.paths import PATH_BOUND, PATHS, compare
+def test_timed_paths_against_ngspice(timing_lib, kit, header):
+    from peakcurrent.timing.paths import PATH_AIM, PATH_BOUND, PATHS, compare
 
-    with stage("timing: path_b OpenSTA vs ngspice"):
-        r = compare(kit, header, timing_lib["cfg"].corner, timing_lib["lib"], PATHS[1], timing_lib["dir"] / "path_b",
-                    timing_lib["cfg"].sim)
-    assert r.sdf_ok
-    for half in ("rise", "fall"):
-        e = r.end(half)
-        assert abs(e.e_arrival) <= PATH_BOUND, f"path_b arrival, input {half}: {e.e_arrival:+.2%}"
-        assert abs(e.e_slew) <= PATH_BOUND, f"path_b end slew, input {half}: {e.e_slew:+.2%}"
+    worst = []
+    for p in PATHS[:2]:
+        with stage(f"timing: {p.name} OpenSTA vs ngspice"):
+            r = compare(kit, header, timing_lib["cfg"].corner, timing_lib["lib"], p, timing_lib["dir"] / p.name,
+                        timing_lib["cfg"].sim)
+        assert r.sdf_ok, p.name
+        for half in ("rise", "fall"):
+            e = r.end(half)
+            worst += [(e.e_arrival, f"{p.name} end arrival, input {half}"), (e.e_slew, f"{p.name} end slew, input {half}")]
+    for kind in ("arrival", "slew"):
+        e, what = max((w for w in worst if f"end {kind}" in w[1]), key=lambda x: abs(x[0]))
+        check_figure(f"path-end-{kind}", e, PATH_BOUND, f"timed path vs ngspice, worst end {kind}: {what} {e:+.2%}")
+    e, what = max(worst, key=lambda x: abs(x[0]))
+    check_figure("path-aim", e, PATH_AIM, f"timed path vs ngspice, worst end error against the aim: {what} {e:+.2%}")
 
 
-def test_offgrid_interpolation_within_5_percent(timing_lib, kit, header):
+def test_offgrid_interpolation_against_the_bound(timing_lib, kit, header):
     from peakcurrent.characterize.run import plan_cell
     from peakcurrent.timing import offgrid
+    from peakcurrent.timing.report import OFFGRID_BOUND
 
     cfg = timing_lib["cfg"]
     picks = {"sg13g2_inv_1": None, "sg13g2_a21oi_1": ["B1"], "sg13g2_nor3_1": ["A"], "sg13g2_ebufn_2": ["A"]}
@@ -111,6 +123,8 @@ def test_offgrid_interpolation_within_5_percent(timing_lib, kit, header):
     res = offgrid.evaluate(timing_lib["lib"], spr, inputs, timing_lib["dir"] / "offgrid", "offgrid")
     worst = offgrid.summarise(res)
     assert worst.n == len(probes) >= 40
-    bad = [r for r in res if max(abs(r.e_delay), abs(r.e_slew)) > 0.05]
-    assert not bad, "; ".join(f"{r.probe.cell} {r.probe.related} {r.probe.input_edge} at ({r.probe.slew:g} ns, "
-                              f"{r.probe.load:g} pF): delay {r.e_delay:+.2%}, slew {r.e_slew:+.2%}" for r in bad[:5])
+    r = max(res, key=lambda r: max(abs(r.e_delay), abs(r.e_slew)))
+    check_figure("offgrid-interpolation", max(abs(r.e_delay), abs(r.e_slew)), OFFGRID_BOUND,
+                 f"OpenSTA interpolation vs direct ngspice at off-grid probes, worst: {r.probe.cell} {r.probe.related} "
+                 f"{r.probe.input_edge} at ({r.probe.slew:g} ns, {r.probe.load:g} pF): delay {r.e_delay:+.2%}, "
+                 f"slew {r.e_slew:+.2%}")

@@ -216,17 +216,31 @@ def pin_power_evidence(results: list[CellResult], ref_lib: Path, comps: list[Com
     return out
 
 
-def power_evidence(results: list[CellResult], header: Header, ref_lib: Path, comps: list[Comparison]) -> list[str]:
-    """Why internal power and leakage differ from the kit, measured, and the bound set from it."""
-    pe, pc = summary(_errs(comps, "power")), summary(cycle_errors(comps))
-    sym = summary(symmetric_errors(results, header, ref_lib))
+def leakage_errors(results: list[CellResult], header: Header, ref_lib: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Relative error against the kit's leakage of the paper's figure (Vdd x I(VDD)) and of
+    the whole static power (the input drivers' power added), every state of every cell."""
     leak_paper, leak_total = [], []
     for cr in results:
         for s, o, k in compare_leakage(cr, header, ref_lib):
             leak_paper.append(abs(o - k) / k)
             st = next(x for x in cr.leakage if x.state == s)
             leak_total.append(abs(o + st.input_power / header.units.leakage_power_w - k) / k)
-    lp, lt = summary(np.array(leak_paper)), summary(np.array(leak_total))
+    return np.array(leak_paper), np.array(leak_total)
+
+
+def power_bound_figures(results: list[CellResult], header: Header, ref_lib: Path,
+                        comps: list[Comparison]) -> dict[str, float]:
+    """The two figures the power bounds hold: median cycle-energy error (CYCLE_BOUND) and
+    median whole-static-power error (STATIC_BOUND) against the kit."""
+    return {"cycle": summary(cycle_errors(comps))["median"],
+            "static": summary(leakage_errors(results, header, ref_lib)[1])["median"]}
+
+
+def power_evidence(results: list[CellResult], header: Header, ref_lib: Path, comps: list[Comparison]) -> list[str]:
+    """Why internal power and leakage differ from the kit, measured, and the bound set from it."""
+    pe, pc = summary(_errs(comps, "power")), summary(cycle_errors(comps))
+    sym = summary(symmetric_errors(results, header, ref_lib))
+    lp, lt = (summary(x) for x in leakage_errors(results, header, ref_lib))
     ok = "within" if pc["median"] <= CYCLE_BOUND else "**outside**"
     ok_s = "within" if lt["median"] <= STATIC_BOUND else "**outside**"
     return [
