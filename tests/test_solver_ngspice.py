@@ -21,6 +21,8 @@ from peakcurrent.solver.accuracy import (AIM, BOUND, ENERGY_Q, TIMING_Q, PointRe
 from peakcurrent.solver.transient import SolverOptions
 from peakcurrent.unmet import check_figure
 
+from .conftest import stage
+
 CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 # the full-grid proof's worst point (reports/solver.md): (cell, arc, slew ns, load pF)
 WORST = ("sg13g2_xor2_1", "B rise -> X fall [A=1] (combinational)", 0.15191, 0.11248)
@@ -43,7 +45,8 @@ def plans(kit, header, build_dir):
 def devices(plans, build_dir):
     from peakcurrent.solver.replay import device_set
 
-    return {p.ctx.cell: device_set(p.ctx, build_dir) for p in plans}
+    with stage("solver: device tables of inv_1, nand2_1, xor2_1 (ngspice, cached)"):
+        return {p.ctx.cell: device_set(p.ctx, build_dir) for p in plans}
 
 
 @pytest.fixture(scope="module")
@@ -61,9 +64,10 @@ def worst_point(plans, devices, build_dir):
     plan = plans[-1]
     tr = next(t for t in plan.arcs.transitions if t.describe() == WORST[1])
     work = [(plan.ctx, [(tr, [WORST[2:]])])]
-    deck = references(work, build_dir / "solver" / "reference" / "deck", 1, plan.ctx.opts)
-    tight = references(work, build_dir / "solver" / "reference" / "tight", 1, plan.ctx.opts.with_(**TIGHT))
-    (res,) = replay(plan.ctx, work[0][1], devices[WORST[0]])
+    with stage("solver: xor2_1 worst point, deck and converged ngspice, solver"):
+        deck = references(work, build_dir / "solver" / "reference" / "deck", 1, plan.ctx.opts)
+        tight = references(work, build_dir / "solver" / "reference" / "tight", 1, plan.ctx.opts.with_(**TIGHT))
+        (res,) = replay(plan.ctx, work[0][1], devices[WORST[0]])
     key = (WORST[0], tr.key)
     return PointResult(WORST[0], tr.describe(), tr.key, tr.kind, *WORST[2:], res.quantities[0], deck[key][0],
                        tight[key][0])
@@ -75,8 +79,9 @@ def test_sample_points_are_off_grid(plans, accuracy, worst_point):
     for plan in plans:
         if plan.ctx.cell == WORST[0]:
             pts.append(worst_point)
+        trs = {t.key: t for t in plan.arcs.transitions}
         for p in (x for x in pts if x.cell == plan.ctx.cell):
-            slews, loads = plan.grid.index("Y", "rise")
+            slews, loads = plan.grid.index(trs[p.key].pin, trs[p.key].output_edge)
             assert min(abs(p.slew / s - 1) for s in slews) >= 0.02
             assert min(abs(p.load / c - 1) for c in loads) >= 0.02
 

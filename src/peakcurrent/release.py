@@ -36,9 +36,9 @@ def project_version(root: Path) -> str:
     return tomllib.loads((root / "pyproject.toml").read_text())["project"]["version"]
 
 
-def _build(root: Path, dist: Path) -> None:
+def _build_command(dist: Path) -> list[str]:
     if importlib.util.find_spec("build") is not None:
-        cmd = [sys.executable, "-m", "build", "--no-isolation", "--outdir", str(dist), str(root)]
+        cmd = [sys.executable, "-m", "build", "--no-isolation", "--outdir", str(dist), "."]
     else:
         if importlib.util.find_spec("wheel") is None:
             raise ReleaseError("neither the 'build' nor the 'wheel' package is installed: a wheel cannot be built "
@@ -46,6 +46,10 @@ def _build(root: Path, dist: Path) -> None:
         code = ("import sys; from setuptools import build_meta as b; "
                 "b.build_sdist(sys.argv[1]); b.build_wheel(sys.argv[1])")
         cmd = [sys.executable, "-c", code, str(dist)]
+    return cmd
+
+
+def _build(root: Path, cmd: list[str]) -> None:
     r = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
     if r.returncode != 0:
         tail = (r.stderr.strip() or r.stdout.strip()).splitlines()[-1:] or ["no message"]
@@ -61,8 +65,9 @@ def release(root: Path | None = None, dist: Path = Path("dist"), tag: bool = Tru
     if tag and _git(root, "tag", "--list", f"v{version}"):
         raise ReleaseError(f"tag v{version} exists: raise the version in pyproject.toml")
     dist = dist if dist.is_absolute() else root / dist
+    cmd = _build_command(dist)
     dist.mkdir(parents=True, exist_ok=True)
-    _build(root, dist)
+    _build(root, cmd)
     (dist / "VERSION").write_text(version + "\n")
     if tag:
         _git(root, "tag", "-a", f"v{version}", "-m", f"peakcurrent-bench {version}")
