@@ -44,16 +44,17 @@ in a process pool.
 ## What CI checks, and how long it takes
 
 `.ci/run` runs `make test`. The suite characterises a fixed sample afresh with ngspice
-(inv_1, nand2_1, xor2_1, ebufn_2, buf_8 on a reduced grid; the five cells of a timed
-path on the refined grid), writes its Liberty, and checks: structure re-read with
+(inv_1, nand2_1, xor2_1, ebufn_2, buf_8 on a reduced grid; the nine cells of the timed
+paths path_a and path_b on the refined grid), writes its Liberty, and checks: structure re-read with
 liberty-parser, OpenSTA reads every Liberty, SPEF and SDF with no warning, Yosys maps
 a small design (logic and a tristate bus), timed paths and off-grid points against
-transistor-level ngspice, median delay error against the kit, the solver against
-ngspice, the bench's baseline with a change set, the limits with their ngspice
+transistor-level ngspice, median delay and power errors against the kit, the solver
+against ngspice (including the full-grid proof's worst point), the bench's baseline with a change set, the limits with their ngspice
 playback, and the planted faults (rise/fall swapped, a unit off by 1000, a wrong
 timing sense, one transistor's length doubled, C_load·Vdd² on fall, buf_8's output
 stage lengthened, max_capacitance ×1000, a coarse solver step), each caught by value
-on its arc. It prints a per-stage duration summary at the end.
+on its arc. Every stated bound is checked through the list of figures not yet met
+(below). It prints a per-stage duration summary and that list at the end.
 
 Measured on a clean clone of this checkout restricted to two cores
 (`taskset -c 0,1 bash .ci/run`): 11 min 12 s for 151 tests, against CI's 60-minute
