@@ -170,3 +170,34 @@ def test_tolerances_command_writes_the_baseline_and_check_detects_drift(tmp_path
     assert main(["tolerances", "--baseline", str(b), "--floor", str(FLOOR), "--check"]) == 0
     assert main(["tolerances", "--baseline", str(b), "--floor", str(tmp_path / "none.toml")]) == 2
     assert "Error PC-103" in capsys.readouterr().err
+
+
+def test_goal_share_and_report_name_the_misses(tmp_path):
+    from peakcurrent.bench.sensitivity import goal_share
+    from peakcurrent.bench.sensitivity_report import write_sensitivity_report
+
+    runs = []
+    for step in (1.0, 5.0):
+        ds = []
+        for cell in ("sg13g2_inv_1", "sg13g2_buf_8"):
+            for q in GOAL_QUANTITIES:
+                move = 0.02 if (cell == "sg13g2_buf_8" and step == 5.0) else 0.001
+                ds.append(_delta(cell, q, 1.0, 1.0 + move))
+        runs.append(cellwise(f"v{step}", {"family": "vth_nmos", "step": step, "unit": "mV"}, ds))
+    assert goal_share(runs, "vth_nmos") == pytest.approx(0.5)
+    base = load_baseline(ROOT / "bench" / "baseline.toml")
+    out = write_sensitivity_report(tmp_path / "r.md", runs, {}, ["intro"], ["mapping"], base.tolerances)
+    text = out.read_text()
+    assert "| vth_nmos | 5 | never | 50 % (4 of 8) |" in text
+    assert "inv_1 idd_peak (not flagged)" in text
+    assert "| buf_8 |" in text and "| vth_pmos | 5 | not in this sweep |" in text
+
+
+def test_sweep_order_puts_the_goal_steps_first():
+    from peakcurrent.bench.sensitivity import sweep_order
+
+    folder = ROOT / "bench" / "changes" / "sensitivity"
+    names = [c.name for c in sweep_order([load_change(p) for p in sorted(folder.glob("*.toml"))])]
+    assert names[:2] == ["sens_vth_nmos_5mV", "sens_vth_nmos_2mV"]
+    assert names.index("sens_mobility_up_1pct") < names.index("sens_temperature_plus_1C")
+    assert len(names) == 24

@@ -366,7 +366,7 @@ def md_lines(header, rows) -> str:
 def cmd_sensitivity(args) -> int:
     from .bench.baseline import load_baseline, load_change
     from .bench.run import run_bench
-    from .bench.sensitivity import cellwise, change_sets
+    from .bench.sensitivity import cellwise, change_sets, sweep_order
     from .bench.sensitivity_report import write_sensitivity_report
     from .characterize.results import atomic_write
     from .config import from_raw, load_toml, overlay
@@ -389,7 +389,7 @@ def cmd_sensitivity(args) -> int:
     if args.overlay:
         base.raw = overlay(base.raw, load_toml(args.overlay))
         base.config = from_raw(base.raw, "baseline")
-    changes = [load_change(p) for p in sorted(folder.glob("*.toml"))]
+    changes = sweep_order([load_change(p) for p in sorted(folder.glob("*.toml"))])
     if not changes:
         raise ConfigError(f"no change sets in {folder}; run 'peakcurrent sensitivity changes' first")
     t0 = time.time()

@@ -216,6 +216,19 @@ def change_sets(corner: Corner, mapping: dict, measured: dict, command: str) -> 
     return out
 
 
+def sweep_order(changes: list) -> list:
+    """The goal's families first, each from its goal step outwards, then the rest: a sweep
+    cut short still answers the goal (its results are cached; a rerun completes it)."""
+    order = [f for f in GOALS] + [f for f, _, _ in FAMILIES if f not in GOALS] + ["numerical"]
+
+    def key(c):
+        s = c.sensitivity or {}
+        fam = s.get("family", "")
+        goal = GOALS.get(fam, 0.0)
+        return (order.index(fam) if fam in order else len(order), abs(float(s.get("step", 0.0)) - goal), c.name)
+    return sorted(changes, key=key)
+
+
 # ---------------------------------------------------------------- summary
 
 @dataclass
@@ -267,6 +280,14 @@ def goal_misses(runs: list[Cellwise], goals: dict[str, float] = GOALS,
         out[fam] = [(c, q, sm.get((c, q))) for c in cells for q in quantities
                     if sm.get((c, q)) is None or sm[(c, q)] > goal + 1e-12]
     return out
+
+
+def goal_share(runs: list[Cellwise], family: str, quantities: tuple[str, ...] = GOAL_QUANTITIES) -> float:
+    """Share of the (cell, goal quantity) pairs that the goal step of ``family`` flags."""
+    sm = smallest_flagged(runs, family)
+    keys = [k for k in sm if k[1] in quantities]
+    ok = [k for k in keys if sm[k] is not None and sm[k] <= GOALS[family] + 1e-12]
+    return len(ok) / len(keys) if keys else 0.0
 
 
 def worst_goal_step(runs: list[Cellwise], family: str, quantities: tuple[str, ...] = GOAL_QUANTITIES) -> float:

@@ -14,7 +14,8 @@ from pathlib import Path
 from ..characterize.results import atomic_write
 from ..report.text import md_table
 from .compare import Delta
-from .sensitivity import (FAMILIES, GOAL_QUANTITIES, GOALS, Cellwise, between, goal_misses, numerical_table,
+from .sensitivity import (FAMILIES, GOAL_QUANTITIES, GOALS, Cellwise, between, goal_misses, goal_share,
+                          numerical_table,
                           smallest_flagged, worst_goal_step)
 
 QUANTITY_ORDER = ("delay", "transition", "internal_power", "passive_power", "input_capacitance", "leakage_power",
@@ -54,11 +55,12 @@ def write_sensitivity_report(path: Path, runs: list[Cellwise], numerical: dict[s
             rows.append([fam, f"{goal:g}", "not in this sweep", "not measured"])
             continue
         worst = worst_goal_step(runs, fam)
-        miss = misses[fam]
+        n_all = len({c for c, _ in smallest_flagged(runs, fam)}) * len(GOAL_QUANTITIES)
+        share = goal_share(runs, fam)
         rows.append([fam, f"{goal:g}", "never" if math.isinf(worst) else f"{worst:g}",
-                     "met" if not miss else f"missed on {len(miss)} of {len({c for c, _ in smallest_flagged(runs, fam)}) * len(GOAL_QUANTITIES)}"])
+                     f"{100 * share:.4g} % ({n_all - len(misses[fam])} of {n_all})"])
     L += [md_table(["perturbation", "goal step", "largest smallest-flagged step over cells and "
-                    + "/".join(GOAL_QUANTITIES), "verdict"], rows), ""]
+                    + "/".join(GOAL_QUANTITIES), "(cell, quantity) pairs flagged at the goal step"], rows), ""]
     for fam, miss in misses.items():
         if miss:
             L.append(f"{fam} not flagged at {GOALS[fam]:g}: " + ", ".join(
