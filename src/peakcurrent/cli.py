@@ -394,7 +394,17 @@ def cmd_sensitivity(args) -> int:
         raise ConfigError(f"no change sets in {folder}; run 'peakcurrent sensitivity changes' first")
     t0 = time.time()
     _, outcomes = run_bench(kit, header, base, changes, build, jobs=args.jobs, limits=False)
-    minutes = (time.time() - t0) / 60
+    total = time.time() - t0
+    tfile = build / "timing.json"
+    timing = json.loads(tfile.read_text()) if tfile.exists() else {}
+    for o in outcomes:
+        if o.simulated:
+            timing[o.change.name] = o.seconds
+    if total - sum(o.seconds for o in outcomes) > 5.0:
+        timing["baseline"] = total - sum(o.seconds for o in outcomes)
+    atomic_write(tfile, json.dumps(timing, indent=1))
+    known = [timing[n] for n in ["baseline"] + [o.change.name for o in outcomes] if n in timing]
+    minutes = sum(known) / 60
     _, _, mlines = _mapping_lines(kit, base.config.corner, build, args.jobs)
     runs = [cellwise(o.change.name, o.change.sensitivity, o.deltas) for o in outcomes
             if o.change.sensitivity and o.change.sensitivity.get("family") != "numerical"]
@@ -408,8 +418,9 @@ def cmd_sensitivity(args) -> int:
              f"{base.config.corner.name} ({len(base.config.cells)} cells, reltol {base.config.sim.reltol:g}, "
              f"{base.config.sim.method}) on {grid}, every timing, passive and leakage arc; max_capacitance not "
              f"compared (its root finding is the bench's own, on these same results). {len(changes)} change sets "
-             f"from {folder}/; the run took {minutes:.0f} min with {args.jobs} ngspice workers "
-             "(cached configurations are not re-simulated)."]
+             f"from {folder}/; simulation time {minutes:.0f} min with {args.jobs} ngspice workers, summed over the "
+             f"{len(known)} of {len(changes) + 1} configurations whose last simulation was timed (a configuration "
+             "already in build/sensitivity/cache is not re-simulated)."]
     out = write_sensitivity_report(Path(args.report), runs, numerical, intro, mlines, base.tolerances)
     atomic_write(build / "summary.json", json.dumps(
         [{"name": r.name, "family": r.family, "step": r.step,

@@ -290,6 +290,17 @@ def goal_share(runs: list[Cellwise], family: str, quantities: tuple[str, ...] = 
     return len(ok) / len(keys) if keys else 0.0
 
 
+def needed_tolerance(runs: list[Cellwise], family: str, quantity: str) -> tuple[float, str]:
+    """The relative tolerance under which the goal step of ``family`` would be flagged on
+    ``quantity`` of every cell: the smallest, over cells, of the cell's largest |relative
+    delta| (and that cell)."""
+    run = next((r for r in runs if r.family == family and abs(r.step - GOALS[family]) < 1e-12), None)
+    if run is None:
+        raise ConfigError(f"no change set at the goal step of '{family}'")
+    vals = [(w, c) for (c, q), w in run.worst_rel.items() if q == quantity]
+    return min(vals) if vals else (0.0, "")
+
+
 def worst_goal_step(runs: list[Cellwise], family: str, quantities: tuple[str, ...] = GOAL_QUANTITIES) -> float:
     """The largest, over cells and the goal quantities, of the smallest flagged step (inf if one is never flagged)."""
     sm = smallest_flagged(runs, family)

@@ -15,7 +15,7 @@ from ..characterize.results import atomic_write
 from ..report.text import md_table
 from .compare import Delta
 from .sensitivity import (FAMILIES, GOAL_QUANTITIES, GOALS, Cellwise, between, goal_misses, goal_share,
-                          numerical_table,
+                          needed_tolerance,                          numerical_table,
                           smallest_flagged, worst_goal_step)
 
 QUANTITY_ORDER = ("delay", "transition", "internal_power", "passive_power", "input_capacitance", "leakage_power",
@@ -61,6 +61,18 @@ def write_sensitivity_report(path: Path, runs: list[Cellwise], numerical: dict[s
                      f"{100 * share:.4g} % ({n_all - len(misses[fam])} of {n_all})"])
     L += [md_table(["perturbation", "goal step", "largest smallest-flagged step over cells and "
                     + "/".join(GOAL_QUANTITIES), "(cell, quantity) pairs flagged at the goal step"], rows), ""]
+    rows = []
+    for fam in misses:
+        row = [f"{fam} {GOALS[fam]:g}"]
+        for q in GOAL_QUANTITIES:
+            w, c = needed_tolerance(runs, fam, q)
+            row.append(f"{100 * w:.3g} % ({_short(c)})")
+        rows.append(row)
+    if rows:
+        L += ["How far the goal steps move the currents: per quantity, the smallest over cells of the cell's "
+              "largest |relative delta| (the cell in brackets), i.e. the relative tolerance below which the step "
+              "would be flagged on that quantity of every cell:", "",
+              md_table(["goal step"] + list(GOAL_QUANTITIES), rows), ""]
     for fam, miss in misses.items():
         if miss:
             L.append(f"{fam} not flagged at {GOALS[fam]:g}: " + ", ".join(
@@ -98,5 +110,19 @@ def write_sensitivity_report(path: Path, runs: list[Cellwise], numerical: dict[s
         L += ["Largest |relative delta| (flagged/values) against the baseline (reltol 1e-3, step rule), and between "
               "the two runs with the step rule lifted (maximum step 1 ns, so ngspice's truncation-error control, "
               "which reltol scales, chooses the step):", "", md_table(hdr, rows), ""]
+        rule = tabs.get("sens_reltol_1e-2")
+        if rule and pair:
+            cur = [q for q in GOAL_QUANTITIES if q in rule]
+            q_rule = max(cur, key=lambda q: rule[q][0])
+            q_free = max(cur, key=lambda q: pair[q][0])
+            n_rule = sum(v[2] for v in rule.values())
+            n_free = sum(v[2] for v in pair.values())
+            L += [f"Under the step rule, reltol 1e-2 moves the peak and RMS currents by at most "
+                  f"{100 * rule[q_rule][0]:.3g} % ({q_rule}) and flags {n_rule} value(s) in all; with the step rule "
+                  f"lifted, the same reltol change moves them by up to {100 * pair[q_free][0]:.3g} % ({q_free}) and "
+                  f"flags {n_free} value(s). The maximum step of the step rule is shorter than the step that "
+                  "ngspice's truncation-error control would take at either reltol, so under the project's rule reltol "
+                  "is not the option that controls the accuracy; the step rule is (the bench's timestep change sets "
+                  "test it).", ""]
     atomic_write(Path(path), "\n".join(L))
     return Path(path)
