@@ -228,6 +228,23 @@ def test_unknown_option(run):
     run.refused("PC-113", "characterize", "--build", str(run.build), "--cels", INV, contains="--cels")
 
 
+SUBCOMMANDS = [["limits", "derive"], ["stack", "all"], ["solver", "accuracy"], ["timing", "all"], ["bench"]]
+
+
+@pytest.mark.parametrize("argv", SUBCOMMANDS, ids=[a[0] for a in SUBCOMMANDS])
+def test_jobs_below_one_everywhere(run, argv):
+    if argv[0] == "solver":  # its --build is an option of the command group
+        argv = ["solver", "--build", str(run.build), "accuracy"]
+    else:
+        argv = [*argv, "--build", str(run.build)]
+    run.refused("PC-105", *argv, "--jobs", "-1", contains="--jobs -1")
+
+
+@pytest.mark.parametrize("argv", SUBCOMMANDS, ids=[a[0] for a in SUBCOMMANDS])
+def test_unknown_option_everywhere(run, argv):
+    run.refused("PC-113", *argv, "--no-such-option", contains="--no-such-option")
+
+
 def test_unknown_corner(run):
     run.refused("PC-103", "characterize", "--build", str(run.build), "--corner", "zz", contains="zz")
 
@@ -444,6 +461,16 @@ def test_merge_foreign_file(run):
 
 def test_check_library_is_a_folder(run):
     run.refused("PC-111", "check", "--build", str(run.build), str(run.tmp), contains="folder")
+
+
+def test_check_not_liberty(run):
+    f = run.tmp / "notes.lib"
+    f.write_text("these are notes, not a library\n")
+    run.refused("PC-401", "check", "--build", str(run.build), str(f), contains="liberty-parser cannot read it")
+
+
+def test_merge_input_is_a_folder(run):
+    run.refused("PC-111", "merge", "--build", str(run.build), str(run.tmp), contains="folder")
 
 
 def test_check_library_missing(run):

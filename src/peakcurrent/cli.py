@@ -30,7 +30,8 @@ import sys
 import time
 from pathlib import Path
 
-from .errors import ConfigError, ConfigRangeError, UsageError, run_guarded
+from .cliargs import Parser, jobs_count
+from .errors import ConfigError, run_guarded
 
 BUILD = Path("build")
 
@@ -76,12 +77,6 @@ def _grid_header(kit, header, corner, build: Path):
     return read_header(kit.liberty(corner.reference), kit.lef, Path(build) / "cache")
 
 
-def _jobs(args) -> int | None:
-    if getattr(args, "jobs", None) is not None and args.jobs < 1:
-        raise ConfigRangeError(f"--jobs {args.jobs}: the number of ngspice processes must be at least 1")
-    return getattr(args, "jobs", None)
-
-
 def _build_dirs(args, *subdirs: Path) -> None:
     """The build folder, its header cache and ``subdirs`` can be written (before any work)."""
     from .outputs import output_dir
@@ -97,7 +92,6 @@ def cmd_characterize(args) -> int:
     from .outputs import output_file
 
     cfg = _config(args)
-    _jobs(args)
     rdir = results_dir(args.build, cfg.corner.name)
     _build_dirs(args, Path(args.build) / "work", rdir)
     for c in cfg.cells:
@@ -258,7 +252,6 @@ def cmd_bench(args) -> int:
     from .bench.run import run_bench
     from .config import from_raw, load_toml, overlay
 
-    _jobs(args)
     kit, header = _kit_and_header(args)
     if args.pin:
         print("[kit.sha256_16]")
@@ -429,15 +422,8 @@ def cmd_sensitivity(args) -> int:
     return 0
 
 
-class _Parser(argparse.ArgumentParser):
-    """argparse whose refusals are one numbered line like every other error."""
-
-    def error(self, message):
-        raise UsageError(f"{self.prog}: {message} (see '{self.prog} -h')")
-
-
 def build_parser() -> argparse.ArgumentParser:
-    p = _Parser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
+    p = Parser(prog="peakcurrent", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="command", required=True)
 
     def common(sp, config=True):
@@ -450,7 +436,7 @@ def build_parser() -> argparse.ArgumentParser:
 
     sp = sub.add_parser("characterize", help="run ngspice and save results as JSON")
     common(sp)
-    sp.add_argument("--jobs", "-j", type=int, default=None, help="parallel ngspice processes (default: cores)")
+    sp.add_argument("--jobs", "-j", type=jobs_count, default=None, help="parallel ngspice processes (default: cores)")
     sp.set_defaults(func=cmd_characterize)
 
     sp = sub.add_parser("liberty", help="write per-cell Liberty from saved results")
@@ -495,7 +481,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--changes", nargs="*", default=None, help="change-set TOML files (default: bench/changes/*.toml)")
     sp.add_argument("--overlay", default=None, help="TOML applied to the baseline and every change set (e.g. a CI sample)")
     sp.add_argument("--out", default="build/bench")
-    sp.add_argument("--jobs", "-j", type=int, default=None)
+    sp.add_argument("--jobs", "-j", type=jobs_count, default=None)
     sp.add_argument("--report-only", action="store_true", help="exit 0 even when moves are flagged")
     sp.add_argument("--sample-report", default=None,
                     help="also write a short report (8 flag lines per change set, 3 PNGs) to this path")
@@ -525,7 +511,7 @@ def build_parser() -> argparse.ArgumentParser:
                     help="TOML applied to the baseline and every change set (the reduced grid)")
     sp.add_argument("--out", default="build/sensitivity")
     sp.add_argument("--report", default="reports/bench_sensitivity.md")
-    sp.add_argument("--jobs", "-j", type=int, default=3)
+    sp.add_argument("--jobs", "-j", type=jobs_count, default=3)
     sp.set_defaults(func=cmd_sensitivity)
 
     sp = sub.add_parser("report", help="accuracy report against the kit's shipped tables")

@@ -155,7 +155,7 @@ def run_guarded(func, *args) -> int:
     try:
         return func(*args)
     except BenchError as e:
-        print(str(e), file=sys.stderr)
+        print(" ".join(str(e).split()), file=sys.stderr)  # one line, whatever a quoted tool message held
         return 2
     except OSError as e:  # a write the command did not guard itself: still one line, never a traceback
         from .outputs import describe

@@ -17,6 +17,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from ..cliargs import Parser, jobs_count
 from ..errors import run_guarded
 
 
@@ -110,14 +111,14 @@ def cmd_all(s, args) -> int:
 
 
 def build_parser() -> argparse.ArgumentParser:
-    common = argparse.ArgumentParser(add_help=False)
+    common = Parser(add_help=False)
     common.add_argument("--config", default=None, help="TOML run configuration with an optional [limits] section")
     common.add_argument("--corner", default=None, help="tt, ss or ff")
     common.add_argument("--cells", nargs="+", default=None, help="cells (default: the configuration's)")
     common.add_argument("--build", default="build", help="build folder (default: build)")
     common.add_argument("--results", default=None, help="characterised results folder (default: build/results/<corner>)")
     common.add_argument("--pdk-root", dest="pdk_root", default=None)
-    common.add_argument("--jobs", "-j", type=int, default=2, help="parallel ngspice processes (default: 2)")
+    common.add_argument("--jobs", "-j", type=jobs_count, default=2, help="parallel ngspice processes (default: 2)")
     common.add_argument("--current-limit-ma", type=float, default=None,
                         help="fixed RMS current limit (mA) for every output")
     common.add_argument("--metal1-width-um", type=float, default=None, help="Metal1 width (um) instead of the LEF's")
@@ -126,7 +127,7 @@ def build_parser() -> argparse.ArgumentParser:
     common.add_argument("--em-points", type=int, default=None, help="em table points played back per related pin")
     common.add_argument("--lib-dir", default=None, help="Liberty folder (default: build/lib/<corner>)")
     common.add_argument("--reports", default="reports", help="report folder (default: reports)")
-    p = argparse.ArgumentParser(prog="python -m peakcurrent.limits", description=__doc__.split("\n\n")[0])
+    p = Parser(prog="python -m peakcurrent.limits", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="command", required=True)
     for name, f, help_ in (("derive", cmd_derive, "max_capacitance and em tables by ngspice"),
                            ("liberty", cmd_liberty, "write Liberty with the limits"),
@@ -142,8 +143,11 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = build_parser().parse_args(argv)
-    return run_guarded(lambda: args.func(_setup(args), args))
+    def run() -> int:
+        args = build_parser().parse_args(argv)
+        return args.func(_setup(args), args)
+
+    return run_guarded(run)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,8 @@ import sys  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
 
-from ..errors import BenchError  # noqa: E402
+from ..cliargs import Parser, jobs_count  # noqa: E402
+from ..errors import BenchError, run_guarded  # noqa: E402
 
 FAULT_CELL = "sg13g2_buf_8"
 FAULT_DEVICES = ("XN1", "XP1")  # buf_8's output stage, whose length the bench's planted fault doubles
@@ -213,7 +214,7 @@ def cmd_report(args) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m peakcurrent.solver", description=__doc__.split("\n")[0])
+    ap = Parser(prog="python -m peakcurrent.solver", description=__doc__.split("\n")[0])
     ap.add_argument("--build", default="build")
     ap.add_argument("--config", default=None, help="run configuration (TOML); default: the embedded default run")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -226,18 +227,17 @@ def main(argv=None) -> int:
             p.add_argument("--per-arc", type=int, default=4, help="points per combinational transition")
             p.add_argument("--per-tristate", type=int, default=12, help="points per three-state transition")
             p.add_argument("--seed", type=int, default=2026)
-            p.add_argument("--jobs", type=int, default=2, help="ngspice processes for the reference decks")
+            p.add_argument("--jobs", type=jobs_count, default=2, help="ngspice processes for the reference decks")
             p.add_argument("--coarsen", type=float, default=1.0,
                            help="multiply every solver step limit (planted fault: leaves the 5 %% bound)")
             p.add_argument("--no-tight", action="store_true", help="skip the tight-tolerance reference decks")
             p.add_argument("--reuse", action="store_true",
                            help="replay the points of the last full run against its stored ngspice references")
-    args = ap.parse_args(argv)
-    try:
+    def run() -> int:
+        args = ap.parse_args(argv)
         return {"tables": cmd_tables, "accuracy": cmd_accuracy, "speed": cmd_speed, "report": cmd_report}[args.cmd](args)
-    except BenchError as e:
-        print(str(e), file=sys.stderr)
-        return 2
+
+    return run_guarded(run)
 
 
 if __name__ == "__main__":

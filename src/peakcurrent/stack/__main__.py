@@ -17,6 +17,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..cliargs import Parser, jobs_count
 from ..errors import ConfigError, run_guarded
 
 ALL_COMMAND = "python -m peakcurrent.stack all --jobs 2"
@@ -130,13 +131,13 @@ def cmd_all(args) -> int:
 
 
 def build_parser() -> argparse.ArgumentParser:
-    p = argparse.ArgumentParser(prog="python -m peakcurrent.stack", description=__doc__.split("\n\n")[0])
+    p = Parser(prog="python -m peakcurrent.stack", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="command", required=True)
 
     def common(sp):
         sp.add_argument("--build", default="build", help="build folder (default: build)")
         sp.add_argument("--pdk-root", dest="pdk_root", default=None, help="folder holding ihp-sg13g2")
-        sp.add_argument("--jobs", "-j", type=int, default=2, help="ngspice processes at a time (default: 2)")
+        sp.add_argument("--jobs", "-j", type=jobs_count, default=2, help="ngspice processes at a time (default: 2)")
         sp.add_argument("--reports", default="reports", help="report folder (default: reports)")
 
     for name, fn, hlp in (("vth", cmd_vth, "threshold voltages and the supplies"),
@@ -159,8 +160,11 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = build_parser().parse_args(argv)
-    return run_guarded(args.func, args)
+    def run() -> int:
+        args = build_parser().parse_args(argv)
+        return args.func(args)
+
+    return run_guarded(run)
 
 
 if __name__ == "__main__":

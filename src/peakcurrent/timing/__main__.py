@@ -22,6 +22,7 @@ from pathlib import Path
 
 from ..characterize.run import NINE_CELLS, plan_cell
 from ..config import load_config
+from ..cliargs import Parser, jobs_count
 from ..errors import run_guarded
 from ..kit.header import read_header
 from ..kit.paths import find_kit
@@ -202,22 +203,21 @@ def cmd_report(ctx: Ctx) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m peakcurrent.timing", description=__doc__,
+    ap = Parser(prog="python -m peakcurrent.timing", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("command", choices=("study", "offgrid", "paths", "report", "all"))
     ap.add_argument("--build", default="build")
     ap.add_argument("--pdk-root", default=None)
     ap.add_argument("--config", default=None, help=f"run configuration with the refined grid (default: {REFINED})")
-    ap.add_argument("--jobs", "-j", type=int, default=2, help="parallel ngspice processes (default 2)")
+    ap.add_argument("--jobs", "-j", type=jobs_count, default=2, help="parallel ngspice processes (default 2)")
     ap.add_argument("--seed", type=int, default=2, help="probe seed of the off-grid check (default 2)")
     ap.add_argument("--study-seed", type=int, default=1, help="probe seed of the rule study (default 1)")
     ap.add_argument("--per-cell", type=int, default=1, help="probes per (slew, load) grid cell and arc (default 1)")
     ap.add_argument("--reports", default="reports")
     ap.add_argument("--test-seconds", type=float, default=None,
                     help="report: the measured run time of the timing tests on 2 cores, to quote")
-    args = ap.parse_args(argv)
-
     def run() -> int:
+        args = ap.parse_args(argv)
         ctx = Ctx(args)
         steps = {"study": [cmd_study], "offgrid": [cmd_offgrid], "paths": [cmd_paths], "report": [cmd_report],
                  "all": [cmd_study, cmd_offgrid, cmd_paths, cmd_report]}[args.command]
