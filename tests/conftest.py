@@ -51,9 +51,14 @@ def stage(name: str):
 
 
 def pytest_terminal_summary(terminalreporter):
+    from peakcurrent.errors import BenchError
     from peakcurrent.unmet import MEASURED, format_list, load_unmet
 
-    for line in format_list(load_unmet(), MEASURED):
+    try:
+        lines = format_list(load_unmet(), MEASURED)
+    except BenchError as e:  # a malformed list fails its own test; the summary says why
+        lines = [str(e)]
+    for line in lines:
         terminalreporter.write_line(line)
     if _STAGES:
         terminalreporter.write_line("per-stage durations:")
