@@ -194,8 +194,9 @@ def cmd_paths(ctx: Ctx) -> None:
 def cmd_report(ctx: Ctx) -> None:
     notes = []
     if ctx.args.test_seconds:
-        notes = [f"CI: `tests/test_timing.py` and `tests/test_timing_ngspice.py` (the five path_b cells characterised "
-                 f"afresh on the refined grid restricted to the kit's first four slews and loads, path_b vs ngspice, SPEF "
+        notes = [f"CI: `tests/test_timing.py` and `tests/test_timing_ngspice.py` (the nine cells of path_a and path_b "
+                 f"characterised afresh on the refined grid restricted to the kit's first four slews and loads, path_a "
+                 f"and path_b vs ngspice, SPEF "
                  f"and SDF read-back, 72 off-grid probes) took {ctx.args.test_seconds:.0f} s on 2 cores "
                  f"(`taskset -c 0,1 python3 -m pytest -q tests/test_timing*.py`).", ""]
     path = write_report(ctx.out, Path(ctx.args.reports) / "timing.md", notes)
