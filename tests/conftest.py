@@ -52,10 +52,10 @@ def stage(name: str):
 
 def pytest_terminal_summary(terminalreporter):
     from peakcurrent.errors import BenchError
-    from peakcurrent.unmet import MEASURED, format_list, load_unmet
+    from peakcurrent.unmet import CHECKED, MEASURED, format_list, load_unmet
 
     try:
-        lines = format_list(load_unmet(), MEASURED)
+        lines = format_list(load_unmet(), MEASURED, CHECKED)
     except BenchError as e:  # a malformed list fails its own test; the summary says why
         lines = [str(e)]
     for line in lines:

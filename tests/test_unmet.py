@@ -99,6 +99,8 @@ def test_miss_with_row_passes_and_is_recorded(tmp_path):
     assert MEASURED.pop("x-listed") == 0.0541
     lines = format_list(load_unmet(root), {"x-listed": 0.0541})
     assert any("x-listed" in ln and "5.36 %" in ln and "this run 5.41 %" in ln for ln in lines)
+    assert "not measured by this run" in format_list(load_unmet(root), {}, set())[-1]
+    assert "not measured" not in format_list(load_unmet(root), {}, {"x-listed"})[-1]
 
 
 def test_stale_row_fails(tmp_path):

@@ -140,6 +140,7 @@ def load_unmet(root: Path | None = None) -> dict[str, Row]:
 # (row, fresh value) of every check_figure call of this process that missed its bound:
 # printed beside the recorded value at the end of the test run
 MEASURED: dict[str, float] = {}
+CHECKED: set[str] = set()  # every id checked in this process, met or not
 
 
 def check_figure(fig_id: str, measured: float, bound: float, what: str, *, at_least: bool = False,
@@ -154,6 +155,7 @@ def check_figure(fig_id: str, measured: float, bound: float, what: str, *, at_le
     rows = load_unmet(root)
     row = rows.get(fig_id)
     met = figure_met(measured, bound, at_least)
+    CHECKED.add(fig_id)
     rel = ">=" if at_least else "<="
     if row is not None:
         if row.bound != bound or (row.sense == "at_least") != at_least:
@@ -184,7 +186,10 @@ def printed_in(row: Row, text: str) -> bool:
     return re.search(r"(?<![\d.])[-+]?" + pat + r"(?![\d])" + unit_re, text) is not None
 
 
-def format_list(rows: dict[str, Row], fresh: dict[str, float] | None = None) -> list[str]:
+def format_list(rows: dict[str, Row], fresh: dict[str, float] | None = None,
+                checked: set[str] | None = None) -> list[str]:
+    """The list, a row and its command per figure; with ``checked`` (the ids a test run
+    checked), the rows without a report that this run did not measure are named."""
     fresh = fresh or {}
     if not rows:
         return ["Figures not yet met (UNMET.toml): none."]
@@ -192,6 +197,10 @@ def format_list(rows: dict[str, Row], fresh: dict[str, float] | None = None) -> 
     for r in rows.values():
         lines.append("  " + r.line(fresh.get(r.id)))
         lines.append(f"      re-measure: {r.command}" + (f"  (report: {r.report})" if r.report else ""))
+    if checked is not None:
+        unmeasured = [r.id for r in rows.values() if not r.report and r.id not in checked]
+        if unmeasured:
+            lines.append(f"  not measured by this run (no report to stand for them): {', '.join(unmeasured)}")
     return lines
 
 
