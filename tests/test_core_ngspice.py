@@ -157,3 +157,30 @@ report_power -digits 6
 """, build_dir / "sta_path", "path")
     assert "data arrival time" in log and "(sg13g2_xor2_1)" in log
     assert "Total" in log and "Internal" in log
+
+
+def test_opensta_drives_an_input_with_the_librarys_driver_waveform(sample, sample_library, header, kit, build_dir):
+    """A consumer used it: OpenSTA's write_path_spice puts on the path's input the PWL of
+    the pin's driver_waveform at the input slew, point for point the shape the tables
+    were characterised with (3 significant digits as OpenSTA prints them)."""
+    from peakcurrent.decks.shapes import input_shapes
+    from peakcurrent.kit.corners import Corner
+    from peakcurrent.tools.sta import driver_waveform_source
+
+    cr = sample["sg13g2_nand2_1"]
+    shape_name = cr.sim["input_waveform"]
+    slew = next(iter(cr.transitions.values())).slews[1]  # an index slew of the library
+    vdd = cr.vdd
+    for edge in ("rise", "fall"):
+        pwl = driver_waveform_source(sample_library["merged"], "sg13g2_nand2_1", ["A", "B"], "Y", "A", edge, slew,
+                                     vdd, kit.cell_spice, build_dir / "sta_driver_waveform" / edge)
+        want = input_shapes(shape_name, header.thresholds, edge, [slew * header.units.time_s], Corner(**cr.corner),
+                            str(kit.root))[slew * header.units.time_s]
+        # OpenSTA: (0, rail), then the table's points, then the rail held
+        got = pwl[1:-1]
+        assert len(got) == len(want.times), (edge, len(got), len(want.times))
+        v_from = 0.0 if edge == "rise" else vdd
+        v_to = vdd - v_from
+        for (t, v), tw, vw in zip(got, want.times, want.voltages):
+            assert t == pytest.approx(tw, rel=2e-3, abs=1e-15), (edge, t, tw)
+            assert v == pytest.approx(v_from + (v_to - v_from) * vw, abs=2e-3 * vdd), (edge, v, vw)

@@ -85,13 +85,18 @@ def test_smooth_is_the_stated_raised_cosine_and_has_no_corner():
     assert slope[0] < 0.1 * slope.max() and slope[-1] < 0.1 * slope.max()
 
 
-def test_captured_edge_is_monotone_and_ignores_a_kick_the_wrong_way():
+def test_captured_edge_is_monotone_and_ignores_the_kicks_before_it():
     slew = 50e-12
     t = np.linspace(0, 1e-9, 5001)
-    p = 1 / (1 + np.exp(-(t - 0.3e-9) / (slew / 2.77)))
-    p = (p - p[0]) / (p[-1] - p[0]) - 0.02 * np.exp(-((t - 0.1e-9) / 20e-12) ** 2)  # Miller kick below the rail
+    p0 = 1 / (1 + np.exp(-(t - 0.3e-9) / (slew / 2.77)))
+    p0 = (p0 - p0[0]) / (p0[-1] - p0[0])
+    # coupling kicks before the edge: one the wrong way, one (1 %) the right way
+    p = p0 - 0.06 * np.exp(-((t - 0.12e-9) / 15e-12) ** 2) + 0.01 * np.exp(-((t - 0.06e-9) / 15e-12) ** 2)
     s = shapes.from_samples(TH, "rise", slew, t, p)
+    clean = shapes.from_samples(TH, "rise", slew, t, p0)
     assert s.index_slew(TH, "rise") == pytest.approx(slew, rel=1e-12)
+    # the edge starts where the clean edge starts, not at the early bump
+    assert s.duration == pytest.approx(clean.duration, rel=0.05)
     assert all(np.diff(s.times) > 0) and s.voltages == shapes.voltages(TH)
     with pytest.raises(ValueError):
         shapes.from_samples(TH, "rise", slew, t, 0.5 * p)  # never reaches the far rail

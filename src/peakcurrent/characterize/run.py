@@ -126,10 +126,30 @@ def chunk_size(plans: list[CellPlan], workers: int, per_worker: int = 4, smalles
     return max(smallest, min(largest, -(-total // (per_worker * workers))))
 
 
+def prepare_input_shapes(plans: list[CellPlan]) -> None:
+    """Capture the driver input shape of every (corner, edge, slew) the plans need, once,
+    before the pool starts (its workers then read the cache instead of each capturing)."""
+    from ..decks.shapes import input_shapes
+    from .jobs import transition_points
+
+    need: dict[tuple, set[float]] = {}
+    for p in plans:
+        ctx = p.ctx
+        if ctx.opts.input_waveform != "driver":
+            continue
+        for tr in p.arcs.transitions + p.arcs.passive:
+            key = (ctx.kit_root, ctx.corner, tr.input_edge, ctx.time_s)
+            need.setdefault(key, set()).update(s for s, _ in transition_points(tr, p.grid))
+    for (kit_root, corner, edge, time_s), slews in need.items():
+        th = next(p.ctx.thresholds for p in plans if p.ctx.corner == corner)
+        input_shapes("driver", th, edge, sorted(s * time_s for s in slews), corner, kit_root)
+
+
 def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, jobs: int | None = None,
                  chunk: int | None = None, progress: bool = True) -> dict[str, CellResult]:
     """Run every job of every plan; save and return one CellResult per cell."""
     workers = jobs or default_jobs()
+    prepare_input_shapes(plans)
     chunk = chunk or chunk_size(plans, workers)
     all_jobs = [(plan, job) for plan in plans for job in cell_jobs(plan.ctx, plan.arcs, plan.grid, chunk)]
     # the slowest decks (many points, large loads) first

@@ -116,12 +116,13 @@ def smooth(th: Thresholds, edge: str, slew: float) -> Shape:
 def from_samples(th: Thresholds, edge: str, slew: float, t: np.ndarray, progress: np.ndarray,
                  floor: float = 2e-3) -> Shape:
     """A captured edge (``progress``: 0 at the rail it leaves, 1 at the rail it reaches)
-    resampled at ``voltages``: each voltage's time is the first time the running maximum
-    of the progress reaches it (so a small initial kick the wrong way, or ringing, does
-    not fold the edge); the ends are taken where it is ``floor`` from either rail; the
-    time axis is then scaled so that the threshold crossing time is exactly slew x derate."""
+    resampled at ``voltages``: each voltage's time is the last time the edge rises through
+    it (the first time the running minimum taken backwards from the end reaches it), so the
+    coupling kicks before the edge proper (either way) and ringing after it do not fold or
+    stretch the edge; the ends are taken where it is ``floor`` from either rail; the time
+    axis is then scaled so that the threshold crossing time is exactly slew x derate."""
     t = np.asarray(t, float)
-    p = np.maximum.accumulate(np.asarray(progress, float))
+    p = np.minimum.accumulate(np.asarray(progress, float)[::-1])[::-1]
     vs = np.asarray(voltages(th))
     targets = np.clip(vs, floor, 1 - floor)
     if p[-1] < targets[-1] or p[0] > targets[0]:

@@ -5,7 +5,11 @@ clean OpenSTA read proves little.  This check parses our file independently and
 proves: every pin named by a function, three_state, when or related_pin exists and
 has the right direction; every table's values match its index lengths and are
 finite; indices are strictly increasing; no two timing arcs share (related_pin,
-timing_type, when); every output has a function; pg_pins and voltage_map exist.
+timing_type, when); every output has a function; pg_pins and voltage_map exist;
+the input shape (``normalized_driver_waveform``) is on a template of input_net_transition
+x normalized_voltage, runs from 0 to 1 in rising times from 0, crosses the slew
+thresholds index_1 x slew_derate_from_library apart (the index slew's meaning), and
+every input pin names a defined waveform for both edges.
 Each problem is one line naming cell, pin and group.
 """
 from __future__ import annotations
@@ -48,6 +52,48 @@ def _table_problems(where: str, t) -> list[str]:
     return out
 
 
+def _lib_float(lib, name: str) -> float:
+    return float(_s(lib[name]))
+
+
+def _driver_waveform_problems(lib) -> tuple[list[str], set[str]]:
+    """Problems of the library's normalized_driver_waveform groups; the names defined."""
+    out, names = [], set()
+    templates = {_s(t.args[0]): t for t in lib.get_groups("lu_table_template")}
+    derate = _lib_float(lib, "slew_derate_from_library")
+    for g in lib.get_groups("normalized_driver_waveform"):
+        name = _s(g["driver_waveform_name"]) if g["driver_waveform_name"] is not None else "(default)"
+        where = f"normalized_driver_waveform {name}"
+        names.add(name)
+        t = templates.get(_s(g.args[0])) if g.args else None
+        if t is None:
+            out.append(f"{where}: template {g.args} not defined")
+        elif (_s(t["variable_1"]), _s(t["variable_2"])) != ("input_net_transition", "normalized_voltage"):
+            out.append(f"{where}: template variables are not input_net_transition, normalized_voltage")
+        problems = _table_problems(where, g)
+        out += problems
+        if problems:
+            continue
+        slews = g.get_array("index_1").ravel()
+        volts = g.get_array("index_2").ravel()
+        times = np.atleast_2d(g.get_array("values"))
+        if volts[0] != 0 or volts[-1] != 1:
+            out.append(f"{where}: normalized_voltage does not run from 0 to 1")
+            continue
+        edge = "fall" if name.endswith("_fall") else "rise"
+        lo, hi = _lib_float(lib, f"slew_lower_threshold_pct_{edge}") / 100, _lib_float(lib, f"slew_upper_threshold_pct_{edge}") / 100
+        if edge == "fall":  # normalised voltage is the share of the swing travelled
+            lo, hi = 1 - hi, 1 - lo
+        for s, row in zip(slews, times):
+            if row[0] != 0 or np.any(np.diff(row) <= 0):
+                out.append(f"{where}: times at slew {s:g} do not rise from 0")
+                continue
+            span = (np.interp(hi, volts, row) - np.interp(lo, volts, row)) / derate
+            if abs(span / s - 1) > 1e-3:
+                out.append(f"{where}: at index slew {s:g} the slew thresholds are crossed {span:g} apart / derate")
+    return out, names
+
+
 def check_library(path: Path) -> list[str]:
     """All structural problems of one Liberty file (empty list if none)."""
     from liberty.parser import parse_liberty
@@ -60,6 +106,8 @@ def check_library(path: Path) -> list[str]:
     vmap = {str(a.value[0]).strip('"') for a in lib.attributes if a.name == "voltage_map"} if hasattr(lib, "attributes") else set()
     if not {"VDD", "VSS"} <= vmap:
         problems.append(f"{path}: voltage_map for VDD and VSS missing")
+    dw_problems, dw_names = _driver_waveform_problems(lib)
+    problems += dw_problems
     for c in lib.get_groups("cell"):
         cell = _s(c.args[0])
         pins = {_s(p.args[0]): p for p in c.get_groups("pin")}
@@ -78,6 +126,11 @@ def check_library(path: Path) -> list[str]:
                     problems.append(f"{cell}: leakage when names unknown pin(s) {sorted(names - set(pins))}")
         for name, p in pins.items():
             direction = _s(p["direction"])
+            if direction == "input" and dw_names:
+                for edge in ("rise", "fall"):
+                    a = p[f"driver_waveform_{edge}"]
+                    if a is None or _s(a) not in dw_names:
+                        problems.append(f"{cell}/{name}: driver_waveform_{edge} missing or not a defined waveform")
             for attr in ("related_power_pin", "related_ground_pin"):
                 if p[attr] is None or _s(p[attr]) not in pg:
                     problems.append(f"{cell}/{name}: {attr} missing or not a pg_pin")

@@ -15,6 +15,8 @@ from ..errors import LibertyCheckError
 _CELL = re.compile(r"^  /\* cell: (\S+) begin \*/$.*?^  /\* cell: \1 end \*/$\n", re.MULTILINE | re.DOTALL)
 _LIBNAME = re.compile(r"^library \(([^)]+)\) \{$", re.MULTILINE)
 _TEMPLATE = re.compile(r"^  (lu_table_template|power_lut_template) \((\S+)\) \{$.*?^  \}$\n", re.MULTILINE | re.DOTALL)
+# library-level groups that use a template: written after the templates
+_USES_TEMPLATE = re.compile(r"^  normalized_driver_waveform \(\S+\) \{$.*?^  \}$\n", re.MULTILINE | re.DOTALL)
 
 
 def split(text: str, source: str) -> tuple[str, list[tuple[str, str]]]:
@@ -26,9 +28,10 @@ def split(text: str, source: str) -> tuple[str, list[tuple[str, str]]]:
 
 
 def merge_files(files: list[Path], out: Path, library: str) -> Path:
-    """Keep one header, the union of the templates (same name must mean same text)
-    and every cell group."""
-    header0, blocks, seen = None, [], set()
+    """Keep one header, the union of the templates (same name must mean same text),
+    the library-level groups that use them (normalized_driver_waveform, the same in
+    every file) and every cell group."""
+    header0, blocks, seen, users = None, [], set(), None
     templates: dict[str, str] = {}
     for f in sorted(Path(x) for x in files):
         header, cells = split(f.read_text(), str(f))
@@ -37,6 +40,12 @@ def merge_files(files: list[Path], out: Path, library: str) -> Path:
             if templates.setdefault(m.group(2), m.group(0)) != m.group(0):
                 raise LibertyCheckError(f"{f}: template {m.group(2)} differs from another per-cell file's")
         header = _TEMPLATE.sub("", header)
+        groups = "".join(m.group(0) for m in _USES_TEMPLATE.finditer(header))
+        header = _USES_TEMPLATE.sub("", header)
+        if users is None:
+            users = groups
+        elif groups != users:
+            raise LibertyCheckError(f"{f}: normalized_driver_waveform differs from another per-cell file's")
         if header0 is None:
             header0 = header
         elif header != header0:
@@ -48,5 +57,5 @@ def merge_files(files: list[Path], out: Path, library: str) -> Path:
             blocks.append(block)
     if header0 is None:
         raise LibertyCheckError("no per-cell Liberty files to merge")
-    atomic_write(Path(out), header0 + "".join(templates[k] for k in sorted(templates)) + "".join(blocks) + "}\n")
+    atomic_write(Path(out), header0 + "".join(templates[k] for k in sorted(templates)) + users + "".join(blocks) + "}\n")
     return Path(out)

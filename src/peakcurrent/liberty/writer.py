@@ -16,6 +16,7 @@ import numpy as np
 from ..arcs.derive import derive_arcs
 from ..arcs.logic import when_string
 from ..characterize.results import CellResult, atomic_write
+from ..errors import LibertyCheckError
 from ..kit.header import Header
 from ..measure.power import CV2_EDGE
 from .tables import Table, leakage_table, passive_tables, pin_capacitance, power_tables, timing_tables
@@ -166,6 +167,40 @@ def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellMode
     return CellModel(cr.cell, cg.area, total, leak, pins)
 
 
+DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"
+
+
+def driver_waveforms(results: list[CellResult], header: Header) -> tuple[dict, list[dict]]:
+    """The input shape the tables were characterised with, as Liberty's
+    ``normalized_driver_waveform`` (one per input edge, named ``peakcurrent_<shape>_<edge>``;
+    index_1 input_net_transition = every slew characterised, index_2 normalized_voltage,
+    values = times in the library's time unit) and its ``driver_waveform_template``.
+    Input pins name them in ``driver_waveform_rise``/``driver_waveform_fall``, which is how
+    OpenSTA attaches a driver waveform to a pin (an input's driver)."""
+    from ..decks.shapes import input_shapes
+    from ..kit.corners import Corner
+    from ..kit.paths import find_kit
+
+    shape = results[0].sim.get("input_waveform", "ideal")
+    if any(r.sim.get("input_waveform", "ideal") != shape for r in results):
+        raise LibertyCheckError("results characterised with different input_waveform shapes cannot share a library")
+    time_s = header.units.time_s
+    slews = sorted({s for r in results for t in r.transitions.values() for s in t.slews})
+    corner = Corner(**results[0].corner)
+    kit_root = str(find_kit().root) if shape == "driver" else None
+    groups = []
+    volts = None
+    for edge in ("rise", "fall"):
+        got = input_shapes(shape, header.thresholds, edge, [s * time_s for s in slews], corner, kit_root)
+        shapes = [got[s * time_s] for s in slews]
+        volts = list(shapes[0].voltages)
+        groups.append(dict(name=f"peakcurrent_{shape}_{edge}", edge=edge, index_1=slews, index_2=volts,
+                           values=np.asarray([[t / time_s for t in sh.times] for sh in shapes])))
+    template = dict(kind="lu_table_template", name=DRIVER_WAVEFORM_TEMPLATE,
+                    variables=["input_net_transition", "normalized_voltage"], indices=[slews, volts])
+    return dict(template=DRIVER_WAVEFORM_TEMPLATE, groups=groups), [template]
+
+
 def library_model(results: list[CellResult], header: Header, name: str, opts: LibraryOptions,
                   opcond: str | None = None) -> dict:
     corner = results[0].corner
@@ -183,6 +218,7 @@ def library_model(results: list[CellResult], header: Header, name: str, opts: Li
                     base = next(b for b in (PASSIVE_TEMPLATE, POWER_TEMPLATE, DELAY_TEMPLATE) if t.template.startswith(b))
                     used.add((base, t.template))
     sim = results[0].sim
+    drivers, driver_templates = driver_waveforms(results, header)
     return dict(
         name=name, opcond=opcond or name, comment=f"peakcurrent-bench, {corner['mos']} {corner['res']} {corner['temperature']:g}C {corner['vdd']:g}V",
         corner_text=(f"{corner['mos']}/{corner['res']}, {corner['temperature']:g} C, {corner['vdd']:g} V; reltol "
@@ -192,7 +228,8 @@ def library_model(results: list[CellResult], header: Header, name: str, opts: Li
         units=dict(cap_unit=header.units.capacitance.lstrip("1"), current=u.current, leakage_power=u.leakage_power,
                    pulling_resistance=u.pulling_resistance, time=u.time, voltage=u.voltage),
         defaults=defaults, th=th, temperature=corner["temperature"], vdd=corner["vdd"],
-        templates=shape_templates(header, used) + list(opts.em_templates), cells=cells)
+        templates=shape_templates(header, used) + list(opts.em_templates) + driver_templates, cells=cells,
+        drivers=drivers)
 
 
 def render_library(results: list[CellResult], header: Header, name: str, opts: LibraryOptions | None = None,

@@ -67,6 +67,14 @@ library ({{ lib.name }}) {
 {% endfor %}
   }
 {% endfor %}
+{% for dw in lib.drivers.groups %}
+  normalized_driver_waveform ({{ lib.drivers.template }}) {
+    driver_waveform_name : "{{ dw.name }}";
+    index_1 ("{{ dw.index_1 | join_nums }}");
+    index_2 ("{{ dw.index_2 | join_nums }}");
+    {{ values(dw["values"]) | indent(2) }}
+  }
+{% endfor %}
 {% for cell in lib.cells %}
   /* cell: {{ cell.name }} begin */
   cell ({{ cell.name }}) {
@@ -104,6 +112,11 @@ library ({{ lib.name }}) {
       rise_capacitance_range ({{ pin.rise_capacitance_range[0] | num }}, {{ pin.rise_capacitance_range[1] | num }});
       fall_capacitance : {{ pin.fall_capacitance | num }};
       fall_capacitance_range ({{ pin.fall_capacitance_range[0] | num }}, {{ pin.fall_capacitance_range[1] | num }});
+{% endif %}
+{% if pin.direction == "input" %}
+{% for dw in lib.drivers.groups %}
+      driver_waveform_{{ dw.edge }} : "{{ dw.name }}";
+{% endfor %}
 {% endif %}
 {% if pin.max_transition is not none %}
       max_transition : {{ pin.max_transition | num }};
