@@ -48,7 +48,7 @@ def code_version() -> str:
     pkg = Path(__file__).resolve().parents[1]
     files = [pkg / "decks" / "templates" / "arc.sp.j2", pkg / "decks" / "templates" / "leakage.sp.j2",
              pkg / "measure" / "arc.py", pkg / "decks" / "stimulus.py",
-             pkg / "decks" / "shapes.py",
+             pkg / "decks" / "shapes.py", pkg / "decks" / "driver.py", pkg / "decks" / "templates" / "driver.sp.j2",
              pkg / "decks" / "render.py", pkg / "characterize" / "jobs.py"]
     return files_hash(files)
 
