@@ -110,12 +110,22 @@ are written in sorted order: the same run with any `--jobs` gives the same bytes
 | `peakcurrent timing all` | timed paths of our cells with project-written SPEF wires vs one transistor-level ngspice transient, OpenSTA's SDF read back, off-grid interpolation vs ngspice and the grid rule, `reports/timing.md` |
 | `python3 benchmarks/throughput.py` | one ngspice process per point vs the project's chunked decks, side by side |
 | `python3 benchmarks/step_rule.py` | the maximum-time-step rule against a ten times finer reference |
+| `python3 -m peakcurrent.report.input_waveform` | the input shapes against a gate-driven stage and against a ten times finer step, `reports/driver_waveform.md` |
 
 ## Definitions (the same in decks, solver and reports)
 
-- Input: a linear ramp whose 20–80 % time, divided by `slew_derate_from_library`,
-  equals the index slew; thresholds, units and grids are read from the kit's
-  Liberty header (`sg13g2_stdcell_typ_1p20V_25C.lib`), never hard-coded.
+- Input: an edge whose 20–80 % time, divided by `slew_derate_from_library`, equals
+  the index slew, of the shape `[sim] input_waveform` names (`decks/shapes.py`):
+  `ideal` a linear ramp, `smooth` a raised cosine (1 − cos(πt/T))/2, `driver` the
+  output of 3 × sg13g2_inv_2 each loaded so that its 20–80 % time is the slew,
+  captured once per (corner, edge, slew) under `build/cache/driver_waveform`
+  (`decks/driver.py`); every shape is replayed as a PWL of a fixed number of points.
+  The Liberty says which: `normalized_driver_waveform` groups (on
+  `driver_waveform_template`: input_net_transition × normalized_voltage) named by
+  every input pin's `driver_waveform_rise`/`driver_waveform_fall`, which OpenSTA
+  uses for the input source of `write_path_spice`. Thresholds, units and grids are
+  read from the kit's Liberty header (`sg13g2_stdcell_typ_1p20V_25C.lib`), never
+  hard-coded.
 - Delay: 50 % input to 50 % output; slew: output 20–80 % time / derate.
 - Arc window: from the start of the input ramp (t_in,start) to the first time the
   output is within 1e-4 × Vdd of its final rail (t_out,end; after an overshoot, its
@@ -141,7 +151,7 @@ statistics) → `characterize` (jobs, process pool, JSON results) → `liberty`
 `reports/accuracy_{tt,ss,ff}.md` (timing and power against the kit's tables, with
 histograms), `reports/current_stress_{tt,ss,ff}.md`, `reports/limits.md`,
 `reports/dvfs_stack.md`, `reports/solver.md`, `reports/timing.md`,
-`reports/bench_sample.md`, `reports/bench_sensitivity.md`, `reports/characterisation.md` (step rule, throughput,
+`reports/bench_sample.md`, `reports/bench_sensitivity.md`, `reports/driver_waveform.md` (which input shape: tables against a gate-driven stage, the I(VDD)-peak floor per shape), `reports/characterisation.md` (step rule, throughput,
 run times).
 
 ## Packages
