@@ -146,72 +146,117 @@ def _when_last(t: np.ndarray, y: np.ndarray, val: float, direction: str, td: flo
     return found
 
 
+class _Window:
+    """The sample times ngspice's rms/integ routine builds over [from, to] and the
+    weights of its area rule on them, shared by every quantity integrated over the
+    same window (a point's supply, ground, input and load currents)."""
+
+    def __init__(self, t: np.ndarray, t_from: float, t_to: float):
+        n = len(t)
+        self.t, self.t_from, self.t_to = t, t_from, t_to
+        self.i0 = i0 = int(np.searchsorted(t, t_from, side="left"))  # first t >= from
+        self.stop = stop = int(np.searchsorted(t, t_to, side="right")) if t_to != 0.0 else n  # first t > to
+        self.empty = i0 >= n
+        if self.empty:
+            self.x = np.empty(0)
+            return
+        xs = t[i0:stop].copy()
+        self.head = t_from != 0.0 and 0 < i0 < stop and not almost_equal_ulps(t[i0], t_from)
+        if self.head:
+            xs[0] = t_from
+        self.tail = stop < n and t_to != 0.0
+        self.tail_interp = self.tail and not almost_equal_ulps(t[stop], t_to) if self.tail else False
+        if self.tail:
+            x_last = t_to if self.tail_interp else t[stop]
+            xs = np.append(xs if i0 != stop else xs[:0], x_last)  # the first sample already beyond 'to'
+        self.x = xs
+        self.w = _area_weights(xs)
+
+    def values(self, y: np.ndarray, square: bool = False) -> np.ndarray:
+        t, i0, stop = self.t, self.i0, self.stop
+        if self.empty:
+            return np.empty(0)
+        ys = y[i0:stop].astype(float, copy=True)
+        if self.head:
+            ys[0] = y[i0 - 1] + (y[i0] - y[i0 - 1]) / (t[i0] - t[i0 - 1]) * (self.t_from - t[i0 - 1])
+        if self.tail:
+            y_last = y[stop]
+            if self.tail_interp:
+                y_last = y[stop - 1] + (y[stop] - y[stop - 1]) / (t[stop] - t[stop - 1]) * (self.t_to - t[stop - 1])
+            ys = np.append(ys if i0 != stop else ys[:0], y_last)
+        return ys * ys if square else ys
+
+    def integ(self, y: np.ndarray) -> float:
+        return float(self.w @ self.values(y)) if len(self.x) >= 2 else 0.0
+
+    def rms(self, y: np.ndarray) -> float:
+        x = self.x
+        if len(x) < 2:
+            return math.nan
+        to = x[-1] if self.t_to == 0.0 or self.t_to > self.t[-1] else self.t_to
+        return math.sqrt(float(self.w @ self.values(y, square=True)) / (to - x[0]))
+
+
 def _window(t: np.ndarray, y: np.ndarray, t_from: float, t_to: float, square: bool):
     """The (x, y) samples ngspice's rms/integ routine builds over [from, to]."""
-    n = len(t)
-    i0 = int(np.searchsorted(t, t_from, side="left"))  # first t >= from
-    stop = int(np.searchsorted(t, t_to, side="right")) if t_to != 0.0 else n  # first t > to
-    if i0 >= n:
-        return np.empty(0), np.empty(0)
-    xs = list(t[i0:stop])
-    ys = list(y[i0:stop])
-    if t_from != 0.0 and i0 > 0 and i0 < stop and not almost_equal_ulps(t[i0], t_from):
-        ys[0] = y[i0 - 1] + (y[i0] - y[i0 - 1]) / (t[i0] - t[i0 - 1]) * (t_from - t[i0 - 1])
-        xs[0] = t_from
-    if stop < n and t_to != 0.0:
-        x_last, y_last = t[stop], y[stop]
-        if not almost_equal_ulps(t[stop], t_to):
-            y_last = y[stop - 1] + (y[stop] - y[stop - 1]) / (t[stop] - t[stop - 1]) * (t_to - t[stop - 1])
-            x_last = t_to
-        if i0 == stop:  # the first sample is already beyond 'to'
-            xs, ys = [], []
-        xs.append(x_last)
-        ys.append(y_last)
-    x = np.asarray(xs, dtype=float)
-    yv = np.asarray(ys, dtype=float)
-    return x, (yv * yv if square else yv)
+    win = _Window(t, t_from, t_to)
+    return win.x, win.values(y, square)
 
 
-def _area(x: np.ndarray, y: np.ndarray) -> float:
-    """ngspice's mixed Simpson 3/8, Simpson 1/3 and trapezoid sum."""
+def _area_weights(x: np.ndarray) -> np.ndarray:
+    """Weights ``w`` with ``w @ y`` = ngspice's mixed Simpson 3/8, Simpson 1/3 and
+    trapezoid sum of ``y`` over the samples ``x`` (the rule depends on ``x`` only)."""
     n = len(x)
+    out = np.zeros(n + 3)  # rules that reach past the end add zero-width terms
     if n < 2:
-        return 0.0
+        return out[:n]
     w = np.zeros(n + 1)
     w[: n - 1] = np.diff(x)
     eq1 = almost_equal_ulps(w[:-2], w[1:-1])  # w[i] ~ w[i+1], i = 0 .. n-2
     if not eq1[: n - 1].any():
-        return float(np.sum(w[: n - 1] * (y[:-1] + y[1:]) / 2))
+        h = w[: n - 1] / 2
+        out[: n - 1] += h
+        out[1:n] += h
+        return out[:n]
     eq2 = almost_equal_ulps(w[:-2], w[2:])  # w[i] ~ w[i+2]
     # a sample exactly at 'to' is followed by the interpolated one at 'to' (zero width, as
-    # in ngspice); rules that reach past the end then only add zero-width terms
-    y = np.concatenate([y, np.zeros(3)])
-    s1 = s2 = s3 = 0.0
+    # in ngspice); the greedy walk below is ngspice's own order of rules
     i = 0
     while i < n - 1:
         if eq1[i] and eq2[i]:
-            s1 += 3 * w[i] * (y[i] + 3 * (y[i + 1] + y[i + 2]) + y[i + 3]) / 8.0
+            c = 3 * w[i] / 8.0
+            out[i] += c
+            out[i + 1] += 3 * c
+            out[i + 2] += 3 * c
+            out[i + 3] += c
             i += 3
         elif eq1[i]:
-            s2 += w[i] * (y[i] + 4 * y[i + 1] + y[i + 2]) / 3.0
+            c = w[i] / 3.0
+            out[i] += c
+            out[i + 1] += 4 * c
+            out[i + 2] += c
             i += 2
         else:
-            s3 += w[i] * (y[i] + y[i + 1]) / 2
+            c = w[i] / 2
+            out[i] += c
+            out[i + 1] += c
             i += 1
-    return s1 + s2 + s3
+    return out[:n]
+
+
+def _area(x: np.ndarray, y: np.ndarray) -> float:
+    """ngspice's mixed Simpson 3/8, Simpson 1/3 and trapezoid sum."""
+    if len(x) < 2:
+        return 0.0
+    return float(_area_weights(x) @ y)
 
 
 def integ(t: np.ndarray, y: np.ndarray, t_from: float, t_to: float) -> float:
-    x, yy = _window(t, y, t_from, t_to, square=False)
-    return _area(x, yy)
+    return _Window(t, t_from, t_to).integ(y)
 
 
 def rms(t: np.ndarray, y: np.ndarray, t_from: float, t_to: float) -> float:
-    x, yy = _window(t, y, t_from, t_to, square=True)
-    if len(x) < 2:
-        return math.nan
-    to = x[-1] if t_to == 0.0 or t_to > t[-1] else t_to
-    return math.sqrt(_area(x, yy) / (to - x[0]))
+    return _Window(t, t_from, t_to).rms(y)
 
 
 def _span(t: np.ndarray, t_from: float, t_to: float) -> slice:
@@ -260,18 +305,19 @@ def timing_raw(t: np.ndarray, v_in: np.ndarray, v_out: np.ndarray, i_vdd: np.nda
     }
     if math.isnan(t_end):
         return {k: raw.get(k, math.nan) for k in TIMING_RAW}
+    win = _Window(t, t0, t_end)  # one window and one set of area weights for every current
     raw.update({
-        "q_vdd": integ(t, i_vdd, t0, t_end),
-        "q_vdd_abs": integ(t, np.abs(i_vdd), t0, t_end),
-        "q_vss": integ(t, i_vss, t0, t_end),
-        "q_in": integ(t, i_in, t0, t_end),
+        "q_vdd": win.integ(i_vdd),
+        "q_vdd_abs": win.integ(np.abs(i_vdd)),
+        "q_vss": win.integ(i_vss),
+        "q_in": win.integ(i_in),
         "q_in_ramp": integ(t, i_in, t0, t_in_end),
         "idd_avg": avg(t, i_vdd, t0, t_end),
-        "idd_rms": rms(t, i_vdd, t0, t_end),
+        "idd_rms": win.rms(i_vdd),
         "idd_max": maximum(t, i_vdd, t0, t_end),
         "idd_min": minimum(t, i_vdd, t0, t_end),
         "iout_avg": avg(t, i_load, t0, t_end),
-        "iout_rms": rms(t, i_load, t0, t_end),
+        "iout_rms": win.rms(i_load),
         "iout_max": maximum(t, i_load, t0, t_end),
         "iout_min": minimum(t, i_load, t0, t_end),
     })

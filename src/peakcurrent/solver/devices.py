@@ -54,19 +54,55 @@ class DeviceSet:
         self.bank_q = SplineBank(np.stack([_coeffs(by_key[k], "q") for k in keys]), ref.v_q[0], ref.v_q[1] - ref.v_q[0])
         self.bank_of = np.array([keys.index(t.geometry.key) for t in tables], dtype=np.intp)
         self.D = len(tables)
+        self._group_cache: dict[bytes, list] = {}
         self.v_lo = float(max(ref.v_i[0], ref.v_q[0]))
         self.v_hi = float(min(ref.v_i[-1], ref.v_q[-1]))
 
-    def evaluate(self, vctrl: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        """Table values (P, D, 4) = (I, Qg, Qd, Qs) and gradients (P, D, 4, 3) w.r.t. (vg, vd, vs)."""
+    def evaluate(self, vctrl: np.ndarray, free: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray]:
+        """Table values (P, D, 4) = (I, Qg, Qd, Qs) and gradients (P, D, 4, 3) w.r.t. (vg, vd, vs).
+
+        ``free`` (D, 3): which terminals sit on unknown nodes.  Derivatives with respect
+        to a source-driven terminal enter no Jacobian and are left at zero; devices are
+        evaluated in groups of the same pattern so that those are never computed.
+        """
         p = vctrl.shape[0]
-        banks = np.broadcast_to(self.bank_of, (p, self.D)).reshape(-1)
-        v = vctrl.reshape(-1, 3)
-        vi, gi = self.bank_i.evaluate(banks, v)
-        vq, gq = self.bank_q.evaluate(banks, v)
-        val = np.concatenate([vi, vq], axis=1)
-        grad = np.concatenate([gi, gq], axis=1)
-        return val.reshape(p, self.D, 4), grad.reshape(p, self.D, 4, 3)
+        if free is None:
+            free = np.ones((self.D, 3), dtype=bool)
+        val = np.empty((p, self.D, 4))
+        grad = np.empty((p, self.D, 4, 3))
+        for need, devs in self._groups(free):
+            k = len(devs)
+            banks = np.broadcast_to(self.bank_of[devs], (p, k)).reshape(-1)
+            v = (vctrl if k == self.D else vctrl[:, devs]).reshape(-1, 3)
+            vi, gi = self.bank_i.evaluate(banks, v, need)
+            vq, gq = self.bank_q.evaluate(banks, v, need)
+            if k == self.D:
+                val[..., :1] = vi.reshape(p, k, 1)
+                val[..., 1:] = vq.reshape(p, k, 3)
+                grad[:, :, :1] = gi.reshape(p, k, 1, 3)
+                grad[:, :, 1:] = gq.reshape(p, k, 3, 3)
+            else:
+                val[:, devs, :1] = vi.reshape(p, k, 1)
+                val[:, devs, 1:] = vq.reshape(p, k, 3)
+                grad[:, devs, :1] = gi.reshape(p, k, 1, 3)
+                grad[:, devs, 1:] = gq.reshape(p, k, 3, 3)
+        return val, grad
+
+    def _groups(self, free: np.ndarray) -> list[tuple[tuple[bool, bool, bool], np.ndarray]]:
+        key = free.tobytes()
+        if key not in self._group_cache:
+            # two groups at most (each group costs a few array operations of its own):
+            # the transistors whose gate and source both sit on sources, and the rest
+            # with every derivative any of them needs
+            only_d = ~free[:, 0] & ~free[:, 2]
+            groups = []
+            for sel in (only_d, ~only_d):
+                devs = np.flatnonzero(sel)
+                if len(devs):
+                    need = tuple(bool(x) for x in free[devs].any(axis=0))
+                    groups.append((need, devs))
+            self._group_cache[key] = groups
+        return self._group_cache[key]
 
 
 def table_check(tables: list[DeviceTable]) -> dict:

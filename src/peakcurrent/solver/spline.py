@@ -26,10 +26,7 @@ from __future__ import annotations
 from functools import lru_cache
 
 import numpy as np
-
-# offsets (a, b, c) of the 4x4x4 neighbourhood, in C order
-_A, _B, _C = np.meshgrid(np.arange(4), np.arange(4), np.arange(4), indexing="ij")
-_A, _B, _C = _A.ravel(), _B.ravel(), _C.ravel()
+from numpy.lib.stride_tricks import sliding_window_view
 
 
 @lru_cache(maxsize=16)
@@ -73,66 +70,93 @@ def weights(f: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return w, d
 
 
-def _taps(g: np.ndarray, w: np.ndarray) -> np.ndarray:
-    """sum over the leading axis of 4 taps: g[k] * w[k] (w broadcast over the trailing axes)."""
-    return g[0] * w[0] + g[1] * w[1] + g[2] * w[2] + g[3] * w[3]
+# B-spline weight a as a polynomial in the fractional position: B_a(f) = sum_p _POWER[a, p] f^p
+_POWER = np.array([[1.0, -3.0, 3.0, -1.0],
+                   [4.0, 0.0, -6.0, 3.0],
+                   [1.0, 3.0, 3.0, -3.0],
+                   [0.0, 0.0, 0.0, 1.0]]) / 6.0
+
+
+def cell_polynomials(coeffs: np.ndarray) -> np.ndarray:
+    """Power-form coefficients (N-1, N-1, N-1, 4, 4, 4, T) of every grid cell's tricubic.
+
+    ``coeffs`` (N+2, N+2, N+2, T) are the B-spline coefficients; in cell (i, j, k) the
+    spline is  sum_{p,q,r} A[i, j, k, r, q, p] fx^p fy^q fz^r  with the 4x4x4 block of
+    coefficients around the cell contracted with ``_POWER`` along each axis.
+    """
+    c = np.asarray(coeffs, dtype=float)
+    cx, cy, cz = (k - 3 for k in c.shape[:3])
+    win = sliding_window_view(c, (4, 4, 4), axis=(0, 1, 2))[:cx, :cy, :cz]  # (cx, cy, cz, T, a, b, c)
+    return np.einsum("xyztabc,ap,bq,cr->xyzrqpt", win, _POWER, _POWER, _POWER, optimize=True)
 
 
 class SplineBank:
     """Several tables of the same grid, stacked: bank ``g`` holds T quantities over (x, y, z).
 
     ``evaluate(bank, v)`` returns values and gradients for M points, each from its own
-    bank.  The value and the three partial derivatives are contracted one axis at a
-    time (z, then y, then x: 4 taps each), which costs a fraction of forming the 64
-    tensor-product weights.
+    bank.  Why this form: a per-point spline evaluation gathers 64 scattered
+    coefficients per quantity and forms the B-spline weights; here every grid cell's
+    tricubic is precomputed once in power form (``cell_polynomials``) and stored as
+    one contiguous row of 64 x T numbers, so a point costs one row read (direct
+    indexing by its cell) and Horner's rule along z, y, x for the value and the three
+    partial derivatives.  The result is the same spline to rounding (C2 across cell
+    faces, exact at the nodes).  Memory: 64 x T doubles per cell, 44 MB per drain
+    current table of the 50 mV grid.
     """
 
     def __init__(self, coeffs: np.ndarray, v0: float, step: float):
-        # coeffs: (G, N+2, N+2, N+2, T) -> stored quantity-major so each quantity's cube is contiguous
+        # coeffs: (G, N+2, N+2, N+2, T)
         self.G, p0, p1, p2, self.T = coeffs.shape
-        self.cubes = np.ascontiguousarray(np.moveaxis(coeffs, 4, 1)).reshape(-1)  # (G, T, p0, p1, p2)
         self.n = (p0 - 2, p1 - 2, p2 - 2)
+        self.cells = (p0 - 3, p1 - 3, p2 - 3)
         self.v0 = float(v0)
         self.step = float(step)
-        self.cube = p0 * p1 * p2
-        self.bank_stride = self.T * self.cube
-        self.strides = (p1 * p2, p2, 1)
-        # (a, b, c) neighbourhood offsets, ordered c (z) fastest
-        self.offsets = (_A * self.strides[0] + _B * self.strides[1] + _C).astype(np.intp)
-        self.q_offsets = (np.arange(self.T) * self.cube).astype(np.intp)
+        rows = [cell_polynomials(coeffs[g]) for g in range(self.G)]  # (cx, cy, cz, r, q, p, T) each
+        self.rows = np.ascontiguousarray(np.stack(rows)).reshape(-1, 64 * self.T)
+        cx, cy, cz = self.cells
+        self.strides = np.array([cy * cz, cz, 1], dtype=np.intp)
+        self.bank_stride = cx * cy * cz
+        self.i_max = np.array(self.cells, dtype=np.intp) - 1
 
     @property
     def v_max(self) -> float:
         return self.v0 + (min(self.n) - 1) * self.step
 
-    def evaluate(self, bank: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    def evaluate(self, bank: np.ndarray, v: np.ndarray, need: tuple[bool, bool, bool] = (True, True, True)
+                 ) -> tuple[np.ndarray, np.ndarray]:
         """Values (M, T) and gradients (M, T, 3) per volt at voltages ``v`` (M, 3).
 
-        The caller checks the range; coordinates are clamped into the table here only
-        so that indexing stays valid.
+        ``need`` names the partial derivatives the caller uses; the others are left at
+        zero and cost nothing (a transistor whose gate and source sit on sources needs
+        d/d(drain) only).  The caller checks the range; coordinates are clamped into
+        the table here only so that indexing stays valid.
         """
         m, t = len(v), self.T
-        u = (v - self.v0) / self.step
-        i = np.clip(np.floor(u).astype(np.intp), 0, np.array(self.n) - 2)
+        nx, ny, nz = need
+        u = (v - self.v0) * (1.0 / self.step)
+        i = np.clip(u.astype(np.intp), 0, self.i_max)  # u >= 0 inside the table: truncation is floor
         f = u - i
-        base = bank * self.bank_stride + i[:, 0] * self.strides[0] + i[:, 1] * self.strides[1] + i[:, 2]
-        base_q = self.q_offsets[:, None] + base[None, :]  # (T, M): long inner loops below
-        g = self.cubes[self.offsets[:, None, None] + base_q[None]].reshape(4, 4, 4, t, m)  # (a, b, c, T, M)
-        wx, dx = weights(f[:, 0])
-        wy, dy = weights(f[:, 1])
-        wz, dz = weights(f[:, 2])
-        gc = g.transpose(2, 0, 1, 3, 4)  # (c, a, b, T, M)
-        gz = _taps(gc, wz)  # (a, b, T, M)
-        gdz = _taps(gc, dz)
-        gyz = _taps(gz.transpose(1, 0, 2, 3), wy)  # (a, T, M)
-        gdy = _taps(gz.transpose(1, 0, 2, 3), dy)
-        gdz = _taps(gdz.transpose(1, 0, 2, 3), wy)
-        val = _taps(gyz, wx).T
-        grad = np.empty((3, t, m))
-        grad[0] = _taps(gyz, dx)
-        grad[1] = _taps(gdy, wx)
-        grad[2] = _taps(gdz, wx)
-        return val, grad.transpose(2, 1, 0) / self.step
+        sx, sy, _ = self.strides
+        row = bank * self.bank_stride + i[:, 0] * sx + i[:, 1] * sy + i[:, 2]
+        g = self.rows[row].reshape(m, 4, 4, 4, t)  # (M, r, q, p, T): one contiguous row per point
+        x, y, z = f[:, 0, None], f[:, 1, None, None], f[:, 2, None, None, None]
+        grad = np.zeros((m, t, 3))
+        # along z (power r): value and d/dz of the 16 (q, p) polynomials
+        gz = ((g[:, 3] * z + g[:, 2]) * z + g[:, 1]) * z + g[:, 0]
+        # along y (power q), then x (power p)
+        gyz = ((gz[:, 3] * y + gz[:, 2]) * y + gz[:, 1]) * y + gz[:, 0]
+        val = ((gyz[:, 3] * x + gyz[:, 2]) * x + gyz[:, 1]) * x + gyz[:, 0]
+        if nx:
+            grad[..., 0] = (3.0 * gyz[:, 3] * x + 2.0 * gyz[:, 2]) * x + gyz[:, 1]
+        if ny:
+            gdy = (3.0 * gz[:, 3] * y + 2.0 * gz[:, 2]) * y + gz[:, 1]
+            grad[..., 1] = ((gdy[:, 3] * x + gdy[:, 2]) * x + gdy[:, 1]) * x + gdy[:, 0]
+        if nz:
+            gdz = (3.0 * g[:, 3] * z + 2.0 * g[:, 2]) * z + g[:, 1]
+            gdz = ((gdz[:, 3] * y + gdz[:, 2]) * y + gdz[:, 1]) * y + gdz[:, 0]
+            grad[..., 2] = ((gdz[:, 3] * x + gdz[:, 2]) * x + gdz[:, 1]) * x + gdz[:, 0]
+        grad *= 1.0 / self.step
+        return val, grad
 
     def in_range(self, v: np.ndarray) -> np.ndarray:
         """True where every coordinate lies inside the table (never extrapolate)."""

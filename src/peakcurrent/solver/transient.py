@@ -76,6 +76,7 @@ class SolverOptions:
     newton_vntol: float = 1e-7  # V
     max_newton: int = 30
     max_newton_step: float = 0.3  # V per iteration
+    newton_k: float = 100.0  # 1/V: bound on |dx_next| / |dx|^2 (quadratic convergence); 0 = off
     min_step: float = 1e-17  # s
     max_step: float = 2e-9  # s
     coarsen: float = 1.0  # planted fault: > 1 coarsens every step limit
@@ -228,7 +229,7 @@ class Simulator:
     def _evaluate(self, v_all: np.ndarray) -> _Eval:
         p = v_all.shape[0]
         n, big_n = self.c.n, len(self.c.nodes)
-        vals, grads = self.dev.evaluate(v_all[:, self.c.ctrl])
+        vals, grads = self.dev.evaluate(v_all[:, self.c.ctrl], self.c.ctrl < n)
         i_node = vals[:, :, 0] @ self.c.a_i
         q_node = vals[:, :, 1:].reshape(p, -1) @ self.c.a_q
         j_i = (grads[:, :, 0, :].reshape(p, -1) @ self.m_i).reshape(p, big_n, n)
@@ -245,6 +246,14 @@ class Simulator:
 
     # ---- operating point -----------------------------------------------------
     def operating_point(self, v_fix: np.ndarray, points: list[PointSpec]) -> np.ndarray:
+        """Node voltages at t = 0.  The DC solution depends on the source voltages only
+        (not on the load), so it is solved once per distinct set of them -- one per
+        transition of the batch -- and shared by that transition's points."""
+        uniq, first, inverse = np.unique(v_fix, axis=0, return_index=True, return_inverse=True)
+        x = self._operating_point(uniq, [points[k] for k in first])
+        return x[inverse.reshape(-1)]
+
+    def _operating_point(self, v_fix: np.ndarray, points: list[PointSpec]) -> np.ndarray:
         p, n = v_fix.shape[0], self.c.n
         x = np.full((p, n), 0.5 * self.vdd)
         o = self.o
@@ -411,7 +420,10 @@ class Simulator:
                 scale = np.maximum(1.0, np.abs(dx).max(axis=1) / o.max_newton_step)
                 dx /= scale[:, None]
                 xnew = xv + dx
-                ok = np.all(np.abs(dx) <= o.newton_vntol + o.newton_reltol * np.abs(xnew), axis=1) & (scale == 1.0) & ~bad
+                tol = o.newton_vntol + o.newton_reltol * np.abs(xnew)
+                # converged when this update, or the next one as quadratic convergence
+                # predicts it (newton_k |dx|^2), is within the tolerance
+                ok = np.all(np.minimum(np.abs(dx), o.newton_k * dx * dx) <= tol, axis=1) & (scale == 1.0) & ~bad
                 # first-order corrected currents and charges at the accepted voltages
                 res_i[nc] = ev.i_node + np.einsum("pkj,pj->pk", ev.j_i, dx)
                 res_q[nc] = ev.q_node + np.einsum("pkj,pj->pk", ev.j_q, dx)
