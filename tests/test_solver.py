@@ -89,7 +89,7 @@ class _RC:
         self.g, self.c0, self.c1 = g, c0, c1
         self.D, self.v_lo, self.v_hi = 1, -2.0, 3.0
 
-    def evaluate(self, vctrl, free=None):
+    def evaluate(self, vctrl, free=None, source_on_bulk=None):
         p = vctrl.shape[0]
         vg, vd, vs = vctrl[..., 0], vctrl[..., 1], vctrl[..., 2]
         val = np.zeros((p, 1, 4))

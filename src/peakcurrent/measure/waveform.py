@@ -32,6 +32,7 @@ does the same for the three-state-disable probe current.
 from __future__ import annotations
 
 import math
+import struct
 
 import numpy as np
 
@@ -39,6 +40,16 @@ from ..errors import MeasureError
 from .arc import TIMING_RAW
 
 _SIGN = np.int64(-0x8000000000000000)
+
+
+def _ordered(x: float) -> int:
+    i = struct.unpack("<q", struct.pack("<d", x))[0]
+    return -0x8000000000000000 - i if i < 0 else i
+
+
+def almost_equal_ulp(a: float, b: float, max_ulps: int = 100) -> bool:
+    """``almost_equal_ulps`` of two floats."""
+    return a == b or abs(_ordered(float(a)) - _ordered(float(b))) <= max_ulps
 
 
 def almost_equal_ulps(a: np.ndarray, b: np.ndarray, max_ulps: int = 100) -> np.ndarray:
@@ -161,11 +172,11 @@ class _Window:
             self.x = np.empty(0)
             return
         xs = t[i0:stop].copy()
-        self.head = t_from != 0.0 and 0 < i0 < stop and not almost_equal_ulps(t[i0], t_from)
+        self.head = t_from != 0.0 and 0 < i0 < stop and not almost_equal_ulp(t[i0], t_from)
         if self.head:
             xs[0] = t_from
         self.tail = stop < n and t_to != 0.0
-        self.tail_interp = self.tail and not almost_equal_ulps(t[stop], t_to) if self.tail else False
+        self.tail_interp = self.tail and not almost_equal_ulp(t[stop], t_to)
         if self.tail:
             x_last = t_to if self.tail_interp else t[stop]
             xs = np.append(xs if i0 != stop else xs[:0], x_last)  # the first sample already beyond 'to'
@@ -220,27 +231,25 @@ def _area_weights(x: np.ndarray) -> np.ndarray:
         return out[:n]
     eq2 = almost_equal_ulps(w[:-2], w[2:])  # w[i] ~ w[i+2]
     # a sample exactly at 'to' is followed by the interpolated one at 'to' (zero width, as
-    # in ngspice); the greedy walk below is ngspice's own order of rules
+    # in ngspice).  ngspice walks the samples greedily: at sample i, Simpson 3/8 over three
+    # widths if the next two equal w[i], else Simpson 1/3 over two if the next one does,
+    # else the trapezoid; the walk is followed here run by run of the same rule, each run
+    # an arithmetic progression of samples added at once
+    jump = np.where(eq1[: n - 1] & eq2[: n - 1], 3, np.where(eq1[: n - 1], 2, 1))
+    starts = np.concatenate([[0], np.flatnonzero(jump[1:] != jump[:-1]) + 1])
+    ends = np.append(starts[1:], n - 1)
+    rules = {3: (3.0 / 8, (1.0, 3.0, 3.0, 1.0)), 2: (1.0 / 3, (1.0, 4.0, 1.0)), 1: (0.5, (1.0, 1.0))}
     i = 0
-    while i < n - 1:
-        if eq1[i] and eq2[i]:
-            c = 3 * w[i] / 8.0
-            out[i] += c
-            out[i + 1] += 3 * c
-            out[i + 2] += 3 * c
-            out[i + 3] += c
-            i += 3
-        elif eq1[i]:
-            c = w[i] / 3.0
-            out[i] += c
-            out[i + 1] += 4 * c
-            out[i + 2] += c
-            i += 2
-        else:
-            c = w[i] / 2
-            out[i] += c
-            out[i + 1] += c
-            i += 1
+    for a, b in zip(starts.tolist(), ends.tolist()):
+        if i >= b:
+            continue  # run jumped over
+        j = int(jump[a])
+        idx = np.arange(i, b, j)
+        scale, taps = rules[j]
+        c = scale * w[idx]
+        for k, tap in enumerate(taps):
+            out[idx + k] += tap * c
+        i = int(idx[-1]) + j
     return out[:n]
 
 

@@ -51,56 +51,71 @@ class DeviceSet:
             if not (np.array_equal(t.v_i, ref.v_i) and np.array_equal(t.v_q, ref.v_q)):
                 raise SolverError(f"table {t.geometry.key} is on another voltage grid than {ref.geometry.key}")
         self.bank_i = SplineBank(np.stack([_coeffs(by_key[k], "i") for k in keys]), ref.v_i[0], ref.v_i[1] - ref.v_i[0])
-        self.bank_q = SplineBank(np.stack([_coeffs(by_key[k], "q") for k in keys]), ref.v_q[0], ref.v_q[1] - ref.v_q[0])
+        self._q_coeffs = np.stack([_coeffs(by_key[k], "q") for k in keys])
+        self.bank_q = SplineBank(self._q_coeffs, ref.v_q[0], ref.v_q[1] - ref.v_q[0])
+        self.bank_q2: SplineBank | None = None
         self.bank_of = np.array([keys.index(t.geometry.key) for t in tables], dtype=np.intp)
         self.D = len(tables)
         self._group_cache: dict[bytes, list] = {}
         self.v_lo = float(max(ref.v_i[0], ref.v_q[0]))
         self.v_hi = float(min(ref.v_i[-1], ref.v_q[-1]))
 
-    def evaluate(self, vctrl: np.ndarray, free: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray]:
+    def evaluate(self, vctrl: np.ndarray, free: np.ndarray | None = None,
+                 source_on_bulk: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray]:
         """Table values (P, D, 4) = (I, Qg, Qd, Qs) and gradients (P, D, 4, 3) w.r.t. (vg, vd, vs).
 
         ``free`` (D, 3): which terminals sit on unknown nodes.  Derivatives with respect
-        to a source-driven terminal enter no Jacobian and are left at zero; devices are
-        evaluated in groups of the same pattern so that those are never computed.
+        to a source-driven terminal enter no Jacobian and are left at zero and never
+        computed.  ``source_on_bulk`` (D,): transistors whose source is tied to their
+        bulk rail; their source charge lands on the same node as the bulk charge
+        -(Qg + Qd + Qs), so it cancels there and is returned as zero, not evaluated.
         """
         p = vctrl.shape[0]
         if free is None:
             free = np.ones((self.D, 3), dtype=bool)
-        val = np.empty((p, self.D, 4))
-        grad = np.empty((p, self.D, 4, 3))
-        for need, devs in self._groups(free):
+        if source_on_bulk is None:
+            source_on_bulk = np.zeros(self.D, dtype=bool)
+        val = np.zeros((p, self.D, 4))
+        grad = np.zeros((p, self.D, 4, 3))
+        for need, devs, two in self._groups(free, source_on_bulk):
             k = len(devs)
             banks = np.broadcast_to(self.bank_of[devs], (p, k)).reshape(-1)
             v = (vctrl if k == self.D else vctrl[:, devs]).reshape(-1, 3)
             vi, gi = self.bank_i.evaluate(banks, v, need)
-            vq, gq = self.bank_q.evaluate(banks, v, need)
+            bank_q = self._bank_q2() if two else self.bank_q
+            vq, gq = bank_q.evaluate(banks, v, need)
+            nq = bank_q.T
             if k == self.D:
                 val[..., :1] = vi.reshape(p, k, 1)
-                val[..., 1:] = vq.reshape(p, k, 3)
+                val[..., 1:1 + nq] = vq.reshape(p, k, nq)
                 grad[:, :, :1] = gi.reshape(p, k, 1, 3)
-                grad[:, :, 1:] = gq.reshape(p, k, 3, 3)
+                grad[:, :, 1:1 + nq] = gq.reshape(p, k, nq, 3)
             else:
                 val[:, devs, :1] = vi.reshape(p, k, 1)
-                val[:, devs, 1:] = vq.reshape(p, k, 3)
+                val[:, devs, 1:1 + nq] = vq.reshape(p, k, nq)
                 grad[:, devs, :1] = gi.reshape(p, k, 1, 3)
-                grad[:, devs, 1:] = gq.reshape(p, k, 3, 3)
+                grad[:, devs, 1:1 + nq] = gq.reshape(p, k, nq, 3)
         return val, grad
 
-    def _groups(self, free: np.ndarray) -> list[tuple[tuple[bool, bool, bool], np.ndarray]]:
-        key = free.tobytes()
+    def _bank_q2(self) -> SplineBank:
+        """The gate and drain charges alone (for transistors whose source sits on their bulk)."""
+        if self.bank_q2 is None:
+            self.bank_q2 = SplineBank(self._q_coeffs[..., :2], self.bank_q.v0, self.bank_q.step)
+        return self.bank_q2
+
+    def _groups(self, free: np.ndarray, source_on_bulk: np.ndarray) -> list:
+        key = free.tobytes() + source_on_bulk.tobytes()
         if key not in self._group_cache:
             # two groups at most (each group costs a few array operations of its own):
-            # the transistors whose gate and source both sit on sources, and the rest
-            # with every derivative any of them needs
-            only_d = ~free[:, 0] & ~free[:, 2]
+            # the transistors whose gate and source both sit on sources, their source on
+            # their bulk, and the rest with every derivative any of them needs
+            simple = ~free[:, 0] & ~free[:, 2] & source_on_bulk
             groups = []
-            for sel in (only_d, ~only_d):
+            for sel, two in ((simple, True), (~simple, False)):
                 devs = np.flatnonzero(sel)
                 if len(devs):
                     need = tuple(bool(x) for x in free[devs].any(axis=0))
-                    groups.append((need, devs))
+                    groups.append((need, devs, two))
             self._group_cache[key] = groups
         return self._group_cache[key]
 

@@ -42,18 +42,27 @@ def grid_transitions(plan: CellPlan):
 
 
 def run_speed(plan: CellPlan, devices: DeviceSet, opts: SolverOptions | None = None) -> dict:
+    """Both ways on the same 98 points, timed by the wall clock and by CPU time.
+
+    CPU time (ngspice's as a child process, the solver's as this process) is what
+    each way costs whatever else runs on the machine; on a shared machine the wall
+    clock also counts the time each waits for a core.
+    """
     trs = grid_transitions(plan)
     work = [(tr, transition_points(tr, plan.grid)) for tr in trs]
     n = sum(len(p) for _, p in work)
     # ngspice: the decks one after the other, one process at a time
+    cpu = os.times()
     t = time.perf_counter()
     refs = [run_job(TransitionJob(plan.ctx, tr, tuple(pts))) for tr, pts in work]
     t_ng = time.perf_counter() - t
-    cpu = os.times()
+    cpu2 = os.times()
+    c_ng = (cpu2.children_user + cpu2.children_system) - (cpu.children_user + cpu.children_system)
     t = time.perf_counter()
     res = replay(plan.ctx, work, devices, opts or SolverOptions())
     t_sol = time.perf_counter() - t
-    cpu2 = os.times()
+    cpu3 = os.times()
+    c_sol = (cpu3.user + cpu3.system) - (cpu2.user + cpu2.system)
     worst = {}
     for r, ref in zip(res, refs):
         for q_s, q_r in zip(r.quantities, ref.points):
@@ -61,6 +70,7 @@ def run_speed(plan: CellPlan, devices: DeviceSet, opts: SolverOptions | None = N
                 e = abs(q_s[q] - q_r[q]) / abs(q_r[q])
                 worst[q] = max(worst.get(q, 0.0), e)
     return {"cell": plan.ctx.cell, "arc": [tr.describe() for tr in trs], "points": n,
-            "ngspice_seconds": t_ng, "solver_seconds": t_sol, "solver_cpu_seconds": cpu2.user - cpu.user,
-            "ratio": t_ng / t_sol, "worst_difference": worst,
-            "steps_mean": sum(q["steps"] for r in res for q in r.quantities) / n}
+            "ngspice_seconds": t_ng, "solver_seconds": t_sol, "ngspice_cpu_seconds": c_ng, "solver_cpu_seconds": c_sol,
+            "ratio": t_ng / t_sol, "cpu_ratio": c_ng / c_sol, "worst_difference": worst,
+            "steps_mean": sum(q["steps"] for r in res for q in r.quantities) / n,
+            "newton_mean": sum(q["newton"] for r in res for q in r.quantities) / n}

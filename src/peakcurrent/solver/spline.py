@@ -90,6 +90,11 @@ def cell_polynomials(coeffs: np.ndarray) -> np.ndarray:
     return np.einsum("xyztabc,ap,bq,cr->xyzrqpt", win, _POWER, _POWER, _POWER, optimize=True)
 
 
+# fractional positions within this of a grid node count as on it (the terms dropped
+# are below 1e-9 of the cell's coefficients)
+_ON_NODE = 1e-9
+
+
 class SplineBank:
     """Several tables of the same grid, stacked: bank ``g`` holds T quantities over (x, y, z).
 
@@ -133,16 +138,25 @@ class SplineBank:
         """
         m, t = len(v), self.T
         nx, ny, nz = need
+        # cell index and fractional position; a coordinate within rounding below a grid
+        # node is read at the start of the cell that begins there (f within -_ON_NODE of
+        # 0), so that a terminal on a rail, a node of the grid, has z = 0.  The caller
+        # keeps v inside the table, so only the top needs clamping.
         u = (v - self.v0) * (1.0 / self.step)
-        i = np.clip(u.astype(np.intp), 0, self.i_max)  # u >= 0 inside the table: truncation is floor
+        i = np.minimum((u + _ON_NODE).astype(np.intp), self.i_max)
         f = u - i
         sx, sy, _ = self.strides
         row = bank * self.bank_stride + i[:, 0] * sx + i[:, 1] * sy + i[:, 2]
-        g = self.rows[row].reshape(m, 4, 4, 4, t)  # (M, r, q, p, T): one contiguous row per point
         x, y, z = f[:, 0, None], f[:, 1, None, None], f[:, 2, None, None, None]
         grad = np.zeros((m, t, 3))
-        # along z (power r): value and d/dz of the 16 (q, p) polynomials
-        gz = ((g[:, 3] * z + g[:, 2]) * z + g[:, 1]) * z + g[:, 0]
+        if not nz and np.all(np.abs(f[:, 2]) <= _ON_NODE):
+            # every source on a node of the grid (a rail) and d/dz not wanted: the z
+            # polynomials reduce to their constant terms, the first quarter of each row
+            gz = self.rows[row, :16 * t].reshape(m, 4, 4, t)
+        else:
+            g = self.rows[row].reshape(m, 4, 4, 4, t)  # (M, r, q, p, T): one contiguous row per point
+            # along z (power r): the 16 (q, p) polynomials
+            gz = ((g[:, 3] * z + g[:, 2]) * z + g[:, 1]) * z + g[:, 0]
         # along y (power q), then x (power p)
         gyz = ((gz[:, 3] * y + gz[:, 2]) * y + gz[:, 1]) * y + gz[:, 0]
         val = ((gyz[:, 3] * x + gyz[:, 2]) * x + gyz[:, 1]) * x + gyz[:, 0]

@@ -211,6 +211,7 @@ class Simulator:
         self.o = opts or SolverOptions()
         n, big_n = circuit.n, len(circuit.nodes)
         d = devices.D
+        self.source_on_bulk = circuit.ctrl[:, 2] == circuit.bulk
         # Jacobian maps including the source rows (for the first-order correction of their currents)
         self.m_i = np.zeros((d * 3, big_n * n))
         self.m_q = np.zeros((d * 9, big_n * n))
@@ -229,7 +230,7 @@ class Simulator:
     def _evaluate(self, v_all: np.ndarray) -> _Eval:
         p = v_all.shape[0]
         n, big_n = self.c.n, len(self.c.nodes)
-        vals, grads = self.dev.evaluate(v_all[:, self.c.ctrl], self.c.ctrl < n)
+        vals, grads = self.dev.evaluate(v_all[:, self.c.ctrl], self.c.ctrl < n, self.source_on_bulk)
         i_node = vals[:, :, 0] @ self.c.a_i
         q_node = vals[:, :, 1:].reshape(p, -1) @ self.c.a_q
         j_i = (grads[:, :, 0, :].reshape(p, -1) @ self.m_i).reshape(p, big_n, n)
