@@ -60,6 +60,29 @@ def test_spline_is_the_not_a_knot_tensor_spline_with_exact_gradients():
     assert np.abs(val[:, 0] - _f(v[:, 0], v[:, 1], v[:, 2])).max() < 2e-3
 
 
+def test_partial_derivatives_and_rail_terminals_read_the_same_spline():
+    # the solver asks for d/d(drain) only where gate and source sit on sources, and a
+    # source on a rail lies on a grid node: the shortcuts must give the full values
+    n = 9
+    x = np.linspace(0.0, 1.0, n)
+    X, Y, Z = np.meshgrid(x, x, x, indexing="ij")
+    f = _f(X, Y, Z)
+    bank = SplineBank(np.stack([coefficients(np.stack([f, -2 * f], axis=-1))]), 0.0, 1.0 / (n - 1))
+    rng = np.random.default_rng(3)
+    v = rng.uniform(0, 1, (50, 3))
+    v[:, 2] = x[rng.integers(0, n, 50)]  # every source on a node, as on a rail
+    banks = np.zeros(50, dtype=int)
+    val, grad = bank.evaluate(banks, v)
+    val_d, grad_d = bank.evaluate(banks, v, (False, True, False))
+    assert np.abs(val_d - val).max() < 1e-12
+    assert np.abs(grad_d[..., 1] - grad[..., 1]).max() < 1e-10
+    assert not grad_d[..., 0].any() and not grad_d[..., 2].any()
+    # a node approached from below by rounding is read from the cell that starts there
+    v2 = v.copy()
+    v2[:, 2] = np.nextafter(v2[:, 2], -1.0).clip(0, None)
+    assert np.abs(bank.evaluate(banks, v2, (False, True, False))[0] - val).max() < 1e-9
+
+
 def test_charges_are_the_potential_of_the_capacitance_field():
     v = np.linspace(-0.5, 1.7, 12)
     G, D, S = np.meshgrid(v, v, v, indexing="ij")

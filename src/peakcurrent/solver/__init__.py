@@ -4,7 +4,8 @@ Modules, in the order data flows through them:
 
 * ``tables``    I-V and C-V tables of sg13_lv_nmos/pmos, swept once per corner in one
                 ngspice session (``templates/device_sweep.sp.j2``), cached under build/;
-* ``spline``    tricubic B-splines of those tables, values and gradients (C2);
+* ``spline``    tricubic B-splines of those tables, values and gradients (C2),
+                evaluated from per-cell power-form polynomials by direct indexing;
 * ``devices``   the transistors of a circuit as table devices (terminal currents and
                 charges with their gradients, all points at once);
 * ``circuit``   modified nodal analysis of a kit subcircuit as a deck connects it;

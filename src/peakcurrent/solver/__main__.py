@@ -156,24 +156,39 @@ def cmd_accuracy(args) -> int:
 
 
 def cmd_speed(args) -> int:
-    from .speed import run_speed
+    import resource
+
+    from .speed import summarise, run_speed
 
     kit, corner, plans = _setup(args)
-    _tables(kit, corner, [p.ctx.cell for p in plans], args.build)
-    t = time.time()
-    devices = _devices(plans, args.build)
-    t_load = time.time() - t
-    rows = []
+    tabs, _ = _tables(kit, corner, [p.ctx.cell for p in plans], args.build)
+    stats = _table_stats(tabs)
+    sweep = stats["seconds"]
+    rows, t_load = [], 0.0
+    print(f"{'cell':16s} {'points':>6s} {'ngspice':>10s} {'solver':>9s} {'ratio':>7s}   "
+          f"{'ngspice CPU':>11s} {'solver CPU':>10s} {'CPU ratio':>9s}")
     for p in plans:
-        r = run_speed(p, devices[p.ctx.cell])
+        # one cell's tables at a time: loading them is part of the per-corner set-up, not of a batch
+        t = time.perf_counter()
+        devices = _devices([p], args.build)[p.ctx.cell]
+        t_load += time.perf_counter() - t
+        r = run_speed(p, devices)
+        del devices
         rows.append(r)
-        print(f"{r['cell']:16s} {r['points']} points: ngspice {r['ngspice_seconds']:6.2f} s, solver "
-              f"{r['solver_seconds']:5.2f} s, ratio {r['ratio']:5.1f}x")
-    total = sum(r["ngspice_seconds"] for r in rows) / sum(r["solver_seconds"] for r in rows)
-    print(f"all cells: ratio {total:.1f}x (device tables loaded in {t_load:.1f} s, once per corner)")
+        print(f"{r['cell']:16s} {r['points']:6d} {r['ngspice_seconds']:9.2f}s {r['solver_seconds']:8.2f}s "
+              f"{r['ratio']:6.1f}x   {r['ngspice_cpu_seconds']:10.2f}s {r['solver_cpu_seconds']:9.2f}s "
+              f"{r['cpu_ratio']:8.1f}x")
+    rss = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+    res = summarise(rows, sweep, t_load, rss)
+    res["geometries"] = stats["geometries"]
+    print(f"all cells: {res['points']} points, ratio {res['ratio']:.1f}x wall clock, {res['cpu_ratio']:.1f}x CPU time")
+    print(f"device tables: swept in {sweep:.0f} s once per corner ({res['geometries']} geometries), loaded in "
+          f"{t_load:.1f} s; break-even after {res['break_even_points']:.0f} points "
+          f"(sweep time / (ngspice - solver) per point)")
+    print(f"peak resident memory of the solver process: {rss / 2 ** 20:.0f} MiB")
     out = Path(args.out or Path(args.build) / "solver" / f"speed_{corner.name}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"rows": rows, "table_load_seconds": t_load}, indent=1))
+    out.write_text(json.dumps(res, indent=1))
     return 0
 
 
@@ -190,7 +205,7 @@ def cmd_report(args) -> int:
         raise BenchError(f"{acc_p} not found; run `python -m peakcurrent.solver accuracy --corner {corner.name}` first")
     acc = json.loads(acc_p.read_text())
     sp_p = base / f"speed_{corner.name}.json"
-    speed = json.loads(sp_p.read_text())["rows"] if sp_p.exists() else None
+    speed = json.loads(sp_p.read_text()) if sp_p.exists() else None
     faults = [json.loads(f.read_text()) for f in sorted(base.glob(f"accuracy_{corner.name}_coarsen*.json"))]
     # sample runs at other corners (``accuracy --corner ss --cells ... --out build/solver/accuracy_ss_sample.json``)
     others = [json.loads(f.read_text()) for f in sorted(base.glob("accuracy_*_sample.json"))]

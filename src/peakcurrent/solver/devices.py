@@ -38,7 +38,7 @@ class DeviceSet:
     """Transistors ``0 .. D-1`` of a circuit, each bound to the tables of its geometry.
 
     Two spline banks: the drain current on the DC grid and the three charges on the
-    (coarser) AC grid.
+    (coarser) AC grid (and, built when first needed, the gate and drain charges alone).
     """
 
     def __init__(self, tables: list[DeviceTable]):

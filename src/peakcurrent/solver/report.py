@@ -115,14 +115,51 @@ def _energy_section(pts: list[PointResult]) -> list[str]:
     return lines
 
 
-def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, commands: list[str],
+def speed_section(speed: dict) -> list[str]:
+    """The speed table, the ratio over all grids, the tables' cost and the memory."""
+    rows = speed["rows"]
+    lines = ["Each cell's first combinational arc, rise and fall, on the kit's 7 x 7 grid (98 points) in one run "
+             "(`python3 benchmarks/solver_speed.py`): the two ngspice decks one after the other, one process at a "
+             "time, vs one solver batch of the same points (tables loaded, NumPy single-threaded), both including "
+             "measurement. Wall clock, and CPU time (ngspice's as a child process, the solver's as its own "
+             "process), which is what each way costs whatever else runs on a shared machine.", "",
+             "| cell | ngspice | solver | ratio | ngspice CPU | solver CPU | CPU ratio | steps/point | Newton/point |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for s in rows:
+        lines.append(f"| {s['cell']} | {s['ngspice_seconds']:.1f} s | {s['solver_seconds']:.2f} s | {s['ratio']:.1f}x | "
+                     f"{s['ngspice_cpu_seconds']:.1f} s | {s['solver_cpu_seconds']:.2f} s | {s['cpu_ratio']:.1f}x | "
+                     f"{s['steps_mean']:.0f} | {s['newton_mean']:.0f} |")
+    lines.append(f"| **all** | {speed['ngspice_seconds']:.1f} s | {speed['solver_seconds']:.2f} s | "
+                 f"{speed['ratio']:.1f}x | {speed['ngspice_cpu_seconds']:.1f} s | {speed['solver_cpu_seconds']:.2f} s | "
+                 f"{speed['cpu_ratio']:.1f}x | | |")
+    met = speed["ratio"] >= 50
+    lines += ["", f"Over all nine grids ({speed['points']} points): {speed['ratio']:.1f}x by the wall clock, "
+              f"{speed['cpu_ratio']:.1f}x in CPU time, tables not counted; the aim of 50x is "
+              + ("reached." if met else "not reached.")]
+    lines += ["", f"The device tables cost {speed['sweep_seconds']:.0f} s of one ngspice process once per corner "
+              f"({speed.get('geometries', '?')} geometries, every cell of the library) and "
+              f"{speed['table_load_seconds']:.1f} s to load for the nine cells; they are paid back after "
+              f"{speed['break_even_points']:.0f} points (sweep time / (ngspice - solver) per point, wall clock), "
+              f"i.e. after {speed['break_even_points'] / speed['points']:.1f} runs of these nine grids. Peak "
+              f"resident memory of the solver process (one cell's tables at a time, the batch of 98 points): "
+              f"{speed['peak_rss_bytes'] / 2 ** 20:.0f} MiB."]
+    lines += ["", "Where the time goes: per Newton iteration every transistor of every point is read from its "
+              "tables (a per-cell power-form tricubic read by direct indexing: one contiguous row per point, "
+              "Horner's rule along the three voltages, derivatives only for terminals on unknown nodes); a step "
+              "takes about one such evaluation (Newton stops when the update that quadratic convergence predicts "
+              "next is within the tolerance), and the rest is the step control and the bookkeeping of the batch, a "
+              "few hundred NumPy operations per step whatever the number of points."]
+    return lines
+
+
+def write_report(acc: dict, speed: dict | None, tables: dict, path: Path, commands: list[str],
                  faults: list[dict] | None = None, others: list[dict] | None = None) -> str:
     pts = load_points(acc)
     viol = check(pts, BOUND)
     kinds = Counter(p.kind for p in pts)
     cells = list(dict.fromkeys(p.cell for p in pts))
     corner = acc["corner"]
-    sp = {s["cell"]: s for s in speed or []}
+    sp = {s["cell"]: s for s in (speed or {}).get("rows", [])}
     conv = any(p.converged for p in pts)
     lines = [f"# NumPy solver vs ngspice ({corner['name']}, {corner['temperature']:g} C, {corner['vdd']:g} V)", ""]
     lines += ["The solver (`src/peakcurrent/solver/`) replays each timed transition of a cell with modified nodal "
@@ -141,8 +178,7 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
         cp = [p for p in pts if p.cell == c]
         rows.append((c, len(cp), _worst(cp, lambda p, q: p.error(q)),
                      f"{sp[c]['ratio']:.1f}x" if c in sp else "-"))
-    total = (f"{sum(s['ngspice_seconds'] for s in speed) / sum(s['solver_seconds'] for s in speed):.1f}x"
-             if speed else "-")
+    total = f"{speed['ratio']:.1f}x" if speed else "-"
     rows.append(("**all**", len(pts), _worst(pts, lambda p, q: p.error(q)), total))
     lines += _table(rows, "speed ratio")
     lines += ["", "By arc type (three-state disable arcs have delay and slew only: the deck measures the probe "
@@ -193,18 +229,7 @@ def write_report(acc: dict, speed: list[dict] | None, tables: dict, path: Path, 
             lines += [""] + [f"- {v}" for v in sorted(fv, key=lambda v: -abs(v.error))[:3]]
     lines += ["", "## Speed", ""]
     if speed:
-        lines += ["Each cell's first combinational arc, rise and fall, on the kit's 7 x 7 grid (98 points) in one run: "
-                  "the two ngspice decks one after the other in one process vs one solver batch (tables loaded, "
-                  "NumPy single-threaded).", "",
-                  "| cell | ngspice | solver | ratio | solver steps/point |", "|---|---|---|---|---|"]
-        for s in speed:
-            lines.append(f"| {s['cell']} | {s['ngspice_seconds']:.1f} s | {s['solver_seconds']:.2f} s | "
-                         f"{s['ratio']:.1f}x | {s['steps_mean']:.0f} |")
-        lines += ["", f"Over all nine grids: {total}. The aim of 50x is not reached: evaluating the 3-D spline of "
-                  "each transistor costs NumPy about what ngspice's compiled PSP evaluation costs per point, so the "
-                  "gain comes from fewer time steps (local-error control, where a deck runs a coarse pass and then a "
-                  "fine one with its largest step at 1/40 of the fastest edge over three times the transition) and "
-                  "from batching, not from cheaper devices."]
+        lines += speed_section(speed)
     if tables:
         lines += ["", "## Device tables", "",
                   f"{tables.get('geometries', '?')} transistor geometries (the nine cells and the buf_8 fault "

@@ -74,3 +74,24 @@ def run_speed(plan: CellPlan, devices: DeviceSet, opts: SolverOptions | None = N
             "ratio": t_ng / t_sol, "cpu_ratio": c_ng / c_sol, "worst_difference": worst,
             "steps_mean": sum(q["steps"] for r in res for q in r.quantities) / n,
             "newton_mean": sum(q["newton"] for r in res for q in r.quantities) / n}
+
+
+def summarise(rows: list[dict], sweep_seconds: float, load_seconds: float, peak_rss: float) -> dict:
+    """Totals over the cells, the tables' cost and where it is paid back.
+
+    The ratio over all grids is total ngspice time / total solver time (wall clock,
+    and CPU time).  The device-table sweep is paid once per corner; it is paid back
+    after ``sweep / (t_ngspice - t_solver)`` points, both per point averaged over the
+    grids (wall clock, as the sweep is timed).
+    """
+    n = sum(r["points"] for r in rows)
+    ng = sum(r["ngspice_seconds"] for r in rows)
+    sol = sum(r["solver_seconds"] for r in rows)
+    ng_cpu = sum(r["ngspice_cpu_seconds"] for r in rows)
+    sol_cpu = sum(r["solver_cpu_seconds"] for r in rows)
+    gain = (ng - sol) / n
+    return {"rows": rows, "points": n, "ngspice_seconds": ng, "solver_seconds": sol, "ratio": ng / sol,
+            "ngspice_cpu_seconds": ng_cpu, "solver_cpu_seconds": sol_cpu, "cpu_ratio": ng_cpu / sol_cpu,
+            "sweep_seconds": sweep_seconds, "table_load_seconds": load_seconds,
+            "break_even_points": sweep_seconds / gain if gain > 0 else float("inf"),
+            "peak_rss_bytes": peak_rss}

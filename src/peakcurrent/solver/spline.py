@@ -11,15 +11,18 @@ not-a-knot conditions (no jump of the third derivative at the first and last
 interior knots): the same spline as ``scipy.interpolate.make_interp_spline(k=3)``,
 so a tensor-product table is interpolated exactly at every node with no artificial
 boundary slope.  The (N + 2) x N matrix that maps samples to coefficients is
-applied along each axis in turn.  Evaluation is done by hand so that one vectorised
-gather serves many devices and many points at once and returns the gradient
-alongside the value:
+applied along each axis in turn.  In cell (i, j, k) the spline is
 
     f(u) = sum_{a,b,c=0..3} C[i+a, j+b, k+c] * B_a(fx) * B_b(fy) * B_c(fz)
 
-with the four cubic B-spline weights ``B_a`` of the fractional position in cell
-(i, j, k).  A point outside the table is an error for the caller, never an
-extrapolation.
+with the four cubic B-spline weights ``B_a`` of the fractional position, a
+polynomial of degree 3 in each of fx, fy, fz.  For evaluation every cell's
+polynomial is precomputed once in power form (``cell_polynomials``) and stored as
+one contiguous row, so that many devices at many points are evaluated with one
+gather by cell index and Horner's rule, value and gradient together (the solver's
+time per Newton iteration is mostly this; reading 64 scattered B-spline
+coefficients and forming the weights per point cost twice as much).  A point
+outside the table is an error for the caller, never an extrapolation.
 """
 from __future__ import annotations
 

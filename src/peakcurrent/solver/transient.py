@@ -19,13 +19,18 @@ Newton-Raphson (the convergence criterion)
     The first guess is the quadratic extrapolation of the last three accepted
     points (linear right after a breakpoint).
     J dx = -F with J = dI/dx + a dq/dx from the spline gradients; each update is
-    scaled so that no node moves by more than ``max_newton_step`` volts.  A point has
-    converged when every node's update satisfies |dx| <= newton_vntol +
-    newton_reltol * |x| (ngspice's voltage test with reltol 1e-4, vntol 1e-7 by
-    default, ten times tighter than the reference decks).  The state is then
-    advanced with the node currents and charges corrected to first order by the
-    last update (J dx), which leaves an error of order dx^2.  No convergence within
-    ``max_newton`` iterations rejects the step and quarters it.
+    scaled so that no node moves by more than ``max_newton_step`` volts.  The
+    tolerance is ngspice's voltage test, newton_vntol + newton_reltol * |x| (reltol
+    1e-4, vntol 1e-7 by default, ten times tighter than the reference decks).  A
+    point has converged when, on every node, either its update is within the
+    tolerance or the update after it is: Newton converges quadratically, the next
+    update being at most newton_k * dx^2 (measured on the inv_1 and xor2_1 grids: at
+    most 3.3 /V, median 0.26 /V; newton_k = 100 /V keeps a factor 30), so a step
+    whose first update is already small needs no second evaluation.  The state is
+    then advanced with the node currents and charges corrected to first order by
+    the last update (J dx), which leaves an error of order dx^2, i.e. of the order
+    of that next update.  No convergence within ``max_newton`` iterations rejects
+    the step and quarters it.
 
 Time-step control
     * breakpoints: every step lands exactly on each PWL corner of every input, and
@@ -76,7 +81,7 @@ class SolverOptions:
     newton_vntol: float = 1e-7  # V
     max_newton: int = 30
     max_newton_step: float = 0.3  # V per iteration
-    newton_k: float = 100.0  # 1/V: bound on |dx_next| / |dx|^2 (quadratic convergence); 0 = off
+    newton_k: float = 100.0  # 1/V: bound on |dx_next| / |dx|^2 (quadratic convergence)
     min_step: float = 1e-17  # s
     max_step: float = 2e-9  # s
     coarsen: float = 1.0  # planted fault: > 1 coarsens every step limit
@@ -289,12 +294,22 @@ class Simulator:
         load_c = np.array([pt.load_f for pt in points])
         v_probe = np.array([pt.v_probe for pt in points])
 
+        # inputs held at one level in every point (side inputs) are set once, not interpolated
+        held = np.zeros(m)
+        held[0] = self.vdd
+        moving = []
+        for j, pin in enumerate(c.fixed):
+            if pin in pwl:
+                lv = pwl[pin].v
+                if np.all(lv == lv[0, 0]):
+                    held[j] = lv[0, 0]
+                else:
+                    moving.append((j, pwl[pin]))
+
         def fixed_at(rows, t):
-            vf = np.zeros((len(rows), m))
-            vf[:, 0] = self.vdd
-            for j, pin in enumerate(c.fixed):
-                if pin in pwl:
-                    vf[:, j] = pwl[pin].at(rows, t)
+            vf = np.repeat(held[None, :], len(rows), axis=0)
+            for j, w in moving:
+                vf[:, j] = w.at(rows, t)
             if c.probe is not None:
                 vf[:, c.probe] = v_probe[rows]
             return vf
