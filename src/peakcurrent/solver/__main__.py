@@ -132,7 +132,7 @@ def cmd_accuracy(args) -> int:
                            opts, tight=not args.no_tight)
     suffix = "" if args.coarsen == 1.0 else f"_coarsen{args.coarsen:g}"
     out = Path(args.out or Path(args.build) / "solver" / f"accuracy_{corner.name}{suffix}.json")
-    if not args.no_tight and args.coarsen == 1.0 and not args.reuse:
+    if not args.no_tight and args.coarsen == 1.0 and any(p.get("converged") for p in res["points"]):
         res["explained"] = explain_peaks(res, plans, Path(args.build))
     save(res, out)
     pts = load_points(res)

@@ -75,26 +75,28 @@ class DeviceSet:
             free = np.ones((self.D, 3), dtype=bool)
         if source_on_bulk is None:
             source_on_bulk = np.zeros(self.D, dtype=bool)
-        val = np.zeros((p, self.D, 4))
-        grad = np.zeros((p, self.D, 4, 3))
-        for need, devs, two in self._groups(free, source_on_bulk):
-            k = len(devs)
-            banks = np.broadcast_to(self.bank_of[devs], (p, k)).reshape(-1)
-            v = (vctrl if k == self.D else vctrl[:, devs]).reshape(-1, 3)
+        groups, perm, inv = self._groups(free, source_on_bulk)
+        # devices in group order: each group a contiguous slice
+        vp = vctrl if perm is None else vctrl[:, perm]
+        val = np.empty((p, self.D, 4))
+        grad = np.empty((p, self.D, 4, 3))
+        for need, a, b, two, bank_of in groups:
+            k = b - a
+            banks = np.broadcast_to(bank_of, (p, k)).reshape(-1)
+            v = vp[:, a:b].reshape(-1, 3)
             vi, gi = self.bank_i.evaluate(banks, v, need)
             bank_q = self._bank_q2() if two else self.bank_q
             vq, gq = bank_q.evaluate(banks, v, need)
             nq = bank_q.T
-            if k == self.D:
-                val[..., :1] = vi.reshape(p, k, 1)
-                val[..., 1:1 + nq] = vq.reshape(p, k, nq)
-                grad[:, :, :1] = gi.reshape(p, k, 1, 3)
-                grad[:, :, 1:1 + nq] = gq.reshape(p, k, nq, 3)
-            else:
-                val[:, devs, :1] = vi.reshape(p, k, 1)
-                val[:, devs, 1:1 + nq] = vq.reshape(p, k, nq)
-                grad[:, devs, :1] = gi.reshape(p, k, 1, 3)
-                grad[:, devs, 1:1 + nq] = gq.reshape(p, k, nq, 3)
+            val[:, a:b, 0] = vi.reshape(p, k)
+            val[:, a:b, 1:1 + nq] = vq.reshape(p, k, nq)
+            grad[:, a:b, 0] = gi.reshape(p, k, 3)
+            grad[:, a:b, 1:1 + nq] = gq.reshape(p, k, nq, 3)
+            if two:
+                val[:, a:b, 3] = 0.0
+                grad[:, a:b, 3] = 0.0
+        if perm is not None:
+            val, grad = val[:, inv], grad[:, inv]
         return val, grad
 
     def _bank_q2(self) -> SplineBank:
@@ -103,20 +105,25 @@ class DeviceSet:
             self.bank_q2 = SplineBank(self._q_coeffs[..., :2], self.bank_q.v0, self.bank_q.step)
         return self.bank_q2
 
-    def _groups(self, free: np.ndarray, source_on_bulk: np.ndarray) -> list:
+    def _groups(self, free: np.ndarray, source_on_bulk: np.ndarray):
         key = free.tobytes() + source_on_bulk.tobytes()
         if key not in self._group_cache:
             # two groups at most (each group costs a few array operations of its own):
             # the transistors whose gate and source both sit on sources, their source on
             # their bulk, and the rest with every derivative any of them needs
             simple = ~free[:, 0] & ~free[:, 2] & source_on_bulk
-            groups = []
+            groups, order = [], []
             for sel, two in ((simple, True), (~simple, False)):
                 devs = np.flatnonzero(sel)
                 if len(devs):
                     need = tuple(bool(x) for x in free[devs].any(axis=0))
-                    groups.append((need, devs, two))
-            self._group_cache[key] = groups
+                    groups.append((need, len(order), len(order) + len(devs), two, self.bank_of[devs]))
+                    order += devs.tolist()
+            perm = np.array(order, dtype=np.intp)
+            if np.array_equal(perm, np.arange(self.D)):
+                self._group_cache[key] = (groups, None, None)
+            else:
+                self._group_cache[key] = (groups, perm, np.argsort(perm))
         return self._group_cache[key]
 
 

@@ -98,6 +98,16 @@ def cell_polynomials(coeffs: np.ndarray) -> np.ndarray:
 _ON_NODE = 1e-9
 
 
+def _dpowers(f: np.ndarray) -> np.ndarray:
+    """Derivatives (0, 1, 2 f, 3 f^2) of the powers of ``f`` (M,) -> (M, 4)."""
+    d = np.empty((len(f), 4))
+    d[:, 0] = 0.0
+    d[:, 1] = 1.0
+    np.multiply(f, 2.0, out=d[:, 2])
+    np.multiply(f * f, 3.0, out=d[:, 3])
+    return d
+
+
 class SplineBank:
     """Several tables of the same grid, stacked: bank ``g`` holds T quantities over (x, y, z).
 
@@ -150,28 +160,33 @@ class SplineBank:
         f = u - i
         sx, sy, _ = self.strides
         row = bank * self.bank_stride + i[:, 0] * sx + i[:, 1] * sy + i[:, 2]
-        x, y, z = f[:, 0, None], f[:, 1, None, None], f[:, 2, None, None, None]
-        grad = np.zeros((m, t, 3))
-        if not nz and np.all(np.abs(f[:, 2]) <= _ON_NODE):
+        # powers (1, f, f^2, f^3) of the three fractional positions and their derivatives
+        pw = np.empty((m, 3, 4))
+        pw[..., 0] = 1.0
+        pw[..., 1] = f
+        np.multiply(f, f, out=pw[..., 2])
+        np.multiply(pw[..., 2], f, out=pw[..., 3])
+        if nz or not np.all(np.abs(f[:, 2]) <= _ON_NODE):
+            g = self.rows[row].reshape(m, 4, 4, 4, t)  # (M, r, q, p, T): one contiguous row per point
+            gz = np.einsum("mrqpt,mr->mqpt", g, pw[:, 2])  # the 16 (q, p) polynomials along z
+        else:
             # every source on a node of the grid (a rail) and d/dz not wanted: the z
             # polynomials reduce to their constant terms, the first quarter of each row
             gz = self.rows[row, :16 * t].reshape(m, 4, 4, t)
-        else:
-            g = self.rows[row].reshape(m, 4, 4, 4, t)  # (M, r, q, p, T): one contiguous row per point
-            # along z (power r): the 16 (q, p) polynomials
-            gz = ((g[:, 3] * z + g[:, 2]) * z + g[:, 1]) * z + g[:, 0]
-        # along y (power q), then x (power p)
-        gyz = ((gz[:, 3] * y + gz[:, 2]) * y + gz[:, 1]) * y + gz[:, 0]
-        val = ((gyz[:, 3] * x + gyz[:, 2]) * x + gyz[:, 1]) * x + gyz[:, 0]
+        # along y, then x, each with its derivative where wanted
+        ys = [pw[:, 1]] + ([_dpowers(f[:, 1])] if ny else [])
+        xs = [pw[:, 0]] + ([_dpowers(f[:, 0])] if nx else [])
+        gy = np.einsum("mqpt,mkq->mkpt", gz, np.stack(ys, axis=1))
+        r = np.einsum("mkpt,mjp->mtkj", gy, np.stack(xs, axis=1))  # (M, T, y or d/dy, x or d/dx)
+        val = r[:, :, 0, 0]
+        grad = np.zeros((m, t, 3))
         if nx:
-            grad[..., 0] = (3.0 * gyz[:, 3] * x + 2.0 * gyz[:, 2]) * x + gyz[:, 1]
+            grad[..., 0] = r[:, :, 0, 1]
         if ny:
-            gdy = (3.0 * gz[:, 3] * y + 2.0 * gz[:, 2]) * y + gz[:, 1]
-            grad[..., 1] = ((gdy[:, 3] * x + gdy[:, 2]) * x + gdy[:, 1]) * x + gdy[:, 0]
+            grad[..., 1] = r[:, :, 1, 0]
         if nz:
-            gdz = (3.0 * g[:, 3] * z + 2.0 * g[:, 2]) * z + g[:, 1]
-            gdz = ((gdz[:, 3] * y + gdz[:, 2]) * y + gdz[:, 1]) * y + gdz[:, 0]
-            grad[..., 2] = ((gdz[:, 3] * x + gdz[:, 2]) * x + gdz[:, 1]) * x + gdz[:, 0]
+            gdz = np.einsum("mrqpt,mr->mqpt", g, _dpowers(f[:, 2]))
+            grad[..., 2] = np.einsum("mpt,mp->mt", np.einsum("mqpt,mq->mpt", gdz, pw[:, 1]), pw[:, 0])
         grad *= 1.0 / self.step
         return val, grad
 

@@ -111,6 +111,7 @@ are written in sorted order: the same run with any `--jobs` gives the same bytes
 | `python3 benchmarks/throughput.py` | one ngspice process per point vs the project's chunked decks, side by side |
 | `python3 benchmarks/step_rule.py` | the maximum-time-step rule against a ten times finer reference |
 | `python3 -m peakcurrent.report.input_waveform` | the input shapes against a gate-driven stage and against a ten times finer step, `reports/driver_waveform.md` |
+| `python3 benchmarks/solver_speed.py` | the NumPy solver vs the ngspice decks on each cell's 7 x 7 grid, side by side (wall clock and CPU time), the table sweep's break-even number of points and the solver's peak memory (`reports/solver.md`) |
 
 ## Definitions (the same in decks, solver and reports)
 
