@@ -278,3 +278,17 @@ def test_energy_near_zero_is_held_to_five_percent_of_its_gross_supply_energy():
     plain = dict(timing, e_supply=1e-15)
     assert check([_point("combinational", dict(timing, e_supply=1.04e-15), plain)], BOUND) == []
     assert len(check([_point("combinational", dict(timing, e_supply=1.06e-15), plain)], BOUND)) == 1
+
+
+def test_speed_summary_counts_the_table_sweep_separately():
+    from peakcurrent.solver.speed import summarise
+
+    rows = [{"points": 98, "ngspice_seconds": 50.0, "solver_seconds": 1.0, "ngspice_cpu_seconds": 40.0,
+             "solver_cpu_seconds": 1.0},
+            {"points": 98, "ngspice_seconds": 10.0, "solver_seconds": 1.0, "ngspice_cpu_seconds": 8.0,
+             "solver_cpu_seconds": 0.5}]
+    s = summarise(rows, sweep_seconds=580.0, load_seconds=3.0, peak_rss=1.5e9)
+    assert s["ratio"] == pytest.approx(30.0) and s["cpu_ratio"] == pytest.approx(32.0)
+    # the sweep is paid back when the time saved per point (58 s / 196 points) has covered it
+    assert s["break_even_points"] == pytest.approx(580.0 / (58.0 / 196))
+    assert summarise(rows[:1], 10.0, 0.0, 0.0)["points"] == 98

@@ -85,8 +85,10 @@ def _devices(plans, build):
 
 def _table_stats(tabs) -> dict:
     from .devices import table_check
+    from .tables import w_scaling
 
     stats = table_check(list(tabs.values()))
+    stats["w_scaling"] = w_scaling(list(tabs.values()))
     metas = [t.meta for t in tabs.values()]
     stats["geometries"] = len(tabs)
     stats["seconds"] = max((m.get("sweep_seconds", 0.0) for m in metas), default=0.0)

@@ -246,6 +246,16 @@ def write_report(acc: dict, speed: dict | None, tables: dict, path: Path, comman
                       f"charges to {_pct(tables['c_mismatch'])}: that part of the measured matrix is no gradient (it "
                       "looks like the phase lag of the model's internal series resistances), and no charge can "
                       "represent it."]
+        ws = tables.get("w_scaling") or []
+        if ws:
+            worst = max(ws, key=lambda w: w["i"])
+            lines += ["", f"Fewer geometries by width scaling would not be exact: of the {len(ws)} geometries that "
+                      "share model, length and finger count with a wider one, the drain current scaled by the width "
+                      f"ratio misses the swept one by up to {_pct(worst['i'])} of its largest current "
+                      f"({worst['model']}, W {worst['w'] * 1e9:.0f} nm from {worst['w_ref'] * 1e9:.0f} nm), the "
+                      f"charges by up to {_pct(max(w['q'] for w in ws))} (narrow-width effects and the junction "
+                      f"perimeters do not scale with W), against the tables' own {100 * tables.get('check_i', math.nan):.1g} % "
+                      "interpolation error of the current; every geometry is swept."]
     lines += ["", "## Regenerate", "", "```"] + commands + ["```", ""]
     text = "\n".join(lines)
     path = Path(path)

@@ -325,3 +325,26 @@ def load_table(path: Path) -> DeviceTable:
         meta = json.loads(str(z["meta"]))
         g = meta["geometry"]
         return DeviceTable(Geometry(**g), z["v_i"], z["i_d"], z["v_q"], z["q"], meta)
+
+
+def w_scaling(tables: list[DeviceTable]) -> list[dict]:
+    """Whether a geometry's tables are the widest one's of the same model, L and finger
+    count scaled by the width ratio (what sweeping fewer geometries would assume).
+
+    For every such pair: the largest |I(W) - (W / W_ref) I(W_ref)| over the grid
+    relative to the device's largest current, and the same for the charges.
+    """
+    groups: dict[tuple, list[DeviceTable]] = {}
+    for t in tables:
+        groups.setdefault((t.geometry.model, t.geometry.l, t.geometry.ng), []).append(t)
+    out = []
+    for (model, l, ng), ts in groups.items():
+        ref = max(ts, key=lambda t: t.geometry.w)
+        for t in ts:
+            if t is ref:
+                continue
+            s = t.geometry.w / ref.geometry.w
+            out.append({"model": model, "l": l, "ng": ng, "w": t.geometry.w, "w_ref": ref.geometry.w,
+                        "i": float(np.abs(t.i_d - s * ref.i_d).max() / np.abs(t.i_d).max()),
+                        "q": float(np.abs(t.q - s * ref.q).max() / np.abs(t.q).max())})
+    return out
