@@ -216,7 +216,7 @@ def cmd_report(args) -> int:
     tabs, _ = _tables(kit, corner, cells, args.build, progress=False)
     cmds = [f"python -m peakcurrent.solver tables --corner {corner.name}",
             f"python -m peakcurrent.solver accuracy --corner {corner.name}   # exits 1 while a value is outside",
-            f"python -m peakcurrent.solver speed --corner {corner.name}",
+            f"python3 benchmarks/solver_speed.py --corner {corner.name}   # ngspice and the solver side by side",
             f"python -m peakcurrent.solver report --corner {corner.name}"]
     cmds.insert(2, f"python -m peakcurrent.solver accuracy --corner {corner.name} --reuse --coarsen 4   "
                    f"# planted fault, exits 1")

@@ -6,16 +6,16 @@ The solver (`src/peakcurrent/solver/`) replays each timed transition of a cell w
 
 | cell | points | delay | slew | I_DD peak | I_DD RMS | I_out peak | I_out RMS | speed ratio |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 8 | 0.16 % | 0.37 % | 0.47 % | 1.01 % | 0.09 % | 0.15 % | 10.8x |
-| sg13g2_nand2_1 | 16 | 0.48 % | 0.41 % | 0.71 % | 0.77 % | 0.66 % | 0.32 % | 13.4x |
-| sg13g2_nor3_1 | 24 | 0.56 % | 0.59 % | 3.45 % | 0.79 % | 2.09 % | 0.30 % | 26.9x |
-| sg13g2_a21oi_1 | 40 | 0.42 % | 0.54 % | 3.78 % | 0.79 % | 1.52 % | 1.04 % | 20.5x |
-| sg13g2_o21ai_1 | 40 | 0.34 % | 0.39 % | 3.25 % | 1.10 % | 1.96 % | 0.91 % | 21.2x |
-| sg13g2_xor2_1 | 32 | 0.31 % | 0.65 % | 5.36 % | 0.84 % | 0.73 % | 1.02 % | 17.9x |
-| sg13g2_mux2_1 | 48 | 0.20 % | 0.32 % | 0.48 % | 0.42 % | 0.26 % | 0.16 % | 10.4x |
-| sg13g2_ebufn_2 | 56 | 0.57 % | 1.45 % | 0.36 % | 0.39 % | 0.19 % | 0.16 % | 21.4x |
-| sg13g2_buf_8 | 8 | 0.10 % | 0.20 % | 0.90 % | 0.86 % | 0.27 % | 0.39 % | 9.7x |
-| **all** | 272 | 0.57 % | 1.45 % | 5.36 % | 1.10 % | 2.09 % | 1.04 % | 16.6x |
+| sg13g2_inv_1 | 8 | 0.16 % | 0.37 % | 0.47 % | 1.01 % | 0.09 % | 0.15 % | 19.2x |
+| sg13g2_nand2_1 | 16 | 0.48 % | 0.41 % | 0.71 % | 0.77 % | 0.66 % | 0.32 % | 23.6x |
+| sg13g2_nor3_1 | 24 | 0.56 % | 0.59 % | 3.45 % | 0.79 % | 2.09 % | 0.30 % | 35.3x |
+| sg13g2_a21oi_1 | 40 | 0.42 % | 0.54 % | 3.78 % | 0.79 % | 1.52 % | 1.04 % | 40.3x |
+| sg13g2_o21ai_1 | 40 | 0.34 % | 0.39 % | 3.25 % | 1.10 % | 1.96 % | 0.91 % | 40.1x |
+| sg13g2_xor2_1 | 32 | 0.31 % | 0.65 % | 5.36 % | 0.84 % | 0.73 % | 1.02 % | 28.0x |
+| sg13g2_mux2_1 | 48 | 0.20 % | 0.32 % | 0.48 % | 0.42 % | 0.26 % | 0.16 % | 17.9x |
+| sg13g2_ebufn_2 | 56 | 0.57 % | 1.45 % | 0.36 % | 0.39 % | 0.19 % | 0.16 % | 34.1x |
+| sg13g2_buf_8 | 8 | 0.10 % | 0.20 % | 0.90 % | 0.86 % | 0.27 % | 0.39 % | 15.2x |
+| **all** | 272 | 0.57 % | 1.45 % | 5.36 % | 1.10 % | 2.09 % | 1.04 % | 27.5x |
 
 By arc type (three-state disable arcs have delay and slew only: the deck measures the probe current):
 
@@ -88,35 +88,42 @@ Same procedure, its own tables and references, 144 points, against converged ngs
 
 ## Planted fault: coarse time step
 
-Every solver step limit x4 (local-error tolerance x64), same points and references: 20 more values outside 5 % than without the fault (12 switching energy, 4 I_DD peak, 2 I_DD RMS, 2 slew; worst delay 3.46 %, slew 9.92 %, I_DD peak 13.27 %, I_DD RMS 9.92 %, I_out peak 2.20 %, I_out RMS 1.24 %), e.g.:
+Every solver step limit x4 (local-error tolerance x64), same points and references: 20 more values outside 5 % than without the fault (12 switching energy, 4 I_DD peak, 2 I_DD RMS, 2 slew; worst delay 3.46 %, slew 9.92 %, I_DD peak 13.24 %, I_DD RMS 9.91 %, I_out peak 2.20 %, I_out RMS 1.24 %), e.g.:
 
-- sg13g2_nor3_1 C rise -> Y fall [A=0 B=0] (combinational) at slew 2.2575 load 0.25273: idd_peak off by +13.27 %, outside +-5 %
+- sg13g2_nor3_1 C rise -> Y fall [A=0 B=0] (combinational) at slew 2.2575 load 0.25273: idd_peak off by +13.24 %, outside +-5 %
 - sg13g2_nor3_1 C rise -> Y fall [A=0 B=0] (combinational) at slew 0.96339 load 0.15755: idd_peak off by -12.18 %, outside +-5 %
-- sg13g2_a21oi_1 B1 rise -> Y fall [A1=1 A2=0] (combinational) at slew 0.93302 load 0.077557: idd_peak off by +10.80 %, outside +-5 %
+- sg13g2_a21oi_1 B1 rise -> Y fall [A1=1 A2=0] (combinational) at slew 0.93302 load 0.077557: idd_peak off by +10.78 %, outside +-5 %
 
 ## Speed
 
-Each cell's first combinational arc, rise and fall, on the kit's 7 x 7 grid (98 points) in one run: the two ngspice decks one after the other in one process vs one solver batch (tables loaded, NumPy single-threaded).
+Each cell's first combinational arc, rise and fall, on the kit's 7 x 7 grid (98 points) in one run (`python3 benchmarks/solver_speed.py`): the two ngspice decks one after the other, one process at a time, vs one solver batch of the same points (tables loaded, NumPy single-threaded), both including measurement. Wall clock, and CPU time (ngspice's as a child process, the solver's as its own process), which is what each way costs whatever else runs on a shared machine.
 
-| cell | ngspice | solver | ratio | solver steps/point |
-|---|---|---|---|---|
-| sg13g2_inv_1 | 7.5 s | 0.69 s | 10.8x | 106 |
-| sg13g2_nand2_1 | 20.5 s | 1.53 s | 13.4x | 114 |
-| sg13g2_nor3_1 | 40.3 s | 1.50 s | 26.9x | 158 |
-| sg13g2_a21oi_1 | 40.4 s | 1.97 s | 20.5x | 144 |
-| sg13g2_o21ai_1 | 52.1 s | 2.45 s | 21.2x | 171 |
-| sg13g2_xor2_1 | 54.7 s | 3.06 s | 17.9x | 190 |
-| sg13g2_mux2_1 | 49.6 s | 4.77 s | 10.4x | 173 |
-| sg13g2_ebufn_2 | 57.4 s | 2.68 s | 21.4x | 161 |
-| sg13g2_buf_8 | 18.1 s | 1.85 s | 9.7x | 153 |
+| cell | ngspice | solver | ratio | ngspice CPU | solver CPU | CPU ratio | steps/point | Newton/point |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 11.1 s | 0.58 s | 19.2x | 10.3 s | 0.55 s | 18.8x | 106 | 116 |
+| sg13g2_nand2_1 | 23.3 s | 0.99 s | 23.6x | 21.8 s | 0.88 s | 24.7x | 114 | 139 |
+| sg13g2_nor3_1 | 58.2 s | 1.65 s | 35.3x | 49.8 s | 1.25 s | 39.9x | 158 | 167 |
+| sg13g2_a21oi_1 | 56.9 s | 1.41 s | 40.3x | 45.8 s | 1.13 s | 40.5x | 144 | 166 |
+| sg13g2_o21ai_1 | 63.8 s | 1.59 s | 40.1x | 52.9 s | 1.29 s | 41.0x | 171 | 189 |
+| sg13g2_xor2_1 | 71.7 s | 2.57 s | 28.0x | 58.7 s | 2.14 s | 27.4x | 190 | 226 |
+| sg13g2_mux2_1 | 71.4 s | 3.98 s | 17.9x | 51.0 s | 2.46 s | 20.7x | 173 | 207 |
+| sg13g2_ebufn_2 | 78.5 s | 2.30 s | 34.1x | 54.6 s | 1.59 s | 34.3x | 161 | 193 |
+| sg13g2_buf_8 | 24.7 s | 1.62 s | 15.2x | 17.9 s | 1.17 s | 15.3x | 153 | 178 |
+| **all** | 459.6 s | 16.69 s | 27.5x | 362.6 s | 12.46 s | 29.1x | | |
 
-Over all nine grids: 16.6x. The aim of 50x is not reached: evaluating the 3-D spline of each transistor costs NumPy about what ngspice's compiled PSP evaluation costs per point, so the gain comes from fewer time steps (local-error control, where a deck runs a coarse pass and then a fine one with its largest step at 1/40 of the fastest edge over three times the transition) and from batching, not from cheaper devices.
+Over all nine grids (882 points): 27.5x by the wall clock, 29.1x in CPU time, tables not counted; the aim of 50x is not reached.
+
+The device tables cost 640 s of one ngspice process once per corner (17 geometries, every cell of the library) and 17.3 s to load for the nine cells; they are paid back after 1274 points (sweep time / (ngspice - solver) per point, wall clock), i.e. after 1.4 runs of these nine grids. Peak resident memory of the solver process (one cell's tables at a time, the batch of 98 points): 760 MiB.
+
+Where the time goes: per Newton iteration every transistor of every point is read from its tables (a per-cell power-form tricubic read by direct indexing: one contiguous row per point, Horner's rule along the three voltages, derivatives only for terminals on unknown nodes); a step takes about one such evaluation (Newton stops when the update that quadratic convergence predicts next is within the tolerance), and the rest is the step control and the bookkeeping of the batch, a few hundred NumPy operations per step whatever the number of points.
 
 ## Device tables
 
-17 transistor geometries (the nine cells and the buf_8 fault variant) swept in 402 s, one ngspice process, once per corner; cached under build/solver/tables/ by corner, model-file hash and sweep settings. Drain current on a 50 mV grid from DC sweeps; the 3x3 capacitance matrix from AC analysis on a 100 mV grid, integrated to terminal charges (see `solver/tables.py` for why this is the quantity the transient uses).
+17 transistor geometries (the nine cells and the buf_8 fault variant) swept in 640 s, one ngspice process, once per corner; cached under build/solver/tables/ by corner, model-file hash and sweep settings. Drain current on a 50 mV grid from DC sweeps; the 3x3 capacitance matrix from AC analysis on a 100 mV grid, integrated to terminal charges (see `solver/tables.py` for why this is the quantity the transient uses).
 
 At 40 random off-grid bias points per geometry the interpolated drain current is within 0.0004 % of the device's largest current and the capacitances within 1.85 % of its largest capacitance. The gate charge reproduces its measured capacitances to 1.84 %; drain and source charges to 3.29 %: that part of the measured matrix is no gradient (it looks like the phase lag of the model's internal series resistances), and no charge can represent it.
+
+Fewer geometries by width scaling would not be exact: of the 5 geometries that share model, length and finger count with a wider one, the drain current scaled by the width ratio misses the swept one by up to 1.68 % of its largest current (sg13_lv_nmos, W 550 nm from 770 nm), the charges by up to 0.64 % (narrow-width effects and the junction perimeters do not scale with W), against the tables' own 0.0004 % interpolation error of the current; every geometry is swept.
 
 ## Regenerate
 
@@ -124,7 +131,7 @@ At 40 random off-grid bias points per geometry the interpolated drain current is
 python -m peakcurrent.solver tables --corner tt
 python -m peakcurrent.solver accuracy --corner tt   # exits 1 while a value is outside
 python -m peakcurrent.solver accuracy --corner tt --reuse --coarsen 4   # planted fault, exits 1
-python -m peakcurrent.solver speed --corner tt
+python3 benchmarks/solver_speed.py --corner tt   # ngspice and the solver side by side
 python -m peakcurrent.solver accuracy --corner ss --cells sg13g2_inv_1 sg13g2_xor2_1 sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json
 python -m peakcurrent.solver --config src/peakcurrent/config_files/dvfs_reduced.toml accuracy --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sg13g2_ebufn_2 sg13g2_buf_8 --out build/solver/accuracy_tt_reduced_sample.json   # the reduced-supply (DVFS) corner
 python -m peakcurrent.solver report --corner tt
