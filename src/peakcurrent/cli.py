@@ -7,7 +7,7 @@
     stack         DVFS supplies, stack factors, reduced-supply Liberty -> reports/dvfs_stack.md
     solver        NumPy replay of the arcs, its accuracy and speed  -> reports/solver.md
     timing        timed paths and off-grid points vs ngspice       -> reports/timing.md
-    check         structural re-read, OpenSTA and Yosys on a written library
+    check         structural re-read, every function against ngspice, OpenSTA and Yosys
     bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
                   (exit 1 when anything moved beyond tolerance, unless --report-only)
     tolerances    the bench's tolerances from the measured numerical floor -> bench/baseline.toml
@@ -88,8 +88,15 @@ def _build_dirs(args, *subdirs: Path) -> None:
 
 
 def cmd_characterize(args) -> int:
+    """Characterise under the build folder's lock; finished decks are kept under
+    build/work/<corner>/<cell>/done and reused when their inputs are unchanged
+    (``--fresh`` runs every deck again)."""
+    import shutil
+
+    from .characterize.lock import build_lock
     from .characterize.run import characterize, plan_cell
     from .outputs import output_file
+    from .spice.reuse import count
 
     cfg = _config(args)
     rdir = results_dir(args.build, cfg.corner.name)
@@ -98,12 +105,20 @@ def cmd_characterize(args) -> int:
         output_file(rdir / f"{c}.json", "results file")
     kit, header = _kit_and_header(args)
     grids = _grid_header(kit, header, cfg.corner, args.build)
-    plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, Path(args.build) / "work", refine=cfg.refine,
-                       grid_header=grids) for c in cfg.cells]
-    t0 = time.time()
-    characterize(kit, header, plans, results_dir(args.build, cfg.corner.name), jobs=args.jobs)
+    work = Path(args.build) / "work"
+    with build_lock(args.build, "characterize"):
+        plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, work, refine=cfg.refine, grid_header=grids,
+                           reuse=True) for c in cfg.cells]
+        if args.fresh:
+            for c in cfg.cells:
+                shutil.rmtree(work / cfg.corner.name / c / "done", ignore_errors=True)
+        stores = [work / cfg.corner.name / c / "done" for c in cfg.cells]
+        before = sum(count(d) for d in stores)
+        t0 = time.time()
+        characterize(kit, header, plans, results_dir(args.build, cfg.corner.name), jobs=args.jobs)
+        ran = sum(count(d) for d in stores) - before
     print(f"characterised {len(plans)} cell(s) at {cfg.corner.name} in {time.time() - t0:.0f} s "
-          f"-> {results_dir(args.build, cfg.corner.name)}")
+          f"({ran} deck(s) run, finished ones with unchanged inputs reused) -> {results_dir(args.build, cfg.corner.name)}")
     return 0
 
 
@@ -148,6 +163,7 @@ def _library_options(args, cfg):
 
 
 def cmd_liberty(args) -> int:
+    from .characterize.lock import build_lock
     from .liberty.writer import cell_library_name, write_library
 
     from .outputs import output_file
@@ -160,9 +176,10 @@ def cmd_liberty(args) -> int:
     results = _load_results(args.build, cfg.corner.name, cfg.cells)
     _, header = _kit_and_header(args)
     opts, with_limits = _library_options(args, cfg)
-    for cr in results:
-        write_library(outdir / f"{cr.cell}.lib", [cr], header, cell_library_name(cfg.library_name, cr.cell),
-                      opts, opcond=cfg.library_name)
+    with build_lock(args.build, "liberty"):
+        for cr in results:
+            write_library(outdir / f"{cr.cell}.lib", [cr], header, cell_library_name(cfg.library_name, cr.cell),
+                          opts, opcond=cfg.library_name)
     print(f"wrote {len(cfg.cells)} per-cell Liberty file(s) -> {outdir}"
           + (" with max_capacitance and em tables" if with_limits else " (no derived limits)"))
     return 0
@@ -175,38 +192,50 @@ def cmd_delegated(args) -> int:
 
 
 def cmd_merge(args) -> int:
+    """Merge exactly the configured cells: by default their per-cell files
+    build/lib/<corner>/cells/<cell>.lib (other files there, left from earlier runs,
+    are not read); named files must each hold only cells of the run."""
+    from .characterize.lock import build_lock
     from .liberty.merge import merge_files
 
     from .outputs import input_file, output_file
 
     cfg = _config(args)
-    files = args.files or sorted((lib_dir(args.build, cfg.corner.name) / "cells").glob("*.lib"))
+    cells_dir = lib_dir(args.build, cfg.corner.name) / "cells"
+    # a run cell without its file is named by merge_files
+    files = [Path(f) for f in args.files] or [cells_dir / f"{c}.lib" for c in cfg.cells
+                                              if (cells_dir / f"{c}.lib").exists()]
     out = Path(args.output) if args.output else lib_dir(args.build, cfg.corner.name) / f"{cfg.library_name}.lib"
     output_file(out, "merged library")
     for f in files:
         input_file(Path(f), "per-cell Liberty file")
-    merge_files(files, out, cfg.library_name)
+    with build_lock(args.build, "merge"):
+        merge_files(files, out, cfg.library_name, cells=cfg.cells)
     print(f"merged {len(files)} file(s) -> {out}")
     return 0
 
 
 def cmd_check(args) -> int:
+    from .kit.paths import find_kit
     from .liberty.check import assert_library_ok
     from .outputs import input_file
     from .tools.sta import read_liberty_clean
     from .tools.yosys import map_design, require_mappable
+    from .verify.function import assert_functions
 
     for lib in args.libs:  # everything that needs no tool and writes nothing, first
         input_file(Path(lib), "library")
         assert_library_ok(Path(lib))
         if args.yosys:
             require_mappable(Path(lib))
+    kit = find_kit(getattr(args, "pdk_root", None))
     work = _scratch(Path(args.build) / "check")
     for lib in args.libs:
+        n = assert_functions(kit, Path(lib), work / "function" / Path(lib).stem)
         read_liberty_clean(Path(lib), work)
         if args.yosys:
             map_design(Path(lib), work / Path(lib).stem)
-        print(f"{lib}: structure, OpenSTA{' and Yosys' if args.yosys else ''} clean")
+        print(f"{lib}: structure, function of {n} cell(s) against ngspice, OpenSTA{' and Yosys' if args.yosys else ''} clean")
     return 0
 
 
@@ -437,6 +466,8 @@ def build_parser() -> argparse.ArgumentParser:
     sp = sub.add_parser("characterize", help="run ngspice and save results as JSON")
     common(sp)
     sp.add_argument("--jobs", "-j", type=jobs_count, default=None, help="parallel ngspice processes (default: cores)")
+    sp.add_argument("--fresh", action="store_true",
+                    help="run every deck again instead of reusing finished decks with unchanged inputs")
     sp.set_defaults(func=cmd_characterize)
 
     sp = sub.add_parser("liberty", help="write per-cell Liberty from saved results")

@@ -150,6 +150,30 @@ class ToolError(BenchError):
     code = "PC-402"
 
 
+class BuildLockedError(BenchError):
+    """Another run holds the build folder (two runs would mix their grids and numbers)."""
+
+    code = "PC-501"
+
+
+class MergeError(BenchError):
+    """A per-cell Liberty file that is not one of this run's cells (a stale file)."""
+
+    code = "PC-502"
+
+
+class InterruptedRun(BenchError):
+    """Ctrl-C: the run stopped its ngspice processes; finished work is kept."""
+
+    code = "PC-503"
+
+
+class FunctionMismatchError(BenchError):
+    """A Liberty function or three_state that the transistor netlist does not implement."""
+
+    code = "PC-504"
+
+
 def run_guarded(func, *args) -> int:
     """Run a command: a BenchError becomes its one line on stderr and exit status 2."""
     try:
@@ -163,5 +187,6 @@ def run_guarded(func, *args) -> int:
         print(f"Error PC-110: {e.filename or 'a file'}: {describe(e)}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
-        print("Error PC-900: interrupted", file=sys.stderr)
-        return 130
+        print(str(InterruptedRun("interrupted (Ctrl-C); files already written are complete, "
+                                 "run the command again to finish")), file=sys.stderr)
+        return 2

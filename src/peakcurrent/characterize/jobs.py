@@ -39,6 +39,7 @@ class CellContext:
     cap_f: float
     opts: SimOptions
     workdir: str
+    reuse: bool = False  # keep every finished deck's log and run only decks whose inputs changed
 
     @property
     def kit(self) -> Kit:
@@ -92,6 +93,10 @@ def _job_dir(ctx: CellContext, name: str) -> Path:
     return Path(ctx.workdir) / ctx.corner.name / ctx.cell / name
 
 
+def _reuse_dir(ctx: CellContext) -> Path | None:
+    return _job_dir(ctx, "done") if ctx.reuse else None
+
+
 def run_transition_job(job: TransitionJob) -> JobResult:
     ctx, tr = job.ctx, job.transition
     enable = dict(ctx.enable_pins) or None
@@ -100,7 +105,7 @@ def run_transition_job(job: TransitionJob) -> JobResult:
     deck = transition_deck(ctx.kit, ctx.corner, ctx.cell, list(ctx.ports), list(ctx.inputs), tr, pts,
                            ctx.thresholds, ctx.opts, Path(ctx.cell_spice), ctx.subckt)
     name = f"{tr.key.replace(':', '_').replace(',', '_').replace('=', '')}_{job.chunk}"
-    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), name)
+    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), name, reuse=_reuse_dir(ctx))
     records = parse_records(log, f"ngspice output of {_job_dir(ctx, 'decks') / (name + '.sp')}")
     lv = levels(tr, ctx.corner.vdd, ctx.thresholds, ctx.opts.settle_fraction)
     out = JobResult(job)
@@ -136,7 +141,7 @@ def run_leakage_job(job: LeakageJob) -> JobResult:
                   res_lib=ctx.kit.res_lib, cell_spice=ctx.cell_spice, options=ctx.opts.spice_options(),
                   inputs=list(ctx.inputs), ports=[p.lower() for p in ctx.ports], subckt=ctx.subckt,
                   outputs=list(ctx.outputs), load_f=job.load * ctx.cap_f, states=[dict(s) for s in job.states])
-    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), "leakage")
+    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), "leakage", reuse=_reuse_dir(ctx))
     records = parse_records(log, f"ngspice output of {_job_dir(ctx, 'decks') / 'leakage.sp'}")
     out = JobResult(job)
     for i, s in enumerate(job.states):

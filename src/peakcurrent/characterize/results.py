@@ -129,15 +129,20 @@ class CellResult:
 
 
 def atomic_write(path: Path, text: str) -> None:
-    """Write via a temporary file and rename, so no half-written file is ever left behind;
-    a failed write (disk full, read-only folder) is a WriteError and the old file stays."""
+    """Write via a temporary file, fsync and rename, so no half-written file is ever left
+    behind (not even after a power cut); a failed write (disk full, read-only folder) is
+    a WriteError and the old file stays."""
     from ..outputs import write_guard
 
+    path = Path(path)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     with write_guard(path, "file"):
         try:
             path.parent.mkdir(parents=True, exist_ok=True)
-            tmp.write_text(text)
+            with open(tmp, "w") as f:
+                f.write(text)
+                f.flush()
+                os.fsync(f.fileno())
             tmp.replace(path)
         finally:
             if tmp.exists():

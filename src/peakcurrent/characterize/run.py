@@ -3,12 +3,19 @@ pool, assemble one ``CellResult`` per cell and save it as JSON under build/.
 
 Job control stays thin: a ``ProcessPoolExecutor`` over independent decks; the first
 failed job stops the run with its own message (cell, arc, edge, slew, load, corner)
-and no result file of a failed cell is written.
+and no result file of a failed cell is written.  Each cell's JSON is saved (through a
+temporary name and a rename) as soon as its last deck finishes, in the same bytes
+whatever order the decks finished in.  Stopping a run (Ctrl-C, a failed job) ends the
+ngspice processes that are running (each in its own process group) at once instead
+of letting the queued decks run; with ``reuse`` in the plans every finished deck is
+kept and a re-run runs only the rest.
 """
 from __future__ import annotations
 
 import os
+import signal
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
@@ -16,11 +23,12 @@ from pathlib import Path
 
 from ..arcs.derive import CellArcs, derive_arcs
 from ..arcs.logic import parse_function, states
-from ..errors import MeasureError, UncharacterisableCellError, UnknownCellError
+from ..errors import InterruptedRun, MeasureError, UncharacterisableCellError, UnknownCellError
 from ..kit.corners import Corner
 from ..kit.header import Header
 from ..kit.netlist import get_subckt
 from ..kit.paths import Kit
+from ..spice.run import worker_init
 from .config import SimOptions
 from .grid import Grid, Refinement
 from .jobs import CellContext, JobResult, LeakageJob, TransitionJob, cell_jobs, run_job
@@ -43,10 +51,11 @@ def default_jobs() -> int:
 
 def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOptions, workdir: Path,
               cell_spice: Path | None = None, refine: Refinement | None = None, subckt: str | None = None,
-              grid_header: Header | None = None) -> CellPlan:
+              grid_header: Header | None = None, reuse: bool = False) -> CellPlan:
     """Everything needed to characterise one cell.  ``grid_header``: the Liberty whose
     per-cell index grids to use (the corner's own kit library, whose offset loads follow
-    the cell's pin capacitance at that corner, e.g. ebufn_2); default ``header``."""
+    the cell's pin capacitance at that corner, e.g. ebufn_2); default ``header``.
+    ``reuse``: keep finished decks under workdir and do not run them again."""
     spice = Path(cell_spice).resolve() if cell_spice else kit.cell_spice
     sub = get_subckt(spice, subckt or cell)
     try:
@@ -64,7 +73,8 @@ def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOpti
     ctx = CellContext(kit_root=str(kit.root), cell=cell, subckt=sub.name, ports=tuple(sub.ports),
                       inputs=tuple(arcs.inputs), outputs=tuple(arcs.outputs), enable_pins=tuple(enable.items()),
                       cell_spice=str(spice), corner=corner, thresholds=header.thresholds,
-                      time_s=header.units.time_s, cap_f=header.units.capacitance_f, opts=opts, workdir=str(workdir))
+                      time_s=header.units.time_s, cap_f=header.units.capacitance_f, opts=opts, workdir=str(workdir),
+                      reuse=reuse)
     return CellPlan(ctx, arcs, Grid.from_kit((grid_header or header).cell(cell), refine))
 
 
@@ -145,39 +155,101 @@ def prepare_input_shapes(plans: list[CellPlan]) -> None:
         input_shapes("driver", th, edge, sorted(s * time_s for s in slews), corner, kit_root)
 
 
+def stop_pool(pool: ProcessPoolExecutor, grace: float = 1.0) -> None:
+    """Stop a pool now: drop queued jobs, SIGTERM the workers (each kills the process
+    group of the ngspice it runs, see ``spice.run.worker_init``), SIGKILL any that has
+    not gone after ``grace`` seconds."""
+    procs = list((getattr(pool, "_processes", None) or {}).values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for pr in procs:
+        if pr.is_alive():
+            pr.terminate()
+    deadline = time.time() + grace
+    for pr in procs:
+        pr.join(max(0.0, deadline - time.time()))
+        if pr.is_alive():
+            pr.kill()
+            pr.join(grace)
+
+
+class _CtrlC:
+    """While the pool runs, SIGINT only sets a flag that the main loop polls: a
+    KeyboardInterrupt raised inside ``concurrent.futures.wait`` can leave a future's
+    lock held and hang the pool's shutdown.  Outside the main thread it does nothing."""
+
+    def __init__(self):
+        self.hit = False
+        self.previous = None
+
+    def __enter__(self):
+        if threading.current_thread() is threading.main_thread():
+            self.previous = signal.signal(signal.SIGINT, self._handler)
+        return self
+
+    def _handler(self, signum, frame):  # noqa: ARG002 - signal handler signature
+        self.hit = True
+
+    def __exit__(self, *exc):
+        if self.previous is not None:
+            signal.signal(signal.SIGINT, self.previous)
+
+
 def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, jobs: int | None = None,
                  chunk: int | None = None, progress: bool = True) -> dict[str, CellResult]:
-    """Run every job of every plan; save and return one CellResult per cell."""
+    """Run every job of every plan; save and return one CellResult per cell, each
+    saved as soon as its last deck has finished."""
     workers = jobs or default_jobs()
     prepare_input_shapes(plans)
     chunk = chunk or chunk_size(plans, workers)
-    all_jobs = [(plan, job) for plan in plans for job in cell_jobs(plan.ctx, plan.arcs, plan.grid, chunk)]
-    # the slowest decks (many points, large loads) first
-    all_jobs.sort(key=lambda pj: -len(getattr(pj[1], "points", ())))
+    all_jobs = [(plan, k, job) for plan in plans for k, job in enumerate(cell_jobs(plan.ctx, plan.arcs, plan.grid, chunk))]
     n = len(all_jobs)
-    results: dict[str, list[JobResult]] = {p.ctx.cell: [] for p in plans}
+    remaining = {p.ctx.cell: 0 for p in plans}
+    for plan, _, _ in all_jobs:
+        remaining[plan.ctx.cell] += 1
+    results: dict[str, dict[int, JobResult]] = {p.ctx.cell: {} for p in plans}
+    by_cell = {p.ctx.cell: p for p in plans}
+    out: dict[str, CellResult] = {}
+    # the slowest decks (many points, large loads) first
+    order = sorted(all_jobs, key=lambda pkj: -len(getattr(pkj[2], "points", ())))
     t_start = time.time()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, job): plan.ctx.cell for plan, job in all_jobs}
-        pending = set(futures)
-        done_count = 0
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for f in done:
-                exc = f.exception()
-                if exc is not None:
-                    for p in pending:
-                        p.cancel()
-                    raise exc
-                results[futures[f]].append(f.result())
-                done_count += 1
-            if progress and sys.stderr.isatty():  # a log file or a pipe gets no progress line
-                print(f"\r[{done_count}/{n} decks, {time.time() - t_start:.0f} s]", end="", file=sys.stderr, flush=True)
+    done_count = 0
+    pool = ProcessPoolExecutor(max_workers=workers, initializer=worker_init)
+    try:
+        with _CtrlC() as ctrl_c:
+            futures = {pool.submit(run_job, job): (plan.ctx.cell, k) for plan, k, job in order}
+            pending = set(futures)
+            while pending:
+                if ctrl_c.hit:
+                    raise KeyboardInterrupt
+                done, pending = wait(pending, timeout=0.1, return_when=FIRST_COMPLETED)
+                for f in done:
+                    exc = f.exception()
+                    if exc is not None:
+                        raise exc
+                    cell, k = futures[f]
+                    results[cell][k] = f.result()
+                    remaining[cell] -= 1
+                    done_count += 1
+                    if remaining[cell] == 0:  # the cell is complete: assemble in job order, save now
+                        cr = _assemble(by_cell[cell], [results[cell][i] for i in sorted(results[cell])], kit, header)
+                        cr.save(Path(outdir) / f"{cell}.json")
+                        out[cell] = cr
+                if progress and done and sys.stderr.isatty():  # a log file or a pipe gets no progress line
+                    print(f"\r[{done_count}/{n} decks, {time.time() - t_start:.0f} s]", end="", file=sys.stderr, flush=True)
+    except KeyboardInterrupt:
+        stop_pool(pool)
+        if progress and sys.stderr.isatty():
+            print(file=sys.stderr)
+        kept = "; finished decks are kept, run the same command again to run only the rest" \
+            if any(p.ctx.reuse for p in plans) else ""
+        raise InterruptedRun(f"interrupted (Ctrl-C) after {done_count} of {n} decks; ngspice processes ended, "
+                             f"{len(out)} finished cell(s) saved under {outdir}{kept}") from None
+    except BaseException:
+        stop_pool(pool)
+        if progress and sys.stderr.isatty():
+            print(file=sys.stderr)
+        raise
+    pool.shutdown()
     if progress and sys.stderr.isatty():
         print(file=sys.stderr)
-    out = {}
-    for plan in plans:
-        cr = _assemble(plan, results[plan.ctx.cell], kit, header)
-        cr.save(Path(outdir) / f"{plan.ctx.cell}.json")
-        out[plan.ctx.cell] = cr
-    return out
+    return {p.ctx.cell: out[p.ctx.cell] for p in plans}

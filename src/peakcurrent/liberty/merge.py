@@ -2,7 +2,9 @@
 
 Every per-cell file is written by our writer with the same header apart from its
 library name; the merge checks that, keeps one header under the merged library
-name and concatenates the cell groups between the writer's cell markers.
+name and concatenates the cell groups between the writer's cell markers.  Given the
+run's cells, it merges exactly those: a file holding any other cell (a stale file of
+an earlier run) is refused, and so is a run cell that no file holds.
 """
 from __future__ import annotations
 
@@ -10,7 +12,7 @@ import re
 from pathlib import Path
 
 from ..characterize.results import atomic_write
-from ..errors import LibertyCheckError
+from ..errors import LibertyCheckError, MergeError
 
 _CELL = re.compile(r"^  /\* cell: (\S+) begin \*/$.*?^  /\* cell: \1 end \*/$\n", re.MULTILINE | re.DOTALL)
 _LIBNAME = re.compile(r"^library \(([^)]+)\) \{$", re.MULTILINE)
@@ -27,14 +29,14 @@ def split(text: str, source: str) -> tuple[str, list[tuple[str, str]]]:
     return header, cells
 
 
-def merge_files(files: list[Path], out: Path, library: str) -> Path:
+def merge_files(files: list[Path], out: Path, library: str, cells: list[str] | None = None) -> Path:
     """Keep one header, the union of the templates (same name must mean same text),
     the library-level groups that use them (normalized_driver_waveform, the same in
-    every file) and every cell group."""
+    every file) and every cell group; with ``cells``, exactly those cells."""
     header0, blocks, seen, users = None, [], set(), None
     templates: dict[str, str] = {}
     for f in sorted(Path(x) for x in files):
-        header, cells = split(f.read_text(), str(f))
+        header, cells_in = split(f.read_text(), str(f))
         header = _LIBNAME.sub(f"library ({library}) {{", header, count=1)
         for m in _TEMPLATE.finditer(header):
             if templates.setdefault(m.group(2), m.group(0)) != m.group(0):
@@ -50,12 +52,18 @@ def merge_files(files: list[Path], out: Path, library: str) -> Path:
             header0 = header
         elif header != header0:
             raise LibertyCheckError(f"{f}: header differs from the other per-cell files (corner or units mismatch)")
-        for name, block in cells:
+        for name, block in cells_in:
+            if cells is not None and name not in cells:
+                raise MergeError(f"{f} holds cell {name}, which is not in this run ({', '.join(cells)}); "
+                                 f"a file left from an earlier run is not merged: remove it or add {name} to the cells")
             if name in seen:
                 raise LibertyCheckError(f"{f}: cell {name} appears in two per-cell files")
             seen.add(name)
             blocks.append(block)
     if header0 is None:
         raise LibertyCheckError("no per-cell Liberty files to merge")
+    missing = [c for c in (cells or ()) if c not in seen]
+    if missing:
+        raise MergeError(f"no per-cell file holds {', '.join(missing)} of this run; run 'peakcurrent liberty' first")
     atomic_write(Path(out), header0 + "".join(templates[k] for k in sorted(templates)) + users + "".join(blocks) + "}\n")
     return Path(out)

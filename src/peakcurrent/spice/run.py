@@ -13,12 +13,18 @@ A value that ngspice could not measure prints empty; that, a missing point, a
 non-zero exit or a convergence message is a ``SimulationError`` whose text names
 what was being simulated (the caller passes the cell, arc, edge, slew, load and
 corner for every point).
+
+Every ngspice starts in a process group of its own, so that stopping a run (Ctrl-C,
+a failed job) ends exactly the simulators this run started and nothing else: pool
+workers ignore SIGINT (the parent decides) and, on SIGTERM, kill the group of the
+ngspice they are running before they exit.
 """
 from __future__ import annotations
 
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -61,19 +67,74 @@ def _prepare_dir(kit: Kit, workdir: Path) -> Path:
     return workdir
 
 
-def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout: float = 1800.0) -> str:
-    """Write ``deck`` to ``workdir/name.sp``, run ``ngspice -b`` there, return stdout+stderr."""
+_running: subprocess.Popen | None = None  # the ngspice this process is waiting for
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+    proc.wait()
+
+
+def _on_sigterm(signum, frame):  # noqa: ARG001 - signal handler signature
+    # no Popen.wait() here: the interrupted code may hold the Popen's wait lock
+    if _running is not None:
+        try:
+            os.killpg(_running.pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+    os._exit(128 + signum)
+
+
+def worker_init() -> None:
+    """Initializer of pool workers: Ctrl-C is the parent's to handle; SIGTERM ends
+    the running ngspice (its whole process group) and then the worker."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _on_sigterm)
+
+
+def _spawn(deck_path: Path, workdir: Path, kit: Kit, timeout: float) -> subprocess.CompletedProcess:
+    global _running
+    try:
+        proc = subprocess.Popen([NGSPICE, "-b", deck_path.name], cwd=workdir, env=ngspice_env(kit),
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, process_group=0)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH; install ngspice 45 or put it on PATH") from None
+    _running = proc
+    try:
+        out, err = proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        _kill_group(proc)
+        raise SimulationError(f"ngspice ran longer than {timeout:.0f} s on {deck_path}") from None
+    except BaseException:  # Ctrl-C in a process that runs ngspice itself: end its group, then stop
+        _kill_group(proc)
+        raise
+    finally:
+        _running = None
+    return subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
+
+
+def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout: float = 1800.0,
+                reuse: Path | None = None) -> str:
+    """Write ``deck`` to ``workdir/name.sp``, run ``ngspice -b`` there, return stdout+stderr.
+
+    With ``reuse`` (a folder of finished runs, see ``spice.reuse``) a deck whose inputs
+    are unchanged is not run again: its saved log is returned; a fresh run's log is
+    saved there as soon as ngspice has finished it cleanly."""
+    from . import reuse as store
+
+    key = store.deck_key(kit, deck, NGSPICE) if reuse is not None else None
+    if key is not None:
+        saved = store.finished_log(reuse, key)
+        if saved is not None:
+            return saved
     prepare_dir(kit, workdir)
     deck_path = workdir / f"{name}.sp"
     with write_guard(deck_path, "deck"):
         deck_path.write_text(deck)
-    try:
-        proc = subprocess.run([NGSPICE, "-b", deck_path.name], cwd=workdir, env=ngspice_env(kit),
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH; install ngspice 45 or put it on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran longer than {timeout:.0f} s on {deck_path}") from None
+    proc = _spawn(deck_path, workdir, kit, timeout)
     log = proc.stdout + proc.stderr
     with write_guard(workdir / f"{name}.log", "ngspice log"):
         (workdir / f"{name}.log").write_text(log)
@@ -84,6 +145,8 @@ def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout:
     fatal = _FATAL.search(log)
     if fatal:
         raise SimulationError(f"ngspice could not read {deck_path}: {fatal.group(0)}")
+    if key is not None:
+        store.save_log(reuse, key, log)
     return log
 
 

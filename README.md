@@ -41,6 +41,32 @@ from `cornerMOSlv.lib` and `cornerRES.lib` where the kit lies, and runs each ngs
 single-threaded (`set num_threads=1`, `OMP_NUM_THREADS=1`, `OMP_WAIT_POLICY=passive`)
 in a process pool.
 
+## Interrupted and concurrent runs
+
+- `characterize`, `liberty` and `merge` hold an exclusive lock on the build folder
+  (`<build>/.peakcurrent.lock`, `fcntl.flock`, released by the kernel however the
+  run ends); a second run into the same folder stops at once with `Error PC-501`
+  naming the holder. Give each run its own `--build`.
+- Every deck's ngspice log is kept under `build/work/<corner>/<cell>/done/` as soon as
+  it finishes, keyed by a hash of the rendered deck, every kit file it reads (the
+  `.lib`/`.include` files followed recursively, the `.spiceinit` and its OSDI
+  models) and the ngspice executable. A re-run runs only the decks that are missing
+  or whose inputs changed and writes byte-identical results; the measurement is
+  always redone from the log. `--fresh` runs every deck again.
+- Each cell's `results/<corner>/<cell>.json` is written as soon as its last deck
+  finishes; every file is written through a temporary name and a rename, and a
+  failed write (disk full, read-only folder) is one `Error PC-110` line with the
+  previous file left intact.
+- Ctrl-C stops the run within two seconds: queued decks are dropped, the running
+  ngspice processes (each started in a process group of its own) are killed,
+  finished decks and cells are kept; one `Error PC-503` line, exit status 2.
+- `merge` merges exactly the configured cells; a per-cell file holding any other
+  cell (a file left from an earlier run) is refused with `Error PC-502`.
+- `check` also evaluates every cell's transistor netlist in ngspice (DC, every
+  input state, outputs pulled weakly to mid-rail) and compares each output with the
+  file's `function` and `three_state`; a disagreement is `Error PC-504` naming cell,
+  pin, expression, input state and the measured level.
+
 ## What CI checks, and how long it takes
 
 `.ci/run` runs `make test`. The suite characterises a fixed sample afresh with ngspice
