@@ -330,7 +330,7 @@ def test_disk_full_writing_a_deck(run, monkeypatch):
 @pytest.mark.ngspice
 def test_disk_full_saving_results(rrun, monkeypatch):
     """The old results file stays as it was (the snapshot), no temporary file is left."""
-    enospc_on(monkeypatch, lambda p: p.name.endswith(".tmp"))
+    enospc_on(monkeypatch, lambda p: p.name.endswith(".tmp") and ".json." in p.name)
     rrun.refused("PC-110", "characterize", "--build", str(rrun.build), "--jobs", "1", "--config", rrun.one,
                  contains=(f"{INV}.json", "disk full"), before_decks=False)
 

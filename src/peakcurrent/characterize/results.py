@@ -139,10 +139,12 @@ def atomic_write(path: Path, text: str) -> None:
     with write_guard(path, "file"):
         try:
             path.parent.mkdir(parents=True, exist_ok=True)
-            with open(tmp, "w") as f:
-                f.write(text)
-                f.flush()
-                os.fsync(f.fileno())
+            tmp.write_text(text)
+            fd = os.open(tmp, os.O_RDONLY)
+            try:
+                os.fsync(fd)  # on disk before it takes the real name
+            finally:
+                os.close(fd)
             tmp.replace(path)
         finally:
             if tmp.exists():
