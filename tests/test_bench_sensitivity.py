@@ -186,8 +186,11 @@ def test_goal_share_and_report_name_the_misses(tmp_path):
         runs.append(cellwise(f"v{step}", {"family": "vth_nmos", "step": step, "unit": "mV"}, ds))
     assert goal_share(runs, "vth_nmos") == pytest.approx(0.5)
     base = load_baseline(ROOT / "bench" / "baseline.toml")
-    out = write_sensitivity_report(tmp_path / "r.md", runs, {}, ["intro"], ["mapping"], base.tolerances)
+    out = write_sensitivity_report(tmp_path / "r.md", runs, {}, ["intro"], ["mapping"], base.tolerances,
+                                   full=[runs[1]])
     text = out.read_text()
+    assert "| vth_nmos 5 | 0.1 % (inv_1) | 0.1 % (inv_1) | 0.1 % (inv_1) | 0.1 % (inv_1) |" in text
+    assert "full kit grid of buf_8, inv_1" in text
     assert "| vth_nmos | 5 | never | 50 % (4 of 8) |" in text
     assert "inv_1 idd_peak (not flagged)" in text
     assert "| buf_8 |" in text and "| vth_pmos | 5 | not in this sweep |" in text

@@ -388,7 +388,7 @@ def md_lines(header, rows) -> str:
 def cmd_sensitivity(args) -> int:
     from .bench.baseline import load_baseline, load_change
     from .bench.run import run_bench
-    from .bench.sensitivity import cellwise, change_sets, sweep_order
+    from .bench.sensitivity import GOALS, cellwise, change_sets, sweep_order
     from .bench.sensitivity_report import write_sensitivity_report
     from .characterize.results import atomic_write
     from .config import from_raw, load_toml, overlay
@@ -443,7 +443,17 @@ def cmd_sensitivity(args) -> int:
              f"from {folder}/; simulation time {minutes:.0f} min with {args.jobs} ngspice workers, summed over the "
              f"{len(known)} of {len(changes) + 1} configurations whose last simulation was timed (a configuration "
              "already in build/sensitivity/cache is not re-simulated)."]
-    out = write_sensitivity_report(Path(args.report), runs, numerical, intro, mlines, base.tolerances)
+    full = None
+    if args.full_grid_cells:
+        # the goal steps again on the full kit grid of a few cells: how much a reduced grid hides
+        fbase = load_baseline(Path(args.baseline))
+        fbase.raw = overlay(fbase.raw, {"cells": {"list": list(args.full_grid_cells)}})
+        fbase.config = from_raw(fbase.raw, "baseline")
+        goal = [c for c in changes if c.sensitivity and c.sensitivity.get("family") in GOALS
+                and abs(float(c.sensitivity["step"]) - GOALS[c.sensitivity["family"]]) < 1e-12]
+        _, fouts = run_bench(kit, header, fbase, goal, build, jobs=args.jobs, limits=False)
+        full = [cellwise(o.change.name, o.change.sensitivity, o.deltas) for o in fouts]
+    out = write_sensitivity_report(Path(args.report), runs, numerical, intro, mlines, base.tolerances, full)
     atomic_write(build / "summary.json", json.dumps(
         [{"name": r.name, "family": r.family, "step": r.step,
           "counts": {f"{c}|{q}": v for (c, q), v in r.counts.items()}} for r in runs], indent=1))
@@ -543,6 +553,8 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--out", default="build/sensitivity")
     sp.add_argument("--report", default="reports/bench_sensitivity.md")
     sp.add_argument("--jobs", "-j", type=jobs_count, default=3)
+    sp.add_argument("--full-grid-cells", dest="full_grid_cells", nargs="*", default=["sg13g2_inv_1", "sg13g2_nand2_1"],
+                    help="cells whose goal steps are also run on the full kit grid (none: skip)")
     sp.set_defaults(func=cmd_sensitivity)
 
     sp = sub.add_parser("report", help="accuracy report against the kit's shipped tables")

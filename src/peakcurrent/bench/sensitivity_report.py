@@ -39,7 +39,7 @@ def family_table(runs: list[Cellwise], family: str) -> str:
 
 
 def write_sensitivity_report(path: Path, runs: list[Cellwise], numerical: dict[str, list[Delta]], intro: list[str],
-                             mapping_lines: list[str], tolerances: dict) -> Path:
+                             mapping_lines: list[str], tolerances: dict, full: list[Cellwise] | None = None) -> Path:
     L = ["# Regression bench: the smallest change it flags", ""] + intro + [""]
     L += ["## Tolerances in force", "",
           "Relative tolerance per quantity, from bench/baseline.toml (the absolute and slew terms as stated there):", "",
@@ -73,6 +73,18 @@ def write_sensitivity_report(path: Path, runs: list[Cellwise], numerical: dict[s
               "largest |relative delta| (the cell in brackets), i.e. the relative tolerance below which the step "
               "would be flagged on that quantity of every cell:", "",
               md_table(["goal step"] + list(GOAL_QUANTITIES), rows), ""]
+    if full:
+        cells = sorted({c for r in full for c, _ in r.counts})
+        rows = []
+        for r in sorted(full, key=lambda r: list(GOALS).index(r.family)):
+            row = [f"{r.family} {r.step:g}"]
+            for q in GOAL_QUANTITIES:
+                w, c = needed_tolerance([r], r.family, q)
+                row.append(f"{100 * w:.3g} % ({_short(c)})")
+            rows.append(row)
+        L += [f"The same goal steps on the full kit grid of {', '.join(_short(c) for c in cells)} (every point of "
+              "every arc), in the same terms: how much of the move the sweep's reduced grid does not see:", "",
+              md_table(["goal step, full grid"] + list(GOAL_QUANTITIES), rows), ""]
     for fam, miss in misses.items():
         if miss:
             L.append(f"{fam} not flagged at {GOALS[fam]:g}: " + ", ".join(
