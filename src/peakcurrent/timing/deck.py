@@ -3,10 +3,14 @@
 The same chain as the Verilog, with each cell instantiated from the kit's
 ``sg13g2_stdcell.spice`` (included where it lies), each wired net drawn as the
 ``WireRC`` ladder of the SPEF, side inputs tied to the rails, the output port
-loaded by the path's load capacitor, and the input port driven by an ideal linear
-ramp whose 20-80 % time (over the library's slew_derate) is the path's input slew,
-exactly what ``set_input_transition`` tells OpenSTA.  One transient covers a
-rising and then a falling input edge.
+loaded by the path's load capacitor, and the input port driven by the waveform
+the library was characterised with at the path's input slew (``InputEdge``; by
+default the ideal linear ramp whose 20-80 % time over the library's slew_derate is
+the slew, exactly what ``set_input_transition`` tells OpenSTA).  Fan-out gates off
+the path hang off each net's far end through the path's ``Branch``, with their side
+inputs tied and their own output loaded by ``FANOUT_OUT_FF``; a stage's lumped load
+sits at its net's far end.  One transient covers a rising and then a falling input
+edge.
 
 At every pin of the path (input port, each cell's path input and output, output
 port) the deck measures the threshold crossing (input_threshold_pct for input
@@ -30,7 +34,7 @@ from ..kit.header import Header
 from ..kit.netlist import get_subckt
 from ..kit.paths import Kit
 from ..spice.run import parse_records, run_ngspice, values_for
-from .netlist import IN_PORT, OUT_PORT, PathSpec, pin_edges
+from .netlist import FANOUT_OUT_FF, IN_PORT, OUT_PORT, PathSpec, pin_edges
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                           undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
@@ -59,6 +63,36 @@ class Measure:
     rail: float
 
 
+@dataclass(frozen=True)
+class InputEdge:
+    """One input edge as a PWL shape: seconds from the edge's start, and the fraction
+    of the swing reached (0 -> 1; a falling edge is the mirror image)."""
+
+    t: tuple[float, ...]
+    v: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.t) != len(self.v) or len(self.t) < 2 or self.t[0] != 0 or self.v[0] != 0 or self.v[-1] != 1:
+            raise ValueError("an input edge runs from (0, 0) to (duration, 1)")
+        if any(b <= a for a, b in zip(self.t, self.t[1:])):
+            raise ValueError("an input edge's times must increase")
+
+    @property
+    def duration(self) -> float:
+        return self.t[-1]
+
+
+def ideal_edge(header: Header, slew: float, edge: str) -> InputEdge:
+    """The ideal linear ramp of the Liberty tables: 20-80 % time / derate = ``slew`` (library units)."""
+    return InputEdge((0.0, header.thresholds.input_ramp_time(slew, edge) * header.units.time_s), (0.0, 1.0))
+
+
+def _pwl(rise: InputEdge, fall: InputEdge, t_rise: float, t_fall: float, vdd: float) -> str:
+    pts = [(0.0, 0.0)] + [(t_rise + t, v * vdd) for t, v in zip(rise.t, rise.v)] + \
+          [(t_fall + t, (1 - v) * vdd) for t, v in zip(fall.t, fall.v)]
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+
+
 @dataclass
 class PathDeck:
     text: str
@@ -72,19 +106,23 @@ def ladder_nodes(net: str, segments: int) -> list[str]:
 
 
 def build_deck(kit: Kit, corner: Corner, header: Header, path: PathSpec, opts: SimOptions | None = None,
-               window: float = WINDOW) -> PathDeck:
+               window: float = WINDOW, drive=None, step: float | None = None) -> PathDeck:
+    """``drive(header, slew, edge) -> InputEdge``: the input port's waveform (default ``ideal_edge``);
+    ``step``: the maximum time step in s (default: the fastest edge / step_points, as below)."""
     opts = opts or SimOptions()
     th = header.thresholds
     vdd = corner.vdd
     functions = {c: {p: i.function for p, i in header.cell(c).pins.items() if i.function} for c in path.cells}
     tristate = {c: {p: i.three_state for p, i in header.cell(c).pins.items() if i.three_state} for c in path.cells}
-    ramp = th.input_ramp_time(path.slew, "rise") * header.units.time_s
-    ramp_f = th.input_ramp_time(path.slew, "fall") * header.units.time_s
+    drive = drive or ideal_edge
+    rise_edge, fall_edge = drive(header, path.slew, "rise"), drive(header, path.slew, "fall")
+    ramp, ramp_f = rise_edge.duration, fall_edge.duration
     t_fall = T_RISE + ramp + window
     stop = t_fall + ramp_f + window
-    step = max(min(ramp, ramp_f, FASTEST_EDGE) / opts.step_points, opts.min_step)
-    if getattr(opts, "max_step", None):
-        step = min(step, opts.max_step)
+    if step is None:
+        step = max(min(ramp, ramp_f, FASTEST_EDGE) / opts.step_points, opts.min_step)
+        if getattr(opts, "max_step", None):
+            step = min(step, opts.max_step)
     seg = path.rc.segments
 
     nets = path.wired_nets()
@@ -98,8 +136,18 @@ def build_deck(kit: Kit, corner: Corner, header: Header, path: PathSpec, opts: S
             resistors.append(dict(name=f"R{net.name}_{k}", a=nodes[k], b=nodes[k + 1], value=f"{r:.6g}"))
         for k, c in enumerate(path.rc.c_ff):
             capacitors.append(dict(name=f"C{net.name}_{k}", node=nodes[k], value=f"{c * 1e-15:.6g}"))
+        if net.lumped_ff:
+            capacitors.append(dict(name=f"C{net.name}_lumped", node=nodes[-1], value=f"{net.lumped_ff * 1e-15:.6g}"))
+        for j, (pin, _) in enumerate(net.fanouts):
+            node = f"{net.name}_f{j}"
+            pin_node[pin.replace(":", "/")] = node
+            resistors.append(dict(name=f"R{net.name}_f{j}", a=nodes[-1], b=node, value=f"{path.branch.r_ohm:.6g}"))
+            capacitors.append(dict(name=f"C{net.name}_f{j}", node=node, value=f"{path.branch.c_ff * 1e-15:.6g}"))
+    for f in path.fanouts:
+        pin_node[f"{f.inst}/{f.out}"] = f.out_net
+        capacitors.append(dict(name=f"C{f.out_net}", node=f.out_net, value=f"{FANOUT_OUT_FF * 1e-15:.6g}"))
     pin_node[f"{path.stages[0].inst}/{path.stages[0].pin}"] = IN_PORT
-    for s in path.stages:
+    for s in list(path.stages) + path.fanouts:
         sub = get_subckt(kit.cell_spice, s.cell)
         side = s.side_dict
         conn = []
@@ -139,13 +187,12 @@ def build_deck(kit: Kit, corner: Corner, header: Header, path: PathSpec, opts: S
                                     td=td, t_end=t_end * 0.999 if h == 1 else t_end, rail=vdd if edge == "rise" else 0.0))
     text = _ENV.get_template("path.sp.j2").render(
         title=f"timed path {path.name}", description=path.describe(), corner=corner, rc_text=path.rc.describe(),
-        t_rise=T_RISE, t_fall=t_fall, ramp=ramp, mos_lib=corner.mos_lib or kit.mos_lib, res_lib=kit.res_lib,
+        t_rise=T_RISE, t_fall=t_fall, ramp=ramp, vin_pwl=_pwl(rise_edge, fall_edge, T_RISE, t_fall, vdd),
+        drive=getattr(drive, "describe", "ideal linear ramps"), mos_lib=corner.mos_lib or kit.mos_lib, res_lib=kit.res_lib,
         cell_spice=kit.cell_spice, options=opts.spice_options(), in_node=IN_PORT, instances=instances,
         resistors=resistors, capacitors=capacitors, out_node=ladder_nodes(OUT_PORT, seg)[-1],
         load_f=f"{path.load * header.units.capacitance_f:.6g}", step=f"{step:.4g}", stop=f"{stop:.6g}",
         measures=measures)
-    if abs(ramp_f - ramp) > 1e-15:
-        raise SimulationError(f"path {path.name}: rise and fall slew thresholds differ; the deck assumes one ramp")
     return PathDeck(text, measures, ramp, step)
 
 
@@ -159,9 +206,10 @@ class PinTiming:
 
 
 def run_path(kit: Kit, corner: Corner, header: Header, path: PathSpec, workdir: Path,
-             opts: SimOptions | None = None, window: float = WINDOW) -> list[PinTiming]:
+             opts: SimOptions | None = None, window: float = WINDOW, drive=None,
+             step: float | None = None) -> list[PinTiming]:
     """One ngspice transient of ``path``; the arrival and slew at every pin, both input edges."""
-    deck = build_deck(kit, corner, header, path, opts, window)
+    deck = build_deck(kit, corner, header, path, opts, window, drive, step)
     log = run_ngspice(kit, deck.text, Path(workdir), f"path_{path.name}")
     rec = parse_records(log)
     derate = header.thresholds.slew_derate

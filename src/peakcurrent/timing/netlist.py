@@ -6,6 +6,13 @@ output wired to an output port carrying a load capacitance.  Every other input o
 every cell (a *side* input) is held at a constant that sensitises the path: for
 OpenSTA a top-level port with ``set_case_analysis``, for ngspice a tie to the rail.
 
+A stage may also drive *fan-out* gates off the path (real cells, each entered by
+one input through a ``Branch`` from the net's far end, its other inputs held at
+constants and its output loaded by ``FANOUT_OUT_FF`` of wire) and a lumped
+capacitance at the net's far end; both are part of the net's parasitics in the
+SPEF and of the deck, so OpenSTA sees the fan-out pins' Liberty capacitance and
+ngspice their transistors.
+
 This module knows the path's structure: its nets (the input port net has no wire:
 an ideal ramp drives the first pin in both tools), the edge at every pin for a
 rising or falling input (from the cells' functions under the side constants) and
@@ -17,10 +24,33 @@ from dataclasses import dataclass, field
 
 from ..arcs.logic import parse_function
 from ..errors import ArcError
-from .rc import WireRC
+from .rc import Branch, WireRC
 
 IN_PORT = "a"
 OUT_PORT = "y"
+FANOUT_OUT_FF = 2.0  # fF of wire on a fan-out gate's own output
+
+
+@dataclass(frozen=True)
+class Fanout:
+    """A gate off the path, driven by a stage's output net through one input."""
+
+    inst: str
+    cell: str
+    pin: str
+    out: str
+    side: tuple[tuple[str, int], ...] = ()
+
+    @property
+    def side_dict(self) -> dict[str, int]:
+        return dict(self.side)
+
+    def side_port(self, pin: str) -> str:
+        return f"t_{self.inst}_{pin.lower()}"
+
+    @property
+    def out_net(self) -> str:
+        return f"{self.inst}_{self.out.lower()}"
 
 
 @dataclass(frozen=True)
@@ -30,6 +60,8 @@ class Stage:
     pin: str  # the input the path enters by
     out: str  # the output it leaves by
     side: tuple[tuple[str, int], ...] = ()  # constants on the other inputs
+    fanout: tuple[Fanout, ...] = ()  # gates off the path on this stage's output net
+    lumped_ff: float = 0.0  # fF at the far end of this stage's output net
 
     @property
     def side_dict(self) -> dict[str, int]:
@@ -46,6 +78,8 @@ class Net:
     load: str  # "inst:pin" or a port name
     driver_cell: str | None
     load_cell: str | None
+    fanouts: tuple[tuple[str, str], ...] = ()  # ("inst:pin", cell) hung off the far end
+    lumped_ff: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -57,11 +91,12 @@ class PathSpec:
     slew: float
     load: float
     rc: WireRC = field(default_factory=WireRC)
+    branch: Branch = field(default_factory=Branch)
 
     def __post_init__(self):
         if not self.stages:
             raise ValueError(f"path {self.name} has no cells")
-        names = [s.inst for s in self.stages]
+        names = [s.inst for s in self.stages] + [f.inst for s in self.stages for f in s.fanout]
         if len(set(names)) != len(names):
             raise ValueError(f"path {self.name}: instance names must be unique")
 
@@ -69,9 +104,29 @@ class PathSpec:
     def cells(self) -> list[str]:
         return [s.cell for s in self.stages]
 
+    @property
+    def all_cells(self) -> list[str]:
+        """Every cell type in the netlist, path and fan-out, in first-use order."""
+        out: list[str] = []
+        for s in self.stages:
+            for c in [s.cell] + [f.cell for f in s.fanout]:
+                if c not in out:
+                    out.append(c)
+        return out
+
+    @property
+    def fanouts(self) -> list[Fanout]:
+        return [f for s in self.stages for f in s.fanout]
+
     def describe(self) -> str:
-        return " -> ".join(f"{s.cell.removeprefix('sg13g2_')}({s.pin}" +
-                           ("".join(f",{p}={v}" for p, v in s.side)) + ")" for s in self.stages)
+        def one(s: Stage) -> str:
+            text = f"{s.cell.removeprefix('sg13g2_')}({s.pin}" + "".join(f",{p}={v}" for p, v in s.side) + ")"
+            extra = [f"{f.cell.removeprefix('sg13g2_')}.{f.pin}" for f in s.fanout]
+            if s.lumped_ff:
+                extra.append(f"{s.lumped_ff:.3g} fF")
+            return text + (f" [{', '.join(extra)}]" if extra else "")
+
+        return " -> ".join(one(s) for s in self.stages)
 
     def net_name(self, k: int) -> str:
         """The net after stage ``k`` (the last one is the output port's net)."""
@@ -81,22 +136,25 @@ class PathSpec:
         """Every net that carries the RC ladder, driver to load, in path order."""
         out = []
         for k, s in enumerate(self.stages):
+            fo = tuple((f"{f.inst}:{f.pin}", f.cell) for f in s.fanout)
             if k + 1 < len(self.stages):
                 nxt = self.stages[k + 1]
-                out.append(Net(self.net_name(k), f"{s.inst}:{s.out}", f"{nxt.inst}:{nxt.pin}", s.cell, nxt.cell))
+                out.append(Net(self.net_name(k), f"{s.inst}:{s.out}", f"{nxt.inst}:{nxt.pin}", s.cell, nxt.cell,
+                               fo, s.lumped_ff))
             else:
-                out.append(Net(OUT_PORT, f"{s.inst}:{s.out}", OUT_PORT, s.cell, None))
+                out.append(Net(OUT_PORT, f"{s.inst}:{s.out}", OUT_PORT, s.cell, None, fo, s.lumped_ff))
         return out
 
     def side_ports(self) -> list[tuple[str, int]]:
-        return [(s.side_port(p), v) for s in self.stages for p, v in s.side]
+        return [(s.side_port(p), v) for s in self.stages for p, v in s.side] + \
+               [(f.side_port(p), v) for f in self.fanouts for p, v in f.side]
 
     def verilog(self) -> str:
         ports = [IN_PORT] + [p for p, _ in self.side_ports()] + [OUT_PORT]
         lines = [f"module {self.name} ({', '.join(ports)});", f"  input {IN_PORT};"]
         lines += [f"  input {p};" for p, _ in self.side_ports()]
         lines.append(f"  output {OUT_PORT};")
-        inner = [self.net_name(k) for k in range(len(self.stages) - 1)]
+        inner = [self.net_name(k) for k in range(len(self.stages) - 1)] + [f.out_net for f in self.fanouts]
         if inner:
             lines.append(f"  wire {', '.join(inner)};")
         prev = IN_PORT
@@ -104,6 +162,10 @@ class PathSpec:
             conns = [f".{s.pin}({prev})"] + [f".{p}({s.side_port(p)})" for p, _ in s.side] + \
                     [f".{s.out}({self.net_name(k)})"]
             lines.append(f"  {s.cell} {s.inst} ({', '.join(conns)});")
+            for f in s.fanout:
+                conns = [f".{f.pin}({self.net_name(k)})"] + [f".{p}({f.side_port(p)})" for p, _ in f.side] + \
+                        [f".{f.out}({f.out_net})"]
+                lines.append(f"  {f.cell} {f.inst} ({', '.join(conns)});")
             prev = self.net_name(k)
         lines.append("endmodule")
         return "\n".join(lines) + "\n"

@@ -45,3 +45,19 @@ class WireRC:
         return (f"{self.segments}-segment RC ladder per net: R = {r} ohm (driver to load), "
                 f"C = {c} fF to ground (at the driver pin, inner node(s), load pin); "
                 f"{self.total_r:g} ohm, {self.total_c_ff:g} fF in all")
+
+
+@dataclass(frozen=True)
+class Branch:
+    """The wire from a net's far end to each extra fan-out pin: one resistor and a
+    grounded capacitor at the fan-out pin (50 ohm, 1 fF: a short local branch)."""
+
+    r_ohm: float = 50.0
+    c_ff: float = 1.0
+
+    def __post_init__(self):
+        if self.r_ohm <= 0 or self.c_ff < 0:
+            raise ValueError("a fan-out branch needs a positive resistor and a non-negative capacitor")
+
+    def describe(self) -> str:
+        return f"{self.r_ohm:g} ohm and {self.c_ff:g} fF from the net's far end to each fan-out pin"

@@ -9,10 +9,14 @@ and the series resistors between them.  Units are written in the header
 (``*C_UNIT 1 FF``, ``*R_UNIT 1 OHM``), pin capacitances are not included (OpenSTA
 adds them from the Liberty), and the net's total capacitance is the wire's.  The
 file is checked by reading it back into OpenSTA with no warning (see ``sta``).
+A stage's lumped load adds to the capacitance at its net's far end; each fan-out
+pin hangs off that far end through the path's ``Branch``; a fan-out gate's own
+output net is a driver pin with ``FANOUT_OUT_FF`` and no resistor.
 """
 from __future__ import annotations
 
-from .netlist import IN_PORT, OUT_PORT, Net, PathSpec
+from .netlist import FANOUT_OUT_FF, IN_PORT, OUT_PORT, Fanout, Net, PathSpec
+from .rc import Branch
 
 
 def _node(net: Net, k: int, segments: int) -> str:
@@ -23,21 +27,37 @@ def _node(net: Net, k: int, segments: int) -> str:
     return f"{net.name}:{k}"
 
 
-def d_net(net: Net, rc) -> list[str]:
-    lines = [f"*D_NET {net.name} {rc.total_c_ff:.6g}", "*CONN"]
-    for conn, cell, direction in ((net.driver, net.driver_cell, "O"), (net.load, net.load_cell, "I")):
+def d_net(net: Net, rc, branch: Branch | None = None) -> list[str]:
+    """The net's ladder, plus (if any) the lumped capacitance at its far end and one
+    ``branch`` resistor and capacitor to each fan-out pin."""
+    branch = branch or Branch()
+    caps = [(_node(net, k, rc.segments), c) for k, c in enumerate(rc.c_ff)]
+    caps[-1] = (caps[-1][0], caps[-1][1] + net.lumped_ff)
+    caps += [(pin, branch.c_ff) for pin, _ in net.fanouts]
+    res = [(_node(net, k, rc.segments), _node(net, k + 1, rc.segments), r) for k, r in enumerate(rc.r_ohm)]
+    res += [(net.load, pin, branch.r_ohm) for pin, _ in net.fanouts]
+    lines = [f"*D_NET {net.name} {sum(c for _, c in caps):.6g}", "*CONN"]
+    conns = [(net.driver, net.driver_cell, "O"), (net.load, net.load_cell, "I")] + \
+            [(pin, cell, "I") for pin, cell in net.fanouts]
+    for conn, cell, direction in conns:
         if ":" in conn:
             lines.append(f"*I {conn} {direction} *D {cell}")
         else:  # a top-level port: its SPEF direction is the port's (an output port is a load here)
             lines.append(f"*P {conn} {'I' if conn == IN_PORT else 'O'}")
     lines.append("*CAP")
-    for k, c in enumerate(rc.c_ff):
-        lines.append(f"{k + 1} {_node(net, k, rc.segments)} {c:.6g}")
+    for k, (node, c) in enumerate(caps):
+        lines.append(f"{k + 1} {node} {c:.6g}")
     lines.append("*RES")
-    for k, r in enumerate(rc.r_ohm):
-        lines.append(f"{k + 1} {_node(net, k, rc.segments)} {_node(net, k + 1, rc.segments)} {r:.6g}")
+    for k, (a, b, r) in enumerate(res):
+        lines.append(f"{k + 1} {a} {b} {r:.6g}")
     lines.append("*END")
     return lines
+
+
+def fanout_net(f: Fanout) -> list[str]:
+    """A fan-out gate's own output net: its driver pin and ``FANOUT_OUT_FF`` of wire."""
+    return [f"*D_NET {f.out_net} {FANOUT_OUT_FF:.6g}", "*CONN", f"*I {f.inst}:{f.out} O *D {f.cell}", "*CAP",
+            f"1 {f.inst}:{f.out} {FANOUT_OUT_FF:.6g}", "*END"]
 
 
 def write_spef_text(path: PathSpec, program: str = "peakcurrent.timing") -> str:
@@ -65,5 +85,7 @@ def write_spef_text(path: PathSpec, program: str = "peakcurrent.timing") -> str:
     ]
     body: list[str] = []
     for net in path.wired_nets():
-        body += d_net(net, path.rc) + [""]
+        body += d_net(net, path.rc, path.branch) + [""]
+    for f in path.fanouts:
+        body += fanout_net(f) + [""]
     return "\n".join(head + body)

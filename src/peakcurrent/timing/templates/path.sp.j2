@@ -2,7 +2,7 @@
 * peakcurrent-bench timed path: {{ description }}
 * corner {{ corner.name }}: {{ corner.mos }} / {{ corner.res }}, {{ corner.temperature }} C, {{ corner.vdd }} V
 * wires: {{ rc_text }}
-* the input port rises at {{ t_rise }} s and falls at {{ t_fall }} s (linear ramps, {{ ramp }} s 0-100 %);
+* the input port rises at {{ t_rise }} s and falls at {{ t_fall }} s ({{ drive }}, {{ ramp }} s 0-100 %);
 * every measured node writes one '@@' line per input edge.
 .lib "{{ mos_lib }}" {{ corner.mos }}
 .lib "{{ res_lib }}" {{ corner.res }}
@@ -12,7 +12,7 @@
 
 VDD vdd 0 {{ corner.vdd }}
 VSS vss 0 0
-VIN {{ in_node }} 0 PWL(0 0 {{ t_rise }} 0 {{ t_rise + ramp }} {{ corner.vdd }} {{ t_fall }} {{ corner.vdd }} {{ t_fall + ramp }} 0)
+VIN {{ in_node }} 0 PWL({{ vin_pwl }})
 {% for x in instances %}
 X{{ x.inst }} {{ x.nodes | join(' ') }} {{ x.subckt }}
 {% endfor %}
