@@ -142,3 +142,80 @@ def test_path_report_and_dcalc_parsers(kit, build_dir):
     assert {(a.from_edge, a.to_edge) for a in pos} == {("rise", "rise"), ("fall", "fall")}
     assert all(a.delay > 0 and a.slew > 0 for a in arcs)
     assert same_condition("A1&!A2", {"A1": 1, "A2": 0}) and not same_condition("!B", {"B": 1})
+
+
+# ---- random paths with fan-out -------------------------------------------------------
+
+NINE = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_xor2_1",
+        "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
+
+
+def test_random_paths_are_seeded_sensitised_and_inside_the_index_range(header):
+    from peakcurrent.timing import random_paths as rp
+
+    a = rp.generate(header, NINE, 7, 12)
+    assert [p.describe() for p in a] == [p.describe() for p in rp.generate(header, NINE, 7, 12)]
+    assert [p.describe() for p in a] != [p.describe() for p in rp.generate(header, NINE, 8, 12)]
+    f, t = _functions(header, NINE)
+    for p in a:
+        assert 4 <= len(p.stages) <= 8 and all(0 <= len(s.fanout) <= 3 for s in p.stages)
+        assert len(pin_edges(p, "rise", f, t)) == len(p.stages)  # every stage sensitised
+        for fo in p.fanouts:
+            stage_sense(fo, f[fo.cell], t.get(fo.cell))  # fan-out gates switch too
+        slews, _ = header.cell(p.stages[0].cell).index(p.stages[0].out, "rise")
+        _, loads = header.cell(p.stages[-1].cell).index(p.stages[-1].out, "rise")
+        assert slews[0] <= p.slew <= slews[-1] and loads[0] <= p.load <= loads[-1]
+        for s in p.stages:
+            _, ld = header.cell(s.cell).index(s.out, "rise")
+            assert ld[0] * 1e3 * 0.99 <= s.lumped_ff <= rp.LUMPED_MAX * ld[-1] * 1e3 * 1.01
+    assert sum(len(p.fanouts) for p in a) > 0
+    # the entries: every way in that sensitises, e.g. mux2_1 by S needs A0 != A1, ebufn_2 only by A, enabled
+    mux = {(e.pin, e.side) for e in rp.entries(header, "sg13g2_mux2_1")}
+    assert ("S", (("A0", 0), ("A1", 1))) in mux and ("S", (("A0", 1), ("A1", 1))) not in mux and len(mux) == 6
+    assert [(e.pin, e.side) for e in rp.entries(header, "sg13g2_ebufn_2")] == [("A", (("TE_B", 0),))]
+
+
+def _fanout_path():
+    from peakcurrent.timing.netlist import Fanout
+
+    return PathSpec("fo", (
+        Stage("u1", "sg13g2_inv_1", "A", "Y", (), (Fanout("u1f1", "sg13g2_nand2_1", "B", "Y", (("A", 1),)),
+                                                   Fanout("u1f2", "sg13g2_inv_1", "A", "Y")), 12.5),
+        Stage("u2", "sg13g2_nand2_1", "A", "Y", (("B", 1),), (), 3.0),
+    ), slew=0.1, load=0.01)
+
+
+def test_spef_and_verilog_carry_the_fanout_gates_and_lumped_loads(kit, build_dir):
+    from peakcurrent.timing.sta import read_spef_clean
+
+    p = _fanout_path()
+    text = write_spef_text(p)
+    n1 = text.split("*D_NET n1 ")[1].split("*END")[0]
+    assert n1.startswith("22.5\n")  # 8 fF ladder + 12.5 fF lumped + 2 x 1 fF branches
+    assert "*I u1f1:B I *D sg13g2_nand2_1" in n1 and "*I u1f2:A I *D sg13g2_inv_1" in n1
+    assert "3 u2:A 14.5" in n1  # far-end capacitor: 2 fF of ladder + 12.5 fF lumped
+    assert "3 u2:A u1f1:B 50" in n1 and "4 u2:A u1f2:A 50" in n1
+    assert "*D_NET u1f1_y 2" in text and "1 u1f1:Y 2" in text
+    v = p.verilog()
+    assert "sg13g2_nand2_1 u1f1 (.B(n1), .A(t_u1f1_a), .Y(u1f1_y));" in v and "u1f2_y" in v
+    log = read_spef_clean(kit.liberty("typ"), p, build_dir / "timing_unit" / "fanout")
+    assert "Found 0 partially unannotated drivers." in log
+
+
+def test_path_deck_instantiates_the_fanout_gates_and_the_input_waveform(kit, header):
+    from peakcurrent.kit.corners import get_corner
+    from peakcurrent.timing.deck import InputEdge, build_deck
+
+    p = _fanout_path()
+    text = build_deck(kit, get_corner("tt"), header, p).text
+    # nand2_1 ports "Y A B VDD VSS": the fan-out enters by B, A tied high, its output loaded by 2 fF
+    assert "Xu1f1 u1f1_y vdd n1_f0 vdd vss sg13g2_nand2_1" in text and "Cu1f1_y u1f1_y 0 2e-15" in text
+    assert "Rn1_f0 n1_2 n1_f0 50" in text and "Cn1_f1 n1_f1 0 1e-15" in text
+    assert "Cn1_lumped n1_2 0 1.25e-14" in text and "Cy_lumped y_2 0 3e-15" in text
+    # the ideal ramp: 0.1 ns 20-80 % -> 1/6 ns 0-100 %
+    assert "VIN a 0 PWL(0 0 1e-10 0 2.66666667e-10 1.2 " in text
+    shaped = InputEdge((0.0, 1e-10, 3e-10), (0.0, 0.5, 1.0))
+    d = build_deck(kit, get_corner("tt"), header, p, drive=lambda h, s, e: shaped)
+    assert "1e-10 0 2e-10 0.6 4e-10 1.2" in d.text and d.ramp == pytest.approx(3e-10)
+    with pytest.raises(ValueError):
+        InputEdge((0.0, 1e-10), (0.0, 0.9))

@@ -128,3 +128,31 @@ def test_offgrid_interpolation_against_the_bound(timing_lib, kit, header):
                  f"OpenSTA interpolation vs direct ngspice at off-grid probes, worst: {r.probe.cell} {r.probe.related} "
                  f"{r.probe.input_edge} at ({r.probe.slew:g} ns, {r.probe.load:g} pF): delay {r.e_delay:+.2%}, "
                  f"slew {r.e_slew:+.2%}")
+
+
+def test_random_paths_with_fanout_against_ngspice(timing_lib, kit, header):
+    """A small seeded sample of random paths (4-5 stages of path_b's cells, each stage with 0-3
+    real fan-out gates and a lumped load, input slew and end load inside the picked grid), driven
+    by the library's own input waveform, against one ngspice transient each; the worst end error
+    over the 6 path-edges is checked against the mission's bound and the aim (UNMET.toml rows
+    random-paths-sample and random-paths-sample-aim when missed)."""
+    from peakcurrent.timing import random_paths, random_study
+    from peakcurrent.timing.paths import PATH_AIM, PATH_BOUND
+    from peakcurrent.unmet import check_figure
+
+    cfg = timing_lib["cfg"]
+    paths = random_paths.generate(header, list(timing_lib["results"]), 1, 3, prefix="ci", n_stages=(4, 5),
+                                  index_points=4)
+    assert sum(len(p.fanouts) for p in paths) >= 6
+    drive = random_study.Drive(cfg.sim.input_waveform, cfg.corner, str(kit.root))
+    with stage(f"timing: {len(paths)} random paths with fan-out, OpenSTA vs ngspice"):
+        rows = random_study.run(kit, header, cfg.corner, timing_lib["lib"], paths, timing_lib["dir"] / "random",
+                                cfg.sim, drive, jobs=min(jobs(), 2))
+    assert all(r["sdf_ok"] for r in rows)
+    s = random_study.summary(rows)
+    assert s["n"] == 6
+    worst = s["end"]["worst"]
+    what = (f"random paths (CI sample), worst end error {worst:.2%} at {s['end']['worst_at']} (arrival "
+            f"{s['arrival']['worst']:.2%}, slew {s['slew']['worst']:.2%})")
+    check_figure("random-paths-sample", worst, PATH_BOUND, what)
+    check_figure("random-paths-sample-aim", worst, PATH_AIM, what)

@@ -7,8 +7,11 @@
               -> build/timing/offgrid.json
 * ``paths``   the timed paths with both libraries vs one ngspice transient each,
               SPEF read and SDF write/read-back -> build/timing/paths.json
-* ``report``  reports/timing.md from those three files
-* ``all``     the four in order
+* ``random``  seeded random paths with fan-out gates and lumped loads, with the library
+              characterised with each input waveform (the ideal ramp and the run's own),
+              vs one ngspice transient each -> build/timing/random.json
+* ``report``  reports/timing.md from those four files
+* ``all``     the five in order
 """
 from __future__ import annotations
 
@@ -29,7 +32,7 @@ from ..kit.paths import find_kit
 from ..liberty.check import assert_library_ok
 from ..tools.sta import read_liberty_clean
 from ..tools.yosys import map_design
-from . import library, offgrid, refine
+from . import library, offgrid, random_paths, random_study, refine
 from .deck import run_path
 from .paths import PATHS, compare
 from .rc import WireRC
@@ -191,6 +194,42 @@ def cmd_paths(ctx: Ctx) -> None:
     _dump(ctx.out / "paths.json", out)
 
 
+def cmd_random(ctx: Ctx) -> None:
+    a = ctx.args
+    paths = random_paths.generate(ctx.header, list(NINE_CELLS), a.random_seed, a.random_count)
+    cells = [c for c in NINE_CELLS if any(c in p.all_cells for p in paths)]
+    waveforms = a.waveforms.split(",") if a.waveforms else list(dict.fromkeys(["ideal", ctx.opts.input_waveform]))
+    adopted = ctx.opts.input_waveform
+    out = {"seed": a.random_seed, "count": a.random_count, "cells": cells, "rc": paths[0].rc.describe(),
+           "branch": paths[0].branch.describe(), "step": random_study.STEP, "adopted": adopted,
+           "rule": refine.rule_text(ctx.cfg.refine), "waveforms": {}}
+    for wf in waveforms:
+        t = time.time()
+        opts = ctx.opts.with_(input_waveform=wf)
+        folder = ctx.out / "random" / wf
+        res = library.characterise(ctx.kit, ctx.header, cells, ctx.corner, ctx.cfg.refine, folder, jobs=a.jobs,
+                                   opts=opts, progress=True)
+        lib = library.write(res, ctx.header, ctx.corner.library_name, folder / "lib")
+        print(f"random paths: library with the '{wf}' waveform ready ({time.time() - t:.0f} s)", file=sys.stderr)
+        drive = random_study.Drive(wf, ctx.corner, str(ctx.kit.root))
+        t = time.time()
+        rows = random_study.run(ctx.kit, ctx.header, ctx.corner, lib, paths, folder / "paths", opts, drive, jobs=a.jobs)
+        s = random_study.summary(rows)
+        print(f"random paths, '{wf}': {s['n']} path-edges, worst end arrival {s['arrival']['worst'] * 100:.2f} %, "
+              f"end slew {s['slew']['worst'] * 100:.2f} % ({time.time() - t:.0f} s)", file=sys.stderr)
+        entry = {"lib": str(lib), "paths": rows, "summary": s}
+        if wf == adopted:
+            bare = [random_paths.without_fanout(p) for p in paths]
+            nf = random_study.run(ctx.kit, ctx.header, ctx.corner, lib, bare, folder / "no_fanout", opts, drive,
+                                  jobs=a.jobs)
+            entry["no_fanout"] = {"paths": nf, "summary": random_study.summary(nf)}
+            entry["converged"] = random_study.converge(ctx.kit, ctx.header, ctx.corner, paths[:a.converge_paths],
+                                                       folder / "converge", opts, drive, jobs=a.jobs)
+            entry["converge_paths"] = a.converge_paths
+        out["waveforms"][wf] = entry
+    _dump(ctx.out / "random.json", out)
+
+
 def cmd_report(ctx: Ctx) -> None:
     notes = []
     if ctx.args.test_seconds:
@@ -206,7 +245,7 @@ def cmd_report(ctx: Ctx) -> None:
 def main(argv: list[str] | None = None) -> int:
     ap = Parser(prog="python -m peakcurrent.timing", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("command", choices=("study", "offgrid", "paths", "report", "all"))
+    ap.add_argument("command", choices=("study", "offgrid", "paths", "random", "report", "all"))
     ap.add_argument("--build", default="build")
     ap.add_argument("--pdk-root", default=None)
     ap.add_argument("--config", default=None, help=f"run configuration with the refined grid (default: {REFINED})")
@@ -214,14 +253,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--seed", type=int, default=2, help="probe seed of the off-grid check (default 2)")
     ap.add_argument("--study-seed", type=int, default=1, help="probe seed of the rule study (default 1)")
     ap.add_argument("--per-cell", type=int, default=1, help="probes per (slew, load) grid cell and arc (default 1)")
+    ap.add_argument("--random-seed", type=int, default=1, help="seed of the random paths (default 1)")
+    ap.add_argument("--random-count", type=int, default=16, help="number of random paths (default 16)")
+    ap.add_argument("--waveforms", default=None,
+                    help="input waveforms to characterise with, comma-separated (default: ideal and the run's own)")
+    ap.add_argument("--converge-paths", type=int, default=4,
+                    help="random paths rerun 4 x finer to show the transients are converged (default 4)")
     ap.add_argument("--reports", default="reports")
     ap.add_argument("--test-seconds", type=float, default=None,
                     help="report: the measured run time of the timing tests on 2 cores, to quote")
     def run() -> int:
         args = ap.parse_args(argv)
         ctx = Ctx(args)
-        steps = {"study": [cmd_study], "offgrid": [cmd_offgrid], "paths": [cmd_paths], "report": [cmd_report],
-                 "all": [cmd_study, cmd_offgrid, cmd_paths, cmd_report]}[args.command]
+        steps = {"study": [cmd_study], "offgrid": [cmd_offgrid], "paths": [cmd_paths], "random": [cmd_random],
+                 "report": [cmd_report],
+                 "all": [cmd_study, cmd_offgrid, cmd_paths, cmd_random, cmd_report]}[args.command]
         for step in steps:
             step(ctx)
         return 0

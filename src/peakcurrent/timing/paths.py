@@ -121,12 +121,16 @@ class PathComparison:
 
 
 def compare(kit: Kit, header: Header, corner: Corner, lib: Path, path: PathSpec, workdir: Path,
-            opts: SimOptions | None = None, delay_calc: str | None = None) -> PathComparison:
+            opts: SimOptions | None = None, delay_calc: str | None = None, *, window: float | None = None,
+            drive=None, step: float | None = None) -> PathComparison:
+    """OpenSTA against one ngspice transient of ``path``; ``window``, ``drive`` (the input
+    port's waveform) and ``step`` go to ``deck.run_path`` (defaults: the fixed paths' own)."""
     workdir = Path(workdir)
     spef_log = read_spef_clean(lib, path, workdir)
     sta = path_timing(lib, path, workdir, delay_calc=delay_calc)
     sdf = sdf_timing(lib, path, sta.sdf, workdir / "sdf")
-    spice: list[PinTiming] = run_path(kit, corner, header, path, workdir, opts)
+    kw = {"window": window} if window is not None else {}
+    spice: list[PinTiming] = run_path(kit, corner, header, path, workdir, opts, drive=drive, step=step, **kw)
     ts = header.units.time_s
     out = PathComparison(path, str(lib), spef_log=spef_log)
     for half in ("rise", "fall"):

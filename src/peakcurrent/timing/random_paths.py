@@ -25,7 +25,7 @@ the same paths on every machine.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -85,12 +85,18 @@ def _index(header: Header, e: Entry) -> tuple[np.ndarray, np.ndarray]:
 
 
 def generate(header: Header, cells: list[str], seed: int, count: int, rc: WireRC | None = None,
-             prefix: str = "rp") -> list[PathSpec]:
-    """``count`` random paths from ``seed`` over ``cells`` (see the module docstring)."""
+             prefix: str = "rp", n_stages: tuple[int, int] = STAGES, index_points: int | None = None) -> list[PathSpec]:
+    """``count`` random paths from ``seed`` over ``cells`` (see the module docstring).
+    ``n_stages``: the inclusive range of stages; ``index_points``: use only the first that
+    many slew and load index values as the ranges (a library characterised on a picked grid)."""
     rc = rc or WireRC()
     rng = np.random.default_rng(seed)
     pool = {c: entries(header, c) for c in cells}
     cap = header.units.capacitance_f / 1e-15  # library capacitance unit -> fF
+
+    def index(e: Entry) -> tuple[np.ndarray, np.ndarray]:
+        slews, loads = _index(header, e)
+        return (slews[:index_points], loads[:index_points]) if index_points else (slews, loads)
 
     def draw() -> Entry:
         c = cells[int(rng.integers(len(cells)))]
@@ -98,7 +104,7 @@ def generate(header: Header, cells: list[str], seed: int, count: int, rc: WireRC
 
     paths = []
     for k in range(count):
-        n = int(rng.integers(STAGES[0], STAGES[1] + 1))
+        n = int(rng.integers(n_stages[0], n_stages[1] + 1))
         stages = []
         first = None
         last = None
@@ -110,11 +116,11 @@ def generate(header: Header, cells: list[str], seed: int, count: int, rc: WireRC
             for j in range(int(rng.integers(FANOUT[0], FANOUT[1] + 1))):
                 f = draw()
                 fo.append(Fanout(f"u{i + 1}f{j + 1}", f.cell, f.pin, f.out, f.side))
-            loads = _index(header, e)[1]
+            loads = index(e)[1]
             lumped = _log_uniform(rng, float(loads[0]), LUMPED_MAX * float(loads[-1])) * cap
             stages.append(Stage(f"u{i + 1}", e.cell, e.pin, e.out, e.side, tuple(fo), round(lumped, 3)))
-        slews = _index(header, first)[0]
-        loads = _index(header, last)[1]
+        slews = index(first)[0]
+        loads = index(last)[1]
         slew = _log_uniform(rng, float(slews[0]), float(slews[-1]))
         load = _log_uniform(rng, float(loads[0]), float(loads[-1]))
         paths.append(PathSpec(f"{prefix}{seed}_{k + 1:02d}", tuple(stages), round(slew, 5), round(load, 6), rc=rc))
@@ -126,3 +132,9 @@ def window(path: PathSpec, header: Header) -> float:
     long paths with slow ends (the deck checks every node is back on its rail)."""
     ts = header.units.time_s
     return 3e-9 + len(path.stages) * 0.6e-9 + 3 * path.slew * ts + 20e-9 * path.load * header.units.capacitance_f / 1e-12
+
+
+def without_fanout(path: PathSpec) -> PathSpec:
+    """``path`` with every fan-out gate removed (wires, lumped loads and ends unchanged):
+    what the fan-out gates' transistors add, against their Liberty pin capacitance."""
+    return replace(path, stages=tuple(replace(s, fanout=()) for s in path.stages))

@@ -76,6 +76,71 @@ def _paths(data: dict) -> list[str]:
     return out
 
 
+def _stat(s: dict, key: str) -> str:
+    x = s[key]
+    return f"{_pct(x['median'])} / {_pct(x['p90'])} / **{_pct(x['worst'])}**"
+
+
+def _random(data: dict) -> list[str]:
+    wfs = data["waveforms"]
+    first = next(iter(wfs.values()))
+    n_edges = first["summary"]["n"]
+    out = ["## Random paths with fan-out vs one ngspice transient", "",
+           f"{data['count']} paths drawn with seed {data['seed']} (`peakcurrent timing random`; "
+           "`src/peakcurrent/timing/random_paths.py`): 4-8 stages of the nine cells, each entered by an input drawn "
+           "among its sensitising side states; each stage drives 0-3 extra fan-out gates (any of the nine cells at "
+           "transistor level in ngspice, their Liberty pin capacitance in OpenSTA; their own side inputs at a "
+           "sensitising state, so they switch) and a lumped load log-uniform between the driver's first load index "
+           "and a quarter of its last; input slew and end load log-uniform over the first cell's slew index and the "
+           f"last cell's load index. Wires: {data['rc']}; fan-out branches: {data['branch']}; the lumped load at the "
+           f"net's far end; all of it in the SPEF and the deck alike. Cells characterised: "
+           f"{', '.join(c.removeprefix('sg13g2_') for c in data['cells'])}, on the run's grid ({data['rule']}).", "",
+           "The transistor-level input port is driven the way the library assumes: with the input waveform the "
+           "library was characterised with (`[sim] input_waveform`), built by the same code as the characterisation "
+           "decks' stimulus at the path's input slew; OpenSTA is given that slew (`set_input_transition`). "
+           f"Time step {data['step'] * 1e12:g} ps at most.", "",
+           f"Error = (OpenSTA - ngspice) / ngspice at the output port, per path-edge ({n_edges} = {data['count']} paths "
+           f"x rising and falling input). Bound (mission) {PATH_BOUND * 100:.0f} % worst, aim {PATH_AIM * 100:.0f} %.",
+           "",
+           "| library input waveform | path-edges | end arrival median / p90 / worst | end slew median / p90 / worst | "
+           "signed median arrival / slew | path-edges within 10 % | within 5 % |",
+           "|---|---|---|---|---|---|---|"]
+
+    def row(label: str, s: dict, rows: list[dict]) -> str:
+        ends = [max(abs(e["e_arrival"]), abs(e["e_slew"])) for r in rows for e in r["ends"].values()]
+        return (f"| {label} | {s['n']} | {_stat(s, 'arrival')} | {_stat(s, 'slew')} | "
+                f"{_pct(s['arrival']['signed_median'], True)} / {_pct(s['slew']['signed_median'], True)} | "
+                f"{sum(e <= PATH_BOUND for e in ends)} | {sum(e <= PATH_AIM for e in ends)} |")
+
+    for wf, r in wfs.items():
+        out.append(row(f"{wf}" + (" (adopted)" if wf == data["adopted"] else ""), r["summary"], r["paths"]))
+    ad = wfs.get(data["adopted"])
+    if ad and "no_fanout" in ad:
+        out.append(row(f"{data['adopted']}, same paths without the fan-out gates", ad["no_fanout"]["summary"],
+                       ad["no_fanout"]["paths"]))
+    out.append("")
+    for wf, r in wfs.items():
+        s = r["summary"]
+        out.append(f"* {wf}: worst end arrival {_pct(s['arrival']['worst'])} ({s['arrival']['worst_at']}), worst end "
+                   f"slew {_pct(s['slew']['worst'])} ({s['slew']['worst_at']}).")
+    if ad and "converged" in ad:
+        out.append(f"* The transients are converged: {ad['converge_paths']} of the paths rerun with a 4 x finer step and "
+                   f"10 x tighter reltol move no end arrival or slew by more than {_pct(ad['converged'])}.")
+    out.append("")
+    out += ["Per path-edge (OpenSTA vs ngspice, ns):", ""]
+    for wf, r in wfs.items():
+        out += [f"<details><summary>{wf}</summary>", "",
+                "| path | input slew / end load | input | end arrival | error | end slew | error |",
+                "|---|---|---|---|---|---|---|"]
+        for p in r["paths"]:
+            for h, e in p["ends"].items():
+                out.append(f"| {p['name']}: {p['describe']} | {p['slew']:g} ns / {p['load']:g} pF | {h} | "
+                           f"{e['sta_arrival']:.4f} vs {e['spice_arrival']:.4f} | {_pct(e['e_arrival'], True)} | "
+                           f"{e['sta_slew']:.4f} vs {e['spice_slew']:.4f} | {_pct(e['e_slew'], True)} |")
+        out += ["", "</details>", ""]
+    return out
+
+
 def _offgrid(data: dict) -> list[str]:
     libs = data["libs"]
     out = ["## Off-grid interpolation: OpenSTA vs direct ngspice", "",
@@ -166,8 +231,24 @@ METHOD = """## How the comparisons are made
 """
 
 
-def _summary(paths, offgrid, study) -> list[str]:
+def _summary(paths, offgrid, study, rnd=None) -> list[str]:
     out = ["## Summary", ""]
+    if rnd:
+        parts = []
+        for wf, r in rnd["waveforms"].items():
+            s = r["summary"]
+            parts.append(f"library characterised with the '{wf}' input waveform: end arrival worst "
+                         f"{_pct(s['arrival']['worst'])} (median {_pct(s['arrival']['median'])}), end slew worst "
+                         f"{_pct(s['slew']['worst'])} (median {_pct(s['slew']['median'])})")
+        ad = rnd["waveforms"].get(rnd["adopted"], {}).get("summary")
+        verdict = ""
+        if ad:
+            w = ad["end"]["worst"]
+            verdict = (f"; adopted waveform ('{rnd['adopted']}') worst {_pct(w)}: mission's {PATH_BOUND * 100:.0f} % "
+                       f"{'met' if w <= PATH_BOUND else '**not met**'}, aim {PATH_AIM * 100:.0f} % "
+                       f"{'met' if w <= PATH_AIM else '**not met**'}")
+        out.append(f"* Random paths with fan-out ({rnd['count']} paths, {next(iter(rnd['waveforms'].values()))['summary']['n']} "
+                   f"path-edges): " + "; ".join(parts) + verdict + " (section \"Random paths with fan-out\").")
     if paths:
         for label in ("kit", "refined"):
             arr = max(abs(x["e_arrival"]) for p in paths["paths"] for x in p["libs"][label]["rows"] if x["pin"] == "y")
@@ -214,15 +295,16 @@ def _summary(paths, offgrid, study) -> list[str]:
 
 
 def write_report(build: Path, out: Path, notes: list[str] | None = None) -> Path:
-    paths, offgrid, study = (_load(Path(build) / f) for f in ("paths.json", "offgrid.json", "study.json"))
+    paths, offgrid, study, rnd = (_load(Path(build) / f) for f in ("paths.json", "offgrid.json", "study.json",
+                                                                  "random.json"))
     lines = ["# Timing proof: our Liberty in OpenSTA vs transistor-level ngspice", "",
              "Corner tt (mos_tt / res_typ, 25 C, 1.2 V). Every number below comes from this checkout's own ngspice "
              "and OpenSTA runs (`python -m peakcurrent.timing all`, which ends by writing this file); the kit's index "
              "grids and header are inputs, its table values are not used.", ""]
-    lines += _summary(paths, offgrid, study)
+    lines += _summary(paths, offgrid, study, rnd)
     lines += notes or []
     lines += [METHOD]
-    for part, fn in ((paths, _paths), (offgrid, _offgrid), (study, _study)):
+    for part, fn in ((paths, _paths), (rnd, _random), (offgrid, _offgrid), (study, _study)):
         if part is not None:
             lines += fn(part) + [""]
     atomic_write(Path(out), "\n".join(lines) + "\n")
