@@ -219,3 +219,26 @@ def test_path_deck_instantiates_the_fanout_gates_and_the_input_waveform(kit, hea
     assert "1e-10 0 2e-10 0.6 4e-10 1.2" in d.text and d.ramp == pytest.approx(3e-10)
     with pytest.raises(ValueError):
         InputEdge((0.0, 1e-10), (0.0, 0.9))
+
+
+def test_random_path_summary_and_its_report_section():
+    from peakcurrent.timing.random_study import summary
+    from peakcurrent.timing.report import _random
+
+    def end(ea, es):
+        return {"edge": "rise", "sta_arrival": 1 + ea, "spice_arrival": 1.0, "e_arrival": ea, "sta_slew": 0.1,
+                "spice_slew": 0.1, "e_slew": es}
+
+    rows = [{"name": f"p{k}", "describe": "inv_1(A)", "stages": 4, "fanouts": 2, "slew": 0.1, "load": 0.01,
+             "sdf_ok": True, "ends": {"rise": end(0.01 * k, -0.02 * k), "fall": end(-0.005 * k, 0.0)}}
+            for k in range(1, 6)]
+    s = summary(rows)
+    assert s["n"] == 10
+    assert s["arrival"]["worst"] == pytest.approx(0.05) and s["slew"]["worst"] == pytest.approx(0.10)
+    assert s["slew"]["worst_at"] == "p5 input rise" and s["end"]["worst"] == pytest.approx(0.10)
+    assert s["arrival"]["median"] == pytest.approx(0.02)  # |e| of 0.005..0.025 and 0.01..0.05
+    data = {"seed": 1, "count": 5, "cells": ["sg13g2_inv_1"], "rc": "rc", "branch": "br", "step": 2.5e-12,
+            "adopted": "ideal", "rule": "rule", "waveforms": {"ideal": {"paths": rows, "summary": s}}}
+    text = "\n".join(_random(data))
+    assert "| ideal (adopted) | 10 | 2.00 % /" in text and "**10.00 %** |" in text
+    assert "| 10 | 7 |" in text  # path-edges within 10 % and within 5 %

@@ -198,8 +198,8 @@ def cmd_random(ctx: Ctx) -> None:
     a = ctx.args
     paths = random_paths.generate(ctx.header, list(NINE_CELLS), a.random_seed, a.random_count)
     cells = [c for c in NINE_CELLS if any(c in p.all_cells for p in paths)]
-    waveforms = a.waveforms.split(",") if a.waveforms else list(dict.fromkeys(["ideal", ctx.opts.input_waveform]))
-    adopted = ctx.opts.input_waveform
+    adopted = a.adopted or ctx.opts.input_waveform
+    waveforms = a.waveforms.split(",") if a.waveforms else list(dict.fromkeys(["ideal", adopted]))
     out = {"seed": a.random_seed, "count": a.random_count, "cells": cells, "rc": paths[0].rc.describe(),
            "branch": paths[0].branch.describe(), "step": random_study.STEP, "adopted": adopted,
            "rule": refine.rule_text(ctx.cfg.refine), "waveforms": {}}
@@ -254,11 +254,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--study-seed", type=int, default=1, help="probe seed of the rule study (default 1)")
     ap.add_argument("--per-cell", type=int, default=1, help="probes per (slew, load) grid cell and arc (default 1)")
     ap.add_argument("--random-seed", type=int, default=1, help="seed of the random paths (default 1)")
-    ap.add_argument("--random-count", type=int, default=16, help="number of random paths (default 16)")
+    ap.add_argument("--random-count", type=int, default=12, help="number of random paths (default 12: 24 path-edges)")
     ap.add_argument("--waveforms", default=None,
                     help="input waveforms to characterise with, comma-separated (default: ideal and the run's own)")
-    ap.add_argument("--converge-paths", type=int, default=4,
-                    help="random paths rerun 4 x finer to show the transients are converged (default 4)")
+    ap.add_argument("--adopted", default=None,
+                    help="the input waveform adopted for the library (default: the run configuration's)")
+    ap.add_argument("--converge-paths", type=int, default=2,
+                    help="random paths rerun 4 x finer to show the transients are converged (default 2)")
     ap.add_argument("--reports", default="reports")
     ap.add_argument("--test-seconds", type=float, default=None,
                     help="report: the measured run time of the timing tests on 2 cores, to quote")
