@@ -227,7 +227,7 @@ def test_random_path_summary_and_its_report_section():
 
     def end(ea, es):
         return {"edge": "rise", "sta_arrival": 1 + ea, "spice_arrival": 1.0, "e_arrival": ea, "sta_slew": 0.1,
-                "spice_slew": 0.1, "e_slew": es}
+                "spice_slew": 0.1, "e_slew": es, "e_as_is_arrival": ea, "e_as_is_slew": 2 * es}
 
     rows = [{"name": f"p{k}", "describe": "inv_1(A)", "stages": 4, "fanouts": 2, "slew": 0.1, "load": 0.01,
              "sdf_ok": True, "ends": {"rise": end(0.01 * k, -0.02 * k), "fall": end(-0.005 * k, 0.0)}}
@@ -237,8 +237,21 @@ def test_random_path_summary_and_its_report_section():
     assert s["arrival"]["worst"] == pytest.approx(0.05) and s["slew"]["worst"] == pytest.approx(0.10)
     assert s["slew"]["worst_at"] == "p5 input rise" and s["end"]["worst"] == pytest.approx(0.10)
     assert s["arrival"]["median"] == pytest.approx(0.02)  # |e| of 0.005..0.025 and 0.01..0.05
+    assert s["as_is"]["worst"] == pytest.approx(0.20) and s["as_is"]["worst_at"] == "p5 input rise"
     data = {"seed": 1, "count": 5, "cells": ["sg13g2_inv_1"], "rc": "rc", "branch": "br", "step": 2.5e-12,
             "adopted": "ideal", "rule": "rule", "waveforms": {"ideal": {"paths": rows, "summary": s}}}
     text = "\n".join(_random(data))
     assert "| ideal (adopted) | 10 | 2.00 % /" in text and "**10.00 %** |" in text
     assert "| 10 | 7 |" in text  # path-edges within 10 % and within 5 %
+
+
+def test_side_inputs_arcs_are_disabled_on_request():
+    from peakcurrent.timing.sta import _constraints
+
+    p = PATHS[1]
+    plain = _constraints(p)
+    off = _constraints(p, side_arcs_off=True)
+    assert not any("set_disable_timing" in x for x in plain)
+    assert "set_disable_timing -from A2 -to Y [get_cells u2]" in off
+    assert "set_disable_timing -from TE_B -to Z [get_cells u5]" in off
+    assert len(off) - len(plain) == sum(len(s.side) for s in p.stages)

@@ -38,7 +38,8 @@ def _index(grid: Grid, t) -> tuple[list[float], list[float]]:
 
 
 def _grid_matches(cr: CellResult, grid: Grid, opts: SimOptions) -> bool:
-    if cr.sim != opts.to_dict():
+    # results written before the input waveform was an option were characterised with the ideal ramp
+    if {"input_waveform": "ideal", **cr.sim} != {"input_waveform": "ideal", **opts.to_dict()}:
         return False
     for r in cr.transitions.values():
         if (list(r.slews), list(r.loads)) != _index(grid, r.transition):

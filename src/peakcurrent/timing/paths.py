@@ -39,10 +39,11 @@ from ..kit.paths import Kit
 from .deck import PinTiming, run_path
 from .netlist import OUT_PORT, PathSpec, Stage
 from .rc import WireRC
-from .sta import path_timing, read_spef_clean, sdf_timing
+from .sta import path_timing, read_spef_clean, sdf_timing, sensitised_arc
 
 PATH_BOUND = 0.10  # mission: worst error over a whole timed path
 PATH_AIM = 0.05
+MERGE_MARGIN = 0.05  # an end slew is "set by another arc" when that arc's table slew is this much above the held one
 
 PATHS = (
     PathSpec("path_a", (
@@ -103,6 +104,10 @@ class PathComparison:
     rows: list[PinRow] = field(default_factory=list)
     sdf_ok: bool = False
     spef_log: str = ""
+    # input edge -> the last stage's arcs into its output edge, from OpenSTA's report_edge_dcalc
+    # (table slews at the effective capacitance): the arc its side state holds and the
+    # largest, whose slew OpenSTA's pin slew follows even when case analysis disables it
+    sensitised: dict[str, dict] = field(default_factory=dict)
 
     def end(self, half: str) -> PinRow:
         return next(r for r in self.rows if r.pin == OUT_PORT and r.half == half)
@@ -122,13 +127,14 @@ class PathComparison:
 
 def compare(kit: Kit, header: Header, corner: Corner, lib: Path, path: PathSpec, workdir: Path,
             opts: SimOptions | None = None, delay_calc: str | None = None, *, window: float | None = None,
-            drive=None, step: float | None = None) -> PathComparison:
+            drive=None, step: float | None = None, last_arcs: bool = False,
+            side_arcs_off: bool = False) -> PathComparison:
     """OpenSTA against one ngspice transient of ``path``; ``window``, ``drive`` (the input
     port's waveform) and ``step`` go to ``deck.run_path`` (defaults: the fixed paths' own)."""
     workdir = Path(workdir)
     spef_log = read_spef_clean(lib, path, workdir)
-    sta = path_timing(lib, path, workdir, delay_calc=delay_calc)
-    sdf = sdf_timing(lib, path, sta.sdf, workdir / "sdf")
+    sta = path_timing(lib, path, workdir, delay_calc=delay_calc, last_arcs=last_arcs, side_arcs_off=side_arcs_off)
+    sdf = sdf_timing(lib, path, sta.sdf, workdir / "sdf", side_arcs_off=side_arcs_off)
     kw = {"window": window} if window is not None else {}
     spice: list[PinTiming] = run_path(kit, corner, header, path, workdir, opts, drive=drive, step=step, **kw)
     ts = header.units.time_s
@@ -153,4 +159,14 @@ def compare(kit: Kit, header: Header, corner: Corner, lib: Path, path: PathSpec,
         raise ToolError(f"{path.name}: arrival at {r.pin} ({r.half} input) is {r.sta_arrival} with the SPEF but "
                         f"{r.sdf_arrival} from the SDF OpenSTA wrote")
     out.sdf_ok = True
+    if last_arcs:
+        s = path.stages[-1]
+        for half in ("rise", "fall"):
+            rows = {r.pin: r for r in out.rows if r.half == half}
+            into, drv = rows[f"{s.inst}/{s.pin}"], rows[f"{s.inst}/{s.out}"]
+            held = sensitised_arc(sta.last_arcs, s.side_dict, into.edge, drv.edge)
+            top = max((a for a in sta.last_arcs if a.to_edge == drv.edge), key=lambda a: a.slew)
+            out.sensitised[half] = {"when": held.cond, "held_slew": held.slew, "max_slew": top.slew,
+                                    "max_when": top.cond, "max_from": top.from_edge,
+                                    "merged": top.slew > (1 + MERGE_MARGIN) * held.slew}
     return out

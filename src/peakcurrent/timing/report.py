@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from ..characterize.results import atomic_write
-from .paths import PATH_AIM, PATH_BOUND
+from .paths import MERGE_MARGIN, PATH_AIM, PATH_BOUND
 
 OFFGRID_BOUND = 0.05
 
@@ -95,6 +95,13 @@ def _random(data: dict) -> list[str]:
            f"last cell's load index. Wires: {data['rc']}; fan-out branches: {data['branch']}; the lumped load at the "
            f"net's far end; all of it in the SPEF and the deck alike. Cells characterised: "
            f"{', '.join(c.removeprefix('sg13g2_') for c in data['cells'])}, on the run's grid ({data['rule']}).", "",
+           "OpenSTA is given the side constants by `set_case_analysis` and, for every path stage, "
+           "`set_disable_timing -from <side input> -to <output>`: this OpenSTA's delay calculator merges into an output "
+           "pin the slew of arcs from constant inputs, computed at a zero input slew, and such an arc can be slower than "
+           "the path's own (measured: an o21ai_1 entered by B1 with A1 = 1, A2 = 0 ends a path with the slew of its "
+           "A2 fall -> Y rise arc, 0.564 ns, where its B1 arc gives 0.283 ns and ngspice 0.307 ns); OpenSTA's later "
+           "releases skip constant pins in the delay calculator, which is what the disables reproduce. The figures "
+           "with case analysis alone are given beside.", "",
            "The transistor-level input port is driven the way the library assumes: with the input waveform the "
            "library was characterised with (`[sim] input_waveform`), built by the same code as the characterisation "
            "decks' stimulus at the path's input slew; OpenSTA is given that slew (`set_input_transition`). "
@@ -123,10 +130,25 @@ def _random(data: dict) -> list[str]:
         s = r["summary"]
         out.append(f"* {wf}: worst end arrival {_pct(s['arrival']['worst'])} ({s['arrival']['worst_at']}), worst end "
                    f"slew {_pct(s['slew']['worst'])} ({s['slew']['worst_at']}).")
+        ai = s["as_is"]
+        out.append(f"  OpenSTA with case analysis alone (the side inputs' arcs left enabled): worst end error "
+                   f"{_pct(ai['worst'])} ({ai['worst_at']}), median {_pct(ai['median'])}, p90 {_pct(ai['p90'])}.")
+        if s.get("merged"):
+            h = s["held"]
+            out.append(f"  End slews that OpenSTA takes from another arc of the last cell than the one its side state "
+                       f"holds (that arc's table slew > {MERGE_MARGIN * 100:.0f} % above the held arc's, "
+                       f"`report_edge_dcalc`): {', '.join(s['merged'])}. Over the other {h['n']} path-edges the worst "
+                       f"end error is {_pct(h['worst'])} ({h['worst_at']}; end slew worst {_pct(h['slew_worst'])}, "
+                       f"median {_pct(h['slew_median'])}).")
     if ad and "converged" in ad:
         out.append(f"* The transients are converged: {ad['converge_paths']} of the paths rerun with a 4 x finer step and "
                    f"10 x tighter reltol move no end arrival or slew by more than {_pct(ad['converged'])}.")
-    out.append("")
+    out += ["", "OpenSTA keeps one slew per pin and edge: the largest over every arc into it, including arcs whose "
+            "`when` the side constants make false and the default arc (the worst side state) that stands beside "
+            "them; `set_disable_timing` on those arcs does not remove their slew in this OpenSTA either (measured on "
+            "an xor2_1 that ends a path: its pin slew stays at the default arc's). A path that ends in such a cell therefore carries the slew of "
+            "its slowest side state, by design of graph-based STA, not by an error of the tables; those path-edges "
+            "are counted in every figure above and named here.", ""]
     out += ["Per path-edge (OpenSTA vs ngspice, ns):", ""]
     for wf, r in wfs.items():
         out += [f"<details><summary>{wf}</summary>", "",

@@ -63,8 +63,15 @@ def _setup(lib: Path, path: PathSpec, verilog: Path) -> list[str]:
     return lines
 
 
-def _constraints(path: PathSpec) -> list[str]:
+def _constraints(path: PathSpec, side_arcs_off: bool = False) -> list[str]:
+    """Case analysis on the side ports, the input slew and the output load.  ``side_arcs_off``:
+    also ``set_disable_timing`` every arc from a path stage's constant side input to its
+    output, so that no slew of such an arc reaches the output pin (this OpenSTA's delay
+    calculator merges them: a side input held at 0 or 1 carries a zero slew, and an arc
+    from it can give the output a slower slew than the path's own arc)."""
     lines = [f"set_case_analysis {v} [get_ports {p}]" for p, v in path.side_ports()]
+    if side_arcs_off:
+        lines += [f"set_disable_timing -from {p} -to {s.out} [get_cells {s.inst}]" for s in path.stages for p, _ in s.side]
     lines += [f"set_input_transition {path.slew:.6g} [get_ports {IN_PORT}]",
               f"set_load {path.load:.6g} [get_ports {OUT_PORT}]"]
     return lines
@@ -84,6 +91,7 @@ class StaPathResult:
     pins: dict[str, list[StaPin]]  # input edge -> rows
     log: str
     sdf: Path | None = None
+    last_arcs: list | None = None  # DcalcArc of the last stage's path arcs, when asked for
 
 
 def write_inputs(path: PathSpec, workdir: Path) -> tuple[Path, Path]:
@@ -98,9 +106,11 @@ def write_inputs(path: PathSpec, workdir: Path) -> tuple[Path, Path]:
 
 
 def path_timing(lib: Path, path: PathSpec, workdir: Path, spef: bool = True, write_sdf: bool = True,
-                delay_calc: str | None = None) -> StaPathResult:
+                delay_calc: str | None = None, last_arcs: bool = False, side_arcs_off: bool = False) -> StaPathResult:
     """OpenSTA's arrivals and slews along ``path`` with its SPEF; optionally write its SDF.
-    ``delay_calc``: an OpenSTA delay calculator (default: OpenSTA's own, dmp_ceff_elmore)."""
+    ``delay_calc``: an OpenSTA delay calculator (default: OpenSTA's own, dmp_ceff_elmore).
+    ``last_arcs``: also ``report_edge_dcalc`` of every Liberty arc from the last stage's path
+    input to its output, each with its ``when`` (see ``sensitised_arc``)."""
     workdir = Path(workdir)
     verilog, spef_file = write_inputs(path, workdir)
     script = _setup(lib, path, verilog)
@@ -108,20 +118,25 @@ def path_timing(lib: Path, path: PathSpec, workdir: Path, spef: bool = True, wri
         script.append(f"set_delay_calculator {delay_calc}")
     if spef:
         script.append(f"read_spef {spef_file.resolve()}")
-    script += _constraints(path) + _reports()
+    script += _constraints(path, side_arcs_off) + _reports()
     sdf = workdir / f"{path.name}.sdf"
     if write_sdf:
         script.append(f"write_sdf -digits 6 -no_timestamp -no_version {sdf.resolve()}")
+    if last_arcs:
+        s = path.stages[-1]
+        script += [DCALC_PROC, 'puts "@@last arcs"', f"pc_dcalc {s.inst}/{s.pin} {s.inst}/{s.out} 6"]
     log = run_sta("\n".join(script) + "\n", workdir, f"sta_{path.name}{'' if spef else '_nospef'}")
     pins = {h: parse_path_report(log, f"@@path {h}") for h in ("rise", "fall")}
-    return StaPathResult(pins, log, sdf if write_sdf else None)
+    arcs = parse_dcalc(log.split("@@last arcs", 1)[1]) if last_arcs else None
+    return StaPathResult(pins, log, sdf if write_sdf else None, arcs)
 
 
-def sdf_timing(lib: Path, path: PathSpec, sdf: Path, workdir: Path) -> StaPathResult:
+def sdf_timing(lib: Path, path: PathSpec, sdf: Path, workdir: Path, side_arcs_off: bool = False) -> StaPathResult:
     """The path timed from the SDF OpenSTA wrote (read back with ``read_sdf``, no SPEF)."""
     workdir = Path(workdir)
     verilog, _ = write_inputs(path, workdir)
-    script = _setup(lib, path, verilog) + [f"read_sdf {Path(sdf).resolve()}"] + _constraints(path) + _reports()
+    script = _setup(lib, path, verilog) + [f"read_sdf {Path(sdf).resolve()}"] + _constraints(path, side_arcs_off) + \
+        _reports()
     log = run_sta("\n".join(script) + "\n", workdir, f"sta_{path.name}_sdf")
     return StaPathResult({h: parse_path_report(log, f"@@path {h}") for h in ("rise", "fall")}, log, Path(sdf))
 
@@ -226,3 +241,18 @@ def same_condition(a: str, side: dict[str, int]) -> bool:
     expr = parse_function(a)
     pins = sorted(expr.pins() | set(side))
     return all(bool(expr.eval(s)) == all(s[p] == v for p, v in side.items()) for s in states(pins))
+
+
+def sensitised_arc(arcs: list[DcalcArc], side: dict[str, int], from_edge: str, to_edge: str) -> DcalcArc:
+    """The arc a cell's side state selects: the one ``when`` that holds under ``side``
+    (the arc with no ``when`` if the cell has none for this pin pair)."""
+    edge = [a for a in arcs if a.from_edge == from_edge and a.to_edge == to_edge]
+    held = [a for a in edge if a.cond and parse_function(a.cond).eval(side)]
+    if len(held) > 1:
+        raise ToolError(f"{len(held)} arcs hold under {side}: {', '.join(a.cond for a in held)}")
+    if held:
+        return held[0]
+    plain = [a for a in edge if not a.cond]
+    if len(plain) != 1:
+        raise ToolError(f"no arc {from_edge} -> {to_edge} holds under {side}")
+    return plain[0]
