@@ -316,18 +316,55 @@ def _summary(paths, offgrid, study, rnd=None) -> list[str]:
     return out
 
 
+RANDOM_BULLET = "* Random paths with fan-out"
+HEADINGS = {"paths": "## Timed paths vs one ngspice transient", "random": "## Random paths with fan-out",
+            "offgrid": "## Off-grid interpolation", "study": "## Choosing the refinement rule"}
+
+
+def _sections(text: str) -> dict[str, str]:
+    """The report's '## ' sections by heading line, each with its body."""
+    out = {}
+    for part in ("\n" + text).split("\n## ")[1:]:
+        head = "## " + part.split("\n", 1)[0]
+        out[head] = "## " + part.rstrip("\n")
+    return out
+
+
+def _carried(old: dict[str, str], key: str) -> list[str] | None:
+    for head, body in old.items():
+        if head.startswith(HEADINGS[key]):
+            return body.split("\n") + [""]
+    return None
+
+
 def write_report(build: Path, out: Path, notes: list[str] | None = None) -> Path:
+    """reports/timing.md from the JSON under ``build``.  A part whose JSON is not there (each
+    is written by its own, hours-long command) keeps its section from the report already at
+    ``out``, so that one part can be rerun and rewritten on its own; the summary then keeps
+    its earlier lines for those parts."""
     paths, offgrid, study, rnd = (_load(Path(build) / f) for f in ("paths.json", "offgrid.json", "study.json",
                                                                   "random.json"))
+    old = _sections(Path(out).read_text()) if Path(out).exists() else {}
     lines = ["# Timing proof: our Liberty in OpenSTA vs transistor-level ngspice", "",
              "Corner tt (mos_tt / res_typ, 25 C, 1.2 V). Every number below comes from this checkout's own ngspice "
-             "and OpenSTA runs (`python -m peakcurrent.timing all`, which ends by writing this file); the kit's index "
+             "and OpenSTA runs (`python -m peakcurrent.timing all`, which ends by writing this file; each part can "
+             "be rerun on its own: `study`, `offgrid`, `paths`, `random`, then `report`); the kit's index "
              "grids and header are inputs, its table values are not used.", ""]
-    lines += _summary(paths, offgrid, study, rnd)
+    summary = _summary(paths, offgrid, study, rnd)
+    if (paths is None or offgrid is None) and "## Summary" in old:
+        # parts not rerun keep their summary lines (and the notes that followed them)
+        kept = [x for x in old["## Summary"].split("\n")[2:] if not x.startswith(RANDOM_BULLET)]
+        new_random = [x for x in summary if x.startswith(RANDOM_BULLET)]
+        summary = ["## Summary", ""] + new_random + kept + [""]
+        notes = None
+    lines += summary
     lines += notes or []
     lines += [METHOD]
-    for part, fn in ((paths, _paths), (rnd, _random), (offgrid, _offgrid), (study, _study)):
+    for key, part, fn in (("paths", paths, _paths), ("random", rnd, _random), ("offgrid", offgrid, _offgrid),
+                          ("study", study, _study)):
         if part is not None:
             lines += fn(part) + [""]
-    atomic_write(Path(out), "\n".join(lines) + "\n")
+        else:
+            lines += _carried(old, key) or []
+    atomic_write(Path(out), "\n".join(lines).rstrip("\n") + "\n")
     return Path(out)
