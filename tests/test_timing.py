@@ -255,3 +255,17 @@ def test_side_inputs_arcs_are_disabled_on_request():
     assert "set_disable_timing -from A2 -to Y [get_cells u2]" in off
     assert "set_disable_timing -from TE_B -to Z [get_cells u5]" in off
     assert len(off) - len(plain) == sum(len(s.side) for s in p.stages)
+
+
+def test_timing_report_keeps_the_parts_not_rerun(tmp_path):
+    from peakcurrent.timing.report import write_report
+
+    out = tmp_path / "timing.md"
+    out.write_text("# old\n\n## Summary\n\n* Timed paths, kit grid: 4.72 %\n* Random paths with fan-out: old\n\n"
+                   "## How the comparisons are made\n\nold method\n\n## Timed paths vs one ngspice transient\n\n"
+                   "| path_a | 5.86 % |\n\n## Off-grid interpolation: OpenSTA vs direct ngspice\n\n17.81 %\n")
+    (tmp_path / "build").mkdir()
+    text = write_report(tmp_path / "build", out).read_text()
+    assert "* Timed paths, kit grid: 4.72 %" in text and "| path_a | 5.86 % |" in text and "17.81 %" in text
+    assert "old method" not in text and "## How the comparisons are made" in text  # the method is rewritten
+    assert "Random paths with fan-out: old" in text  # kept with its (carried) section

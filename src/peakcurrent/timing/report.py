@@ -353,8 +353,8 @@ def write_report(build: Path, out: Path, notes: list[str] | None = None) -> Path
     summary = _summary(paths, offgrid, study, rnd)
     if (paths is None or offgrid is None) and "## Summary" in old:
         # parts not rerun keep their summary lines (and the notes that followed them)
-        kept = [x for x in old["## Summary"].split("\n")[2:] if not x.startswith(RANDOM_BULLET)]
         new_random = [x for x in summary if x.startswith(RANDOM_BULLET)]
+        kept = [x for x in old["## Summary"].split("\n")[2:] if not (new_random and x.startswith(RANDOM_BULLET))]
         summary = ["## Summary", ""] + new_random + kept + [""]
         notes = None
     lines += summary
