@@ -131,7 +131,7 @@ def test_offgrid_interpolation_against_the_bound(timing_lib, kit, header):
 
 
 def test_random_paths_with_fanout_against_ngspice(timing_lib, kit, header):
-    """A small seeded sample of random paths (4-5 stages of path_b's cells, each stage with 0-3
+    """A small seeded sample of random paths (4-5 stages of the nine cells, each stage with 0-3
     real fan-out gates and a lumped load, input slew and end load inside the picked grid), driven
     by the library's own input waveform, against one ngspice transient each; the worst end error
     over the 6 path-edges is checked against the mission's bound and the aim (UNMET.toml rows

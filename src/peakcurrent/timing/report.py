@@ -140,6 +140,25 @@ def _random(data: dict) -> list[str]:
                        f"`report_edge_dcalc`): {', '.join(s['merged'])}. Over the other {h['n']} path-edges the worst "
                        f"end error is {_pct(h['worst'])} ({h['worst_at']}; end slew worst {_pct(h['slew_worst'])}, "
                        f"median {_pct(h['slew_median'])}).")
+    if ad and "no_fanout" in ad:
+        w, n = ad["summary"], ad["no_fanout"]["summary"]
+        ideal = wfs.get("ideal", {}).get("summary")
+        text = (f"* What remains after the waveform: with the '{data['adopted']}' library, end slew median "
+                f"{_pct(w['slew']['median'])} (signed {_pct(w['slew']['signed_median'], True)}), p90 "
+                f"{_pct(w['slew']['p90'])}, end arrival median {_pct(w['arrival']['median'])} (signed "
+                f"{_pct(w['arrival']['signed_median'], True)})")
+        if ideal and data["adopted"] != "ideal":
+            text += (f", against end slew median {_pct(ideal['slew']['median'])} (signed "
+                     f"{_pct(ideal['slew']['signed_median'], True)}) and end arrival median "
+                     f"{_pct(ideal['arrival']['median'])} (signed {_pct(ideal['arrival']['signed_median'], True)}) "
+                     "with the ideal ramp")
+        text += (f". The same paths without their fan-out gates (wires and lumped loads kept) give end slew median "
+                 f"{_pct(n['slew']['median'])} (signed {_pct(n['slew']['signed_median'], True)}), p90 "
+                 f"{_pct(n['slew']['p90'])}, end arrival median {_pct(n['arrival']['median'])} (signed "
+                 f"{_pct(n['arrival']['signed_median'], True)}): the difference is what the fan-out gates' "
+                 "transistors load beyond the Liberty pin capacitance OpenSTA gives them (receiver capacitance, "
+                 "whose Miller part moves with the gate's own switching), a separate piece of work.")
+        out.append(text)
     if ad and "converged" in ad:
         out.append(f"* The transients are converged: {ad['converge_paths']} of the paths rerun with a 4 x finer step and "
                    f"10 x tighter reltol move no end arrival or slew by more than {_pct(ad['converged'])}.")

@@ -73,8 +73,8 @@ in a process pool.
 (inv_1, nand2_1, xor2_1, ebufn_2, buf_8 on a reduced grid; the nine cells of the timed
 paths path_a and path_b on the refined grid), writes its Liberty, and checks: structure re-read with
 liberty-parser, OpenSTA reads every Liberty, SPEF and SDF with no warning, Yosys maps
-a small design (logic and a tristate bus), timed paths and off-grid points against
-transistor-level ngspice, median delay and power errors against the kit, the solver
+a small design (logic and a tristate bus), timed paths, three seeded random paths with
+fan-out gates and off-grid points against transistor-level ngspice, median delay and power errors against the kit, the solver
 against ngspice (including the full-grid proof's worst point), the bench's baseline with a change set, the limits with their ngspice
 playback, and the planted faults (rise/fall swapped, a unit off by 1000, a wrong
 timing sense, one transistor's length doubled, C_load·Vdd² on fall, buf_8's output
@@ -134,6 +134,7 @@ are written in sorted order: the same run with any `--jobs` gives the same bytes
 | `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, the NumPy solver against ngspice at the reduced supply, `reports/dvfs_stack.md` |
 | `peakcurrent solver {tables,accuracy,speed,report}` | the NumPy MNA solver: device I-V/C-V tables swept once per corner, replay of the timed arcs, accuracy against ngspice at unseen points, speed, `reports/solver.md`; `peakcurrent bench --engine solver` uses it as the bench's fast mode |
 | `peakcurrent timing all` | timed paths of our cells with project-written SPEF wires vs one transistor-level ngspice transient, OpenSTA's SDF read back, off-grid interpolation vs ngspice and the grid rule, `reports/timing.md` |
+| `peakcurrent timing random` | seeded random paths (4-8 stages of the nine cells, 0-3 real fan-out gates and a lumped load per stage) with the library characterised with the ideal ramp and with the adopted input waveform, each path vs one transistor-level ngspice transient; `peakcurrent timing report` then rewrites that section of `reports/timing.md` |
 | `python3 benchmarks/throughput.py` | one ngspice process per point vs the project's chunked decks, side by side |
 | `python3 benchmarks/step_rule.py` | the maximum-time-step rule against a ten times finer reference |
 | `python3 -m peakcurrent.report.input_waveform` | the input shapes against a gate-driven stage and against a ten times finer step, `reports/driver_waveform.md` |
