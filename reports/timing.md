@@ -1,9 +1,10 @@
 # Timing proof: our Liberty in OpenSTA vs transistor-level ngspice
 
-Corner tt (mos_tt / res_typ, 25 C, 1.2 V). Every number below comes from this checkout's own ngspice and OpenSTA runs (`python -m peakcurrent.timing all`, which ends by writing this file); the kit's index grids and header are inputs, its table values are not used.
+Corner tt (mos_tt / res_typ, 25 C, 1.2 V). Every number below comes from this checkout's own ngspice and OpenSTA runs (`python -m peakcurrent.timing all`, which ends by writing this file; each part can be rerun on its own: `study`, `offgrid`, `paths`, `random`, then `report`); the kit's index grids and header are inputs, its table values are not used.
 
 ## Summary
 
+* Random paths with fan-out (12 paths, 24 path-edges): library characterised with the 'ideal' input waveform: end arrival worst 3.72 % (median 1.17 %), end slew worst 101.33 % (median 2.62 %); library characterised with the 'driver' input waveform: end arrival worst 5.26 % (median 1.33 %), end slew worst 120.79 % (median 2.38 %); adopted waveform ('driver') worst 120.79 %: mission's 10 % **not met**, aim 5 % **not met** (section "Random paths with fan-out").
 * Timed paths, kit grid: worst arrival error at the path end 4.72 %; worst path error (arrival or end slew) 8.83 % (path_c); within the mission's 10 %: path_a, path_b, path_c of 3.
 * Timed paths, refined grid: worst arrival error at the path end 2.25 %; worst path error (arrival or end slew) 10.06 % (path_a); within the mission's 10 %: path_b, path_c of 3.
   **Not met** on the refined grid: path_a, by its end slew (the arrival is met); the measured reason is under "Where the remaining end-slew error comes from": OpenSTA's wire model behind the strong buf_8 driver, not the Liberty tables.
@@ -165,6 +166,97 @@ Per pin, refined grid (arrival ns and slew ns, OpenSTA vs ngspice):
 
 </details>
 
+## Random paths with fan-out vs one ngspice transient
+
+12 paths drawn with seed 1 (`peakcurrent timing random`; `src/peakcurrent/timing/random_paths.py`): 4-8 stages of the nine cells, each entered by an input drawn among its sensitising side states; each stage drives 0-3 extra fan-out gates (any of the nine cells at transistor level in ngspice, their Liberty pin capacitance in OpenSTA; their own side inputs at a sensitising state, so they switch) and a lumped load log-uniform between the driver's first load index and a quarter of its last; input slew and end load log-uniform over the first cell's slew index and the last cell's load index. Wires: 2-segment RC ladder per net: R = 100 + 100 ohm (driver to load), C = 2 + 4 + 2 fF to ground (at the driver pin, inner node(s), load pin); 200 ohm, 8 fF in all; fan-out branches: 50 ohm and 1 fF from the net's far end to each fan-out pin; the lumped load at the net's far end; all of it in the SPEF and the deck alike. Cells characterised: inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8, on the run's grid (loads at 0.1, 0.25, 0.5 of the first 1 interval(s); slews at 0.5 of the first 1 interval(s)).
+
+OpenSTA is given the side constants by `set_case_analysis` and, for every path stage, `set_disable_timing -from <side input> -to <output>`: this OpenSTA's delay calculator merges into an output pin the slew of arcs from constant inputs, computed at a zero input slew, and such an arc can be slower than the path's own (measured: an o21ai_1 entered by B1 with A1 = 1, A2 = 0 ends a path with the slew of its A2 fall -> Y rise arc, 0.564 ns, where its B1 arc gives 0.283 ns and ngspice 0.307 ns); OpenSTA's later releases skip constant pins in the delay calculator, which is what the disables reproduce. The figures with case analysis alone are given beside.
+
+The transistor-level input port is driven the way the library assumes: with the input waveform the library was characterised with (`[sim] input_waveform`), built by the same code as the characterisation decks' stimulus at the path's input slew; OpenSTA is given that slew (`set_input_transition`). Time step 2.5 ps at most.
+
+Error = (OpenSTA - ngspice) / ngspice at the output port, per path-edge (24 = 12 paths x rising and falling input). Bound (mission) 10 % worst, aim 5 %.
+
+| library input waveform | path-edges | end arrival median / p90 / worst | end slew median / p90 / worst | signed median arrival / slew | path-edges within 10 % | within 5 % |
+|---|---|---|---|---|---|---|
+| ideal | 24 | 1.17 % / 3.29 % / **3.72 %** | 2.62 % / 5.44 % / **101.33 %** | -0.26 % / -2.47 % | 23 | 19 |
+| driver (adopted) | 24 | 1.33 % / 3.90 % / **5.26 %** | 2.38 % / 5.94 % / **120.79 %** | +1.33 % / -2.04 % | 23 | 20 |
+| driver, same paths without the fan-out gates | 24 | 0.55 % / 2.60 % / **4.12 %** | 1.79 % / 3.99 % / **104.76 %** | +0.30 % / -1.57 % | 22 | 22 |
+
+* ideal: worst end arrival 3.72 % (rp1_12 input rise), worst end slew 101.33 % (rp1_10 input fall).
+  OpenSTA with case analysis alone (the side inputs' arcs left enabled): worst end error 101.33 % (rp1_10 input fall), median 3.00 %, p90 5.81 %.
+  End slews that OpenSTA takes from another arc of the last cell than the one its side state holds (that arc's table slew > 5 % above the held arc's, `report_edge_dcalc`): rp1_10 input fall, rp1_10 input rise. Over the other 22 path-edges the worst end error is 6.28 % (rp1_05 input rise; end slew worst 6.28 %, median 2.53 %).
+* driver: worst end arrival 5.26 % (rp1_04 input rise), worst end slew 120.79 % (rp1_10 input fall).
+  OpenSTA with case analysis alone (the side inputs' arcs left enabled): worst end error 120.79 % (rp1_10 input fall), median 2.94 %, p90 8.77 %.
+  End slews that OpenSTA takes from another arc of the last cell than the one its side state holds (that arc's table slew > 5 % above the held arc's, `report_edge_dcalc`): rp1_10 input fall, rp1_10 input rise. Over the other 22 path-edges the worst end error is 6.24 % (rp1_05 input rise; end slew worst 6.24 %, median 2.27 %).
+* What remains after the waveform: with the 'driver' library, end slew median 2.38 % (signed -2.04 %), p90 5.94 %, end arrival median 1.33 % (signed +1.33 %), against end slew median 2.62 % (signed -2.47 %) and end arrival median 1.17 % (signed -0.26 %) with the ideal ramp. The same paths without their fan-out gates (wires and lumped loads kept) give end slew median 1.79 % (signed -1.57 %), p90 3.99 %, end arrival median 0.55 % (signed +0.30 %): the difference is what the fan-out gates' transistors load beyond the Liberty pin capacitance OpenSTA gives them (receiver capacitance, whose Miller part moves with the gate's own switching), a separate piece of work.
+* The transients are converged: 2 of the paths rerun with a 4 x finer step and 10 x tighter reltol move no end arrival or slew by more than 0.03 %.
+
+OpenSTA keeps one slew per pin and edge: the largest over every arc into it, including arcs whose `when` the side constants make false and the default arc (the worst side state) that stands beside them; `set_disable_timing` on those arcs does not remove their slew in this OpenSTA either (measured on an xor2_1 that ends a path: its pin slew stays at the default arc's). A path that ends in such a cell therefore carries the slew of its slowest side state, by design of graph-based STA, not by an error of the tables; those path-edges are counted in every figure above and named here.
+
+Per path-edge (OpenSTA vs ngspice, ns):
+
+<details><summary>ideal</summary>
+
+| path | input slew / end load | input | end arrival | error | end slew | error |
+|---|---|---|---|---|---|---|
+| rp1_01: o21ai_1(B1,A1=1,A2=0) [inv_1.A, nand2_1.B, buf_8.A, 3.84 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, 21.3 fF] -> xor2_1(B,A=0) [25.9 fF] -> inv_1(A) [o21ai_1.B1, nor3_1.B, ebufn_2.A, 3.7 fF] -> nand2_1(A,B=1) [nand2_1.A, a21oi_1.B1, nand2_1.B, 25.5 fF] -> nor3_1(A,B=0,C=0) [o21ai_1.B1, 69 fF] | 2.07761 ns / 0.06243 pF | rise | 3.0541 vs 3.0200 | +1.13 % | 1.7879 vs 1.8054 | -0.97 % |
+| rp1_01: o21ai_1(B1,A1=1,A2=0) [inv_1.A, nand2_1.B, buf_8.A, 3.84 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, 21.3 fF] -> xor2_1(B,A=0) [25.9 fF] -> inv_1(A) [o21ai_1.B1, nor3_1.B, ebufn_2.A, 3.7 fF] -> nand2_1(A,B=1) [nand2_1.A, a21oi_1.B1, nand2_1.B, 25.5 fF] -> nor3_1(A,B=0,C=0) [o21ai_1.B1, 69 fF] | 2.07761 ns / 0.06243 pF | fall | 2.1842 vs 2.2429 | -2.62 % | 0.4370 vs 0.4604 | -5.08 % |
+| rp1_02: o21ai_1(B1,A1=1,A2=1) [mux2_1.A0, 65.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, 28.6 fF] -> xor2_1(A,B=1) [mux2_1.S, a21oi_1.A1, 9.8 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.A1, 46 fF] -> mux2_1(S,A0=1,A1=0) [3.07 fF] | 1.14345 ns / 0.018284 pF | rise | 2.0138 vs 1.9452 | +3.52 % | 0.1273 vs 0.1308 | -2.68 % |
+| rp1_02: o21ai_1(B1,A1=1,A2=1) [mux2_1.A0, 65.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, 28.6 fF] -> xor2_1(A,B=1) [mux2_1.S, a21oi_1.A1, 9.8 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.A1, 46 fF] -> mux2_1(S,A0=1,A1=0) [3.07 fF] | 1.14345 ns / 0.018284 pF | fall | 2.0608 vs 2.0301 | +1.51 % | 0.1043 vs 0.1050 | -0.71 % |
+| rp1_03: mux2_1(A1,A0=1,S=1) [mux2_1.A0, nand2_1.B, ebufn_2.A, 19.1 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.B, ebufn_2.A, a21oi_1.A1, 1.42 fF] -> nand2_1(B,A=1) [ebufn_2.A, ebufn_2.A, 7.67 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, inv_1.A, 46.7 fF] -> nor3_1(C,A=0,B=0) [ebufn_2.A, 3.38 fF] -> o21ai_1(A2,A1=0,B1=1) [xor2_1.B, ebufn_2.A, 64.1 fF] | 0.03891 ns / 0.015649 pF | rise | 1.6968 vs 1.7326 | -2.06 % | 0.5629 vs 0.5829 | -3.43 % |
+| rp1_03: mux2_1(A1,A0=1,S=1) [mux2_1.A0, nand2_1.B, ebufn_2.A, 19.1 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.B, ebufn_2.A, a21oi_1.A1, 1.42 fF] -> nand2_1(B,A=1) [ebufn_2.A, ebufn_2.A, 7.67 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, inv_1.A, 46.7 fF] -> nor3_1(C,A=0,B=0) [ebufn_2.A, 3.38 fF] -> o21ai_1(A2,A1=0,B1=1) [xor2_1.B, ebufn_2.A, 64.1 fF] | 0.03891 ns / 0.015649 pF | fall | 1.8431 vs 1.8372 | +0.32 % | 0.9773 vs 1.0013 | -2.39 % |
+| rp1_04: buf_8(A) [a21oi_1.B1, xor2_1.B, inv_1.A, 74.3 fF] -> o21ai_1(B1,A1=1,A2=1) [ebufn_2.A, o21ai_1.B1, inv_1.A, 2.89 fF] -> xor2_1(B,A=0) [ebufn_2.A, nand2_1.B, ebufn_2.A, 1.31 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.A, 3.93 fF] -> a21oi_1(A1,A2=1,B1=0) [mux2_1.A0, xor2_1.A, 1.02 fF] | 0.06738 ns / 0.011049 pF | rise | 0.9294 vs 0.8979 | +3.51 % | 0.2699 vs 0.2853 | -5.38 % |
+| rp1_04: buf_8(A) [a21oi_1.B1, xor2_1.B, inv_1.A, 74.3 fF] -> o21ai_1(B1,A1=1,A2=1) [ebufn_2.A, o21ai_1.B1, inv_1.A, 2.89 fF] -> xor2_1(B,A=0) [ebufn_2.A, nand2_1.B, ebufn_2.A, 1.31 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.A, 3.93 fF] -> a21oi_1(A1,A2=1,B1=0) [mux2_1.A0, xor2_1.A, 1.02 fF] | 0.06738 ns / 0.011049 pF | fall | 0.9631 vs 0.9716 | -0.88 % | 0.1924 vs 0.2018 | -4.64 % |
+| rp1_05: inv_1(A) [xor2_1.B, 22.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, ebufn_2.A, 15.3 fF] -> ebufn_2(A,TE_B=0) [17.1 fF] -> ebufn_2(A,TE_B=0) [o21ai_1.B1, nand2_1.B, buf_8.A, 12.3 fF] -> nand2_1(A,B=1) [inv_1.A, 3.04 fF] -> buf_8(A) [nand2_1.B, mux2_1.A0, nand2_1.A, 14.8 fF] -> o21ai_1(B1,A1=1,A2=0) [o21ai_1.A2, xor2_1.A, 23 fF] | 0.1114 ns / 0.012904 pF | rise | 1.3863 vs 1.3961 | -0.70 % | 0.2877 vs 0.3069 | -6.28 % |
+| rp1_05: inv_1(A) [xor2_1.B, 22.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, ebufn_2.A, 15.3 fF] -> ebufn_2(A,TE_B=0) [17.1 fF] -> ebufn_2(A,TE_B=0) [o21ai_1.B1, nand2_1.B, buf_8.A, 12.3 fF] -> nand2_1(A,B=1) [inv_1.A, 3.04 fF] -> buf_8(A) [nand2_1.B, mux2_1.A0, nand2_1.A, 14.8 fF] -> o21ai_1(B1,A1=1,A2=0) [o21ai_1.A2, xor2_1.A, 23 fF] | 0.1114 ns / 0.012904 pF | fall | 1.2199 vs 1.2548 | -2.79 % | 0.3308 vs 0.3375 | -2.00 % |
+| rp1_06: xor2_1(A,B=1) [2.4 fF] -> inv_1(A) [nor3_1.A, 3.86 fF] -> nor3_1(C,A=0,B=0) [nand2_1.B, ebufn_2.A, 30.4 fF] -> mux2_1(S,A0=0,A1=1) [mux2_1.A1, a21oi_1.B1, buf_8.A, 8.67 fF] -> mux2_1(A1,A0=1,S=1) [8.24 fF] -> xor2_1(A,B=0) [nand2_1.B, 29.7 fF] -> o21ai_1(B1,A1=1,A2=1) [buf_8.A, 9.67 fF] -> mux2_1(S,A0=1,A1=0) [64.5 fF] | 0.13332 ns / 0.005387 pF | rise | 1.7615 vs 1.7294 | +1.86 % | 0.2481 vs 0.2501 | -0.80 % |
+| rp1_06: xor2_1(A,B=1) [2.4 fF] -> inv_1(A) [nor3_1.A, 3.86 fF] -> nor3_1(C,A=0,B=0) [nand2_1.B, ebufn_2.A, 30.4 fF] -> mux2_1(S,A0=0,A1=1) [mux2_1.A1, a21oi_1.B1, buf_8.A, 8.67 fF] -> mux2_1(A1,A0=1,S=1) [8.24 fF] -> xor2_1(A,B=0) [nand2_1.B, 29.7 fF] -> o21ai_1(B1,A1=1,A2=1) [buf_8.A, 9.67 fF] -> mux2_1(S,A0=1,A1=0) [64.5 fF] | 0.13332 ns / 0.005387 pF | fall | 2.4449 vs 2.4365 | +0.35 % | 0.3204 vs 0.3306 | -3.08 % |
+| rp1_07: ebufn_2(A,TE_B=0) [nand2_1.B, mux2_1.S, nand2_1.B, 11.9 fF] -> a21oi_1(A1,A2=1,B1=0) [xor2_1.A, buf_8.A, buf_8.A, 14.9 fF] -> ebufn_2(A,TE_B=0) [xor2_1.B, o21ai_1.A2, 20.4 fF] -> mux2_1(S,A0=1,A1=0) [nand2_1.A, buf_8.A, mux2_1.S, 4.73 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, a21oi_1.A2, 29.2 fF] -> inv_1(A) [8.42 fF] -> xor2_1(B,A=1) [nor3_1.B, mux2_1.S, a21oi_1.B1, 49.8 fF] | 0.0202 ns / 0.005647 pF | rise | 1.9806 vs 1.9778 | +0.14 % | 0.6663 vs 0.6830 | -2.45 % |
+| rp1_07: ebufn_2(A,TE_B=0) [nand2_1.B, mux2_1.S, nand2_1.B, 11.9 fF] -> a21oi_1(A1,A2=1,B1=0) [xor2_1.A, buf_8.A, buf_8.A, 14.9 fF] -> ebufn_2(A,TE_B=0) [xor2_1.B, o21ai_1.A2, 20.4 fF] -> mux2_1(S,A0=1,A1=0) [nand2_1.A, buf_8.A, mux2_1.S, 4.73 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, a21oi_1.A2, 29.2 fF] -> inv_1(A) [8.42 fF] -> xor2_1(B,A=1) [nor3_1.B, mux2_1.S, a21oi_1.B1, 49.8 fF] | 0.0202 ns / 0.005647 pF | fall | 1.9125 vs 1.8962 | +0.86 % | 0.4622 vs 0.4740 | -2.49 % |
+| rp1_08: a21oi_1(B1,A1=1,A2=0) [nor3_1.A, 13.7 fF] -> ebufn_2(A,TE_B=0) [44.4 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.B1, 6 fF] -> mux2_1(A0,A1=0,S=0) [o21ai_1.A2, 7.84 fF] -> ebufn_2(A,TE_B=0) [11.5 fF] | 0.29277 ns / 0.034023 pF | rise | 0.9945 vs 0.9941 | +0.04 % | 0.1591 vs 0.1608 | -1.07 % |
+| rp1_08: a21oi_1(B1,A1=1,A2=0) [nor3_1.A, 13.7 fF] -> ebufn_2(A,TE_B=0) [44.4 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.B1, 6 fF] -> mux2_1(A0,A1=0,S=0) [o21ai_1.A2, 7.84 fF] -> ebufn_2(A,TE_B=0) [11.5 fF] | 0.29277 ns / 0.034023 pF | fall | 1.2461 vs 1.2524 | -0.51 % | 0.2284 vs 0.2345 | -2.57 % |
+| rp1_09: ebufn_2(A,TE_B=0) [xor2_1.A, ebufn_2.A, 62.3 fF] -> inv_1(A) [nor3_1.A, a21oi_1.B1, 2.96 fF] -> o21ai_1(A1,A2=0,B1=1) [buf_8.A, a21oi_1.B1, o21ai_1.B1, 9.82 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, buf_8.A, 51.4 fF] -> nand2_1(A,B=1) [xor2_1.A, inv_1.A, 1.95 fF] -> buf_8(A) [o21ai_1.B1, nand2_1.B, 5.86 fF] -> mux2_1(A1,A0=0,S=1) [1.22 fF] | 0.04384 ns / 0.002986 pF | rise | 1.8892 vs 1.9014 | -0.64 % | 0.0594 vs 0.0620 | -4.16 % |
+| rp1_09: ebufn_2(A,TE_B=0) [xor2_1.A, ebufn_2.A, 62.3 fF] -> inv_1(A) [nor3_1.A, a21oi_1.B1, 2.96 fF] -> o21ai_1(A1,A2=0,B1=1) [buf_8.A, a21oi_1.B1, o21ai_1.B1, 9.82 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, buf_8.A, 51.4 fF] -> nand2_1(A,B=1) [xor2_1.A, inv_1.A, 1.95 fF] -> buf_8(A) [o21ai_1.B1, nand2_1.B, 5.86 fF] -> mux2_1(A1,A0=0,S=1) [1.22 fF] | 0.04384 ns / 0.002986 pF | fall | 1.4301 vs 1.4511 | -1.45 % | 0.0606 vs 0.0618 | -1.85 % |
+| rp1_10: o21ai_1(A2,A1=0,B1=1) [buf_8.A, 61.5 fF] -> buf_8(A) [73.4 fF] -> ebufn_2(A,TE_B=0) [ebufn_2.A, a21oi_1.B1, 5.93 fF] -> inv_1(A) [4.74 fF] -> nand2_1(A,B=1) [xor2_1.A, nor3_1.B, nor3_1.C, 1.52 fF] -> nor3_1(C,A=0,B=0) [o21ai_1.B1, inv_1.A, 1.16 fF] -> xor2_1(A,B=0) [mux2_1.S, 1.96 fF] | 0.12327 ns / 0.00112 pF | rise | 1.6609 vs 1.6611 | -0.01 % | 0.1894 vs 0.1796 | +5.47 % |
+| rp1_10: o21ai_1(A2,A1=0,B1=1) [buf_8.A, 61.5 fF] -> buf_8(A) [73.4 fF] -> ebufn_2(A,TE_B=0) [ebufn_2.A, a21oi_1.B1, 5.93 fF] -> inv_1(A) [4.74 fF] -> nand2_1(A,B=1) [xor2_1.A, nor3_1.B, nor3_1.C, 1.52 fF] -> nor3_1(C,A=0,B=0) [o21ai_1.B1, inv_1.A, 1.16 fF] -> xor2_1(A,B=0) [mux2_1.S, 1.96 fF] | 0.12327 ns / 0.00112 pF | fall | 1.6576 vs 1.6775 | -1.18 % | 0.1440 vs 0.0715 | +101.33 % |
+| rp1_11: inv_1(A) [5.99 fF] -> nand2_1(A,B=1) [buf_8.A, 3.92 fF] -> ebufn_2(A,TE_B=0) [inv_1.A, xor2_1.B, 6.75 fF] -> nor3_1(A,B=0,C=0) [buf_8.A, ebufn_2.A, 4.3 fF] -> mux2_1(S,A0=1,A1=0) [5.31 fF] | 0.09815 ns / 0.146587 pF | rise | 1.1444 vs 1.1577 | -1.15 % | 0.6495 vs 0.6698 | -3.03 % |
+| rp1_11: inv_1(A) [5.99 fF] -> nand2_1(A,B=1) [buf_8.A, 3.92 fF] -> ebufn_2(A,TE_B=0) [inv_1.A, xor2_1.B, 6.75 fF] -> nor3_1(A,B=0,C=0) [buf_8.A, ebufn_2.A, 4.3 fF] -> mux2_1(S,A0=1,A1=0) [5.31 fF] | 0.09815 ns / 0.146587 pF | fall | 1.4419 vs 1.4111 | +2.18 % | 0.4986 vs 0.5007 | -0.42 % |
+| rp1_12: a21oi_1(B1,A1=0,A2=1) [54.7 fF] -> inv_1(A) [buf_8.A, nand2_1.A, 7.48 fF] -> nand2_1(B,A=1) [15.3 fF] -> o21ai_1(B1,A1=1,A2=0) [32.7 fF] -> inv_1(A) [ebufn_2.A, o21ai_1.B1, inv_1.A, 19.9 fF] -> mux2_1(S,A0=1,A1=0) [1.11 fF] | 0.02565 ns / 0.244956 pF | rise | 1.9084 vs 1.9820 | -3.72 % | 1.0274 vs 1.0593 | -3.01 % |
+| rp1_12: a21oi_1(B1,A1=0,A2=1) [54.7 fF] -> inv_1(A) [buf_8.A, nand2_1.A, 7.48 fF] -> nand2_1(B,A=1) [15.3 fF] -> o21ai_1(B1,A1=1,A2=0) [32.7 fF] -> inv_1(A) [ebufn_2.A, o21ai_1.B1, inv_1.A, 19.9 fF] -> mux2_1(S,A0=1,A1=0) [1.11 fF] | 0.02565 ns / 0.244956 pF | fall | 2.2102 vs 2.2486 | -1.71 % | 0.7860 vs 0.7893 | -0.42 % |
+
+</details>
+
+<details><summary>driver</summary>
+
+| path | input slew / end load | input | end arrival | error | end slew | error |
+|---|---|---|---|---|---|---|
+| rp1_01: o21ai_1(B1,A1=1,A2=0) [inv_1.A, nand2_1.B, buf_8.A, 3.84 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, 21.3 fF] -> xor2_1(B,A=0) [25.9 fF] -> inv_1(A) [o21ai_1.B1, nor3_1.B, ebufn_2.A, 3.7 fF] -> nand2_1(A,B=1) [nand2_1.A, a21oi_1.B1, nand2_1.B, 25.5 fF] -> nor3_1(A,B=0,C=0) [o21ai_1.B1, 69 fF] | 2.07761 ns / 0.06243 pF | rise | 3.0822 vs 3.0113 | +2.35 % | 1.7880 vs 1.8054 | -0.96 % |
+| rp1_01: o21ai_1(B1,A1=1,A2=0) [inv_1.A, nand2_1.B, buf_8.A, 3.84 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, 21.3 fF] -> xor2_1(B,A=0) [25.9 fF] -> inv_1(A) [o21ai_1.B1, nor3_1.B, ebufn_2.A, 3.7 fF] -> nand2_1(A,B=1) [nand2_1.A, a21oi_1.B1, nand2_1.B, 25.5 fF] -> nor3_1(A,B=0,C=0) [o21ai_1.B1, 69 fF] | 2.07761 ns / 0.06243 pF | fall | 2.2258 vs 2.2204 | +0.24 % | 0.4518 vs 0.4605 | -1.88 % |
+| rp1_02: o21ai_1(B1,A1=1,A2=1) [mux2_1.A0, 65.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, 28.6 fF] -> xor2_1(A,B=1) [mux2_1.S, a21oi_1.A1, 9.8 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.A1, 46 fF] -> mux2_1(S,A0=1,A1=0) [3.07 fF] | 1.14345 ns / 0.018284 pF | rise | 2.0811 vs 1.9890 | +4.63 % | 0.1277 vs 0.1308 | -2.39 % |
+| rp1_02: o21ai_1(B1,A1=1,A2=1) [mux2_1.A0, 65.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, 28.6 fF] -> xor2_1(A,B=1) [mux2_1.S, a21oi_1.A1, 9.8 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.A1, 46 fF] -> mux2_1(S,A0=1,A1=0) [3.07 fF] | 1.14345 ns / 0.018284 pF | fall | 2.0993 vs 2.0467 | +2.57 % | 0.1046 vs 0.1050 | -0.36 % |
+| rp1_03: mux2_1(A1,A0=1,S=1) [mux2_1.A0, nand2_1.B, ebufn_2.A, 19.1 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.B, ebufn_2.A, a21oi_1.A1, 1.42 fF] -> nand2_1(B,A=1) [ebufn_2.A, ebufn_2.A, 7.67 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, inv_1.A, 46.7 fF] -> nor3_1(C,A=0,B=0) [ebufn_2.A, 3.38 fF] -> o21ai_1(A2,A1=0,B1=1) [xor2_1.B, ebufn_2.A, 64.1 fF] | 0.03891 ns / 0.015649 pF | rise | 1.7450 vs 1.7371 | +0.45 % | 0.5737 vs 0.5828 | -1.56 % |
+| rp1_03: mux2_1(A1,A0=1,S=1) [mux2_1.A0, nand2_1.B, ebufn_2.A, 19.1 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.B, ebufn_2.A, a21oi_1.A1, 1.42 fF] -> nand2_1(B,A=1) [ebufn_2.A, ebufn_2.A, 7.67 fF] -> ebufn_2(A,TE_B=0) [nor3_1.C, inv_1.A, 46.7 fF] -> nor3_1(C,A=0,B=0) [ebufn_2.A, 3.38 fF] -> o21ai_1(A2,A1=0,B1=1) [xor2_1.B, ebufn_2.A, 64.1 fF] | 0.03891 ns / 0.015649 pF | fall | 1.8716 vs 1.8391 | +1.77 % | 0.9774 vs 1.0013 | -2.38 % |
+| rp1_04: buf_8(A) [a21oi_1.B1, xor2_1.B, inv_1.A, 74.3 fF] -> o21ai_1(B1,A1=1,A2=1) [ebufn_2.A, o21ai_1.B1, inv_1.A, 2.89 fF] -> xor2_1(B,A=0) [ebufn_2.A, nand2_1.B, ebufn_2.A, 1.31 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.A, 3.93 fF] -> a21oi_1(A1,A2=1,B1=0) [mux2_1.A0, xor2_1.A, 1.02 fF] | 0.06738 ns / 0.011049 pF | rise | 0.9506 vs 0.9031 | +5.26 % | 0.2703 vs 0.2853 | -5.26 % |
+| rp1_04: buf_8(A) [a21oi_1.B1, xor2_1.B, inv_1.A, 74.3 fF] -> o21ai_1(B1,A1=1,A2=1) [ebufn_2.A, o21ai_1.B1, inv_1.A, 2.89 fF] -> xor2_1(B,A=0) [ebufn_2.A, nand2_1.B, ebufn_2.A, 1.31 fF] -> mux2_1(S,A0=0,A1=1) [nand2_1.A, 3.93 fF] -> a21oi_1(A1,A2=1,B1=0) [mux2_1.A0, xor2_1.A, 1.02 fF] | 0.06738 ns / 0.011049 pF | fall | 0.9857 vs 0.9743 | +1.17 % | 0.1963 vs 0.2018 | -2.72 % |
+| rp1_05: inv_1(A) [xor2_1.B, 22.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, ebufn_2.A, 15.3 fF] -> ebufn_2(A,TE_B=0) [17.1 fF] -> ebufn_2(A,TE_B=0) [o21ai_1.B1, nand2_1.B, buf_8.A, 12.3 fF] -> nand2_1(A,B=1) [inv_1.A, 3.04 fF] -> buf_8(A) [nand2_1.B, mux2_1.A0, nand2_1.A, 14.8 fF] -> o21ai_1(B1,A1=1,A2=0) [o21ai_1.A2, xor2_1.A, 23 fF] | 0.1114 ns / 0.012904 pF | rise | 1.4402 vs 1.4132 | +1.91 % | 0.2878 vs 0.3069 | -6.24 % |
+| rp1_05: inv_1(A) [xor2_1.B, 22.9 fF] -> a21oi_1(B1,A1=0,A2=0) [nand2_1.A, ebufn_2.A, 15.3 fF] -> ebufn_2(A,TE_B=0) [17.1 fF] -> ebufn_2(A,TE_B=0) [o21ai_1.B1, nand2_1.B, buf_8.A, 12.3 fF] -> nand2_1(A,B=1) [inv_1.A, 3.04 fF] -> buf_8(A) [nand2_1.B, mux2_1.A0, nand2_1.A, 14.8 fF] -> o21ai_1(B1,A1=1,A2=0) [o21ai_1.A2, xor2_1.A, 23 fF] | 0.1114 ns / 0.012904 pF | fall | 1.2707 vs 1.2621 | +0.68 % | 0.3310 vs 0.3375 | -1.92 % |
+| rp1_06: xor2_1(A,B=1) [2.4 fF] -> inv_1(A) [nor3_1.A, 3.86 fF] -> nor3_1(C,A=0,B=0) [nand2_1.B, ebufn_2.A, 30.4 fF] -> mux2_1(S,A0=0,A1=1) [mux2_1.A1, a21oi_1.B1, buf_8.A, 8.67 fF] -> mux2_1(A1,A0=1,S=1) [8.24 fF] -> xor2_1(A,B=0) [nand2_1.B, 29.7 fF] -> o21ai_1(B1,A1=1,A2=1) [buf_8.A, 9.67 fF] -> mux2_1(S,A0=1,A1=0) [64.5 fF] | 0.13332 ns / 0.005387 pF | rise | 1.8133 vs 1.7387 | +4.29 % | 0.2487 vs 0.2501 | -0.56 % |
+| rp1_06: xor2_1(A,B=1) [2.4 fF] -> inv_1(A) [nor3_1.A, 3.86 fF] -> nor3_1(C,A=0,B=0) [nand2_1.B, ebufn_2.A, 30.4 fF] -> mux2_1(S,A0=0,A1=1) [mux2_1.A1, a21oi_1.B1, buf_8.A, 8.67 fF] -> mux2_1(A1,A0=1,S=1) [8.24 fF] -> xor2_1(A,B=0) [nand2_1.B, 29.7 fF] -> o21ai_1(B1,A1=1,A2=1) [buf_8.A, 9.67 fF] -> mux2_1(S,A0=1,A1=0) [64.5 fF] | 0.13332 ns / 0.005387 pF | fall | 2.4857 vs 2.4392 | +1.90 % | 0.3207 vs 0.3306 | -2.99 % |
+| rp1_07: ebufn_2(A,TE_B=0) [nand2_1.B, mux2_1.S, nand2_1.B, 11.9 fF] -> a21oi_1(A1,A2=1,B1=0) [xor2_1.A, buf_8.A, buf_8.A, 14.9 fF] -> ebufn_2(A,TE_B=0) [xor2_1.B, o21ai_1.A2, 20.4 fF] -> mux2_1(S,A0=1,A1=0) [nand2_1.A, buf_8.A, mux2_1.S, 4.73 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, a21oi_1.A2, 29.2 fF] -> inv_1(A) [8.42 fF] -> xor2_1(B,A=1) [nor3_1.B, mux2_1.S, a21oi_1.B1, 49.8 fF] | 0.0202 ns / 0.005647 pF | rise | 2.0208 vs 1.9808 | +2.02 % | 0.6667 vs 0.6830 | -2.39 % |
+| rp1_07: ebufn_2(A,TE_B=0) [nand2_1.B, mux2_1.S, nand2_1.B, 11.9 fF] -> a21oi_1(A1,A2=1,B1=0) [xor2_1.A, buf_8.A, buf_8.A, 14.9 fF] -> ebufn_2(A,TE_B=0) [xor2_1.B, o21ai_1.A2, 20.4 fF] -> mux2_1(S,A0=1,A1=0) [nand2_1.A, buf_8.A, mux2_1.S, 4.73 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, a21oi_1.A2, 29.2 fF] -> inv_1(A) [8.42 fF] -> xor2_1(B,A=1) [nor3_1.B, mux2_1.S, a21oi_1.B1, 49.8 fF] | 0.0202 ns / 0.005647 pF | fall | 1.9389 vs 1.8977 | +2.17 % | 0.4638 vs 0.4740 | -2.16 % |
+| rp1_08: a21oi_1(B1,A1=1,A2=0) [nor3_1.A, 13.7 fF] -> ebufn_2(A,TE_B=0) [44.4 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.B1, 6 fF] -> mux2_1(A0,A1=0,S=0) [o21ai_1.A2, 7.84 fF] -> ebufn_2(A,TE_B=0) [11.5 fF] | 0.29277 ns / 0.034023 pF | rise | 1.0141 vs 1.0117 | +0.24 % | 0.1592 vs 0.1608 | -1.02 % |
+| rp1_08: a21oi_1(B1,A1=1,A2=0) [nor3_1.A, 13.7 fF] -> ebufn_2(A,TE_B=0) [44.4 fF] -> ebufn_2(A,TE_B=0) [a21oi_1.B1, 6 fF] -> mux2_1(A0,A1=0,S=0) [o21ai_1.A2, 7.84 fF] -> ebufn_2(A,TE_B=0) [11.5 fF] | 0.29277 ns / 0.034023 pF | fall | 1.2690 vs 1.2643 | +0.37 % | 0.2285 vs 0.2344 | -2.50 % |
+| rp1_09: ebufn_2(A,TE_B=0) [xor2_1.A, ebufn_2.A, 62.3 fF] -> inv_1(A) [nor3_1.A, a21oi_1.B1, 2.96 fF] -> o21ai_1(A1,A2=0,B1=1) [buf_8.A, a21oi_1.B1, o21ai_1.B1, 9.82 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, buf_8.A, 51.4 fF] -> nand2_1(A,B=1) [xor2_1.A, inv_1.A, 1.95 fF] -> buf_8(A) [o21ai_1.B1, nand2_1.B, 5.86 fF] -> mux2_1(A1,A0=0,S=1) [1.22 fF] | 0.04384 ns / 0.002986 pF | rise | 1.9275 vs 1.9061 | +1.12 % | 0.0594 vs 0.0620 | -4.09 % |
+| rp1_09: ebufn_2(A,TE_B=0) [xor2_1.A, ebufn_2.A, 62.3 fF] -> inv_1(A) [nor3_1.A, a21oi_1.B1, 2.96 fF] -> o21ai_1(A1,A2=0,B1=1) [buf_8.A, a21oi_1.B1, o21ai_1.B1, 9.82 fF] -> ebufn_2(A,TE_B=0) [xor2_1.A, buf_8.A, 51.4 fF] -> nand2_1(A,B=1) [xor2_1.A, inv_1.A, 1.95 fF] -> buf_8(A) [o21ai_1.B1, nand2_1.B, 5.86 fF] -> mux2_1(A1,A0=0,S=1) [1.22 fF] | 0.04384 ns / 0.002986 pF | fall | 1.4605 vs 1.4535 | +0.49 % | 0.0608 vs 0.0618 | -1.63 % |
+| rp1_10: o21ai_1(A2,A1=0,B1=1) [buf_8.A, 61.5 fF] -> buf_8(A) [73.4 fF] -> ebufn_2(A,TE_B=0) [ebufn_2.A, a21oi_1.B1, 5.93 fF] -> inv_1(A) [4.74 fF] -> nand2_1(A,B=1) [xor2_1.A, nor3_1.B, nor3_1.C, 1.52 fF] -> nor3_1(C,A=0,B=0) [o21ai_1.B1, inv_1.A, 1.16 fF] -> xor2_1(A,B=0) [mux2_1.S, 1.96 fF] | 0.12327 ns / 0.00112 pF | rise | 1.6930 vs 1.6710 | +1.31 % | 0.1960 vs 0.1796 | +9.16 % |
+| rp1_10: o21ai_1(A2,A1=0,B1=1) [buf_8.A, 61.5 fF] -> buf_8(A) [73.4 fF] -> ebufn_2(A,TE_B=0) [ebufn_2.A, a21oi_1.B1, 5.93 fF] -> inv_1(A) [4.74 fF] -> nand2_1(A,B=1) [xor2_1.A, nor3_1.B, nor3_1.C, 1.52 fF] -> nor3_1(C,A=0,B=0) [o21ai_1.B1, inv_1.A, 1.16 fF] -> xor2_1(A,B=0) [mux2_1.S, 1.96 fF] | 0.12327 ns / 0.00112 pF | fall | 1.6974 vs 1.6837 | +0.81 % | 0.1579 vs 0.0715 | +120.79 % |
+| rp1_11: inv_1(A) [5.99 fF] -> nand2_1(A,B=1) [buf_8.A, 3.92 fF] -> ebufn_2(A,TE_B=0) [inv_1.A, xor2_1.B, 6.75 fF] -> nor3_1(A,B=0,C=0) [buf_8.A, ebufn_2.A, 4.3 fF] -> mux2_1(S,A0=1,A1=0) [5.31 fF] | 0.09815 ns / 0.146587 pF | rise | 1.1851 vs 1.1695 | +1.34 % | 0.6498 vs 0.6698 | -3.00 % |
+| rp1_11: inv_1(A) [5.99 fF] -> nand2_1(A,B=1) [buf_8.A, 3.92 fF] -> ebufn_2(A,TE_B=0) [inv_1.A, xor2_1.B, 6.75 fF] -> nor3_1(A,B=0,C=0) [buf_8.A, ebufn_2.A, 4.3 fF] -> mux2_1(S,A0=1,A1=0) [5.31 fF] | 0.09815 ns / 0.146587 pF | fall | 1.4588 vs 1.4165 | +2.99 % | 0.4988 vs 0.5007 | -0.38 % |
+| rp1_12: a21oi_1(B1,A1=0,A2=1) [54.7 fF] -> inv_1(A) [buf_8.A, nand2_1.A, 7.48 fF] -> nand2_1(B,A=1) [15.3 fF] -> o21ai_1(B1,A1=1,A2=0) [32.7 fF] -> inv_1(A) [ebufn_2.A, o21ai_1.B1, inv_1.A, 19.9 fF] -> mux2_1(S,A0=1,A1=0) [1.11 fF] | 0.02565 ns / 0.244956 pF | rise | 1.9776 vs 1.9862 | -0.43 % | 1.0275 vs 1.0593 | -3.00 % |
+| rp1_12: a21oi_1(B1,A1=0,A2=1) [54.7 fF] -> inv_1(A) [buf_8.A, nand2_1.A, 7.48 fF] -> nand2_1(B,A=1) [15.3 fF] -> o21ai_1(B1,A1=1,A2=0) [32.7 fF] -> inv_1(A) [ebufn_2.A, o21ai_1.B1, inv_1.A, 19.9 fF] -> mux2_1(S,A0=1,A1=0) [1.11 fF] | 0.02565 ns / 0.244956 pF | fall | 2.2658 vs 2.2500 | +0.70 % | 0.7861 vs 0.7893 | -0.41 % |
+
+</details>
+
 
 ## Off-grid interpolation: OpenSTA vs direct ngspice
 
@@ -252,5 +344,3 @@ Worst point of the densest candidates: loads at 0.05, 0.15, 0.35, 0.65 of the fi
 Worst point of the densest candidates: loads at 0.05, 0.1, 0.25, 0.5, 0.75 of the first 1 interval(s); slews at 0.1, 0.25, 0.5, 0.75 of the first 1 interval(s): delay of sg13g2_inv_1 A fall -> Y rise at slew 1.8163 ns, load 0.079126 pF; loads at 0.05, 0.1, 0.15, 0.25, 0.35, 0.5, 0.65, 0.75 of the first 1 interval(s); slews at 0.1, 0.25, 0.5, 0.75 of the first 1 interval(s): delay of sg13g2_inv_1 A fall -> Y rise at slew 1.8163 ns, load 0.079126 pF.
 
 Reading the two rounds: on the kit grid every load interval but the first is already within 2.64 %, so only the first intervals are refined; loads alone get no better than 7.30 % / 8.67 % (loads at 0.1, 0.25, 0.5 of the first 1 interval(s)) because the worst points left have fast input slews (first slew interval); loads and slews together meet the bound. **Chosen rule** = the cheapest candidate within 5 %: loads at 0.1, 0.25, 0.5 of the first 1 interval(s); slews at 0.5 of the first 1 interval(s) (5200 points, 1.56 x the kit grid; worst 2.99 % delay / 2.47 % slew on this seed). It is `src/peakcurrent/config_files/grid_refined.toml`, checked above on a fresh seed with a library characterised directly on it.
-
-
