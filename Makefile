@@ -50,7 +50,7 @@ corners:
 # the test command of the README and of CI: install, then the whole suite, then the list
 # of figures not yet met (every row, even when green); the exit status is pytest's
 test:
-	$(PY) -m pip install -q -e .
+	$(PY) -m pip install -q -e '.[scale]'
 	$(PY) -m pytest -q; status=$$?; $(PC) unmet --root .; exit $$status
 
 # the figures not yet met (UNMET.toml)

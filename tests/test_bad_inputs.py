@@ -205,6 +205,22 @@ def test_tie_cell(run):
                 contains=("sg13g2_tielo", "no input"))
 
 
+def test_scheduler_without_dask_executor(run):
+    run.refused("PC-801", "characterize", "--build", str(run.build), "--cells", INV,
+                "--scheduler", "tcp://127.0.0.1:9", contains="--executor dask")
+
+
+def test_unknown_executor(run):
+    run.refused("PC-113", "characterize", "--build", str(run.build), "--cells", INV, "--executor", "slurm",
+                contains="slurm")
+
+
+def test_unreachable_dask_scheduler(run):
+    # port 9 (discard) has no scheduler: refused after the connect timeout, before any deck
+    run.refused("PC-802", "characterize", "--build", str(run.build), "--cells", INV, "--executor", "dask",
+                "--scheduler", "tcp://127.0.0.1:9", contains="tcp://127.0.0.1:9")
+
+
 def test_unknown_cell(run):
     run.refused("PC-102", "characterize", "--build", str(run.build), "--cells", "sg13g2_nosuch_1",
                 contains="sg13g2_nosuch_1")

@@ -105,7 +105,7 @@ def cmd_characterize(args) -> int:
         output_file(rdir / f"{c}.json", "results file")
     kit, header = _kit_and_header(args)
     grids = _grid_header(kit, header, cfg.corner, args.build)
-    work = Path(args.build) / "work"
+    work = Path(args.build).resolve() / "work"
     with build_lock(args.build, "characterize"):
         plans = [plan_cell(kit, header, c, cfg.corner, cfg.sim, work, refine=cfg.refine, grid_header=grids,
                            reuse=True) for c in cfg.cells]
@@ -115,7 +115,8 @@ def cmd_characterize(args) -> int:
         stores = [work / cfg.corner.name / c / "done" for c in cfg.cells]
         before = sum(count(d) for d in stores)
         t0 = time.time()
-        characterize(kit, header, plans, results_dir(args.build, cfg.corner.name), jobs=args.jobs)
+        characterize(kit, header, plans, results_dir(args.build, cfg.corner.name), jobs=args.jobs,
+                     executor=args.executor, scheduler=args.scheduler)
         ran = sum(count(d) for d in stores) - before
     print(f"characterised {len(plans)} cell(s) at {cfg.corner.name} in {time.time() - t0:.0f} s "
           f"({ran} deck(s) run, finished ones with unchanged inputs reused) -> {results_dir(args.build, cfg.corner.name)}")
@@ -478,6 +479,11 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--jobs", "-j", type=jobs_count, default=None, help="parallel ngspice processes (default: cores)")
     sp.add_argument("--fresh", action="store_true",
                     help="run every deck again instead of reusing finished decks with unchanged inputs")
+    sp.add_argument("--executor", choices=("process", "dask"), default="process",
+                    help="process: a local process pool (default); dask: a Dask cluster (needs the 'scale' extra)")
+    sp.add_argument("--scheduler", default=None,
+                    help="with --executor dask: the scheduler's address (e.g. tcp://host:8786); default a LocalCluster "
+                         "of --jobs workers")
     sp.set_defaults(func=cmd_characterize)
 
     sp = sub.add_parser("liberty", help="write per-cell Liberty from saved results")

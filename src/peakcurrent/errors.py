@@ -174,6 +174,18 @@ class FunctionMismatchError(BenchError):
     code = "PC-504"
 
 
+class ExecutorError(ConfigError):
+    """The Dask executor was asked for without its packages, or an executor name is unknown."""
+
+    code = "PC-801"
+
+
+class SchedulerError(BenchError):
+    """The Dask scheduler given with --scheduler (or a LocalCluster) cannot be reached."""
+
+    code = "PC-802"
+
+
 def run_guarded(func, *args) -> int:
     """Run a command: a BenchError becomes its one line on stderr and exit status 2."""
     try:

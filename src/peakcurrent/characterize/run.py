@@ -1,7 +1,7 @@
 """Characterise cells at one corner: derive arcs, yield jobs, run them in a process
 pool, assemble one ``CellResult`` per cell and save it as JSON under build/.
 
-Job control stays thin: a ``ProcessPoolExecutor`` over independent decks; the first
+Job control stays thin: a ``ProcessPoolExecutor`` (or a Dask cluster, ``executors``) over independent decks; the first
 failed job stops the run with its own message (cell, arc, edge, slew, load, corner)
 and no result file of a failed cell is written.  Each cell's JSON is saved (through a
 temporary name and a rename) as soon as its last deck finishes, in the same bytes
@@ -17,7 +17,7 @@ import signal
 import sys
 import threading
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, Executor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,6 +30,7 @@ from ..kit.netlist import get_subckt
 from ..kit.paths import Kit
 from ..spice.run import worker_init
 from .config import SimOptions
+from .executors import open_pool
 from .grid import Grid, Refinement
 from .jobs import CellContext, JobResult, LeakageJob, TransitionJob, cell_jobs, run_job
 from .results import CellResult, LeakageState, TransitionResult
@@ -155,7 +156,7 @@ def prepare_input_shapes(plans: list[CellPlan]) -> None:
         input_shapes("driver", th, edge, sorted(s * time_s for s in slews), corner, kit_root)
 
 
-def stop_pool(pool: ProcessPoolExecutor, grace: float = 1.0) -> None:
+def stop_pool(pool: Executor, grace: float = 1.0) -> None:
     """Stop a pool now: drop queued jobs, SIGTERM the workers (each kills the process
     group of the ngspice it runs, see ``spice.run.worker_init``), SIGKILL any that has
     not gone after ``grace`` seconds."""
@@ -195,9 +196,11 @@ class _CtrlC:
 
 
 def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, jobs: int | None = None,
-                 chunk: int | None = None, progress: bool = True) -> dict[str, CellResult]:
+                 chunk: int | None = None, progress: bool = True, executor: str = "process",
+                 scheduler: str | None = None) -> dict[str, CellResult]:
     """Run every job of every plan; save and return one CellResult per cell, each
-    saved as soon as its last deck has finished."""
+    saved as soon as its last deck has finished.  ``executor``/``scheduler``: where
+    the decks run (``executors.open_pool``)."""
     workers = jobs or default_jobs()
     prepare_input_shapes(plans)
     chunk = chunk or chunk_size(plans, workers)
@@ -213,7 +216,7 @@ def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, 
     order = sorted(all_jobs, key=lambda pkj: -len(getattr(pkj[2], "points", ())))
     t_start = time.time()
     done_count = 0
-    pool = ProcessPoolExecutor(max_workers=workers, initializer=worker_init)
+    pool = open_pool(workers, executor, scheduler, initializer=worker_init)
     try:
         with _CtrlC() as ctrl_c:
             futures = {pool.submit(run_job, job): (plan.ctx.cell, k) for plan, k, job in order}

@@ -123,6 +123,30 @@ are written in sorted order: the same run with any `--jobs` gives the same bytes
 `tests/test_bad_inputs.py` runs each case (stand-in ngspice programs in
 `tests/cases/fake_ngspice/`).
 
+## Running the decks on a Dask cluster
+
+Every deck is an independent job, so `characterize` can hand them to a Dask
+distributed cluster instead of the local process pool (the default):
+
+```
+python3 -m pip install -e '.[scale]'        # dask + distributed, the optional 'scale' extra
+peakcurrent characterize --executor dask --jobs 8                              # a LocalCluster of 8 workers
+peakcurrent characterize --executor dask --scheduler tcp://scheduler.example:8786   # the team's cluster
+```
+
+The jobs go through `distributed.Client.get_executor()` (the concurrent.futures
+interface), so everything else is unchanged: each deck is still one single-threaded
+ngspice run by the job, and the results are assembled in the same order, so the JSON
+results are the same bytes as the process pool's (CI checks this on a LocalCluster:
+`tests/test_executor_ngspice.py`, about 15 s). To point it at a cluster: start the
+workers with `dask worker tcp://scheduler:8786 --nthreads 1` (one ngspice per worker
+thread) on machines that have this package installed (`pip install -e '.[scale]'`),
+ngspice on the PATH, the kit at the same `PDK_ROOT` and the build folder on a shared
+file system at the same path (decks are written and read there), then pass the
+scheduler's address with `--scheduler`. Without the extra, `--executor dask` is
+refused with `PC-801`; an unreachable scheduler is `PC-802` after a 10 s connect
+timeout, before any deck runs.
+
 ## Other commands
 
 | command | what it does |
