@@ -200,9 +200,14 @@ def test_pick_beyond_kit_index(run):
                 "--config", run.config("[grid]\npick_slews = [0, 99]\n"), contains=("99", INV))
 
 
-def test_tie_cell(run):
-    run.refused("PC-108", "characterize", "--build", str(run.build), "--cells", "sg13g2_tielo",
-                contains=("sg13g2_tielo", "no input"))
+def test_fill_cell(run):
+    run.refused("PC-108", "characterize", "--build", str(run.build), "--cells", "sg13g2_fill_2",
+                contains=("sg13g2_fill_2", "nothing to characterise"))
+
+
+def test_sequential_cell(run):
+    run.refused("PC-108", "characterize", "--build", str(run.build), "--cells", "sg13g2_dfrbp_1",
+                contains=("sg13g2_dfrbp_1", "sequential", "not characterised yet"))
 
 
 def test_scheduler_without_dask_executor(run):

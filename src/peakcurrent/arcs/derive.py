@@ -8,6 +8,8 @@ negatively) or does not.  From that:
 * several sensitising states -> one ``when`` arc per state with its own sense, plus a
   default arc without ``when`` whose sense is common to all states or ``non_unate``
   (a21oi/o21ai B1, xor2 A/B, mux2 S);
+* a constant function (tie cells) has no arc, nor has a cell without an output
+  (an antenna diode, a decap);
 * inputs of the ``three_state`` expression get ``three_state_enable`` and
   ``three_state_disable`` arcs (ebufn_2 TE_B), the data arcs being taken with the
   output enabled.
@@ -198,9 +200,9 @@ def derive_arcs(cell: str, ports: list[str], pins: dict) -> CellArcs:
     """Arcs of ``cell`` from its pins (``{name: PinInfo}``) and its netlist port order."""
     outputs = [p for p in ports if p in pins and pins[p].direction == "output"]
     inputs = [p for p in ports if p in pins and pins[p].direction == "input"]
-    if not outputs:
-        raise ArcError(f"{cell}: no output pin")
     ca = CellArcs(cell, inputs, outputs, {}, {})
+    if not outputs:  # an antenna diode or a decap: no arc (pin capacitance and leakage only)
+        return ca
     for out in outputs:
         info = pins[out]
         if not info.function:

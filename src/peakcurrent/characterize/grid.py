@@ -67,13 +67,22 @@ class Grid:
     cell: str
     indices: dict[str, tuple[list[float], list[float]]] = field(default_factory=dict)  # "pin:edge"
     passive_slews: list[float] = field(default_factory=list)
+    static_load: float = 0.0  # a cell without timing arcs: the load of its leakage deck's outputs
 
     def index(self, pin: str, edge: str) -> tuple[list[float], list[float]]:
         return self.indices[f"{pin}:{edge}"]
 
     @property
     def min_load(self) -> float:
+        if not self.indices:
+            return self.static_load
         return min(v[1][0] for v in self.indices.values())
+
+    @classmethod
+    def static(cls, cg: CellGrid, load: float) -> "Grid":
+        """A cell without timing arcs (tie, antenna, decap): no (slew, load) grid; ``load``
+        on its outputs in the leakage deck (tie)."""
+        return cls(cg.cell, {}, [], static_load=load)
 
     @classmethod
     def from_kit(cls, cg: CellGrid, refine: Refinement | None = None) -> "Grid":

@@ -65,6 +65,20 @@ class LeakageJob:
     load: float
 
 
+@dataclass(frozen=True)
+class PinCapJob:
+    """The C-V curve of an input without a gate behind it (an antenna diode): small-signal
+    capacitance at ``biases`` (V) from 0 to Vdd."""
+
+    ctx: CellContext
+    pin: str
+    biases: tuple[float, ...]
+
+
+PIN_CV_POINTS = 13  # biases from 0 to Vdd (trapezoidal charge integral: < 0.1 % from 25 points on antennanp)
+PIN_CV_FREQ = 1e6  # Hz: far below a junction's RC corner (antennanp's series resistance x C: ~1 GHz)
+
+
 @dataclass
 class JobResult:
     job: object
@@ -86,6 +100,10 @@ def cell_jobs(ctx: CellContext, arcs: CellArcs, grid: Grid, chunk: int = 49):
         pts = transition_points(tr, grid)
         for k in range(0, len(pts), chunk):
             yield TransitionJob(ctx, tr, tuple(pts[k:k + chunk]), k // chunk)
+    if not arcs.outputs:  # an antenna diode: the C-V curve of each input
+        for pin in arcs.inputs:
+            yield PinCapJob(ctx, pin, tuple(round(ctx.corner.vdd * k / (PIN_CV_POINTS - 1), 9)
+                                            for k in range(PIN_CV_POINTS)))
     yield LeakageJob(ctx, tuple(tuple(s.items()) for s in arcs.leakage_states()), grid.min_load)
 
 
@@ -139,6 +157,7 @@ def run_leakage_job(job: LeakageJob) -> JobResult:
     ctx = job.ctx
     deck = render("leakage.sp.j2", cell=ctx.cell, corner=ctx.corner, mos_lib=ctx.corner.mos_lib or ctx.kit.mos_lib,
                   res_lib=ctx.kit.res_lib, cell_spice=ctx.cell_spice, options=ctx.opts.spice_options(),
+                  device_includes=ctx.kit.device_includes(Path(ctx.cell_spice), ctx.subckt),
                   inputs=list(ctx.inputs), ports=[p.lower() for p in ctx.ports], subckt=ctx.subckt,
                   outputs=list(ctx.outputs), load_f=job.load * ctx.cap_f, states=[dict(s) for s in job.states])
     log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), "leakage", reuse=_reuse_dir(ctx))
@@ -151,7 +170,29 @@ def run_leakage_job(job: LeakageJob) -> JobResult:
     return out
 
 
+def run_pincap_job(job: PinCapJob) -> JobResult:
+    ctx = job.ctx
+    deck = render("pincap.sp.j2", cell=ctx.cell, pin=job.pin, corner=ctx.corner,
+                  mos_lib=ctx.corner.mos_lib or ctx.kit.mos_lib, res_lib=ctx.kit.res_lib,
+                  device_includes=ctx.kit.device_includes(Path(ctx.cell_spice), ctx.subckt),
+                  cell_spice=ctx.cell_spice, options=ctx.opts.spice_options(), inputs=list(ctx.inputs),
+                  ports=[p.lower() for p in ctx.ports], subckt=ctx.subckt, biases=list(job.biases), freq=PIN_CV_FREQ)
+    name = f"pincap_{job.pin}"
+    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "decks"), name, reuse=_reuse_dir(ctx))
+    records = parse_records(log, f"ngspice output of {_job_dir(ctx, 'decks') / (name + '.sp')}")
+    out = JobResult(job)
+    for i, v in enumerate(job.biases):
+        what = f"{ctx.cell} pin {job.pin} capacitance at {v:g} V, corner {ctx.corner.name}"
+        c = values_for(records, i, ["c"], what, log)["c"]
+        if not c > 0:
+            raise MeasureError(f"{what}: small-signal capacitance {c:.3g} F is not positive")
+        out.points.append({"v": v, "c": c})
+    return out
+
+
 def run_job(job) -> JobResult:
     if isinstance(job, LeakageJob):
         return run_leakage_job(job)
+    if isinstance(job, PinCapJob):
+        return run_pincap_job(job)
     return run_transition_job(job)

@@ -64,6 +64,8 @@ class CellResult:
     transitions: dict[str, TransitionResult] = field(default_factory=dict)
     passive: dict[str, TransitionResult] = field(default_factory=dict)
     leakage: list[LeakageState] = field(default_factory=list)
+    # an input without a gate behind it (antenna diode): {pin: {"v": [V], "c": [F]}}, its C-V curve
+    pin_cv: dict[str, dict[str, list[float]]] = field(default_factory=dict)
 
     @property
     def vdd(self) -> float:
@@ -74,6 +76,8 @@ class CellResult:
         d["transitions"] = {k: v.to_dict() for k, v in self.transitions.items()}
         d["passive"] = {k: v.to_dict() for k, v in self.passive.items()}
         d["leakage"] = [asdict(x) for x in self.leakage]
+        if self.pin_cv:  # only cells that have one (the other cells' files keep their bytes)
+            d["pin_cv"] = self.pin_cv
         return json.dumps(d, indent=1, sort_keys=True, allow_nan=False)
 
     @classmethod
@@ -121,6 +125,12 @@ class CellResult:
                             if not finite(x):
                                 bad(f"{key} {q}", f"at slew {r.slews[i]:g} load {r.loads[j]:g} is {json.dumps(x)}, "
                                                   f"not a finite number")
+        for pin, cv in self.pin_cv.items():
+            if not isinstance(cv, dict) or set(cv) != {"v", "c"} or len(cv["v"]) != len(cv["c"]) or len(cv["v"]) < 2:
+                bad(f"pin {pin} C-V curve", "is not two lists of equal length")
+            for x in cv["v"] + cv["c"]:
+                if not finite(x):
+                    bad(f"pin {pin} C-V curve", f"holds {json.dumps(x)}, not a finite number")
         for st in self.leakage:
             for where, x in [("power", st.power), ("input_power", st.input_power)] + [
                     (f"output {o}", v) for o, v in st.outputs.items()]:

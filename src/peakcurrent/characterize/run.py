@@ -25,14 +25,15 @@ from ..arcs.derive import CellArcs, derive_arcs
 from ..arcs.logic import parse_function, states
 from ..errors import InterruptedRun, MeasureError, UncharacterisableCellError, UnknownCellError
 from ..kit.corners import Corner
+from ..kit.catalogue import SUPPORTED, classify
 from ..kit.header import Header
-from ..kit.netlist import get_subckt
+from ..kit.netlist import get_subckt, other_devices
 from ..kit.paths import Kit
 from ..spice.run import worker_init
 from .config import SimOptions
 from .executors import open_pool
 from .grid import Grid, Refinement
-from .jobs import CellContext, JobResult, LeakageJob, TransitionJob, cell_jobs, run_job
+from .jobs import CellContext, JobResult, LeakageJob, PinCapJob, TransitionJob, cell_jobs, run_job
 from .results import CellResult, LeakageState, TransitionResult
 
 NINE_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
@@ -63,9 +64,10 @@ def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOpti
         cg = header.cell(cell)
     except UnknownCellError:
         raise UnknownCellError(f"cell '{cell}' is not in the kit Liberty; the nine cells are {', '.join(NINE_CELLS)}") from None
-    if not any(p.direction == "input" for p in cg.pins.values()):
-        raise UncharacterisableCellError(f"cell '{cell}' has no input pin (a tie or fill cell): there is no arc "
-                                         f"to characterise; remove it from the cell list")
+    kind, reason = classify(cell, cg, len(sub.devices) + len(other_devices(spice, sub.name)))
+    if kind not in SUPPORTED:
+        raise UncharacterisableCellError(f"cell '{cell}' is refused ({kind}): {reason}; remove it from the cell "
+                                         f"list ('peakcurrent cells' lists every cell and its status)")
     arcs = derive_arcs(cell, list(sub.ports), cg.pins)
     enable = {}
     for out, ts in arcs.three_state.items():
@@ -76,7 +78,13 @@ def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOpti
                       cell_spice=str(spice), corner=corner, thresholds=header.thresholds,
                       time_s=header.units.time_s, cap_f=header.units.capacitance_f, opts=opts, workdir=str(workdir),
                       reuse=reuse)
-    return CellPlan(ctx, arcs, Grid.from_kit((grid_header or header).cell(cell), refine))
+    from ..liberty.writer import DELAY_TEMPLATE
+
+    gh = grid_header or header
+    if kind in ("combinational", "three_state"):
+        return CellPlan(ctx, arcs, Grid.from_kit(gh.cell(cell), refine))
+    # no timing arc (tie, antenna, decap): the leakage deck's load is the kit template's smallest load
+    return CellPlan(ctx, arcs, Grid.static(gh.cell(cell), gh.templates[DELAY_TEMPLATE].indices[1][0]))
 
 
 def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header) -> CellResult:
@@ -94,6 +102,8 @@ def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header
                 cr.leakage.append(LeakageState(
                     state=st, power=ctx.corner.vdd * -vals["i_vdd"], outputs={o: vals[f"v_{o}"] for o in ctx.outputs},
                     input_power=sum(st[p] * ctx.corner.vdd * -vals[f"i_{p}"] for p in ctx.inputs)))
+        elif isinstance(r.job, PinCapJob):
+            cr.pin_cv[r.job.pin] = {"v": [p["v"] for p in r.points], "c": [p["c"] for p in r.points]}
         else:
             by_tr.setdefault(r.job.transition.key, []).append((r.job.chunk, r))
     for key, parts in sorted(by_tr.items()):  # the same order whatever order the decks finished in

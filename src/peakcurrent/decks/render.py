@@ -109,6 +109,7 @@ def transition_deck(kit: Kit, corner: Corner, cell: str, ports: list[str], input
         "arc.sp.j2", title=f"{cell} {tr.describe()}", cell=cell, transition=tr.describe(), corner=corner,
         mos_lib=corner.mos_lib or kit.mos_lib, res_lib=kit.res_lib, cell_spice=cell_spice or kit.cell_spice,
         options=opts.spice_options(), inputs=inputs, first=first, ports=node_ports, subckt=subckt or cell,
+        device_includes=kit.device_includes(cell_spice or kit.cell_spice, subckt or cell),
         kind=tr.kind, out=tr.pin.lower(), related=tr.related_pin, first_load=points[0].load_f,
         points=points, m=levels(tr, corner.vdd, th, opts.settle_fraction), step_points=opts.step_points,
         min_step=opts.min_step, max_step=opts.max_step, settle_margin=opts.settle_margin)

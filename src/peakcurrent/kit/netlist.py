@@ -158,3 +158,30 @@ def get_subckt(spice_file: Path, cell: str) -> Subckt:
     if cell not in cells:
         raise UnknownCellError(f"cell '{cell}' is not in {spice_file}; check the cell name (e.g. sg13g2_inv_1)")
     return cells[cell]
+
+
+_OTHER: dict[Path, dict[str, tuple[str, ...]]] = {}
+
+
+def other_devices(spice_file: Path, cell: str) -> tuple[str, ...]:
+    """Model names of a subcircuit's non-MOS instances (antennanp's ``dantenna`` and
+    ``dpantenna`` diodes), which the MOS parser above leaves out: they count as devices
+    (an antenna cell is not empty like a fill cell) and their models must be included."""
+    spice_file = Path(spice_file)
+    if spice_file not in _OTHER:
+        out: dict[str, list[str]] = {}
+        current = None
+        for line in _logical_lines(spice_file.read_text()):
+            tok = line.split()
+            key = tok[0].lower()
+            if key == ".subckt":
+                current = tok[1]
+                out[current] = []
+            elif key == ".ends":
+                current = None
+            elif current and key[0] == "x":
+                model = [t for t in tok if "=" not in t][-1]  # an instance's subcircuit: its last plain token
+                if not model.lower().endswith(("_nmos", "_pmos")):
+                    out[current].append(model)
+        _OTHER[spice_file] = {k: tuple(v) for k, v in out.items()}
+    return _OTHER[spice_file].get(cell, ())

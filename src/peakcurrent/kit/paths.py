@@ -55,6 +55,18 @@ class Kit:
         return self.models_dir / "cornerRES.lib"
 
     @property
+    def diode_lib(self) -> Path:
+        """The kit's diode models (antennanp's dantenna/dpantenna), a plain include."""
+        return self.models_dir / "diodes.lib"
+
+    def device_includes(self, cell_spice: Path, subckt: str) -> list[Path]:
+        """Model files a cell needs beyond the MOS and resistor sections: the diode
+        models when its subcircuit instantiates anything but MOS devices."""
+        from .netlist import other_devices
+
+        return [self.diode_lib] if other_devices(cell_spice, subckt) else []
+
+    @property
     def stdcell_dir(self) -> Path:
         return self.root / "libs.ref" / "sg13g2_stdcell"
 

@@ -127,7 +127,26 @@ def pin_capacitance(cr: CellResult, pin: str, units: Units) -> dict[str, float]:
     return out
 
 
+def cv_capacitance(cr: CellResult, pin: str, units: Units) -> dict[str, float]:
+    """Capacitance of an input measured as a C-V curve (an antenna diode, see
+    ``templates/pincap.sp.j2``): the charge from 0 to Vdd over Vdd, the same for rise
+    and fall (a junction has no switching threshold); range = min..max of C(V)."""
+    cv = cr.pin_cv[pin]
+    v, c = np.asarray(cv["v"]), np.asarray(cv["c"]) / units.capacitance_f
+    mean = float(np.sum(0.5 * (c[1:] + c[:-1]) * np.diff(v)) / (v[-1] - v[0]))
+    rng = (float(c.min()), float(c.max()))
+    return {"capacitance": mean, "rise_capacitance": mean, "fall_capacitance": mean,
+            "rise_capacitance_range": rng, "fall_capacitance_range": rng}
+
+
 def leakage_table(cr: CellResult, units: Units) -> tuple[list[tuple[dict, float]], float]:
-    """[(state, leakage in leakage_power_unit)], and cell_leakage_power = the state average."""
-    states = [(s.state, s.power / units.leakage_power_w) for s in cr.leakage]
+    """[(state, leakage in leakage_power_unit)], and cell_leakage_power = the state average.
+
+    A cell without outputs whose inputs are junctions (an antenna diode) takes the power
+    its input pins draw too: the paper's Vdd x I(VDD) assumes inputs that are gates and
+    draw nothing, but a diode's reverse current on the pin is the cell's own leakage
+    (on antennanp with the pin high it is all of it)."""
+    junction_inputs = not cr.outputs
+    states = [(s.state, (s.power + (s.input_power if junction_inputs else 0.0)) / units.leakage_power_w + 0.0)
+              for s in cr.leakage]
     return states, float(np.mean([p for _, p in states]))

@@ -19,7 +19,7 @@ from ..characterize.results import CellResult, atomic_write
 from ..errors import LibertyCheckError
 from ..kit.header import Header
 from ..measure.power import CV2_EDGE
-from .tables import Table, leakage_table, passive_tables, pin_capacitance, power_tables, timing_tables
+from .tables import Table, cv_capacitance, leakage_table, passive_tables, pin_capacitance, power_tables, timing_tables
 
 
 def num(x) -> str:
@@ -73,6 +73,7 @@ class CellModel:
     cell_leakage_power: float
     leakage: list
     pins: list[PinModel]
+    attributes: list = field(default_factory=list)  # [(name, value)] written before the pg_pins
 
 
 @dataclass
@@ -156,15 +157,35 @@ def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellMode
                                           tables=[(k, _lt(POWER_TEMPLATE, v)) for k, v in ptabs.items()]))
         pins.append(pm)
     for inp in cr.inputs:
-        cap = pin_capacitance(cr, inp, units)
+        cap = cv_capacitance(cr, inp, units) if inp in cr.pin_cv else pin_capacitance(cr, inp, units)
         pm = PinModel(inp, "input", max_transition=max_tr, **cap)
         for state, tabs in passive_tables(cr, inp, units).items():
             pm.internal_power.append(dict(related_pin=None, when=when_string(dict(state)),
                                           tables=[(k, _lt(PASSIVE_TEMPLATE, v)) for k, v in sorted(tabs.items())]))
         pins.append(pm)
     states, total = leakage_table(cr, units)
-    leak = [dict(when=when_string(s), value=v) for s, v in states]
-    return CellModel(cr.cell, cg.area, total, leak, pins)
+    leak = [dict(when=when_string(s) if s else None, value=v) for s, v in states]
+    return CellModel(cr.cell, cg.area, total, leak, pins, physical_attributes(cr))
+
+
+def physical_attributes(cr: CellResult) -> list[tuple[str, str]]:
+    """Attributes of a cell that has no logic function, and why.
+
+    * decap (no signal pin): ``is_decap_cell``; ``dont_use``, as synthesis has nothing to
+      map onto it; ``dont_touch``, as an optimiser removes a cell whose outputs drive
+      nothing, and a decap drives nothing by design;
+    * antenna diode (inputs only): ``dont_use`` (no function to map) and ``dont_touch``
+      (the router inserts it on a net for a process-antenna repair; an optimiser would
+      remove it as an unneeded load);
+    * tie cells get neither: synthesis and placement use them for constants (Yosys
+      ``hilomap``), so they must stay usable.  The kit's ``driver_type`` on tie pins is
+      not written: a constant function already says the pin never switches.
+    """
+    if cr.outputs:
+        return []
+    if not cr.inputs:
+        return [("is_decap_cell", "true"), ("dont_touch", "true"), ("dont_use", "true")]
+    return [("dont_touch", "true"), ("dont_use", "true")]
 
 
 DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"

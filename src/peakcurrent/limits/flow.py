@@ -126,7 +126,13 @@ def load_results(s: Setup) -> list[CellResult]:
 
 
 def _ref_loads(cr: CellResult) -> dict[str, float]:
-    return {o: max(max(r.loads) for r in driving(cr, o)) for o in cr.outputs}
+    return {o: max(max(r.loads) for r in driving(cr, o)) for o in cr.outputs if driving(cr, o)}
+
+
+def _tie_level(cr: CellResult, pin: str) -> int | None:
+    """The constant a tie output drives (its function "1"/"0"), None for other outputs."""
+    f = cr.functions.get(pin, "").strip()
+    return int(f) if f in ("0", "1") and not cr.inputs else None
 
 
 def _pool(jobs: int | None, n: int) -> ProcessPoolExecutor:
@@ -145,6 +151,16 @@ def _derive_cell(s: Setup, cr: CellResult) -> dict:
         width = None if s.cfg.current_limit_ma is not None else pin_metal1_width(s.lef_text, cr.cell, out)
         lim = pin_limit(s.cfg, s.rule, cr.cell, out, width)
         kit_cap = s.header.cell(cr.cell).pins[out].kit_max_capacitance
+        level = _tie_level(cr, out)
+        if level is not None:  # a tie output: its restore edge, no toggle rate (it never toggles)
+            from ..liberty.writer import DELAY_TEMPLATE
+            from .tie import TieEvaluator, derive_tie_pin
+
+            loads = s.header.templates[DELAY_TEMPLATE].indices[1]
+            tev = TieEvaluator(plan.ctx, out, level, s.work_dir)
+            pins.append(derive_tie_pin(tev, s.max_transition, lim, time_s, loads[0], loads[-1], kit_cap))
+            ev.runs += tev.runs
+            continue
         pins.append(derive_pin(ev, cr, out, s.max_transition, lim, time_s, kit_cap))
         tables += em_tables(cr, out, lim.limit_a, s.header.thresholds, time_s, ev)
     return {"cell": cr.cell, "corner": s.corner.name, "limit_config": s.cfg.to_dict(),

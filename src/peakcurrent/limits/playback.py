@@ -97,10 +97,16 @@ def check_maxcap(ev: Evaluator, pl: PinLimits, written: float | None, time_s: fl
         return CheckResult("maxcap", pl.cell, pl.pin, pl.binding, float("nan"), float("nan"), float("nan"),
                            float("nan"), float("nan"), rtol, False, "no max_capacitance written")
     root = pl.binding_root
-    tr = next((t for t in ev.plan.arcs.transitions if t.key == root.transition), None)
-    if tr is None:
-        raise MeasureError(f"{pl.cell}/{pl.pin}: binding transition {root.transition} is not an arc of the cell")
-    m = ev.measure(tr, root.input_slew, written)
+    if root.transition.startswith("restore:"):  # a tie output: its restore edge (limits.tie)
+        from .tie import TieEvaluator
+
+        level = int(root.transition.rsplit(":", 1)[1])
+        m = TieEvaluator(ev.plan.ctx, pl.pin, level, ev.workdir).measure(written)
+    else:
+        tr = next((t for t in ev.plan.arcs.transitions if t.key == root.transition), None)
+        if tr is None:
+            raise MeasureError(f"{pl.cell}/{pl.pin}: binding transition {root.transition} is not an arc of the cell")
+        m = ev.measure(tr, root.input_slew, written)
     if pl.binding == "slew":
         expected, measured = pl.max_transition * time_s, m["slew"]
         what = f"slew = max_transition ({root.describe})"

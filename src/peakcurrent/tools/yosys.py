@@ -3,7 +3,8 @@
 The design (tools/data/bench_design.v) is a 4-bit adder plus a tristate bus.
 ``synth`` maps the logic, ``tribuf`` keeps the tristates, a techmap turns each
 $_TBUF_ into sg13g2_ebufn_2 (active-low enable, via an inverter), and ``abc``
-maps the rest onto the library's combinational cells.  A Yosys warning that names
+maps the rest onto the library's combinational cells; constant nets go onto the
+library's tie cells (``hilomap``) when it has both.  A Yosys warning that names
 the library, its file or its cells fails the check.
 """
 from __future__ import annotations
@@ -45,6 +46,21 @@ def gate_kinds(lib: Path) -> set[str]:
     return kinds
 
 
+def tie_cells(lib: Path) -> dict[str, tuple[str, str]]:
+    """{"1": (cell, pin), "0": (cell, pin)}: the library's tie cells (one output whose
+    function is the constant, no input), which ``hilomap`` uses for constant nets."""
+    from liberty.parser import parse_liberty
+
+    out: dict[str, tuple[str, str]] = {}
+    for c in parse_liberty(Path(lib).read_text()).get_groups("cell"):
+        pins = c.get_groups("pin")
+        if len(pins) == 1 and str(pins[0]["direction"]).strip('"') == "output" and pins[0]["function"] is not None:
+            f = str(pins[0]["function"]).strip('"').strip()
+            if f in ("0", "1"):
+                out.setdefault(f, (str(c.args[0]).strip('"'), str(pins[0].args[0]).strip('"')))
+    return out
+
+
 def require_mappable(lib: Path) -> None:
     """A LibraryContentError naming what ABC needs and ``lib`` lacks."""
     need = {"inverter": "an inverter (one input, function !A)", "buffer": "a buffer (one input, function A)",
@@ -64,10 +80,14 @@ def map_design(lib: Path, workdir: Path, design: Path | None = None, top: str = 
     tbuf_map = Path(str(data.joinpath("tbuf_map.v")))
     lib = Path(lib).resolve()
     netlist = workdir / f"{top}_mapped.v"
+    ties = tie_cells(lib)
+    # constant nets onto the tie cells when the library has both (as a flow does before placement)
+    hilo = [f"hilomap -singleton -hicell {ties['1'][0]} {ties['1'][1]} -locell {ties['0'][0]} {ties['0'][1]}"] \
+        if {"0", "1"} <= set(ties) else []
     script = "; ".join([
         f"read_verilog {design}", f"read_liberty -lib {lib}", f"hierarchy -top {top}",
         "proc", "tribuf", "synth -top " + top, f"techmap -map {tbuf_map}",
-        f"abc -liberty {lib}", "opt_clean", f"stat -liberty {lib}", f"write_verilog -noattr {netlist}"])
+        f"abc -liberty {lib}", *hilo, "opt_clean", f"stat -liberty {lib}", f"write_verilog -noattr {netlist}"])
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM", "xterm"))
     try:
         proc = subprocess.run(["yosys", "-p", script], cwd=workdir, capture_output=True, text=True,
@@ -82,8 +102,13 @@ def map_design(lib: Path, workdir: Path, design: Path | None = None, top: str = 
     # warnings about the library (its file, its cells, Liberty reading) fail the check;
     # design-level notes (Yosys' tristate notice, ABC's "network is combinational") do not
     keys = ("liberty", lib.name.lower(), "sg13g2", "cell")
-    bad = [ln for ln in log.splitlines() if ("warning" in ln.lower() or _BAD.search(ln.strip()))
-           and any(k in ln.lower() for k in keys)]
+    # (the design's own file names are taken out first: a checkout path that happens to
+    # hold "cell" must not turn a design-level note into a library warning)
+    def about_library(ln: str) -> bool:
+        text = ln.replace(str(design), "<design>").replace(str(tbuf_map), "<tbuf_map>").lower()
+        return any(k in text for k in keys)
+
+    bad = [ln for ln in log.splitlines() if ("warning" in ln.lower() or _BAD.search(ln.strip())) and about_library(ln)]
     if bad:
         raise ToolError(f"Yosys on {lib.name}: {bad[0].strip()}")
     cells = re.findall(r"^\s+(\d+)\s+.*?(sg13g2_\w+)", log, re.MULTILINE)

@@ -4,6 +4,9 @@
 * points (slew, load) are run in a .control loop; each writes one '@@' result line.
 .lib "{{ mos_lib }}" {{ corner.mos }}
 .lib "{{ res_lib }}" {{ corner.res }}
+{% for inc in device_includes %}
+.include "{{ inc }}"
+{% endfor %}
 .include "{{ cell_spice }}"
 .temp {{ corner.temperature }}
 .options {{ options }}

@@ -4,6 +4,9 @@
 * operating point: a constant current's average is its DC value).
 .lib "{{ mos_lib }}" {{ corner.mos }}
 .lib "{{ res_lib }}" {{ corner.res }}
+{% for inc in device_includes %}
+.include "{{ inc }}"
+{% endfor %}
 .include "{{ cell_spice }}"
 .temp {{ corner.temperature }}
 .options {{ options }}

@@ -80,6 +80,9 @@ library ({{ lib.name }}) {
   cell ({{ cell.name }}) {
     area : {{ cell.area | num }};
     cell_leakage_power : {{ cell.cell_leakage_power | num }};
+{% for k, v in cell.attributes %}
+    {{ k }} : {{ v }};
+{% endfor %}
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -90,7 +93,9 @@ library ({{ lib.name }}) {
     }
 {% for lk in cell.leakage %}
     leakage_power () {
+{% if lk.when %}
       when : "{{ lk.when }}";
+{% endif %}
       value : {{ lk.value | num }};
       related_pg_pin : VDD;
     }

@@ -108,7 +108,7 @@ fix, exit status 2, no traceback, and nothing written or replaced. The configura
 is read strictly (`PC-104` a wrong type such as `reltol = "small"`, a string for a
 list or a float index; `PC-105` a value out of range such as a fraction outside
 (0, 1), `slew_scale <= 0` or `--jobs 0`; `PC-106` an unknown key; `PC-107` an empty
-or repeated cell list; `PC-108` a kit cell without arcs, e.g. a tie cell), and the
+or repeated cell list; `PC-108` a kit cell the project refuses, named with its reason: a fill cell or a sequential one), and the
 folders and files a command writes or reads are checked before any deck runs
 (`PC-109` a file where a folder is needed, a folder where a file is needed, a
 read-only folder; `PC-111` an input that is missing or a folder). A write that fails
@@ -122,6 +122,43 @@ is read-only, never beside the library it reads. Results, Liberty and merged fil
 are written in sorted order: the same run with any `--jobs` gives the same bytes.
 `tests/test_bad_inputs.py` runs each case (stand-in ngspice programs in
 `tests/cases/fake_ngspice/`).
+
+## Cells beyond the nine
+
+`peakcurrent cells` lists every cell of the kit's `sg13g2_stdcell.spice` with its
+family, its kind (read from the kit's own description: pins, directions, functions,
+devices) and whether the project characterises it or refuses it, and why;
+`peakcurrent cells --markdown reports/cells.md` writes the list kept in
+[reports/cells.md](reports/cells.md) (a test fails when it is stale). Today: 84 cells,
+63 characterised (combinational, tristate, tie, antenna, decap), 21 refused by name
+with `PC-108` (fill cells: nothing to characterise; flip-flops, latches, clock gates
+and the bus keeper: sequential, not characterised yet). `make` and the bench keep the
+nine cells; any other characterised cell runs with `--cells`.
+
+- **Tie cells** (tiehi/tielo): function "1"/"0", no input and no timing arc, the
+  leakage of their one state, and max_capacitance by the limits method applied to
+  the one edge a tie output drives, its return to the constant after the load was
+  held at the other rail (`limits/tie.py`, `tie_restore.sp.j2`): output slew =
+  max_transition and RMS load current = the Metal1 limit, each root-found in ngspice
+  (tt: tiehi 0.645 pF, tielo 1.02 pF, both bound by slew; the RMS current at that
+  load is 30 % and 51 % of the limit). Yosys `hilomap` maps constants onto them.
+- **decap_4/8**: no pin; leakage only (tt: 395.6 and 802.7 pW), `is_decap_cell`,
+  `dont_use` (nothing to map onto it) and `dont_touch` (it drives nothing, so an
+  optimiser would remove it).
+- **antennanp**: input A only (two diodes, models from the kit's `diodes.lib`),
+  `dont_use`/`dont_touch` for the same reasons; its pin capacitance is the charge
+  from 0 to Vdd over Vdd of its small-signal C-V curve (`pincap.sp.j2`; tt 1.68 fF,
+  range 1.61-1.86 fF), as the kit's diode models abort ngspice's transient at the
+  end of every input ramp ("timestep too small" on the diode's internal node); its
+  leakage per state includes the current its pin draws (a junction, not a gate:
+  the A=1 state is the n-diode's reverse current, 106 pW at tt).
+- **Other combinational cells**: CI characterises sg13g2_nand3_1 and sg13g2_einvn_2
+  on the reduced grid and checks their median delay error against the kit's tables
+  (`tests/test_kitcells_ngspice.py`, 3×3 points per arc, about 100 CPU-seconds): 3.3 % for nand3_1
+  and 5.8 % for einvn_2 at tt, under the 25 % mission bound.
+
+Not done yet: side-state merging for wide cells (mux4_1 still needs 128 arcs), the
+other kit PVTs, the real designs timed with both libraries, a whole-library run.
 
 ## Running the decks on a Dask cluster
 
