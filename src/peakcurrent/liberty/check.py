@@ -124,9 +124,13 @@ def check_library(path: Path) -> list[str]:
                     continue
                 if not names <= set(pins):
                     problems.append(f"{cell}: leakage when names unknown pin(s) {sorted(names - set(pins))}")
+        # inputs whose edges the timing tables were measured with (a related_pin of a
+        # timing group): these name the driver waveform; an antenna diode's pin has none
+        timed = {rp for p in pins.values() for t in p.get_groups("timing")
+                 for rp in _s(t["related_pin"] or "").split()}
         for name, p in pins.items():
             direction = _s(p["direction"])
-            if direction == "input" and dw_names:
+            if direction == "input" and dw_names and name in timed:
                 for edge in ("rise", "fall"):
                     a = p[f"driver_waveform_{edge}"]
                     if a is None or _s(a) not in dw_names:

@@ -44,10 +44,11 @@ def merge_files(files: list[Path], out: Path, library: str, cells: list[str] | N
         header = _TEMPLATE.sub("", header)
         groups = "".join(m.group(0) for m in _USES_TEMPLATE.finditer(header))
         header = _USES_TEMPLATE.sub("", header)
-        if users is None:
+        # a file of a cell without timing arcs (tie, decap, antenna) has none: it takes the others'
+        if groups:
+            if users and groups != users:
+                raise LibertyCheckError(f"{f}: normalized_driver_waveform differs from another per-cell file's")
             users = groups
-        elif groups != users:
-            raise LibertyCheckError(f"{f}: normalized_driver_waveform differs from another per-cell file's")
         if header0 is None:
             header0 = header
         elif header != header0:
@@ -65,5 +66,6 @@ def merge_files(files: list[Path], out: Path, library: str, cells: list[str] | N
     missing = [c for c in (cells or ()) if c not in seen]
     if missing:
         raise MergeError(f"no per-cell file holds {', '.join(missing)} of this run; run 'peakcurrent liberty' first")
-    atomic_write(Path(out), header0 + "".join(templates[k] for k in sorted(templates)) + users + "".join(blocks) + "}\n")
+    atomic_write(Path(out), header0 + "".join(templates[k] for k in sorted(templates)) + (users or "") + "".join(blocks)
+                 + "}\n")
     return Path(out)

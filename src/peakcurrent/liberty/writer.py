@@ -64,6 +64,7 @@ class PinModel:
     timing: list = field(default_factory=list)
     internal_power: list = field(default_factory=list)
     electromigration: list = field(default_factory=list)  # [{related_pin, table: LibTable}]
+    driver_waveform: bool = True  # an input whose edges timed the tables (not an antenna diode's pin)
 
 
 @dataclass
@@ -158,7 +159,7 @@ def cell_model(cr: CellResult, header: Header, opts: LibraryOptions) -> CellMode
         pins.append(pm)
     for inp in cr.inputs:
         cap = cv_capacitance(cr, inp, units) if inp in cr.pin_cv else pin_capacitance(cr, inp, units)
-        pm = PinModel(inp, "input", max_transition=max_tr, **cap)
+        pm = PinModel(inp, "input", max_transition=max_tr, driver_waveform=bool(cr.outputs), **cap)
         for state, tabs in passive_tables(cr, inp, units).items():
             pm.internal_power.append(dict(related_pin=None, when=when_string(dict(state)),
                                           tables=[(k, _lt(PASSIVE_TEMPLATE, v)) for k, v in sorted(tabs.items())]))
@@ -207,6 +208,8 @@ def driver_waveforms(results: list[CellResult], header: Header) -> tuple[dict, l
         raise LibertyCheckError("results characterised with different input_waveform shapes cannot share a library")
     time_s = header.units.time_s
     slews = sorted({s for r in results for t in r.transitions.values() for s in t.slews})
+    if not slews:  # cells without timing arcs only (tie, decap, antenna): no input edge was characterised
+        return dict(template=DRIVER_WAVEFORM_TEMPLATE, groups=[]), []
     corner = Corner(**results[0].corner)
     kit_root = str(find_kit().root) if shape == "driver" else None
     groups = []

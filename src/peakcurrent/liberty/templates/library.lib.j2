@@ -118,7 +118,7 @@ library ({{ lib.name }}) {
       fall_capacitance : {{ pin.fall_capacitance | num }};
       fall_capacitance_range ({{ pin.fall_capacitance_range[0] | num }}, {{ pin.fall_capacitance_range[1] | num }});
 {% endif %}
-{% if pin.direction == "input" %}
+{% if pin.direction == "input" and pin.driver_waveform %}
 {% for dw in lib.drivers.groups %}
       driver_waveform_{{ dw.edge }} : "{{ dw.name }}";
 {% endfor %}
