@@ -124,16 +124,16 @@ def check_library(path: Path) -> list[str]:
                     continue
                 if not names <= set(pins):
                     problems.append(f"{cell}: leakage when names unknown pin(s) {sorted(names - set(pins))}")
-        # inputs whose edges the timing tables were measured with (a related_pin of a
-        # timing group): these name the driver waveform; an antenna diode's pin has none
-        timed = {rp for p in pins.values() for t in p.get_groups("timing")
-                 for rp in _s(t["related_pin"] or "").split()}
+        # the inputs of a cell with an output name the driver waveform (a named one must
+        # exist); a cell without one (an antenna diode, its pin a junction measured by its
+        # C-V curve) has no input edge that timed anything and may name none
+        has_output = any(_s(p["direction"]) == "output" for p in pins.values())
         for name, p in pins.items():
             direction = _s(p["direction"])
-            if direction == "input" and dw_names and name in timed:
+            if direction == "input" and dw_names:
                 for edge in ("rise", "fall"):
                     a = p[f"driver_waveform_{edge}"]
-                    if a is None or _s(a) not in dw_names:
+                    if (a is None and has_output) or (a is not None and _s(a) not in dw_names):
                         problems.append(f"{cell}/{name}: driver_waveform_{edge} missing or not a defined waveform")
             for attr in ("related_power_pin", "related_ground_pin"):
                 if p[attr] is None or _s(p[attr]) not in pg:
