@@ -142,6 +142,10 @@ nine cells; any other characterised cell runs with `--cells`.
   max_transition and RMS load current = the Metal1 limit, each root-found in ngspice
   (tt: tiehi 0.645 pF, tielo 1.02 pF, both bound by slew; the RMS current at that
   load is 30 % and 51 % of the limit). Yosys `hilomap` maps constants onto them.
+  The ngspice playback of the written value passes; OpenSTA's `report_check_types
+  -max_capacitance` lists no row for a tie output even at 30× its limit (it does not
+  check pins of constant function), so `peakcurrent limits all` on tie cells reports
+  those two OpenSTA checks as failed: that check does not apply to them yet.
 - **decap_4/8**: no pin; leakage only (tt: 395.6 and 802.7 pW), `is_decap_cell`,
   `dont_use` (nothing to map onto it) and `dont_touch` (it drives nothing, so an
   optimiser would remove it).
