@@ -6,6 +6,7 @@
     limits        max_capacitance, em_max_toggle_rate, playback    -> build/limits/<corner>/, reports/limits.md
     stack         DVFS supplies, stack factors, reduced-supply Liberty -> reports/dvfs_stack.md
     solver        NumPy replay of the arcs, its accuracy and speed  -> reports/solver.md
+    convergence   the decks against a converged reference, per quantity -> reports/convergence.md, bench/floor.toml
     timing        timed paths and off-grid points vs ngspice       -> reports/timing.md
     check         structural re-read, every function against ngspice, OpenSTA and Yosys
     bench         baseline vs change sets, per-arc deltas and flags -> build/bench/report.md
@@ -532,6 +533,11 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--yosys", action="store_true", help="also map the small design with Yosys")
     sp.set_defaults(func=cmd_check)
 
+    sp = sub.add_parser("convergence", help="the numerical floor: decks vs a converged reference per quantity "
+                        "(see 'peakcurrent convergence -h')", add_help=False)
+    sp.add_argument("rest", nargs=argparse.REMAINDER)
+    sp.set_defaults(func=cmd_delegated)
+
     sp = sub.add_parser("timing", help="timed paths vs ngspice, SPEF/SDF, off-grid interpolation "
                                        "(see 'peakcurrent timing -h')", add_help=False)
     sp.add_argument("rest", nargs=argparse.REMAINDER)
@@ -624,6 +630,10 @@ def main(argv: list[str] | None = None) -> int:
         from .solver.__main__ import main as solver_main
 
         return solver_main(argv[1:])
+    if argv[:1] == ["convergence"]:  # its own command line (python -m peakcurrent.convergence)
+        from .convergence.__main__ import main as convergence_main
+
+        return convergence_main(argv[1:])
     if argv[:1] == ["timing"]:  # its own command line (python -m peakcurrent.timing)
         from .timing.__main__ import main as timing_main
 

@@ -27,9 +27,6 @@ def render(template: str, **context) -> str:
     return _ENV.get_template(template).render(**context)
 
 
-FIXED_WINDOW_STEP = 2e-12  # s
-
-
 @dataclass(frozen=True)
 class Point:
     slew: float  # library time units
@@ -90,8 +87,8 @@ def make_points(tr: Transition, inputs: list[str], grid: list[tuple[float, float
         st = build_stimulus(tr, inputs, slew * time_s, corner.vdd, th, enable_pins, shapes[slew * time_s])
         # fixed-window kinds (disable, passive): internal nodes and the driver's
         # current move much faster than a slow input ramp, so the step is also
-        # capped at FIXED_WINDOW_STEP
-        fine = max(min(st.ramp / opts.step_points, FIXED_WINDOW_STEP), opts.min_step)
+        # capped at opts.fixed_step
+        fine = max(min(st.ramp / opts.step_points, opts.fixed_step), opts.min_step)
         window = opts.passive_window
         pts.append(Point(slew=slew, load=load, load_f=load * cap_f, stim=st, td=st.t0,
                          coarse_step=max(st.ramp / 10, opts.settle_window / 400), coarse_stop=st.t_in_end + opts.settle_window,
@@ -111,5 +108,6 @@ def transition_deck(kit: Kit, corner: Corner, cell: str, ports: list[str], input
         options=opts.spice_options(), inputs=inputs, first=first, ports=node_ports, subckt=subckt or cell,
         device_includes=kit.device_includes(cell_spice or kit.cell_spice, subckt or cell),
         kind=tr.kind, out=tr.pin.lower(), related=tr.related_pin, first_load=points[0].load_f,
-        points=points, m=levels(tr, corner.vdd, th, opts.settle_fraction), step_points=opts.step_points,
+        points=points, m=levels(tr, corner.vdd, th, opts.settle_fraction), step_points=opts.step_points, step_input=opts.step_input,
+        stop_extend=opts.stop_extend,
         min_step=opts.min_step, max_step=opts.max_step, settle_margin=opts.settle_margin)

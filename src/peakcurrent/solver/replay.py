@@ -80,7 +80,7 @@ def replay(ctx: CellContext, work: list[tuple[Transition, list[tuple[float, floa
                                  marks=(dp.fixed_stop,), max_step=dp.fine_step)
             else:
                 spec = PointSpec(label, dp.stim.pwl, load_f=dp.load_f, t_stop=dp.stim.t_in_end + ctx.opts.settle_window,
-                                 settle=(lv.v_settle, lv.dir, dp.td), hold=(2.0, ctx.opts.settle_margin),
+                                 settle=(lv.v_settle, lv.dir, dp.td), hold=(ctx.opts.stop_extend, ctx.opts.settle_margin),
                                  rail=vdd if lv.dir == "rise" else 0.0)
             groups.setdefault((tr.pin, probed), []).append((wi, pi, tr, dp, spec))
     for (out, probed), items in groups.items():

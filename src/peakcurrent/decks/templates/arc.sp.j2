@@ -41,9 +41,13 @@ meas tran c_lo when v({{ out }})={{ m.v_lo }} {{ m.dir }}=1 td={{ p.td }}
 meas tran c_hi when v({{ out }})={{ m.v_hi }} {{ m.dir }}=1 td={{ p.td }}
 meas tran c_end when v({{ out }})={{ m.v_settle }} {{ m.dir }}=1 td={{ p.td }}
 let c_edge = abs(c_hi - c_lo) / {{ m.slew_span }}
+{% if step_input %}
 let c_fast = min(c_edge, {{ p.stim.ramp }})
+{% else %}
+let c_fast = c_edge
+{% endif %}
 let c_step = max(min(c_fast / {{ step_points }}, {{ max_step }}), {{ min_step }})
-let c_stop = c_end + max(2 * (c_end - {{ p.stim.t0 }}), {{ settle_margin }})
+let c_stop = c_end + max({{ stop_extend }} * (c_end - {{ p.stim.t0 }}), {{ settle_margin }})
 set s_step = "$&c_step"
 set s_stop = "$&c_stop"
 destroy all

@@ -195,6 +195,7 @@ timeout, before any deck runs.
 | `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms and a flag line per move beyond tolerance; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid) |
 | `peakcurrent tolerances` | the bench's per-quantity tolerances from the measured numerical floor (`--floor`, default `bench/floor.toml`): rel = 3 × the worst deck-vs-converged error, rounded up to two digits, written into `bench/baseline.toml` with its derivation as comment lines; `--check` exits 1 when the baseline differs from what the floor gives |
 | `peakcurrent sensitivity changes` / `run` | the smallest change the bench flags: `changes` measures the flat-band factor → threshold mapping in ngspice and writes the change sets of `bench/changes/sensitivity/` (nmos/pmos threshold 1–20 mV, mobility ±0.5–5 % through PSP's factuo, temperature +1/+5 °C, supply −1 %, reltol with and without the step rule); `run` sweeps them on the reduced grid of `bench/sensitivity_grid.toml` (3 workers) and writes `reports/bench_sensitivity.md` |
+| `peakcurrent convergence run` / `report` / `check` | the numerical floor: the nine cells' decks against a converged reference (reltol 1e-6, every step limit ten times finer) and its gear second opinion, worst and p99 error per quantity (delay, transition, internal and passive power, leakage, input capacitance, average/RMS/peak of supply and output current) with where the worst sits → `build/convergence/<corner>/floor.json`; `report` writes `reports/convergence.md` and the compact `bench/floor.toml` that `peakcurrent tolerances` reads (`--config src/peakcurrent/config_files/floor_sample.toml` for the study's grid, `--set name=value` to measure another deck rule against the same reference, 3 workers) |
 | `peakcurrent limits all` | max_capacitance by ngspice root finding, em tables, ngspice playback, OpenSTA `report_check_types`, the planted ×1000 fault, `reports/limits.md` |
 | `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, the NumPy solver against ngspice at the reduced supply, `reports/dvfs_stack.md` |
 | `peakcurrent solver {tables,accuracy,speed,report}` | the NumPy MNA solver: device I-V/C-V tables swept once per corner, replay of the timed arcs, accuracy against ngspice at unseen points, speed, `reports/solver.md`; `peakcurrent bench --engine solver` uses it as the bench's fast mode |
@@ -234,7 +235,7 @@ timeout, before any deck runs.
 (function, arcs, when states) → `decks` (jinja2 `.sp.j2` templates) → `spice`
 (ngspice runner, `.measure` results) → `measure` (the paper's energy, current
 statistics) → `characterize` (jobs, process pool, JSON results) → `liberty`
-(writer, merge, structural check) → `solver`, `bench`, `limits`, `stack`, `timing`,
+(writer, merge, structural check) → `convergence` (the numerical floor), `solver`, `bench`, `limits`, `stack`, `timing`,
 `verify` (Liberty and current statistics played back in ngspice) → `report`, `cli`;
 `tools` runs OpenSTA and Yosys. Configuration is TOML (`src/peakcurrent/config_files/`,
 `bench/`); test inputs the project writes live in `tests/cases/`.
@@ -244,7 +245,8 @@ statistics) → `characterize` (jobs, process pool, JSON results) → `liberty`
 `reports/accuracy_{tt,ss,ff}.md` (timing and power against the kit's tables, with
 histograms), `reports/current_stress_{tt,ss,ff}.md`, `reports/limits.md`,
 `reports/dvfs_stack.md`, `reports/solver.md`, `reports/timing.md`,
-`reports/bench_sample.md`, `reports/bench_sensitivity.md`, `reports/driver_waveform.md` (which input shape: tables against a gate-driven stage, the I(VDD)-peak floor per shape), `reports/characterisation.md` (step rule, throughput,
+`reports/bench_sample.md`, `reports/bench_sensitivity.md`, `reports/driver_waveform.md` (which input shape: tables against a gate-driven stage, the I(VDD)-peak floor per shape), `reports/convergence.md` (the numerical floor per
+quantity, with `bench/floor.toml`), `reports/characterisation.md` (step rule, throughput,
 run times).
 
 ## Packages
