@@ -26,9 +26,9 @@ Above target (✗, each on UNMET.toml with its measured reason): internal_power,
 
 Run times (3 ngspice workers): deck 4.6 min, converged 27.6 min.
 
-Why the quantities above target miss, measured on inv_1, nand2_1 and xor2_1 at the fastest slew and the smallest and largest load against the same kind of reference (`--set`): the 10 ps maximum step is what holds internal power and the output-current peak at a fast input and a slow output (xor2_1, 0.3 pF): 1.05 % and 1.64 % at 10 ps, 0.93 % and 0.78 % at 5 ps, 0.27 % and 0.20 % at 2 ps, unchanged by reltol 1e-4, 100 steps per edge or trtol 1; its converged reference needs a 0.2 ps cap over the whole window, about 10 worker-seconds per point here, which is why this study keeps 10 ps. The average currents follow the steps per edge at the smallest load (idd_avg 0.52 % at 40 steps per edge, 0.18 % at 100). mux2_1's supply-current RMS and peak (S edges, fastest slew, 0.3 pF) sit where its internal inverter switches under the 10 ps cap and were not re-measured at a finer one. Input capacitance is the input's charge over the slowest (2.5 ns) edge at the smallest load, a few fC from a sub-uA current: in the regression bench (ideal ramp) the quiet reltol 1e-4 change set moves the same kind of value (xor2_1 A rise, 2.5 ns, smallest load) 6 %, so that integral is held by reltol, not by the step.
+Why the quantities above target miss, measured on inv_1, nand2_1 and xor2_1 at the fastest slew and the smallest and largest load against the same kind of reference (`--set`): the 10 ps maximum step is what holds internal power and the output-current peak at a fast input and a slow output (xor2_1, 0.3 pF): 1.05 % and 1.64 % at 10 ps, 0.93 % and 0.78 % at 5 ps, 0.27 % and 0.20 % at 2 ps, unchanged by reltol 1e-4, 100 steps per edge or trtol 1; its converged reference needs a 0.2 ps cap over the whole window, over 20 worker-seconds per point on this shared machine (a 2 ps run on four cells), which is why this study keeps 10 ps. The average currents follow the steps per edge at the smallest load (idd_avg 0.52 % at 40 steps per edge, 0.18 % at 100). mux2_1's supply-current RMS and peak (S edges, fastest slew, 0.3 pF) sit where its internal inverter switches under the 10 ps cap and were not re-measured at a finer one. Input capacitance is the input's charge over the slowest (2.5 ns) edge at the smallest load, a few fC from a sub-uA current: in the regression bench (ideal ramp, this step rule) the quiet reltol 1e-4 change set moves the same kind of value (xor2_1 A rise, 2.5 ns, smallest load) 6 %, so that integral is held by reltol, not by the step.
 
-Second opinion (gear instead of trap at the reference's settings), measured on the same three cells at the fastest slew: within 0.09 % on every quantity except internal power 0.63 %, idd_avg 0.61 % and idd_peak 0.64 %, where gear's own truncation error at a 1 ps cap is of the size of the differences measured. With the ideal ramp instead of the smooth edge, the same reference disagrees with its gear opinion by 3.3 % on inv_1's I(VDD) peak (the corner's current step on which trapezoidal integration rings), and the decks at the previous rule (the input ramp in the step, 40 steps per edge) read that peak 6.46 % high: the planted fault of the CI test.
+Second opinion (gear instead of trap at the reference's settings), measured on the same three cells at the fastest slew: within 0.09 % on every quantity except internal power 0.63 %, idd_avg 0.61 % and idd_peak 0.64 %; these three are not resolved between the two methods at this resolution. With the ideal ramp instead of the smooth edge, the same reference disagrees with its gear opinion by 3.3 % on inv_1's I(VDD) peak (the corner's current step on which trapezoidal integration rings), and the decks at the previous rule (the input ramp in the step, 40 steps per edge) read that peak 6.46 % high: the planted fault of the CI test.
 
 CI: `tests/test_convergence_ngspice.py` checks this floor on nand2_1 and xor2_1 (fastest slew, smallest and largest load, passive transitions, leakage), a planted coarse step (caught on the output transition) and the ideal corner in converged mode (caught on the I(VDD) peak), 69 s on a loaded machine.
 
