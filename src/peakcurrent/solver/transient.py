@@ -36,7 +36,18 @@ Time-step control
     * breakpoints: every step lands exactly on each PWL corner of every input, and
       the step after a corner is a tenth of the one before (as in ngspice), so that
       the current jump at the corner is sampled right after it;
-    * edges: inside a sloped PWL segment the step is at most segment / ramp_steps;
+    * soft corners: a multi-point PWL that samples a smooth edge (the captured driver
+      shape, 23 points) changes its slope a little at every point (``soft_corners``).
+      The step still lands on each and the step after it is backward Euler (a
+      trapezoidal step straddling a slope change, or starting from the slope before
+      it, leaves an undamped ringing of the capacitive currents: 7-29 % on xor2_1's
+      I(VDD) peak, measured), but that backward-Euler step is a tenth of the step and
+      the next one resumes the step reached before the corner, with the error history
+      kept: a restart at every one of the 23 points took xor2_1's grid from 190 to
+      830 steps per point;
+    * edges: the step is at most the time the input takes to move swing / ramp_steps
+      (on a linear ramp: ramp / ramp_steps; on a sampled edge, each segment's own
+      slope, so the slow tails of a driver edge take few steps);
     * local truncation error: the trapezoidal error estimate h^3/12 * |x'''| (x'''
       from the third divided difference of the last four accepted points) must stay
       below ``lte_tol`` volts on every free node; a step above twice that is
@@ -85,6 +96,8 @@ class SolverOptions:
     min_step: float = 1e-17  # s
     max_step: float = 2e-9  # s
     coarsen: float = 1.0  # planted fault: > 1 coarsens every step limit
+    soft_restart: float = 0.1  # the step after a soft corner, x the step before it
+    kink_tol: float = 0.25  # a PWL corner whose slope change is below this x the edge's steepest slope is soft
 
     def to_dict(self) -> dict:
         return asdict(self)
@@ -93,6 +106,33 @@ class SolverOptions:
         from dataclasses import replace
 
         return replace(self, **kw)
+
+
+def soft_corners(pts: list[tuple[float, float]], kink_tol: float) -> set[float]:
+    """Times of the corners of one PWL that are samples of a smooth edge, not corners of it.
+
+    A corner is soft when the slope changes there by at most ``kink_tol`` x the steepest
+    slope of the PWL (the levels before its first and after its last point being flat):
+    the inner corners of a sampled driver or raised-cosine edge (at most 0.19 of the
+    steepest slope for the 23-point driver shapes), and the first or last one where the
+    captured edge leaves or reaches its level slowly.  Both corners of a linear ramp,
+    and the first corner of a fast driver edge (up to 0.65), are hard.
+    """
+    if len(pts) < 3:
+        return set()
+    t = np.array([a for a, _ in pts])
+    v = np.array([b for _, b in pts])
+    dt = np.diff(t)
+    if np.any(dt <= 0):
+        return set()
+    sl = np.diff(v) / dt
+    steep = np.abs(sl).max()
+    if steep == 0:
+        return set()
+    # the levels before and after the PWL are flat
+    sl = np.concatenate([[0.0], sl, [0.0]])
+    small = np.abs(np.diff(sl)) <= kink_tol * steep
+    return {float(x) for x in t[small]}
 
 
 @dataclass
@@ -317,27 +357,34 @@ class Simulator:
         # breakpoints and sloped segments of every point
         bps, segs = [], []
         for pt in points:
-            times = np.unique([tv[0] for pin in pwl for tv in pt.pwl[pin]] + [pt.t_stop] + list(pt.marks))
-            keep = np.concatenate([[True], np.diff(times) > 1e-18])  # one breakpoint per corner
-            bps.append([x for x in times[keep] if x > 0])
+            soft = set()
             s = []
             for pin in pwl:
                 pts = pt.pwl[pin]
+                soft |= soft_corners(pts, o.kink_tol)
+                swing = max(v for _, v in pts) - min(v for _, v in pts)
                 for (ta, va), (tb, vb) in zip(pts, pts[1:]):
                     if tb > ta and va != vb:
-                        s.append((ta, tb))
-            segs.append(s or [(0.0, 0.0)])
+                        # the input moves at most swing / ramp_steps per step
+                        s.append((ta, tb, (tb - ta) * swing / abs(vb - va) / o.ramp_steps))
+            hard = {tv[0] for pin in pwl for tv in pt.pwl[pin] if tv[0] not in soft} | {pt.t_stop} | set(pt.marks)
+            times = np.unique(list(hard | soft))
+            keep = np.concatenate([[True], np.diff(times) > 1e-18])  # one breakpoint per corner
+            bps.append([(x, x in soft and x not in hard) for x in times[keep] if x > 0])
+            segs.append(s or [(0.0, 0.0, np.inf)])
         nb = max(len(b) for b in bps)
         bp = np.full((p, nb + 1), np.inf)
+        bp_soft = np.zeros((p, nb + 1), dtype=bool)
         for i, b in enumerate(bps):
-            bp[i, : len(b)] = b
+            bp[i, : len(b)] = [x for x, _ in b]
+            bp_soft[i, : len(b)] = [f for _, f in b]
         ns = max(len(s) for s in segs)
         seg_a = np.full((p, ns), -1.0)
         seg_b = np.full((p, ns), -1.0)
+        seg_cap = np.full((p, ns), np.inf)
         for i, s in enumerate(segs):
-            for k, (a, b_) in enumerate(s):
-                seg_a[i, k], seg_b[i, k] = a, b_
-        seg_cap = np.where(seg_b > seg_a, (seg_b - seg_a) / o.ramp_steps * o.coarsen, np.inf)
+            for k, (a, b_, cap_) in enumerate(s):
+                seg_a[i, k], seg_b[i, k], seg_cap[i, k] = a, b_, cap_ * o.coarsen
 
         rows_all = np.arange(p)
         t = np.zeros(p)
@@ -357,6 +404,8 @@ class Simulator:
         nbp = np.zeros(p, dtype=np.intp)  # index of the next breakpoint
         h = bp[:, 0].copy()  # static until the first breakpoint: one step there
         be = np.zeros(p, dtype=bool)  # next step is backward Euler
+        short = np.zeros(p, dtype=bool)  # next step is the short one after a soft corner
+        resume = np.zeros(p)  # the step to go on with after it
         hist_t = np.full((p, 3), np.nan)  # last accepted points since the last breakpoint
         hist_x = np.zeros((p, 3, n))
         hist_t[:, 2] = 0.0
@@ -382,9 +431,11 @@ class Simulator:
             ta = t[act]
             # step proposal: limits, then land on the next breakpoint
             hb = np.minimum(bp[act, nbp[act]], t_stop[act]) - ta
-            in_seg = (seg_a[act] <= ta[:, None]) & (ta[:, None] < seg_b[act])
-            cap = np.where(in_seg, seg_cap[act], np.inf).min(axis=1)
-            hh = np.minimum(np.minimum(h[act], cap), np.minimum(o.max_step * o.coarsen, own_cap[act]))
+            hh = np.minimum(h[act], np.minimum(o.max_step * o.coarsen, own_cap[act]))
+            for _ in range(2):  # the cap of every segment the step reaches
+                over = (seg_a[act] < (ta + hh)[:, None]) & (ta[:, None] < seg_b[act])
+                hh = np.minimum(hh, np.where(over, seg_cap[act], np.inf).min(axis=1))
+            h_prop = hh
             land = hh >= hb * (1 - 1e-2)  # never leave a sliver before a breakpoint
             hh = np.where(land, hb, hh)
             if (hh < o.min_step).any():
@@ -494,17 +545,29 @@ class Simulator:
             steps[r] += 1
             rec.add(r, t[r], xn_a, vfn[acc], -(i_node[r, n:] + qd[r, n:]), qdl[r])
             # history for the error estimate; a breakpoint restarts it
-            landed = land[acc]
+            # (a soft corner is landed on, so that no step straddles a change of the input's
+            # slope, on which the trapezoidal capacitive currents would ring, but it neither
+            # restarts the history nor the step)
+            at_bp = land[acc]
+            landed = at_bp & ~bp_soft[r, nbp[r]]
             hist_t[r, :2] = hist_t[r, 1:]
             hist_x[r, :2] = hist_x[r, 1:]
             hist_t[r, 2] = t[r]
             hist_x[r, 2] = xn_a
+            nbp[r[at_bp]] += 1
             if landed.any():
-                rl = r[landed]
-                hist_t[rl, :2] = np.nan
-                nbp[rl] += 1
-            be[r] = landed
+                hist_t[r[landed], :2] = np.nan
+            be[r] = at_bp
+            soft_at = at_bp & ~landed
             hn = h_next[acc]
+            # the step after a short backward-Euler step at a soft corner resumes the step
+            # the trapezoidal steps had reached
+            hn = np.where(short[r], np.maximum(hn, resume[r]), hn)
+            short[r] = soft_at
+            # at a soft corner: one backward-Euler step of a tenth of the step (the slope of
+            # the input changes a little there), then on without a restart of the history
+            resume[r] = np.where(soft_at, np.maximum(hn, np.minimum(h_prop[acc], 2.0 * hh[acc])), resume[r])
+            hn = np.where(soft_at, np.maximum(o.soft_restart * hh[acc], o.min_step * 10), hn)
             # after a breakpoint restart at a tenth of the last step (ngspice's rule): the
             # currents jump at a corner of the input and the first sample after it is the
             # one a peak measurement reads
