@@ -292,3 +292,31 @@ def test_speed_summary_counts_the_table_sweep_separately():
     # the sweep is paid back when the time saved per point (58 s / 196 points) has covered it
     assert s["break_even_points"] == pytest.approx(580.0 / (58.0 / 196))
     assert summarise(rows[:1], 10.0, 0.0, 0.0)["points"] == 98
+
+
+def test_sampled_smooth_edge_takes_no_restart_per_point_and_does_not_ring():
+    """A raised-cosine edge sampled at 23 points (as the driver shape is replayed): its
+    inner corners are soft, the run takes far fewer steps than with a restart at every
+    point, and the input current, the capacitive current that a trapezoidal step across
+    a slope change would leave ringing, agrees with a run of every corner hard and ten
+    times finer steps."""
+    from peakcurrent.solver.transient import soft_corners
+
+    t0, period = 0.1e-9, 200e-12
+    vs = [(1 - math.cos(math.pi * k / 22)) / 2 for k in range(23)]
+    edge = [(t0 + period / math.pi * math.acos(1 - 2 * v), 1.2 * v) for v in vs]
+    assert soft_corners([(0.0, 0.0), (t0, 0.0), (t0 + 50e-12, 1.2)], 0.25) == set()
+    assert soft_corners(edge, 0.25) == {t for t, _ in edge}  # its ends leave and reach the rails slowly
+    circuit = _rc_circuit()
+    spec = PointSpec("sm", {"A": [(0.0, 0.0)] + edge}, load_f=1e-15, t_stop=10e-9,
+                     settle=(1.2 - 1.2e-4, "rise", t0), rail=1.2)
+    dev = _RC(1 / 20e3, 2e-15, 3e-15)
+    soft = Simulator(circuit, dev, 1.2, SolverOptions()).run([spec])[0]
+    hard = Simulator(circuit, dev, 1.2, SolverOptions(kink_tol=0.0)).run([spec])[0]
+    ref = Simulator(circuit, dev, 1.2, SolverOptions(kink_tol=0.0, lte_tol=2e-6, ramp_steps=280)).run([spec])[0]
+    assert soft.steps < 0.85 * hard.steps  # 162 against 209
+    a = circuit.fixed.index("A")
+    i_ref = np.interp(soft.t, ref.t, ref.i_fixed[:, a])
+    peak = np.abs(ref.i_fixed[:, a]).max()
+    assert np.abs(soft.i_fixed[:, a] - i_ref).max() < 0.02 * peak
+    assert np.abs(soft.i_fixed[:, a]).max() == pytest.approx(peak, rel=0.01)

@@ -2,9 +2,10 @@
 
 inv_1 and nand2_1 (their transistor geometries swept afresh under build/test/),
 every timed transition at seeded off-grid (slew, load) points, plus the one point
-where the full-grid proof (reports/solver.md) finds the solver's worst error --
-xor2_1 B rise -> X fall [A=1] at slew 0.15191 ns, load 0.11248 pF -- against
-converged ngspice: the solver's worst error on delay, slew, peak and RMS current is
+where the full-grid proof with the linear-ramp input found the solver's worst error
+(the ramp corner's sub-picosecond I(VDD) spike) -- xor2_1 B rise -> X fall [A=1] at
+slew 0.15191 ns, load 0.11248 pF -- against converged ngspice, with the run's default
+input edge (the captured driver shape): the solver's worst error on delay, slew, peak and RMS current is
 checked against the mission's 5 % and the 2 % aim, and its switching energy against
 5 % of the point's gross supply energy (the absolute bound of energies near zero),
 each through the list of figures not yet met (UNMET.toml).  Then the random points
@@ -24,7 +25,7 @@ from peakcurrent.unmet import check_figure
 from .conftest import stage
 
 CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
-# the full-grid proof's worst point (reports/solver.md): (cell, arc, slew ns, load pF)
+# the linear-ramp full-grid proof's worst point: (cell, arc, slew ns, load pF)
 WORST = ("sg13g2_xor2_1", "B rise -> X fall [A=1] (combinational)", 0.15191, 0.11248)
 MAX_COARSEN = 64.0  # the fault must be caught before every step limit is 64 times too coarse
 
@@ -37,7 +38,7 @@ def plans(kit, header, build_dir):
     from peakcurrent.characterize.run import plan_cell
     from peakcurrent.kit.corners import get_corner
 
-    return [plan_cell(kit, header, c, get_corner("tt"), SimOptions(), build_dir / "solver" / "work")
+    return [plan_cell(kit, header, c, get_corner("tt"), SimOptions(input_waveform="driver"), build_dir / "solver" / "work")
             for c in CELLS + (WORST[0],)]
 
 
@@ -100,15 +101,18 @@ def test_solver_matches_ngspice_within_the_bound(accuracy, worst_point):
                  for p in pts if ENERGY_Q in p.reference)
     check_figure("solver-energy", energy, BOUND, "solver vs converged ngspice, worst switching-energy error "
                                                  "as a fraction of the gross supply energy")
-    # every value outside the bound is on the list: the worst per quantity above is checked
-    listed = {v.quantity for v in check(pts, BOUND)}
-    assert listed <= {"idd_peak"}, "\n".join(str(v) for v in check(pts, BOUND))
+    # no value outside the bound: the worst per quantity above goes through the list
+    assert not check(pts, BOUND), "\n".join(str(v) for v in check(pts, BOUND))
 
 
-def test_worst_point_is_the_listed_spike(worst_point):
-    """The listed miss is the xor2_1 point whose converged peak is the ideal-ramp-corner spike:
-    the deck at characterisation settings already misses part of it."""
-    assert worst_point.error("idd_peak") < 0 and abs(worst_point.deck_error("idd_peak")) > 0.02
+def test_ramp_corner_spike_is_gone_with_the_driver_edge(plans, worst_point):
+    """With the driver edge the former worst point has no corner spike: the deck at
+    characterisation settings reads the converged I(VDD) peak within 1 % (the linear
+    ramp: -4.4 %), and the solver is within the 2 % aim on every quantity."""
+    assert plans[-1].ctx.opts.input_waveform == "driver"
+    assert abs(worst_point.deck_error("idd_peak")) < 0.01
+    for q in TIMING_Q:
+        assert abs(worst_point.error(q)) <= AIM, (q, worst_point.error(q))
 
 
 def test_planted_coarse_timestep_is_caught_by_the_check(plans, devices, accuracy):

@@ -218,7 +218,7 @@ def cmd_report(args) -> int:
             f"python -m peakcurrent.solver accuracy --corner {corner.name}   # exits 1 while a value is outside",
             f"python3 benchmarks/solver_speed.py --corner {corner.name}   # ngspice and the solver side by side",
             f"python -m peakcurrent.solver report --corner {corner.name}"]
-    cmds.insert(2, f"python -m peakcurrent.solver accuracy --corner {corner.name} --reuse --coarsen 4   "
+    cmds.insert(2, f"python -m peakcurrent.solver accuracy --corner {corner.name} --reuse --coarsen 8   "
                    f"# planted fault, exits 1")
     cmds.insert(4, "python -m peakcurrent.solver accuracy --corner ss --cells sg13g2_inv_1 sg13g2_xor2_1 "
                    "sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json")

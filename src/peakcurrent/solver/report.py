@@ -172,6 +172,13 @@ def write_report(acc: dict, speed: dict | None, tables: dict, path: Path, comman
               f"{acc['tight']['reltol']:g} and {acc['tight']['step_points']:g} steps per edge (\"converged\"). "
               f"Error = (solver - reference) / |reference|. Bound (mission) {100 * BOUND:g} %, aim {100 * AIM:g} %."
               if conv else "", ""]
+    shape = acc.get("sim", {}).get("input_waveform", "ideal")
+    lines += [f"Input edge: the run's `input_waveform = \"{shape}\"` "
+              + {"driver": "(the captured kit-driver edge, a 23-point PWL, replayed by ngspice and the solver alike; "
+                           "the solver lands on every point, the inner ones being soft corners: see "
+                           "`solver/transient.py`)",
+                 "smooth": "(the raised-cosine edge, a 23-point PWL)",
+                 "ideal": "(the linear ramp)"}.get(shape, "") + ".", ""]
     lines += ["## Worst error per cell at unseen points, against converged ngspice", ""]
     rows = []
     for c in cells:

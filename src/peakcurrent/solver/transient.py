@@ -131,7 +131,7 @@ def soft_corners(pts: list[tuple[float, float]], kink_tol: float) -> set[float]:
         return set()
     # the levels before and after the PWL are flat
     sl = np.concatenate([[0.0], sl, [0.0]])
-    small = np.abs(np.diff(sl)) <= kink_tol * steep
+    small = (np.abs(np.diff(sl)) <= kink_tol * steep) & ((sl[:-1] != 0) | (sl[1:] != 0))
     return {float(x) for x in t[small]}
 
 
