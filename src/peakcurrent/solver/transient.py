@@ -43,8 +43,9 @@ Time-step control
       it, leaves an undamped ringing of the capacitive currents: 7-29 % on xor2_1's
       I(VDD) peak, measured), but that backward-Euler step is a tenth of the step and
       the next one resumes the step reached before the corner, with the error history
-      kept: a restart at every one of the 23 points took xor2_1's grid from 190 to
-      830 steps per point;
+      kept: a restart at every one of the 23 points (and a step limit of segment /
+      ramp_steps) took xor2_1's 7 x 7 grid to 772 steps per point, against 284 so and
+      190 with the linear ramp;
     * edges: the step is at most the time the input takes to move swing / ramp_steps
       (on a linear ramp: ramp / ramp_steps; on a sampled edge, each segment's own
       slope, so the slow tails of a driver edge take few steps);
