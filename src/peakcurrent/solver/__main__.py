@@ -26,6 +26,7 @@ import sys  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
 
+from ..characterize.config import SHAPES  # noqa: E402
 from ..cliargs import Parser, jobs_count  # noqa: E402
 from ..errors import BenchError, run_guarded  # noqa: E402
 
@@ -51,7 +52,8 @@ def _setup(args):
     header = read_header(kit.liberty("typ"), kit.lef, Path(args.build) / "cache")
     corner = _corner(args, cfg)
     cells = args.cells or list(cfg.cells)
-    plans = [plan_cell(kit, header, c, corner, cfg.sim, Path(args.build) / "solver" / "work", refine=cfg.refine)
+    sim = cfg.sim.with_(input_waveform=args.input_waveform) if getattr(args, "input_waveform", None) else cfg.sim
+    plans = [plan_cell(kit, header, c, corner, sim, Path(args.build) / "solver" / "work", refine=cfg.refine)
              for c in cells]
     return kit, corner, plans
 
@@ -214,16 +216,17 @@ def cmd_report(args) -> int:
     kit = find_kit()
     cells = list(cfg.cells)
     tabs, _ = _tables(kit, corner, cells, args.build, progress=False)
+    wf = f" --input-waveform {acc.get('sim', {}).get('input_waveform', 'ideal')}"
     cmds = [f"python -m peakcurrent.solver tables --corner {corner.name}",
-            f"python -m peakcurrent.solver accuracy --corner {corner.name}   # exits 1 while a value is outside",
-            f"python3 benchmarks/solver_speed.py --corner {corner.name}   # ngspice and the solver side by side",
+            f"python -m peakcurrent.solver accuracy --corner {corner.name}{wf}   # exits 1 while a value is outside",
+            f"python3 benchmarks/solver_speed.py --corner {corner.name}{wf}   # ngspice and the solver side by side",
             f"python -m peakcurrent.solver report --corner {corner.name}"]
-    cmds.insert(2, f"python -m peakcurrent.solver accuracy --corner {corner.name} --reuse --coarsen 8   "
+    cmds.insert(2, f"python -m peakcurrent.solver accuracy --corner {corner.name}{wf} --reuse --coarsen 8   "
                    f"# planted fault, exits 1")
-    cmds.insert(4, "python -m peakcurrent.solver accuracy --corner ss --cells sg13g2_inv_1 sg13g2_xor2_1 "
+    cmds.insert(4, f"python -m peakcurrent.solver accuracy --corner ss{wf} --cells sg13g2_inv_1 sg13g2_xor2_1 "
                    "sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json")
-    cmds.insert(5, "python -m peakcurrent.solver --config src/peakcurrent/config_files/dvfs_reduced.toml accuracy "
-                   "--cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sg13g2_ebufn_2 sg13g2_buf_8 "
+    cmds.insert(5, "python -m peakcurrent.solver --config src/peakcurrent/config_files/dvfs_reduced.toml accuracy"
+                   f"{wf} --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sg13g2_ebufn_2 sg13g2_buf_8 "
                    "--out build/solver/accuracy_tt_reduced_sample.json   # the reduced-supply (DVFS) corner")
     write_report(acc, speed, _table_stats(tabs), Path(args.out or "reports/solver.md"), cmds, faults, others)
     print(f"wrote {args.out or 'reports/solver.md'}")
@@ -240,6 +243,8 @@ def main(argv=None) -> int:
         p.add_argument("--corner", default=None, help="tt, ss or ff; default: the run configuration's corner")
         p.add_argument("--cells", nargs="*")
         p.add_argument("--out")
+        p.add_argument("--input-waveform", choices=SHAPES, default=None,
+                       help="shape of the input edge (ideal | smooth | driver); default: the run configuration's")
         if name == "accuracy":
             p.add_argument("--per-arc", type=int, default=4, help="points per combinational transition")
             p.add_argument("--per-tristate", type=int, default=12, help="points per three-state transition")

@@ -15,7 +15,7 @@ Input edge: the run's `input_waveform = "driver"` (the captured kit-driver edge,
 | sg13g2_o21ai_1 | 40 | 0.31 % | 0.25 % | 0.66 % | 1.83 % | 0.36 % | 1.69 % | 28.9x |
 | sg13g2_xor2_1 | 32 | 0.32 % | 0.63 % | 0.50 % | 0.76 % | 0.67 % | 1.02 % | 23.6x |
 | sg13g2_mux2_1 | 48 | 0.19 % | 0.36 % | 0.45 % | 0.45 % | 0.26 % | 0.16 % | 19.1x |
-| sg13g2_ebufn_2 | 56 | 0.58 % | 1.06 % | 0.40 % | 0.37 % | 0.21 % | 0.13 % | 19.1x |
+| sg13g2_ebufn_2 | 56 | 0.58 % | 1.06 % | 0.40 % | 0.37 % | 0.19 % | 0.13 % | 19.1x |
 | sg13g2_buf_8 | 8 | 0.08 % | 0.20 % | 0.87 % | 0.80 % | 0.29 % | 0.32 % | 15.1x |
 | **all** | 272 | 0.59 % | 1.06 % | 0.87 % | 1.83 % | 0.67 % | 1.69 % | 22.5x |
 
@@ -24,7 +24,7 @@ By arc type (three-state disable arcs have delay and slew only: the deck measure
 | arc type | points | delay | slew | I_DD peak | I_DD RMS | I_out peak | I_out RMS |
 |---|---|---|---|---|---|---|---|
 | combinational | 224 | 0.59 % | 0.63 % | 0.87 % | 1.83 % | 0.67 % | 1.69 % |
-| three_state_enable | 24 | 0.13 % | 0.23 % | 0.40 % | 0.30 % | 0.21 % | 0.11 % |
+| three_state_enable | 24 | 0.14 % | 0.21 % | 0.40 % | 0.31 % | 0.19 % | 0.12 % |
 | three_state_disable | 24 | 0.58 % | 1.06 % | - | - | - | - |
 
 ## Against the characterisation decks
@@ -40,7 +40,7 @@ The same points; the last row is the deck's own error (deck vs converged).
 | sg13g2_o21ai_1 | 40 | 0.31 % | 0.23 % | 0.40 % | 1.83 % | 0.43 % | 1.65 % |
 | sg13g2_xor2_1 | 32 | 0.31 % | 0.61 % | 0.27 % | 0.79 % | 0.79 % | 1.03 % |
 | sg13g2_mux2_1 | 48 | 0.19 % | 0.22 % | 1.34 % | 0.44 % | 0.26 % | 0.14 % |
-| sg13g2_ebufn_2 | 56 | 0.53 % | 1.19 % | 0.71 % | 0.35 % | 0.21 % | 0.12 % |
+| sg13g2_ebufn_2 | 56 | 0.53 % | 1.19 % | 0.70 % | 0.35 % | 0.20 % | 0.12 % |
 | sg13g2_buf_8 | 8 | 0.08 % | 0.25 % | 0.85 % | 0.80 % | 0.27 % | 0.30 % |
 | **all** | 272 | 0.59 % | 1.19 % | 1.34 % | 1.83 % | 0.79 % | 1.65 % |
 | *deck vs converged* | 272 | 0.33 % | 0.33 % | 1.11 % | 0.11 % | 0.24 % | 0.05 % |
@@ -51,7 +51,7 @@ The same points; the last row is the deck's own error (deck vs converged).
 
 Measured reason: |net| / gross over the 248 points: median 1.00, smallest 0.000; on output-fall arcs median 0.55, smallest 0.000. Solver: largest error 0.76 % of the gross (sg13g2_inv_1 A rise -> Y fall (combinational), slew 0.25114, load 0.02475: 1.11e-17 J of 1.46e-15 J); 9 of 248 energies are beyond 5 % of their net (largest absolute error among them 1.1e-17 J).
 
-For scale, the characterisation decks' own energy resolution, the largest |E(deck) - E(converged)| over the 248 points of this run, i.e. the energy resolution of the characterisation decks, is 1.56e-17 J; 145 of the solver's 248 energy errors exceed it: the solver's drain and source charges cannot hold the non-gradient part of the measured capacitance matrix (Device tables, below), and on a cancelling edge that part is what remains.
+For scale, the characterisation decks' own energy resolution, the largest |E(deck) - E(converged)| over the 248 points of this run, i.e. the energy resolution of the characterisation decks, is 1.56e-17 J; 146 of the solver's 248 energy errors exceed it: the solver's drain and source charges cannot hold the non-gradient part of the measured capacitance matrix (Device tables, below), and on a cancelling edge that part is what remains.
 
 ## Outside the bound
 
@@ -66,6 +66,19 @@ Same procedure, its own tables and references, 96 points, against converged ngsp
 | sg13g2_inv_1 | 8 | 0.14 % | 0.28 % | 0.50 % | 0.36 % | 0.12 % | 0.09 % |
 | sg13g2_xor2_1 | 32 | 0.35 % | 0.30 % | 2.42 % | 0.59 % | 0.22 % | 0.27 % |
 | sg13g2_ebufn_2 | 56 | 0.38 % | 0.55 % | 0.23 % | 0.27 % | 0.14 % | 0.09 % |
+
+## Other corner: tt_reduced (25 C, 0.75 V), sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_xor2_1, sg13g2_ebufn_2, sg13g2_buf_8
+
+Same procedure, its own tables and references, 144 points, against converged ngspice; 0 value(s) outside 5 %.
+
+| cell | points | delay | slew | I_DD peak | I_DD RMS | I_out peak | I_out RMS |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 8 | 0.11 % | 0.29 % | 0.69 % | 0.77 % | 0.09 % | 0.40 % |
+| sg13g2_nand2_1 | 16 | 0.10 % | 0.24 % | 0.64 % | 0.63 % | 0.20 % | 0.75 % |
+| sg13g2_nor3_1 | 24 | 0.39 % | 0.60 % | 0.59 % | 0.91 % | 0.50 % | 0.72 % |
+| sg13g2_xor2_1 | 32 | 0.23 % | 0.61 % | 0.61 % | 0.27 % | 0.60 % | 0.36 % |
+| sg13g2_ebufn_2 | 56 | 0.37 % | 0.91 % | 0.33 % | 0.23 % | 0.11 % | 0.07 % |
+| sg13g2_buf_8 | 8 | 0.07 % | 0.36 % | 0.65 % | 0.52 % | 0.15 % | 0.14 % |
 
 ## Planted fault: coarse time step
 
@@ -110,10 +123,10 @@ Fewer geometries by width scaling would not be exact: of the 5 geometries that s
 
 ```
 python -m peakcurrent.solver tables --corner tt
-python -m peakcurrent.solver accuracy --corner tt   # exits 1 while a value is outside
-python -m peakcurrent.solver accuracy --corner tt --reuse --coarsen 8   # planted fault, exits 1
-python3 benchmarks/solver_speed.py --corner tt   # ngspice and the solver side by side
-python -m peakcurrent.solver accuracy --corner ss --cells sg13g2_inv_1 sg13g2_xor2_1 sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json
-python -m peakcurrent.solver --config src/peakcurrent/config_files/dvfs_reduced.toml accuracy --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sg13g2_ebufn_2 sg13g2_buf_8 --out build/solver/accuracy_tt_reduced_sample.json   # the reduced-supply (DVFS) corner
+python -m peakcurrent.solver accuracy --corner tt --input-waveform driver   # exits 1 while a value is outside
+python -m peakcurrent.solver accuracy --corner tt --input-waveform driver --reuse --coarsen 8   # planted fault, exits 1
+python3 benchmarks/solver_speed.py --corner tt --input-waveform driver   # ngspice and the solver side by side
+python -m peakcurrent.solver accuracy --corner ss --input-waveform driver --cells sg13g2_inv_1 sg13g2_xor2_1 sg13g2_ebufn_2 --out build/solver/accuracy_ss_sample.json
+python -m peakcurrent.solver --config src/peakcurrent/config_files/dvfs_reduced.toml accuracy --input-waveform driver --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_xor2_1 sg13g2_ebufn_2 sg13g2_buf_8 --out build/solver/accuracy_tt_reduced_sample.json   # the reduced-supply (DVFS) corner
 python -m peakcurrent.solver report --corner tt
 ```
