@@ -50,7 +50,7 @@ class SimOptions:
     stop_extend: float = 2.0  # fine pass stops at the coarse t_out,end + this x its time from t_in,start (at least settle_margin)
     passive_window: float = 1e-9  # s after the input ramp for passive (no output move) energy
     fixed_step: float = 2e-12  # s: step cap of the fixed-window decks (passive, three-state disable)
-    input_waveform: str = "ideal"  # shape of the measured input edge: ideal | smooth | driver
+    input_waveform: str = "driver"  # shape of the measured input edge: ideal | smooth | driver (reports/driver_waveform.md)
 
     def __post_init__(self):
         if self.input_waveform not in SHAPES:
