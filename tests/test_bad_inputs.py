@@ -329,9 +329,12 @@ def test_read_only_build_characterize(run, monkeypatch):
     ("killed", "PC-301", "killed by signal 9"),
 ])
 def test_ngspice_faults(run, fake, words, code):
+    # the faults are planted in the transition decks: with the linear ramp no driver-shape
+    # capture (a deck of its own, cached across runs) meets the fake simulator first
     run.fake_ngspice(fake)
     run.refused(code, "characterize", "--build", str(run.build), "--jobs", "1",
-                "--config", run.config(ONE_POINT), contains=words, before_decks=False)
+                "--config", run.config(ONE_POINT + '[sim]\ninput_waveform = "ideal"\n'), contains=words,
+                before_decks=False)
 
 
 def test_ngspice_not_on_path(run, monkeypatch):

@@ -158,8 +158,12 @@ def input_shapes(name: str, th: Thresholds, edge: str, slews: list[float], corne
         return {s: ideal(th, edge, s) for s in slews}
     if name == "smooth":
         return {s: smooth(th, edge, s) for s in slews}
-    if corner is None or kit_root is None:
-        raise ConfigError("input_waveform 'driver' needs the corner and the kit to capture its chain")
+    if corner is None:
+        raise ConfigError("input_waveform 'driver' needs the corner to capture its chain")
+    if kit_root is None:
+        from ..kit.paths import find_kit
+
+        kit_root = str(find_kit().root)
     from .driver import driver_shapes
 
     return driver_shapes(kit_root, corner, th, edge, slews)

@@ -210,8 +210,7 @@ def driver_waveforms(results: list[CellResult], header: Header) -> tuple[dict, l
     slews = sorted({s for r in results for t in r.transitions.values() for s in t.slews})
     if not slews:  # cells without timing arcs only (tie, decap, antenna): no input edge was characterised
         return dict(template=DRIVER_WAVEFORM_TEMPLATE, groups=[]), []
-    corner = Corner(**results[0].corner)
-    kit_root = str(find_kit().root) if shape == "driver" else None
+    corner, kit_root = (Corner(**results[0].corner), str(find_kit().root)) if shape == "driver" else (None, None)
     groups = []
     volts = None
     for edge in ("rise", "fall"):

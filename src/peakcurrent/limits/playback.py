@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize.run import CellPlan
+from ..decks.shapes import input_shapes
 from ..errors import LibertyCheckError, MeasureError
 from ..spice.run import parse_records, run_ngspice, values_for
 from .evaluate import Evaluator
@@ -155,16 +156,19 @@ def periodic_deck(plan: CellPlan, t: EmTable, i: int, j: int, rate_per_s: float,
     half = 1.0 / rate_per_s
     side = _side(t.side[i][j])
     n_toggles = 2 * (WARM_PERIODS + MEASURED_PERIODS)
+    # every edge of the shape characterised (ctx.opts.input_waveform), back to back
+    shapes = {e: input_shapes(ctx.opts.input_waveform, th, e, [slew_s], corner, ctx.kit_root)[slew_s]
+              for e in ("rise", "fall")}
     pts = [(0.0, 0.0)]
     level = 0
     for k in range(n_toggles):
         edge = "rise" if level == 0 else "fall"
-        ramp = th.input_ramp_time(slew_s, edge)
+        ramp = shapes[edge].duration
         if ramp > half * (1 + 1e-9):
-            raise MeasureError(f"{t.cell}/{t.pin} related {t.related_pin}: input ramp {ramp:.3g} s does not fit in a "
+            raise MeasureError(f"{t.cell}/{t.pin} related {t.related_pin}: input edge {ramp:.3g} s does not fit in a "
                                f"half period {half:.3g} s")
         t0 = T_FIRST + k * half
-        pts += [(t0, level * vdd), (t0 + ramp, (1 - level) * vdd)]
+        pts += shapes[edge].pwl(t0, level * vdd, (1 - level) * vdd)
         level = 1 - level
     t_a = T_FIRST + 2 * WARM_PERIODS * half
     t_b = t_a + 2 * MEASURED_PERIODS * half

@@ -103,7 +103,16 @@ def em_tables(cr: CellResult, pin: str, limit_a: float, th: Thresholds, time_s: 
     if grid_src is None:
         raise MeasureError(f"{cr.cell}/{pin}: no combinational output-rise transition to take the em grid from")
     slews, loads = list(grid_src.slews), list(grid_src.loads)
-    ramps = np.asarray([max(th.input_ramp_time(s * time_s, e) for e in ("rise", "fall")) for s in slews])
+    # the input edge must end within a half period: its full duration in the shape characterised
+    from ..decks.shapes import input_shapes
+    from ..kit.corners import Corner
+    from ..kit.paths import find_kit
+
+    shape = cr.sim.get("input_waveform", "ideal")
+    kit_root, corner = (str(find_kit().root), Corner(**cr.corner)) if shape == "driver" else (None, None)
+    by_edge = {e: input_shapes(shape, th, e, [s * time_s for s in slews], corner, kit_root)
+               for e in ("rise", "fall")}
+    ramps = np.asarray([max(by_edge[e][s * time_s].duration for e in ("rise", "fall")) for s in slews])
     out = []
     for rp in related:
         pairs = _pairs(cr, pin, rp)
