@@ -212,7 +212,6 @@ def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, 
     saved as soon as its last deck has finished.  ``executor``/``scheduler``: where
     the decks run (``executors.open_pool``)."""
     workers = jobs or default_jobs()
-    prepare_input_shapes(plans)
     chunk = chunk or chunk_size(plans, workers)
     all_jobs = [(plan, k, job) for plan in plans for k, job in enumerate(cell_jobs(plan.ctx, plan.arcs, plan.grid, chunk))]
     n = len(all_jobs)
@@ -228,6 +227,8 @@ def characterize(kit: Kit, header: Header, plans: list[CellPlan], outdir: Path, 
     done_count = 0
     pool = open_pool(workers, executor, scheduler, initializer=worker_init)
     try:
+        # once the pool stands (a refused executor or scheduler runs no deck at all)
+        prepare_input_shapes(plans)
         with _CtrlC() as ctrl_c:
             futures = {pool.submit(run_job, job): (plan.ctx.cell, k) for plan, k, job in order}
             pending = set(futures)
