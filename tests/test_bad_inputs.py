@@ -327,6 +327,7 @@ def test_read_only_build_characterize(run, monkeypatch):
     ("failing", "PC-301", ("exited with 1", "Could not find a valid modelname")),
     ("silent", "PC-301", "printed nothing"),
     ("killed", "PC-301", "killed by signal 9"),
+    ("aborted", "PC-301", ("aborted the transient", "sg13g2_inv_1", "1.2e-10 s")),
 ])
 def test_ngspice_faults(run, fake, words, code):
     # the faults are planted in the transition decks: with the linear ramp no driver-shape

@@ -39,6 +39,10 @@ _CONVERGENCE = re.compile(r"(timestep too small|singular matrix|iteration limit 
                           r"gmin stepping failed|source stepping failed|no convergence)", re.IGNORECASE)
 _FATAL = re.compile(r"(could not find|unknown subckt|unable to find definition|Fatal error|"
                     r"error on line|no such file|cannot open)", re.IGNORECASE)
+# ngspice's word that a transient stopped short; the '.measure' lines after it still
+# print values, over whatever part of the window was simulated
+_ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+_ABORT_TIME = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
 @dataclass
@@ -99,7 +103,7 @@ def _spawn(deck_path: Path, workdir: Path, kit: Kit, timeout: float) -> subproce
     global _running
     try:
         proc = subprocess.Popen([NGSPICE, "-b", deck_path.name], cwd=workdir, env=ngspice_env(kit),
-                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, process_group=0)
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, process_group=0)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH; install ngspice 45 or put it on PATH") from None
     _running = proc
@@ -135,13 +139,13 @@ def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout:
     with write_guard(deck_path, "deck"):
         deck_path.write_text(deck)
     proc = _spawn(deck_path, workdir, kit, timeout)
-    log = proc.stdout + proc.stderr
+    log = proc.stdout  # stderr merged in order: an abort message sits before the point it cut short
     with write_guard(workdir / f"{name}.log", "ngspice log"):
         (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         status = (f"was killed by signal {-proc.returncode}" if proc.returncode < 0
                   else f"exited with {proc.returncode}")
-        raise SimulationError(f"ngspice {status} on {deck_path}: {failure_line(proc.stderr, proc.stdout)}")
+        raise SimulationError(f"ngspice {status} on {deck_path}: {failure_line(log, '')}")
     fatal = _FATAL.search(log)
     if fatal:
         raise SimulationError(f"ngspice could not read {deck_path}: {fatal.group(0)}")
@@ -182,6 +186,33 @@ def parse_records(log: str, source: str = "ngspice output") -> dict[int, dict[st
     return records
 
 
+def aborted_points(log: str) -> dict[int, float]:
+    """Points whose transient ngspice aborted: point index (the next '@@' line after the
+    abort message; -1 when no result line follows) -> simulated time at the abort
+    (0 when ngspice did not say)."""
+    out: dict[int, float] = {}
+    pending: list[float] = []
+    last_time = 0.0
+    for line in log.splitlines():
+        m = _ABORT_TIME.search(line)
+        if m:
+            try:
+                last_time = float(m.group(1))
+            except ValueError:
+                last_time = 0.0
+        if _ABORTED.search(line):
+            pending.append(last_time)
+            last_time = 0.0
+        elif line.startswith("@@") and pending:
+            parts = line[2:].split()
+            if parts and parts[0].isdigit():
+                out[int(parts[0])] = pending[-1]  # the last transient is the measured one
+            pending = []
+    if pending:
+        out[-1] = pending[-1]
+    return out
+
+
 def convergence_message(log: str) -> str | None:
     m = _CONVERGENCE.search(log)
     return m.group(0) if m else None
@@ -193,6 +224,17 @@ def values_for(records: dict[int, dict[str, str]], index: int, names: list[str],
     if rec is None:
         conv = convergence_message(log)
         raise SimulationError(f"no result for {what}" + (f" (ngspice: {conv})" if conv else " (ngspice stopped before it)"))
+    aborted = aborted_points(log).get(index)
+    if aborted is not None:
+        # harmless only when the window the measurements cover had been simulated
+        try:
+            window_end = float(rec.get("t_end", ""))
+        except ValueError:
+            window_end = None
+        if window_end is None or window_end <= 0 or aborted < window_end:
+            raise SimulationError(f"ngspice aborted the transient of {what} at {aborted:.4g} s "
+                                  f"({convergence_message(log) or 'simulation aborted'}), before its "
+                                  f"measurement window ended")
     out = {}
     for n in names:
         text = rec.get(n, "")
