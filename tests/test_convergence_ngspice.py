@@ -1,8 +1,8 @@
 """Integration: the numerical floor on a small fixed sample, with real ngspice.
 
 nand2_1 and xor2_1, every arc at the fastest index slew and the smallest and largest
-load, plus their passive transitions and leakage states: the decks of the convergence
-study's configuration (config_files/floor_sample.toml)
+load, plus their passive transitions and leakage states: the shipped decks (the
+default configuration: driver input edge, default step rule)
 against the converged reference (reltol 1e-6, every step limit ten times finer),
 each quantity's worst error checked against its target through UNMET.toml.  Two
 planted faults must be caught by value: a coarse step in the decks, and an ideal
@@ -26,8 +26,8 @@ from .conftest import stage
 pytestmark = pytest.mark.ngspice
 
 CELLS = ("sg13g2_nand2_1", "sg13g2_xor2_1")
-# the convergence study's configuration: its decks' rule is the one the floor is stated for
-STUDY = Path(__file__).resolve().parents[1] / "src" / "peakcurrent" / "config_files" / "floor_sample.toml"
+# the shipped configuration: its decks' rule is the one the floor is stated for
+STUDY = None
 SAMPLE = Refinement(pick_slews=(0,), pick_loads=(0, 6))
 
 
@@ -51,13 +51,14 @@ def test_deck_floor_on_sample_within_targets(floor_runs):
     assert set(s) >= {"delay", "transition", "internal_power", "passive_power", "leakage_power", "input_capacitance",
                       "idd_avg", "idd_rms", "idd_peak", "iout_avg", "iout_rms", "iout_peak"}
     # the rows of UNMET.toml this check measures are among the figures it names
-    assert {figure_id("floor-sample", q) for q in s} >= {"floor-sample-internal-power", "floor-sample-iout-peak"}
+    # the rows of UNMET.toml this check measures are among the figures it names
+    assert {figure_id("floor-sample", q) for q in s} >= {"floor-sample-idd-avg", "floor-sample-iout-avg"}
     check_floor(s, "floor-sample", "decks vs converged on the CI sample (nand2_1, xor2_1)")
 
 
 def test_planted_coarse_step_is_caught(kit, header, build_dir, floor_runs):
     """Decks with a ten times coarser step (step / 10 of the edge, 50 ps cap): the floor
-    check sees it on the output transition (0.016 % on the sample at the study's rule)."""
+    check sees it on the output transition."""
     deck = load_config(STUDY).sim
     coarse = deck.with_(step_points=deck.step_points / 10, max_step=50e-12)
     with stage("convergence sample: planted coarse step"):
@@ -72,7 +73,7 @@ def test_planted_coarse_step_is_caught(kit, header, build_dir, floor_runs):
 def test_planted_ideal_corner_in_converged_mode_is_caught(kit, header, build_dir):
     """The converged reference with the ideal ramp (a corner in the input's slope):
     trap and gear, both at reltol 1e-6 and ten times the decks' resolution, disagree on
-    the I(VDD) peak beyond its target, while with the smooth edge they agree."""
+    the I(VDD) peak beyond its target, while with a smooth edge they agree."""
     inv = Refinement(pick_slews=(0,), pick_loads=(6,))
     deck = load_config(STUDY).sim
     with stage("convergence sample: ideal corner, trap vs gear"):

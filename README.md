@@ -83,8 +83,8 @@ on its arc. Every stated bound is checked through the list of figures not yet me
 (below). It prints a per-stage duration summary and that list at the end.
 
 Measured on a clean clone of this checkout restricted to two cores
-(`taskset -c 0,1 bash .ci/run`): 11 min 12 s for 151 tests, against CI's 60-minute
-budget.
+(`taskset -c 0,1 bash .ci/run`, install included, other work on the remaining cores):
+19 min 12 s for 368 tests, peak memory 1.0 GB, against CI's 60-minute budget.
 
 ## Figures not yet met
 
@@ -195,7 +195,7 @@ timeout, before any deck runs.
 | `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms and a flag line per move beyond tolerance; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid) |
 | `peakcurrent tolerances` | the bench's per-quantity tolerances from the measured numerical floor (`--floor`, default `bench/floor.toml`): rel = 3 × the worst deck-vs-converged error, rounded up to two digits, written into `bench/baseline.toml` with its derivation as comment lines; `--check` exits 1 when the baseline differs from what the floor gives |
 | `peakcurrent sensitivity changes` / `run` | the smallest change the bench flags: `changes` measures the flat-band factor → threshold mapping in ngspice and writes the change sets of `bench/changes/sensitivity/` (nmos/pmos threshold 1–20 mV, mobility ±0.5–5 % through PSP's factuo, temperature +1/+5 °C, supply −1 %, reltol with and without the step rule); `run` sweeps them on the reduced grid of `bench/sensitivity_grid.toml` (3 workers) and writes `reports/bench_sensitivity.md` |
-| `peakcurrent convergence run` / `report` / `check` | the numerical floor: the nine cells' decks against a converged reference (reltol 1e-6, every step limit ten times finer) and its gear second opinion, worst and p99 error per quantity (delay, transition, internal and passive power, leakage, input capacitance, average/RMS/peak of supply and output current) with where the worst sits → `build/convergence/<corner>/floor.json`; `report` writes `reports/convergence.md` and the compact `bench/floor.toml` that `peakcurrent tolerances` reads (`--config src/peakcurrent/config_files/floor_sample.toml` for the study's grid, `--set name=value` to measure another deck rule against the same reference, 3 workers) |
+| `peakcurrent convergence run` / `report` / `check` | the numerical floor: the nine cells' decks against a converged reference (reltol 1e-6, every step limit ten times finer) and its gear second opinion, worst and p99 error per quantity (delay, transition, internal and passive power, leakage, input capacitance, average/RMS/peak of supply and output current) with where the worst sits → `build/convergence/<corner>/floor.json`; `report` writes `reports/convergence.md` and the compact `bench/floor.toml` that `peakcurrent tolerances` reads (`--config src/peakcurrent/config_files/floor_grid.toml`: the shipped decks on the four corners of every kit grid, as committed; `floor_sample.toml` for the output-edge / 100 study rule, `--set name=value` to measure another deck rule against the same reference, 3 workers) |
 | `peakcurrent limits all` | max_capacitance by ngspice root finding, em tables, ngspice playback, OpenSTA `report_check_types`, the planted ×1000 fault, `reports/limits.md` |
 | `peakcurrent stack all` | threshold voltages, the reduced-supply (DVFS) corner's Liberty, stack sizing factors, the NumPy solver against ngspice at the reduced supply, `reports/dvfs_stack.md` |
 | `peakcurrent solver {tables,accuracy,speed,report}` | the NumPy MNA solver: device I-V/C-V tables swept once per corner, replay of the timed arcs, accuracy against ngspice at unseen points, speed, `reports/solver.md`; `peakcurrent bench --engine solver` uses it as the bench's fast mode |
@@ -209,7 +209,8 @@ timeout, before any deck runs.
 ## Definitions (the same in decks, solver and reports)
 
 - Input: an edge whose 20–80 % time, divided by `slew_derate_from_library`, equals
-  the index slew, of the shape `[sim] input_waveform` names (`decks/shapes.py`):
+  the index slew, of the shape `[sim] input_waveform` names (`decks/shapes.py`; the
+  shipped configurations use `driver`, chosen by measurement in `reports/driver_waveform.md`):
   `ideal` a linear ramp, `smooth` a raised cosine (1 − cos(πt/T))/2, `driver` the
   output of 3 × sg13g2_inv_2 each loaded so that its 20–80 % time is the slew,
   captured once per (corner, edge, slew) under `build/cache/driver_waveform`
