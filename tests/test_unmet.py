@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from peakcurrent.errors import BenchError
+from peakcurrent.gates import CLASSES, check_classes, mission_class
 from peakcurrent.unmet import MEASURED, UnmetListError, check_figure, format_list, load_unmet, printed_in
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,11 +23,15 @@ id = "{id}"
 figure = "a figure"
 bound = {bound}
 unit = "fraction"
-source = "mission"
+source = "{source}"
 measured = {measured}
 reason = "a measured reason"
 command = "peakcurrent something"
 """
+
+
+def row(id, bound, measured, source="aim"):
+    return ROW.format(id=id, bound=bound, measured=measured, source=source)
 
 
 def write_list(tmp_path, text):
@@ -94,29 +99,29 @@ def test_miss_without_row_fails_naming_the_figure(tmp_path):
 
 
 def test_miss_with_row_passes_and_is_recorded(tmp_path):
-    root = write_list(tmp_path, ROW.format(id="x-listed", bound=0.05, measured=0.0536))
+    root = write_list(tmp_path, row("x-listed", 0.05, 0.0536))
     check_figure("x-listed", 0.0541, 0.05, "worst x", root=root)
     assert MEASURED.pop("x-listed") == 0.0541
     lines = format_list(load_unmet(root), {"x-listed": 0.0541})
     assert any("x-listed" in ln and "5.36 %" in ln and "this run 5.41 %" in ln for ln in lines)
-    assert "not measured by this run" in format_list(load_unmet(root), {}, set())[-1]
-    assert "not measured" not in format_list(load_unmet(root), {}, {"x-listed"})[-1]
+    assert any("not measured by this run" in ln for ln in format_list(load_unmet(root), {}, set()))
+    assert not any("not measured" in ln for ln in format_list(load_unmet(root), {}, {"x-listed"}))
 
 
 def test_stale_row_fails(tmp_path):
-    root = write_list(tmp_path, ROW.format(id="x-stale", bound=0.05, measured=0.0536))
+    root = write_list(tmp_path, row("x-stale", 0.05, 0.0536))
     with pytest.raises(AssertionError, match="now met.*delete its row"):
         check_figure("x-stale", 0.049, 0.05, "worst x", root=root)
 
 
 def test_row_with_another_bound_fails(tmp_path):
-    root = write_list(tmp_path, ROW.format(id="x-bound", bound=0.10, measured=0.11))
+    root = write_list(tmp_path, row("x-bound", 0.10, 0.11))
     with pytest.raises(AssertionError, match="bring the row up to date"):
         check_figure("x-bound", 0.2, 0.05, "worst x", root=root)
 
 
 def test_at_least_figures(tmp_path):
-    text = ROW.format(id="x-speed", bound=50, measured=16.6).replace('unit = "fraction"', 'unit = "x"\nsense = "at_least"')
+    text = row("x-speed", 50, 16.6).replace('unit = "fraction"', 'unit = "x"\nsense = "at_least"')
     root = write_list(tmp_path, text)
     check_figure("x-speed", 17.0, 50, "speed", at_least=True, root=root)
     MEASURED.pop("x-speed")
@@ -126,17 +131,127 @@ def test_at_least_figures(tmp_path):
         check_figure("x-other", 3.0, 50, "speed", at_least=True, root=root)
 
 
+# ---- mission gates: the list never opens them ---------------------------------------------
+
+def _ids(cls):
+    """A figure id for each pattern of a mission class ('*' filled in)."""
+    return [p.replace("*", "x") for p in cls.figures]
+
+
+@pytest.mark.parametrize("cls", CLASSES, ids=lambda c: c.name)
+def test_every_mission_gate_fails_just_past_its_limit_on_each_side(cls, tmp_path):
+    """Every figure of every mission class, fed a value just past its class's gate (either sign):
+    it fails with the committed list, and with a list that holds a row for it."""
+    past = cls.gate * 1.001
+    for fid in _ids(cls):
+        listed = write_list(tmp_path, row(fid, cls.bound, min(0.999 * cls.gate, max(cls.bound * 1.01, 0.0)),
+                                          "mission") if cls.wider else "")
+        for value in (past, -past):
+            for root in (ROOT, listed):
+                with pytest.raises(AssertionError, match="mission gate"):
+                    check_figure(fid, value, cls.bound, f"{fid} just past its gate", root=root)
+
+
+@pytest.mark.parametrize("cls", [c for c in CLASSES if c.wider], ids=lambda c: c.name)
+def test_between_the_mission_bound_and_the_wider_bound_passes_only_listed(cls, tmp_path):
+    inside = 0.5 * (cls.bound + cls.gate)
+    for fid in _ids(cls):
+        with pytest.raises(AssertionError, match="no\\s+row"):
+            check_figure(fid, inside, cls.bound, fid, root=write_list(tmp_path, ""))
+        root = write_list(tmp_path, row(fid, cls.bound, inside, "mission"))
+        for value in (inside, -inside, 0.999 * cls.gate):
+            check_figure(fid, value, cls.bound, fid, root=root)
+        MEASURED.pop(fid)
+
+
+@pytest.mark.parametrize("cls", [c for c in CLASSES if not c.wider], ids=lambda c: c.name)
+def test_a_class_without_a_wider_bound_fails_just_past_the_mission_bound_listed_or_not(cls, tmp_path):
+    """Past the mission's bound the check fails, and a row that would list the miss is refused."""
+    past = cls.bound * 1.001
+    for fid in _ids(cls):
+        for value in (past, -past):
+            with pytest.raises(AssertionError, match="mission gate"):
+                check_figure(fid, value, cls.bound, fid, root=write_list(tmp_path, ""))
+        with pytest.raises(UnmetListError, match="past the gate"):
+            load_unmet(write_list(tmp_path, row(fid, cls.bound, cls.bound * 1.0005, "mission")))
+        check_figure(fid, 0.999 * cls.bound, cls.bound, fid, root=write_list(tmp_path, ""))
+
+
+def test_a_mission_figure_is_checked_against_the_missions_own_bound(tmp_path):
+    cls = CLASSES[0]
+    fid = _ids(cls)[0]
+    with pytest.raises(AssertionError, match="the mission bounds this figure"):
+        check_figure(fid, 0.01, 2 * cls.bound, fid, root=write_list(tmp_path, ""))
+
+
+def test_a_mission_row_cannot_open_a_figure_the_gates_do_not_know(tmp_path):
+    """A row that calls itself a mission figure is held to its own bound even where no class holds it."""
+    root = tmp_path
+    (root / "UNMET.toml").write_text(row("x-unknown", 0.05, 0.06, "mission"))
+    with pytest.raises(UnmetListError, match="no mission class"):
+        load_unmet(root)
+
+
+@pytest.mark.parametrize("text, match", [
+    (row("random-paths-sample", 0.10, 0.1044), "its source is \"mission\""),
+    (row("random-paths-sample", 0.05, 0.1044, "mission"), "mission's bound"),
+    (row("random-paths-sample", 0.10, 0.1250, "mission"), "past the gate"),
+    (row("kit-median-delay", 0.25, 0.26, "mission"), "past the gate"),
+])
+def test_a_row_must_agree_with_the_gates(tmp_path, text, match):
+    with pytest.raises(UnmetListError, match=match):
+        load_unmet(write_list(tmp_path, text))
+
+
+def test_the_gates_table_is_sound():
+    assert check_classes() == []
+    for c in CLASSES:
+        assert c.wider is None or c.bound < c.wider <= 2 * c.bound, c.name
+        assert not c.wider or (c.reason and all((ROOT / r.strip()).is_file() for r in c.report.split(","))), c.name
+    ids = [i for c in CLASSES for i in _ids(c)]
+    assert len(ids) == len(set(ids))
+
+
+MISSION_CONSTANTS = {"PATH_BOUND", "DELAY_BOUND", "OFFGRID_BOUND", "BOUND"}
+
+
+def test_every_check_of_a_mission_bound_names_a_mission_figure():
+    """Each check_figure call in the suite whose bound is one of the mission's constants names a
+    figure a mission class holds (so no new check of a mission bound escapes the gates)."""
+    call = re.compile(r'check_figure\(\s*(f?)"([^"]+)"\s*,[^,]+,\s*([A-Z_]+)\b')
+    found = []
+    for p in sorted((ROOT / "tests").glob("test_*.py")):
+        if p.name == "test_unmet.py":
+            continue
+        for f, fid, const in call.findall(p.read_text()):
+            if const in MISSION_CONSTANTS:
+                fid = re.sub(r"\{[^}]*\}", "x", fid) if f else fid
+                found.append((p.name, fid))
+                assert mission_class(fid) is not None, f"{p.name}: {fid} checks a mission bound ({const}) " \
+                                                       f"but no class in gates.py holds it"
+    assert len(found) >= 10, found
+
+
+def test_the_gate_case_fails_every_figure_past_twice_its_mission_bound():
+    """tests/fixtures/cases/c-gate-past-limit: every mission-bound figure fed 2.05 x its bound fails."""
+    case = ROOT / "tests" / "fixtures" / "cases" / "c-gate-past-limit" / "check.py"
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src") + os.pathsep + os.environ.get("PYTHONPATH", ""))
+    p = subprocess.run([sys.executable, str(case)], capture_output=True, text=True, cwd=ROOT, env=env)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert re.search(r"(\d+) of \1 past-limit cases failed as they must", p.stdout), p.stdout
+
+
 # ---- strict validation ------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, match", [
-    (ROW.format(id="a", bound=0.05, measured=0.06) + "colour = 'red'\n", "unknown key"),
-    (ROW.format(id="a", bound=0.05, measured=0.06).replace('reason = "a measured reason"\n', ""), "missing field"),
-    (ROW.format(id="a", bound=0.05, measured=0.06) * 2, "duplicate id"),
-    (ROW.format(id="a", bound=0.05, measured=0.06).replace('"mission"', '"hope"'), "source must be"),
-    (ROW.format(id="a", bound=0.05, measured='"big"'), "must be a number"),
-    (ROW.format(id="a", bound=0.05, measured=0.04), "meets its bound"),
-    (ROW.format(id="A b", bound=0.05, measured=0.06), "id must be"),
-    (ROW.format(id="a", bound=0.05, measured=0.06) + "sense = 'sideways'\n", "sense must be"),
+    (row("a", 0.05, 0.06) + "colour = 'red'\n", "unknown key"),
+    (row("a", 0.05, 0.06).replace('reason = "a measured reason"\n', ""), "missing field"),
+    (row("a", 0.05, 0.06) * 2, "duplicate id"),
+    (row("a", 0.05, 0.06).replace('"aim"', '"hope"'), "source must be"),
+    (row("a", 0.05, '"big"'), "must be a number"),
+    (row("a", 0.05, 0.04), "meets its bound"),
+    (row("A b", 0.05, 0.06), "id must be"),
+    (row("a", 0.05, 0.06) + "sense = 'sideways'\n", "sense must be"),
     ("[unmet]\nid = 'a'\n", "array of tables"),
     ("[[unmt]]\nid = 'a'\n", "unknown top-level"),
     ("[[unmet]\n", "not TOML"),
@@ -193,8 +308,8 @@ def test_make_test_prints_the_list_and_keeps_pytest_status():
 
 
 def test_release_is_refused_while_the_list_has_rows(tmp_path):
-    root = write_list(tmp_path, ROW.format(id="x-one", bound=0.05, measured=0.0536) +
-                      ROW.format(id="x-two", bound=0.05, measured=0.07))
+    root = write_list(tmp_path, row("x-one", 0.05, 0.0536) +
+                      row("x-two", 0.05, 0.07))
     (tmp_path / "pyproject.toml").write_text('[project]\nname = "x"\nversion = "9.9.9"\n')
     p = run_cli("release", "--root", str(root), "--dist", str(tmp_path / "dist"))
     lines = [ln for ln in p.stderr.splitlines() if ln.strip()]

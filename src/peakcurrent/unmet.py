@@ -35,6 +35,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from .errors import BenchError
+from .gates import format_gates, mission_class
 
 ROOT = Path(__file__).resolve().parents[2]
 FILENAME = "UNMET.toml"
@@ -133,8 +134,28 @@ def load_unmet(root: Path | None = None) -> dict[str, Row]:
         if row.met(row.measured):
             raise UnmetListError(f"{where}: its recorded value {row.fmt(row.measured)} meets its bound "
                                  f"{row.fmt(row.bound)}: delete the row")
+        _check_source(row, where)
         rows[row.id] = row
     return rows
+
+
+def _check_source(row: Row, where: str) -> None:
+    """A row's source agrees with ``gates``: a mission figure is listed as "mission" with the
+    mission's bound, and its recorded value is inside its class's gate (a wider bound, where
+    the class states one); a figure no mission class holds is an aim."""
+    cls = mission_class(row.id)
+    if cls is None:
+        if row.source == "mission":
+            raise UnmetListError(f"{where}: source \"mission\" but no mission class in gates.py holds this figure")
+        return
+    if row.source != "mission":
+        raise UnmetListError(f"{where}: the mission bounds this figure ({cls.name}): its source is \"mission\"")
+    if row.bound != cls.bound or row.sense != "at_most":
+        raise UnmetListError(f"{where}: the mission's bound for {cls.name} is <= {cls.bound:g}, the row states "
+                             f"{row.sense} {row.bound:g}")
+    if not figure_met(row.measured, cls.gate):
+        raise UnmetListError(f"{where}: its recorded value {row.fmt(row.measured)} is past the gate of {cls.name} "
+                             f"({row.fmt(cls.gate)}): a mission bound this list does not open")
 
 
 # (row, fresh value) of every check_figure call of this process that missed its bound:
@@ -148,15 +169,32 @@ def check_figure(fig_id: str, measured: float, bound: float, what: str, *, at_le
     """Check a stated bound on a freshly measured value, against the list.
 
     Met and listed -> AssertionError (stale row: delete it).  Missed and not listed ->
-    AssertionError naming ``what``.  Missed and listed -> passes; the fresh value is kept
-    for the end-of-run print.  A listed row whose bound or sense differs from the code's
-    is out of date and fails too.
+    AssertionError naming ``what``.  Missed and listed -> passes for an aim; the fresh value
+    is kept for the end-of-run print.  A listed row whose bound or sense differs from the
+    code's is out of date and fails too.
+
+    A figure the mission bounds (``gates.mission_class``; also any figure whose row says
+    source "mission") is a gate the list never opens: past its class's gate -- the mission's
+    bound, or the one wider bound the class states with its measured reason -- it fails
+    whatever the list says; between the mission's bound and the wider bound it passes only
+    with its row.  Its check must use the mission's own bound.
     """
     rows = load_unmet(root)
     row = rows.get(fig_id)
     met = figure_met(measured, bound, at_least)
     CHECKED.add(fig_id)
     rel = ">=" if at_least else "<="
+    cls = mission_class(fig_id)
+    if cls is not None and (bound != cls.bound or at_least):
+        raise AssertionError(f"{fig_id}: the mission bounds this figure at {rel} {cls.bound:g} ({cls.name}); "
+                             f"the check uses {rel} {bound:g}")
+    if not met and (cls is not None or (row is not None and row.source == "mission")):
+        gate = cls.gate if cls is not None else bound
+        if not figure_met(measured, gate, at_least):
+            past = (f"the mission's bound {bound:g} and its class's wider bound {gate:g}"
+                    if gate != bound else f"the mission's bound {bound:g} (no wider bound stated for its class)")
+            raise AssertionError(f"{what}: {measured:.6g} is past {past}: a mission gate, which no row of "
+                                 f"UNMET.toml opens")
     if row is not None:
         if row.bound != bound or (row.sense == "at_least") != at_least:
             raise AssertionError(f"{fig_id}: UNMET.toml states bound {row.sense} {row.bound:g}, the check "
@@ -192,7 +230,7 @@ def format_list(rows: dict[str, Row], fresh: dict[str, float] | None = None,
     checked), the rows without a report that this run did not measure are named."""
     fresh = fresh or {}
     if not rows:
-        return ["Figures not yet met (UNMET.toml): none."]
+        return ["Figures not yet met (UNMET.toml): none.", *format_gates()]
     lines = [f"Figures not yet met (UNMET.toml): {len(rows)}"]
     for r in rows.values():
         lines.append("  " + r.line(fresh.get(r.id)))
@@ -201,7 +239,7 @@ def format_list(rows: dict[str, Row], fresh: dict[str, float] | None = None,
         unmeasured = [r.id for r in rows.values() if not r.report and r.id not in checked]
         if unmeasured:
             lines.append(f"  not measured by this run (no report to stand for them): {', '.join(unmeasured)}")
-    return lines
+    return lines + format_gates()
 
 
 class ReleaseRefused(BenchError):

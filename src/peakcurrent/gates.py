@@ -1,0 +1,97 @@
+"""The mission's bounds as gates: which figures each one holds, and the one wider bound a class may state.
+
+Why it exists: the list of figures not yet met (``unmet``) records aims and misses, but a
+row in it must never open a mission bound.  Every figure the mission bounds belongs to a
+class here (its bound in the mission's words); a figure past its class's gate fails
+``unmet.check_figure`` whatever the list says.  The gate is the mission's bound, or, where
+a class states a wider bound, that one figure (at most twice the mission's) with the
+measured reason for it, named with the report that measures it.  A figure between the
+mission's bound and the wider bound passes only with its row in the list.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from fnmatch import fnmatchcase
+
+MAX_WIDENING = 2.0  # a wider bound for a class is at most this times the mission's
+
+
+@dataclass(frozen=True)
+class MissionClass:
+    name: str
+    bound: float  # the mission's, as a fraction
+    words: str  # the mission's own words for it
+    figures: tuple[str, ...]  # figure ids (fnmatch patterns) the bound holds
+    wider: float | None = None  # the class's one wider bound, if any
+    reason: str = ""  # its measured reason
+    report: str = ""  # the committed report(s) that measure it
+
+    @property
+    def gate(self) -> float:
+        return self.wider if self.wider is not None else self.bound
+
+    def holds(self, fig_id: str) -> bool:
+        return any(fnmatchcase(fig_id, p) for p in self.figures)
+
+    def line(self) -> str:
+        wider = (f"; wider bound for the class {self.wider:.0%} ({self.reason}; {self.report})"
+                 if self.wider is not None else "; no wider bound")
+        return f"{self.name}: {self.bound:.0%} (mission: {self.words}){wider}"
+
+
+CLASSES = (
+    MissionClass(
+        "kit-median-plain", 0.25,
+        "median delay error of at most 25% against the shipped typical tables",
+        ("kit-median-delay", "kit-median-delay-more-cells", "kit-class-median-*", "seq-kit-median-delay",
+         "seq-kit-median-checks", "seq-median-delay-*", "seq-median-checks-*", "disable-class-*")),
+    MissionClass(
+        "kit-median-extracted", 0.10,
+        "median error at most 10% (extracted netlists) against the kit's shipped timing tables",
+        ("kit-median-delay-extracted", "extracted-rc-median-delay", "extracted-c-median-delay")),
+    MissionClass(
+        "unseen-points", 0.05,
+        "against direct transistor-level runs the worst error is at most 5% over points that the fit never saw",
+        ("solver-delay", "solver-slew", "solver-idd-peak", "solver-idd-rms", "solver-iout-peak", "solver-iout-rms",
+         "solver-energy", "offgrid-interpolation")),
+    MissionClass(
+        "whole-timed-paths", 0.10,
+        "against direct transistor-level runs the worst error is at most 10% over whole timed paths",
+        ("path-end-*", "random-paths-sample", "ccs-path-sample", "ccs-fixed-paths"),
+        wider=0.12,
+        reason="two causes outside the Liberty tables, measured on whole paths against one ngspice transient: "
+               "fan-out gates that load a net with more than their Liberty pin capacitance (receiver capacitance "
+               "whose Miller part follows their own switching: over 12 random paths the NLDM/dmp worst end slew is "
+               "7.62 % with the fan-out gates, 4.01 % with them removed, 2.81 % with the wires also lumped), and "
+               "OpenSTA's model of a resistive wire behind a strong driver (path_c, buf_8 into 0.5 pF through "
+               "200 ohm: 10.98 % with ccs_ceff, 23.82 % with arnoldi); the largest whole-path end error measured "
+               "with the adopted calculators is 10.98 %",
+        report="reports/timing.md, reports/ccs.md"),
+)
+
+
+def mission_class(fig_id: str) -> MissionClass | None:
+    """The mission class whose bound holds ``fig_id``, or None (an aim or a bound of the project's own)."""
+    found = [c for c in CLASSES if c.holds(fig_id)]
+    if len(found) > 1:
+        raise ValueError(f"figure {fig_id!r} is in more than one mission class: {[c.name for c in found]}")
+    return found[0] if found else None
+
+
+def check_classes() -> list[str]:
+    """What is wrong with the table above (empty when nothing): a wider bound beyond twice the
+    mission's or below it, a wider bound without its reason or report."""
+    bad = []
+    for c in CLASSES:
+        if c.wider is None:
+            continue
+        if not c.bound < c.wider <= MAX_WIDENING * c.bound:
+            bad.append(f"{c.name}: wider bound {c.wider:g} is not within ({c.bound:g}, {MAX_WIDENING:g} x {c.bound:g}]")
+        if not c.reason.strip() or not c.report.strip():
+            bad.append(f"{c.name}: a wider bound needs its measured reason and the report that measures it")
+    return bad
+
+
+def format_gates() -> list[str]:
+    """The mission's bounds and the wider bounds stated for a class, a line each (printed with the list)."""
+    return ["Mission bounds (a value past the gate fails whatever UNMET.toml says):"] + ["  " + c.line() for c in CLASSES]
