@@ -51,6 +51,57 @@ def test_median_delay_error_against_mission_bound(sample, header, kit):
                  f"median delay error against the kit's typical tables, worst cell {cell}")
 
 
+def test_each_class_of_arcs_within_the_mission_bound(sample, header, kit):
+    """The median error of every class of arcs (combinational, with `when`, three_state_enable,
+    three_state_disable), delay and transition apart, against the mission's bound: a per-cell
+    median must not hide a class."""
+    from peakcurrent.report.accuracy_report import class_medians
+
+    comps = [c for cr in sample.values() for c in compare_cell(cr, header, kit.liberty("typ"))]
+    classes = class_medians(comps)
+    assert {(t, k) for t in ("combinational", "combinational, when", "three_state_enable", "three_state_disable")
+            for k in ("delay", "transition")} <= set(classes)
+    for (arc_type, kind), s in classes.items():
+        slug = arc_type.replace(", ", "-").replace("_", "-")
+        check_figure(f"kit-class-median-{slug}-{kind}", s["median"], DELAY_BOUND,
+                     f"median {kind} error of the {arc_type} arcs against the kit's typical tables ({s['n']} points)")
+
+
+def test_disable_class_case_on_the_written_library(sample_library, kit):
+    """tests/fixtures/cases/c-disable-class: ebufn_2 TE_B -> Z three_state_disable as written, at the
+    case's points of its four tables, against the kit's values read where the kit lies; the median
+    over the delay tables and over the transition tables each within the mission's bound."""
+    import json
+    from pathlib import Path
+
+    from peakcurrent.kit.reference import reference_tables
+    from peakcurrent.verify.liberty_model import read_liberty_model
+
+    case = json.loads((Path(__file__).parent / "fixtures" / "cases" / "c-disable-class" / "points.json").read_text())
+    lib = read_liberty_model(sample_library["merged"])
+    [arc] = [a for a in lib.cells[case["cell"]].arcs if (a.pin, a.related_pin, a.timing_type) ==
+             (case["pin"], case["related_pin"], case["timing_type"])]
+    assert arc.timing_sense == case["timing_sense"]
+    refs = {t.table: t for t in reference_tables(kit.liberty("typ"), case["cell"])
+            if (t.pin, t.related_pin, t.timing_type) == (case["pin"], case["related_pin"], case["timing_type"])}
+    errors = {"delay": [], "transition": []}
+    for table, points in case["tables"].items():
+        ours, ref = arc.tables[table], refs[table]
+        for p in points:
+            s, c = p["input_net_transition_ns"], p["total_output_net_capacitance_pf"]
+            i = int(np.argmin(np.abs(ours.index_1 / lib.time_s - s)))
+            j = int(np.argmin(np.abs(ours.index_2 / lib.cap_f - c)))
+            assert ours.index_1[i] / lib.time_s == pytest.approx(s) and ours.index_2[j] / lib.cap_f == pytest.approx(c)
+            ki, kj = ref.index_1.index(s), ref.index_2.index(c)
+            value, kit_value = ours.values[i, j] / lib.time_s, ref.values[ki, kj]
+            errors["transition" if "transition" in table else "delay"].append(abs(value - kit_value) / abs(kit_value))
+    assert [len(v) for v in errors.values()] == [18, 18]
+    for kind, e in errors.items():
+        check_figure(f"disable-class-{kind}", float(np.median(e)), DELAY_BOUND,
+                     f"{case['cell']} {case['related_pin']} -> {case['pin']} {case['timing_type']}, median {kind} error "
+                     f"against the kit at the case's {len(e)} points")
+
+
 def test_power_medians_against_their_bounds(sample, header, kit):
     """The power bounds of the accuracy report (measured reason there) on the CI sample."""
     from peakcurrent.report.accuracy_report import CYCLE_BOUND, STATIC_BOUND, power_bound_figures

@@ -44,10 +44,28 @@ def test_timing_point_from_raw():
 
 
 def test_disable_point_requires_driver_off():
-    raw = dict(t_in=1e-9, t_out=1.03e-9, t_lo=1.01e-9, t_hi=1.03e-9, i_on=-100e-6, i_off=-1e-9)
-    assert m.disable_point(raw, 1.0, "x")["delay"] == pytest.approx(30e-12)
+    raw = dict(t_in=1e-9, t_out=1.03e-9, i_on=-100e-6, i_off=-1e-9)
+    q = m.disable_point(raw, "x")
+    assert q["delay"] == pytest.approx(30e-12)
+    assert q["slew"] == q["delay"]  # a disabled output makes no edge: its transition tables hold the delay
     with pytest.raises(MeasureError, match="not disabled"):
-        m.disable_point({**raw, "i_off": -50e-6}, 1.0, "ebufn TE_B rise")
+        m.disable_point({**raw, "i_off": -50e-6}, "ebufn TE_B rise")
+
+
+def test_disable_levels_probe_at_the_output_threshold():
+    """The probe holds a disabled output at the header's output threshold, whichever rail the driver
+    held; the driver counts as released at DISABLE_RELEASE of its on-current."""
+    from peakcurrent.arcs.derive import Transition
+    from peakcurrent.decks.render import levels
+    from peakcurrent.kit.header import Thresholds
+
+    th = Thresholds(input_rise=50, input_fall=50, output_rise=45, output_fall=55, slew_lower_rise=20,
+                    slew_upper_rise=80, slew_lower_fall=20, slew_upper_fall=80, slew_derate=1.0)
+    for edge, pct in (("rise", 45), ("fall", 55)):
+        tr = Transition("Z", "TE_B", (("A", 0 if edge == "rise" else 1),), "rise", edge, "three_state_disable")
+        lv = levels(tr, 1.2, th, 1e-4)
+        assert lv.v_probe == pytest.approx(pct / 100 * 1.2)
+        assert lv.f_out == m.DISABLE_RELEASE == 0.10
 
 
 def test_passive_point_rejects_a_switching_output():

@@ -181,7 +181,7 @@ def run_transition_job(job: TransitionJob) -> JobResult:
                     out.waves.append(wave)
             elif tr.kind == "three_state_disable":
                 raw = values_for(records, i, measure_arc.DISABLE_RAW, what, log)
-                q = measure_arc.disable_point(raw, ctx.thresholds.slew_derate, what)
+                q = measure_arc.disable_point(raw, what)
             else:
                 raw = values_for(records, i, measure_arc.PASSIVE_RAW + (
                     measure_arc.PASSIVE_SUPPLY_RAW + measure_arc.PIN_RAW if tr.pin_current else []), what, log)

@@ -14,6 +14,7 @@ from ..arcs.derive import Transition
 from ..characterize.config import SimOptions
 from ..kit.corners import Corner
 from ..kit.header import Thresholds
+from ..measure.arc import DISABLE_RELEASE
 from ..kit.paths import Kit
 from .shapes import input_shapes
 
@@ -58,9 +59,7 @@ class Levels:
     dir: str
     slew_span: float  # (upper - lower) / 100
     f_out: float  # disable: the driver counts as released when its current falls to this share of its on-value
-    f_lo: float
-    f_hi: float
-    v_probe: float  # disable: where the probe holds the output (near the driven rail)
+    v_probe: float  # disable: where the probe holds the output (the output threshold)
     v_over: float  # the settle band's outer edge, beyond the final rail
     over_dir: str  # the direction in which an overshoot re-enters the band
     v_rail: float = 0.0  # the output's final rail
@@ -85,8 +84,7 @@ def levels(tr: Transition, vdd: float, th: Thresholds, settle_fraction: float) -
         over, over_dir = -settle_fraction * vdd, "rise"
     return Levels(v_in=in_pct / 100 * vdd, in_dir=tr.input_edge, v_out=out_pct / 100 * vdd,
                   v_lo=lo / 100 * vdd, v_hi=hi / 100 * vdd, v_settle=settle, dir=edge,
-                  slew_span=(hi - lo) / 100, f_out=1 - hi / 100, f_lo=1 - lo / 100, f_hi=1 - hi / 100,
-                  v_probe=(lo if edge == "rise" else hi) / 100 * vdd, v_over=over, over_dir=over_dir,
+                  slew_span=(hi - lo) / 100, f_out=DISABLE_RELEASE, v_probe=out_pct / 100 * vdd, v_over=over, over_dir=over_dir,
                   v_rail=vdd if edge == "rise" else 0.0, band=settle_fraction * vdd, v_in_a=v_in_a, v_in_b=v_in_b)
 
 

@@ -7,11 +7,11 @@ Rules, stated once here and used by the writer, the reports and the bench:
   pointwise **maximum** over its states for delay and slew (the conservative value
   STA uses when no state is known), and the **mean** for internal energy;
 * three_state_disable: load-independent.  The output is held by a probe source at
-  the slew threshold next to the rail it is driven to; the delay runs from the input
-  threshold to the driver's current through the probe falling to (100 - upper slew
-  threshold) % of its on-value, i.e. the driver 80 % released (cell_rise = 0->Z,
-  cell_fall = 1->Z), repeated over the load index; rise/fall_transition is that
-  current's fall time between the slew thresholds;
+  the output threshold; the delay runs from the input threshold to the driver's
+  current through the probe falling to ``measure.arc.DISABLE_RELEASE`` (10 %) of its
+  on-value (cell_rise = 0->Z, cell_fall = 1->Z), repeated over the load index;
+  rise/fall_transition hold that same delay (``measure.arc.disable_point``: a disabled
+  output makes no edge; the kit's libraries write their disable delays there too);
 * internal energy per the paper (``measure.power.internal_energy``), C_load Vdd^2
   subtracted on output rise only;
 * input pin capacitance = charge drawn through the pin while its ramp moves / Vdd,

@@ -15,7 +15,7 @@ from ..errors import MeasureError
 
 TIMING_RAW = ["t_in", "t_out", "t_lo", "t_hi", "t_end", "q_vdd", "q_vdd_abs", "q_vss", "q_in", "q_in_ramp", "idd_avg", "idd_rms", "idd_max",
               "idd_min", "iout_avg", "iout_rms", "iout_max", "iout_min"]
-DISABLE_RAW = ["t_in", "t_out", "t_lo", "t_hi", "i_on", "i_off"]
+DISABLE_RAW = ["t_in", "t_out", "i_on", "i_off"]
 PASSIVE_RAW = ["q_vdd", "q_in", "v_out_max", "v_out_min"]
 # a transition whose related pin's current is measured (``Transition.pin_current``): the pin's
 # current, and in a passive window the supply current too
@@ -54,15 +54,27 @@ def timing_point(raw: dict[str, float], t0: float, vdd: float, slew_span: float,
 
 
 DISABLE_LEAK_FRACTION = 0.05  # the output current after disable must fall below this share
+# three_state_disable: the driver counts as released when its current into the probe, which
+# holds the output at the output threshold, has fallen to this share of its on-value.  The
+# kit's libraries state no definition; of the probe levels (the slew threshold next to the
+# driven rail, the output threshold) and the shares 50, 20, 10 and 5 % this is the rule under
+# which the disable tables of the kit's six tristate cells at its six libraries are explained
+# (reports/accuracy_<corner>.md, class three_state_disable).
+DISABLE_RELEASE = 0.10
 
 
-def disable_point(raw: dict[str, float], derate: float, what: str) -> dict[str, float]:
-    """Disable delay: input threshold to the driver's current through the probe
-    falling to (100 - upper slew threshold) % of its on-value; its 'slew' is the
-    current's fall time between the slew thresholds."""
+def disable_point(raw: dict[str, float], what: str) -> dict[str, float]:
+    """Disable delay: input threshold to the driver's current into the probe (the output
+    held at the output threshold) falling to ``DISABLE_RELEASE`` of its on-value.
+
+    A disabled output makes no edge of its own, so the arc's 'slew' (its rise/fall_transition
+    tables) is that same delay, as the kit's libraries write it: OpenSTA takes a disable arc's
+    transition as the output pin's slew wherever it is the largest, so a release time written
+    there would become the slew of every data edge through that pin."""
     if abs(raw["i_on"]) <= 0 or abs(raw["i_off"]) > DISABLE_LEAK_FRACTION * abs(raw["i_on"]):
         raise MeasureError(f"{what}: output not disabled (on {raw['i_on']:.3g} A, after {raw['i_off']:.3g} A)")
-    return {"delay": raw["t_out"] - raw["t_in"], "slew": abs(raw["t_hi"] - raw["t_lo"]) / derate}
+    delay = raw["t_out"] - raw["t_in"]
+    return {"delay": delay, "slew": delay}
 
 
 PASSIVE_SWING_LIMIT = 0.5  # of Vdd: reaching the 50 % threshold means the output switched (charge-sharing dips stay below)

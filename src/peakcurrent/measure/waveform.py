@@ -350,8 +350,6 @@ def disable_raw(t: np.ndarray, v_in: np.ndarray, i_probe: np.ndarray, m, t0: flo
     return {
         "t_in": when(t, v_in, m.v_in, m.in_dir, t0),
         "t_out": when(t, i_probe, i_on * m.f_out, "cross", t0),
-        "t_lo": when(t, i_probe, i_on * m.f_lo, "cross", t0),
-        "t_hi": when(t, i_probe, i_on * m.f_hi, "cross", t0),
         "i_on": i_on,
         "i_off": find_at(t, i_probe, t_stop),
     }

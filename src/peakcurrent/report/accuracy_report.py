@@ -18,6 +18,7 @@ from ..kit.header import Header
 from ..kit.paths import Kit
 from ..kit.reference import reference_pin_caps
 from ..liberty.tables import input_capacitance
+from ..measure.arc import DISABLE_RELEASE
 from .accuracy import Comparison, compare_cell, compare_leakage, summary
 from .text import histogram_text, md_table, pct
 
@@ -31,6 +32,16 @@ def arc_type(c: Comparison) -> str:
     if " when " in c.arc:
         return "combinational, when"
     return "combinational"
+
+
+def class_medians(comps: list[Comparison]) -> dict[tuple[str, str], dict[str, float]]:
+    """Median, p90 and worst error of each class of arcs (``arc_type``), delay and transition
+    apart: {(arc type, kind): summary}, sorted."""
+    by_type = defaultdict(list)
+    for c in comps:
+        if c.kind in ("delay", "transition"):
+            by_type[(arc_type(c), c.kind)].append(c.rel_error.ravel())
+    return {k: summary(np.concatenate(v)) for k, v in sorted(by_type.items())}
 
 
 def cycle_errors(comps: list[Comparison]) -> np.ndarray:
@@ -124,15 +135,13 @@ def write_accuracy_report(results: list[CellResult], header: Header, kit: Kit, c
               "delays are the longer.", "",
               md_table(["cell", "points", "delay median", "delay p90", "delay worst", "slew median", "slew p90",
                         "slew worst", "median within bound", "delay signed median"], rows), ""]
-    by_type = defaultdict(list)
-    for c in comps:
-        if c.kind in ("delay", "transition"):
-            by_type[(arc_type(c), c.kind)].append(c)
     rows = []
-    for (at, kind), cc in sorted(by_type.items()):
-        s = summary(np.concatenate([c.rel_error.ravel() for c in cc]))
-        rows.append([at, kind, s["n"], pct(s["median"]), pct(s["p90"]), pct(s["worst"])])
-    lines += ["### By arc type", "", md_table(["arc type", "quantity", "points", "median", "p90", "worst"], rows), ""]
+    for (at, kind), s in class_medians(comps).items():
+        rows.append([at, kind, s["n"], pct(s["median"]), pct(s["p90"]), pct(s["worst"]),
+                     "yes" if s["median"] <= DELAY_BOUND else "**no**"])
+    lines += ["### By arc type", "", f"Bound (mission): the median error of each class of arcs, delay and "
+              f"transition, <= {DELAY_BOUND:.0%}.", "",
+              md_table(["arc type", "quantity", "points", "median", "p90", "worst", "median within bound"], rows), ""]
     lines += ["### Histogram of delay and slew errors", "", "```",
               histogram_text(np.concatenate([_errs(comps, "delay"), _errs(comps, "transition")]), BINS), "```", ""]
     worst = sorted((c for c in comps if c.kind == "delay"), key=lambda c: -c.rel_error.max())[:5]
@@ -351,8 +360,10 @@ def timing_evidence(comps: list[Comparison]) -> list[str]:
             f"where the kit's default is not the worst case of its own state tables.")
     for tt, rule in (("three_state_enable", "from the input threshold to the output threshold, the output driven "
                       "from the opposite rail, as for a combinational arc"),
-                     ("three_state_disable", "from the input threshold to the driver's current falling to (100 - "
-                      "upper slew threshold) % of its on-value, the output held at the slew threshold by a probe")):
+                     ("three_state_disable", "from the input threshold to the driver's current falling to "
+                      f"{DISABLE_RELEASE:.0%} of its on-value, the output held at the output threshold by a probe; "
+                      "its transition tables hold that same delay, as the kit's do (a disabled output makes no "
+                      "edge, and OpenSTA takes a disable arc's transition as the output pin's slew)")):
         arcs = [c for c in comps if c.timing_type == tt and c.kind == "delay"]
         if not arcs:
             continue
@@ -362,8 +373,9 @@ def timing_evidence(comps: list[Comparison]) -> list[str]:
         worst_c = max(arcs, key=lambda c: c.rel_error.max())
         worst_neg = bool(worst_c.ours.ravel()[np.argmax(worst_c.rel_error)] < 0)
         out.append(
-            f"- **{tt}** (ebufn_2 TE_B): median {pct(d['median'])}, worst {pct(d['worst'])}. Our delay runs {rule} "
+            f"- **{tt}** ({', '.join(sorted({c.cell.removeprefix('sg13g2_') for c in arcs}))}): median {pct(d['median'])}, worst {pct(d['worst'])}. Our delay runs {rule} "
             f"(`liberty.tables`); the kit's header does not state its definition. "
+            + (enable_slope_evidence(comps) if tt == "three_state_enable" else "")
             + (f"{sum(int((c.ours < 0).sum()) for c in arcs)} of our {sum(c.ours.size for c in arcs)} delays are "
                f"negative (the kit's: {kit_neg}), all at input slews of {min(neg_slews):g} ns and above: under a "
                f"slow ramp the enable device switches while the input is still short of its 50 % threshold. "
@@ -371,6 +383,34 @@ def timing_evidence(comps: list[Comparison]) -> list[str]:
                + ("; the worst error of this arc is at one of these points." if worst_neg else ".")
                if neg_slews else "None of our delays is negative."))
     return [x for x in out if x] + [""] if len(out) > 2 else []
+
+
+def enable_slope_evidence(comps: list[Comparison]) -> str:
+    """How fast each enable delay grows with the load against the combinational delay of the same output
+    edge (ours and the kit's, from the compared tables): the kit's enable fall grows faster than its own
+    combinational fall although its enable fall_transition is its combinational one."""
+    def slope(c: Comparison, which: str) -> np.ndarray:
+        v = getattr(c, which)
+        return (v[:, -1] - v[:, 0]) / (c.loads[-1] - c.loads[0])
+
+    parts = []
+    for table in ("cell_rise", "cell_fall"):
+        ratios = {"ours": [], "kit": []}
+        for en in (c for c in comps if c.timing_type == "three_state_enable" and c.table == table):
+            comb = [c for c in comps if c.cell == en.cell and c.timing_type == "combinational" and c.table == table
+                    and c.arc.split("->")[1].split()[0] == en.arc.split("->")[1].split()[0] and " when " not in c.arc
+                    and c.loads == en.loads and c.slews == en.slews]
+            for c in comb[:1]:
+                for who in ratios:
+                    ratios[who].append(np.median(slope(en, who) / slope(c, who)))
+        if ratios["kit"]:
+            parts.append(f"{table} {np.median(ratios['kit']):.2f} x (ours {np.median(ratios['ours']):.2f} x)")
+    if not parts:
+        return ""
+    return ("Load slope of the enable delay over that of the combinational delay of the same output edge (median "
+            "over slews): " + ", ".join(parts) + "; the enable edge is driven by the same output devices once "
+            "enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where "
+            "its tables and ours part. ")
 
 
 def _argmax_point(c: Comparison):

@@ -125,7 +125,7 @@ def replay_cells(cells: list[tuple[CellContext, list[tuple[Transition, list[tupl
             j_in = circuit.fixed.index(tr.related_pin)
             raw = wf.disable_raw(w.t, w.v_fixed[:, j_in], w.i_fixed[:, circuit.probe], lv, dp.stim.t0, dp.fixed_stop)
             _finite(raw, spec.label)
-            q = measure_arc.disable_point(raw, ctx.thresholds.slew_derate, spec.label)
+            q = measure_arc.disable_point(raw, spec.label)
         else:
             raw = raws[k]
             _finite(raw, spec.label)

@@ -29,8 +29,8 @@ X1 {{ ports | join(' ') }} {{ subckt }}
 
 {% endif %}
 {% if kind == 'three_state_disable' %}
-* the output held near the rail it is driven to (at the slew threshold) by a probe
-* source: the driver's current through it falls to zero when the cell disables it
+* the output held at the output threshold by a probe source: the driver's current
+* through it falls to zero when the cell disables it
 VPROBE {{ out }} 0 {{ m.v_probe }}
 {% else %}
 VLOAD {{ out }} {{ out }}_load 0
@@ -178,23 +178,17 @@ echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi t_e
 {% elif kind == 'three_state_disable' %}
 tran {{ p.fine_step }} {{ p.fixed_stop + 2 * p.fine_step }} 0 {{ p.fine_step }}
 meas tran i_on find i(VPROBE) at={{ p.stim.t0 }}
-let i_50 = i_on * {{ m.f_out }}
-let i_lo = i_on * {{ m.f_lo }}
-let i_hi = i_on * {{ m.f_hi }}
-set s_50 = "$&i_50"
-set s_lo = "$&i_lo"
-set s_hi = "$&i_hi"
+let i_rel = i_on * {{ m.f_out }}
+set s_rel = "$&i_rel"
 meas tran t_in when v({{ related | lower }})={{ m.v_in }} {{ m.in_dir }}=1 td={{ p.td }}
-meas tran t_out when i(VPROBE)=$s_50 cross=1 td={{ p.td }}
-meas tran t_lo when i(VPROBE)=$s_lo cross=1 td={{ p.td }}
-meas tran t_hi when i(VPROBE)=$s_hi cross=1 td={{ p.td }}
+meas tran t_out when i(VPROBE)=$s_rel cross=1 td={{ p.td }}
 meas tran i_off find i(VPROBE) at={{ p.fixed_stop }}
 {% if receiver %}
 * the input pin's charge over the two halves of its edge (receiver capacitance, measure.ccs)
 {{ receiver_meas(p) }}
-echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi i_on=$&i_on i_off=$&i_off t_in_a=$&t_in_a t_in_b=$&t_in_b q_rc1=$&q_rc1 q_rc2=$&q_rc2"
+echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out i_on=$&i_on i_off=$&i_off t_in_a=$&t_in_a t_in_b=$&t_in_b q_rc1=$&q_rc1 q_rc2=$&q_rc2"
 {% else %}
-echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out t_lo=$&t_lo t_hi=$&t_hi i_on=$&i_on i_off=$&i_off"
+echo "@@ {{ loop.index0 }} t_in=$&t_in t_out=$&t_out i_on=$&i_on i_off=$&i_off"
 {% endif %}
 {% else %}
 * passive: the input moves, the output must not
