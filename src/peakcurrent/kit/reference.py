@@ -40,9 +40,12 @@ def _when_key(text: str | None) -> frozenset | None:
 
 @lru_cache(maxsize=8)
 def _library(path: str):
+    import gzip
+
     from liberty.parser import parse_liberty
 
-    return parse_liberty(Path(path).read_text())
+    p = Path(path)
+    return parse_liberty(gzip.decompress(p.read_bytes()).decode() if p.suffix == ".gz" else p.read_text())
 
 
 def reference_tables(liberty: Path, cell: str) -> list[RefTable]:

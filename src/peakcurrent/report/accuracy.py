@@ -49,6 +49,13 @@ class Comparison:
         return np.abs(self.ours - self.kit)
 
 
+def same_timing_type(kit: str | None, ours: str) -> bool:
+    """Whether a kit table's timing_type is our arc's: equal, or its edge-specific form (the kit
+    writes einvn's TE_B arcs as three_state_disable_rise / three_state_enable_rise)."""
+    kit = kit or "combinational"
+    return kit == ours or (ours.startswith("three_state_") and kit in (f"{ours}_rise", f"{ours}_fall"))
+
+
 def _common(ours_idx: list[float], kit_idx: list[float]) -> tuple[list[int], list[int]]:
     oi, ki = [], []
     for k, v in enumerate(kit_idx):
@@ -80,7 +87,7 @@ def compare_cell(cr: CellResult, header: Header, kit_liberty: Path) -> list[Comp
             is_power = KINDS[name] == "power"
             match = [t for t in refs if t.pin == arc.pin and t.related_pin == arc.related_pin and t.table == name
                      and when_key(t.when) == wk
-                     and (is_power or (t.timing_type or "combinational") == arc.timing_type)]
+                     and (is_power or same_timing_type(t.timing_type, arc.timing_type))]
             if not match:
                 continue
             ref = match[0]
@@ -92,6 +99,33 @@ def compare_cell(cr: CellResult, header: Header, kit_liberty: Path) -> list[Comp
             k = np.asarray(ref.values)[np.ix_(ki1, ki2)]
             out.append(Comparison(cr.cell, arc.name, arc.timing_type, name, KINDS[name], o, k,
                                   [ref.index_1[i] for i in ki1], [ref.index_2[i] for i in ki2]))
+    return out
+
+
+def compare_written(ours_liberty: Path, cell: str, kit_liberty: Path,
+                    kinds: tuple[str, ...] = ("delay", "transition")) -> list[Comparison]:
+    """The tables of a written Liberty file (ours, read back) against another's (the kit's), paired
+    and compared as ``compare_cell`` pairs the tables it computes from results: the same pin,
+    related_pin, timing_type, ``when`` and table name, at the index points both hold."""
+    kit = reference_tables(kit_liberty, cell)
+    out = []
+    for t in reference_tables(ours_liberty, cell):
+        if KINDS.get(t.table) not in kinds:
+            continue
+        match = [k for k in kit if (k.pin, k.related_pin, k.table) == (t.pin, t.related_pin, t.table)
+                 and same_timing_type(k.timing_type, t.timing_type or "combinational")
+                 and when_key(k.when) == when_key(t.when)]
+        if not match:
+            continue
+        ref = match[0]
+        oi1, ki1 = _common(t.index_1, ref.index_1)
+        oi2, ki2 = _common(t.index_2, ref.index_2)
+        if not oi1 or not oi2:
+            continue
+        arc = f"{t.related_pin}->{t.pin} {t.timing_type or 'combinational'}" + (f" when {t.when}" if t.when else "")
+        out.append(Comparison(cell, arc, t.timing_type or "combinational", t.table, KINDS[t.table],
+                              np.asarray(t.values)[np.ix_(oi1, oi2)], np.asarray(ref.values)[np.ix_(ki1, ki2)],
+                              [ref.index_1[i] for i in ki1], [ref.index_2[i] for i in ki2]))
     return out
 
 

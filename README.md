@@ -77,7 +77,7 @@ in a process pool.
 paths path_a and path_b on the refined grid), writes its Liberty, and checks: structure re-read with
 liberty-parser, OpenSTA reads every Liberty, SPEF and SDF with no warning, Yosys maps
 a small design (logic and a tristate bus), timed paths, three seeded random paths with
-fan-out gates and off-grid points against transistor-level ngspice, median delay and power errors against the kit, the solver
+fan-out gates and off-grid points against transistor-level ngspice, median delay error against the kit per cell and per class of arcs (combinational, with `when`, three_state_enable, three_state_disable; delay and transition apart; and ebufn_2's disable tables as written at the points of `tests/fixtures/cases/c-disable-class`), median power errors against the kit, the solver
 against ngspice (including the full-grid proof's worst point), the bench's baseline with a change set, the limits with their ngspice
 playback, the characterisation's predicted windows against one deck per point (inv_1's 98 points,
 within the floor, and a step taken from ten times the predicted edge caught by value), and the planted faults (rise/fall swapped, a unit off by 1000, a wrong
@@ -96,12 +96,19 @@ transistor's length doubled, a layout finger removed, a parasitic netlist with a
 changed, a cell the layout lacks, Magic's crash, and `characterize` on a kit copy whose inv_1 does not match its
 layout: one `PC-621` line, no deck run); `tests/test_extract_ngspice.py` characterises the extracted inv_1 and buf_8
 on the sample's reduced grid and holds their median delay error to the mission's 10 % (2.9 % and 1.8 %);
-about 25 s more on 2 cores. Every stated bound is checked through the list of figures not yet met
-(below). It prints a per-stage duration summary and that list at the end.
+about 25 s more on 2 cores. Committed artefacts (`tests/test_committed_artefacts.py`): every committed
+accuracy report's per-cell figures are recomputed from its corner's committed sample against the kit; the
+layout (headings, table columns, bound sentences) of every committed accuracy and current-stress report is
+compared with what the report writer writes now from the CI sample; every committed sample holds exactly the
+groups and attributes the Liberty writer writes now for the CI sample's cells; the tt sample holds, at every
+point the CI sample measures afresh, the same timing and internal-power values within the bench's tolerances;
+and the CI figure below names as many tests as the suite collects. Every stated bound is checked by
+`peakcurrent.unmet.check_figure`; a mission bound is a gate that no row of the list of figures not yet met
+opens (below). It prints a per-stage duration summary, that list and the mission's gates at the end.
 
-Measured on a clean clone of this checkout restricted to two cores
-(`taskset -c 0,1 bash .ci/run`, install included, other work on the remaining cores):
-19 min 12 s for 368 tests, peak memory 1.0 GB, against CI's 60-minute budget.
+<!-- ci-time: written by `python3 benchmarks/ci_time.py` -->
+not measured yet
+<!-- /ci-time -->
 
 ## Figures not yet met
 
@@ -114,7 +121,21 @@ bound is checked on data the suite produces through `peakcurrent.unmet.check_fig
 and a miss without a row fails, as does a row whose figure is now met (delete it).
 Rows too expensive to re-measure in CI (full-grid solver accuracy, the whole bench,
 the throughput benchmark) name their committed report, and the suite checks that the
-row's value is the one printed there. Nothing is skipped or xfailed anywhere (a test
+row's value is the one printed there.
+
+The list records aims; it never opens a mission bound. `src/peakcurrent/gates.py` names,
+for each of the mission's bounds (median error against the kit's tables 25 % plain and
+10 % extracted, worst error 5 % at unseen points and 10 % over whole timed paths), the
+figures it holds; such a figure fails its check past its class's gate whatever the list
+says. The gate is the mission's bound, or one wider bound stated for the whole class, at
+most twice the mission's, with its measured reason: whole timed paths have 12 % (fan-out
+gates loading a net beyond their Liberty pin capacitance, and OpenSTA's model of a resistive
+wire behind a strong driver, measured in `reports/timing.md` and `reports/ccs.md`); a path
+figure between 10 % and 12 % passes only with its row here, and past 12 % it fails. A row of
+a mission figure must say `source = "mission"`, carry the mission's bound and record a value
+inside the gate, or the list is refused (`PC-701`). Every gate is fed a value just past it,
+on both sides, in `tests/test_unmet.py`, which also runs `tests/fixtures/cases/c-gate-past-limit`
+(every mission figure at 2.05 × its bound fails). Nothing is skipped or xfailed anywhere (a test
 looks). `make release` (sdist, wheel, `dist/VERSION`, tag `v<version>`) refuses with
 `Error PC-702` naming the rows while the list has any.
 
@@ -558,6 +579,15 @@ timeout, before any deck runs.
 - Arc window: from the start of the input ramp (t_in,start) to the first time the
   output is within 1e-4 × Vdd of its final rail (t_out,end; after an overshoot, its
   return into that band).
+- Three-state enable: as a combinational arc, the output driven from the opposite rail
+  before the driver is enabled. Three-state disable (load-independent): the output held at
+  the output threshold by a probe source; delay from the input threshold to the driver's
+  current into the probe falling to 10 % of its on-value (the kit states no definition; this
+  rule explains the kit's disable tables of its six tristate cells at its six libraries). A
+  disabled output makes no edge, so the arc's rise/fall_transition tables hold that delay,
+  as the kit's do: OpenSTA takes a disable arc's transition as the output pin's slew wherever
+  it is the largest, so a release time written there would become the slew of every data
+  edge through the pin.
 - Internal energy (paper, eq. 4): Vdd × ∫ I(VDD) dt over the window, minus
   C_load·Vdd² on output rise only. Leakage (eq. 3): Vdd × average I(VDD) per state.
 - Current stress: average, RMS and peak of the supply current and of the current
