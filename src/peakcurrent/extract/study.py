@@ -24,6 +24,7 @@ from ..kit.paths import Kit
 from ..kit.reference import reference_pin_caps
 from ..liberty.tables import input_capacitance
 from ..report.accuracy import compare_cell, summary
+from ..report.accuracy_report import arc_type
 from ..report.text import md_table, pct
 
 DRIVERS = tuple(f"sg13g2_{f}_{d}" for f in ("buf", "inv") for d in (1, 2, 4, 8, 16))
@@ -73,6 +74,7 @@ class CellFigures:
     signed_smallest: np.ndarray  # signed delay errors at each table's smallest load
     signed_rest: np.ndarray  # ... at its other loads
     worst_point: tuple  # (|error|, signed error, arc, table, slew, load) of the largest |error|
+    by_class: dict  # (arc type, delay | transition) -> |error| of every compared point (report.accuracy_report.arc_type)
 
 
 def figures(cr: CellResult, header: Header, kit: Kit) -> CellFigures:
@@ -94,9 +96,26 @@ def figures(cr: CellResult, header: Header, kit: Kit) -> CellFigures:
     rest = np.concatenate([c.signed_error[:, 1:].ravel() for c in d])
     worst = max(((abs(e), e, c.arc, c.table, c.slews[i], c.loads[j]) for c in d
                  for (i, j), e in np.ndenumerate(c.signed_error)), key=lambda x: x[0])
+    by_class: dict = {}
+    for c in d + t:
+        by_class.setdefault((arc_type(c), c.kind), []).append(c.rel_error.ravel())
     return CellFigures(int(err.size), summary(err), float(np.median(signed)), float(np.median(slew)),
                        float(np.median(caps)) if caps else float("nan"), cr.kit.get("netlist", {}),
-                       tuple(cr.inputs), tuple(cr.outputs), small, rest, worst)
+                       tuple(cr.inputs), tuple(cr.outputs), small, rest, worst,
+                       {k: np.concatenate(v) for k, v in by_class.items()})
+
+
+def class_figures(res: dict[str, dict[str, CellFigures]]) -> dict[tuple[str, str], dict[str, dict]]:
+    """{(arc type, kind): {run: summary()}}: every class of arcs pooled over the cells of a run."""
+    out: dict = {}
+    for run, figs in res.items():
+        pooled: dict = {}
+        for f in figs.values():
+            for k, e in f.by_class.items():
+                pooled.setdefault(k, []).append(e)
+        for k, es in pooled.items():
+            out.setdefault(k, {})[run] = summary(np.concatenate(es))
+    return dict(sorted(out.items()))
 
 
 def collect(build: Path, header: Header, kit: Kit, runs=tuple(RUNS), cells=CELLS) -> dict[str, dict[str, CellFigures]]:
@@ -195,6 +214,14 @@ def write_report(res: dict[str, dict[str, CellFigures]], kit: Kit, path: Path, c
     worst = {r: max(res[r], key=lambda c: res[r][c].delay["median"]) for r in runs}
     lines += ["Largest per-cell median delay error: " + "; ".join(
         f"{TITLES[r]} {pct(res[r][worst[r]].delay['median'])} ({worst[r]})" for r in runs) + ".", ""]
+    bounds = {r: (PLAIN_BOUND if r == "schematic" else BOUND) for r in runs}
+    rows = [[at, kind] + [x for r in runs for x in (pct(v[r]["median"]), "yes" if v[r]["median"] <= bounds[r] else "**no**")]
+            for (at, kind), v in class_figures(res).items()]
+    lines += ["## Error per class of arcs", "",
+              f"Median |error| of each class of arcs over every cell, delay and transition apart, against the "
+              f"mission's bound ({PLAIN_BOUND:.0%} schematic, {BOUND:.0%} extracted):", "",
+              md_table(["arc type", "quantity"] + [x for r in runs for x in (f"{TITLES[r]} median", "within")], rows),
+              ""]
     lines += ["## Where the errors sit", "",
               "Signed delay error pooled over every cell, at each table's smallest kit load (0.001 pF for most "
               "cells, at or below the extracted output net's own capacitance) and at the other loads, and each "
@@ -242,6 +269,20 @@ def write_report(res: dict[str, dict[str, CellFigures]], kit: Kit, path: Path, c
 
 
 _ROW = re.compile(r"^\| (sg13g2_\w+) \| (\d+) \|(.*)$", re.MULTILINE)
+
+
+def read_class_table(text: str) -> dict[tuple[str, str], dict[str, float]]:
+    """{(arc type, quantity): {run title: median}} from a written report's class table."""
+    part = text.split("## Error per class of arcs", 1)[1].split("\n## ", 1)[0]
+    head = next(ln for ln in part.splitlines() if ln.startswith("| arc type |"))
+    titles = [h.replace(" median", "") for h in head.strip("| ").split(" | ")[2::2]]
+    out = {}
+    for ln in part.splitlines():
+        cols = [v.strip() for v in ln.strip("| ").split("|")]
+        if not ln.startswith("|") or cols[0] in ("arc type", "---") or cols[0].startswith("---"):
+            continue
+        out[(cols[0], cols[1])] = {t: float(cols[2 + 2 * i].rstrip(" %")) / 100 for i, t in enumerate(titles)}
+    return out
 
 
 def read_report(text: str) -> dict[str, dict[str, tuple[float, float]]]:
