@@ -12,7 +12,8 @@ Two checks, both judged by value on a named arc:
   it is driven, with the related pin at 0 and at 1 in each side state the arc covers.
 
 Tolerances are the bench's (bench/baseline.toml [tolerances]), for a point the
-Liberty holds exactly and a fresh run reproduces.
+Liberty holds exactly and a fresh run reproduces.  The file's other measured entries
+(internal_power, leakage_power, pin capacitance) are played back by ``power_playback``.
 """
 from __future__ import annotations
 
