@@ -1,5 +1,9 @@
 """Planted faults: copies of a written Liberty with one thing wrong, under build/.
 
+Timing (rise/fall swapped on an arc, a wrong sense, a unit off by 1000, a default arc
+holding the minimum over its states), power (rise_power and fall_power exchanged in
+every group, one group scaled) and an input pin's capacitance scaled.
+
 Each must be caught by a value outside tolerance on the named arc (the playback
 checks), never by a parse failure or a simulator error: the copies stay valid
 Liberty that OpenSTA reads.
@@ -9,7 +13,11 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import numpy as np
+
 from ..characterize.results import atomic_write
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def _cell_block(text: str, cell: str) -> tuple[int, int]:
@@ -61,6 +69,107 @@ def unit_off_by_1000(text: str, which: str = "capacitive_load_unit") -> str:
     if new == text:
         raise ValueError(f"{which} not found in the expected form")
     return new
+
+
+def _power_blocks(text: str, cell: str | None = None):
+    """(start, end) of every internal_power group (of one cell, or of the library)."""
+    a, b = _cell_block(text, cell) if cell else (0, len(text))
+    return [(a + m.start(), a + m.end()) for m in
+            re.finditer(r"^      internal_power \(\) \{$.*?^      \}$", text[a:b], re.MULTILINE | re.DOTALL)]
+
+
+def _pin_block(text: str, cell: str, pin: str) -> tuple[int, int]:
+    a, b = _cell_block(text, cell)
+    m = re.search(rf"^    pin \({re.escape(pin)}\) \{{$.*?^    \}}$", text[a:b], re.MULTILINE | re.DOTALL)
+    if not m:
+        raise ValueError(f"no pin {pin} in {cell}")
+    return a + m.start(), a + m.end()
+
+
+def _replace_blocks(text: str, spans, change) -> str:
+    for a, b in sorted(spans, reverse=True):
+        text = text[:a] + change(text[a:b]) + text[b:]
+    return text
+
+
+def _table_values(blk: str, table: str) -> tuple[re.Match, np.ndarray]:
+    """The ``values ( ... );`` of one table group in a block, and its numbers (rows)."""
+    m = re.search(rf"^( *){table} \([^)]*\) \{{$.*?^ *values \((.*?)\);$", blk, re.MULTILINE | re.DOTALL)
+    if not m:
+        raise ValueError(f"no {table} table in the block")
+    rows = re.findall(r'"([^"]*)"', m.group(2))
+    return m, np.array([[float(x) for x in r.split(",")] for r in rows])
+
+
+def _with_values(blk: str, table: str, values: np.ndarray) -> str:
+    m, old = _table_values(blk, table)
+    rows = iter(", ".join(f"{x:.6g}" for x in row) for row in np.asarray(values).reshape(old.shape))
+    body = re.sub(r'"[^"]*"', lambda _: f'"{next(rows)}"', m.group(2))
+    return blk[:m.start(2)] + body + blk[m.end(2):]
+
+
+def exchange_power_edges(text: str) -> str:
+    """rise_power <-> fall_power in every internal_power group of the library."""
+    def swap(blk):
+        return blk.replace("rise_power (", "@@TMP (").replace("fall_power (", "rise_power (").replace(
+            "@@TMP (", "fall_power (")
+
+    spans = _power_blocks(text)
+    if not spans:
+        raise ValueError("no internal_power group in the library")
+    return _replace_blocks(text, spans, swap)
+
+
+def scale_internal_power(text: str, cell: str, pin: str, related_pin: str | None, when: str | None = None,
+                         factor: float = 2.0) -> str:
+    """Every table of one internal_power group (an output's by related_pin, an input's by
+    when) multiplied by ``factor``."""
+    a, b = _pin_block(text, cell, pin)
+    for x, y in _power_blocks(text[a:b]):
+        blk = text[a + x:a + y]
+        if ((f'related_pin : "{related_pin}";' in blk) if related_pin else ("related_pin :" not in blk)) \
+                and (("when :" not in blk) if when is None else f'when : "{when}";' in blk):
+            for table in ("rise_power", "fall_power"):
+                if f"{table} (" in blk:
+                    blk = _with_values(blk, table, factor * _table_values(blk, table)[1])
+            return text[:a + x] + blk + text[a + y:]
+    raise ValueError(f"no internal_power group {related_pin} of {cell} pin {pin}" + (f" when {when}" if when else ""))
+
+
+def _when_blocks(text: str, cell: str, related_pin: str) -> list[tuple[int, int]]:
+    a, b = _cell_block(text, cell)
+    return [(a + m.start(), a + m.end()) for m in re.finditer(r"^      timing \(\) \{$.*?^      \}$", text[a:b],
+                                                              re.MULTILINE | re.DOTALL)
+            if f'related_pin : "{related_pin}";' in m.group(0) and "timing_type : combinational;" in m.group(0)
+            and "when :" in m.group(0)]
+
+
+def default_arc_min(text: str, cell: str, related_pin: str) -> str:
+    """A default (no when) timing arc holding the pointwise MIN over its when arcs'
+    tables instead of the maximum."""
+    a, b = _timing_block(text, cell, related_pin)
+    whens = [text[x:y] for x, y in _when_blocks(text, cell, related_pin)]
+    if not whens:
+        raise ValueError(f"arc {related_pin} of {cell} has no when arcs")
+    blk = text[a:b]
+    for table in TIMING_TABLES:
+        blk = _with_values(blk, table, np.min([_table_values(w, table)[1] for w in whens], axis=0))
+    return text[:a] + blk + text[b:]
+
+
+def scale_pin_capacitance(text: str, cell: str, pin: str, factor: float = 2.0) -> str:
+    """An input pin's capacitance, rise/fall_capacitance and their ranges multiplied by ``factor``."""
+    a, b = _pin_block(text, cell, pin)
+
+    def scale(m):
+        return m.group(1) + ", ".join(f"{factor * float(x):.6g}" for x in m.group(2).split(",")) + m.group(3)
+
+    blk, n = re.subn(r"^(      (?:capacitance|rise_capacitance|fall_capacitance) : )([^;]+)(;)$", scale, text[a:b],
+                     flags=re.MULTILINE)
+    blk, m = re.subn(r"^(      (?:rise|fall)_capacitance_range \()([^)]+)(\);)$", scale, blk, flags=re.MULTILINE)
+    if n != 3 or m != 2:
+        raise ValueError(f"pin {pin} of {cell} has no capacitance in the expected form")
+    return text[:a] + blk + text[b:]
 
 
 def plant(src: Path, dst: Path, fault, *args, **kw) -> Path:
