@@ -1,7 +1,10 @@
 """Playback of written Liberty in ngspice, and the planted faults of the CI paragraph:
-rise/fall swapped on an arc, a unit off by 1000, a wrong timing sense, and one
-transistor's length doubled -- each caught by a value outside tolerance on the
-named arc and quantity, never by a simulator error or a parse failure."""
+rise/fall swapped on an arc, a unit off by 1000, a wrong timing sense, one
+transistor's length doubled, a default arc holding the minimum over its states,
+rise_power and fall_power exchanged in every internal_power group, one group's
+internal power doubled and one input pin's capacitance doubled -- each caught by a
+value outside tolerance on the named arc and quantity, never by a simulator error or
+a parse failure."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -17,12 +20,14 @@ from peakcurrent.tools.sta import read_liberty_clean
 from peakcurrent.verify import faults
 from peakcurrent.verify.liberty_model import read_liberty_model
 from peakcurrent.verify.playback import check_logic, check_tables
+from peakcurrent.verify.power_playback import QUANTITIES, check_power
 
 from .conftest import BENCH_BUILD, jobs, sample_baseline, stage
 
 pytestmark = pytest.mark.ngspice
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+SAMPLE_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8"]
 
 
 @pytest.fixture(scope="module")
@@ -34,13 +39,24 @@ def _tables(kit, header, lib, tols, build_dir, cells=CELLS):
     return check_tables(kit, header, read_liberty_model(lib), get_corner("tt"), tols, build_dir / "playback", cells)
 
 
+def _power(kit, header, lib, tols, build_dir, cells):
+    return check_power(kit, header, lib, get_corner("tt"), tols, build_dir / "power_playback", cells)
+
+
 def test_written_library_plays_back_clean(kit, header, sample_library, tols, build_dir):
     with stage("Liberty playback (tables and logic)"):
         found = _tables(kit, header, sample_library["merged"], tols, build_dir,
                         ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1", "sg13g2_ebufn_2"])
         found += check_logic(kit, header, read_liberty_model(sample_library["merged"]), get_corner("tt"),
                              build_dir / "playback")
+    with stage("Liberty playback (internal power, leakage, pin capacitance)"):
+        power = _power(kit, header, sample_library["merged"], tols, build_dir, SAMPLE_CELLS)
+    found += power.findings
     assert found == [], "\n".join(f.line() for f in found)
+    # every kind of entry was compared: output and input internal power, leakage, capacitance
+    assert set(power.worst) == set(QUANTITIES) and power.checked > 300
+    for family, (excess, where) in sorted(power.worst.items()):
+        print(f"power playback worst {family}: {excess:.4f} x tolerance at {where}")
 
 
 def _planted(sample_library, build_dir, name, fault, *args):
@@ -110,3 +126,48 @@ def test_current_statistics_play_back_and_a_planted_error_is_caught(kit, header,
     found = check_stress_csv(kit, header, bad, get_corner("tt"), tols, build_dir / "stressplay")
     assert [(f.cell, f.quantity) for f in found] == [("sg13g2_buf_8", "iout_rms")]
     assert f"load {victim['load_pf']}" in found[0].point and "A rise" in found[0].arc
+
+
+def test_fault_power_edges_exchanged_is_caught_on_every_arc(kit, header, sample_library, tols, build_dir):
+    lib = _planted(sample_library, build_dir, "power_edges", faults.exchange_power_edges)
+    found = _power(kit, header, lib, tols, build_dir, ["sg13g2_inv_1", "sg13g2_nand2_1"]).findings
+    assert {f.quantity for f in found} == {"rise_power", "fall_power"}
+    caught = {(f.cell, f.arc, f.quantity) for f in found}
+    for cell, arc in (("sg13g2_inv_1", "A->Y"), ("sg13g2_nand2_1", "A->Y"), ("sg13g2_nand2_1", "B->Y"),
+                      ("sg13g2_nand2_1", "A (input) when !B"), ("sg13g2_nand2_1", "B (input) when !A")):
+        assert {(cell, arc, "rise_power"), (cell, arc, "fall_power")} <= caught, (cell, arc)
+    # inv_1 A->Y at the fastest slew and smallest load: rise +4.277 fJ, fall -1.238 fJ, read the other way round
+    at = {f.quantity: f for f in found if (f.cell, f.arc) == ("sg13g2_inv_1", "A->Y")
+          and f.point == "slew 0.0186 ns load 0.001 pF"}
+    assert at["rise_power"].liberty.startswith("-1.238e-15") and at["rise_power"].measured.startswith("4.277e-15")
+
+
+def test_fault_one_group_doubled_is_caught_on_that_group(kit, header, sample_library, tols, build_dir):
+    def two_groups(text):  # an output's group and an input pin's own group
+        text = faults.scale_internal_power(text, "sg13g2_nand2_1", "Y", "B")
+        return faults.scale_internal_power(text, "sg13g2_nand2_1", "A", None, "!B")
+
+    lib = _planted(sample_library, build_dir, "power_x2", two_groups)
+    found = _power(kit, header, lib, tols, build_dir, ["sg13g2_nand2_1"]).findings
+    assert {(f.cell, f.arc) for f in found} == {("sg13g2_nand2_1", "B->Y"), ("sg13g2_nand2_1", "A (input) when !B")}
+    assert {f.quantity for f in found} == {"rise_power", "fall_power"}
+    assert all(1 < f.excess < float("inf") for f in found)
+
+
+def test_fault_default_arc_min_is_caught_by_timing_playback(kit, header, sample_library, tols, build_dir):
+    lib = _planted(sample_library, build_dir, "default_min", faults.default_arc_min, "sg13g2_xor2_1", "A")
+    found = _tables(kit, header, lib, tols, build_dir, ["sg13g2_xor2_1"])
+    assert found and {f.arc for f in found} == {"A->X combinational"}  # the default arc, no other
+    assert {f.quantity for f in found} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    # the file holds the smaller value: the playback's is the maximum over the when states
+    assert all(float(f.liberty.split()[0]) < float(f.measured.split()[0]) for f in found)
+
+
+def test_fault_pin_capacitance_doubled_is_caught_on_that_pin(kit, header, sample_library, tols, build_dir):
+    lib = _planted(sample_library, build_dir, "pincap_x2", faults.scale_pin_capacitance, "sg13g2_nand2_1", "B")
+    found = _power(kit, header, lib, tols, build_dir, ["sg13g2_nand2_1"]).findings
+    assert {(f.cell, f.arc) for f in found} == {("sg13g2_nand2_1", "pin B")}
+    assert {f.quantity for f in found} == {
+        "capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range (min)",
+        "rise_capacitance_range (max)", "fall_capacitance_range (min)", "fall_capacitance_range (max)"}
+    assert all(f.excess > 100 for f in found)
