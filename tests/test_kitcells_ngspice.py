@@ -2,8 +2,10 @@
 
 * tie cells (tiehi, tielo), a decap and the antenna diode: leakage, pin capacitance,
   written as Liberty, merged with the CI sample's cells, read by liberty-parser and
-  OpenSTA with no warning, and mapped by Yosys (constants onto the tie cells, the
-  sample's tristate bus onto ebufn_2); about 5 s of ngspice;
+  OpenSTA with no warning, mapped by Yosys (constants onto the tie cells, the
+  sample's tristate bus onto ebufn_2), and their leakage and the antenna's pin
+  capacitance played back in ngspice (a doubled capacitance caught on its pin);
+  about 5 s of ngspice;
 * two combinational cells outside the nine (nand3_1, a three-input stack, and
   einvn_2, an inverting tristate) on the reduced grid, their median delay error
   against the kit's tables under the mission bound (3.3 % and 5.8 % at tt); about
@@ -100,6 +102,25 @@ def test_liberty_of_cells_without_timing(static_library):
     lo, hi = (float(x) for x in a["rise_capacitance_range"])
     assert 0 < lo <= float(a["capacitance"]) <= hi
     assert sorted(str(g["when"]).strip('"') for g in ant.get_groups("leakage_power")) == ["!A", "A"]
+
+
+def test_static_cells_play_back_leakage_and_capacitance(kit, header, static_library, build_dir):
+    from peakcurrent.kit.corners import get_corner
+    from peakcurrent.verify import faults
+    from peakcurrent.verify.power_playback import check_power
+
+    tols, work = sample_baseline().tolerances, build_dir / "kitcells" / "power_playback"
+    with stage("power playback of tie, decap, antenna cells (ngspice)"):
+        clean = check_power(kit, header, static_library, get_corner("tt"), tols, work, list(STATIC))
+    assert clean.findings == [], "\n".join(f.line() for f in clean.findings)
+    # tiehi, tielo, decap_4: one state and the total; antennanp: two and the total, and its pin's 7 values
+    assert set(clean.worst) == {"leakage_power", "input_capacitance"} and clean.checked == 2 + 2 + 2 + 3 + 7
+    bad = faults.plant(static_library, build_dir / "kitcells" / "antenna_cap_x2.lib", faults.scale_pin_capacitance,
+                       "sg13g2_antennanp", "A")
+    assert check_library(bad) == []
+    read_liberty_clean(bad, build_dir / "kitcells" / "sta_fault")
+    found = check_power(kit, header, bad, get_corner("tt"), tols, work, ["sg13g2_antennanp"]).findings
+    assert {(f.cell, f.arc) for f in found} == {("sg13g2_antennanp", "pin A")} and len(found) == 7
 
 
 def test_yosys_maps_constants_onto_tie_cells(static_library, build_dir):
