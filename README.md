@@ -83,7 +83,26 @@ playback, the characterisation's predicted windows against one deck per point (i
 within the floor, and a step taken from ten times the predicted edge caught by value), and the planted faults (rise/fall swapped, a unit off by 1000, a wrong
 timing sense, one transistor's length doubled, C_load·Vdd² on fall, buf_8's output
 stage lengthened, max_capacitance ×1000, a coarse solver step), each caught by value
-on its arc. On the CCS groups (`tests/test_ccs.py`, `tests/test_ccs_ngspice.py`, one test
+on its arc. Power playback (`verify/power_playback.py`): every internal_power, leakage_power
+and input pin capacitance of the written Liberty is read back in the file's own units and
+compared with a fresh ngspice run of the project's decks on the kit's transistor netlist, by
+rules stated in the playback, not taken from the writer: internal energy is Vdd × the supply
+charge over the arc window, minus C_load·Vdd² on output rise, a default group the mean over
+its states (the corner and middle points of each table); an input pin's own group is the
+supply energy of its edge while no output moves; leakage is Vdd × the supply current per
+state and cell_leakage_power their mean; rise/fall_capacitance is the median (range: min..max)
+of the pin's charge over Vdd at every point of its timed transitions (an antenna diode: its
+C-V curve); each value is held to the bench's tolerance for its quantity. The sample's five
+cells and the tie, decap and antenna cells play back with no finding; caught by value on the
+named arc or pin: rise_power and fall_power exchanged in every group, one output group and one
+input-pin group doubled, a pin capacitance doubled, and (by the timing playback) xor2_1's
+default arc holding the minimum over its `when` arcs instead of the maximum. The case
+`tests/fixtures/cases/c-power-edge` (energies from independent transistor-level runs) runs on
+inv_1, nand2_1 and buf_8 characterised and written with `make`'s configuration: all 18 points
+within max(2 %, 0.05 fJ), and the library with the two edges exchanged fails it. Not played
+back against a fresh run: the CCS output_current vectors and receiver capacitances (checked
+against their own decks and against the NLDM tables instead), the normalized driver waveforms
+(the input the tables were made with) and the sequential cells' power groups. On the CCS groups (`tests/test_ccs.py`, `tests/test_ccs_ngspice.py`, one test
 in `tests/test_timing_ngspice.py`): the sampling rule on edges known in closed form, the
 consistency check on the committed sample and on the session's sample (a vector made 1 %
 strong caught by value on its arc), every vector of the sample against its deck (charge,
