@@ -94,14 +94,19 @@ def run_corner(name: str, jobs: int, log_dir: Path, config: Path | None = CONFIG
                 break
     wall = time.time() - t0
     cpu1 = os.times()
-    text = log.read_text()
-    m = re.search(r"characterised \d+ cell\(s\) at \S+ in (\d+) s \((\d+) deck", text)
+    characterise_s, decks_run = characterise_figures(log.read_text())
     return {"corner": name, "mos": corner.mos, "res": corner.res, "temperature": corner.temperature,
             "vdd": corner.vdd, "reference": corner.reference, "jobs": jobs, "status": rc, "wall_s": round(wall, 1),
-            "characterise_s": float(m.group(1)) if m else None, "decks_run": int(m.group(2)) if m else None,
+            "characterise_s": characterise_s, "decks_run": decks_run,
             "cpu_s": round((cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system), 1),
             "load_average": os.getloadavg()[0], "cores": os.cpu_count(),
             "grid": "refined" if config else "kit", "limits": limits}
+
+
+def characterise_figures(text: str) -> tuple[float | None, int | None]:
+    """(seconds, decks run) from the characterise command's closing line in a corner's log."""
+    m = re.search(r"characterised \d+ cell\(s\) at \S+ (?:from .*? )?in (\d+) s \((\d+) deck", text)
+    return (float(m.group(1)), int(m.group(2))) if m else (None, None)
 
 
 def points_in_results(name: str) -> int:
@@ -211,6 +216,11 @@ def main(argv=None) -> int:
         wk.update(cells=len(cells), corner=args.whole_kit_corner)
         data["whole_kit"] = wk
         atomic_write(DATA, json.dumps(data, indent=1, sort_keys=True))
+    for name, r in data["runs"].items():  # runs recorded before the closing line's wording was read right
+        log = BUILD / "pvt_runs" / f"{name}.log"
+        if r.get("characterise_s") is None and log.exists():
+            r["characterise_s"], r["decks_run"] = characterise_figures(log.read_text())
+    atomic_write(DATA, json.dumps(data, indent=1, sort_keys=True))
     print(f"wrote {write_report(data)}")
     return 0
 
