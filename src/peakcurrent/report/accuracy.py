@@ -118,6 +118,8 @@ def compare_written(ours_liberty: Path, cell: str, kit_liberty: Path,
         if not match:
             continue
         ref = match[0]
+        if t.index_2 is None or ref.index_2 is None:  # an input pin's own 1-D group: not a table of an arc
+            continue
         oi1, ki1 = _common(t.index_1, ref.index_1)
         oi2, ki2 = _common(t.index_2, ref.index_2)
         if not oi1 or not oi2:
