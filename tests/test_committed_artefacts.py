@@ -226,3 +226,24 @@ def test_the_readme_ci_figure_counts_this_suite():
     assert int(stated.group(1)) == int(collected.group(1)), (
         f"README states {stated.group(1)} tests, the suite collects {collected.group(1)}: "
         "measure again with python3 benchmarks/ci_time.py")
+
+
+CLASS_REPORTS = ACCURACY + sorted((REPORTS / "library").glob("accuracy_*.md"))
+
+
+@pytest.mark.parametrize("report", CLASS_REPORTS, ids=[str(p.relative_to(REPORTS)) for p in CLASS_REPORTS])
+def test_each_class_of_arcs_in_each_committed_report_within_the_mission_bound(report):
+    """The "By arc type" table of every committed accuracy report: each class of arcs (delay and
+    transition apart) within the mission's median bound, a per-cell median hiding no class."""
+    from peakcurrent.report.accuracy_report import DELAY_BOUND
+    from peakcurrent.unmet import check_figure
+
+    part = report.read_text().split("### By arc type", 1)[1].split("\n###", 1)[0]
+    rows = re.findall(r"^\| ([a-z_, ]+) \| (delay|transition) \| (\d+) \| ([\d.]+) % \|", part, re.MULTILINE)
+    assert {(t, k) for t, k, _, _ in rows} >= {("combinational", "delay"), ("three_state_disable", "delay"),
+                                               ("three_state_disable", "transition")}, report.name
+    tag = str(report.relative_to(REPORTS)).removesuffix(".md").replace("/", "-").replace("_", "-").lower()
+    for arc_type, kind, n, median in rows:
+        slug = arc_type.replace(", ", "-").replace("_", "-")
+        check_figure(f"kit-class-median-{tag}-{slug}-{kind}", float(median) / 100, DELAY_BOUND,
+                     f"{report.name}: median {kind} error of the {arc_type} arcs ({n} points)")

@@ -372,20 +372,22 @@ checked on the committed reports by `tests/test_pvt_corners.py`):
 
 | corner | points | delay median | delay p90 | slew median |
 |---|---|---|---|---|
-| typ_1p20V_25C | 3038 | 1.6 % | 6.9 % | 1.4 % |
-| typ_1p50V_25C | 3038 | 1.5 % | 6.9 % | 1.7 % |
-| slow_1p08V_125C | 3038 | 1.2 % | 6.6 % | 1.0 % |
-| slow_1p35V_125C | 3038 | 1.4 % | 7.1 % | 1.2 % |
-| fast_1p32V_m40C | 3038 | 1.8 % | 6.7 % | 1.9 % |
-| fast_1p65V_m40C | 3038 | 1.9 % | 6.3 % | 2.2 % |
+| typ_1p20V_25C | 3038 | 1.6 % | 6.2 % | 1.4 % |
+| typ_1p50V_25C | 3038 | 1.5 % | 6.3 % | 1.7 % |
+| slow_1p08V_125C | 3038 | 1.2 % | 5.8 % | 1.0 % |
+| slow_1p35V_125C | 3038 | 1.4 % | 6.4 % | 1.2 % |
+| fast_1p32V_m40C | 3038 | 1.8 % | 5.8 % | 1.9 % |
+| fast_1p65V_m40C | 3038 | 1.9 % | 5.3 % | 2.2 % |
 
 Decks, points and run time of each corner's `make`: [reports/pvt_runs.md](reports/pvt_runs.md)
 (`python3 benchmarks/pvt_runs.py`). The nine-cell libraries of the other corners are committed
 gzipped under `samples/pvt/` (`make sample CORNER=<corner> SAMPLEDIR=samples/pvt`); OpenSTA reads
 each with no warning (`tests/test_samples.py`). The whole library (every characterised cell
-without state) at typ_1p20V_25C against the kit: median delay error 2.0 %, p90 5.8 %, over 63
-cells and 17934 points ([reports/library/accuracy_typ_1p20V_25C.md](reports/library/accuracy_typ_1p20V_25C.md),
-`python3 benchmarks/whole_library.py`).
+without state) at typ_1p20V_25C against the kit: median delay error 2.0 %, p90 6.0 %, over 63
+cells and 18228 points ([reports/library/accuracy_typ_1p20V_25C.md](reports/library/accuracy_typ_1p20V_25C.md),
+`make library CORNER=typ_1p20V_25C BUILD=build/library` then `peakcurrent report --build build/library
+--corner typ_1p20V_25C --cells library --reports reports/library`; `python3 benchmarks/whole_library.py` runs
+the same two with their run time and memory).
 
 ## Extracted netlists
 
@@ -601,8 +603,10 @@ timeout, before any deck runs.
 - Three-state enable: as a combinational arc, the output driven from the opposite rail
   before the driver is enabled. Three-state disable (load-independent): the output held at
   the output threshold by a probe source; delay from the input threshold to the driver's
-  current into the probe falling to 10 % of its on-value (the kit states no definition; this
-  rule explains the kit's disable tables of its six tristate cells at its six libraries). A
+  current into the probe falling to 10 % of its on-value. The kit states no definition; against
+  its disable tables this rule gives a class median of 6.6-10.7 % for ebufn_2 at each of the six
+  kit libraries (`reports/accuracy_<pvt>.md`, "By arc type") and 12.7 % over the six tristate
+  cells at typ_1p20V_25C (`reports/library/accuracy_typ_1p20V_25C.md`). A
   disabled output makes no edge, so the arc's rise/fall_transition tables hold that delay,
   as the kit's do: OpenSTA takes a disable arc's transition as the output pin's slew wherever
   it is the largest, so a release time written there would become the slew of every data

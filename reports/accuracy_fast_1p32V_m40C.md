@@ -15,35 +15,37 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_o21ai_1 | 392 | 1.8 % | 4.3 % | 60.7 % | 1.4 % | 5.0 % | 61.3 % | yes | -1.1 % |
 | sg13g2_xor2_1 | 588 | 1.5 % | 3.5 % | 169.8 % | 1.4 % | 3.6 % | 32.9 % | yes | -1.2 % |
 | sg13g2_mux2_1 | 490 | 1.1 % | 4.7 % | 35.0 % | 2.0 % | 4.7 % | 7.6 % | yes | -0.4 % |
-| sg13g2_ebufn_2 | 294 | 15.2 % | 50.3 % | 641.7 % | 6.0 % | 164.7 % | 402.6 % | yes | -2.5 % |
+| sg13g2_ebufn_2 | 294 | 4.6 % | 24.8 % | 641.7 % | 3.7 % | 10.9 % | 112.2 % | yes | -1.3 % |
 | sg13g2_buf_8 | 98 | 7.6 % | 11.4 % | 15.3 % | 4.1 % | 14.2 % | 19.9 % | yes | -7.6 % |
-| **all** | 3038 | 1.8 % | 6.7 % | 641.7 % | 1.9 % | 5.3 % | 402.6 % | yes | -1.4 % |
+| **all** | 3038 | 1.8 % | 5.8 % | 641.7 % | 1.9 % | 5.1 % | 112.2 % | yes | -1.3 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.8 % | 5.5 % | 169.8 % |
-| combinational | transition | 1862 | 1.8 % | 4.8 % | 91.6 % |
-| combinational, when | delay | 980 | 1.6 % | 3.5 % | 6.3 % |
-| combinational, when | transition | 980 | 1.8 % | 4.4 % | 7.6 % |
-| three_state_disable | delay | 98 | 31.5 % | 50.6 % | 50.8 % |
-| three_state_disable | transition | 98 | 72.7 % | 372.3 % | 402.6 % |
-| three_state_enable | delay | 98 | 14.3 % | 31.1 % | 641.7 % |
-| three_state_enable | transition | 98 | 2.0 % | 22.4 % | 112.2 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.8 % | 5.5 % | 169.8 % | yes |
+| combinational | transition | 1862 | 1.8 % | 4.8 % | 91.6 % | yes |
+| combinational, when | delay | 980 | 1.6 % | 3.5 % | 6.3 % | yes |
+| combinational, when | transition | 980 | 1.8 % | 4.4 % | 7.6 % | yes |
+| three_state_disable | delay | 98 | 7.7 % | 10.5 % | 10.8 % | yes |
+| three_state_disable | transition | 98 | 7.7 % | 10.5 % | 10.8 % | yes |
+| three_state_enable | delay | 98 | 14.3 % | 31.1 % | 641.7 % | yes |
+| three_state_enable | transition | 98 | 2.0 % | 22.4 % | 112.2 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   1704 #################################
-       1-2 %   1578 ###############################
-       2-5 %   2069 ########################################
-      5-10 %    328 ######
-     10-15 %     59 #
-     15-25 %    103 ##
-     25-50 %    101 ##
-    50-100 %     92 ##
-   100-inf %     42 #
+       0-1 %   1718 #################################
+       1-2 %   1578 ##############################
+       2-5 %   2111 ########################################
+      5-10 %    426 ########
+     10-15 %    101 ##
+     15-25 %     54 #
+     25-50 %     59 #
+    50-100 %     22 
+   100-inf %      7 
 ```
 
 ### Largest delay errors
@@ -58,8 +60,8 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 2.0 %, worst 169.8 %; the `when` arcs of the same cells, state by state: median 1.7 %, worst 7.6 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (503 values), the kit's own default is its slowest state (within 10 % of the spread) at 84% of them, as ours is; at the other 16% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 11.5 %, worst 169.8 %, against median 1.9 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 14.3 %, worst 641.7 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. 2 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
-- **three_state_disable** (ebufn_2 TE_B): median 31.5 %, worst 50.8 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
+- **three_state_enable** (ebufn_2): median 14.3 %, worst 641.7 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.08 x (ours 1.06 x), cell_fall 1.46 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. 2 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_disable** (ebufn_2): median 7.7 %, worst 10.8 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 

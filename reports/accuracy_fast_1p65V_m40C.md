@@ -15,35 +15,37 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_o21ai_1 | 392 | 1.9 % | 3.9 % | 339.2 % | 1.9 % | 4.5 % | 66.2 % | yes | -1.3 % |
 | sg13g2_xor2_1 | 588 | 1.7 % | 2.9 % | 118.4 % | 1.9 % | 3.3 % | 32.2 % | yes | -1.5 % |
 | sg13g2_mux2_1 | 490 | 1.3 % | 4.3 % | 34.9 % | 2.2 % | 4.5 % | 7.8 % | yes | -0.8 % |
-| sg13g2_ebufn_2 | 294 | 2.8 % | 29.6 % | 2765.6 % | 4.7 % | 86.8 % | 146.7 % | yes | -1.7 % |
+| sg13g2_ebufn_2 | 294 | 2.2 % | 13.6 % | 2765.6 % | 2.8 % | 14.6 % | 106.4 % | yes | -1.3 % |
 | sg13g2_buf_8 | 98 | 7.8 % | 11.9 % | 15.9 % | 4.3 % | 15.3 % | 19.8 % | yes | -7.8 % |
-| **all** | 3038 | 1.9 % | 6.3 % | 2765.6 % | 2.2 % | 5.0 % | 146.7 % | yes | -1.6 % |
+| **all** | 3038 | 1.9 % | 5.3 % | 2765.6 % | 2.2 % | 4.8 % | 106.4 % | yes | -1.6 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.9 % | 5.7 % | 498.3 % |
-| combinational | transition | 1862 | 2.2 % | 4.6 % | 87.3 % |
-| combinational, when | delay | 980 | 1.8 % | 3.3 % | 246.8 % |
-| combinational, when | transition | 980 | 2.1 % | 4.2 % | 7.8 % |
-| three_state_disable | delay | 98 | 24.3 % | 30.7 % | 35.7 % |
-| three_state_disable | transition | 98 | 67.6 % | 140.4 % | 146.7 % |
-| three_state_enable | delay | 98 | 2.1 % | 21.2 % | 2765.6 % |
-| three_state_enable | transition | 98 | 1.8 % | 17.0 % | 106.4 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.9 % | 5.7 % | 498.3 % | yes |
+| combinational | transition | 1862 | 2.2 % | 4.6 % | 87.3 % | yes |
+| combinational, when | delay | 980 | 1.8 % | 3.3 % | 246.8 % | yes |
+| combinational, when | transition | 980 | 2.1 % | 4.2 % | 7.8 % | yes |
+| three_state_disable | delay | 98 | 10.7 % | 13.8 % | 15.4 % | yes |
+| three_state_disable | transition | 98 | 10.7 % | 13.8 % | 15.4 % | yes |
+| three_state_enable | delay | 98 | 2.1 % | 21.2 % | 2765.6 % | yes |
+| three_state_enable | transition | 98 | 1.8 % | 17.0 % | 106.4 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   1385 ######################
-       1-2 %   1541 #########################
-       2-5 %   2507 ########################################
-      5-10 %    255 ####
-     10-15 %     57 #
-     15-25 %    111 ##
-     25-50 %    101 ##
-    50-100 %     76 #
-   100-inf %     43 #
+       0-1 %   1399 ######################
+       1-2 %   1569 #########################
+       2-5 %   2521 ########################################
+      5-10 %    283 ####
+     10-15 %    148 ##
+     15-25 %     62 #
+     25-50 %     45 #
+    50-100 %     34 #
+   100-inf %     15 
 ```
 
 ### Largest delay errors
@@ -58,8 +60,8 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 2.2 %, worst 118.4 %; the `when` arcs of the same cells, state by state: median 2.0 %, worst 246.8 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (540 values), the kit's own default is its slowest state (within 10 % of the spread) at 81% of them, as ours is; at the other 19% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 12.6 %, worst 118.4 %, against median 2.1 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 2.1 %, worst 2765.6 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. 4 of our 98 delays are negative (the kit's: 0), all at input slews of 0.6408 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
-- **three_state_disable** (ebufn_2 TE_B): median 24.3 %, worst 35.7 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
+- **three_state_enable** (ebufn_2): median 2.1 %, worst 2765.6 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.10 x (ours 1.10 x), cell_fall 1.00 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. 4 of our 98 delays are negative (the kit's: 0), all at input slews of 0.6408 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_disable** (ebufn_2): median 10.7 %, worst 15.4 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 

@@ -4,53 +4,55 @@ Corner mos_ff/res_bcs, -40 C, 1.32 V; 9 cell(s); every value compared at the kit
 
 ## Timing
 
-Bound (mission): median delay error <= 25% for every cell.
+Bound (mission): median delay error <= 25% for every cell. The last column is the median of the signed delay error (ours - kit) / kit: positive where our delays are the longer.
 
-| cell | points | delay median | delay p90 | delay worst | slew median | slew p90 | slew worst | median within bound |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 98 | 2.5 % | 4.3 % | 4.6 % | 3.1 % | 5.5 % | 6.1 % | yes |
-| sg13g2_nand2_1 | 196 | 1.8 % | 4.1 % | 23.7 % | 1.6 % | 5.1 % | 5.9 % | yes |
-| sg13g2_nor3_1 | 294 | 1.9 % | 3.3 % | 18.9 % | 1.6 % | 4.0 % | 5.6 % | yes |
-| sg13g2_a21oi_1 | 588 | 2.1 % | 3.7 % | 5.9 % | 1.7 % | 4.5 % | 5.8 % | yes |
-| sg13g2_o21ai_1 | 392 | 1.8 % | 4.3 % | 60.7 % | 1.4 % | 5.0 % | 61.3 % | yes |
-| sg13g2_xor2_1 | 588 | 1.5 % | 3.5 % | 169.8 % | 1.4 % | 3.6 % | 32.9 % | yes |
-| sg13g2_mux2_1 | 490 | 1.1 % | 4.7 % | 35.0 % | 2.0 % | 4.7 % | 7.6 % | yes |
-| sg13g2_ebufn_2 | 294 | 15.2 % | 50.3 % | 642.4 % | 6.1 % | 164.7 % | 402.6 % | yes |
-| sg13g2_buf_8 | 98 | 7.6 % | 11.4 % | 15.3 % | 4.1 % | 14.1 % | 19.9 % | yes |
-| **all** | 3038 | 1.8 % | 6.7 % | 642.4 % | 1.9 % | 5.3 % | 402.6 % | yes |
+| cell | points | delay median | delay p90 | delay worst | slew median | slew p90 | slew worst | median within bound | delay signed median |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 98 | 2.5 % | 4.3 % | 4.6 % | 3.1 % | 5.5 % | 6.1 % | yes | -2.5 % |
+| sg13g2_nand2_1 | 196 | 1.8 % | 4.1 % | 23.7 % | 1.6 % | 5.1 % | 5.9 % | yes | -1.5 % |
+| sg13g2_nor3_1 | 294 | 1.9 % | 3.3 % | 18.9 % | 1.6 % | 4.0 % | 5.6 % | yes | -1.6 % |
+| sg13g2_a21oi_1 | 588 | 2.1 % | 3.7 % | 5.9 % | 1.7 % | 4.6 % | 5.8 % | yes | -1.8 % |
+| sg13g2_o21ai_1 | 392 | 1.8 % | 4.3 % | 60.7 % | 1.4 % | 5.0 % | 61.3 % | yes | -1.1 % |
+| sg13g2_xor2_1 | 588 | 1.5 % | 3.5 % | 169.8 % | 1.4 % | 3.6 % | 32.9 % | yes | -1.2 % |
+| sg13g2_mux2_1 | 490 | 1.1 % | 4.7 % | 35.0 % | 2.0 % | 4.7 % | 7.6 % | yes | -0.4 % |
+| sg13g2_ebufn_2 | 294 | 4.6 % | 24.8 % | 641.7 % | 3.7 % | 10.9 % | 112.2 % | yes | -1.3 % |
+| sg13g2_buf_8 | 98 | 7.6 % | 11.4 % | 15.3 % | 4.1 % | 14.2 % | 19.9 % | yes | -7.6 % |
+| **all** | 3038 | 1.8 % | 5.8 % | 641.7 % | 1.9 % | 5.1 % | 112.2 % | yes | -1.3 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.8 % | 5.5 % | 169.8 % |
-| combinational | transition | 1862 | 1.8 % | 4.8 % | 91.6 % |
-| combinational, when | delay | 980 | 1.6 % | 3.5 % | 6.3 % |
-| combinational, when | transition | 980 | 1.8 % | 4.4 % | 7.6 % |
-| three_state_disable | delay | 98 | 31.5 % | 50.6 % | 50.8 % |
-| three_state_disable | transition | 98 | 72.7 % | 372.3 % | 402.6 % |
-| three_state_enable | delay | 98 | 14.3 % | 31.1 % | 642.4 % |
-| three_state_enable | transition | 98 | 2.0 % | 22.5 % | 112.2 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.8 % | 5.5 % | 169.8 % | yes |
+| combinational | transition | 1862 | 1.8 % | 4.8 % | 91.6 % | yes |
+| combinational, when | delay | 980 | 1.6 % | 3.5 % | 6.3 % | yes |
+| combinational, when | transition | 980 | 1.8 % | 4.4 % | 7.6 % | yes |
+| three_state_disable | delay | 98 | 7.7 % | 10.5 % | 10.8 % | yes |
+| three_state_disable | transition | 98 | 7.7 % | 10.5 % | 10.8 % | yes |
+| three_state_enable | delay | 98 | 14.3 % | 31.1 % | 641.7 % | yes |
+| three_state_enable | transition | 98 | 2.0 % | 22.4 % | 112.2 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   1705 #################################
-       1-2 %   1573 ##############################
-       2-5 %   2077 ########################################
-      5-10 %    324 ######
-     10-15 %     59 #
-     15-25 %    103 ##
-     25-50 %    101 ##
-    50-100 %     92 ##
-   100-inf %     42 #
+       0-1 %   1718 #################################
+       1-2 %   1578 ##############################
+       2-5 %   2111 ########################################
+      5-10 %    426 ########
+     10-15 %    101 ##
+     15-25 %     54 #
+     25-50 %     59 #
+    50-100 %     22 
+   100-inf %      7 
 ```
 
 ### Largest delay errors
 
 | cell | arc | table | slew | load | ours | kit | error |
 |---|---|---|---|---|---|---|---|
-| sg13g2_ebufn_2 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.00594229 | -0.2171 | 0.04002 | 642.4 % |
+| sg13g2_ebufn_2 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.00594229 | -0.2168 | 0.04002 | 641.7 % |
 | sg13g2_xor2_1 | B->X combinational | cell_rise | 2.5074 | 0.001 | 0.2299 | 0.08518 | 169.8 % |
 | sg13g2_xor2_1 | A->X combinational | cell_rise | 2.5074 | 0.001 | 0.2821 | 0.1349 | 109.1 % |
 | sg13g2_xor2_1 | B->X combinational | cell_fall | 0.0186 | 0.001 | 0.05296 | 0.02927 | 80.9 % |
@@ -58,8 +60,8 @@ Bound (mission): median delay error <= 25% for every cell.
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 2.0 %, worst 169.8 %; the `when` arcs of the same cells, state by state: median 1.7 %, worst 7.6 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (503 values), the kit's own default is its slowest state (within 10 % of the spread) at 84% of them, as ours is; at the other 16% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 11.5 %, worst 169.8 %, against median 1.9 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 14.3 %, worst 642.4 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. 2 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
-- **three_state_disable** (ebufn_2 TE_B): median 31.5 %, worst 50.8 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
+- **three_state_enable** (ebufn_2): median 14.3 %, worst 641.7 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.08 x (ours 1.06 x), cell_fall 1.46 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. 2 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_disable** (ebufn_2): median 7.7 %, worst 10.8 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 
@@ -73,7 +75,7 @@ Bound (mission): median delay error <= 25% for every cell.
 | sg13g2_xor2_1 | 43.1 % | 157.1 % | 6.3 % | 30.9 % | 42.4 % | 89.2 % |
 | sg13g2_mux2_1 | 40.1 % | 222.7 % | 32.7 % | 192.0 % | 39.3 % | 70.8 % |
 | sg13g2_ebufn_2 | 70.9 % | 2854.1 % | - | - | 34.3 % | 73.5 % |
-| sg13g2_buf_8 | 12.8 % | 35.7 % | 11.9 % | 17.2 % | 19.9 % | 38.6 % |
+| sg13g2_buf_8 | 12.8 % | 35.7 % | 11.8 % | 17.2 % | 19.9 % | 38.6 % |
 | **all** | 66.0 % | 2854.1 % | 8.4 % | 192.0 % |  |  |
 
 ### Histogram of internal-energy errors (per edge, then per rise+fall cycle)
@@ -84,14 +86,14 @@ Bound (mission): median delay error <= 25% for every cell.
        2-5 %     41 #
       5-10 %     84 ###
      10-15 %     84 ###
-     15-25 %    239 #########
-     25-50 %    689 #########################
+     15-25 %    240 #########
+     25-50 %    688 #########################
     50-100 %    662 ########################
    100-inf %   1104 ########################################
 
        0-1 %    166 #######################
-       1-2 %    115 ################
-       2-5 %    194 ##########################
+       1-2 %    114 ###############
+       2-5 %    195 ##########################
       5-10 %    295 ########################################
      10-15 %    164 ######################
      15-25 %    180 ########################
@@ -126,7 +128,7 @@ Bounds, set from this evidence: the median error of the rise+fall cycle energy a
 | sg13g2_o21ai_1 | A1 | 0.00412 | 0.00374 | 0.00408 | 0.00357 |
 | sg13g2_o21ai_1 | A2 | 0.00428 | 0.00382 | 0.00406 | 0.00334 |
 | sg13g2_o21ai_1 | B1 | 0.00434 | 0.00350 | 0.00434 | 0.00334 |
-| sg13g2_xor2_1 | A | 0.00619 | 0.00628 | 0.00620 | 0.00623 |
+| sg13g2_xor2_1 | A | 0.00620 | 0.00628 | 0.00620 | 0.00623 |
 | sg13g2_xor2_1 | B | 0.00544 | 0.00555 | 0.00532 | 0.00542 |
 | sg13g2_mux2_1 | A0 | 0.00372 | 0.00304 | 0.00372 | 0.00294 |
 | sg13g2_mux2_1 | A1 | 0.00372 | 0.00315 | 0.00372 | 0.00305 |

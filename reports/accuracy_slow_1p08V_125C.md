@@ -15,51 +15,53 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_o21ai_1 | 392 | 1.2 % | 4.3 % | 49.2 % | 0.8 % | 5.0 % | 52.7 % | yes | -0.4 % |
 | sg13g2_xor2_1 | 588 | 1.0 % | 3.6 % | 108.8 % | 0.6 % | 3.1 % | 30.9 % | yes | -0.6 % |
 | sg13g2_mux2_1 | 490 | 0.9 % | 5.0 % | 40.0 % | 1.2 % | 5.7 % | 31.1 % | yes | -0.1 % |
-| sg13g2_ebufn_2 | 294 | 18.6 % | 74.5 % | 360.1 % | 6.8 % | 112.8 % | 2690.4 % | yes | -1.9 % |
+| sg13g2_ebufn_2 | 294 | 3.2 % | 38.0 % | 51.7 % | 3.8 % | 19.7 % | 113.6 % | yes | -1.1 % |
 | sg13g2_buf_8 | 98 | 7.0 % | 12.9 % | 16.8 % | 2.3 % | 15.1 % | 21.4 % | yes | -7.0 % |
-| **all** | 3038 | 1.2 % | 6.6 % | 360.1 % | 1.0 % | 5.9 % | 2690.4 % | yes | -0.7 % |
+| **all** | 3038 | 1.2 % | 5.8 % | 108.8 % | 1.0 % | 5.6 % | 113.6 % | yes | -0.7 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.2 % | 5.4 % | 108.8 % |
-| combinational | transition | 1862 | 1.0 % | 4.7 % | 93.4 % |
-| combinational, when | delay | 980 | 1.0 % | 3.1 % | 6.5 % |
-| combinational, when | transition | 980 | 0.8 % | 3.8 % | 9.7 % |
-| three_state_disable | delay | 98 | 34.1 % | 209.4 % | 360.1 % |
-| three_state_disable | transition | 98 | 72.3 % | 1308.2 % | 2690.4 % |
-| three_state_enable | delay | 98 | 18.2 % | 43.9 % | 47.3 % |
-| three_state_enable | transition | 98 | 2.1 % | 36.0 % | 113.6 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.2 % | 5.4 % | 108.8 % | yes |
+| combinational | transition | 1862 | 1.0 % | 4.7 % | 93.4 % | yes |
+| combinational, when | delay | 980 | 1.0 % | 3.1 % | 6.5 % | yes |
+| combinational, when | transition | 980 | 0.8 % | 3.8 % | 9.7 % | yes |
+| three_state_disable | delay | 98 | 9.1 % | 16.1 % | 51.7 % | yes |
+| three_state_disable | transition | 98 | 9.1 % | 16.1 % | 51.7 % | yes |
+| three_state_enable | delay | 98 | 18.2 % | 43.9 % | 47.3 % | yes |
+| three_state_enable | transition | 98 | 2.1 % | 36.0 % | 113.6 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
        0-1 %   2869 ########################################
-       1-2 %   1242 #################
-       2-5 %   1243 #################
-      5-10 %    301 ####
-     10-15 %     65 #
-     15-25 %     88 #
-     25-50 %    116 ##
-    50-100 %     90 #
-   100-inf %     62 #
+       1-2 %   1270 ##################
+       2-5 %   1257 ##################
+      5-10 %    385 #####
+     10-15 %    107 #
+     15-25 %     67 #
+     25-50 %     81 #
+    50-100 %     34 
+   100-inf %      6 
 ```
 
 ### Largest delay errors
 
 | cell | arc | table | slew | load | ours | kit | error |
 |---|---|---|---|---|---|---|---|
-| sg13g2_ebufn_2 | TE_B->Z three_state_disable | cell_fall | 2.5074 | 0.00838324 | -0.1043 | 0.04011 | 360.1 % |
 | sg13g2_xor2_1 | B->X combinational | cell_fall | 0.0186 | 0.001 | 0.1231 | 0.05896 | 108.8 % |
 | sg13g2_xor2_1 | A->X combinational | cell_fall | 0.0186 | 0.001 | 0.1357 | 0.06676 | 103.3 % |
 | sg13g2_xor2_1 | B->X combinational | cell_rise | 2.5074 | 0.001 | 0.5019 | 0.2818 | 78.1 % |
 | sg13g2_xor2_1 | A->X combinational | cell_rise | 2.5074 | 0.001 | 0.5683 | 0.3469 | 63.8 % |
+| sg13g2_ebufn_2 | TE_B->Z three_state_disable | cell_fall | 2.5074 | 0.00838324 | 0.06086 | 0.04011 | 51.7 % |
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 1.4 %, worst 108.8 %; the `when` arcs of the same cells, state by state: median 0.9 %, worst 9.7 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (456 values), the kit's own default is its slowest state (within 10 % of the spread) at 79% of them, as ours is; at the other 21% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 12.3 %, worst 108.8 %, against median 1.1 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 18.2 %, worst 47.3 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
-- **three_state_disable** (ebufn_2 TE_B): median 34.1 %, worst 360.1 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. 21 of our 98 delays are negative (the kit's: 0), all at input slews of 0.6408 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_enable** (ebufn_2): median 18.2 %, worst 47.3 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.02 x (ours 1.01 x), cell_fall 1.90 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. None of our delays is negative.
+- **three_state_disable** (ebufn_2): median 9.1 %, worst 51.7 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 

@@ -15,35 +15,37 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_o21ai_1 | 392 | 1.3 % | 4.8 % | 61.2 % | 1.0 % | 4.6 % | 72.2 % | yes | -0.5 % |
 | sg13g2_xor2_1 | 588 | 1.1 % | 3.7 % | 99.3 % | 0.9 % | 3.0 % | 35.0 % | yes | -0.7 % |
 | sg13g2_mux2_1 | 490 | 1.2 % | 5.4 % | 38.8 % | 1.3 % | 5.7 % | 21.9 % | yes | -0.3 % |
-| sg13g2_ebufn_2 | 294 | 15.1 % | 44.8 % | 333.9 % | 7.2 % | 111.1 % | 347.2 % | yes | -2.8 % |
+| sg13g2_ebufn_2 | 294 | 4.3 % | 23.5 % | 333.9 % | 4.7 % | 11.8 % | 118.0 % | yes | -1.1 % |
 | sg13g2_buf_8 | 98 | 7.2 % | 13.8 % | 16.0 % | 2.5 % | 16.6 % | 21.0 % | yes | -7.2 % |
-| **all** | 3038 | 1.4 % | 7.1 % | 333.9 % | 1.2 % | 5.3 % | 347.2 % | yes | -0.9 % |
+| **all** | 3038 | 1.4 % | 6.4 % | 333.9 % | 1.2 % | 5.0 % | 118.0 % | yes | -0.9 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.4 % | 6.0 % | 99.3 % |
-| combinational | transition | 1862 | 1.2 % | 4.7 % | 90.8 % |
-| combinational, when | delay | 980 | 1.2 % | 3.5 % | 8.3 % |
-| combinational, when | transition | 980 | 1.0 % | 3.7 % | 9.4 % |
-| three_state_disable | delay | 98 | 32.5 % | 45.4 % | 45.9 % |
-| three_state_disable | transition | 98 | 70.9 % | 308.9 % | 347.2 % |
-| three_state_enable | delay | 98 | 14.8 % | 28.6 % | 333.9 % |
-| three_state_enable | transition | 98 | 2.0 % | 32.8 % | 118.0 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.4 % | 6.0 % | 99.3 % | yes |
+| combinational | transition | 1862 | 1.2 % | 4.7 % | 90.8 % | yes |
+| combinational, when | delay | 980 | 1.2 % | 3.5 % | 8.3 % | yes |
+| combinational, when | transition | 980 | 1.0 % | 3.7 % | 9.4 % | yes |
+| three_state_disable | delay | 98 | 9.4 % | 11.4 % | 11.7 % | yes |
+| three_state_disable | transition | 98 | 9.4 % | 11.4 % | 11.7 % | yes |
+| three_state_enable | delay | 98 | 14.8 % | 28.6 % | 333.9 % | yes |
+| three_state_enable | transition | 98 | 2.0 % | 32.8 % | 118.0 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
        0-1 %   2438 ########################################
-       1-2 %   1415 #######################
-       2-5 %   1503 #########################
-      5-10 %    302 #####
-     10-15 %     65 #
-     15-25 %     96 ##
-     25-50 %    155 ###
-    50-100 %     63 #
-   100-inf %     39 #
+       1-2 %   1429 #######################
+       2-5 %   1531 #########################
+      5-10 %    372 ######
+     10-15 %    149 ##
+     15-25 %     61 #
+     25-50 %     64 #
+    50-100 %     28 
+   100-inf %      4 
 ```
 
 ### Largest delay errors
@@ -58,8 +60,8 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 1.5 %, worst 99.3 %; the `when` arcs of the same cells, state by state: median 1.1 %, worst 9.4 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (485 values), the kit's own default is its slowest state (within 10 % of the spread) at 81% of them, as ours is; at the other 19% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 12.6 %, worst 99.3 %, against median 1.3 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 14.8 %, worst 333.9 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. 1 of our 98 delays are negative (the kit's: 0), all at input slews of 2.5074 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
-- **three_state_disable** (ebufn_2 TE_B): median 32.5 %, worst 45.9 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
+- **three_state_enable** (ebufn_2): median 14.8 %, worst 333.9 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.04 x (ours 1.03 x), cell_fall 1.42 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. 1 of our 98 delays are negative (the kit's: 0), all at input slews of 2.5074 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_disable** (ebufn_2): median 9.4 %, worst 11.7 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 

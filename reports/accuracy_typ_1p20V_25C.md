@@ -15,51 +15,53 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_o21ai_1 | 392 | 1.5 % | 5.0 % | 60.6 % | 1.2 % | 5.3 % | 59.8 % | yes | -0.7 % |
 | sg13g2_xor2_1 | 588 | 1.2 % | 4.2 % | 104.0 % | 0.9 % | 3.6 % | 31.8 % | yes | -0.9 % |
 | sg13g2_mux2_1 | 490 | 1.1 % | 4.5 % | 39.1 % | 1.6 % | 6.3 % | 26.0 % | yes | -0.5 % |
-| sg13g2_ebufn_2 | 294 | 17.8 % | 64.5 % | 121.5 % | 6.4 % | 178.5 % | 1042.7 % | yes | -3.0 % |
+| sg13g2_ebufn_2 | 294 | 4.9 % | 32.4 % | 80.1 % | 4.7 % | 24.9 % | 109.7 % | yes | -1.1 % |
 | sg13g2_buf_8 | 98 | 7.4 % | 12.2 % | 15.8 % | 3.1 % | 16.7 % | 21.0 % | yes | -7.4 % |
-| **all** | 3038 | 1.6 % | 6.9 % | 121.5 % | 1.4 % | 6.2 % | 1042.7 % | yes | -1.1 % |
+| **all** | 3038 | 1.6 % | 6.2 % | 104.0 % | 1.4 % | 6.0 % | 109.7 % | yes | -1.1 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.6 % | 5.7 % | 104.0 % |
-| combinational | transition | 1862 | 1.4 % | 5.5 % | 88.3 % |
-| combinational, when | delay | 980 | 1.4 % | 3.9 % | 9.0 % |
-| combinational, when | transition | 980 | 1.3 % | 4.6 % | 8.7 % |
-| three_state_disable | delay | 98 | 31.9 % | 107.8 % | 121.5 % |
-| three_state_disable | transition | 98 | 71.6 % | 833.6 % | 1042.7 % |
-| three_state_enable | delay | 98 | 17.3 % | 38.8 % | 80.1 % |
-| three_state_enable | transition | 98 | 2.6 % | 32.1 % | 109.7 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.6 % | 5.7 % | 104.0 % | yes |
+| combinational | transition | 1862 | 1.4 % | 5.5 % | 88.3 % | yes |
+| combinational, when | delay | 980 | 1.4 % | 3.9 % | 9.0 % | yes |
+| combinational, when | transition | 980 | 1.3 % | 4.6 % | 8.7 % | yes |
+| three_state_disable | delay | 98 | 7.6 % | 24.9 % | 32.4 % | yes |
+| three_state_disable | transition | 98 | 7.6 % | 24.9 % | 32.4 % | yes |
+| three_state_enable | delay | 98 | 17.3 % | 38.8 % | 80.1 % | yes |
+| three_state_enable | transition | 98 | 2.6 % | 32.1 % | 109.7 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   2213 ########################################
+       0-1 %   2227 ########################################
        1-2 %   1430 ##########################
-       2-5 %   1592 #############################
-      5-10 %    431 ########
+       2-5 %   1606 #############################
+      5-10 %    557 ##########
      10-15 %     59 #
-     15-25 %     88 ##
-     25-50 %    117 ##
-    50-100 %     92 ##
-   100-inf %     54 #
+     15-25 %     81 #
+     25-50 %     89 ##
+    50-100 %     22 
+   100-inf %      5 
 ```
 
 ### Largest delay errors
 
 | cell | arc | table | slew | load | ours | kit | error |
 |---|---|---|---|---|---|---|---|
-| sg13g2_ebufn_2 | TE_B->Z three_state_disable | cell_fall | 2.5074 | 0.00840361 | -0.02054 | 0.09562 | 121.5 % |
 | sg13g2_xor2_1 | B->X combinational | cell_fall | 0.0186 | 0.001 | 0.07965 | 0.03904 | 104.0 % |
 | sg13g2_xor2_1 | B->X combinational | cell_rise | 2.5074 | 0.001 | 0.3416 | 0.1678 | 103.5 % |
 | sg13g2_xor2_1 | A->X combinational | cell_fall | 0.0186 | 0.001 | 0.08837 | 0.04425 | 99.7 % |
 | sg13g2_ebufn_2 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.0054993 | 0.01581 | 0.07931 | 80.1 % |
+| sg13g2_xor2_1 | A->X combinational | cell_rise | 2.5074 | 0.001 | 0.3958 | 0.2213 | 78.8 % |
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 1.7 %, worst 104.0 %; the `when` arcs of the same cells, state by state: median 1.3 %, worst 9.0 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (473 values), the kit's own default is its slowest state (within 10 % of the spread) at 82% of them, as ours is; at the other 18% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 12.0 %, worst 104.0 %, against median 1.5 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 17.3 %, worst 80.1 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
-- **three_state_disable** (ebufn_2 TE_B): median 31.9 %, worst 121.5 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. 14 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_enable** (ebufn_2): median 17.3 %, worst 80.1 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.04 x (ours 1.03 x), cell_fall 1.68 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. None of our delays is negative.
+- **three_state_disable** (ebufn_2): median 7.6 %, worst 32.4 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 

@@ -15,35 +15,37 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_o21ai_1 | 392 | 1.5 % | 4.6 % | 105.7 % | 1.4 % | 5.1 % | 70.5 % | yes | -0.8 % |
 | sg13g2_xor2_1 | 588 | 1.1 % | 3.3 % | 92.8 % | 1.3 % | 3.2 % | 35.3 % | yes | -0.8 % |
 | sg13g2_mux2_1 | 490 | 1.1 % | 3.5 % | 25.9 % | 1.8 % | 5.5 % | 133.7 % | yes | -0.3 % |
-| sg13g2_ebufn_2 | 294 | 9.2 % | 30.9 % | 973.7 % | 6.0 % | 107.6 % | 230.5 % | yes | -2.1 % |
+| sg13g2_ebufn_2 | 294 | 5.8 % | 13.4 % | 973.7 % | 4.9 % | 12.4 % | 112.6 % | yes | -1.0 % |
 | sg13g2_buf_8 | 98 | 6.9 % | 11.3 % | 15.6 % | 3.4 % | 14.8 % | 20.3 % | yes | -6.9 % |
-| **all** | 3038 | 1.5 % | 6.9 % | 973.7 % | 1.7 % | 5.6 % | 230.5 % | yes | -1.1 % |
+| **all** | 3038 | 1.5 % | 6.3 % | 973.7 % | 1.7 % | 5.4 % | 133.7 % | yes | -1.0 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 1862 | 1.5 % | 5.7 % | 169.0 % |
-| combinational | transition | 1862 | 1.7 % | 4.9 % | 133.7 % |
-| combinational, when | delay | 980 | 1.3 % | 3.4 % | 71.5 % |
-| combinational, when | transition | 980 | 1.5 % | 4.3 % | 7.9 % |
-| three_state_disable | delay | 98 | 27.7 % | 35.1 % | 35.3 % |
-| three_state_disable | transition | 98 | 68.6 % | 219.4 % | 230.5 % |
-| three_state_enable | delay | 98 | 8.0 % | 16.1 % | 973.7 % |
-| three_state_enable | transition | 98 | 1.7 % | 24.1 % | 112.6 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 1862 | 1.5 % | 5.7 % | 169.0 % | yes |
+| combinational | transition | 1862 | 1.7 % | 4.9 % | 133.7 % | yes |
+| combinational, when | delay | 980 | 1.3 % | 3.4 % | 71.5 % | yes |
+| combinational, when | transition | 980 | 1.5 % | 4.3 % | 7.9 % | yes |
+| three_state_disable | delay | 98 | 6.6 % | 11.0 % | 12.4 % | yes |
+| three_state_disable | transition | 98 | 6.6 % | 11.0 % | 12.4 % | yes |
+| three_state_enable | delay | 98 | 8.0 % | 16.1 % | 973.7 % | yes |
+| three_state_enable | transition | 98 | 1.7 % | 24.1 % | 112.6 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %   2019 ########################################
+       0-1 %   2033 ########################################
        1-2 %   1632 ################################
-       2-5 %   1661 #################################
-      5-10 %    376 #######
-     10-15 %     74 #
-     15-25 %     86 ##
-     25-50 %    120 ##
-    50-100 %     67 #
-   100-inf %     41 #
+       2-5 %   1675 #################################
+      5-10 %    502 ##########
+     10-15 %    109 ##
+     15-25 %     44 #
+     25-50 %     43 #
+    50-100 %     32 #
+   100-inf %      6 
 ```
 
 ### Largest delay errors
@@ -58,8 +60,8 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 980 values, median 1.7 %, worst 133.7 %; the `when` arcs of the same cells, state by state: median 1.4 %, worst 71.5 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (512 values), the kit's own default is its slowest state (within 10 % of the spread) at 87% of them, as ours is; at the other 13% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 22.3 %, worst 133.7 %, against median 1.6 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 8.0 %, worst 973.7 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. 2 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
-- **three_state_disable** (ebufn_2 TE_B): median 27.7 %, worst 35.3 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
+- **three_state_enable** (ebufn_2): median 8.0 %, worst 973.7 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.07 x (ours 1.05 x), cell_fall 1.19 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. 2 of our 98 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_disable** (ebufn_2): median 6.6 %, worst 12.4 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 

@@ -62,3 +62,13 @@ Corner mos_ff/res_bcs, -40 C, 1.32 V. Currents in uA over the arc window from th
 | sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 647.6 | 243.5 | 137.3 | 383.7 | 176.0 | 123.7 |
 | sg13g2_buf_8 | A fall -> X fall | - | 902.8 | 410.6 | 81.9 | 3765.9 | 1854.5 | 1048.7 |
 | sg13g2_buf_8 | A rise -> X rise | - | 3247.6 | 1416.8 | 953.0 | 3235.1 | 1408.9 | 912.7 |
+
+## The CCS vectors are these currents
+
+The library's `output_current_rise` / `output_current_fall` groups (one `vector` per input slew (`index_1`) and load (`index_2`) of every combinational and three-state-enable arc) hold the current into the load, I(out) above, from the same ngspice run as these figures: `index_3` are times in the library's time unit and `values` the current in its current unit (positive into the load on a rising output, negative on a falling one); the input crossed its threshold at `reference_time` on the same time axis. Between samples the current is a straight line (Liberty's reading). A vector starts when the load is back at the rail it starts from after the dip the input couples onto it (OpenSTA rebuilds the load voltage from 0 V at the first sample) and ends where it settles; the dip before it is not in the vector. So:
+
+* the peak of a vector is I(out) peak at that point;
+* I(out) RMS over the arc window is sqrt((integral of the vector's i^2 + the dip's) / window), the window being from the start of the input edge to the output settling (the CSV's `window_s`, and the dip's integral of i^2 its `dip_i2_A2s`); the dip's share of that mean square is largest at the fastest input and lightest load;
+* a default arc (no `when`) holds at each point the vector of its slowest side state.
+
+Measured over the 4640 vectors of this run (errors as the numerical floor takes them, bench/floor.toml): vector peak against I(out) peak worst -0.285% (sg13g2_o21ai_1 B1 fall -> Y rise [A1=1 A2=0] (combinational) at slew 0.0576 load 0.001); RMS with the dip against I(out) RMS worst -0.121% (sg13g2_mux2_1 S fall -> X rise [A0=1 A1=0] (combinational) at slew 0.6408 load 0.108); the dip before the vector carries up to 16.2% of the window's mean square (sg13g2_ebufn_2 TE_B fall -> Z fall [A=0] (three_state_enable) at slew 0.0186 load 0.00845587; 4617 vectors start after a dip). reports/ccs.md states the sampling rule and its errors.

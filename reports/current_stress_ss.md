@@ -36,7 +36,7 @@ Corner mos_ss/res_wcs, 125 C, 1.08 V. Currents in uA over the arc window from th
 | sg13g2_o21ai_1 | B1 rise -> Y fall | A1=0 A2=1 | 63.6 | 19.5 | 1.2 | 81.3 | 42.9 | 31.7 |
 | sg13g2_o21ai_1 | B1 rise -> Y fall | A1=1 A2=0 | 62.1 | 6.1 | 1.2 | 80.5 | 42.2 | 25.2 |
 | sg13g2_o21ai_1 | B1 rise -> Y fall | A1=1 A2=1 | 63.6 | 23.0 | 1.3 | 108.6 | 56.9 | 38.9 |
-| sg13g2_xor2_1 | A fall -> X fall | B=0 | 125.5 | 40.3 | 11.2 | 151.3 | 82.6 | 55.0 |
+| sg13g2_xor2_1 | A fall -> X fall | B=0 | 125.5 | 40.3 | 11.2 | 151.3 | 82.6 | 54.9 |
 | sg13g2_xor2_1 | A fall -> X rise | B=1 | 129.3 | 30.7 | 24.0 | 61.6 | 29.9 | 21.0 |
 | sg13g2_xor2_1 | A rise -> X rise | B=0 | 108.2 | 33.8 | 27.1 | 61.8 | 30.3 | 25.3 |
 | sg13g2_xor2_1 | A rise -> X fall | B=1 | 100.3 | 8.1 | 1.6 | 81.4 | 43.6 | 23.5 |
@@ -61,4 +61,14 @@ Corner mos_ss/res_wcs, 125 C, 1.08 V. Currents in uA over the arc window from th
 | sg13g2_ebufn_2 | TE_B fall -> Z fall | A=0 | 185.1 | 55.7 | 11.0 | 164.9 | 89.5 | 74.1 |
 | sg13g2_ebufn_2 | TE_B fall -> Z rise | A=1 | 247.6 | 90.4 | 55.7 | 124.7 | 61.0 | 51.0 |
 | sg13g2_buf_8 | A fall -> X fall | - | 302.8 | 157.3 | 35.8 | 1223.1 | 667.2 | 459.8 |
-| sg13g2_buf_8 | A rise -> X rise | - | 1072.3 | 495.3 | 392.7 | 1068.5 | 492.8 | 378.5 |
+| sg13g2_buf_8 | A rise -> X rise | - | 1072.3 | 495.3 | 392.6 | 1068.5 | 492.8 | 378.5 |
+
+## The CCS vectors are these currents
+
+The library's `output_current_rise` / `output_current_fall` groups (one `vector` per input slew (`index_1`) and load (`index_2`) of every combinational and three-state-enable arc) hold the current into the load, I(out) above, from the same ngspice run as these figures: `index_3` are times in the library's time unit and `values` the current in its current unit (positive into the load on a rising output, negative on a falling one); the input crossed its threshold at `reference_time` on the same time axis. Between samples the current is a straight line (Liberty's reading). A vector starts when the load is back at the rail it starts from after the dip the input couples onto it (OpenSTA rebuilds the load voltage from 0 V at the first sample) and ends where it settles; the dip before it is not in the vector. So:
+
+* the peak of a vector is I(out) peak at that point;
+* I(out) RMS over the arc window is sqrt((integral of the vector's i^2 + the dip's) / window), the window being from the start of the input edge to the output settling (the CSV's `window_s`, and the dip's integral of i^2 its `dip_i2_A2s`); the dip's share of that mean square is largest at the fastest input and lightest load;
+* a default arc (no `when`) holds at each point the vector of its slowest side state.
+
+Measured over the 4640 vectors of this run (errors as the numerical floor takes them, bench/floor.toml): vector peak against I(out) peak worst +0.361% (sg13g2_nor3_1 C fall -> Y rise [A=0 B=0] (combinational) at slew 0.0186 load 0.001); RMS with the dip against I(out) RMS worst -0.080% (sg13g2_a21oi_1 B1 rise -> Y fall [A1=1 A2=0] (combinational) at slew 1.263 load 0.00324); the dip before the vector carries up to 19.3% of the window's mean square (sg13g2_o21ai_1 A2 rise -> Y fall [A1=0 B1=1] (combinational) at slew 0.0186 load 0.001; 4601 vectors start after a dip). reports/ccs.md states the sampling rule and its errors.

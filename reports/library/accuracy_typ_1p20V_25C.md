@@ -31,12 +31,12 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_dlygate4sd1_1 | 98 | 3.9 % | 6.3 % | 8.3 % | 1.4 % | 5.2 % | 6.1 % | yes | -3.9 % |
 | sg13g2_dlygate4sd2_1 | 98 | 3.6 % | 5.5 % | 6.8 % | 1.4 % | 4.6 % | 5.3 % | yes | -3.6 % |
 | sg13g2_dlygate4sd3_1 | 98 | 2.9 % | 4.3 % | 4.9 % | 1.4 % | 3.1 % | 4.2 % | yes | -2.9 % |
-| sg13g2_ebufn_2 | 294 | 17.8 % | 64.5 % | 121.5 % | 6.4 % | 178.5 % | 1042.7 % | yes | -3.0 % |
-| sg13g2_ebufn_4 | 294 | 16.5 % | 68.1 % | 121.7 % | 5.1 % | 167.6 % | 1021.3 % | yes | -5.8 % |
-| sg13g2_ebufn_8 | 294 | 16.9 % | 70.7 % | 124.9 % | 4.4 % | 154.0 % | 964.5 % | yes | -8.1 % |
-| sg13g2_einvn_2 | 98 | 1.6 % | 51.2 % | 96.5 % | 1.7 % | 40.5 % | 146.1 % | yes | +0.2 % |
-| sg13g2_einvn_4 | 98 | 1.6 % | 55.9 % | 106.4 % | 1.8 % | 43.5 % | 156.6 % | yes | +0.0 % |
-| sg13g2_einvn_8 | 98 | 1.7 % | 58.4 % | 111.6 % | 1.9 % | 44.8 % | 162.4 % | yes | -0.4 % |
+| sg13g2_ebufn_2 | 294 | 4.9 % | 32.4 % | 80.1 % | 4.7 % | 24.9 % | 109.7 % | yes | -1.1 % |
+| sg13g2_ebufn_4 | 294 | 6.8 % | 31.6 % | 106.8 % | 4.4 % | 21.6 % | 88.1 % | yes | -3.2 % |
+| sg13g2_ebufn_8 | 294 | 8.3 % | 31.5 % | 124.9 % | 4.1 % | 19.9 % | 80.1 % | yes | -4.8 % |
+| sg13g2_einvn_2 | 196 | 2.9 % | 27.8 % | 96.5 % | 3.3 % | 20.3 % | 146.1 % | yes | -0.4 % |
+| sg13g2_einvn_4 | 196 | 2.9 % | 27.5 % | 109.1 % | 3.4 % | 20.2 % | 156.6 % | yes | -0.6 % |
+| sg13g2_einvn_8 | 196 | 2.8 % | 23.5 % | 124.8 % | 3.3 % | 21.2 % | 162.4 % | yes | -1.1 % |
 | sg13g2_inv_1 | 98 | 2.1 % | 4.8 % | 5.4 % | 2.0 % | 6.3 % | 7.0 % | yes | -2.1 % |
 | sg13g2_inv_16 | 98 | 5.2 % | 22.8 % | 34.5 % | 3.8 % | 9.3 % | 26.0 % | yes | -5.2 % |
 | sg13g2_inv_2 | 98 | 2.6 % | 6.3 % | 9.5 % | 2.4 % | 6.8 % | 9.2 % | yes | -2.6 % |
@@ -71,33 +71,35 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | sg13g2_tielo | 0 | - | - | - | - | - | - | no timing arc | - |
 | sg13g2_xnor2_1 | 588 | 1.3 % | 4.3 % | 75.4 % | 0.9 % | 3.9 % | 46.5 % | yes | -0.8 % |
 | sg13g2_xor2_1 | 588 | 1.2 % | 4.2 % | 104.0 % | 0.9 % | 3.6 % | 31.8 % | yes | -0.9 % |
-| **all** | 17934 | 2.0 % | 5.8 % | 124.9 % | 1.5 % | 6.4 % | 1042.7 % | yes | -1.6 % |
+| **all** | 18228 | 2.0 % | 6.0 % | 124.9 % | 1.6 % | 6.6 % | 162.4 % | yes | -1.6 % |
 
 ### By arc type
 
-| arc type | quantity | points | median | p90 | worst |
-|---|---|---|---|---|---|
-| combinational | delay | 13230 | 2.1 % | 5.6 % | 111.6 % |
-| combinational | transition | 13230 | 1.5 % | 6.2 % | 162.4 % |
-| combinational, when | delay | 4116 | 1.6 % | 4.3 % | 10.3 % |
-| combinational, when | transition | 4116 | 1.4 % | 5.2 % | 14.0 % |
-| three_state_disable | delay | 294 | 35.8 % | 108.5 % | 121.7 % |
-| three_state_disable | transition | 294 | 72.6 % | 824.1 % | 1042.7 % |
-| three_state_enable | delay | 294 | 17.3 % | 38.7 % | 124.9 % |
-| three_state_enable | transition | 294 | 2.2 % | 32.1 % | 109.7 % |
+Bound (mission): the median error of each class of arcs, delay and transition, <= 25%.
+
+| arc type | quantity | points | median | p90 | worst | median within bound |
+|---|---|---|---|---|---|---|
+| combinational | delay | 13230 | 2.1 % | 5.6 % | 111.6 % | yes |
+| combinational | transition | 13230 | 1.5 % | 6.2 % | 162.4 % | yes |
+| combinational, when | delay | 4116 | 1.6 % | 4.3 % | 10.3 % | yes |
+| combinational, when | transition | 4116 | 1.4 % | 5.2 % | 14.0 % | yes |
+| three_state_disable | delay | 441 | 12.7 % | 17.7 % | 32.4 % | yes |
+| three_state_disable | transition | 441 | 12.7 % | 17.7 % | 32.4 % | yes |
+| three_state_enable | delay | 441 | 3.4 % | 38.6 % | 124.9 % | yes |
+| three_state_enable | transition | 441 | 2.1 % | 27.0 % | 109.7 % | yes |
 
 ### Histogram of delay and slew errors
 
 ```
-       0-1 %  10385 ######################################
-       1-2 %   9279 ##################################
-       2-5 %  10976 ########################################
-      5-10 %   3355 ############
-     10-15 %    689 ###
-     15-25 %    333 #
-     25-50 %    376 #
-    50-100 %    314 #
-   100-inf %    161 #
+       0-1 %  10531 ######################################
+       1-2 %   9326 ##################################
+       2-5 %  11078 ########################################
+      5-10 %   3620 #############
+     10-15 %   1081 ####
+     15-25 %    391 #
+     25-50 %    313 #
+    50-100 %    100 
+   100-inf %     16 
 ```
 
 ### Largest delay errors
@@ -105,15 +107,15 @@ Bound (mission): median delay error <= 25% for every cell. The last column is th
 | cell | arc | table | slew | load | ours | kit | error |
 |---|---|---|---|---|---|---|---|
 | sg13g2_ebufn_8 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.018552 | -0.0183 | 0.07344 | 124.9 % |
-| sg13g2_ebufn_4 | TE_B->Z three_state_disable | cell_fall | 2.5074 | 0.0154988 | -0.02115 | 0.09742 | 121.7 % |
-| sg13g2_ebufn_2 | TE_B->Z three_state_disable | cell_fall | 2.5074 | 0.00840361 | -0.02054 | 0.09562 | 121.5 % |
-| sg13g2_ebufn_8 | TE_B->Z three_state_disable | cell_fall | 2.5074 | 0.0295474 | -0.02145 | 0.1026 | 120.9 % |
+| sg13g2_einvn_8 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.0189916 | -0.0184 | 0.07423 | 124.8 % |
 | sg13g2_einvn_8 | A->Z combinational | cell_fall | 2.5074 | 0.0299164 | 0.225 | 0.1063 | 111.6 % |
+| sg13g2_einvn_4 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.0100239 | -0.0068 | 0.07489 | 109.1 % |
+| sg13g2_ebufn_4 | TE_B->Z three_state_enable | cell_rise | 2.5074 | 0.00984142 | -0.00508 | 0.07476 | 106.8 % |
 
 ### Where the largest timing errors sit
 - **Default arcs beside `when` arcs** (xor2_1, mux2_1, a21oi_1/o21ai_1 B1 ...): 3136 values, median 1.6 %, worst 104.0 %; the `when` arcs of the same cells, state by state: median 1.5 %, worst 14.0 %. Our default table is the pointwise maximum over the states (what STA must assume when no state is known). Where the kit's states differ by more than 5 % (1674 values), the kit's own default is its slowest state (within 10 % of the spread) at 88% of them, as ours is; at the other 12% it lies below (median position 0.00, 0 = fastest state, 1 = slowest), and there our error has median 11.9 %, worst 104.0 %, against median 1.8 % where the kit takes the slowest state: the largest default-arc errors are where the kit's default is not the worst case of its own state tables.
-- **three_state_enable** (ebufn_2 TE_B): median 17.3 %, worst 124.9 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. 2 of our 294 delays are negative (the kit's: 0), all at input slews of 2.5074 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
-- **three_state_disable** (ebufn_2 TE_B): median 35.8 %, worst 121.7 %. Our delay runs from the input threshold to the driver's current falling to (100 - upper slew threshold) % of its on-value, the output held at the slew threshold by a probe (`liberty.tables`); the kit's header does not state its definition. 42 of our 294 delays are negative (the kit's: 0), all at input slews of 1.263 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_enable** (ebufn_2, ebufn_4, ebufn_8, einvn_2, einvn_4, einvn_8): median 3.4 %, worst 124.9 %. Our delay runs from the input threshold to the output threshold, the output driven from the opposite rail, as for a combinational arc (`liberty.tables`); the kit's header does not state its definition. Load slope of the enable delay over that of the combinational delay of the same output edge (median over slews): cell_rise 1.01 x (ours 1.01 x), cell_fall 1.68 x (ours 1.00 x); the enable edge is driven by the same output devices once enabled, so the kit's enable cell_fall growing faster than its own combinational cell_fall is where its tables and ours part. 4 of our 441 delays are negative (the kit's: 0), all at input slews of 2.5074 ns and above: under a slow ramp the enable device switches while the input is still short of its 50 % threshold. Liberty allows negative delays; the worst error of this arc is at one of these points.
+- **three_state_disable** (ebufn_2, ebufn_4, ebufn_8, einvn_2, einvn_4, einvn_8): median 12.7 %, worst 32.4 %. Our delay runs from the input threshold to the driver's current falling to 10% of its on-value, the output held at the output threshold by a probe; its transition tables hold that same delay, as the kit's do (a disabled output makes no edge, and OpenSTA takes a disable arc's transition as the output pin's slew) (`liberty.tables`); the kit's header does not state its definition. None of our delays is negative.
 
 ## Internal power and leakage
 
