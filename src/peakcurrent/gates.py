@@ -50,6 +50,20 @@ CLASSES = (
         "median error at most 10% (extracted netlists) against the kit's shipped timing tables",
         ("kit-median-delay-extracted", "extracted-rc-median-delay", "extracted-c-median-delay")),
     MissionClass(
+        "kit-class-median-extracted", 0.10,
+        "median error at most 10% (extracted netlists) against the kit's shipped timing tables, held per class of "
+        "arcs",
+        ("extracted-*-class-median-*",),
+        wider=0.18,
+        reason="the three-state classes, where the kit's tables part from its own: its three_state_enable cell_fall "
+               "grows 1.68 x as fast with the load as its combinational cell_fall of the same output (ours 1.00 x) "
+               "while its enable fall_transition is its combinational one, so our enable cell_fall reads -26.5 % "
+               "(RC) against it and enable cell_rise +1.6 %, the enable class 16.0 % (RC) / 15.9 % (C); and the "
+               "disable release, whose rule explains the kit from the schematic (-8.3 % / +7.0 % signed), comes "
+               "+5.3 % / +20.4 % later from the extracted RC netlist, whose wiring loads ebufn_2's internal nodes "
+               "(class 9.1 % RC, 10.2 % C); every other class is within 2.7 % extracted",
+        report="reports/extracted.md, reports/accuracy_tt.md"),
+    MissionClass(
         "unseen-points", 0.05,
         "against direct transistor-level runs the worst error is at most 5% over points that the fit never saw",
         ("solver-delay", "solver-slew", "solver-idd-peak", "solver-idd-rms", "solver-iout-peak", "solver-iout-rms",

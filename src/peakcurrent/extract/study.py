@@ -75,6 +75,7 @@ class CellFigures:
     signed_rest: np.ndarray  # ... at its other loads
     worst_point: tuple  # (|error|, signed error, arc, table, slew, load) of the largest |error|
     by_class: dict  # (arc type, delay | transition) -> |error| of every compared point (report.accuracy_report.arc_type)
+    tristate_signed: dict  # (three-state arc type, table) -> signed error of every compared point
 
 
 def figures(cr: CellResult, header: Header, kit: Kit) -> CellFigures:
@@ -97,12 +98,16 @@ def figures(cr: CellResult, header: Header, kit: Kit) -> CellFigures:
     worst = max(((abs(e), e, c.arc, c.table, c.slews[i], c.loads[j]) for c in d
                  for (i, j), e in np.ndenumerate(c.signed_error)), key=lambda x: x[0])
     by_class: dict = {}
+    tristate: dict = {}
     for c in d + t:
         by_class.setdefault((arc_type(c), c.kind), []).append(c.rel_error.ravel())
+        if c.timing_type.startswith("three_state") and c.kind == "delay":
+            tristate.setdefault((c.timing_type, c.table), []).append(c.signed_error.ravel())
     return CellFigures(int(err.size), summary(err), float(np.median(signed)), float(np.median(slew)),
                        float(np.median(caps)) if caps else float("nan"), cr.kit.get("netlist", {}),
                        tuple(cr.inputs), tuple(cr.outputs), small, rest, worst,
-                       {k: np.concatenate(v) for k, v in by_class.items()})
+                       {k: np.concatenate(v) for k, v in by_class.items()},
+                       {k: np.concatenate(v) for k, v in tristate.items()})
 
 
 def class_figures(res: dict[str, dict[str, CellFigures]]) -> dict[tuple[str, str], dict[str, dict]]:
@@ -222,6 +227,12 @@ def write_report(res: dict[str, dict[str, CellFigures]], kit: Kit, path: Path, c
               f"mission's bound ({PLAIN_BOUND:.0%} schematic, {BOUND:.0%} extracted):", "",
               md_table(["arc type", "quantity"] + [x for r in runs for x in (f"{TITLES[r]} median", "within")], rows),
               ""]
+    keys = sorted({k for r in runs for f in res[r].values() for k in f.tristate_signed})
+    if keys:
+        lines += ["Three-state delay tables, signed median (ours - kit) / kit, " + ", ".join(TITLES[r] for r in runs)
+                  + ": " + "; ".join(f"{tt} {table} " + " / ".join(_spct(float(np.median(np.concatenate(
+                      [f.tristate_signed[(tt, table)] for f in res[r].values() if (tt, table) in f.tristate_signed]))))
+                      for r in runs) for tt, table in keys) + ".", ""]
     lines += ["## Where the errors sit", "",
               "Signed delay error pooled over every cell, at each table's smallest kit load (0.001 pF for most "
               "cells, at or below the extracted output net's own capacitance) and at the other loads, and each "

@@ -150,7 +150,10 @@ says. The gate is the mission's bound, or one wider bound stated for the whole c
 most twice the mission's, with its measured reason: whole timed paths have 12 % (fan-out
 gates loading a net beyond their Liberty pin capacitance, and OpenSTA's model of a resistive
 wire behind a strong driver, measured in `reports/timing.md` and `reports/ccs.md`); a path
-figure between 10 % and 12 % passes only with its row here, and past 12 % it fails. A row of
+figure between 10 % and 12 % passes only with its row here, and past 12 % it fails. The median
+per class of arcs from extracted netlists has 18 % (the kit's three-state tables parting from
+its own combinational ones, and the disable release under Magic's wiring: `reports/extracted.md`,
+`reports/accuracy_tt.md`); per cell, extracted medians keep the mission's 10 %. A row of
 a mission figure must say `source = "mission"`, carry the mission's bound and record a value
 inside the gate, or the list is refused (`PC-701`). Every gate is fed a value just past it,
 on both sides, in `tests/test_unmet.py`, which also runs `tests/fixtures/cases/c-gate-past-limit`
@@ -423,8 +426,9 @@ convergence); the NumPy solver models transistors only and refuses an extracted 
 `extresist` crashes on the kit's antenna cell (sg13g2_antennanp: signal 11 during resistance extraction, `PC-620`);
 it extracts with `parasitics = "c"`.
 
-**Measured effect** ([reports/extracted.md](reports/extracted.md), `python3 -m peakcurrent.extract study --jobs 2`,
-24.6 min: the drivers and the nine cells at tt on the kit grid, schematic, extracted C and extracted RC). Signed
+**Measured effect** ([reports/extracted.md](reports/extracted.md), `python3 -m peakcurrent.extract study --jobs 2`;
+12.5 min with `--jobs 4` on a shared machine: the drivers and the nine cells at tt on the kit grid, schematic, extracted C
+and extracted RC). Signed
 median delay error against the kit's typical tables, weakest to strongest driver:
 
 - buf_1..16 schematic: -2.0 / -4.8 / -6.8 / -7.4 / -8.6 %
@@ -434,9 +438,15 @@ median delay error against the kit's typical tables, weakest to strongest driver
 
 Extraction explains most of the drive-strength trend: buf_16's median error falls from 8.6 % to 0.7 %, the spread
 between drive 1 and 16 from 6.6 to 2.1 points (buf) and 3.0 to 0.9 points (inv). Every cell's median delay error
-from the extracted RC netlist is within the mission's 10 % (largest ebufn_2, 9.7 %, from 17.8 %; mux2_1 rises from
-1.1 % to 5.8 %). It does not bring everything closer: at each table's smallest load (0.001 pF, below the extracted
-output net's own 0.5-8 fF) the extracted cells are slower than the kit (signed median +13.3 % RC, +1.5 % schematic),
+from the extracted C and RC netlists is within the mission's 10 % (largest ebufn_2: 9.4 % C, 6.6 % RC; mux2_1 rises
+from 1.1 % to 5.8 % RC). Per class of arcs (the report's class table, held in CI by `tests/test_extract_report.py`)
+every class is within 2.7 % extracted but the three-state ones: three_state_enable 15.9 % C / 16.0 % RC, set by the
+kit's enable cell_fall, which grows 1.68 x as fast with the load as the kit's own combinational cell_fall of the same
+output (ours 1.00 x; our enable cell_rise is within 1.9 %), and three_state_disable 10.2 % C / 9.1 % RC, the release
+coming later than the kit's once Magic's wiring loads ebufn_2's internal nodes. These are on the list of figures not
+yet met; the class has one wider bound, 18 %, with that reason (`gates.py`), past which it fails. It does not bring
+everything closer: at each table's smallest load (0.001 pF, below the extracted
+output net's own 0.5-8 fF) the extracted cells are slower than the kit (signed median +13.5 % RC, +1.7 % schematic),
 and the drivers' input pin capacitance moves further above the kit's (+15.3 % schematic, +46.8 % RC): the kit's
 tables imply less wiring capacitance than Magic extracts. The schematic stays the default.
 

@@ -24,9 +24,26 @@ Mission bound: median delay error at most 10% per cell for extracted netlists (2
 | sg13g2_o21ai_1 | 392 | 1.5 % | 5.0 % | 60.6 % | -0.7 % | 1.5 % | 7.8 % | 61.7 % | -0.4 % | 1.5 % | 12.3 % | 70.7 % | +0.4 % |
 | sg13g2_xor2_1 | 588 | 1.2 % | 4.2 % | 104.0 % | -0.9 % | 2.3 % | 11.2 % | 151.6 % | +0.8 % | 2.1 % | 9.9 % | 138.8 % | +1.2 % |
 | sg13g2_mux2_1 | 490 | 1.1 % | 4.5 % | 39.1 % | -0.5 % | 7.5 % | 19.8 % | 76.2 % | +7.5 % | 5.8 % | 15.3 % | 67.4 % | +5.8 % |
-| sg13g2_ebufn_2 | 294 | 17.8 % | 64.5 % | 121.5 % | -3.0 % | 9.4 % | 68.7 % | 120.1 % | -1.3 % | 9.7 % | 61.8 % | 117.0 % | -1.3 % |
+| sg13g2_ebufn_2 | 294 | 4.9 % | 32.4 % | 80.1 % | -1.1 % | 9.4 % | 34.3 % | 78.0 % | +7.0 % | 6.6 % | 33.8 % | 72.1 % | +5.2 % |
 
-Largest per-cell median delay error: schematic 17.8 % (sg13g2_ebufn_2); extracted C 9.4 % (sg13g2_ebufn_2); extracted RC 9.7 % (sg13g2_ebufn_2).
+Largest per-cell median delay error: schematic 8.6 % (sg13g2_buf_16); extracted C 9.4 % (sg13g2_ebufn_2); extracted RC 6.6 % (sg13g2_ebufn_2).
+
+## Error per class of arcs
+
+Median |error| of each class of arcs over every cell, delay and transition apart, against the mission's bound (25% schematic, 10% extracted):
+
+| arc type | quantity | schematic median | within | extracted C median | within | extracted RC median | within |
+|---|---|---|---|---|---|---|---|
+| combinational | delay | 2.3 % | yes | 2.2 % | yes | 1.8 % | yes |
+| combinational | transition | 1.7 % | yes | 1.3 % | yes | 1.3 % | yes |
+| combinational, when | delay | 1.4 % | yes | 2.7 % | yes | 2.5 % | yes |
+| combinational, when | transition | 1.3 % | yes | 1.0 % | yes | 1.2 % | yes |
+| three_state_disable | delay | 7.6 % | yes | 10.2 % | **no** | 9.1 % | yes |
+| three_state_disable | transition | 7.6 % | yes | 10.2 % | **no** | 9.1 % | yes |
+| three_state_enable | delay | 17.3 % | yes | 15.9 % | **no** | 16.0 % | **no** |
+| three_state_enable | transition | 2.6 % | yes | 3.0 % | yes | 3.7 % | yes |
+
+Three-state delay tables, signed median (ours - kit) / kit, schematic, extracted C, extracted RC: three_state_disable cell_fall +7.0 % / +16.6 % / +20.4 %; three_state_disable cell_rise -8.3 % / +10.1 % / +5.3 %; three_state_enable cell_fall -30.6 % / -26.6 % / -26.5 %; three_state_enable cell_rise +0.7 % / +1.9 % / +1.6 %.
 
 ## Where the errors sit
 
@@ -34,9 +51,9 @@ Signed delay error pooled over every cell, at each table's smallest kit load (0.
 
 | run | smallest load: signed median | p90 | other loads: signed median | p90 | largest error |
 |---|---|---|---|---|---|
-| schematic | +1.5 % | +10.0 % | -1.7 % | +0.1 % | -121.5 % (sg13g2_ebufn_2 TE_B->Z three_state_disable cell_fall, slew 2.5074 ns, load 0.00840361 pF) |
-| extracted C | +9.9 % | +28.3 % | -0.4 % | +6.7 % | +151.6 % (sg13g2_xor2_1 B->X combinational cell_fall, slew 0.0186 ns, load 0.001 pF) |
-| extracted RC | +13.3 % | +30.8 % | +0.4 % | +5.2 % | +138.8 % (sg13g2_xor2_1 B->X combinational cell_fall, slew 0.0186 ns, load 0.001 pF) |
+| schematic | +1.7 % | +11.7 % | -1.6 % | +0.2 % | +104.0 % (sg13g2_xor2_1 B->X combinational cell_fall, slew 0.0186 ns, load 0.001 pF) |
+| extracted C | +10.1 % | +29.5 % | -0.2 % | +7.7 % | +151.6 % (sg13g2_xor2_1 B->X combinational cell_fall, slew 0.0186 ns, load 0.001 pF) |
+| extracted RC | +13.5 % | +32.2 % | +0.5 % | +5.7 % | +138.8 % (sg13g2_xor2_1 B->X combinational cell_fall, slew 0.0186 ns, load 0.001 pF) |
 
 ## The drive-strength trend
 
@@ -60,7 +77,7 @@ Signed median delay error (and output slew, input pin capacitance) per drive str
 
 Extraction explains most of the trend: with the extracted RC netlist the strongest and weakest drivers' signed medians differ by at most 2.1 points (schematic 6.6), and no driver's signed median exceeds 2.8 % (schematic 8.6 %).
 
-What extraction does not bring closer to the kit: at each table's smallest load the extracted netlists are the slower (signed median +9.9 % C, +13.3 % RC, schematic +1.5 %; other loads -0.4 %, +0.4 %, -1.7 %), and the drivers' input pin capacitance moves further above the kit's (median +15.3 % schematic, +45.6 % C, +46.8 % RC).
+What extraction does not bring closer to the kit: at each table's smallest load the extracted netlists are the slower (signed median +10.1 % C, +13.5 % RC, schematic +1.7 %; other loads -0.2 %, +0.5 %, -1.6 %), and the drivers' input pin capacitance moves further above the kit's (median +15.3 % schematic, +45.6 % C, +46.8 % RC).
 
 ## What extraction adds
 
