@@ -17,7 +17,8 @@ Row keys (all required unless marked optional)::
     id        stable id, the one the measuring test passes to check_figure
     figure    what is measured
     bound     the bound, in ``unit``
-    unit      "fraction" (printed as %), "x" (a ratio), "min", or an SI unit
+    unit      "fraction" (printed as %), "rel" (a fraction printed as a bare number), "x" (a ratio),
+              "min", or an SI unit
     source    "mission" or "aim" (the project's own stated aim)
     measured  the last measured value, in ``unit``
     reason    the measured reason it is not met
@@ -44,7 +45,7 @@ SENSES = ("at_most", "at_least")
 REQUIRED = ("id", "figure", "bound", "unit", "source", "measured", "reason", "command")
 OPTIONAL = ("report", "sense")
 # how a value of each unit is printed in a report: (scale to the printed number, unit token)
-PRINTED = {"fraction": (100, r"\s*%"), "x": (1, r"\s*[x×]"), "min": (1, r"\s*min\b")}
+PRINTED = {"fraction": (100, r"\s*%"), "x": (1, r"\s*[x×]"), "min": (1, r"\s*min\b"), "rel": (1, r"(?![\d.e])")}
 
 
 class UnmetListError(BenchError):
@@ -74,6 +75,8 @@ class Row:
             return f"{100 * value:.2f} %"
         if self.unit == "x":
             return f"{value:g}x"
+        if self.unit == "rel":  # a relative figure printed as a bare number (a tolerance)
+            return f"{value:g}"
         return f"{value:g} {self.unit}"
 
     def line(self, fresh: float | None = None) -> str:

@@ -24,7 +24,7 @@ Rule: the near-threshold supply is the larger tt threshold, max(0.456, 0.450) V,
 - `peakcurrent_sg13g2_tt_reduced_0p75V_25C` (9 cells: inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8), mos_tt / res_typ, 25 °C, 0.75 V → `build/lib/tt_reduced/peakcurrent_sg13g2_tt_reduced_0p75V_25C.lib`.
 - Grids: the kit's per-cell index_2 loads; index_1 slews are the kit's × 4 (up to 10 ns; the cells are about 4× slower than at 1.2 V, from the inverter drive currents), and max_transition is that largest slew.
 - Checks: structure and OpenSTA clean on 9 per-cell files and the merged library; Yosys maps the small design.
-- Run time: characterisation 12.0 min, whole command 12.1 min, with 2 ngspice processes.
+- Run time: characterisation 4.8 min, whole command 4.9 min, with 4 ngspice processes.
 
 ### The NumPy solver at the reduced supply
 
@@ -36,9 +36,9 @@ The solver (Release 2) with its own device tables swept at 0.75 V (mos_tt, 25 °
 | sg13g2_nand2_1 | 16 | 0.17 % | 0.42 % | 0.60 % | 0.61 % | 0.31 % | 0.74 % |
 | sg13g2_nor3_1 | 24 | 0.39 % | 0.73 % | 0.61 % | 0.93 % | 0.57 % | 0.75 % |
 | sg13g2_xor2_1 | 32 | 0.28 % | 0.62 % | 0.61 % | 0.30 % | 0.56 % | 0.31 % |
-| sg13g2_ebufn_2 | 56 | 0.37 % | 0.91 % | 0.34 % | 0.27 % | 0.25 % | 0.08 % |
+| sg13g2_ebufn_2 | 56 | 1.79 % | 1.79 % | 0.34 % | 0.27 % | 0.25 % | 0.08 % |
 | sg13g2_buf_8 | 8 | 0.06 % | 0.73 % | 0.66 % | 0.54 % | 0.27 % | 0.11 % |
-| **all** | 144 | 0.39 % | 0.91 % | 0.81 % | 0.93 % | 0.57 % | 0.75 % |
+| **all** | 144 | 1.79 % | 1.79 % | 0.81 % | 0.93 % | 0.57 % | 0.75 % |
 
 Every value is within the bound.
 
@@ -82,5 +82,5 @@ Supply sweep at tt (ρ only): where the factors peak.
 - **Cross-check.** The delay balance gives ρ_delay within -3 to +15 % of the current criterion (largest: rho_N,3 at 0.50 V, 3.60 vs 3.14). The delay also has to move the stack's internal-node charge and the widened devices' own diffusion capacitance, and the input ramp overlaps the edge, none of which the |Vgs| = |Vds| = Vdd current criterion sees; the ordering of the factors and their growth towards low supply are the same by both criteria.
 - **The kit's own sizing.** The kit's cells do not widen their stacks (each stack device has 1.00, 1.00, 1.00, 1.00 × the inverter's width): at nominal supply the cells' stacks deliver rho_N,2 0.53, rho_P,2 0.46, rho_N,3 0.36, rho_P,3 0.30 of the inverter's current, so their stacked edges are slower than sg13g2_inv_1's; this is a finding about the kit, not a failure.
 
-Study run time: 4.2 min.
+Study run time: 1.2 min.
 
