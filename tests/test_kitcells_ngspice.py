@@ -8,7 +8,7 @@
   about 5 s of ngspice;
 * two combinational cells outside the nine (nand3_1, a three-input stack, and
   einvn_2, an inverting tristate) on the reduced grid, their median delay error
-  against the kit's tables under the mission bound (3.3 % and 5.8 % at tt); about
+  against the kit's tables under the mission bound; about
   100 CPU-seconds of ngspice.
 """
 from __future__ import annotations

@@ -229,9 +229,10 @@ and checks the whole library at any corner (`make CELLS=...` for any other set).
   leakage per state includes the current its pin draws (a junction, not a gate:
   the A=1 state is the n-diode's reverse current, 106 pW at tt).
 - **Other combinational cells**: CI characterises sg13g2_nand3_1 and sg13g2_einvn_2
-  on the reduced grid and checks their median delay error against the kit's tables
-  (`tests/test_kitcells_ngspice.py`, 3×3 points per arc, about 100 CPU-seconds): 3.3 % for nand3_1
-  and 5.8 % for einvn_2 at tt, under the 25 % mission bound.
+  on the reduced grid and holds their median delay error against the kit's tables to the 25 % mission bound
+  (`tests/test_kitcells_ngspice.py`, 3×3 points per arc, about 100 CPU-seconds); on the kit's full grids they
+  read 1.5 % and 2.9 % at typ_1p20V_25C (`reports/library/accuracy_typ_1p20V_25C.md`, einvn_2's tristate
+  arcs included).
 
 - **Flip-flops and latches** (`src/peakcurrent/sequential/`): the cell's `ff (IQ,IQN)` or
   `latch (IQ,IQN)` group comes from the netlist, not from the kit: ngspice plays it
