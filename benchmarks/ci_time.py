@@ -10,7 +10,8 @@ this checkout's own installation left alone), runs exactly `.ci/run` under `task
 GNU time with CI=true, reads pytest's closing line and GNU time's wall clock and maximum
 resident set size, keeps them in build/benchmarks/ci_time.json and rewrites the README between
 its `ci-time` markers.  A test (tests/test_committed_artefacts.py) fails when the suite's
-test count is no longer the one written there.
+test count is no longer the one written there; in the clone being measured, the README states
+the count collected there, so that test measures the suite as it will be committed.
 """
 from __future__ import annotations
 
@@ -41,6 +42,13 @@ def measure(cores: str = "0,1") -> dict:
         subprocess.run([sys.executable, "-m", "venv", "--system-site-packages", str(venv)], check=True)
         env = dict(os.environ, CI="true", PATH=f"{venv / 'bin'}{os.pathsep}{os.environ['PATH']}")
         env.pop("PYTHONPATH", None)
+        # the suite checks the README's figure against its own test count, so the clone's README is given the
+        # count this run is about to measure (collected in the clone), never the old figure: the run then
+        # measures the suite as it will be committed; the committed README gets only what the run measured
+        collected = _collected(clone, env)
+        _write_block(clone / "README.md", {"commit": head, "status": 0, "cores": cores, "wall_s": 0.0,
+                                           "counts": {"passed": collected}, "max_rss_kb": 0,
+                                           "date": time.strftime("%Y-%m-%d")})
         t0 = time.time()
         p = subprocess.run(["taskset", "-c", cores, "/usr/bin/time", "-v", "bash", ".ci/run"], cwd=clone, env=env,
                            capture_output=True, text=True)
@@ -67,12 +75,25 @@ def block(d: dict) -> str:
             f"against CI's 60-minute budget; exit status {d['status']}.\n{END}")
 
 
-def write_readme(d: dict) -> None:
-    text = README.read_text()
+def _collected(clone: Path, env: dict) -> int:
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider"], cwd=clone,
+                       env=dict(env, PYTHONPATH=str(clone / "src")), capture_output=True, text=True)
+    m = re.search(r"^(\d+) tests? collected", p.stdout, re.MULTILINE)
+    if not m:
+        raise SystemExit(f"could not collect the suite in {clone}:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    return int(m.group(1))
+
+
+def _write_block(readme: Path, d: dict) -> None:
+    text = readme.read_text()
     if BEGIN not in text or END not in text:
-        raise SystemExit(f"{README}: no ci-time block ({BEGIN} ... {END})")
+        raise SystemExit(f"{readme}: no ci-time block ({BEGIN} ... {END})")
     a, b = text.index(BEGIN), text.index(END) + len(END)
-    README.write_text(text[:a] + block(d) + text[b:])
+    readme.write_text(text[:a] + block(d) + text[b:])
+
+
+def write_readme(d: dict) -> None:
+    _write_block(README, d)
 
 
 def main(argv=None) -> int:
