@@ -39,12 +39,17 @@ def _timing_block(text: str, cell: str, related_pin: str, timing_type: str = "co
     raise ValueError(f"no {timing_type} arc {related_pin} of {cell}" + (f" when {when}" if when else ""))
 
 
+def _exchange(blk: str, x: str, y: str) -> str:
+    """The groups named ``x`` and ``y`` in a block exchanged (their names, so their tables swap places)."""
+    return blk.replace(f"{x} (", "@@TMP (").replace(f"{y} (", f"{x} (").replace("@@TMP (", f"{y} (")
+
+
 def swap_rise_fall(text: str, cell: str, related_pin: str, when: str | None = None) -> str:
     """cell_rise <-> cell_fall and rise_transition <-> fall_transition of one arc."""
     a, b = _timing_block(text, cell, related_pin, when=when)
     blk = text[a:b]
     for x, y in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
-        blk = blk.replace(f"{x} (", "@@TMP (").replace(f"{y} (", f"{x} (").replace("@@TMP (", f"{y} (")
+        blk = _exchange(blk, x, y)
     return text[:a] + blk + text[b:]
 
 
@@ -110,14 +115,10 @@ def _with_values(blk: str, table: str, values: np.ndarray) -> str:
 
 def exchange_power_edges(text: str) -> str:
     """rise_power <-> fall_power in every internal_power group of the library."""
-    def swap(blk):
-        return blk.replace("rise_power (", "@@TMP (").replace("fall_power (", "rise_power (").replace(
-            "@@TMP (", "fall_power (")
-
     spans = _power_blocks(text)
     if not spans:
         raise ValueError("no internal_power group in the library")
-    return _replace_blocks(text, spans, swap)
+    return _replace_blocks(text, spans, lambda blk: _exchange(blk, "rise_power", "fall_power"))
 
 
 def scale_internal_power(text: str, cell: str, pin: str, related_pin: str | None, when: str | None = None,
