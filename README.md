@@ -108,14 +108,14 @@ consistency check on the committed sample and on the session's sample (a vector 
 strong caught by value on its arc), every vector of the sample against its deck (charge,
 50 % crossing, peak and RMS), OpenSTA's ccs_ceff and prima using the vectors on a path of
 the sample's cells with no fallback (and the fallback shown by the same tell on a library
-without CCS, and on ebufn_2 behind a wire), and path_a timed with ccs_ceff against ngspice;
-about 35 s more on 2 cores. Extracted netlists ([below](#extracted-netlists)): `tests/test_extract.py` extracts
+without CCS, and on ebufn_2 behind a wire), and path_a timed with ccs_ceff against ngspice.
+Extracted netlists ([below](#extracted-netlists)): `tests/test_extract.py` extracts
 buf_8, inv_1 and antennanp with Magic, checks them by netgen LVS and refuses planted faults by name (a schematic
 transistor's length doubled, a layout finger removed, a parasitic netlist with a gate on another net or a width
 changed, a cell the layout lacks, Magic's crash, and `characterize` on a kit copy whose inv_1 does not match its
 layout: one `PC-621` line, no deck run); `tests/test_extract_ngspice.py` characterises the extracted inv_1 and buf_8
-on the sample's reduced grid and holds their median delay error to the mission's 10 % (2.9 % and 1.8 %);
-about 25 s more on 2 cores. Committed artefacts (`tests/test_committed_artefacts.py`): every committed
+on the sample's reduced grid and holds their median delay error to the mission's 10 %.
+Committed artefacts (`tests/test_committed_artefacts.py`): every committed
 accuracy report's per-cell figures are recomputed from its corner's committed sample against the kit; the
 layout (headings, table columns, bound sentences) of every committed accuracy and current-stress report is
 compared with what the report writer writes now from the CI sample; every committed sample holds exactly the
@@ -230,7 +230,7 @@ and checks the whole library at any corner (`make CELLS=...` for any other set).
   the A=1 state is the n-diode's reverse current, 106 pW at tt).
 - **Other combinational cells**: CI characterises sg13g2_nand3_1 and sg13g2_einvn_2
   on the reduced grid and holds their median delay error against the kit's tables to the 25 % mission bound
-  (`tests/test_kitcells_ngspice.py`, 3×3 points per arc, about 100 CPU-seconds); on the kit's full grids they
+  (`tests/test_kitcells_ngspice.py`, 3×3 points per arc); on the kit's full grids they
   read 1.5 % and 2.9 % at typ_1p20V_25C (`reports/library/accuracy_typ_1p20V_25C.md`, einvn_2's tristate
   arcs included).
 
@@ -543,7 +543,7 @@ At typ_1p20V_25C our library is slower by 0.8 % (adder16), 1.7 % (mult8x8) and
 164 mux2_1 of 325 cells).
 
 CI maps the adder onto the CI sample library and times it with the sample and with
-the kit's typ library (`tests/test_designs_ngspice.py`, about 10 s).
+the kit's typ library (`tests/test_designs_ngspice.py`).
 
 ## Running the decks on a Dask cluster
 
@@ -560,7 +560,7 @@ The jobs go through `distributed.Client.get_executor()` (the concurrent.futures
 interface), so everything else is unchanged: each deck is still one single-threaded
 ngspice run by the job, and the results are assembled in the same order, so the JSON
 results are the same bytes as the process pool's (CI checks this on a LocalCluster:
-`tests/test_executor_ngspice.py`, about 15 s). To point it at a cluster: start the
+`tests/test_executor_ngspice.py`). To point it at a cluster: start the
 workers with `dask worker tcp://scheduler:8786 --nthreads 1` (one ngspice per worker
 thread) on machines that have this package installed (`pip install -e '.[scale]'`),
 ngspice on the PATH, the kit at the same `PDK_ROOT` and the build folder on a shared
