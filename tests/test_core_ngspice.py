@@ -3,6 +3,9 @@ and read back by liberty-parser, OpenSTA and Yosys; accuracy against the kit;
 the paper's energy rule checked by conservation; chunked decks equal single decks."""
 from __future__ import annotations
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -100,6 +103,41 @@ def test_disable_class_case_on_the_written_library(sample_library, kit):
         check_figure(f"disable-class-{kind}", float(np.median(e)), DELAY_BOUND,
                      f"{case['cell']} {case['related_pin']} -> {case['pin']} {case['timing_type']}, median {kind} error "
                      f"against the kit at the case's {len(e)} points")
+
+
+def test_opensta_takes_a_disable_arcs_transition_as_the_output_pins_slew(sample_library, build_dir):
+    """Why a disable arc's transition tables hold its delay: OpenSTA merges every arc's slew into
+    the output pin, the disable arc's too. ebufn_2 with a slow TE_B and a fast data input A: the
+    slew OpenSTA reports at Z is the larger of the data arc's and the disable arc's, read from the
+    written tables; with the disable transition x 10 (a release time's size) Z's falling slew is
+    that value."""
+    from peakcurrent.verify import faults
+    from peakcurrent.verify.liberty_model import read_liberty_model
+
+    work = build_dir / "disable_slew"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "t.v").write_text("module t (a, te_b, y);\n  input a, te_b; output y;\n  wire z;\n"
+                              "  sg13g2_ebufn_2 u1 (.A(a), .TE_B(te_b), .Z(z));\n"
+                              "  sg13g2_buf_8 u2 (.A(z), .X(y));\nendmodule\n")
+    big = faults.plant(sample_library["merged"], work / "disable_x10.lib", faults.scale_timing_tables,
+                       "sg13g2_ebufn_2", "TE_B", "three_state_disable", ("rise_transition", "fall_transition"), 10.0)
+
+    def z_fall(lib):
+        log = run_sta(f"read_liberty {lib}\nread_verilog {work / 't.v'}\nlink_design t\n"
+                      "set_input_transition 2.5074 [get_ports te_b]\nset_input_transition 0.0186 [get_ports a]\n"
+                      "set_load 0.01 [get_ports y]\nreport_slews -digits 5 [get_pins u1/Z]\n", work, Path(lib).stem)
+        return float(re.search(r"u1/Z \^ \S+ v [\d.]+:([\d.]+)", log).group(1))
+
+    def disable_fall(lib):
+        m = read_liberty_model(lib)
+        [arc] = [a for a in m.cells["sg13g2_ebufn_2"].arcs if a.timing_type == "three_state_disable"]
+        t = arc.tables["fall_transition"]
+        return float(t.values[list(np.round(t.index_1 / m.time_s, 6)).index(2.5074), 0] / m.time_s)
+
+    ours, planted = disable_fall(sample_library["merged"]), disable_fall(big)
+    assert planted == pytest.approx(10 * ours, rel=1e-4)
+    assert z_fall(big) == pytest.approx(planted, rel=1e-3)  # OpenSTA's slew at Z is the disable arc's
+    assert z_fall(sample_library["merged"]) < 0.5 * planted
 
 
 def test_power_medians_against_their_bounds(sample, header, kit):

@@ -158,6 +158,16 @@ def default_arc_min(text: str, cell: str, related_pin: str) -> str:
     return text[:a] + blk + text[b:]
 
 
+def scale_timing_tables(text: str, cell: str, related_pin: str, timing_type: str, tables: tuple[str, ...],
+                        factor: float) -> str:
+    """The named tables of one timing arc (no ``when``) multiplied by ``factor``."""
+    a, b = _timing_block(text, cell, related_pin, timing_type)
+    blk = text[a:b]
+    for table in tables:
+        blk = _with_values(blk, table, factor * _table_values(blk, table)[1])
+    return text[:a] + blk + text[b:]
+
+
 def scale_pin_capacitance(text: str, cell: str, pin: str, factor: float = 2.0) -> str:
     """An input pin's capacitance, rise/fall_capacitance and their ranges multiplied by ``factor``."""
     a, b = _pin_block(text, cell, pin)
