@@ -620,8 +620,9 @@ timeout, before any deck runs.
   cells at typ_1p20V_25C (`reports/library/accuracy_typ_1p20V_25C.md`). A
   disabled output makes no edge, so the arc's rise/fall_transition tables hold that delay,
   as the kit's do: OpenSTA takes a disable arc's transition as the output pin's slew wherever
-  it is the largest, so a release time written there would become the slew of every data
-  edge through the pin.
+  it is the largest (shown in CI on ebufn_2 with the disable transition planted ten times
+  larger: `tests/test_core_ngspice.py`), so a release time written there would become the
+  slew of every data edge through the pin.
 - Internal energy (paper, eq. 4): Vdd × ∫ I(VDD) dt over the window, minus
   C_load·Vdd² on output rise only. Leakage (eq. 3): Vdd × average I(VDD) per state.
 - Current stress: average, RMS and peak of the supply current and of the current
