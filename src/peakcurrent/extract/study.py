@@ -24,7 +24,7 @@ from ..kit.paths import Kit
 from ..kit.reference import reference_pin_caps
 from ..liberty.tables import input_capacitance
 from ..report.accuracy import compare_cell, summary
-from ..report.accuracy_report import arc_type
+from ..report.accuracy_report import class_errors
 from ..report.text import md_table, pct
 
 DRIVERS = tuple(f"sg13g2_{f}_{d}" for f in ("buf", "inv") for d in (1, 2, 4, 8, 16))
@@ -74,7 +74,7 @@ class CellFigures:
     signed_smallest: np.ndarray  # signed delay errors at each table's smallest load
     signed_rest: np.ndarray  # ... at its other loads
     worst_point: tuple  # (|error|, signed error, arc, table, slew, load) of the largest |error|
-    by_class: dict  # (arc type, delay | transition) -> |error| of every compared point (report.accuracy_report.arc_type)
+    by_class: dict  # (arc type, delay | transition) -> |error| of every compared point (report.accuracy_report.class_errors)
     tristate_signed: dict  # (three-state arc type, table) -> signed error of every compared point
 
 
@@ -97,17 +97,14 @@ def figures(cr: CellResult, header: Header, kit: Kit) -> CellFigures:
     rest = np.concatenate([c.signed_error[:, 1:].ravel() for c in d])
     worst = max(((abs(e), e, c.arc, c.table, c.slews[i], c.loads[j]) for c in d
                  for (i, j), e in np.ndenumerate(c.signed_error)), key=lambda x: x[0])
-    by_class: dict = {}
     tristate: dict = {}
-    for c in d + t:
-        by_class.setdefault((arc_type(c), c.kind), []).append(c.rel_error.ravel())
-        if c.timing_type.startswith("three_state") and c.kind == "delay":
+    for c in d:
+        if c.timing_type.startswith("three_state"):
             tristate.setdefault((c.timing_type, c.table), []).append(c.signed_error.ravel())
     return CellFigures(int(err.size), summary(err), float(np.median(signed)), float(np.median(slew)),
                        float(np.median(caps)) if caps else float("nan"), cr.kit.get("netlist", {}),
                        tuple(cr.inputs), tuple(cr.outputs), small, rest, worst,
-                       {k: np.concatenate(v) for k, v in by_class.items()},
-                       {k: np.concatenate(v) for k, v in tristate.items()})
+                       class_errors(d + t), {k: np.concatenate(v) for k, v in tristate.items()})
 
 
 def class_figures(res: dict[str, dict[str, CellFigures]]) -> dict[tuple[str, str], dict[str, dict]]:

@@ -40,12 +40,11 @@ def _when_key(text: str | None) -> frozenset | None:
 
 @lru_cache(maxsize=8)
 def _library(path: str):
-    import gzip
-
     from liberty.parser import parse_liberty
 
-    p = Path(path)
-    return parse_liberty(gzip.decompress(p.read_bytes()).decode() if p.suffix == ".gz" else p.read_text())
+    from ..liberty.check import liberty_text
+
+    return parse_liberty(liberty_text(Path(path)))
 
 
 def reference_tables(liberty: Path, cell: str) -> list[RefTable]:

@@ -34,14 +34,19 @@ def arc_type(c: Comparison) -> str:
     return "combinational"
 
 
-def class_medians(comps: list[Comparison]) -> dict[tuple[str, str], dict[str, float]]:
-    """Median, p90 and worst error of each class of arcs (``arc_type``), delay and transition
-    apart: {(arc type, kind): summary}, sorted."""
+def class_errors(comps: list[Comparison]) -> dict[tuple[str, str], np.ndarray]:
+    """|error| of every compared point of each class of arcs (``arc_type``), delay and transition
+    apart: {(arc type, kind): errors}, sorted."""
     by_type = defaultdict(list)
     for c in comps:
         if c.kind in ("delay", "transition"):
             by_type[(arc_type(c), c.kind)].append(c.rel_error.ravel())
-    return {k: summary(np.concatenate(v)) for k, v in sorted(by_type.items())}
+    return {k: np.concatenate(v) for k, v in sorted(by_type.items())}
+
+
+def class_medians(comps: list[Comparison]) -> dict[tuple[str, str], dict[str, float]]:
+    """Median, p90 and worst error of each class of arcs: {(arc type, kind): summary}, sorted."""
+    return {k: summary(e) for k, e in class_errors(comps).items()}
 
 
 def cycle_errors(comps: list[Comparison]) -> np.ndarray:
