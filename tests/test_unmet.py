@@ -241,6 +241,25 @@ def test_the_gate_case_fails_every_figure_past_twice_its_mission_bound():
     assert re.search(r"(\d+) of \1 past-limit cases failed as they must", p.stdout), p.stdout
 
 
+def test_a_wider_bound_opens_only_the_class_whose_reason_was_measured():
+    """tests/fixtures/cases/c-gate-class-scope: the extracted combinational classes keep the mission's 10 %
+    (listed or not) while the three-state classes pass inside their own stated wider bounds; and no wider
+    bound is shared by a pattern that also holds a class without a reason of its own."""
+    case = ROOT / "tests" / "fixtures" / "cases" / "c-gate-class-scope" / "check.py"
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src") + os.pathsep + os.environ.get("PYTHONPATH", ""))
+    p = subprocess.run([sys.executable, str(case)], capture_output=True, text=True, cwd=ROOT, env=env)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert re.search(r"(\d+) of \1 verdicts as expected", p.stdout), p.stdout
+    for arc_class in ("combinational", "combinational-when"):
+        for tag in ("c", "rc"):
+            cls = mission_class(f"extracted-{tag}-class-median-{arc_class}-delay")
+            assert cls is not None and cls.wider is None, (arc_class, tag, cls)
+    for c in CLASSES:
+        if c.wider:
+            assert all("*" not in p.split("class-median-")[-1].split("-", 1)[0] for p in c.figures
+                       if "class-median-" in p), f"{c.name}: a wider bound held by a pattern open to every class"
+
+
 # ---- strict validation ------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, match", [

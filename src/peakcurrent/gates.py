@@ -5,8 +5,10 @@ row in it must never open a mission bound.  Every figure the mission bounds belo
 class here (its bound in the mission's words); a figure past its class's gate fails
 ``unmet.check_figure`` whatever the list says.  The gate is the mission's bound, or, where
 a class states a wider bound, that one figure (at most twice the mission's) with the
-measured reason for it, named with the report that measures it.  A figure between the
-mission's bound and the wider bound passes only with its row in the list.
+measured reason for it, named with the report that measures it.  A wider bound widens only
+the class of arcs whose reason was measured: a class of arcs with a reason of its own is a
+class here of its own, and the broader class excludes it.  A figure between the mission's
+bound and the wider bound passes only with its row in the list.
 """
 from __future__ import annotations
 
@@ -14,6 +16,11 @@ from dataclasses import dataclass
 from fnmatch import fnmatchcase
 
 MAX_WIDENING = 2.0  # a wider bound for a class is at most this times the mission's
+
+# the three-state classes of arcs from extracted netlists: each states its own wider bound with the
+# reason measured on it; every other class of arcs from extracted netlists keeps the mission's 10 %
+THREE_STATE_EXTRACTED = ("extracted-*-class-median-three-state-enable-*",
+                         "extracted-*-class-median-three-state-disable-*")
 
 
 @dataclass(frozen=True)
@@ -23,6 +30,7 @@ class MissionClass:
     words: str  # the mission's own words for it
     figures: tuple[str, ...]  # figure ids (fnmatch patterns) the bound holds
     wider: float | None = None  # the class's one wider bound, if any
+    excludes: tuple[str, ...] = ()  # figure ids (fnmatch patterns) held by another, narrower class
     reason: str = ""  # its measured reason
     report: str = ""  # the committed report(s) that measure it
 
@@ -31,7 +39,8 @@ class MissionClass:
         return self.wider if self.wider is not None else self.bound
 
     def holds(self, fig_id: str) -> bool:
-        return any(fnmatchcase(fig_id, p) for p in self.figures)
+        return (any(fnmatchcase(fig_id, p) for p in self.figures)
+                and not any(fnmatchcase(fig_id, p) for p in self.excludes))
 
     def line(self) -> str:
         wider = (f"; wider bound for the class {self.wider:.0%} ({self.reason}; {self.report})"
@@ -54,15 +63,29 @@ CLASSES = (
         "median error at most 10% (extracted netlists) against the kit's shipped timing tables, held per class of "
         "arcs",
         ("extracted-*-class-median-*",),
+        excludes=THREE_STATE_EXTRACTED),
+    MissionClass(
+        "three-state-enable-class-median-extracted", 0.10,
+        "median error at most 10% (extracted netlists) against the kit's shipped timing tables; a wider bound needs "
+        "a measured reason, and is one figure for a class of arcs",
+        ("extracted-*-class-median-three-state-enable-*",),
         wider=0.18,
-        reason="the three-state classes, where the kit's tables part from its own: its three_state_enable cell_fall "
-               "grows 1.68 x as fast with the load as its combinational cell_fall of the same output (ours 1.00 x) "
-               "while its enable fall_transition is its combinational one, so our enable cell_fall reads -26.5 % "
-               "(RC) against it and enable cell_rise +1.6 %, the enable class 16.0 % (RC) / 15.9 % (C); and the "
-               "disable release, whose rule explains the kit from the schematic (-8.3 % / +7.0 % signed), comes "
-               "+5.3 % / +20.4 % later from the extracted RC netlist, whose wiring loads ebufn_2's internal nodes "
-               "(class 9.1 % RC, 10.2 % C); every other class is within 2.7 % extracted",
+        reason="the kit's three_state_enable cell_fall grows 1.68 x as fast with the load as its combinational "
+               "cell_fall of the same output (ours 1.00 x) while its enable fall_transition is its combinational one, "
+               "so our enable cell_fall reads -26.5 % (RC) / -26.6 % (C) signed against it and our enable cell_rise "
+               "+1.6 % / +1.9 %: the class's median 16.0 % (RC) / 15.9 % (C), 17.3 % from the schematic",
         report="reports/extracted.md, reports/accuracy_tt.md"),
+    MissionClass(
+        "three-state-disable-class-median-extracted", 0.10,
+        "median error at most 10% (extracted netlists) against the kit's shipped timing tables; a wider bound needs "
+        "a measured reason, and is one figure for a class of arcs",
+        ("extracted-*-class-median-three-state-disable-*",),
+        wider=0.12,
+        reason="the disable release, whose rule explains the kit from the schematic (cell_rise -8.3 %, cell_fall "
+               "+7.0 % signed, class 7.6 %), comes later from the extracted netlists, whose wiring loads ebufn_2's "
+               "internal nodes: cell_rise +10.1 % (C) / +5.3 % (RC), cell_fall +16.6 % / +20.4 %, the class's median "
+               "10.2 % (C) / 9.1 % (RC)",
+        report="reports/extracted.md"),
     MissionClass(
         "unseen-points", 0.05,
         "against direct transistor-level runs the worst error is at most 5% over points that the fit never saw",
@@ -94,7 +117,8 @@ def mission_class(fig_id: str) -> MissionClass | None:
 
 def check_classes() -> list[str]:
     """What is wrong with the table above (empty when nothing): a wider bound beyond twice the
-    mission's or below it, a wider bound without its reason or report."""
+    mission's or below it, a wider bound without its reason or report, a figure a class excludes
+    that no other class holds."""
     bad = []
     for c in CLASSES:
         if c.wider is None:
@@ -103,6 +127,12 @@ def check_classes() -> list[str]:
             bad.append(f"{c.name}: wider bound {c.wider:g} is not within ({c.bound:g}, {MAX_WIDENING:g} x {c.bound:g}]")
         if not c.reason.strip() or not c.report.strip():
             bad.append(f"{c.name}: a wider bound needs its measured reason and the report that measures it")
+    for c in CLASSES:  # what a class leaves out is held by exactly one other class, never by nobody
+        for pattern in c.excludes:
+            fid = pattern.replace("*", "x")
+            holders = [o.name for o in CLASSES if o.holds(fid)]
+            if len(holders) != 1 or holders[0] == c.name:
+                bad.append(f"{c.name}: excluded {pattern!r} is held by {holders or 'no class'}")
     return bad
 
 

@@ -150,10 +150,14 @@ says. The gate is the mission's bound, or one wider bound stated for the whole c
 most twice the mission's, with its measured reason: whole timed paths have 12 % (fan-out
 gates loading a net beyond their Liberty pin capacitance, and OpenSTA's model of a resistive
 wire behind a strong driver, measured in `reports/timing.md` and `reports/ccs.md`); a path
-figure between 10 % and 12 % passes only with its row here, and past 12 % it fails. The median
-per class of arcs from extracted netlists has 18 % (the kit's three-state tables parting from
-its own combinational ones, and the disable release under Magic's wiring: `reports/extracted.md`,
-`reports/accuracy_tt.md`); per cell, extracted medians keep the mission's 10 %. A row of
+figure between 10 % and 12 % passes only with its row here, and past 12 % it fails. A wider
+bound widens only the class of arcs whose reason was measured: from extracted netlists the
+three_state_enable class has 18 % (the kit's enable cell_fall parting from its own combinational
+cell_fall: `reports/extracted.md`, `reports/accuracy_tt.md`) and the three_state_disable class 12 %
+(the release coming later under Magic's wiring: `reports/extracted.md`); every other class of
+arcs from extracted netlists (combinational, combinational with `when`), and every cell's
+extracted median, keeps the mission's 10 %, listed or not (`tests/fixtures/cases/c-gate-class-scope`
+runs in `tests/test_unmet.py`). A row of
 a mission figure must say `source = "mission"`, carry the mission's bound and record a value
 inside the gate, or the list is refused (`PC-701`). Every gate is fed a value just past it,
 on both sides, in `tests/test_unmet.py`, which also runs `tests/fixtures/cases/c-gate-past-limit`
@@ -445,7 +449,8 @@ every class is within 2.7 % extracted but the three-state ones: three_state_enab
 kit's enable cell_fall, which grows 1.68 x as fast with the load as the kit's own combinational cell_fall of the same
 output (ours 1.00 x; our enable cell_rise is within 1.9 %), and three_state_disable 10.2 % C / 9.1 % RC, the release
 coming later than the kit's once Magic's wiring loads ebufn_2's internal nodes. These are on the list of figures not
-yet met; the class has one wider bound, 18 %, with that reason (`gates.py`), past which it fails. It does not bring
+yet met; each of the two classes has its own wider bound with that reason (`gates.py`: 18 % enable, 12 % disable),
+past which it fails; the other classes keep 10 %. It does not bring
 everything closer: at each table's smallest load (0.001 pF, below the extracted
 output net's own 0.5-8 fF) the extracted cells are slower than the kit (signed median +13.5 % RC, +1.7 % schematic),
 and the drivers' input pin capacitance moves further above the kit's (+15.3 % schematic, +46.8 % RC): the kit's
