@@ -452,3 +452,27 @@ def test_rule_study_report_names_its_waveform_and_the_committed_rule(tmp_path):
         assert "with the 'driver' input waveform" in text
         assert chosen in text
     assert f"{rule_text(cheaper)} (4000 points" in text and "5200 points, worst 3.00 % delay" in text
+
+
+def test_given_paths_refuse_a_file_that_is_not_one(tmp_path):
+    """A file of given paths that lacks a field, or names fan-out copies of a stage after the last,
+    is one Error PC line naming the file, not a traceback or a path built half-way."""
+    import json
+
+    from peakcurrent.errors import ConfigError
+    from peakcurrent.timing.given_paths import read_paths
+
+    stage = {"cell": "sg13g2_inv_1", "input_pin": "A", "output_pin": "Y", "side_inputs": {}, "lumped_cap_pF": 0.002,
+             "fanout_copies_of_next_stage": 0}
+    ref = {h: {"end_arrival_ns": 0.1, "end_slew_ns": 0.05} for h in ("rise", "fall")}
+    good = {"paths": [{"name": "p", "stages": [stage, stage], "input_slew_ns": 0.1, "end_load_pF": 0.002,
+                       "reference": ref}]}
+    f = tmp_path / "paths.json"
+    f.write_text(json.dumps(good))
+    (g,) = read_paths(f)
+    assert [s.lumped_ff for s in g.path.stages] == [2.0, 0.0] and g.path.load == 0.002
+    for bad in ({"paths": [{**good["paths"][0], "reference": {}}]},
+                {"paths": [{**good["paths"][0], "stages": [stage, {**stage, "fanout_copies_of_next_stage": 2}]}]}):
+        f.write_text(json.dumps(bad))
+        with pytest.raises(ConfigError, match="PC-.*paths.json"):
+            read_paths(f)

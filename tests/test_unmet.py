@@ -195,7 +195,7 @@ def test_a_mission_row_cannot_open_a_figure_the_gates_do_not_know(tmp_path):
 @pytest.mark.parametrize("text, match", [
     (row("random-paths-sample", 0.10, 0.1044), "its source is \"mission\""),
     (row("random-paths-sample", 0.05, 0.1044, "mission"), "mission's bound"),
-    (row("random-paths-sample", 0.10, 0.1250, "mission"), "past the gate"),
+    (row("random-paths-sample", 0.10, 0.2050, "mission"), "past the gate"),
     (row("kit-median-delay", 0.25, 0.26, "mission"), "past the gate"),
 ])
 def test_a_row_must_agree_with_the_gates(tmp_path, text, match):

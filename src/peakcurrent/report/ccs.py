@@ -213,6 +213,111 @@ def paths_section(kit, header, cfg, lib: Path, work: Path) -> list[str]:
             + ", ".join(f"{v:.2g} ns ({c})" for c, v in ruse.items()) + ".", ""]
 
 
+GIVEN_PATHS = Path("tests/fixtures/cases/c-paths-holdout/expected.json")
+
+
+def _pin_pair_arcs(header, stage) -> list:
+    """Our combinational arcs (``arcs.derive``) from ``stage``'s path input to its output."""
+    from ..arcs.derive import derive_arcs
+
+    pins = header.cell(stage.cell).pins
+    return [a for a in derive_arcs(stage.cell, list(pins), pins).arcs
+            if a.related_pin == stage.pin and a.pin == stage.out and a.timing_type == "combinational"]
+
+
+def _free_state_default(header, stage) -> bool:
+    """Whether the arc OpenSTA holds for ``stage`` is a default arc over side states the function
+    leaves free (no ``when`` arc of the pin pair to hold instead): its tables are the maximum
+    over those states, read whatever state the path holds."""
+    arcs = _pin_pair_arcs(header, stage)
+    return len(arcs) == 1 and arcs[0].is_default
+
+
+def given_paths_section(kit, header, cfg, lib: Path, work: Path, file: Path = GIVEN_PATHS) -> list[str]:
+    """The paths of ``file`` (built and simulated independently of the project) timed by OpenSTA
+    with this library against their reference transients, our own transient of the same netlist
+    beside; the stage where the worst end slew departs; one-stage transients of a last stage
+    whose arc is a default over free side states, one per state."""
+    from ..timing.given_paths import read_paths, time_paths
+    from ..timing.netlist import PathSpec, Stage
+    from ..timing.paths import compare, spice_pins, sta_against
+    from ..timing.random_paths import window
+    from ..timing.random_study import STEP, Drive
+
+    given = read_paths(file)
+    ideal = Drive("ideal")  # the reference's input: a linear ramp whose 20-80 % time is the input slew
+    errs = {c: time_paths(lib, given, work / "given" / c, c) for c in ("dmp_ceff_elmore", "ccs_ceff")}
+    rows, comps, ours_vs_ref = [], {}, 0.0
+    for g in given:
+        spice = spice_pins(kit, header, cfg.corner, g.path, work / "given" / "spice" / g.path.name, cfg.sim,
+                           window=window(g.path, header), drive=ideal, step=STEP)
+        comps[g.path.name] = sta_against(lib, header, g.path, spice, work / "given" / "pins" / g.path.name,
+                                         sdf=False)
+        for h in ("rise", "fall"):
+            ref = g.reference[h]
+            end = comps[g.path.name].end(h)
+            ours_vs_ref = max(ours_vs_ref, abs(end.spice_arrival / ref["end_arrival_ns"] - 1),
+                              abs(end.spice_slew / ref["end_slew_ns"] - 1))
+            e = {c: next(x for x in errs[c] if x.path == g.path.name and x.half == h) for c in errs}
+            rows.append([g.path.name, len(g.path.stages), h, f"{ref['end_arrival_ns']:.4f} / {ref['end_slew_ns']:.4f}",
+                         f"{end.spice_arrival:.4f} / {end.spice_slew:.4f}"]
+                        + [f"{100 * e[c].e_arrival:+.2f} % / {100 * e[c].e_slew:+.2f} %" for c in errs]
+                        + [f"**{100 * max(x.worst for x in e.values()):.2f} %**"])
+    worst = {c: max(errs[c], key=lambda x: x.worst) for c in errs}
+    lines = ["## Whole paths built and simulated independently", "",
+             f"The seven paths of `{file}` (4-8 stages of the nine cells, side inputs tied, every internal net with "
+             "0-3 real fan-out copies of the next cell and a lumped capacitance, the end net loaded; each with one "
+             "ngspice transient of the kit's netlist made outside this project, its input a linear ramp) timed by "
+             "OpenSTA with this library, side constants held as on every timed path, lumped nets. Arrival and "
+             "slew in ns; errors (OpenSTA - reference) / reference, arrival / slew. Our own transient of the same "
+             f"netlist (`timing.deck`, linear ramp) agrees with the reference within {100 * ours_vs_ref:.2f} % "
+             "on every end arrival and slew.", "",
+             md_table(["path", "stages", "input", "reference arrival / slew", "our transient", "dmp_ceff_elmore",
+                       "ccs_ceff", "worst"], rows), "",
+             "Worst: " + "; ".join(f"{c} {100 * w.worst:.2f} % ({w.path} input {w.half})" for c, w in worst.items())
+             + ". On lumped nets ccs_ceff's effective capacitance is the net's, so it reads the NLDM tables' "
+             "values here. This figure holds the whole-path gate (`gates.py`); CI times these paths with the "
+             "library it writes for them (`tests/test_timing_given_ngspice.py`).", ""]
+    # where the two largest end-slew errors of each sign depart: the stage pins against our transient
+    edges = sorted(errs["dmp_ceff_elmore"], key=lambda x: x.e_slew)
+    for e in (edges[0], edges[-1]):
+        c = comps[e.path]
+        pins = [r for r in c.rows if r.half == e.half and "/" in r.pin and r.pin.split("/")[1] == next(
+            s.out for s in c.path.stages if s.inst == r.pin.split("/")[0])]
+        first = next((r for r in pins if abs(r.e_slew) > 0.10), max(pins, key=lambda r: abs(r.e_slew)))
+        lines.append(f"* {e.path} input {e.half} (end slew {100 * e.e_slew:+.2f} %), `{c.path.describe()}`: output "
+                     "slews, OpenSTA / our transient: "
+                     + ", ".join(f"{r.pin} {r.sta_slew:.4f} / {r.spice_slew:.4f} ({100 * r.e_slew:+.1f} %)"
+                                 for r in pins)
+                     + f"; the first stage output past 10 % is {first.pin}.")
+    lines.append("")
+    # a last stage held by a default arc over free side states: one-stage transients, one per state
+    drive = Drive(cfg.sim.input_waveform, cfg.corner, str(kit.root))
+    for g in given:
+        last = g.path.stages[-1]
+        if not _free_state_default(header, last):
+            continue
+        half = max(("rise", "fall"), key=lambda h: abs(comps[g.path.name].end(h).e_slew))
+        into = next(r for r in comps[g.path.name].rows if r.pin == f"{last.inst}/{last.pin}" and r.half == half)
+        out = []
+        for side in sorted({t.side for t in _pin_pair_arcs(header, last)[0].transitions}):
+            one = PathSpec(f"{g.path.name}_last_" + "_".join(f"{p}{v}" for p, v in side),
+                           (Stage("u1", last.cell, last.pin, last.out, side),), round(into.sta_slew, 6), g.path.load,
+                           rc=g.path.rc, branch=g.path.branch)
+            r = compare(kit, header, cfg.corner, lib, one, work / "given" / "one" / one.name, cfg.sim,
+                        window=window(one, header), drive=drive, step=STEP)
+            e = r.end(into.edge)
+            out.append(f"{', '.join(f'{p} = {v}' for p, v in side)}: {e.spice_slew:.4f} ns (the table "
+                       f"{e.sta_slew:.4f} ns, {100 * e.e_slew:+.1f} %)")
+        lines += [f"{g.path.name}'s last stage, {last.cell} {last.pin} -> {last.out} held at {dict(last.side)} "
+                  f"(end slew {100 * comps[g.path.name].end(half).e_slew:+.2f} % for input {half} against our "
+                  "transient), has one arc for the pin pair: a default over the side states the function leaves "
+                  "free, the maximum over them. Its output slew in one-stage transients with the library's own "
+                  f"input waveform, {into.edge} input at {into.sta_slew:.4f} ns, {g.path.load:g} pF, one per state: "
+                  + "; ".join(out) + ".", ""]
+    return lines
+
+
 def write_report(build: Path, corner: str, config: str | None, out: Path, sample: Path | None,
                  paths: bool = True) -> Path:
     from ..config import load_config
@@ -235,6 +340,7 @@ def write_report(build: Path, corner: str, config: str | None, out: Path, sample
     lines += size_section(results, header, lib, cfg.library_name, sample)
     if paths:
         lines += paths_section(kit, header, cfg, lib, build / "ccs_report")
+        lines += given_paths_section(kit, header, cfg, lib, build / "ccs_report")
     atomic_write(out, "\n".join(lines))
     return out
 

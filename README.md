@@ -74,10 +74,12 @@ in a process pool.
 
 `.ci/run` runs `make test`. The suite characterises a fixed sample afresh with ngspice
 (inv_1, nand2_1, xor2_1, ebufn_2, buf_8 on a reduced grid; the nine cells of the timed
-paths path_a and path_b on the refined grid), writes its Liberty, and checks: structure re-read with
+paths path_a and path_b on the refined grid, and again on every point of it for the paths of
+`tests/fixtures/cases/c-paths-holdout`), writes its Liberty, and checks: structure re-read with
 liberty-parser, OpenSTA reads every Liberty, SPEF and SDF with no warning, Yosys maps
 a small design (logic and a tristate bus), timed paths, three seeded random paths with
-fan-out gates and off-grid points against transistor-level ngspice, median delay error against the kit per cell and per class of arcs (combinational, with `when`, three_state_enable, three_state_disable; delay and transition apart; and ebufn_2's disable tables as written at the points of `tests/fixtures/cases/c-disable-class`), median power errors against the kit, the solver
+fan-out gates and off-grid points against transistor-level ngspice, seven whole paths built and
+simulated outside the project against their own transients (held to the whole-path gate below), median delay error against the kit per cell and per class of arcs (combinational, with `when`, three_state_enable, three_state_disable; delay and transition apart; and ebufn_2's disable tables as written at the points of `tests/fixtures/cases/c-disable-class`), median power errors against the kit, the solver
 against ngspice (including the full-grid proof's worst point), the bench's baseline with a change set, the limits with their ngspice
 playback, the characterisation's predicted windows against one deck per point (inv_1's 98 points,
 within the floor, and a step taken from ten times the predicted edge caught by value), and the planted faults (rise/fall swapped, a unit off by 1000, a wrong
@@ -147,10 +149,19 @@ for each of the mission's bounds (median error against the kit's tables 25 % pla
 10 % extracted, worst error 5 % at unseen points and 10 % over whole timed paths), the
 figures it holds; such a figure fails its check past its class's gate whatever the list
 says. The gate is the mission's bound, or one wider bound stated for the whole class, at
-most twice the mission's, with its measured reason: whole timed paths have 12 % (fan-out
-gates loading a net beyond their Liberty pin capacitance, and OpenSTA's model of a resistive
-wire behind a strong driver, measured in `reports/timing.md` and `reports/ccs.md`); a path
-figure between 10 % and 12 % passes only with its row here, and past 12 % it fails. A wider
+most twice the mission's, with its measured reason. Whole timed paths have 20 %: the mission's
+10 % is not met over whole paths in general. The project's own samples stay within 10.98 %
+(path_c with ccs_ceff, OpenSTA's model of a resistive wire behind a strong driver,
+`reports/ccs.md`) and 7.62 % (12 random paths of seed 1, NLDM/dmp, `reports/timing.md`), but
+seven paths built and simulated independently (`tests/fixtures/cases/c-paths-holdout`, in
+`reports/ccs.md`) reach 19.6 % end slew: fan-out gates load a net with more than their Liberty
+pin capacitance, the Miller charge of their own switching falling inside the driver's slew
+window (nor3_1 into three buf_8 inputs: -19.6 %; their receiver_capacitance1/2 carry that charge
+but OpenSTA's calculators take only rise/fall_capacitance), and a default arc, the maximum over
+the side states its function leaves free, is read where the state is known (mux2_1 A0 -> X at
+A1 = 1: +17.8 %). Neither is mended in this library: a path figure between 10 % and 20 %
+passes only with its row here, and past 20 % it fails; CI times those seven paths with the
+library it writes. A wider
 bound widens only the class of arcs whose reason was measured: from extracted netlists the
 three_state_enable class has 18 % (the kit's enable cell_fall parting from its own combinational
 cell_fall: `reports/extracted.md`, `reports/accuracy_tt.md`) and the three_state_disable class 12 %
@@ -510,10 +521,12 @@ differ).  ccs_ceff also bounds the near-end capacitance of the wire's pi model b
 vectors' loads: ebufn_2, whose smallest characterised load is the kit's 5.5 fF, falls back
 behind our wire's 2 fF near end (the test names it); prima does not.
 
-**Which calculator**: `ccs_ceff`.  On the 24 random path-edges with fan-out
+**Which calculator**: `ccs_ceff`.  On the 24 random path-edges with fan-out of seed 1
 ([reports/timing.md](reports/timing.md), driver-characterised library, one transistor-level
 transient per path) its end slews are within 4.54 % (median 0.67 %; dmp_ceff_elmore
-7.62 %, arnoldi 5.69 %, prima 5.20 %): the 5 % goal is met; its end arrivals are within
+7.62 %, arnoldi 5.69 %, prima 5.20 %): the 5 % goal is met on that sample only, not in
+general (on the seven independent paths of `reports/ccs.md`, whose nets are lumped, ccs_ceff
+reads the NLDM tables' values, worst 19.6 %); its end arrivals are within
 3.06 % (median 1.04 %; dmp_ceff_elmore 2.99 %): the 2 % goal is not (the same paths without
 their fan-out gates read 1.68 %: the gates' load beyond their pin capacitance,
 `random-paths-ccs-arrival` in UNMET.toml).  On the fixed paths ([reports/ccs.md](reports/ccs.md))
@@ -588,7 +601,7 @@ timeout, before any deck runs.
 | `peakcurrent timing all` | timed paths of our cells with project-written SPEF wires vs one transistor-level ngspice transient (input port driven by the library's own input waveform, side constants held in OpenSTA: case analysis plus the arcs the side state does not hold disabled, proved per stage), OpenSTA's SDF read back, off-grid interpolation vs ngspice and the grid rule, `reports/timing.md` |
 | `peakcurrent timing random` | seeded random paths (4-8 stages of the nine cells, 0-3 real fan-out gates and a lumped load per stage) with the library characterised with the ideal ramp and with the adopted input waveform, each path vs one transistor-level ngspice transient, and the adopted library's paths again without the fan-out gates, with the wire nearly lumped, and both; `peakcurrent timing report` then rewrites that section of `reports/timing.md` |
 | `peakcurrent timing paths\|random --columns LABEL=LIBRARY:CALCULATOR,...` | the OpenSTA configurations each path is timed with, one report column group each (default `NLDM/dmp=NLDM:dmp_ceff_elmore,NLDM/arnoldi=NLDM:arnoldi,CCS/ccs_ceff=CCS:ccs_ceff,CCS/prima=CCS:prima`: the NLDM library and the same tables with their CCS groups); a library kind is written from the same characterisation by a writer registered in `timing/columns.py`, or given as a file with `--library KIND=path` |
-| `python3 -m peakcurrent.report.ccs` | the CCS groups of the `make` run measured: sampling rule and its errors against the decks, CCS vs NLDM in the merged library, receiver capacitance, size with and without CCS, OpenSTA's four delay calculators on the fixed timed paths with which arcs each modelled from vectors, `reports/ccs.md` |
+| `python3 -m peakcurrent.report.ccs` | the CCS groups of the `make` run measured: sampling rule and its errors against the decks, CCS vs NLDM in the merged library, receiver capacitance, size with and without CCS, OpenSTA's four delay calculators on the fixed timed paths with which arcs each modelled from vectors, the seven independently built paths of `tests/fixtures/cases/c-paths-holdout` against their transients (and ours), `reports/ccs.md` |
 | `peakcurrent extract cells\|study` | `cells`: extract cells from the kit's layout with Magic and check them by netgen LVS (`build/extract/`); `study`: the drivers and the nine cells characterised from the schematic and the extracted C and RC netlists, each against the kit's tables, `reports/extracted.md` (`--report-only` rewrites it from the runs in `--build`) |
 | `peakcurrent designs` | three project-written designs mapped once onto our typical library, timed in OpenSTA with ours and the kit's at three PVTs, `reports/designs.md` |
 | `python3 benchmarks/pvt_runs.py` | each corner's `make` run fresh, one after another: decks, points, wall and CPU time; the whole kit's decks and points as planned, `reports/pvt_runs.md` |
