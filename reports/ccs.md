@@ -43,7 +43,7 @@ Method: in every timed deck the input source's current is integrated (`.measure 
 | sg13g2_a21oi_1 | B1 | 3.613 | 2.717-3.065 | 2.798-5.595 | 2.612-2.868 | 2.483-5.680 |
 | sg13g2_buf_8 | A | 9.687 | 7.025-8.540 | 7.628-15.004 | 6.929-8.398 | 7.320-15.135 |
 | sg13g2_ebufn_2 | A | 3.299 | 2.333-2.850 | 2.554-5.234 | 2.303-2.856 | 2.468-5.207 |
-| sg13g2_ebufn_2 | TE_B | 6.224 | 5.585-6.375 | 5.310-7.868 | 4.482-5.968 | 5.876-8.994 |
+| sg13g2_ebufn_2 | TE_B | 6.224 | 5.620-6.497 | 5.360-7.977 | 4.482-5.968 | 5.876-8.994 |
 | sg13g2_inv_1 | A | 3.738 | 2.756-3.034 | 2.751-5.660 | 2.695-2.967 | 2.711-5.497 |
 | sg13g2_mux2_1 | A0 | 3.519 | 2.341-3.083 | 2.577-5.550 | 2.354-2.887 | 2.375-5.568 |
 | sg13g2_mux2_1 | A1 | 3.519 | 2.342-3.083 | 2.577-5.550 | 2.354-2.887 | 2.375-5.568 |
@@ -97,3 +97,31 @@ Which model OpenSTA used (its `ccs_dcalc` debug lines, `tools/dcalc.py`; a libra
 * path_c prima: 20 gate delays from vectors, no fallback
 
 Receiver capacitance in this OpenSTA: it reads the groups with no warning, but neither CCS calculator takes a load pin's capacitance from them (they use the pin's `rise_capacitance`/`fall_capacitance`): with every receiver capacitance of the library doubled, path_b's arrivals and slews move by at most 0 ns (ccs_ceff), 0 ns (prima).
+
+## Whole paths built and simulated independently
+
+The seven paths of `tests/fixtures/cases/c-paths-holdout/expected.json` (4-8 stages of the nine cells, side inputs tied, every internal net with 0-3 real fan-out copies of the next cell and a lumped capacitance, the end net loaded; each with one ngspice transient of the kit's netlist made outside this project, its input a linear ramp) timed by OpenSTA with this library, side constants held as on every timed path, lumped nets. Arrival and slew in ns; errors (OpenSTA - reference) / reference, arrival / slew. Our own transient of the same netlist (`timing.deck`, linear ramp) agrees with the reference within 2.45 % on every end arrival and slew.
+
+| path | stages | input | reference arrival / slew | our transient | dmp_ceff_elmore | ccs_ceff | worst |
+|---|---|---|---|---|---|---|---|
+| s4_p1 | 6 | rise | 0.8558 / 0.0501 | 0.8531 / 0.0495 | +1.35 % / -13.72 % | +1.35 % / -13.72 % | **13.72 %** |
+| s4_p1 | 6 | fall | 0.9224 / 0.0661 | 0.9183 / 0.0652 | +1.45 % / -14.19 % | +1.45 % / -14.19 % | **14.19 %** |
+| s4_p4 | 5 | rise | 0.7734 / 0.0405 | 0.7719 / 0.0395 | +5.19 % / -12.49 % | +5.19 % / -12.49 % | **12.49 %** |
+| s4_p4 | 5 | fall | 0.7581 / 0.0610 | 0.7570 / 0.0597 | +4.54 % / -11.12 % | +4.54 % / -11.12 % | **11.12 %** |
+| s4_p5 | 4 | rise | 1.1755 / 0.0497 | 1.1750 / 0.0498 | +1.80 % / -2.16 % | +1.80 % / -2.16 % | **2.16 %** |
+| s4_p5 | 4 | fall | 1.2056 / 0.0399 | 1.2052 / 0.0400 | +1.43 % / +17.80 % | +1.43 % / +17.80 % | **17.80 %** |
+| s4_p8 | 4 | rise | 0.4544 / 0.0345 | 0.4531 / 0.0344 | +6.22 % / -3.38 % | +6.22 % / -3.38 % | **6.22 %** |
+| s4_p8 | 4 | fall | 0.6988 / 0.0629 | 0.6981 / 0.0623 | +5.47 % / -12.22 % | +5.47 % / -12.22 % | **12.22 %** |
+| s4_p7 | 8 | rise | 1.6924 / 0.6343 | 1.6912 / 0.6343 | +0.88 % / -0.28 % | +0.88 % / -0.28 % | **0.88 %** |
+| s4_p7 | 8 | fall | 1.2283 / 0.4664 | 1.2275 / 0.4664 | +0.72 % / -0.32 % | +0.72 % / -0.32 % | **0.72 %** |
+| s5_p6 | 4 | rise | 0.4176 / 0.0245 | 0.4177 / 0.0246 | +5.05 % / -7.17 % | +5.05 % / -7.17 % | **7.17 %** |
+| s5_p6 | 4 | fall | 0.6972 / 0.0455 | 0.6977 / 0.0458 | +4.96 % / -19.62 % | +4.96 % / -19.62 % | **19.62 %** |
+| s5_p3 | 8 | rise | 1.3145 / 0.0258 | 1.3146 / 0.0259 | +1.73 % / -0.55 % | +1.73 % / -0.55 % | **1.73 %** |
+| s5_p3 | 8 | fall | 1.3778 / 0.0229 | 1.3789 / 0.0229 | +2.10 % / -0.24 % | +2.10 % / -0.24 % | **2.10 %** |
+
+Worst: dmp_ceff_elmore 19.62 % (s5_p6 input fall); ccs_ceff 19.62 % (s5_p6 input fall). On lumped nets ccs_ceff's effective capacitance is the net's, so it reads the NLDM tables' values here. This figure holds the whole-path gate (`gates.py`); CI times these paths with the library it writes for them (`tests/test_timing_given_ngspice.py`).
+
+* s5_p6 input fall (end slew -19.62 %), `ebufn_2(A,TE_B=0) [12.5 fF] -> buf_8(A) [nor3_1.A, nor3_1.A, nor3_1.A, 6.1 fF] -> nor3_1(A,B=0,C=0) [buf_8.A, buf_8.A, 2.21 fF] -> buf_8(A)`: output slews, OpenSTA / our transient: u1/Z 0.0721 / 0.0684 (+5.5 %), u2/X 0.0215 / 0.0217 (-1.2 %), u3/Y 0.4201 / 0.4938 (-14.9 %), u4/X 0.0366 / 0.0458 (-20.0 %); the first stage output past 10 % is u3/Y.
+* s4_p5 input fall (end slew +17.80 %), `nor3_1(A,B=0,C=0) [a21oi_1.A1, 13.8 fF] -> a21oi_1(A1,A2=1,B1=0) [xor2_1.B, 8.85 fF] -> xor2_1(B,A=0) [mux2_1.A0, 16.1 fF] -> mux2_1(A0,A1=1,S=0)`: output slews, OpenSTA / our transient: u1/Y 0.4982 / 0.5317 (-6.3 %), u2/Y 0.2171 / 0.2206 (-1.6 %), u3/X 0.0875 / 0.0823 (+6.3 %), u4/X 0.0470 / 0.0400 (+17.6 %); the first stage output past 10 % is u4/X.
+
+s4_p5's last stage, sg13g2_mux2_1 A0 -> X held at {'A1': 1, 'S': 0} (end slew +17.57 % for input fall against our transient), has one arc for the pin pair: a default over the side states the function leaves free, the maximum over them. Its output slew in one-stage transients with the library's own input waveform, fall input at 0.0875 ns, 0.006456 pF, one per state: A1 = 0, S = 0: 0.0455 ns (the table 0.0470 ns, +3.3 %); A1 = 1, S = 0: 0.0397 ns (the table 0.0470 ns, +18.4 %).
