@@ -227,7 +227,7 @@ def test_bulk_off_its_rail_is_refused():
 
 def test_table_cache_is_found_by_key_and_missed_when_the_key_changes(tmp_path, monkeypatch):
     class FakeKit:
-        def model_hash(self):
+        def model_hash(self, mos_lib=None):
             return "abc123"
 
     geo = T.Geometry("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1, 2.516e-13, 2.516e-13, 2.16e-6, 2.16e-6)
@@ -253,7 +253,7 @@ def test_table_cache_is_found_by_key_and_missed_when_the_key_changes(tmp_path, m
     assert T.cache_dir(tmp_path, FakeKit(), corner, T.TableSpec(dc_step=0.025)) != folder
 
     class OtherModels(FakeKit):
-        def model_hash(self):
+        def model_hash(self, mos_lib=None):
             return "def456"
 
     assert T.cache_dir(tmp_path, OtherModels(), corner, spec) != folder

@@ -677,7 +677,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--note", default=None, help="a sentence added under the short report's heading")
     sp.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice",
                     help="ngspice decks (default) or the NumPy solver (timed arcs only, fast)")
-    sp.add_argument("--pin", action="store_true", help="print the kit's current hashes for [kit.sha256_16] and stop")
+    sp.add_argument("--pin", action="store_true", help="print the hashes of every kit file the decks read (and the Liberty) for [kit.sha256_16] and stop")
     sp.add_argument("--screen", action="store_true",
                     help="the solver screens every timed point, ngspice confirms what it flags and a random sample")
     sp.add_argument("--sample", type=share, default=0.1,

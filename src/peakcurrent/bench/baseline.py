@@ -1,11 +1,14 @@
 """The pinned baseline and the change sets compared against it.
 
 The baseline is one committed TOML file (bench/baseline.toml) that pins everything
-that determines the numbers: the kit files by content hash, the corner, the ngspice
-options, the input waveform rule, the cells, the grid and the tolerances.  Its
-*results* are regenerated, never committed.  A run whose kit does not hash to the
-pins stops with an error naming the file, so a silently changed kit cannot pass as
-"no change".
+that determines the numbers: the kit files by content hash (``computed_from``: every
+file ngspice reads for the kit's decks, followed through their includes, the
+.spiceinit and its OSDI models, and the Liberty whose header gives the grid and
+thresholds; the same files key the bench's caches), the corner, the ngspice options,
+the input waveform rule, the cells, the grid and the tolerances.  Its *results* are
+regenerated, never committed.  A run whose kit does not hash to the pins, or reads a
+file they do not pin, stops with an error naming the file, so a silently changed kit
+cannot pass as "no change".
 
 A change set (bench/changes/*.toml) is a small overlay:
 
@@ -34,21 +37,34 @@ from pathlib import Path
 from ..config import RunConfig, from_raw, load_toml, overlay
 from ..errors import ConfigError, KitError
 from ..kit.paths import Kit, files_hash
+from ..spice.inputs import read_files
 from .compare import Tolerance, tolerances_from
 
-PINNED_FILES = {
-    "cornerMOSlv.lib": "libs.tech/ngspice/models/cornerMOSlv.lib",
-    "sg13g2_moslv_mod.lib": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
-    "sg13g2_moslv_parm.lib": "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
-    "cornerRES.lib": "libs.tech/ngspice/models/cornerRES.lib",
-    "psp103.osdi": "libs.tech/ngspice/osdi/psp103.osdi",
-    "sg13g2_stdcell.spice": "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-    "sg13g2_stdcell_typ_1p20V_25C.lib": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-}
+
+def computed_from(kit: Kit, mos_lib: str | Path | None = None, cell_spice: Path | None = None) -> list[Path]:
+    """Every file a bench result is computed from: what ngspice reads for the decks of a
+    cell (``spice.inputs.read_files`` of the files the kit's decks name, with ``mos_lib``
+    for the kit's MOS library and ``cell_spice`` for a netlist of the cell's own) and the
+    kit Liberty whose header gives the grid, thresholds and units."""
+    named = kit.named_files(mos_lib) + ([Path(cell_spice)] if cell_spice else [])
+    return read_files(kit, named) + [kit.liberty("typ")]
+
+
+def pinned_files(kit: Kit) -> dict[str, Path]:
+    """The kit files a baseline pins, by name (the file name; the path in the kit when
+    two files share one)."""
+    out: dict[str, Path] = {}
+    for p in computed_from(kit):
+        out[_in_kit(kit, p) if p.name in out else p.name] = p
+    return out
 
 
 def kit_pins(kit: Kit) -> dict[str, str]:
-    return {name: files_hash([kit.root / rel]) for name, rel in PINNED_FILES.items()}
+    return {name: files_hash([p]) for name, p in pinned_files(kit).items()}
+
+
+def _in_kit(kit: Kit, p: Path) -> str:
+    return str(p.relative_to(kit.root)) if p.is_relative_to(kit.root) else str(p)
 
 
 @dataclass
@@ -62,13 +78,19 @@ class Baseline:
         pins = self.raw.get("kit", {}).get("sha256_16", {})
         if not pins:
             raise ConfigError(f"{self.path} pins no kit files; run 'peakcurrent bench --pin' once and commit it")
-        now = kit_pins(kit)
+        files = pinned_files(kit)
+        now = {name: files_hash([p]) for name, p in files.items()}
+        repin = "compare it as a change set or re-pin the baseline ('peakcurrent bench --pin' prints the pins)"
         for name, want in pins.items():
             if name not in now:
-                raise ConfigError(f"{self.path} pins unknown kit file {name}")
+                raise KitError(f"{self.path} pins kit file {name}, which the kit's decks no longer read; {repin}")
             if now[name] != want:
-                raise KitError(f"kit file {PINNED_FILES[name]} differs from the pinned baseline "
-                               f"({now[name]} != {want}); compare it as a change set or re-pin the baseline")
+                raise KitError(f"kit file {_in_kit(kit, files[name])} differs from the pinned baseline "
+                               f"({now[name]} != {want}); {repin}")
+        unpinned = [name for name in now if name not in pins]
+        if unpinned:
+            raise KitError(f"kit file {_in_kit(kit, files[unpinned[0]])} is read by the decks but {self.path} does "
+                           f"not pin it; {repin}")
 
 
 @dataclass

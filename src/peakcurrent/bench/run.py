@@ -1,10 +1,14 @@
 """Run the baseline and the change sets, compare, report, and say whether anything moved.
 
 Results are cached under build/bench/cache/<hash>/<cell>.json where the hash covers
-everything that determines a cell's numbers (corner, model library content, ngspice
-options, grid, the netlist file's content, the deck and measurement code), so a
-change set only re-simulates the cells it really changes (a netlist variant of buf_8
-re-runs buf_8 alone; an analysis-only change re-runs nothing).  Below that, every
+everything that determines a cell's numbers (``_cell_hash``: corner, ngspice options,
+grid, the deck and measurement code, the ngspice executable, and the content of every
+file ngspice reads for the cell, the corner libraries followed through every file they
+include, the netlists, the .spiceinit and its OSDI models, plus the kit Liberty the
+header comes from), so a change set only re-simulates the cells it really changes (a
+netlist variant of buf_8 re-runs buf_8 alone; an analysis-only change re-runs
+nothing; a model file edited two includes below the corner library re-runs every
+cell).  Below that, every
 deck's log is kept under build/bench/work/<configuration>/ keyed by the deck's own
 text and the files it reads (``spice.reuse``): a cell whose hash changed with code
 that leaves its decks' text alone is measured again from the logs, without ngspice.
@@ -24,10 +28,11 @@ from ..config import RunConfig
 from ..errors import SimulationError
 from ..kit.header import Header
 from ..kit.paths import Kit, files_hash
-from .baseline import Baseline, ChangeSet, change_config
+from ..spice.inputs import content_key, executable_hash
+from ..spice.run import NGSPICE, worker_init
+from .baseline import Baseline, ChangeSet, change_config, computed_from
 from .compare import Delta, compare
 from .quantities import Key, flatten
-from ..spice.run import worker_init
 from .variants import model_card_variant, netlist_variant
 
 
@@ -66,11 +71,30 @@ def code_version() -> str:
 
 
 def _cell_hash(cfg: RunConfig, cell: str, cell_spice: Path, kit: Kit) -> str:
-    mos = Path(cfg.corner.mos_lib) if cfg.corner.mos_lib else kit.mos_lib
+    """The key of a cell's cached results: the cell, corner, ngspice options, grid, deck
+    and measurement code, the content of every file they are computed from
+    (``baseline.computed_from``: every file ngspice reads for the cell's decks and the
+    driver chain's, through every include, the .spiceinit and its OSDI models, and the
+    Liberty header) and the ngspice executable."""
     key = {"cell": cell, "corner": cfg.corner.to_dict(), "sim": cfg.sim.to_dict(),
            "grid": asdict(cfg.refine) if cfg.refine else None,
-           "files": files_hash([mos, kit.mos_lib, Path(cell_spice)]), "code": code_version()}
+           "files": content_key(computed_from(kit, cfg.corner.mos_lib, Path(cell_spice))),
+           "ngspice": executable_hash(NGSPICE), "code": code_version()}
     key["corner"]["mos_lib"] = None  # its content is in "files"
+    return hashlib.sha256(json.dumps(key, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def _limits_hash(cfg: RunConfig, cell: str, cell_spice: Path, kit: Kit) -> str:
+    """The key of a cell's cached max_capacitance: its results' key, the ``[limits]``
+    settings and the files the current limit is read from (the LEF's metal1 widths,
+    the process specification's metal1 rule when no current limit is configured)."""
+    from ..limits.current import LimitConfig
+    from ..limits.density import SPEC_NAME
+
+    lim = LimitConfig.from_raw(cfg.raw)
+    files = [kit.lef] + ([kit.doc_dir / SPEC_NAME] if lim.current_limit_ma is None else [])
+    key = {"cell": _cell_hash(cfg, cell, cell_spice, kit), "limits": lim.to_dict(),
+           "files": content_key(p for p in files if p.is_file())}
     return hashlib.sha256(json.dumps(key, sort_keys=True).encode()).hexdigest()[:16]
 
 
@@ -86,7 +110,7 @@ def solver_result(kit: Kit, header: Header, cfg: RunConfig, cell: str, spice: Pa
     devices = device_set(plan.ctx, Path(build) / "solver")
     work = [(t, transition_points(t, plan.grid)) for t in plan.arcs.transitions]
     cr = CellResult(cell=cell, corner=cfg.corner.to_dict(), sim=cfg.sim.to_dict(),
-                    kit={"version": kit.version, "model_hash": kit.model_hash(), "engine": "solver"},
+                    kit={"version": kit.version, "model_hash": kit.model_hash(cfg.corner.mos_lib), "engine": "solver"},
                     inputs=list(plan.arcs.inputs), outputs=list(plan.arcs.outputs),
                     functions=dict(plan.arcs.functions), three_state=dict(plan.arcs.three_state))
     for rr in replay(plan.ctx, work, devices):
@@ -270,9 +294,10 @@ def max_capacitance_all(kit: Kit, header: Header, configs: list[Configuration], 
                         build: Path, jobs: int | None, work: list[Work] | None = None) -> list[dict[Key, float]]:
     """max_capacitance of every output (F) of every configuration, by the limits flow's
     root finding, cached per cell with the results it is derived from
-    (build/limits/<hash>/): a configuration whose cell results are another's (the same
-    hash: an analysis change, or the cells a netlist variant leaves alone) finds no
-    root again, since the root finding reads nothing else.  The root findings still to
+    (build/limits/<hash>/, ``_limits_hash``: the results' key, the ``[limits]`` settings
+    and the files the current limit comes from): a configuration whose cell results are
+    another's (the same hash: an analysis change, or the cells a netlist variant leaves
+    alone) finds no root again.  The root findings still to
     do, of every configuration, run in one pool, the largest cells first."""
     from concurrent.futures import ProcessPoolExecutor
     from dataclasses import replace
@@ -284,7 +309,7 @@ def max_capacitance_all(kit: Kit, header: Header, configs: list[Configuration], 
     from ..limits.lef import read_lef
 
     limits = Path(build) / "limits"
-    tags = [{c: _cell_hash(cf.cfg, c, Path(r.kit["cell_spice"]), kit) for c, r in res.items()}
+    tags = [{c: _limits_hash(cf.cfg, c, Path(r.kit["cell_spice"]), kit) for c, r in res.items()}
             for cf, res in zip(configs, results)]
     todo: dict[str, tuple[int, str]] = {}
     for k, t in enumerate(tags):

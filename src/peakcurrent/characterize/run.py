@@ -134,7 +134,7 @@ def plan_cell(kit: Kit, header: Header, cell: str, corner: Corner, opts: SimOpti
 def _assemble(plan: CellPlan, results: list[JobResult], kit: Kit, header: Header) -> CellResult:
     ctx = plan.ctx
     cr = CellResult(cell=ctx.cell, corner=ctx.corner.to_dict(), sim=ctx.opts.to_dict(),
-                    kit={"version": kit.version, "model_hash": kit.model_hash(), "header": header.source,
+                    kit={"version": kit.version, "model_hash": kit.model_hash(ctx.corner.mos_lib), "header": header.source,
                          "cell_spice": ctx.cell_spice, "netlist": plan.netlist},
                     inputs=list(ctx.inputs), outputs=list(ctx.outputs), functions=dict(plan.arcs.functions),
                     three_state=dict(plan.arcs.three_state))

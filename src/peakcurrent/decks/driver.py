@@ -14,8 +14,9 @@ and resampled at ``shapes.voltages``; a last scale of its time axis (below
 ``SLEW_RTOL``) makes its threshold crossing time exactly slew x derate.
 
 The capture runs once per (corner, edge, slew) and is cached as JSON under
-``build/cache/driver_waveform/<key>/``, the key being a hash of the corner, the model
-and cell files, the thresholds and this module's rule; its ngspice options are its
+``build/cache/driver_waveform/<key>/``, the key being a hash of the corner, the content
+of every file its decks make ngspice read (``spice.inputs.read_files``), the thresholds
+and this module's rule; its ngspice options are its
 own (``OPTIONS``), so the stimulus, an input, does not move with a run's reltol or
 method.  A slew the chain cannot deliver is an error naming it.
 """
@@ -34,7 +35,8 @@ from ..errors import SimulationError
 from ..kit.corners import Corner
 from ..kit.header import Thresholds
 from ..kit.netlist import get_subckt
-from ..kit.paths import Kit, files_hash
+from ..kit.paths import Kit
+from ..spice.inputs import content_key, read_files
 from ..spice.run import parse_records, run_ngspice, values_for
 from .render import render
 from .shapes import Shape, from_samples, slew_span, voltages
@@ -57,10 +59,12 @@ def cache_root() -> Path:
 
 
 def cache_key(kit: Kit, corner: Corner, th: Thresholds) -> str:
-    files = [kit.mos_lib, kit.res_lib, kit.cell_spice, kit.models_dir / "sg13g2_moslv_mod.lib"]
-    if corner.mos_lib:
-        files.append(Path(corner.mos_lib))
-    key = {"corner": corner.to_dict(), "files": files_hash(files), "th": asdict(th), "cell": DRIVER_CELL,
+    """The corner, the content of every file the chain's decks make ngspice read
+    (``spice.inputs.read_files``: the corner's MOS library and everything it includes,
+    the resistor library, the kit's netlist, the .spiceinit and its OSDI models), the
+    thresholds and this module's rule."""
+    files = content_key(read_files(kit, [corner.mos_lib or kit.mos_lib, kit.res_lib, kit.cell_spice]))
+    key = {"corner": corner.to_dict(), "files": files, "th": asdict(th), "cell": DRIVER_CELL,
            "stages": STAGES, "options": OPTIONS, "floor": FLOOR, "voltages": voltages(th), "rule": RULE_VERSION}
     return hashlib.sha256(json.dumps(key, sort_keys=True, default=str).encode()).hexdigest()[:16]
 

@@ -118,10 +118,19 @@ class Kit:
     def required_files(self) -> list[Path]:
         return [self.spiceinit, self.mos_lib, self.res_lib, self.cell_spice, self.liberty("typ")]
 
-    def model_hash(self) -> str:
-        """Content hash of the model files a simulation depends on (cache keys, baselines)."""
-        return files_hash([self.mos_lib, self.res_lib, self.models_dir / "sg13g2_moslv_mod.lib",
-                           self.cell_spice])
+    def named_files(self, mos_lib: str | os.PathLike | None = None) -> list[Path]:
+        """The files the kit's decks name: the corner's MOS library (``mos_lib``, a
+        corner's own copy, else the kit's), the resistor library, the diode models and
+        the kit's cell netlist (the driver chain's, and every schematic cell's)."""
+        return [Path(mos_lib) if mos_lib else self.mos_lib, self.res_lib, self.diode_lib, self.cell_spice]
+
+    def model_hash(self, mos_lib: str | os.PathLike | None = None) -> str:
+        """Content hash of every file ngspice reads for the kit's decks (``spice.inputs``:
+        the named files, everything they include, the .spiceinit and its OSDI models),
+        with ``mos_lib`` in place of the kit's MOS library when given."""
+        from ..spice.inputs import content_key, read_files
+
+        return content_key(read_files(self, self.named_files(mos_lib)))
 
 
 def files_hash(paths: list[Path]) -> str:

@@ -59,7 +59,7 @@ from scipy.interpolate import CubicSpline
 from ..errors import SimulationError
 from ..kit.corners import Corner
 from ..kit.netlist import Mosfet
-from ..kit.paths import Kit, files_hash
+from ..kit.paths import Kit
 from ..spice.run import run_ngspice
 from .rawfile import read_raw
 
@@ -149,9 +149,7 @@ def corner_key(kit: Kit, corner: Corner, spec: TableSpec) -> str:
     """Cache folder name: corner fields + model content hash + sweep settings."""
     h = hashlib.sha256()
     h.update(json.dumps(corner.to_dict(), sort_keys=True).encode())
-    h.update(kit.model_hash().encode())
-    if corner.mos_lib:
-        h.update(files_hash([Path(corner.mos_lib)]).encode())
+    h.update(kit.model_hash(corner.mos_lib).encode())
     h.update(spec.hash().encode())
     return f"{corner.name}_{h.hexdigest()[:12]}"
 
@@ -303,8 +301,8 @@ def build_tables(kit: Kit, corner: Corner, geometries: list[Geometry], build: Pa
             raise SimulationError(f"device sweep for corner {corner.name} stopped early; see {workdir / 'device_sweep.log'}")
         checks = _check_points(spec, corner.vdd)
         for tab in _parse(workdir, missing, spec, corner):
-            tab.meta.update({"corner": corner.to_dict(), "spec": asdict(spec), "model_hash": kit.model_hash(),
-                             "checks": checks, "sweep_seconds": time.time() - t, "sweep_geometries": len(missing)})
+            tab.meta.update({"corner": corner.to_dict(), "spec": asdict(spec),
+                             "model_hash": kit.model_hash(corner.mos_lib), "checks": checks, "sweep_seconds": time.time() - t, "sweep_geometries": len(missing)})
             save_table(folder / f"{tab.geometry.key}.npz", tab)
             out[tab.geometry.key] = tab
         for old in ("dc.raw", "ac.raw"):

@@ -5,10 +5,10 @@ A characterisation run saves the log of every deck as soon as ngspice finishes i
 only the decks that were running.  The key is a hash of
 
 * the rendered deck text (cell, arc, points, corner, options, stimulus);
-* the content of every kit file the deck reads: the files named by ``.lib`` and
-  ``.include`` lines, followed recursively (cornerMOSlv.lib -> sg13g2_moslv_mod.lib),
-  the kit's ``.spiceinit`` and the OSDI models it loads;
-* the ngspice executable found on PATH.
+* ``spice.inputs.run_key`` of the files its ``.lib`` and ``.include`` lines name: the
+  content of every file ngspice reads for it (those, everything they include,
+  recursively, the kit's ``.spiceinit`` and the OSDI models it loads) and the ngspice
+  executable found on PATH, the same key the bench's caches use.
 
 Files a deck writes besides its log (the load-current waveforms of ``[sim] ccs``) are
 kept with it as one zip archive and put back where the deck wrote them.
@@ -21,54 +21,22 @@ from __future__ import annotations
 import hashlib
 import io
 import os
-import re
-import shutil
 import zipfile
 from pathlib import Path
 
 from ..characterize.results import atomic_write
-from ..kit.paths import PDK_NAME, Kit
-
-_INCLUDE = re.compile(r"^\s*\.(?:lib|include|inc)\s+[\"']?([^\"'\s]+)", re.IGNORECASE | re.MULTILINE)
-_OSDI = re.compile(r"^\s*osdi\s+[\"']?([^\"'\s]+)", re.MULTILINE)
-_file_hashes: dict[tuple[str, int, int], str] = {}
-
-
-def _file_hash(path: Path) -> str:
-    st = path.stat()
-    key = (str(path), st.st_mtime_ns, st.st_size)
-    if key not in _file_hashes:
-        _file_hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _file_hashes[key]
+from ..kit.paths import Kit
+from . import inputs
 
 
 def read_files(kit: Kit, deck: str) -> list[Path]:
-    """Every file a deck makes ngspice read, resolved as ngspice would (relative
-    includes beside the including file), the .spiceinit and its OSDI models."""
-    seen: list[Path] = []
-    todo = [(Path(m), None) for m in _INCLUDE.findall(deck)]
-    while todo:
-        name, base = todo.pop(0)
-        p = name if name.is_absolute() or base is None else base / name
-        if not p.exists() and base is not None:  # the .spiceinit sourcepath: the kit's models folder
-            p = kit.models_dir / name
-        p = p.resolve()
-        if p in seen or not p.is_file():
-            continue
-        seen.append(p)
-        text = p.read_text(errors="replace")
-        todo += [(Path(m), p.parent) for m in _INCLUDE.findall(text)]
-    init = kit.spiceinit.read_text(errors="replace")
-    osdi = [Path(m.replace("$PDK_ROOT", str(kit.pdk_root)).replace("$PDK", PDK_NAME)) for m in _OSDI.findall(init)]
-    return seen + [kit.spiceinit] + [p for p in osdi if p.is_file()]
+    """Every file a deck makes ngspice read (``spice.inputs.read_files`` of the files it names)."""
+    return inputs.read_files(kit, inputs.named_in_text(deck))
 
 
 def deck_key(kit: Kit, deck: str, ngspice: str) -> str:
     h = hashlib.sha256(deck.encode())
-    for p in read_files(kit, deck):
-        h.update(f"\0{p}\0{_file_hash(p)}".encode())
-    exe = shutil.which(ngspice)
-    h.update(f"\0{exe}\0{_file_hash(Path(exe)) if exe else ''}".encode())
+    h.update(f"\0{inputs.run_key(kit, inputs.named_in_text(deck), ngspice)}".encode())
     return h.hexdigest()[:24]
 
 

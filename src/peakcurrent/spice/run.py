@@ -1,7 +1,10 @@
 """Run ngspice in batch mode on a deck and read back its '@@' result lines.
 
 Each deck runs in its own folder with the kit's ``.spiceinit`` copied beside it (the
-kit file is read where it lies and copied only into build/).  ngspice is forced
+kit file is read where it lies and copied only into build/).  A library the deck
+names from outside the kit, whose relative includes ngspice would look up on the
+kit's sourcepath before its own folder, is given as a copy that names them by
+absolute path (``spice.inputs.as_named``): ngspice reads what the cache keys hash.  ngspice is forced
 single-threaded (``set num_threads=1`` in the deck, OMP_NUM_THREADS=1 and
 OMP_WAIT_POLICY=passive in the environment) so that a process pool scales.
 
@@ -33,6 +36,7 @@ from pathlib import Path
 from ..errors import ResultLineError, SimulationError
 from ..kit.paths import Kit, ngspice_env
 from ..outputs import write_guard
+from .inputs import as_named
 
 NGSPICE = "ngspice"
 _CONVERGENCE = re.compile(r"(timestep too small|singular matrix|iteration limit reached|"
@@ -141,7 +145,8 @@ def run_ngspice(kit: Kit, deck: str, workdir: Path, name: str = "deck", timeout:
         old.unlink()  # a file left by an earlier run is never read as this run's
     deck_path = workdir / f"{name}.sp"
     with write_guard(deck_path, "deck"):
-        deck_path.write_text(deck)
+        # the files spice.inputs lists, even where ngspice's own search would open others
+        deck_path.write_text(as_named(kit, deck, workdir))
     proc = _spawn(deck_path, workdir, kit, timeout)
     log = proc.stdout  # stderr merged in order: an abort message sits before the point it cut short
     with write_guard(workdir / f"{name}.log", "ngspice log"):
