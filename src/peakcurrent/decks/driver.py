@@ -61,10 +61,10 @@ def cache_root() -> Path:
 def cache_key(kit: Kit, corner: Corner, th: Thresholds) -> str:
     """The corner, the content of every file the chain's decks make ngspice read
     (``spice.inputs.read_files``: the corner's MOS library and everything it includes,
-    the resistor library, the kit's netlist, the .spiceinit and its OSDI models), the
-    thresholds and this module's rule."""
+    the resistor library, the kit's netlist, the .spiceinit and its OSDI models; not
+    where they lie), the thresholds and this module's rule."""
     files = content_key(read_files(kit, [corner.mos_lib or kit.mos_lib, kit.res_lib, kit.cell_spice]))
-    key = {"corner": corner.to_dict(), "files": files, "th": asdict(th), "cell": DRIVER_CELL,
+    key = {"corner": {**corner.to_dict(), "mos_lib": None}, "files": files, "th": asdict(th), "cell": DRIVER_CELL,
            "stages": STAGES, "options": OPTIONS, "floor": FLOOR, "voltages": voltages(th), "rule": RULE_VERSION}
     return hashlib.sha256(json.dumps(key, sort_keys=True, default=str).encode()).hexdigest()[:16]
 
