@@ -89,9 +89,11 @@ def test_one_pool_gives_the_numbers_of_a_cell_characterised_alone(kit, header, b
 CASE = ROOT / "tests" / "fixtures" / "cases" / "c-model-card-include"
 INV = "sg13g2_inv_1"
 # The bench's values agree with the case's independent transistor-level runs
-# (expected.json) to 0.25 %: each is asserted within VALUE_RTOL of them, each move within
-# MOVE_PP percentage points of theirs (A rise -> Y fall: delay +5.4 .. +5.9 %, I(out) peak
-# -5.2 .. -6.0 %, 2.3 and 8 times the bench's own tolerances; A fall -> Y rise under 0.4 %).
+# (expected.json) within 0.4 %, its moves within 0.35 percentage points (the bench captures
+# its driver edge again with the change set's models, theirs is held): each value is
+# asserted within VALUE_RTOL of theirs, each move within MOVE_PP percentage points (A rise ->
+# Y fall: delay +5.4 .. +5.9 %, I(out) peak -5.2 .. -6.0 %, 2.3 and 8 times the bench's own
+# tolerances; A fall -> Y rise under 0.4 %).
 VALUE_RTOL, MOVE_PP = 0.01, 0.5
 
 
