@@ -10,7 +10,7 @@ from peakcurrent.arcs.derive import Transition
 from peakcurrent.bench.baseline import load_baseline, load_change
 from peakcurrent.bench.compare import Tolerance, compare, tolerances_from
 from peakcurrent.bench.quantities import Key, flatten
-from peakcurrent.bench.variants import model_card_variant, netlist_variant
+from peakcurrent.bench.variants import included_variant, model_card_variant, netlist_variant
 from peakcurrent.characterize.results import CellResult, LeakageState, TransitionResult
 from peakcurrent.errors import ConfigError
 from peakcurrent.kit.netlist import parse_subckts
@@ -115,12 +115,29 @@ def test_model_card_variant_changes_one_parameter(kit, tmp_path):
         model_card_variant(kit, "mos_tt", "no_such_param", 1.1, tmp_path)
 
 
+def test_included_variant_changes_only_the_file_the_corner_library_includes(kit, tmp_path):
+    """The updated kit's corner library is the kit's word for word; what it includes differs (nmos
+    factuo x 0.9 only), every other model file is the kit's; the run's input key moves with it."""
+    from peakcurrent.spice.inputs import run_key
+
+    lib = included_variant(kit, {"param": "factuo", "factor": 0.9, "subckts": ["sg13_lv_nmos"]}, tmp_path)
+    assert lib.name == kit.mos_lib.name and lib.read_bytes() == kit.mos_lib.read_bytes()
+    mod = lib.parent / "sg13g2_moslv_mod.lib"
+    assert not mod.is_symlink()
+    old, new = kit.models_dir.joinpath(mod.name).read_text().splitlines(), mod.read_text().splitlines()
+    diff = [(a, b) for a, b in zip(old, new) if a != b and ".include" not in a.lower()]
+    assert diff and all("factuo" in a and "0.9" in b for a, b in diff)
+    others = [f for f in lib.parent.iterdir() if f.name != mod.name]
+    assert others and all(f.is_symlink() for f in others if f.name != lib.name)
+    assert run_key(kit, [lib]) != run_key(kit, [kit.mos_lib])
+
+
 def test_screen_runs_in_ngspice_what_the_solver_cannot_see():
     from peakcurrent.bench.screen import screened_kind
 
     kinds = {load_change(p).name: screened_kind(load_change(p)) for p in (ROOT / "bench" / "changes").glob("*.toml")}
     assert {n for n, k in kinds.items() if k == "model"} == {"corner_ff", "corner_ss", "corner_sf", "corner_fs",
-                                                            "model_card"}
+                                                            "model_card", "model_card_include"}
     assert {n for n, k in kinds.items() if k == "one_cell"} == {"fault_buf8_long_output_stage", "fault_cv2_on_fall",
                                                                "fault_nand2_one_long_transistor"}
     # an ngspice option: the solver has none, so it is never left to a sample

@@ -24,6 +24,8 @@ A change set (bench/changes/*.toml) is a small overlay:
     params = { sg13g2_lv_nmos_vfbo = 1.001 }   # or several .params at once
     instance = { param = "factuo", factor = 1.01, subckts = ["sg13_lv_nmos", "sg13_lv_pmos"] }
                                   # a PSP instance parameter, in a copy of the model file
+    included_only = true          # with instance alone: the kit's cornerMOSlv.lib word for word
+                                  # beside the changed model file it includes (as an updated kit)
     [sensitivity]                 # optional: where the change sits in the sensitivity sweep
     family = "vth_nmos"; step = 5.0; unit = "mV"
     [analysis]                    # optional: how results are turned into quantities

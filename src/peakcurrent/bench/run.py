@@ -25,7 +25,7 @@ from pathlib import Path
 from ..characterize.results import CellResult, atomic_write
 from ..characterize.run import PlanWork, characterize_all, plan_cell
 from ..config import RunConfig
-from ..errors import SimulationError
+from ..errors import ConfigError, SimulationError
 from ..kit.header import Header
 from ..kit.paths import Kit, files_hash
 from ..spice.inputs import content_key, executable_hash
@@ -33,7 +33,7 @@ from ..spice.run import NGSPICE, worker_init
 from .baseline import Baseline, ChangeSet, change_config, computed_from
 from .compare import Delta, compare
 from .quantities import Key, flatten
-from .variants import model_card_variant, netlist_variant
+from .variants import included_variant, model_card_variant, netlist_variant
 
 
 @dataclass
@@ -365,9 +365,15 @@ def change_setup(kit: Kit, base: Baseline, change: ChangeSet, build: Path) -> tu
     mos_lib = None
     if change.model_card:
         mc = change.model_card
-        mos_lib = model_card_variant(kit, mc["section"], mc.get("params") or mc.get("param"),
-                                     float(mc["factor"]) if "factor" in mc else None,
-                                     Path(build).resolve() / "variants", mc.get("instance"))
+        if mc.get("included_only"):
+            if not mc.get("instance") or mc.get("params") or mc.get("param"):
+                raise ConfigError(f"change set {change.name}: [model_card] included_only changes the included model "
+                                  "file alone: give its instance parameter and no .param")
+            mos_lib = included_variant(kit, mc["instance"], Path(build).resolve() / "variants")
+        else:
+            mos_lib = model_card_variant(kit, mc["section"], mc.get("params") or mc.get("param"),
+                                         float(mc["factor"]) if "factor" in mc else None,
+                                         Path(build).resolve() / "variants", mc.get("instance"))
     cfg = change_config(base, change, mos_lib)
     spice_for = {}
     if change.netlist:

@@ -6,6 +6,10 @@
 * A model-card update: a copy of the kit's cornerMOSlv.lib with one ``.param`` of
   one section changed; the sections keep including the kit's own model files by
   absolute path, so only the changed parameter differs.
+* A model-card update in an included file only, as an updated kit ships it
+  (``included_variant``): the kit's cornerMOSlv.lib word for word, in a folder where
+  the model file it includes is the changed copy and every other file a link to the
+  kit's; nothing the corner library itself says differs, only what it reads.
 """
 from __future__ import annotations
 
@@ -125,3 +129,21 @@ def model_card_variant(kit: Kit, section: str, param: str | dict[str, float], fa
     path = Path(outdir) / f"cornerMOSlv_{section}_{tag}.lib"
     atomic_write(path, "\n".join(out) + "\n")
     return path
+
+
+def included_variant(kit: Kit, instance: dict, outdir: Path) -> Path:
+    """The kit's models folder with only sg13g2_moslv_mod.lib changed (``instance``: a PSP
+    instance parameter, as ``instance_variant``): cornerMOSlv.lib is the kit's, byte for byte,
+    and its relative include reads the changed copy beside it; every other file of the
+    folder is a link to the kit's.  Returns the folder's cornerMOSlv.lib."""
+    mod = instance_variant(kit, instance["param"], float(instance["factor"]),
+                           list(instance.get("subckts", ["sg13_lv_nmos", "sg13_lv_pmos"])), outdir)
+    folder = Path(outdir) / f"models_{mod.stem}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for f in sorted(kit.models_dir.iterdir()):
+        dst = folder / f.name
+        if f.name == "sg13g2_moslv_mod.lib":
+            atomic_write(dst, mod.read_text())
+        elif not dst.is_symlink():
+            dst.symlink_to(f.resolve())
+    return folder / kit.mos_lib.name
