@@ -2,13 +2,15 @@
 rise/fall swapped on an arc, a unit off by 1000, a wrong timing sense, one
 transistor's length doubled, a default arc holding the minimum over its states,
 rise_power and fall_power exchanged in every internal_power group, one group's
-internal power doubled and one input pin's capacitance doubled -- each caught by a
-value outside tolerance on the named arc and quantity, never by a simulator error or
+internal power doubled, one input pin's capacitance doubled, and every receiver
+capacitance doubled, halved or its two segments exchanged -- each caught by a value
+outside tolerance on the named arc or pin and quantity, never by a simulator error or
 a parse failure."""
 from __future__ import annotations
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from peakcurrent.bench.baseline import load_change
@@ -20,7 +22,9 @@ from peakcurrent.tools.sta import read_liberty_clean
 from peakcurrent.verify import faults
 from peakcurrent.verify.liberty_model import read_liberty_model
 from peakcurrent.verify.playback import check_logic, check_tables
+from peakcurrent.verify.liberty_receiver import TABLES
 from peakcurrent.verify.power_playback import QUANTITIES, check_power
+from peakcurrent.verify.receiver_playback import TOLERANCE, check_receivers
 
 from .conftest import BENCH_BUILD, jobs, sample_baseline, stage
 
@@ -171,3 +175,66 @@ def test_fault_pin_capacitance_doubled_is_caught_on_that_pin(kit, header, sample
         "capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range (min)",
         "rise_capacitance_range (max)", "fall_capacitance_range (min)", "fall_capacitance_range (max)"}
     assert all(f.excess > 100 for f in found)
+
+
+SAMPLE_INPUTS = {("sg13g2_inv_1", "A"), ("sg13g2_nand2_1", "A"), ("sg13g2_nand2_1", "B"), ("sg13g2_xor2_1", "A"),
+                 ("sg13g2_xor2_1", "B"), ("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B"), ("sg13g2_buf_8", "A")}
+
+
+@pytest.fixture(scope="module")
+def receivers(kit, header, sample_library, build_dir):
+    """Every receiver capacitance of the sample played back once; the planted copies (the same
+    indices and waveforms, other values) are judged against the same runs."""
+    with stage("receiver capacitance playback (ngspice)"):
+        return check_receivers(kit, header, sample_library["merged"], get_corner("tt"), build_dir / "receiver_playback",
+                               jobs=jobs())
+
+
+def _receivers_of(kit, header, lib, receivers, build_dir):
+    return check_receivers(kit, header, lib, get_corner("tt"), build_dir / "receiver_playback",
+                           measured=receivers.measured).findings
+
+
+def test_receiver_capacitances_play_back_clean(receivers):
+    assert receivers.findings == [], "\n".join(f.line() for f in receivers.findings)
+    # every table of every input pin of the sample, at every slew of its index (3)
+    assert {(c, p, t) for c, p, t, *_ in receivers.points} == {(c, p, t) for c, p in SAMPLE_INPUTS for t in TABLES}
+    assert len(receivers.points) == len(SAMPLE_INPUTS) * len(TABLES) * 3
+    for (cell, pin), e in sorted(receivers.errors().items()):
+        print(f"receiver playback {cell} {pin}: worst {100 * abs(e).max():.3f} %, median {100 * np.median(abs(e)):.3f} %")
+
+
+def _every_point(receivers) -> set[tuple[str, str, str, str]]:
+    return {(c, f"pin {p}", t, pt) for c, p, t, pt, *_ in receivers.points}
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_fault_receiver_capacitance_scaled_is_caught_on_every_pin_and_table(kit, header, sample_library, receivers,
+                                                                           build_dir, factor):
+    lib = _planted(sample_library, build_dir, f"receiver_x{factor:g}", faults.scale_receiver_capacitance, factor)
+    found = _receivers_of(kit, header, lib, receivers, build_dir)
+    assert {(f.cell, f.arc, f.quantity, f.point) for f in found} == _every_point(receivers)
+    # by value: |factor - 1| over the tolerance, give or take the written values' own error
+    assert all(0.9 * abs(factor - 1) / TOLERANCE.rel < f.excess < 1.1 * abs(factor - 1) / TOLERANCE.rel
+               for f in found)
+
+
+def test_fault_receiver_segments_exchanged_is_caught_where_they_differ(kit, header, sample_library, receivers,
+                                                                      build_dir):
+    lib = _planted(sample_library, build_dir, "receiver_exchanged", faults.exchange_receiver_segments)
+    found = {(f.cell, f.arc, f.quantity, f.point) for f in _receivers_of(kit, header, lib, receivers, build_dir)}
+    played = {(c, p, t, pt): ref for c, p, t, pt, _, ref in receivers.points}
+    apart, close = set(), set()
+    for (c, p, t, pt), c1 in played.items():
+        if t.startswith("receiver_capacitance1_"):
+            c2 = played[(c, p, t.replace("1_", "2_"), pt)]
+            pair = {(c, f"pin {p}", t, pt), (c, f"pin {p}", t.replace("1_", "2_"), pt)}
+            (apart if abs(c2 - c1) > 2 * TOLERANCE.rel * min(c1, c2) else close).update(pair)
+    # wherever the two segments differ by more than twice the tolerance, both tables are caught ...
+    assert apart <= found, sorted(apart - found)
+    assert found <= apart | close
+    # ... which is every pin of the sample, at its slowest slew at least (the second segment carries the Miller
+    # charge of the output switching while the input is past its threshold)
+    assert {(c, a) for c, a, _, _ in found} == {(c, f"pin {p}") for c, p in SAMPLE_INPUTS}
+    print(f"c1/c2 exchanged: {len(found)} of {len(played)} points caught; {len(apart)} differ by more than "
+          f"{2 * TOLERANCE.rel:.1%}, {len(close)} by less ({len(close & found)} of those caught)")

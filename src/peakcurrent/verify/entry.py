@@ -2,11 +2,12 @@
 the verdict.
 
 The playback modules (``energy_playback``, ``leakage_playback``,
-``capacitance_playback``) each turn the file's entries into ``Entry`` objects: the
-value read from the file, the deck measurements it depends on (``needs``) and the rule
-that makes the expected value from them.  ``power_playback`` runs every need of a cell
-once, however many entries share it, and judges each entry with the bench's tolerance
-of its quantity family.
+``capacitance_playback``, ``receiver_playback``) each turn the file's entries into
+``Entry`` objects: the value read from the file, the deck measurements it depends on
+(``needs``) and the rule that makes the expected value from them.  ``power_playback``
+runs every need of a cell once, however many entries share it, and judges each entry
+with the bench's tolerance of its quantity family; ``receiver_playback`` runs its own
+deck and judges with its own tolerance.
 """
 from __future__ import annotations
 
@@ -49,7 +50,7 @@ class Entry:
     liberty: float  # SI, read from the file in its own units
     unit: str  # J, W, F
     family: str  # tolerance family of bench/baseline.toml [tolerances]
-    needs: tuple  # At / Leak / CV
+    needs: tuple  # At / Leak / CV (receiver_playback: Rcv)
     expect: Callable[[list], float]  # the measurements of ``needs`` (in order) -> expected value (SI)
     cv2_j: float = 0.0  # C_load Vdd^2 of the point (internal energy's tolerance term)
 

@@ -2,7 +2,8 @@
 
 Timing (rise/fall swapped on an arc, a wrong sense, a unit off by 1000, a default arc
 holding the minimum over its states), power (rise_power and fall_power exchanged in
-every group, one group scaled) and an input pin's capacitance scaled.
+every group, one group scaled), an input pin's capacitance scaled, and the CCS
+receiver capacitances (every table scaled, or receiver_capacitance1 and 2 exchanged).
 
 Each must be caught by a value outside tolerance on the named arc (the playback
 checks), never by a parse failure or a simulator error: the copies stay valid
@@ -181,6 +182,35 @@ def scale_pin_capacitance(text: str, cell: str, pin: str, factor: float = 2.0) -
     if n != 3 or m != 2:
         raise ValueError(f"pin {pin} of {cell} has no capacitance in the expected form")
     return text[:a] + blk + text[b:]
+
+
+def _receiver_blocks(text: str, cell: str | None = None) -> list[tuple[int, int]]:
+    """(start, end) of every receiver_capacitance1/2_rise/fall group (of one cell, or of the library)."""
+    a, b = _cell_block(text, cell) if cell else (0, len(text))
+    spans = [(a + m.start(), a + m.end()) for m in re.finditer(
+        r"^ *receiver_capacitance[12]_(?:rise|fall) \([^)]*\) \{$.*?^ *\}$", text[a:b], re.MULTILINE | re.DOTALL)]
+    if not spans:
+        raise ValueError("no receiver_capacitance group in the " + (f"cell {cell}" if cell else "library"))
+    return spans
+
+
+def scale_receiver_capacitance(text: str, factor: float = 2.0, cell: str | None = None) -> str:
+    """Every receiver_capacitance1/2_rise/fall table (of one cell, or of the library) multiplied by ``factor``."""
+    def scale(blk: str) -> str:
+        table = blk.split()[0]
+        return _with_values(blk, table, factor * _table_values(blk, table)[1])
+
+    return _replace_blocks(text, _receiver_blocks(text, cell), scale)
+
+
+def exchange_receiver_segments(text: str, cell: str | None = None) -> str:
+    """receiver_capacitance1_<edge> <-> receiver_capacitance2_<edge> on every input pin (of one cell, or of the library)."""
+    def swap(blk: str) -> str:
+        for edge in ("rise", "fall"):
+            blk = _exchange(blk, f"receiver_capacitance1_{edge}", f"receiver_capacitance2_{edge}")
+        return blk
+
+    return _replace_blocks(text, _receiver_blocks(text, cell), swap)
 
 
 def plant(src: Path, dst: Path, fault, *args, **kw) -> Path:
