@@ -106,8 +106,21 @@ input-pin group doubled, a pin capacitance doubled, and (by the timing playback)
 default arc holding the minimum over its `when` arcs instead of the maximum. The case
 `tests/fixtures/cases/c-power-edge` (energies from independent transistor-level runs) runs on
 inv_1, nand2_1 and buf_8 characterised and written with `make`'s configuration: all 18 points
-within max(2 %, 0.05 fJ), and the library with the two edges exchanged fails it. Not played
-back against a fresh run: the CCS output_current vectors and receiver capacitances (checked
+within max(2 %, 0.05 fJ), and the library with the two edges exchanged fails it. The CCS
+receiver capacitances play back in a deck of their own (`verify/receiver_playback.py`,
+`decks/templates/receiver.sp.j2`): each input pin driven by the library's own
+normalized_driver_waveform at the table's slew, its charge integrated between the times that
+waveform puts on the library's thresholds, the median over the pin's transitions and their
+tables' loads, each point held to 1 % (about 3 x the worst error measured: 0.13 % over the 640
+points of the committed tt sample, 0.27 % on the fast_1p65V_m40C sample; reports/ccs.md). CI
+plays back every receiver table of every input pin of the sample (96 points, worst 0.13 %) and
+catches, on the named pin and table, every receiver capacitance doubled, halved and its two
+segments exchanged (the exchange wherever the two differ by more than 2 %: 88 of the sample's 96
+points; at the other points they lie within 2 % of each other). The case
+`tests/fixtures/cases/c-receiver-cap` (24 values from independent transistor-level runs, medians
+over six loads) holds the sample within its 15 % (worst 11.0 %: the sample's medians are over its
+three loads; the library `make` writes is within 6.7 %) and fails on it doubled or halved at
+every point. Not played back against a fresh run: the CCS output_current vectors (checked
 against their own decks and against the NLDM tables instead), the normalized driver waveforms
 (the input the tables were made with) and the sequential cells' power groups. On the CCS groups (`tests/test_ccs.py`, `tests/test_ccs_ngspice.py`, one test
 in `tests/test_timing_ngspice.py`): the sampling rule on edges known in closed form, the
@@ -501,7 +514,8 @@ it out and changes no other number, byte for byte):
 - **`receiver_capacitance1_rise/fall`, `receiver_capacitance2_rise/fall`** on every input
   pin (over the input slew): the charge the pin draws from its first slew threshold to
   its delay threshold, then on to its other slew threshold, over each voltage step,
-  integrated in the same decks (median over the pin's transitions and loads).  This
+  integrated in the same decks (median over the pin's transitions and loads); CI plays
+  them back against a deck of their own ([What CI checks](#what-ci-checks-and-how-long-it-takes)).  This
   OpenSTA reads them with no warning but its calculators take a load pin's capacitance from
   `rise/fall_capacitance` (doubling every receiver capacitance moves no arrival or slew,
   reports/ccs.md).
@@ -606,7 +620,7 @@ timeout, before any deck runs.
 | `peakcurrent timing all` | timed paths of our cells with project-written SPEF wires vs one transistor-level ngspice transient (input port driven by the library's own input waveform, side constants held in OpenSTA: case analysis plus the arcs the side state does not hold disabled, proved per stage), OpenSTA's SDF read back, off-grid interpolation vs ngspice and the grid rule, `reports/timing.md` |
 | `peakcurrent timing random` | seeded random paths (4-8 stages of the nine cells, 0-3 real fan-out gates and a lumped load per stage) with the library characterised with the ideal ramp and with the adopted input waveform, each path vs one transistor-level ngspice transient, and the adopted library's paths again without the fan-out gates, with the wire nearly lumped, and both; `peakcurrent timing report` then rewrites that section of `reports/timing.md` |
 | `peakcurrent timing paths\|random --columns LABEL=LIBRARY:CALCULATOR,...` | the OpenSTA configurations each path is timed with, one report column group each (default `NLDM/dmp=NLDM:dmp_ceff_elmore,NLDM/arnoldi=NLDM:arnoldi,CCS/ccs_ceff=CCS:ccs_ceff,CCS/prima=CCS:prima`: the NLDM library and the same tables with their CCS groups); a library kind is written from the same characterisation by a writer registered in `timing/columns.py`, or given as a file with `--library KIND=path` |
-| `python3 -m peakcurrent.report.ccs` | the CCS groups of the `make` run measured: sampling rule and its errors against the decks, CCS vs NLDM in the merged library, receiver capacitance, size with and without CCS, OpenSTA's four delay calculators on the fixed timed paths with which arcs each modelled from vectors, the seven independently built paths of `tests/fixtures/cases/c-paths-holdout` against their transients (and ours), `reports/ccs.md` |
+| `python3 -m peakcurrent.report.ccs` | the CCS groups of the `make` run measured: sampling rule and its errors against the decks, CCS vs NLDM in the merged library, receiver capacitance and its playback in ngspice (`--only receiver-playback`: that section alone, from the committed samples, about 5 min on 3 cores), size with and without CCS, OpenSTA's four delay calculators on the fixed timed paths with which arcs each modelled from vectors, the seven independently built paths of `tests/fixtures/cases/c-paths-holdout` against their transients (and ours), `reports/ccs.md` |
 | `peakcurrent extract cells\|study` | `cells`: extract cells from the kit's layout with Magic and check them by netgen LVS (`build/extract/`); `study`: the drivers and the nine cells characterised from the schematic and the extracted C and RC netlists, each against the kit's tables, `reports/extracted.md` (`--report-only` rewrites it from the runs in `--build`) |
 | `peakcurrent designs` | three project-written designs mapped once onto our typical library, timed in OpenSTA with ours and the kit's at three PVTs, `reports/designs.md` |
 | `python3 benchmarks/pvt_runs.py` | each corner's `make` run fresh, one after another: decks, points, wall and CPU time; the whole kit's decks and points as planned, `reports/pvt_runs.md` |
@@ -676,7 +690,7 @@ quantity, with `bench/floor.toml`), `reports/characterisation.md` (decks, throug
 playback of every written check) and `reports/current_stress_sequential_<corner>.md` (their clock pins' currents),
 `reports/sequential_arcs.md` (the timing groups we write for each sequential cell against the kit's),
 `reports/sequential_floor.md` (the check tables' numerical floor and the bench's tolerance for them), `reports/ccs.md`
-(the CCS groups: sampling rule and errors, consistency with NLDM, receiver capacitance, size, OpenSTA's CCS calculators
+(the CCS groups: sampling rule and errors, consistency with NLDM, receiver capacitance and its playback, size, OpenSTA's CCS calculators
 on the timed paths), `reports/extracted.md` (schematic against extracted netlists, against the kit's tables: the
 drive-strength trend).
 

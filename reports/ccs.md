@@ -59,6 +59,39 @@ Method: in every timed deck the input source's current is integrated (`.measure 
 | sg13g2_xor2_1 | A | 5.821 | 4.913-5.802 | 5.427-7.313 | 4.799-5.996 | 5.352-7.168 |
 | sg13g2_xor2_1 | B | 5.120 | 4.547-5.327 | 5.029-6.745 | 4.338-5.106 | 4.692-6.254 |
 
+## Receiver capacitance against ngspice
+
+`verify/receiver_playback.py` reads every `receiver_capacitance1/2_rise/fall` table of every input pin of `samples/peakcurrent_sg13g2_tt_1p20V_25C.lib.gz` (in the file's own units) and runs the kit's transistor netlist once more, in a deck of its own (`decks/templates/receiver.sp.j2`, not the characterisation's): the pin driven by the library's own `normalized_driver_waveform` at the table's slew, its charge integrated between the times that waveform puts on the library's thresholds (given to the deck, not measured in it), at most 200 time steps between the first and the last, the transient stopped there; the value the median over the pin's transitions of that edge in the file's function and the loads of their tables (a three-state enable pin's releasing edge: its disable transitions, the output held at its threshold as the release decks hold it). Each point is held to 1% (`TOLERANCE`: about 3 x the largest error measured here over the two libraries below, rounded up); CI plays back every table of every input pin of the suite's sample, and catches copies of it with every receiver capacitance doubled, with every one halved and with receiver_capacitance1 and 2 exchanged on every pin (`tests/test_verify_ngspice.py`).
+
+640 points on 20 input pins, 0 outside the tolerance; worst 0.130 % (sg13g2_o21ai_1 B1 receiver_capacitance2_rise at slew 0.174 (file units)), median 0.021 %.
+
+| cell | pin | points | worst | worst at | median | C1, C2 apart > 2% |
+|---|---|---|---|---|---|---|
+| sg13g2_a21oi_1 | A1 | 32 | 0.121 % | receiver_capacitance2_rise at slew 0.174 (file units) | 0.026 % | 16 of 16 |
+| sg13g2_a21oi_1 | A2 | 32 | 0.074 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.019 % | 16 of 16 |
+| sg13g2_a21oi_1 | B1 | 32 | 0.099 % | receiver_capacitance2_rise at slew 0.0966 (file units) | 0.027 % | 15 of 16 |
+| sg13g2_buf_8 | A | 32 | 0.090 % | receiver_capacitance2_rise at slew 0.0576 (file units) | 0.021 % | 16 of 16 |
+| sg13g2_ebufn_2 | A | 32 | 0.086 % | receiver_capacitance2_rise at slew 0.0576 (file units) | 0.023 % | 16 of 16 |
+| sg13g2_ebufn_2 | TE_B | 32 | 0.105 % | receiver_capacitance2_rise at slew 0.0576 (file units) | 0.011 % | 16 of 16 |
+| sg13g2_inv_1 | A | 32 | 0.104 % | receiver_capacitance2_rise at slew 0.0966 (file units) | 0.027 % | 14 of 16 |
+| sg13g2_mux2_1 | A0 | 32 | 0.072 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.016 % | 15 of 16 |
+| sg13g2_mux2_1 | A1 | 32 | 0.072 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.015 % | 15 of 16 |
+| sg13g2_mux2_1 | S | 32 | 0.071 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.017 % | 16 of 16 |
+| sg13g2_nand2_1 | A | 32 | 0.114 % | receiver_capacitance2_rise at slew 0.174 (file units) | 0.026 % | 15 of 16 |
+| sg13g2_nand2_1 | B | 32 | 0.078 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.022 % | 15 of 16 |
+| sg13g2_nor3_1 | A | 32 | 0.106 % | receiver_capacitance2_rise at slew 0.0966 (file units) | 0.019 % | 15 of 16 |
+| sg13g2_nor3_1 | B | 32 | 0.092 % | receiver_capacitance2_rise at slew 0.0966 (file units) | 0.019 % | 15 of 16 |
+| sg13g2_nor3_1 | C | 32 | 0.096 % | receiver_capacitance2_rise at slew 0.0966 (file units) | 0.025 % | 15 of 16 |
+| sg13g2_o21ai_1 | A1 | 32 | 0.074 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.017 % | 16 of 16 |
+| sg13g2_o21ai_1 | A2 | 32 | 0.073 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.023 % | 15 of 16 |
+| sg13g2_o21ai_1 | B1 | 32 | 0.130 % | receiver_capacitance2_rise at slew 0.174 (file units) | 0.028 % | 16 of 16 |
+| sg13g2_xor2_1 | A | 32 | 0.074 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.008 % | 16 of 16 |
+| sg13g2_xor2_1 | B | 32 | 0.071 % | receiver_capacitance2_rise at slew 0.0186 (file units) | 0.008 % | 16 of 16 |
+
+A value doubled or halved is 100 or 50 x the tolerance off at every point. An exchange of receiver_capacitance1 and 2 is caught wherever the two differ by more than twice the tolerance: 309 of the 320 (pin, edge, slew) pairs here. In the other 11 the two segments lie within 1.81 % of each other (closest 0.12 %, sg13g2_a21oi_1 B1 fall at slew 0.174 (file units)): an exchange there may pass.
+
+The same playback on `samples/pvt/peakcurrent_sg13g2_fast_1p65V_m40C.lib.gz` (fast_1p65V_m40C): 640 points, 0 outside the tolerance, worst 0.272 % (sg13g2_ebufn_2 A receiver_capacitance2_rise at slew 0.0966 (file units)), median 0.018 %.
+
 ## Size
 
 | library | NLDM only | with CCS | x | gzip NLDM | gzip with CCS | x |
