@@ -610,7 +610,7 @@ timeout, before any deck runs.
 
 | command | what it does |
 |---|---|
-| `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss/sf/fs, reltol, integration method, timestep, a model-card update, planted faults), writes `build/bench/report.md` with per-arc delta histograms, a flag line per move beyond tolerance, the run's own wall-clock and CPU time and where it went (per configuration: cells it simulated, decks, points, CPU of decks and of max_capacitance root finding); every deck of the baseline and of every change set runs in one pool, the longest first, then every root finding still to do in one pool; a cell's results are cached (`build/bench/cache/`) by a hash of the cell, corner, ngspice options, grid, deck and measurement code, the ngspice executable and the content of every file ngspice reads for it (the corner libraries and every file they include, recursively, the netlists, the `.spiceinit` and its OSDI models) and of the kit Liberty its header comes from (for the kit's own libraries, the files `bench/baseline.toml` pins); its max_capacitance (`build/bench/limits/`) by that hash, the `[limits]` settings, the LEF and, without `[limits] current_limit_ma`, the process specification; so a cell two configurations share is simulated once (a netlist variant re-runs that cell with its root finding, an analysis change nothing) and a re-run with one new change set simulates that change set alone; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid, `--screen`: corner and model-card changes are screened by the NumPy solver on every timed point, ngspice confirming every (cell, arc) it flags at its worst point and a random `--sample` share (0.1) of the others, while ngspice options, netlist variants and analysis changes run in ngspice in full, and the report counts the screen's misses; `--sample-report` writes `reports/bench_sample.md`) |
+| `peakcurrent bench` | the regression bench: regenerates the pinned baseline (`bench/baseline.toml`), runs every change set in `bench/changes/` (corners ff/ss/sf/fs, reltol, integration method, timestep, a model-card update in cornerMOSlv.lib, one only in the sg13g2_moslv_mod.lib it includes with the corner library unchanged word for word, planted faults), writes `build/bench/report.md` with per-arc delta histograms, a flag line per move beyond tolerance, the run's own wall-clock and CPU time and where it went (per configuration: cells it simulated, decks, points, CPU of decks and of max_capacitance root finding); every deck of the baseline and of every change set runs in one pool, the longest first, then every root finding still to do in one pool; a cell's results are cached (`build/bench/cache/`) by a hash of the cell, corner, ngspice options, grid, deck and measurement code, the ngspice executable and the content of every file ngspice reads for it (the corner libraries and every file they include, recursively, the netlists, the `.spiceinit` and its OSDI models) and of the kit Liberty its header comes from (for the kit's own libraries, the files `bench/baseline.toml` pins); its max_capacitance (`build/bench/limits/`) by that hash, the `[limits]` settings, the LEF and, without `[limits] current_limit_ma`, the process specification; so a cell two configurations share is simulated once (a netlist variant re-runs that cell with its root finding, an analysis change nothing) and a re-run with one new change set simulates that change set alone; exit status 1 when anything is flagged (`--report-only` for exploration, `--overlay` to reduce cells/grid, `--screen`: corner and model-card changes are screened by the NumPy solver on every timed point, ngspice confirming every (cell, arc) it flags at its worst point and a random `--sample` share (0.1) of the others, while ngspice options, netlist variants and analysis changes run in ngspice in full, and the report counts the screen's misses; `--sample-report` writes `reports/bench_sample.md`) |
 | `peakcurrent tolerances` | the bench's per-quantity tolerances from the measured numerical floor (`--floor`, default `bench/floor.toml`): rel = 3 × the worst deck-vs-converged error, rounded up to two digits (the currents also take the floor's own scale: of_arc = 0.05 rel of the arc's largest value, and ngspice's abstol as absolute term), written into `bench/baseline.toml` with its derivation as comment lines; `--check` exits 1 when the baseline differs from what the floor gives |
 | `peakcurrent sensitivity changes` / `points` / `run` | the smallest change the bench flags: `changes` measures the flat-band factor → threshold mapping in ngspice and writes the change sets of `bench/changes/sensitivity/` (nmos/pmos threshold 1–20 mV, mobility ±0.5–5 % through PSP's factuo, temperature +1/+5 °C, supply −1 %, reltol with and without the step rule); `points` runs the goal steps (threshold +5 mV, mobility ±1 %) on the bench's own grid (every point of the nine cells, in `build/bench`) and writes `bench/sensitivity_grid.toml`: per timed arc the points where they move its supply and output currents most over tolerance; `run` gives the goal's verdict on the bench's grid, sweeps every change set at those points (2 workers) and writes `reports/bench_sensitivity.md` |
 | `peakcurrent convergence run` / `report` / `check` | the numerical floor: the nine cells' decks against a converged reference (reltol 1e-6, every step limit ten times finer) and its gear second opinion, worst and p99 error per quantity (delay, transition, internal and passive power, leakage, input capacitance, average/RMS/peak of supply and output current) with where the worst sits → `build/convergence/<corner>/floor.json`; `report` writes `reports/convergence.md` and the compact `bench/floor.toml` that `peakcurrent tolerances` reads (`--config src/peakcurrent/config_files/floor_grid.toml`: the shipped decks on the four corners of every kit grid, as committed; `floor_sample.toml` for the output-edge / 100 study rule, `--set name=value` to measure another deck rule against the same reference, 3 workers) |

@@ -1,44 +1,46 @@
 # Regression bench: a real run
 
-Baseline bench/baseline.toml: 9 cell(s) at tt, reltol 0.001, method trap; engine ngspice; kit files verified against the pinned hashes. The run (baseline and 13 change set(s), max_capacitance by root finding where a cell changed) took 21.5 min wall clock on 8 ngspice worker(s) and 124.2 CPU-min (load average 5.1 at the start, 11.5 at the end, 8 cores).
+Baseline bench/baseline.toml: 9 cell(s) at tt, reltol 0.001, method trap; engine ngspice; kit files verified against the pinned hashes. The run (baseline and 14 change set(s), max_capacitance by root finding where a cell changed) took 27.1 min wall clock on 6 ngspice worker(s) and 134.4 CPU-min (load average 3.6 at the start, 7.5 at the end, 8 cores).
 
 | change set | expected | values compared | flagged | (cell, arc, quantity) flagged | as expected | cells simulated | CPU |
 |---|---|---|---|---|---|---|---|
-| corner_ff | flags | 28981 | 28621 | 670 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 11.0 min |
-| corner_fs | flags | 28981 | 23987 | 651 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.9 min |
-| corner_sf | flags | 28981 | 24315 | 650 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.7 min |
-| corner_ss | flags | 28981 | 28470 | 670 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 11.6 min |
+| corner_ff | flags | 28981 | 28621 | 670 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.9 min |
+| corner_fs | flags | 28981 | 23987 | 651 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.8 min |
+| corner_sf | flags | 28981 | 24315 | 650 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.6 min |
+| corner_ss | flags | 28981 | 28470 | 670 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 11.7 min |
 | fault_buf8_long_output_stage | flags | 28981 | 892 | 22 | yes | buf_8 | 0.3 min |
 | fault_cv2_on_fall | flags | 28981 | 2842 | 58 | yes | - (cached) | 0.0 min |
 | fault_nand2_one_long_transistor | flags | 28981 | 1198 | 40 | yes | nand2_1 | 0.5 min |
-| method_gear | quiet | 28981 | 7 | 2 | **no** | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.7 min |
-| model_card | flags | 28981 | 14982 | 563 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.9 min |
-| reltol_1e-2 | any | 28981 | 72 | 6 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.5 min |
-| reltol_1e-4 | quiet | 28981 | 0 | 0 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 11.2 min |
-| timestep_coarse | any | 28981 | 36 | 27 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 7.8 min |
+| method_gear | quiet | 28981 | 7 | 2 | **no** | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.8 min |
+| model_card | flags | 28981 | 14982 | 563 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.6 min |
+| model_card_include | flags | 28981 | 12077 | 508 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.8 min |
+| reltol_1e-2 | any | 28981 | 72 | 6 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 10.4 min |
+| reltol_1e-4 | quiet | 28981 | 0 | 0 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 11.1 min |
+| timestep_coarse | any | 28981 | 36 | 27 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 7.7 min |
 | timestep_fine | quiet | 28981 | 0 | 0 | yes | inv_1, nand2_1, nor3_1, a21oi_1, o21ai_1, xor2_1, mux2_1, ebufn_2, buf_8 | 15.8 min |
 
 ## Where the time goes
 
-Per configuration, what it simulated itself (a cell whose results another configuration of the run or the cache already holds costs nothing) and its max_capacitance root findings (cells, ngspice runs); CPU time of the workers and their ngspice. Wall clock 21.5 min on 8 worker(s), 124.2 CPU-min in all (load average 5.1 at the start, 11.5 at the end).
+Per configuration, what it simulated itself (a cell whose results another configuration of the run or the cache already holds costs nothing) and its max_capacitance root findings (cells, ngspice runs); CPU time of the workers and their ngspice. Wall clock 27.1 min on 6 worker(s), 134.4 CPU-min in all (load average 3.6 at the start, 7.5 at the end).
 
 | configuration | cells simulated | decks | points | deck CPU-min | root findings | root-finding CPU-min |
 |---|---|---|---|---|---|---|
-| baseline | all 9 | 195 | 3332 | 9.4 | 9 (249 runs) | 2.1 |
-| corner_ff | all 9 | 195 | 3332 | 8.5 | 9 (268 runs) | 2.5 |
-| corner_fs | all 9 | 195 | 3332 | 8.8 | 9 (251 runs) | 2.1 |
-| corner_sf | all 9 | 195 | 3332 | 8.5 | 9 (265 runs) | 2.2 |
-| corner_ss | all 9 | 195 | 3332 | 10.0 | 9 (249 runs) | 1.7 |
+| baseline | all 9 | 195 | 3332 | 8.6 | 9 (249 runs) | 2.1 |
+| corner_ff | all 9 | 195 | 3332 | 8.4 | 9 (268 runs) | 2.5 |
+| corner_fs | all 9 | 195 | 3332 | 8.6 | 9 (251 runs) | 2.2 |
+| corner_sf | all 9 | 195 | 3332 | 8.4 | 9 (265 runs) | 2.2 |
+| corner_ss | all 9 | 195 | 3332 | 10.0 | 9 (249 runs) | 1.8 |
 | fault_buf8_long_output_stage | buf_8 | 5 | 98 | 0.2 | 1 (39 runs) | 0.1 |
 | fault_cv2_on_fall | - (cached) | 0 | 0 | 0.0 | - | - |
 | fault_nand2_one_long_transistor | nand2_1 | 13 | 224 | 0.4 | 1 (27 runs) | 0.1 |
-| method_gear | all 9 | 195 | 3332 | 8.7 | 9 (253 runs) | 2.0 |
-| model_card | all 9 | 195 | 3332 | 8.9 | 9 (254 runs) | 2.0 |
-| reltol_1e-2 | all 9 | 195 | 3332 | 8.6 | 9 (247 runs) | 1.9 |
-| reltol_1e-4 | all 9 | 195 | 3332 | 9.1 | 9 (254 runs) | 2.1 |
+| method_gear | all 9 | 195 | 3332 | 8.7 | 9 (253 runs) | 2.1 |
+| model_card | all 9 | 195 | 3332 | 8.6 | 9 (254 runs) | 2.0 |
+| model_card_include | all 9 | 195 | 3332 | 8.8 | 9 (256 runs) | 2.1 |
+| reltol_1e-2 | all 9 | 195 | 3332 | 8.4 | 9 (247 runs) | 1.9 |
+| reltol_1e-4 | all 9 | 195 | 3332 | 9.1 | 9 (254 runs) | 2.0 |
 | timestep_coarse | all 9 | 195 | 3332 | 6.2 | 9 (251 runs) | 1.5 |
-| timestep_fine | all 9 | 195 | 3332 | 12.9 | 9 (250 runs) | 2.9 |
-| **all** |  | 2163 | 36974 | 100.1 | 2857 runs | 23.3 |
+| timestep_fine | all 9 | 195 | 3332 | 12.9 | 9 (250 runs) | 2.8 |
+| **all** |  | 2358 | 40306 | 107.2 | 3113 runs | 25.6 |
 
 ## Tolerances against the numerical spread
 
@@ -608,6 +610,67 @@ FLAG sg13g2_inv_1 | leakage | leakage_power | !A | base 4.06588e-11 | new 6.2206
 ```
 
 ![deltas](deltas_model_card.png)
+
+## model_card_include
+
+A model-card update in a file the corner library includes: the kit's cornerMOSlv.lib word for word, beside a copy of the sg13g2_moslv_mod.lib it includes in which every nmos instance's mobility factor factuo reads 0.9 (generated under build/, the other model files linked): nmos-driven edges must move although the corner library's own text does not.
+
+(arc, quantity) pairs flagged per cell: a21oi_1 79/116, buf_8 22/22, ebufn_2 41/52, inv_1 17/22, mux2_1 119/134, nand2_1 34/46, nor3_1 47/80, o21ai_1 80/116, xor2_1 69/82.
+
+| quantity | values | median |rel delta| | max |rel delta| | tolerance (SI) | flagged |
+|---|---|---|---|---|---|
+| delay | 2856 | 3.48e-02 | 1.85e-01 | rel 0.023, abs 2e-13, 0.002 x slew | 1589 |
+| idd_avg | 2842 | 1.53e-02 | 1.78e+01 | rel 0.02, abs 1e-12, 0.001 x arc max | 1243 |
+| idd_peak | 2842 | 4.85e-03 | 1.30e-01 | rel 0.011, abs 1e-12, 0.00055 x arc max | 684 |
+| idd_rms | 2842 | 1.61e-02 | 1.09e-01 | rel 0.0032, abs 1e-12, 0.00016 x arc max | 1831 |
+| input_capacitance | 2842 | 1.99e-04 | 2.55e-02 | rel 0.0017, abs 1e-17 | 429 |
+| internal_power | 2842 | 5.07e-03 | 1.72e+01 | rel 0.0042, abs 5e-17, 0.002 x C Vdd^2 | 449 |
+| iout_avg | 2842 | 1.17e-02 | 1.04e-01 | rel 0.019, abs 1e-12, 0.00095 x arc max | 1160 |
+| iout_peak | 2842 | 2.25e-02 | 9.01e-02 | rel 0.0073, abs 1e-12, 0.000365 x arc max | 1588 |
+| iout_rms | 2842 | 1.58e-02 | 8.43e-02 | rel 0.0051, abs 1e-12, 0.000255 x arc max | 1613 |
+| leakage_power | 48 | 1.11e-02 | 5.12e-02 | rel 0.001, abs 1e-13 | 30 |
+| max_capacitance | 9 | 1.99e-03 | 8.37e-02 | rel 0.02, abs 1e-16 | 2 |
+| passive_power | 476 | 5.65e-05 | 2.73e+00 | rel 0.0028, abs 5e-17 | 34 |
+| transition | 2856 | 2.23e-02 | 1.10e-01 | rel 0.0094, abs 5e-13, 0.002 x slew | 1425 |
+
+Histogram of |relative delta| over every value:
+
+```
+   0..0.0001   2465 ############
+0.0001..0.001   4750 ######################
+ 0.001..0.01   8559 ########################################
+  0.01..0.05   6127 #############################
+   0.05..0.1   6465 ##############################
+   0.1..0.25    457 ##
+     0.25..1    126 #
+      1..inf     32 
+```
+
+Largest moves (by delta over tolerance):
+
+| cell | arc | quantity | point | base | new | delta | x tolerance |
+|---|---|---|---|---|---|---|---|
+| sg13g2_nor3_1 | leakage | leakage_power | !A&!B&!C | 1.25e-10 | 1.192e-10 | -4.68 % | 46.75 |
+| sg13g2_o21ai_1 | leakage | leakage_power | !A1&!A2&B1 | 9.255e-11 | 8.803e-11 | -4.88 % | 45.17 |
+| sg13g2_a21oi_1 | leakage | leakage_power | !A1&A2&!B1 | 8.132e-11 | 7.762e-11 | -4.55 % | 37.01 |
+| sg13g2_a21oi_1 | leakage | leakage_power | A1&!A2&!B1 | 7.897e-11 | 7.546e-11 | -4.45 % | 35.12 |
+| sg13g2_o21ai_1 | B1 rise -> Y fall when A1=1,A2=0 (combinational) | idd_rms | slew 2.5074 load 0.18 | 6.354e-07 | 5.72e-07 | -9.97 % | 31.16 |
+| sg13g2_xor2_1 | B rise -> X fall when A=1 (combinational) | idd_rms | slew 2.5074 load 0.108 | 7.593e-07 | 6.848e-07 | -9.82 % | 30.70 |
+| sg13g2_buf_8 | leakage | leakage_power | A | 4.835e-10 | 4.687e-10 | -3.06 % | 30.62 |
+| sg13g2_o21ai_1 | B1 rise -> Y fall when A1=1,A2=0 (combinational) | idd_rms | slew 2.5074 load 0.108 | 9.556e-07 | 8.624e-07 | -9.75 % | 30.48 |
+
+Flags (12077 points in 508 (cell, arc, quantity); worst point of each, first 8):
+
+```
+FLAG sg13g2_nor3_1 | leakage | leakage_power | !A&!B&!C | base 1.2503e-10 | new 1.19185e-10 | delta -5.845e-12 (-4.68 %) | limit 1.25e-13 [1 point(s)]
+FLAG sg13g2_o21ai_1 | leakage | leakage_power | !A1&!A2&B1 | base 9.25452e-11 | new 8.80284e-11 | delta -4.517e-12 (-4.88 %) | limit 1e-13 [5 point(s)]
+FLAG sg13g2_a21oi_1 | leakage | leakage_power | !A1&A2&!B1 | base 8.13175e-11 | new 7.76164e-11 | delta -3.701e-12 (-4.55 %) | limit 1e-13 [3 point(s)]
+FLAG sg13g2_o21ai_1 | B1 rise -> Y fall when A1=1,A2=0 (combinational) | idd_rms | slew 2.5074 load 0.18 | base 6.35366e-07 | new 5.72012e-07 | delta -6.335e-08 (-9.97 %) | limit 2.03e-09 [49 point(s)]
+FLAG sg13g2_xor2_1 | B rise -> X fall when A=1 (combinational) | idd_rms | slew 2.5074 load 0.108 | base 7.59349e-07 | new 6.84761e-07 | delta -7.459e-08 (-9.82 %) | limit 2.43e-09 [49 point(s)]
+FLAG sg13g2_buf_8 | leakage | leakage_power | A | base 4.83541e-10 | new 4.68737e-10 | delta -1.48e-11 (-3.06 %) | limit 4.84e-13 [2 point(s)]
+FLAG sg13g2_a21oi_1 | A1 rise -> Y fall when A2=1,B1=0 (combinational) | idd_rms | slew 2.5074 load 0.108 | base 7.8377e-07 | new 7.07873e-07 | delta -7.59e-08 (-9.68 %) | limit 2.51e-09 [49 point(s)]
+FLAG sg13g2_xor2_1 | leakage | leakage_power | A&!B | base 1.22706e-10 | new 1.19005e-10 | delta -3.701e-12 (-3.02 %) | limit 1.23e-13 [3 point(s)]
+```
 
 ## reltol_1e-2
 
