@@ -61,7 +61,7 @@ Method: in every timed deck the input source's current is integrated (`.measure 
 
 ## Receiver capacitance against ngspice
 
-`verify/receiver_playback.py` reads every `receiver_capacitance1/2_rise/fall` table of every input pin of `samples/peakcurrent_sg13g2_tt_1p20V_25C.lib.gz` (in the file's own units) and runs the kit's transistor netlist once more, in a deck of its own (`decks/templates/receiver.sp.j2`, not the characterisation's): the pin driven by the library's own `normalized_driver_waveform` at the table's slew, its charge integrated between the times that waveform puts on the library's thresholds (given to the deck, not measured in it), at most 200 time steps between the first and the last, the transient stopped there; the value the median over the pin's transitions of that edge in the file's function and the loads of their tables (a three-state enable pin's releasing edge: its disable transitions, the output held at its threshold as the release decks hold it). Each point is held to 1% (`TOLERANCE`: about 3 x the largest error measured here over the two libraries below, rounded up); CI plays back every table of every input pin of the suite's sample, and catches copies of it with every receiver capacitance doubled, with every one halved and with receiver_capacitance1 and 2 exchanged on every pin (`tests/test_verify_ngspice.py`).
+`verify/receiver_playback.py` reads every `receiver_capacitance1/2_rise/fall` table of every input pin of `build/lib/tt/peakcurrent_sg13g2_tt_1p20V_25C.lib` (in the file's own units) and runs the kit's transistor netlist once more, in a deck of its own (`decks/templates/receiver.sp.j2`, not the characterisation's): the pin driven by the library's own `normalized_driver_waveform` at the table's slew, its charge integrated between the times that waveform puts on the library's thresholds (given to the deck, not measured in it), at most 200 time steps between the first and the last, the transient stopped there; the value the median over the pin's transitions of that edge in the file's function and the loads of their tables (a three-state enable pin's releasing edge: its disable transitions, the output held at its threshold as the release decks hold it). Each point is held to 1% (`TOLERANCE`: about 3 x the largest error measured here over the two libraries below, rounded up); CI plays back every table of every input pin of the suite's sample, and catches copies of it with every receiver capacitance doubled, with every one halved and with receiver_capacitance1 and 2 exchanged on every pin (`tests/test_verify_ngspice.py`).
 
 640 points on 20 input pins, 0 outside the tolerance; worst 0.130 % (sg13g2_o21ai_1 B1 receiver_capacitance2_rise at slew 0.174 (file units)), median 0.021 %.
 
