@@ -17,10 +17,16 @@ the CI sample's cells, and checked:
 * a design behind the clock gate mapped by Yosys and timed by OpenSTA: its enable is
   a clock gating check with our setup and hold, the clock reaches the register
   through our clock -> gated clock arc;
+* the written internal_power against an independent ngspice run of each group
+  (``sequential/power_playback.py``; CI's subset: every output group at its table's
+  first and last point, every input pin's own group at its first slew), and the case
+  tests/fixtures/cases/c-seq-power (dfrbp_1's CLK -> Q energies from independent runs);
 * the planted faults, each caught by value on its arc: setup and hold swapped,
   a clock arc typed falling_edge, a reset arc typed clear where the netlist presets,
   the master latch's inverter with its length doubled (setup vs the baseline), a clock
-  gate's statetable row flipped (logic playback).
+  gate's statetable row flipped (logic playback), rise_power and fall_power exchanged
+  in every output group (and the clear arc then holding the edge it cannot cause), one
+  output group and one input pin's group doubled.
 """
 from __future__ import annotations
 
@@ -36,12 +42,16 @@ from peakcurrent.config import load_config
 from peakcurrent.liberty.check import check_library
 from peakcurrent.liberty.writer import LibraryOptions, write_library
 from peakcurrent.sequential.plan import seq_jobs
+from peakcurrent.sequential.power_playback import TOLS, power_playback
 from peakcurrent.sequential.verify import check_playback, edge_playback, window_playback
+from peakcurrent.verify import faults
+from peakcurrent.verify.liberty_power import read_liberty_power
 from peakcurrent.tools.registered import cells_used, map_registered, sta_checks, sta_clock_gate
 from peakcurrent.tools.sta import read_liberty_clean
 from peakcurrent.verify.function import check_functions
 
 from .conftest import jobs, stage
+from .test_power_edge_case_ngspice import lookup
 
 pytestmark = pytest.mark.ngspice
 
@@ -51,6 +61,7 @@ CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1")
 GATES = ("sg13g2_lgcp_1", "sg13g2_slgcp_1")
 TOL = 2e-12  # s: playback offset outside / inside a written check (2 x the search's 1 ps)
 SETUP_FAULT_TOL = 2e-12  # s: a setup moved by more than this vs the baseline is flagged
+SEQ_POWER_CASE = ROOT / "tests" / "fixtures" / "cases" / "c-seq-power"
 
 
 @pytest.fixture(scope="module")
@@ -78,6 +89,15 @@ def seq_only_library(seq, header, build_dir):
     cfg = seq["cfg"]
     return write_library(build_dir / "sequential" / "lib" / "seq_only.lib", [seq["results"][c] for c in CELLS],
                          header, cfg.library_name, LibraryOptions())
+
+
+@pytest.fixture(scope="module")
+def seq_power(seq, seq_only_library):
+    """The internal_power playback of the four cells on the written library: every output
+    group at its table's first and last point, every input pin's own group at its first
+    slew (CI's subset; the report plays the first, middle and last index of every table)."""
+    with stage("ngspice playback of the sequential cells' internal_power"):
+        return power_playback(seq["plans"], seq_only_library, "ends", "first", jobs=min(2, jobs()))
 
 
 def test_function_from_the_netlist(seq, kit):
@@ -398,3 +418,119 @@ def test_accuracy_against_the_kit(seq, header, kit):
     check_figure("seq-kit-median-checks", med_checks, DELAY_BOUND,
                  "median setup/hold/recovery/removal/min_pulse_width error against the kit (points where the kit's "
                  "value exceeds 50 ps) of dfrbp_1, dlhq_1, lgcp_1 and slgcp_1, CI sample")
+
+
+def test_power_playback(seq_power):
+    """Every internal_power group of the four cells, read from the written file, against
+    its own ngspice run: none beyond tolerance, none refused by the structure check."""
+    assert seq_power.findings == [], "\n".join(f.line() for f in seq_power.findings)
+    outputs = {(r.cell, r.group) for r in seq_power.rows if r.output}
+    assert outputs == {("sg13g2_dfrbp_1", g) for g in ("CLK->Q", "CLK->Q_N", "RESET_B->Q", "RESET_B->Q_N")} | {
+        ("sg13g2_dlhq_1", "GATE->Q"), ("sg13g2_dlhq_1", "D->Q"), ("sg13g2_lgcp_1", "CLK->GCLK"),
+        ("sg13g2_slgcp_1", "CLK->GCLK")}
+    inputs = {(r.cell, r.group.split()[0]) for r in seq_power.rows if not r.output}
+    assert inputs == {("sg13g2_dfrbp_1", p) for p in ("CLK", "D", "RESET_B")} | {
+        ("sg13g2_dlhq_1", p) for p in ("D", "GATE")} | {("sg13g2_lgcp_1", p) for p in ("CLK", "GATE")} | {
+        ("sg13g2_slgcp_1", p) for p in ("CLK", "GATE", "SCE")}
+    for kind in (True, False):
+        rs = [r for r in seq_power.rows if r.output == kind]
+        w = max(rs, key=lambda r: r.excess)
+        print(f"{'output' if kind else 'input pin'} groups: {len(rs)} points, worst {w.excess:.2f} x tolerance "
+              f"({w.cell} {w.group} {w.table} {w.point}: {w.liberty * 1e15:.4f} fJ written, "
+              f"{w.measured * 1e15:.4f} fJ played)")
+
+
+def _replayed(seq, seq_power, lib):
+    """The playback of a planted library on the clean run's measurements (same points: no new deck)."""
+    got = power_playback(seq["plans"], lib, "ends", "first", known=seq_power.measured)
+    assert len(got.measured) == len(seq_power.measured)
+    return got
+
+
+def test_fault_power_edges_exchanged_in_output_groups(seq, seq_power, seq_only_library, build_dir):
+    """rise_power <-> fall_power in every output group: caught by value on the named cell,
+    group, table and point wherever the two edges differ by more than twice the
+    tolerance, and the clear arc written with the one edge it cannot cause is refused."""
+    lib = faults.plant(seq_only_library, build_dir / "sequential" / "lib" / "fault_power_edges.lib",
+                       faults.exchange_power_edges, outputs_only=True)
+    got = _replayed(seq, seq_power, lib)
+    found = {(f.cell, f.arc, f.quantity, f.point) for f in got.findings}
+    assert all("->" in f.arc for f in got.findings), [f.line() for f in got.findings]  # output groups only
+    # RESET_B only lowers Q (clear) and raises Q_N (preset): each now holds the other edge alone
+    assert {("sg13g2_dfrbp_1", "RESET_B->Q", t, "-") for t in ("rise_power", "fall_power")} <= found
+    assert {("sg13g2_dfrbp_1", "RESET_B->Q_N", t, "-") for t in ("rise_power", "fall_power")} <= found
+    must = _apart(seq_power, outputs=True)
+    assert must <= found, sorted(must - found)
+    assert {c for c, _, _, p in found if p != "-"} == {c for c, _, _, _ in must} == set(CELLS)
+    # rise_power <-> fall_power in every group, the input pins' own too: those are caught as well
+    lib = faults.plant(seq_only_library, build_dir / "sequential" / "lib" / "fault_power_all.lib",
+                       faults.exchange_power_edges)
+    found = {(f.cell, f.arc, f.quantity, f.point) for f in _replayed(seq, seq_power, lib).findings}
+    must = _apart(seq_power, outputs=False)
+    assert must <= found, sorted(must - found)
+    assert {c for c, _, _, _ in must} == set(CELLS)
+
+
+def _apart(played, outputs: bool) -> set[tuple]:
+    """(cell, group, table, point) of the output groups' (or the input pins' groups') points
+    where the two edges' played energies differ by more than twice the tolerance."""
+    rows = {(r.cell, r.group, r.table, r.point): r for r in played.rows if r.output == outputs}
+    tol = TOLS["internal_power" if outputs else "passive_power"]
+    out = set()
+    for (c, g, t, p), r in rows.items():
+        other = rows.get((c, g, "fall_power" if t == "rise_power" else "rise_power", p))
+        if other is not None and abs(r.measured - other.measured) > 2 * tol.limit(r.measured):
+            out.add((c, g, t, p))
+    return out
+
+
+def test_fault_power_group_doubled(seq, seq_power, seq_only_library, build_dir):
+    """One output group (dfrbp_1 Q related to CLK) and one input pin's own group (lgcp_1's
+    CLK when !GATE&!GCLK) doubled: caught on those groups at every point played, no other."""
+    def two_groups(text):
+        text = faults.scale_internal_power(text, "sg13g2_dfrbp_1", "Q", "CLK")
+        return faults.scale_internal_power(text, "sg13g2_lgcp_1", "CLK", None, "!GATE&!GCLK")
+
+    lib = faults.plant(seq_only_library, build_dir / "sequential" / "lib" / "fault_power_x2.lib", two_groups)
+    got = _replayed(seq, seq_power, lib)
+    groups = {("sg13g2_dfrbp_1", "CLK->Q"), ("sg13g2_lgcp_1", "CLK (input) when !GATE&!GCLK")}
+    assert {(f.cell, f.arc) for f in got.findings} == groups
+    played = {(r.cell, r.group, r.table, r.point) for r in seq_power.rows if (r.cell, r.group) in groups}
+    assert {(f.cell, f.arc, f.quantity, f.point) for f in got.findings} == played
+    assert all(1 < f.excess < float("inf") for f in got.findings)
+
+
+def _case_misses(lib: Path) -> list[str]:
+    """The points of tests/fixtures/cases/c-seq-power the library misses (read as a reader
+    interpolates), one line each."""
+    import json
+
+    cells = read_liberty_power(lib).cells
+    out = []
+    for p in json.loads((SEQ_POWER_CASE / "expected.json").read_text())["points"]:
+        (g,) = [g for g in cells[p["cell"]].groups if (g.pin, g.related_pin) == (p["pin"], p["related_pin"])]
+        got = lookup(g.tables[p["table"]], p["input_net_transition_ns"] * 1e-9,
+                     p["total_output_net_capacitance_pf"] * 1e-12) * 1e15  # fJ
+        want = p["energy_fJ"]
+        if abs(got - want) > max(0.02 * abs(want), 0.05):
+            out.append(f"{p['cell']} {p['pin']} {p['related_pin']} {p['table']} at {p['input_net_transition_ns']} ns "
+                       f"{p['total_output_net_capacitance_pf']} pF: library {got:.6g} fJ, expected {want:.6g} fJ")
+    return out
+
+
+def test_case_seq_power(seq_library, build_dir):
+    """c-seq-power: dfrbp_1's written Q / CLK rise_power and fall_power at the case's 8 points
+    within max(2 %, 0.05 fJ) of the independent runs; exchanged, they miss every point where
+    the two edges differ by more than twice that."""
+    import json
+
+    assert _case_misses(seq_library) == []
+    lib = faults.plant(seq_library, build_dir / "sequential" / "lib" / "case_seq_power_exchanged.lib",
+                       faults.exchange_power_edges, "sg13g2_dfrbp_1", outputs_only=True)
+    missed = _case_misses(lib)
+    points = json.loads((SEQ_POWER_CASE / "expected.json").read_text())["points"]
+    by = {(p["input_net_transition_ns"], p["total_output_net_capacitance_pf"], p["table"]): p["energy_fJ"] for p in points}
+    must = {f"sg13g2_dfrbp_1 Q CLK {t} at {s} ns {c} pF" for (s, c, t), e in by.items()
+            if abs(e - by[(s, c, "fall_power" if t == "rise_power" else "rise_power")]) > 2 * max(0.02 * abs(e), 0.05)}
+    assert must and must <= {m.split(":")[0] for m in missed}, (missed, must)
+    print(f"c-seq-power exchanged: misses {len(missed)} of {len(points)}")

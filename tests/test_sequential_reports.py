@@ -1,7 +1,8 @@
 """The committed sequential reports (written by `make sequential CORNER=<corner>`, i.e.
 `python3 -m peakcurrent.sequential run` and `report`): their medians against the kit
 are checked against the mission's 25 % bound through the list of figures not yet met,
-every written check passed its ngspice playback, and the run time is stated."""
+every written check passed its ngspice playback (at tt every internal_power group too), and the
+run time is stated."""
 import re
 from pathlib import Path
 
@@ -47,3 +48,10 @@ def test_committed_sequential_reports():
         assert rows, name
         for cell, pts, outside, inside, floor, arcs_ok, arcs in rows:
             assert int(outside) == int(pts) and int(inside) + int(floor) == int(pts), (name, cell)
+        if corner == "tt":  # every internal_power group played back within its tolerance
+            assert "## internal_power against an independent ngspice run" in text, name
+            assert "Beyond tolerance or refused by the structure check: 0." in text, name
+            power = re.findall(r"^\| (sg13g2_\w+) \| ([^|]+) \| (\d+) \| [\d.]+ % \| [\d.]+ % \| [\d.]+ fJ \| ([\d.]+) \|$",
+                               text, re.MULTILINE)
+            assert {c for c, *_ in power} == {c for c, *_ in rows}, name
+            assert all(float(x) <= 1 for *_, x in power), (name, power)

@@ -5,8 +5,9 @@
 
 Reads the results of a run (``peakcurrent characterize --config ... --build B``), writes
 their Liberty (B/lib/<corner>/sequential.lib), plays every written check and clock arc
-back in ngspice (``verify.py``) and compares every table with the kit's
-(``accuracy.py``); the Markdown report states the criterion and the measurements.
+back in ngspice (``verify.py``) and every internal_power group (``power_playback.py``),
+and compares every table with the kit's (``accuracy.py``); the Markdown report states
+the criterion and the measurements.
 """
 from __future__ import annotations
 
@@ -127,6 +128,47 @@ def summary_rows(comps: dict) -> list[str]:
                    + (f"{_pct(rel['median'])} / {_pct(rel['p90'])} / {_pct(rel['worst'])} ({rel['n']} pts)" if rel
                       else "-") + " |")
     return out
+
+
+def power_section(plans: dict, results: dict, lib: Path, jobs: int | None) -> list[str]:
+    """The written internal_power against its independent ngspice playback (``power_playback``):
+    per cell and output group, and per cell and input pin (its ``when`` groups pooled), the
+    median and worst relative error, the worst absolute one and the worst over tolerance."""
+    import time
+
+    from ..characterize.run import default_jobs
+    from .power_playback import PASSIVE_SETTLE, SETTLE, TOLS, power_playback
+
+    t = time.time()
+    played = power_playback({c: plans[c] for c in results}, lib, "corners", jobs=jobs or default_jobs())
+    wall = time.time() - t
+    out_tol, in_tol = TOLS["internal_power"], TOLS["passive_power"]
+    lines = ["", "## internal_power against an independent ngspice run", "",
+             f"Every internal_power group of the written file (`sequential/power_playback.py`) at the first, middle "
+             f"and last index of each table, against a run of its own deck (`seq_power.sp.j2`): the stored state "
+             f"reached by input events from every input at its inactive level (a clock or enable pulse stores the "
+             f"data; no `.nodeset`), the measured edge the file's own normalized_driver_waveform. An output group: Vdd "
+             f"x the supply charge from the start of the related pin's edge until the output is within {SETTLE:g} x "
+             f"Vdd of its rail, minus C_load x Vdd^2 on an output rise, the edge from the netlist's state model; an "
+             f"input pin's own group: Vdd x the supply charge from the start of its edge to "
+             f"{PASSIVE_SETTLE * 1e9:g} ns after its end, in the states its `when` names. Tolerance: output groups "
+             f"max({out_tol.rel:.1%}, {out_tol.abs * 1e15:g} fJ), input pins' groups max({in_tol.rel:.1%}, "
+             f"{in_tol.abs * 1e15:g} fJ) (measured: the module states why). {len(played.rows)} points, "
+             f"{wall / 60:.1f} min wall clock.", "",
+             "| cell | group | points | median error | worst error | worst difference | worst / tolerance |",
+             "|---|---|---|---|---|---|---|"]
+    groups: dict[tuple, list] = {}
+    for r in played.rows:
+        name = r.group if r.output else f"{r.group.split()[0]} (input, every when)"
+        groups.setdefault((r.cell, not r.output, name), []).append(r)
+    for (cell, _, name), rs in sorted(groups.items()):
+        rel = np.array([abs(r.liberty / r.measured - 1) for r in rs])
+        diff = max(abs(r.liberty - r.measured) for r in rs)
+        lines.append(f"| {cell} | {name} | {len(rs)} | {_pct(float(np.median(rel)))} | {_pct(float(rel.max()))} | "
+                     f"{diff * 1e15:.3f} fJ | {max(r.excess for r in rs):.2f} |")
+    lines += ["", f"Beyond tolerance or refused by the structure check: {len(played.findings)}."]
+    lines += ([""] + [f"* {f.line()}" for f in played.findings]) if played.findings else []
+    return lines
 
 
 def runtime_sentence(path: Path | None, n_cells: int, corner: str) -> str:
@@ -276,6 +318,7 @@ def build_report(cfg, results, plans, header, kit, lib: Path, command: str, tol:
     for c, x in bad:
         lines.append(f"\nNot passed: {c} {x.table} at {x.point}: written {_ps(x.value)}, outside passes "
                      f"{x.outside_passes}, inside fails {x.inside_fails}.")
+    lines += power_section(plans, results, lib, jobs)
     # setup/hold interdependence
     lines += ["", "## Setup and hold at once", "",
               "The data valid only from the written setup before the sampling edge to the written hold after it, "

@@ -67,11 +67,12 @@ def all_states(model: StateModel) -> list[tuple[dict[str, int], int]]:
     return [(v, q) for v in states(list(model.inputs)) for q in (0, 1) if consistent(model, v, q)]
 
 
-def path_to(model: StateModel, target: dict[str, int], q: int) -> tuple[Vector, ...]:
-    """The shortest sequence of input vectors (single-pin moves) from all-zero with the
-    state unknown that ends at ``target`` with stored state ``q``."""
+def path_to(model: StateModel, target: dict[str, int], q: int,
+            start_vector: dict[str, int] | None = None) -> tuple[Vector, ...]:
+    """The shortest sequence of input vectors (single-pin moves) from all-zero (or
+    ``start_vector``) with the state unknown that ends at ``target`` with stored state ``q``."""
     inputs = list(model.inputs)
-    start = (vec({p: 0 for p in inputs}, inputs), None)
+    start = (vec(start_vector or {p: 0 for p in inputs}, inputs), None)
     goal = (vec(target, inputs), q)
     prev = {start: None}
     todo = deque([start])

@@ -2,8 +2,9 @@
 
 Timing (rise/fall swapped on an arc, a wrong sense, a unit off by 1000, a default arc
 holding the minimum over its states), power (rise_power and fall_power exchanged in
-every group, one group scaled), an input pin's capacitance scaled, and the CCS
-receiver capacitances (every table scaled, or receiver_capacitance1 and 2 exchanged).
+every group or in every output group, one group scaled), an input pin's capacitance scaled,
+and the CCS receiver capacitances (every table scaled, or receiver_capacitance1 and 2
+exchanged).
 
 Each must be caught by a value outside tolerance on the named arc (the playback
 checks), never by a parse failure or a simulator error: the copies stay valid
@@ -114,11 +115,12 @@ def _with_values(blk: str, table: str, values: np.ndarray) -> str:
     return blk[:m.start(2)] + body + blk[m.end(2):]
 
 
-def exchange_power_edges(text: str) -> str:
-    """rise_power <-> fall_power in every internal_power group of the library."""
-    spans = _power_blocks(text)
+def exchange_power_edges(text: str, cell: str | None = None, outputs_only: bool = False) -> str:
+    """rise_power <-> fall_power in every internal_power group of the library (of one
+    ``cell``; ``outputs_only``: only the output pins' groups, those with a related_pin)."""
+    spans = [(a, b) for a, b in _power_blocks(text, cell) if not outputs_only or "related_pin :" in text[a:b]]
     if not spans:
-        raise ValueError("no internal_power group in the library")
+        raise ValueError("no internal_power group in the library" + (f" for {cell}" if cell else ""))
     return _replace_blocks(text, spans, lambda blk: _exchange(blk, "rise_power", "fall_power"))
 
 

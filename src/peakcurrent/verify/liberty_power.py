@@ -70,10 +70,11 @@ def _table(g, time_s: float, cap_f: float, energy_j: float) -> PowerTable:
     return PowerTable(g.get_array("index_1").ravel() * time_s, i2, values)
 
 
-def read_liberty_power(path: Path) -> PowerModel:
+def read_liberty_power(path: Path, lib=None) -> PowerModel:
+    """The file at ``path`` (``lib``: its liberty-parser tree, when the caller has read it already)."""
     from liberty.parser import parse_liberty
 
-    lib = parse_liberty(Path(path).read_text())
+    lib = lib if lib is not None else parse_liberty(Path(path).read_text())
     time_s = unit_scale(lib["time_unit"], "s")
     cap = lib["capacitive_load_unit"]
     cap_f = float(cap[0]) * unit_scale(f"1{_s(cap[1])}", "f")
