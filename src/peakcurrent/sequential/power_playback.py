@@ -51,7 +51,7 @@ import numpy as np
 from ..arcs.derive import CellArcs
 from ..arcs.logic import parse_function
 from ..bench.compare import Tolerance
-from ..characterize.jobs import _job_dir, _reuse_dir
+from ..characterize.jobs import _job_dir
 from ..decks.render import render
 from ..errors import MeasureError
 from ..kit.header import unit_scale
@@ -125,7 +125,7 @@ class SeqPowerPlayback:
 
 
 def driver_waveforms(lib) -> dict[str, dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]]]:
-    """{input pin: {rise/fall: (index slews s, normalized voltages, times s [slew][voltage])}}
+    """{cell: {input pin: {rise/fall: (index slews s, normalized voltages, times s [slew][voltage])}}}
     from the file's ``normalized_driver_waveform`` groups, as its pins name them
     (``driver_waveform_rise`` / ``_fall``; a pin that names none: the unnamed group)."""
     time_s = unit_scale(lib["time_unit"], "s")
@@ -285,7 +285,7 @@ def run_deck(ctx, model, name: str, out: str, jobs: list[tuple[Run, str, object]
                   device_includes=ctx.kit.device_includes(Path(ctx.cell_spice), ctx.subckt),
                   inputs=list(ctx.inputs), ports=[p.lower() for p in ctx.ports], subckt=ctx.subckt, out=out.lower(),
                   outputs=outputs, variants=vs)
-    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "power_playback"), name, reuse=_reuse_dir(ctx))
+    log = run_ngspice(ctx.kit, deck, _job_dir(ctx, "power_playback"), name)  # always run: a fresh measurement
     records = parse_records(log, f"ngspice output of {_job_dir(ctx, 'power_playback') / (name + '.sp')}")
     res = []
     for k, v in enumerate(vs):

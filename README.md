@@ -120,9 +120,28 @@ points; at the other points they lie within 2 % of each other). The case
 `tests/fixtures/cases/c-receiver-cap` (24 values from independent transistor-level runs, medians
 over six loads) holds the sample within its 15 % (worst 11.0 %: the sample's medians are over its
 three loads; the library `make` writes is within 6.7 %) and fails on it doubled or halved at
-every point. Not played back against a fresh run: the CCS output_current vectors (checked
-against their own decks and against the NLDM tables instead), the normalized driver waveforms
-(the input the tables were made with) and the sequential cells' power groups. On the CCS groups (`tests/test_ccs.py`, `tests/test_ccs_ngspice.py`, one test
+every point. The sequential
+cells' internal_power (`sequential/power_playback.py`): every group is read from the written file
+and compared with a deck of its own (`seq_power.sp.j2`: the stored state reached by input events,
+a clock or enable pulse storing the data, not the characterisation's `.nodeset`; the file's
+normalized_driver_waveform; Vdd × the supply charge from the start of the edge until the output
+is within 1e-4 Vdd of its rail, minus C_load·Vdd² on a rise; an input pin's own group over its
+edge and 2 ns after, in the states its `when` names), output groups within max(2.5 %, 0.05 fJ),
+input pins' groups within max(2.5 %, 0.8 fJ): the two routes into a state leave different charge
+on nodes no pin names (the middle of a transistor stack), which moves an edge's energy by up to
+0.34 fJ on an output group and 0.64 fJ on an input pin's; a group may hold only the edges its
+related pin can cause (a clear: fall_power alone). At tt on the kit's grids
+([accuracy_sequential_tt.md](reports/accuracy_sequential_tt.md), 354 points) the output groups
+agree within 0.48 % median, 2.04 % worst (dlhq_1 D -> Q), dfrbp_1 CLK -> Q within 0.74 %. CI plays
+the sequential sample (each output table's first and last point, each input group's first slew)
+with no finding and catches by value on the named cell, group, table and point rise_power and
+fall_power exchanged in every output group (the clear arc then holding the rise it cannot cause
+is refused too) or in every group, and one output and one input pin's group doubled; the case
+`tests/fixtures/cases/c-seq-power` (dfrbp_1 Q / CLK from independent runs) holds its 8 points
+within max(2 %, 0.05 fJ) on the written library, and exchanged misses every point where the two
+edges differ by more than twice that. Not played back against a fresh run: the CCS
+output_current vectors (checked against their own decks and against the NLDM tables instead) and
+the normalized driver waveforms (the input the tables were made with). On the CCS groups (`tests/test_ccs.py`, `tests/test_ccs_ngspice.py`, one test
 in `tests/test_timing_ngspice.py`): the sampling rule on edges known in closed form, the
 consistency check on the committed sample and on the session's sample (a vector made 1 %
 strong caught by value on its arc), every vector of the sample against its deck (charge,
@@ -329,11 +348,12 @@ and checks the whole library at any corner (`make CELLS=...` for any other set).
   input's swing is the value (the slow slews: dfrbp_1 CLK high at tt 110.2 / 835.7 / 2046.3 /
   4064.1 ps over the kit's four slews, the kit 111.8 / 852.1 / 2085.0 / 4138.2 ps).
   Runs and their reports (every written check played back 2 ps outside and inside, every
-  clock arc on its edge, the written library re-read and read by OpenSTA with no warning;
+  clock arc on its edge, at tt every internal_power group against a deck of its own, the
+  written library re-read and read by OpenSTA with no warning;
   medians checked against the 25 % bound on the committed reports by
   `tests/test_sequential_reports.py`):
   - tt, the kit's own grids (7 x 7 delay, 4 x 4 checks, 4 pulse widths) for dfrbp_1, dlhq_1,
-    lgcp_1, slgcp_1: [accuracy_sequential_tt.md](reports/accuracy_sequential_tt.md), 23.8 min
+    lgcp_1, slgcp_1: [accuracy_sequential_tt.md](reports/accuracy_sequential_tt.md), 20.7 min
     wall clock on 2 workers; clock -> output delay median 1.80 % (p90 4.37 %, worst 7.31 %, 490
     points), the 384 check points 8.52 % median where the kit exceeds 50 ps (p90 27.4 %);
   - tt, all 16 sequential cells on the reduced grid (`config_files/sequential_reduced.toml`):
