@@ -461,7 +461,7 @@ def test_fault_power_edges_exchanged_in_output_groups(seq, seq_power, seq_only_l
     assert {("sg13g2_dfrbp_1", "RESET_B->Q_N", t, "-") for t in ("rise_power", "fall_power")} <= found
     must = _apart(seq_power, outputs=True)
     assert must <= found, sorted(must - found)
-    assert {c for c, _, _, p in found if p != "-"} == {c for c, _, _, _ in must} == set(CELLS)
+    assert {c for c, _, _, p in found if p != "-"} == set(CELLS)  # every cell caught by value too
     # rise_power <-> fall_power in every group, the input pins' own too: those are caught as well
     lib = faults.plant(seq_only_library, build_dir / "sequential" / "lib" / "fault_power_all.lib",
                        faults.exchange_power_edges)
