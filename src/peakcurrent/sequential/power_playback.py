@@ -33,11 +33,13 @@ The run is independent of the characterisation's: its own deck (``seq_power.sp.j
 the stored state reached by input events from t = 0 with the state unknown (from every
 input at its inactive level, a clock or enable pulse stores the data, ``states.path_to``)
 instead of the characterisation's ``.nodeset`` snapshot, the measured edge the written
-library's own ``normalized_driver_waveform`` of the related pin at the point's slew,
+library's own ``normalized_driver_waveform`` of the related pin at the point's slew
+(``verify.liberty_receiver``: the edge a reader of the file drives the pin with),
 one transient per point with its own step rule and window (no predicted windows, no
-pause), the output edge from the state model rather than from the table's name.  A value
-outside ``TOL`` is a ``Finding`` naming the cell, the group (pin, related pin or when),
-the table and the point; a run that fails is an error naming the same.
+pause), the output edge from the state model rather than from the table's name.  A
+value outside its tolerance (``TOLS``: output groups, input pins' groups) is a
+``Finding`` naming the cell, the group (pin, related pin or when), the table and the
+point; a run that fails is an error naming the same.
 """
 from __future__ import annotations
 
@@ -54,11 +56,11 @@ from ..bench.compare import Tolerance
 from ..characterize.jobs import _job_dir
 from ..decks.render import render
 from ..errors import MeasureError
-from ..kit.header import unit_scale
 from ..spice.run import parse_records, run_ngspice, values_for
 from ..verify.energy_playback import EDGE, internal_energy
 from ..verify.entry import Entry
 from ..verify.liberty_power import PowerCell, PowerGroup, read_liberty_power
+from ..verify.liberty_receiver import read_liberty_receivers
 from ..verify.playback import Finding, _positions
 from .edge import _base, sequential_arcs
 from .states import SeqTransition, before_vector, event_pwl, path_to
@@ -87,10 +89,6 @@ VARIANTS = 8  # points per deck (a deck loads the models once; several decks spr
 TOLS = {"internal_power": TOL, "passive_power": TOL_INPUT}
 
 
-def _s(v) -> str:
-    return str(v).strip().strip('"')
-
-
 @dataclass(frozen=True)
 class Run:
     """One measured edge: ``transition`` (its state and edge) observed on ``out`` at an
@@ -110,7 +108,7 @@ class Row:
     point: str
     liberty: float  # J, as written
     measured: float  # J, this playback
-    excess: float  # |difference| / TOL
+    excess: float  # |difference| / its tolerance
 
     @property
     def output(self) -> bool:
@@ -122,40 +120,6 @@ class SeqPowerPlayback:
     rows: list[Row] = field(default_factory=list)
     findings: list[Finding] = field(default_factory=list)
     measured: dict = field(default_factory=dict)  # (cell, Run) -> the run's measurements (reusable: ``known``)
-
-
-def driver_waveforms(lib) -> dict[str, dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]]]:
-    """{cell: {input pin: {rise/fall: (index slews s, normalized voltages, times s [slew][voltage])}}}
-    from the file's ``normalized_driver_waveform`` groups, as its pins name them
-    (``driver_waveform_rise`` / ``_fall``; a pin that names none: the unnamed group)."""
-    time_s = unit_scale(lib["time_unit"], "s")
-    groups = {}
-    for g in lib.get_groups("normalized_driver_waveform"):
-        name = _s(g["driver_waveform_name"]) if g["driver_waveform_name"] is not None else None
-        groups[name] = (g.get_array("index_1").ravel() * time_s, g.get_array("index_2").ravel(),
-                        np.atleast_2d(g.get_array("values")) * time_s)
-    out = {}
-    for c in lib.get_groups("cell"):
-        for p in c.get_groups("pin"):
-            if _s(p["direction"]) != "input":
-                continue
-            out.setdefault(_s(c.args[0]), {})[_s(p.args[0])] = {
-                e: groups.get(_s(p[f"driver_waveform_{e}"]) if p[f"driver_waveform_{e}"] is not None else None)
-                for e in ("rise", "fall")}
-    return out
-
-
-def edge_points(wave, slew_s: float, t0: float, v_from: float, v_to: float, what: str) -> list[tuple[float, float]]:
-    """The driver waveform at ``slew_s`` (linear between the index slews, as a reader
-    interpolates the table) as PWL points from ``t0``."""
-    if wave is None:
-        raise MeasureError(f"{what}: the library gives the pin no normalized_driver_waveform")
-    slews, volts, times = wave
-    if not slews[0] * (1 - 1e-9) <= slew_s <= slews[-1] * (1 + 1e-9):
-        raise MeasureError(f"{what}: slew {slew_s:g} s is outside the driver waveform's index "
-                           f"({slews[0]:g} .. {slews[-1]:g} s)")
-    row = np.array([np.interp(slew_s, slews, times[:, k]) for k in range(len(volts))])
-    return [(t0 + float(t), v_from + (v_to - v_from) * float(v)) for t, v in zip(row, volts)]
 
 
 def picked(t, picks: str) -> list[tuple[int, int | None]]:
@@ -246,7 +210,7 @@ def entries(cell: str, pc: PowerCell, arcs: CellArcs, model, vdd: float, picks: 
     return out
 
 
-def _variant(ctx, model, wave, run: Run, what: str) -> dict:
+def _variant(ctx, model, receivers, run: Run, what: str) -> dict:
     """One point of the deck: the PWL of every input (events to the state, then the edge)."""
     vdd = ctx.corner.vdd
     tr = run.transition
@@ -255,8 +219,9 @@ def _variant(ctx, model, wave, run: Run, what: str) -> dict:
     _, t_path = event_pwl(path, vdd)
     t0 = t_path + HOLD_PER_F * run.load_f  # the loaded output settles from the last event before the edge
     start = before[tr.related_pin]
-    edge = edge_points(wave, run.slew_s, t0, start * vdd, (1 - start) * vdd, what)
-    duration = edge[-1][0] - t0
+    shape = receivers.edge(ctx.cell, tr.related_pin, tr.input_edge, run.slew_s)
+    edge = shape.pwl(t0, start * vdd, (1 - start) * vdd)
+    duration = shape.duration
     step = min(MAX_STEP, duration / STEP_POINTS)
     timed = tr.output_edge in ("rise", "fall")
     rise = tr.output_edge == "rise"
@@ -268,11 +233,12 @@ def _variant(ctx, model, wave, run: Run, what: str) -> dict:
                 expect=model.output_values(tr.q, before))
 
 
-def run_deck(ctx, model, name: str, out: str, jobs: list[tuple[Run, str, object]]) -> list[dict]:
-    """One deck of one cell observing ``out``: every (run, what, driver waveform) of ``jobs``;
-    the measurements of each ({"e_supply": J, "t_end": s})."""
+def run_deck(ctx, model, receivers, name: str, out: str, jobs: list[tuple[Run, str]]) -> list[dict]:
+    """One deck of one cell observing ``out``: every (run, what) of ``jobs``, each edge the one
+    the file gives its pin (``receivers``: ``verify.liberty_receiver.ReceiverModel``); the
+    measurements of each ({"e_supply": J, "t_end": s})."""
     vdd = ctx.corner.vdd
-    vs = [_variant(ctx, model, wave, run, what) for run, what, wave in jobs]
+    vs = [_variant(ctx, model, receivers, run, what) for run, what in jobs]
     firsts = [event_pwl(v["path"], vdd, v["extra"])[0] for v in vs]
     n = max(len(pts) for pwl in firsts for pts in pwl.values())
     for v in vs:
@@ -307,22 +273,21 @@ def run_deck(ctx, model, name: str, out: str, jobs: list[tuple[Run, str, object]
     return res
 
 
-def _decks(plan, runs: dict[Run, str], waves) -> list[tuple]:
-    """(plan, name, observed output, [(run, what, wave)]) of one cell's runs, ``VARIANTS`` per deck."""
+def _decks(plan, runs: dict[Run, str], receivers) -> list[tuple]:
+    """(plan, receivers, name, observed output, [(run, what)]) of one cell's runs, ``VARIANTS`` per deck."""
     by_out: dict[str, list] = defaultdict(list)
     for run, what in sorted(runs.items(), key=lambda x: x[1]):
-        tr = run.transition
-        by_out[run.out].append((run, what, waves[tr.related_pin][tr.input_edge]))
+        by_out[run.out].append((run, what))
     out = []
     for o, items in sorted(by_out.items()):
         for k in range(0, len(items), VARIANTS):
-            out.append((plan, f"power_{o}_{k // VARIANTS}", o, items[k:k + VARIANTS]))
+            out.append((plan, receivers, f"power_{o}_{k // VARIANTS}", o, items[k:k + VARIANTS]))
     return out
 
 
 def _run(task) -> list[dict]:
-    plan, name, out, items = task
-    return run_deck(plan.ctx, plan.seq.model, name, out, items)
+    plan, receivers, name, out, items = task
+    return run_deck(plan.ctx, plan.seq.model, receivers, name, out, items)
 
 
 def power_playback(plans: dict, lib_path: Path, picks: str = "corners", input_picks: str | None = None,
@@ -338,7 +303,7 @@ def power_playback(plans: dict, lib_path: Path, picks: str = "corners", input_pi
 
     lib = parse_liberty(Path(lib_path).read_text())
     power = read_liberty_power(lib_path, lib)
-    waves = driver_waveforms(lib)
+    receivers = read_liberty_receivers(lib_path, lib)
     result = SeqPowerPlayback(measured=dict(known or {}))
     planned, tasks = [], []
     for cell, plan in plans.items():
@@ -352,14 +317,14 @@ def power_playback(plans: dict, lib_path: Path, picks: str = "corners", input_pi
         runs = {n: f"{cell} {e.arc} {e.quantity} at {_point(n.slew_s, n.load_f)} ({n.transition.describe()})"
                 for e in es for n in e.needs if (cell, n) not in result.measured}
         planned.append(es)
-        tasks += _decks(plan, runs, waves[cell])
-    tasks.sort(key=lambda t: -len(t[3]))
+        tasks += _decks(plan, runs, receivers)
+    tasks.sort(key=lambda t: -len(t[4]))
     if jobs > 1 and len(tasks) > 1:
         with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), initializer=worker_init) as pool:
             done = list(pool.map(_run, tasks))
     else:
         done = [_run(t) for t in tasks]
-    result.measured.update({(t[0].ctx.cell, run): m for t, ms in zip(tasks, done) for (run, _, _), m in zip(t[3], ms)})
+    result.measured.update({(t[0].ctx.cell, run): m for t, ms in zip(tasks, done) for (run, _), m in zip(t[4], ms)})
     for es in planned:
         for e in es:
             ms = [result.measured[(e.cell, n)] for n in e.needs]

@@ -92,10 +92,11 @@ class ReceiverModel:
         return w.shape(slew_s) if w is not None else ideal(self.thresholds, edge, slew_s)
 
 
-def read_liberty_receivers(path: Path) -> ReceiverModel:
+def read_liberty_receivers(path: Path, lib=None) -> ReceiverModel:
+    """The file at ``path`` (``lib``: its liberty-parser tree, when the caller has read it already)."""
     from liberty.parser import parse_liberty
 
-    lib = parse_liberty(Path(path).read_text())
+    lib = lib if lib is not None else parse_liberty(Path(path).read_text())
     time_s = unit_scale(lib["time_unit"], "s")
     cap = lib["capacitive_load_unit"]
     cap_f = float(cap[0]) * unit_scale(f"1{_s(cap[1])}", "f")
