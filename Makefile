@@ -71,7 +71,7 @@ pvts:
 
 # the kit's sequential cells (flip-flops, latches, clock gates) at CORNER: characterised (timed)
 # under $(SEQBUILD), then reports/accuracy_sequential_$(CORNER).md (against the corner's kit library,
-# every written check played back in ngspice); SEQCONFIG=tests/cases/seq_sample.toml for the CI's
+# every written check and internal_power group played back in ngspice); SEQCONFIG=tests/cases/seq_sample.toml for the CI's
 # reduced sample. sequential-pvts: the six kit libraries.
 SEQCONFIG ?= src/peakcurrent/config_files/sequential.toml
 SEQBUILD  ?= $(BUILD)/seq
