@@ -193,13 +193,14 @@ most twice the mission's, with its measured reason. Whole timed paths have 20 %:
 seven paths built and simulated independently (`tests/fixtures/cases/c-paths-holdout`, in
 `reports/ccs.md`) reach 19.6 % end slew: fan-out gates load a net with more than their Liberty
 pin capacitance, the Miller charge of their own switching falling inside the driver's slew
-window (nor3_1 into three buf_8 inputs: -19.6 %; their receiver_capacitance1/2 carry that charge
-but OpenSTA's calculators take only rise/fall_capacitance), and a default arc, the maximum over
-the side states its function leaves free, is read where the state is known (mux2_1 A0 -> X at
-A1 = 1: +17.8 %). Neither is mended in this library: a path figure between 10 % and 20 %
-passes only with its row here, and past 20 % it fails; CI times those seven paths with the
-library it writes. A wider
-bound widens only the class of arcs whose reason was measured: from extracted netlists the
+window (s5_p6, nor3_1 into three buf_8 inputs: nor3_1's output slew -14.9 %, the path's end slew
+-19.6 %; their receiver_capacitance1/2 carry that charge but OpenSTA's calculators take only
+rise/fall_capacitance), and a default arc, the maximum over the side states its function leaves
+free, is read where the state is known (s4_p5, mux2_1 A0 -> X at A1 = 1: +17.8 %). Neither is
+mended in this library. 20 % is the widest bound the mission allows (twice its 10 %) and the
+measured worst sits 0.4 points inside it: a path with more such receivers can pass it, and
+then fails. A path figure between 10 % and 20 % passes only with its row here, and past 20 % it
+fails; CI times those seven paths with the library it writes. A wider bound widens only the class of arcs whose reason was measured: from extracted netlists the
 three_state_enable class has 18 % (the kit's enable cell_fall parting from its own combinational
 cell_fall: `reports/extracted.md`, `reports/accuracy_tt.md`) and the three_state_disable class 12 %
 (the release coming later under Magic's wiring: `reports/extracted.md`); every other class of
