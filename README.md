@@ -132,7 +132,11 @@ on nodes no pin names (the middle of a transistor stack), which moves an edge's 
 0.34 fJ on an output group and 0.64 fJ on an input pin's; a group may hold only the edges its
 related pin can cause (a clear: fall_power alone). At tt on the kit's grids
 ([accuracy_sequential_tt.md](reports/accuracy_sequential_tt.md), 354 points) the output groups
-agree within 0.48 % median, 2.04 % worst (dlhq_1 D -> Q), dfrbp_1 CLK -> Q within 0.74 %. CI plays
+agree within 0.48 % median, 2.04 % worst (dlhq_1 D -> Q), dfrbp_1 CLK -> Q within 0.74 %. The six
+kit libraries' sequential reports carry the same playback on the sequential sample: every output
+group is within tolerance at each, but at the higher supplies the input pins' own groups are not
+(the same two routes differ by up to 0.85 fJ at typ_1p50V_25C, 1.06 x the tolerance, and 0.99 fJ
+at fast_1p65V_m40C, 1.23 x, on dlhq_1, lgcp_1 and slgcp_1 GATE/SCE groups: on the list). CI plays
 the sequential sample (each output table's first and last point, each input group's first slew)
 with no finding and catches by value on the named cell, group, table and point rise_power and
 fall_power exchanged in every output group (the clear arc then holding the rise it cannot cause
