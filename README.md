@@ -169,7 +169,7 @@ and the CI figure below names as many tests as the suite collects. Every stated 
 opens (below). It prints a per-stage duration summary, that list and the mission's gates at the end.
 
 <!-- ci-time: written by `python3 benchmarks/ci_time.py` -->
-Measured on a clean clone of commit 159ebea restricted to two cores (`taskset -c 0,1 bash .ci/run` with CI=true, install included, other work on the remaining cores), on 2026-12-17: 16 min 36 s for 602 tests passed, peak memory 1.10 GB, against CI's 60-minute budget; exit status 0.
+Measured on a clean clone of commit 3358bff restricted to two cores (`taskset -c 0,1 bash .ci/run` with CI=true, install included, other work on the remaining cores), on 2026-12-17: 27 min 33 s for 640 tests passed, peak memory 1.11 GB, against CI's 60-minute budget; exit status 0.
 <!-- /ci-time -->
 
 ## Figures not yet met
