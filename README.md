@@ -136,7 +136,10 @@ agree within 0.48 % median, 2.04 % worst (dlhq_1 D -> Q), dfrbp_1 CLK -> Q withi
 kit libraries' sequential reports carry the same playback on the sequential sample: every output
 group is within tolerance at each, but at the higher supplies the input pins' own groups are not
 (the same two routes differ by up to 0.85 fJ at typ_1p50V_25C, 1.06 x the tolerance, and 0.99 fJ
-at fast_1p65V_m40C, 1.23 x, on dlhq_1, lgcp_1 and slgcp_1 GATE/SCE groups: on the list). CI plays
+at fast_1p65V_m40C, 1.23 x, on dlhq_1, lgcp_1 and slgcp_1 GATE/SCE groups: on the list); over the
+16 sequential cells at tt ([accuracy_sequential_tt_all_cells.md](reports/accuracy_sequential_tt_all_cells.md))
+every output group is within tolerance, and the input pins' own groups are too except sdfbbp_1's with
+SET_B and RESET_B both asserted (up to 1.13 fJ, 1.42 x: on the list). CI plays
 the sequential sample (each output table's first and last point, each input group's first slew)
 with no finding and catches by value on the named cell, group, table and point rise_power and
 fall_power exchanged in every output group (the clear arc then holding the rise it cannot cause
