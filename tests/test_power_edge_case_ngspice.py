@@ -23,7 +23,7 @@ import numpy as np
 import pytest
 
 from peakcurrent.verify import faults
-from peakcurrent.verify.liberty_power import PowerTable, read_liberty_power
+from peakcurrent.verify.liberty_power import PowerTable, read_liberty_power, reader_weights
 
 from .conftest import jobs, stage
 
@@ -48,16 +48,10 @@ def make_library(kit, header, build_dir):
     return library.write(res, header, cfg.library_name, out / "lib", ccs=cfg.sim.ccs)
 
 
-def _weights(x: float, index: np.ndarray) -> tuple[int, float]:
-    """The interval of ``index`` a reader interpolates in (the end one beyond the ends) and x's place in it."""
-    k = int(np.clip(np.searchsorted(index, x) - 1, 0, len(index) - 2))
-    return k, (x - index[k]) / (index[k + 1] - index[k])
-
-
 def lookup(t: PowerTable, slew_s: float, load_f: float) -> float:
     """A 2-D table's value at (input_net_transition, total_output_net_capacitance), bilinear."""
-    i, u = _weights(slew_s, t.index_1)
-    j, w = _weights(load_f, t.index_2)
+    i, u = reader_weights(slew_s, t.index_1)
+    j, w = reader_weights(load_f, t.index_2)
     v = t.values
     return float((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j] + (1 - u) * w * v[i, j + 1]
                  + u * w * v[i + 1, j + 1])

@@ -19,8 +19,8 @@ MAX_WIDENING = 2.0  # a wider bound for a class is at most this times the missio
 
 # the three-state classes of arcs from extracted netlists: each states its own wider bound with the
 # reason measured on it; every other class of arcs from extracted netlists keeps the mission's 10 %
-THREE_STATE_EXTRACTED = ("extracted-*-class-median-three-state-enable-*",
-                         "extracted-*-class-median-three-state-disable-*")
+EXTRACTED_ENABLE = "extracted-*-class-median-three-state-enable-*"
+EXTRACTED_DISABLE = "extracted-*-class-median-three-state-disable-*"
 
 
 @dataclass(frozen=True)
@@ -63,12 +63,12 @@ CLASSES = (
         "median error at most 10% (extracted netlists) against the kit's shipped timing tables, held per class of "
         "arcs",
         ("extracted-*-class-median-*",),
-        excludes=THREE_STATE_EXTRACTED),
+        excludes=(EXTRACTED_ENABLE, EXTRACTED_DISABLE)),
     MissionClass(
         "three-state-enable-class-median-extracted", 0.10,
         "median error at most 10% (extracted netlists) against the kit's shipped timing tables; a wider bound needs "
         "a measured reason, and is one figure for a class of arcs",
-        ("extracted-*-class-median-three-state-enable-*",),
+        (EXTRACTED_ENABLE,),
         wider=0.18,
         reason="the kit's three_state_enable cell_fall grows 1.68 x as fast with the load as its combinational "
                "cell_fall of the same output (ours 1.00 x) while its enable fall_transition is its combinational one, "
@@ -79,7 +79,7 @@ CLASSES = (
         "three-state-disable-class-median-extracted", 0.10,
         "median error at most 10% (extracted netlists) against the kit's shipped timing tables; a wider bound needs "
         "a measured reason, and is one figure for a class of arcs",
-        ("extracted-*-class-median-three-state-disable-*",),
+        (EXTRACTED_DISABLE,),
         wider=0.12,
         reason="the disable release, whose rule explains the kit from the schematic (cell_rise -8.3 %, cell_fall "
                "+7.0 % signed, class 7.6 %), comes later from the extracted netlists, whose wiring loads ebufn_2's "

@@ -325,14 +325,6 @@ def _pin_pair_arcs(header, stage) -> list:
             if a.related_pin == stage.pin and a.pin == stage.out and a.timing_type == "combinational"]
 
 
-def _free_state_default(header, stage) -> bool:
-    """Whether the arc OpenSTA holds for ``stage`` is a default arc over side states the function
-    leaves free (no ``when`` arc of the pin pair to hold instead): its tables are the maximum
-    over those states, read whatever state the path holds."""
-    arcs = _pin_pair_arcs(header, stage)
-    return len(arcs) == 1 and arcs[0].is_default
-
-
 def given_paths_section(kit, header, cfg, lib: Path, work: Path, file: Path = GIVEN_PATHS) -> list[str]:
     """The paths of ``file`` (built and simulated independently of the project) timed by OpenSTA
     with this library against their reference transients, our own transient of the same netlist
@@ -382,8 +374,8 @@ def given_paths_section(kit, header, cfg, lib: Path, work: Path, file: Path = GI
     edges = sorted(errs["dmp_ceff_elmore"], key=lambda x: x.e_slew)
     for e in (edges[0], edges[-1]):
         c = comps[e.path]
-        pins = [r for r in c.rows if r.half == e.half and "/" in r.pin and r.pin.split("/")[1] == next(
-            s.out for s in c.path.stages if s.inst == r.pin.split("/")[0])]
+        outs = {f"{s.inst}/{s.out}" for s in c.path.stages}
+        pins = [r for r in c.rows if r.half == e.half and r.pin in outs]
         first = next((r for r in pins if abs(r.e_slew) > 0.10), max(pins, key=lambda r: abs(r.e_slew)))
         lines.append(f"* {e.path} input {e.half} (end slew {100 * e.e_slew:+.2f} %), `{c.path.describe()}`: output "
                      "slews, OpenSTA / our transient: "
@@ -391,16 +383,19 @@ def given_paths_section(kit, header, cfg, lib: Path, work: Path, file: Path = GI
                                  for r in pins)
                      + f"; the first stage output past 10 % is {first.pin}.")
     lines.append("")
-    # a last stage held by a default arc over free side states: one-stage transients, one per state
+    # a last stage held by a default arc over side states the function leaves free (no `when` arc
+    # of the pin pair to hold instead: the maximum over those states, read whatever state the
+    # path holds): one-stage transients, one per state
     drive = Drive(cfg.sim.input_waveform, cfg.corner, str(kit.root))
     for g in given:
         last = g.path.stages[-1]
-        if not _free_state_default(header, last):
+        arcs = _pin_pair_arcs(header, last)
+        if not (len(arcs) == 1 and arcs[0].is_default):
             continue
         half = max(("rise", "fall"), key=lambda h: abs(comps[g.path.name].end(h).e_slew))
         into = next(r for r in comps[g.path.name].rows if r.pin == f"{last.inst}/{last.pin}" and r.half == half)
         out = []
-        for side in sorted({t.side for t in _pin_pair_arcs(header, last)[0].transitions}):
+        for side in sorted({t.side for t in arcs[0].transitions}):
             one = PathSpec(f"{g.path.name}_last_" + "_".join(f"{p}{v}" for p, v in side),
                            (Stage("u1", last.cell, last.pin, last.out, side),), round(into.sta_slew, 6), g.path.load,
                            rc=g.path.rc, branch=g.path.branch)

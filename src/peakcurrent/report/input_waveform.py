@@ -113,10 +113,10 @@ def run_stage(kit: Kit, header: Header, corner: Corner, workdir: Path) -> list[S
 
 def bilinear(x1: np.ndarray, x2: np.ndarray, table: np.ndarray, a: float, b: float) -> float:
     """OpenSTA's table lookup: bilinear in the two indices, extrapolating linearly outside."""
-    i = int(np.clip(np.searchsorted(x1, a) - 1, 0, len(x1) - 2))
-    j = int(np.clip(np.searchsorted(x2, b) - 1, 0, len(x2) - 2))
-    u = (a - x1[i]) / (x1[i + 1] - x1[i])
-    w = (b - x2[j]) / (x2[j + 1] - x2[j])
+    from ..verify.liberty_power import reader_weights
+
+    i, u = reader_weights(a, x1)
+    j, w = reader_weights(b, x2)
     return float((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
                  + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
 

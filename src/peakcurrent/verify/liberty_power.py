@@ -24,6 +24,20 @@ def _s(v) -> str:
     return str(v).strip().strip('"')
 
 
+def file_units(lib) -> tuple[float, float]:
+    """(time_unit in s, capacitive_load_unit in F) of a liberty-parser tree: the units a
+    table's indices and capacitances are read in."""
+    cap = lib["capacitive_load_unit"]
+    return unit_scale(lib["time_unit"], "s"), float(cap[0]) * unit_scale(f"1{_s(cap[1])}", "f")
+
+
+def reader_weights(x: float, index: np.ndarray) -> tuple[int, float]:
+    """The interval of ``index`` a Liberty reader interpolates ``x`` in (the end one beyond
+    the ends, so it extrapolates linearly) and x's place in it (0 at its start, 1 at its end)."""
+    k = int(np.clip(np.searchsorted(index, x) - 1, 0, len(index) - 2))
+    return k, (x - index[k]) / (index[k + 1] - index[k])
+
+
 @dataclass
 class PowerTable:
     index_1: np.ndarray  # s
@@ -75,9 +89,7 @@ def read_liberty_power(path: Path, lib=None) -> PowerModel:
     from liberty.parser import parse_liberty
 
     lib = lib if lib is not None else parse_liberty(Path(path).read_text())
-    time_s = unit_scale(lib["time_unit"], "s")
-    cap = lib["capacitive_load_unit"]
-    cap_f = float(cap[0]) * unit_scale(f"1{_s(cap[1])}", "f")
+    time_s, cap_f = file_units(lib)
     volt = unit_scale(lib["voltage_unit"], "V")
     leak_w = unit_scale(lib["leakage_power_unit"], "W")
     energy_j = volt * cap_f

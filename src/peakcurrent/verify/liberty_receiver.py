@@ -16,7 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from ..decks.shapes import Shape, ideal
-from ..kit.header import Thresholds, unit_scale
+from ..kit.header import Thresholds
+from .liberty_power import _s, file_units, reader_weights
 
 TABLES = ("receiver_capacitance1_rise", "receiver_capacitance2_rise", "receiver_capacitance1_fall",
           "receiver_capacitance2_fall")
@@ -30,14 +31,6 @@ THRESHOLDS = dict(input_rise=("input_threshold_pct_rise", 50.0), input_fall=("in
                   slew_derate=("slew_derate_from_library", 1.0))
 
 
-def _s(v) -> str:
-    return str(v).strip().strip('"')
-
-
-def _weights(x: float, index: np.ndarray) -> tuple[int, float]:
-    """The interval of ``index`` a reader interpolates in (the end one beyond the ends) and x's place in it."""
-    k = int(np.clip(np.searchsorted(index, x) - 1, 0, len(index) - 2))
-    return k, (x - index[k]) / (index[k + 1] - index[k])
 
 
 @dataclass
@@ -50,7 +43,7 @@ class ReceiverTable:
         index points, the end interval's line beyond them."""
         if len(self.index_1) == 1:
             return float(self.values[0])
-        k, u = _weights(slew_s, self.index_1)
+        k, u = reader_weights(slew_s, self.index_1)
         return float((1 - u) * self.values[k] + u * self.values[k + 1])
 
 
@@ -66,7 +59,7 @@ class DriverWaveform:
         if len(self.index_1) == 1:
             row = self.times[0]
         else:
-            k, u = _weights(slew_s, self.index_1)
+            k, u = reader_weights(slew_s, self.index_1)
             row = (1 - u) * self.times[k] + u * self.times[k + 1]
         return Shape(tuple(float(v) for v in self.voltages), tuple(float(t - row[0]) for t in row))
 
@@ -97,9 +90,7 @@ def read_liberty_receivers(path: Path, lib=None) -> ReceiverModel:
     from liberty.parser import parse_liberty
 
     lib = lib if lib is not None else parse_liberty(Path(path).read_text())
-    time_s = unit_scale(lib["time_unit"], "s")
-    cap = lib["capacitive_load_unit"]
-    cap_f = float(cap[0]) * unit_scale(f"1{_s(cap[1])}", "f")
+    time_s, cap_f = file_units(lib)
     th = Thresholds(**{k: float(lib[a]) if lib[a] is not None else d for k, (a, d) in THRESHOLDS.items()})
     waves: dict[str | None, DriverWaveform] = {}
     for g in lib.get_groups("normalized_driver_waveform"):
